@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile  set-up, build, tests and signoff of DAPLO
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/daplo.toml
+TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
+
+.PHONY: all setup build loop test pytest logic signoff plots clean
+
+all: test
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+RTL := $(wildcard rtl/*.sv)
+
+build: setup build/logic/rtl.vvp
+
+build/logic/rtl.vvp: $(RTL)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Main job: closed loop at typical
+# ----------------------------------------------------------------------------
+
+loop: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests: what CI runs
+# ----------------------------------------------------------------------------
+
+test: build pytest logic signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+logic: setup
+	bash tests/logic/run.sh
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Plots for the datasheet (committed PNGs, made from the last signoff run)
+# ----------------------------------------------------------------------------
+
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff doc/img
+
+clean:
+	rm -rf build

@@ -1,0 +1,247 @@
+# ----------------------------------------------------------------------------
+# loop.py  closed-loop lock run on transistors with the logic
+# ----------------------------------------------------------------------------
+
+import json
+import resource
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop_measure as lm  # noqa: E402
+import spice  # noqa: E402
+from osc import search  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+
+F_REF       = 320e3
+T_REF       = 1.0 / F_REF
+N_DIVIDE    = 10
+CT_OFFSET   = 4         # CT starts this many units above its locked value
+REF_LATE    = 0.3       # first compared REF edge late by this share of T_REF
+REF_CYCLES  = 24        # compared REF cycles after the late one
+TRACK_D     = 1         # update cycles per finer step
+FIRST_EDGE  = 1.0e-6    # REF edge that starts the oscillator
+WINDOW      = 8         # REF cycles at the end judged as locked
+REF_RISE    = 1.0e-9    # edges of the reference clock source
+REF_SOURCE  = 1.0e3     # its source impedance
+LOAD_CKOUT  = 10.5e-15  # 10 fF plus one logic clock pin
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL  = [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
+        ROOT / "benches" / "loop_logic.sv"]
+
+
+def ref_edges():
+    """Rising edges of REF: the start edge, one late edge, then regular."""
+    edges = [FIRST_EDGE, FIRST_EDGE + (1.0 + REF_LATE) * T_REF]
+    while len(edges) < REF_CYCLES + 2:
+        edges.append(edges[-1] + T_REF)
+    return np.array(edges)
+
+
+def ref_pwl(edges, high):
+    """PWL of REF: high at the start, low from 5 ns, 50 % duty afterwards."""
+    points = [(0.0, high), (5e-9, high), (5e-9 + REF_RISE, 0.0)]
+    for edge in edges:
+        points.append((edge, 0.0))
+        points.append((edge + REF_RISE, high))
+        points.append((edge + T_REF / 2, high))
+        points.append((edge + T_REF / 2 + REF_RISE, 0.0))
+    return " ".join("%.6e %.4g" % point for point in points)
+
+
+# ----------------------------------------------------------------------------
+# Logic in d_cosim
+# ----------------------------------------------------------------------------
+
+def compile_logic(workdir, ct_start):
+    (workdir / "loop_logic_params.svh").write_text(
+        "localparam int CT_START = %d;\nlocalparam int D = %d;\n" % (ct_start, TRACK_D))
+    target = workdir / "loop_logic.vvp"
+    command = ["iverilog", "-g2012", "-I", str(workdir), "-s", "loop_logic", "-o", str(target)] + [str(p) for p in RTL]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise spice.SimulationError("iverilog failed:\n" + result.stderr)
+    return target
+
+
+def logic_lines(vvp):
+    # The wrapper's output vector runs lock, loss_of_lock, ct[31] .. ct[0]
+    ct = " ".join("ct_d%d" % i for i in reversed(range(32)))
+    ct_analog = " ".join("ct%d" % i for i in reversed(range(32)))
+    return f"""
+* Control logic (tracker and lock detector) in Icarus
+.model to_logic   adc_bridge(in_low=0.3 in_high=0.4 rise_delay=10p fall_delay=10p)
+.model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}}
++                            input_load=1f t_rise=20p t_fall=20p)
+.model logic_core d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=50p)
+Ain   [rst_n early ref] [rst_d early_d clk_d] to_logic
+Alog  [rst_d early_d clk_d] [lock_d loss_d {ct}] logic_core
+Aout  [lock_d loss_d {ct}] [lock loss {ct_analog}] from_logic
+"""
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def code_sources(prefix, width, value):
+    lines = []
+    for bit in range(width):
+        level = "{vdd}" if (value >> bit) & 1 else "0"
+        lines.append("V%s%d %s%d 0 %s" % (prefix, bit, prefix.lower(), bit, level))
+    return "\n".join(lines)
+
+
+def deck(env, codes, vvp, edges, stop):
+    ports = " ".join(["cc%d" % i for i in range(13)] + ["cf%d" % i for i in range(6)]
+                     + ["ct%d" % i for i in range(32)])
+    return f"""* DAPLO closed loop, N = {N_DIVIDE}, corner {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT / 'circuits' / 'dclo.sp'}
+.include {ROOT / 'circuits' / 'daplo_analog.sp'}
+.option method=trap reltol=1e-4
+
+* Chip rail and reference
+Vdd      vdd 0 {{vdd}}
+Vrefin   vref_src 0 {{vref}}
+Rrefin   vref_src vrefin 50k
+
+* Reference clock through its source impedance
+Vrefclk  ref_src 0 PWL({ref_pwl(edges, 0.7)})
+Rrefclk  ref_src ref {REF_SOURCE:g}
+
+* Logic outputs held during the run
+Ven_reg  en_reg 0 {{vdd}}
+Ven_osc  en_osc 0 PWL(0 0 2e-9 0 2.05e-9 {{vdd}})
+Vtrial   trial 0 0
+Vinj     inj_en 0 {{vdd}}
+Varm     arm 0 {{vdd}}
+Vband    band 0 {'{vdd}' if codes['band'] else '0'}
+{code_sources('N', 4, N_DIVIDE)}
+{code_sources('CC', 13, codes['cc'])}
+{code_sources('CF', 6, codes['cf'])}
+Vrst     rst_n 0 PWL(0 0 10e-9 0 10.05e-9 {{vdd}})
+{logic_lines(vvp)}
+* Analog top level
+Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
++ {ports}
++ ckout early nth daplo_analog
+Cload ckout 0 {{{LOAD_CKOUT:g}*cscale}}
+
+.tran 1n {stop:.6e} 0 5n
+.control
+run
+wrdata loop.txt v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.refl) v(lock) v(loss) i(vdd) v(early) v(xdut.vreg) v(ckout)
+let ctn = ({' + '.join('v(ct%d)' % i for i in range(32))})/{{vdd}}
+wrdata loop_ct.txt ctn
+.endc
+.end
+"""
+
+
+COLUMNS = ["ref", "pgb", "x", "sel", "refl", "lock", "loss", "i_vdd", "early", "vreg", "ckout"]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(table, ct_table, edges, supply, vreg_nominal):
+    time = table["time"]
+    stop = time[-1]
+    half = vreg_nominal / 2
+
+    resets = lm.low_pulses(time, table["pgb"], half, name="pgb")
+    if resets.shape[0] < N_DIVIDE * 4:
+        raise lm.MeasureError("only %d resets in the run" % resets.shape[0])
+    starts, ends = resets[:, 0], resets[:, 1]
+    widths = ends - starts
+    ref_rises = lm.crossings(time, table["ref"], supply / 2, name="ref")
+    injected = lm.ref_fired(starts, ref_rises, 50e-9)
+
+    window_start = ref_rises[-WINDOW - 1]
+    window_stop = ref_rises[-1]
+    step_pct, mean_period = lm.injection_step_pct(ends, injected, window_start, window_stop)
+    counts = lm.resets_per_ref(ends, ref_rises[-WINDOW - 1:])
+
+    lock_time, held = lm.lock_state(time, table["lock"], supply / 2, stop)
+    ct_count = np.rint(ct_table["ctn"])
+    in_window = (ct_table["time"] >= window_start) & (ct_table["time"] <= window_stop)
+    ct_low, ct_high = int(ct_count[in_window].min()), int(ct_count[in_window].max())
+
+    frequency_ok = bool(np.all(counts == N_DIVIDE))
+    locked = bool(held and frequency_ok and lock_time is not None and lock_time < window_start)
+
+    residual = lm.sample(time, table["x"], ends)
+    index = np.arange(ends.size)
+    inj_index = index[injected]
+    before = np.concatenate([inj_index - 1, inj_index - 2])
+    before = before[before >= 0]
+    power = lm.mean_power(time, table["i_vdd"], supply, window_start, window_stop)
+
+    return {
+        "locked": int(locked),
+        "inj_step_pct": step_pct,
+        "analog_power_nw": power * 1e9,
+        "lock_time_us": (lock_time - edges[0]) * 1e6 if lock_time is not None else -1.0,
+        "ct_final_low": ct_low,
+        "ct_final_high": ct_high,
+        "resets_per_ref_min": int(counts.min()),
+        "resets_per_ref_max": int(counts.max()),
+        "mean_period_ns": mean_period * 1e9,
+        "reset_width_min_ns": float(widths.min() * 1e9),
+        "x_residual_max_mv": float(residual.max() * 1e3),
+        "x_residual_n1_n_mv": float(residual[np.concatenate([before, inj_index])].max() * 1e3),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    started = clock.process_time()
+    env = spice.environment()
+    supply = spice.param("vdd")
+    vreg_nominal = spice.param("vref")
+    workdir = env["dir"] / "loop"
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    codes = search(env, N_DIVIDE * F_REF)
+    ct_start = min(32, codes["ct"] + CT_OFFSET)
+    (workdir / "codes.json").write_text(json.dumps(codes, indent=1))
+
+    vvp = compile_logic(workdir, ct_start)
+    edges = ref_edges()
+    stop = edges[-1] + 20e-9
+    spice.run(deck(env, codes, vvp, edges, stop), workdir, "loop")
+
+    table = spice.read_table(workdir / "loop.txt", COLUMNS)
+    ct_table = spice.read_table(workdir / "loop_ct.txt", ["ctn"])
+    result = figures(table, ct_table, edges, supply, vreg_nominal)
+    result["ct_locked_search"] = codes["ct"]
+    result["ct_start"] = ct_start
+
+    own = clock.process_time() - started
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = own + children.ru_utime + children.ru_stime
+    for name, value in result.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, lm.MeasureError) as error:
+        print("loop bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,90 @@
+// ----------------------------------------------------------------------------
+// loop_logic.sv  tracker and lock detect for d_cosim
+// ----------------------------------------------------------------------------
+// The d_cosim vectors are most significant bit first and follow the port
+// order below, so the instance lists its nodes as
+//   inputs  [rst_n early clk]
+//   outputs [lock loss_of_lock ct31 ct30 ... ct0]
+// The outputs are two ports because the Icarus shim of d_cosim carries at
+// most 32 bits a port (a 34-bit port hangs ngspice). Icarus keeps the
+// declared port order, so the two ports form one output vector in SPICE.
+//
+// CT_START and D come from loop_logic_params.svh, which the run writes into
+// its own folder before it compiles there:
+//   iverilog -g2012 -I. -s loop_logic -o loop_logic.vvp \
+//       rtl/tracker.sv rtl/lock_detect.sv benches/loop_logic.sv
+// A missing file stops the compile.
+
+`timescale 1ps / 1ps
+
+module loop_logic (
+    input  logic [2:0]  pins_in,
+    output logic [1:0]  pins_flag,
+    output logic [31:0] pins_ct
+);
+
+`include "loop_logic_params.svh"
+
+    logic        clk;
+    logic        rst_n;
+    logic        early;
+    logic [5:0]  ct_count;
+    logic [31:0] ct;
+    logic        decision;
+    logic        decision_early;
+    logic        at_low;
+    logic        at_high;
+    logic        lock;
+    logic        loss_of_lock;
+
+    // ------------------------------------------------------------------------
+    // Parameter range
+    // ------------------------------------------------------------------------
+
+    if (CT_START < 0 || CT_START > 32) begin : bad_ct_start
+        $error("loop_logic: CT_START is outside 0..32");
+    end
+    if (D < 1 || D > 15) begin : bad_d
+        $error("loop_logic: D is outside 1..15");
+    end
+
+    // ------------------------------------------------------------------------
+    // Pins
+    // ------------------------------------------------------------------------
+
+    assign {rst_n, early, clk} = pins_in;
+    assign pins_flag           = {lock, loss_of_lock};
+    assign pins_ct             = ct;
+
+    // ------------------------------------------------------------------------
+    // Logic, tracking from reset
+    // ------------------------------------------------------------------------
+
+    tracker #(
+        .RESET_COUNT (CT_START)
+    ) tracker (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .enable         (1'b1),
+        .early          (early),
+        .ct_start       (6'(CT_START)),
+        .d              (4'(D)),
+        .ct_count       (ct_count),
+        .ct             (ct),
+        .decision       (decision),
+        .decision_early (decision_early),
+        .at_low         (at_low),
+        .at_high        (at_high)
+    );
+
+    lock_detect lock_detect (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .enable         (1'b1),
+        .decision       (decision),
+        .decision_early (decision_early),
+        .lock           (lock),
+        .loss_of_lock   (loss_of_lock)
+    );
+
+endmodule

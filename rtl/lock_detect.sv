@@ -1,0 +1,72 @@
+// ----------------------------------------------------------------------------
+// lock_detect.sv  lock and loss-of-lock from tracker decisions
+// ----------------------------------------------------------------------------
+
+module lock_detect (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    input  logic decision,
+    input  logic decision_early,
+    output logic lock,
+    output logic loss_of_lock
+);
+
+    localparam int LOSS_RUN = 8;
+
+    logic [2:0] history;
+    logic [2:0] filled;
+    logic [3:0] run;
+
+    // ------------------------------------------------------------------------
+    // Sign changes in the last four decisions
+    // ------------------------------------------------------------------------
+    // history holds the three decisions before this one, newest in bit 0, and
+    // filled marks which of them exist since enable or reset.
+
+    logic [1:0] changes;
+    logic       same_as_last;
+    logic [3:0] run_next;
+
+    assign changes = 2'(filled[0] && (history[0] != decision_early))
+                   + 2'(filled[1] && (history[1] != history[0]))
+                   + 2'(filled[2] && (history[2] != history[1]));
+
+    assign same_as_last = filled[0] && (history[0] == decision_early);
+    assign run_next     = !same_as_last ? 4'd1
+                        : (run >= 4'(LOSS_RUN)) ? run : run + 4'd1;
+
+    // ------------------------------------------------------------------------
+    // Lock state
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            history      <= 3'b000;
+            filled       <= 3'b000;
+            run          <= 4'd0;
+            lock         <= 1'b0;
+            loss_of_lock <= 1'b0;
+        end else if (!enable) begin
+            history      <= 3'b000;
+            filled       <= 3'b000;
+            run          <= 4'd0;
+            lock         <= 1'b0;
+            loss_of_lock <= 1'b0;
+        end else begin
+            loss_of_lock <= 1'b0;
+            if (decision) begin
+                history <= {history[1:0], decision_early};
+                filled  <= {filled[1:0], 1'b1};
+                run     <= run_next;
+                if (lock && run_next >= 4'(LOSS_RUN)) begin
+                    lock         <= 1'b0;
+                    loss_of_lock <= 1'b1;
+                end else if (changes >= 2'd2) begin
+                    lock <= 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule
