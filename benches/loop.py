@@ -2,6 +2,7 @@
 # loop.py  closed-loop lock run on transistors with the logic
 # ----------------------------------------------------------------------------
 
+import argparse
 import json
 import resource
 import subprocess
@@ -14,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_measure as lm  # noqa: E402
+import models  # noqa: E402
 import spice  # noqa: E402
 from osc import search  # noqa: E402
 
@@ -39,10 +41,10 @@ RTL  = [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
         ROOT / "benches" / "loop_logic.sv"]
 
 
-def ref_edges():
+def ref_edges(cycles=REF_CYCLES):
     """Rising edges of REF: the start edge, one late edge, then regular."""
     edges = [FIRST_EDGE, FIRST_EDGE + (1.0 + REF_LATE) * T_REF]
-    while len(edges) < REF_CYCLES + 2:
+    while len(edges) < cycles + 2:
         edges.append(edges[-1] + T_REF)
     return np.array(edges)
 
@@ -93,23 +95,23 @@ Aout  [lock_d loss_d {ct}] [lock loss {ct_analog}] from_logic
 # Deck
 # ----------------------------------------------------------------------------
 
-def code_sources(prefix, width, value):
+def code_sources(prefix, width, value, active_low=False):
     lines = []
     for bit in range(width):
-        level = "{vdd}" if (value >> bit) & 1 else "0"
+        level = "{vdd}" if ((value >> bit) & 1) != active_low else "0"
         lines.append("V%s%d %s%d 0 %s" % (prefix, bit, prefix.lower(), bit, level))
     return "\n".join(lines)
 
 
-def deck(env, codes, vvp, edges, stop):
+def deck(env, header, codes, vvp, edges, stop):
     ports = " ".join(["cc%d" % i for i in range(13)] + ["cf%d" % i for i in range(6)]
                      + ["ct%d" % i for i in range(32)])
     return f"""* DAPLO closed loop, N = {N_DIVIDE}, corner {env['corner']}
-.include {env['header']}
+{header}
 .include {env['netlist']}
 .include {ROOT / 'circuits' / 'dclo.sp'}
 .include {ROOT / 'circuits' / 'daplo_analog.sp'}
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 chgtol=1e-19
 
 * Chip rail and reference
 Vdd      vdd 0 {{vdd}}
@@ -128,8 +130,8 @@ Vinj     inj_en 0 {{vdd}}
 Varm     arm 0 {{vdd}}
 Vband    band 0 {'{vdd}' if codes['band'] else '0'}
 {code_sources('N', 4, N_DIVIDE)}
-{code_sources('CC', 13, codes['cc'])}
-{code_sources('CF', 6, codes['cf'])}
+{code_sources('CC', 13, codes['cc'], active_low=True)}
+{code_sources('CF', 6, codes['cf'], active_low=True)}
 Vrst     rst_n 0 PWL(0 0 10e-9 0 10.05e-9 {{vdd}})
 {logic_lines(vvp)}
 * Analog top level
@@ -138,11 +140,11 @@ Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
 + ckout early nth daplo_analog
 Cload ckout 0 {{{LOAD_CKOUT:g}*cscale}}
 
-.tran 1n {stop:.6e} 0 5n
 .control
-run
+save v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.refl) v(lock) v(loss) i(vdd) v(early) v(xdut.vreg) v(ckout) {' '.join('v(ct%d)' % i for i in range(32))}
+tran 1n {stop:.6e} 0 5n
 wrdata loop.txt v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.refl) v(lock) v(loss) i(vdd) v(early) v(xdut.vreg) v(ckout)
-let ctn = ({' + '.join('v(ct%d)' % i for i in range(32))})/{{vdd}}
+let ctn = 32 - ({' + '.join('v(ct%d)' % i for i in range(32))})/{{vdd}}
 wrdata loop_ct.txt ctn
 .endc
 .end
@@ -169,10 +171,11 @@ def figures(table, ct_table, edges, supply, vreg_nominal):
     ref_rises = lm.crossings(time, table["ref"], supply / 2, name="ref")
     injected = lm.ref_fired(starts, ref_rises, 50e-9)
 
-    window_start = ref_rises[-WINDOW - 1]
+    window = min(WINDOW, ref_rises.size - 1)
+    window_start = ref_rises[-window - 1]
     window_stop = ref_rises[-1]
     step_pct, mean_period = lm.injection_step_pct(ends, injected, window_start, window_stop)
-    counts = lm.resets_per_ref(ends, ref_rises[-WINDOW - 1:])
+    counts = lm.resets_per_ref(ends, ref_rises[-window - 1:])
 
     lock_time, held = lm.lock_state(time, table["lock"], supply / 2, stop)
     ct_count = np.rint(ct_table["ctn"])
@@ -209,22 +212,36 @@ def figures(table, ct_table, edges, supply, vreg_nominal):
 # Main
 # ----------------------------------------------------------------------------
 
+def arguments():
+    parser = argparse.ArgumentParser(description="closed-loop lock run")
+    parser.add_argument("--ref-cycles", type=int, default=REF_CYCLES,
+                        help="compared REF cycles after the late one")
+    parser.add_argument("--codes", help="band,cc,cf,ct in place of the code search")
+    return parser.parse_args()
+
+
 def main():
     started = clock.process_time()
+    options = arguments()
     env = spice.environment()
     supply = spice.param("vdd")
     vreg_nominal = spice.param("vref")
     workdir = env["dir"] / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
 
-    codes = search(env, N_DIVIDE * F_REF)
+    if options.codes:
+        band, cc, cf, ct = (int(value) for value in options.codes.split(","))
+        codes = {"band": band, "cc": cc, "cf": cf, "ct": ct, "f": float("nan")}
+    else:
+        codes = search(env, N_DIVIDE * F_REF)
     ct_start = min(32, codes["ct"] + CT_OFFSET)
     (workdir / "codes.json").write_text(json.dumps(codes, indent=1))
 
     vvp = compile_logic(workdir, ct_start)
-    edges = ref_edges()
+    edges = ref_edges(options.ref_cycles)
     stop = edges[-1] + 20e-9
-    spice.run(deck(env, codes, vvp, edges, stop), workdir, "loop")
+    header = models.transient_header(env["header"], workdir / "models")
+    spice.run(deck(env, header, codes, vvp, edges, stop), workdir, "loop")
 
     table = spice.read_table(workdir / "loop.txt", COLUMNS)
     ct_table = spice.read_table(workdir / "loop_ct.txt", ["ctn"])
@@ -242,6 +259,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, lm.MeasureError) as error:
+    except (spice.SimulationError, lm.MeasureError, models.ModelError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

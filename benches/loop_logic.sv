@@ -4,7 +4,7 @@
 // The d_cosim vectors are most significant bit first and follow the port
 // order below, so the instance lists its nodes as
 //   inputs  [rst_n early clk]
-//   outputs [lock loss_of_lock ct31 ct30 ... ct0]
+//   outputs [lock loss_of_lock ctb31 ctb30 ... ctb0], ctb active low
 // The outputs are two ports because the Icarus shim of d_cosim carries at
 // most 32 bits a port (a 34-bit port hangs ngspice). Icarus keeps the
 // declared port order, so the two ports form one output vector in SPICE.
@@ -54,7 +54,8 @@ module loop_logic (
 
     assign {rst_n, early, clk} = pins_in;
     assign pins_flag           = {lock, loss_of_lock};
-    assign pins_ct             = ct;
+    // The array's finer inputs are active low
+    assign pins_ct             = ~ct;
 
     // ------------------------------------------------------------------------
     // Logic, tracking from reset

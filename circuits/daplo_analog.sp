@@ -6,10 +6,10 @@
 
 .subckt daplo_analog VDD VSS VREFIN EN_REG REF EN_OSC TRIAL INJ_EN ARM BAND
 + N0 N1 N2 N3
-+ CC0 CC1 CC2 CC3 CC4 CC5 CC6 CC7 CC8 CC9 CC10 CC11 CC12
-+ CF0 CF1 CF2 CF3 CF4 CF5
-+ CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15 CT16
-+ CT17 CT18 CT19 CT20 CT21 CT22 CT23 CT24 CT25 CT26 CT27 CT28 CT29 CT30 CT31
++ CCB0 CCB1 CCB2 CCB3 CCB4 CCB5 CCB6 CCB7 CCB8 CCB9 CCB10 CCB11 CCB12
++ CFB0 CFB1 CFB2 CFB3 CFB4 CFB5
++ CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 CTB8 CTB9 CTB10 CTB11 CTB12 CTB13 CTB14 CTB15 CTB16
++ CTB17 CTB18 CTB19 CTB20 CTB21 CTB22 CTB23 CTB24 CTB25 CTB26 CTB27 CTB28 CTB29 CTB30 CTB31
 + CKOUT EARLY NTH
 
 * Regulated rail
@@ -20,10 +20,10 @@ Xref      VREG VSS REF REFL ref_in
 
 * Oscillator
 Xosc      VREG VSS
-+ CC0 CC1 CC2 CC3 CC4 CC5 CC6 CC7 CC8 CC9 CC10 CC11 CC12
-+ CF0 CF1 CF2 CF3 CF4 CF5
-+ CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15 CT16
-+ CT17 CT18 CT19 CT20 CT21 CT22 CT23 CT24 CT25 CT26 CT27 CT28 CT29 CT30 CT31
++ CCB0 CCB1 CCB2 CCB3 CCB4 CCB5 CCB6 CCB7 CCB8 CCB9 CCB10 CCB11 CCB12
++ CFB0 CFB1 CFB2 CFB3 CFB4 CFB5
++ CTB0 CTB1 CTB2 CTB3 CTB4 CTB5 CTB6 CTB7 CTB8 CTB9 CTB10 CTB11 CTB12 CTB13 CTB14 CTB15 CTB16
++ CTB17 CTB18 CTB19 CTB20 CTB21 CTB22 CTB23 CTB24 CTB25 CTB26 CTB27 CTB28 CTB29 CTB30 CTB31
 + BAND PARK NTHL EN_OSC REFL SEL X CMP P PGB dclo
 
 * Divider and phase detector

@@ -1,0 +1,87 @@
+* ----------------------------------------------------------------------------
+* pulse_gen.sp  one-shot reset of the charging node
+* ----------------------------------------------------------------------------
+
+.subckt pulse_gen VREG VSS P EN_OSC HOLD X PGB
+
+* ----------------------------------------------------------------------------
+* Edge capture
+* ----------------------------------------------------------------------------
+* The reset itself (rstp) holds the NOR low, so the pulse runs its full
+* width even when the comparator drops P as soon as X falls.
+* lvt, 1 fin: drives one inverter and the delay line
+Nnor1 arm  P    VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nnor2 arm  rstp VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nnor3 nors P    VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nnor4 arm  rstp nors VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* lvt, 1 fin: one NAND input
+Nfire1 fire arm VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nfire2 fire arm VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+
+* ----------------------------------------------------------------------------
+* Width delay
+* ----------------------------------------------------------------------------
+* Four sram inverters at l=168n into 1 fF each set the width (4.2 ns at
+* tt). sram devices slow down at ss together with the sram reset device.
+Nd1n  d1   arm  VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1p  d1   arm  VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2n  d2   d1   VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2p  d2   d1   VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd3n  d3   d2   VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd3p  d3   d2   VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd4n  late d3   VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd4p  late d3   VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Cd1   d1   VSS  {1f*cscale}
+Cd2   d2   VSS  {1f*cscale}
+Cd3   d3   VSS  {1f*cscale}
+Cd4   late VSS  {1f*cscale}
+
+* ----------------------------------------------------------------------------
+* Pulse and its hold
+* ----------------------------------------------------------------------------
+* lvt, 1 fin: PGB drives the divider clock and two gates here
+Nna1  PGB  fire nand VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nna2  nand late VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nna3  PGB  fire VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nna4  PGB  late VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* lvt, 1 fin: feeds back into the NOR
+Nrp1  rstp PGB  VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nrp2  rstp PGB  VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* lvt, 1 fin: HOLD is static
+Nhb1  holdb HOLD VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nhb2  holdb HOLD VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+
+* ----------------------------------------------------------------------------
+* Reset drive
+* ----------------------------------------------------------------------------
+* rst is high while PGB is low, HOLD is high or EN_OSC is low. EN_OSC comes at
+* 0.7 V and turns its pull-up hard off when high.
+* lvt, 2 fins: raises the 16-fin reset gate within 0.1 ns
+Nr1   rst  PGB   VREG VREG pmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Nr2   rst  holdb VREG VREG pmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Nr3   rst  EN_OSC VREG VREG pmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* lvt, 2 fins in a stack of three: trailing edge within 0.3 ns
+Nr4   rst  PGB   rs1  VSS  nmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Nr5   rs1  holdb rs2  VSS  nmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Nr6   rs2  EN_OSC VSS VSS  nmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* sram, 16 fins: 2.3 kOhm at ss clears 0.4 pF to 1 % of V_trip in 4 ns, and
+* leaks 4 pA from X at tt (0.15 nA at ff)
+Nrst  X    rst   VSS  VSS  nmos_sram l=21n nfin=16 asej={16*8.9e-16} adej={16*8.9e-16} psej={16*5.4e-8} pdej={16*5.4e-8}
+
+* local wiring
+Cw_arm   arm   VSS {cwire*cscale}
+Cw_nors  nors  VSS {cwire*cscale}
+Cw_fire  fire  VSS {cwire*cscale}
+Cw_nand  nand  VSS {cwire*cscale}
+Cw_pgb   PGB   VSS {cwire*cscale}
+Cw_rstp  rstp  VSS {cwire*cscale}
+Cw_holdb holdb VSS {cwire*cscale}
+Cw_rst   rst   VSS {cwire*cscale}
+Cw_rs1   rs1   VSS {cwire*cscale}
+Cw_rs2   rs2   VSS {cwire*cscale}
+Cw_d1    d1    VSS {cwire*cscale}
+Cw_d2    d2    VSS {cwire*cscale}
+Cw_d3    d3    VSS {cwire*cscale}
+Cw_late  late  VSS {cwire*cscale}
+
+.ends pulse_gen

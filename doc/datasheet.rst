@@ -1,0 +1,106 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  DAPLO multiplying DLL datasheet
+.. ----------------------------------------------------------------------------
+
+=============================
+DAPLO sub-microwatt MDLL
+=============================
+
+1. Description
+==============
+
+DAPLO multiplies a 320 kHz reference by N = 8 to 12 for the always-on domain
+of a sensor-node chip (2.56 to 3.84 MHz, 3.2 MHz at N = 10). Its oscillator
+(DCLO) charges a node X from arrays of off-state PMOS devices and resets it
+with an NMOS when an inverter-chain comparator trips. The arrays, comparator,
+pulse generator, injection mux, divider and phase detector run on VREG, a
+0.45 V rail made by an on-chip regulator from the 0.7 V chip rail. The
+control logic runs on the reference clock at 0.7 V. Every Nth oscillator
+cycle is ended by the reference edge in place of the comparator, so the
+output phase is restarted once a reference period.
+
+The design is pre-layout on ASAP7 predictive FinFET models. Circuits are
+SPICE subcircuits for ngspice, the logic is synthesisable SystemVerilog.
+
+2. Block diagram
+================
+
+The analog top level is circuits/daplo_analog.sp. It contains the blocks
+below, one leaf subcircuit a file under circuits/.
+
+.. code-block:: text
+
+    VREFIN-50k->[ldo]--VREG 0.45 V---------------------------------------+
+    CC CF CT (0.7 V)       PARK                BAND                      |
+      -->[leak_array]----------X-------------[band_cap]                  |
+                               +-->[comparator]-CMP->[inject_mux]-P->[pulse_gen]-> reset of X
+    REF-->[ref_in]--REFL------------------------------^ SEL               | PGB
+               |                                      |                   v
+               +----------->[bbpd]<---CMP, SEL-----[divider]<-- N TRIAL INJ_EN ARM EN_OSC
+                              | EARLY                 | NTH (holds X), PARK (grounds sources)
+                   [level_up] x3 (EARLY, NTH, clock) --> logic      [out_buffer] --> CKOUT
+
+3. Pins
+=======
+
+The analog top level has the pins below. Logic-level inputs are 0.7 V CMOS
+from the control logic.
+
+==============  =========  ===================================================
+Pin             Direction  Function
+==============  =========  ===================================================
+VDD, VSS        supply     0.7 V chip rail and ground
+VREFIN          input      0.45 V chip reference, fed through 50 kOhm
+EN_REG          input      regulator enable
+REF             input      320 kHz reference clock, 0.7 V
+EN_OSC          input      oscillator enable; low holds X at ground
+TRIAL           input      trial mode (one armed REF period, then park)
+INJ_EN          input      injection of every Nth cycle by REF
+ARM             input      restart of a parked oscillator at the next REF edge
+BAND            input      band capacitor on X
+N0..N3          input      division ratio, 8 to 12
+CC0..CC12       input      coarse code, binary
+CF0..CF5        input      fine code, binary
+CT0..CT31       input      finer code, thermometer
+CKOUT           output     output clock, 0.7 V, rising at the end of each reset
+EARLY           output     phase detector result, 1 when the oscillator is fast
+NTH             output     a trial has ended and the oscillator is parked
+==============  =========  ===================================================
+
+4. Operation
+============
+
+4.1 Injection
+-------------
+
+With INJ_EN high the divider counts reset pulses modulo N, clocked by the
+trailing edge of each reset. On count N-1 it raises SEL, the mux hands the
+pulse generator REFL in place of CMP, and cycle N ends on the REF edge. When
+the oscillator is fast, X crosses V_trip before REF and waits there. The
+phase detector samples CMP AND SEL on the rising edge of REFL, so EARLY is 1
+exactly when the Nth trip came before the reference edge.
+
+The logic reads EARLY one REF edge after the phase detector and moves the
+finer code once every two REF cycles. Each decision therefore judges a code
+that was in force for a whole cycle group. Lock is declared after two sign
+changes in the last four decisions and is lost after eight decisions of one
+sign.
+
+4.2 Trials
+----------
+
+With TRIAL high and INJ_EN low, a REF-fired reset whose trailing edge finds
+ARM low parks the oscillator: NTH rises, X is held at ground and, through
+PARK, every unit source is grounded so that a fast code draws no current.
+ARM, raised by the logic after a REF edge, is sampled by the divider on the
+falling edge of REFL, restores the sources half a REF period ahead, and lets
+the next REF edge restart the oscillator from the same reset path as an
+injected cycle. Cycle N of a trial then ends on the following REF edge, and
+the phase detector samples the same signal as in injection. A trial and an
+injected cycle therefore share one start delay and one decision point.
+
+4.3 Free run
+------------
+
+With TRIAL and INJ_EN low, SEL stays low and the oscillator runs from its
+comparator alone. The code-space and supply benches use this mode.
