@@ -30,7 +30,11 @@ CT_OFFSET   = 4         # CT starts this many units above its locked value
 REF_LATE    = 0.3       # first compared REF edge late by this share of T_REF
 REF_CYCLES  = 24        # compared REF cycles after the late one
 TRACK_D     = 1         # update cycles per finer step
-FIRST_EDGE  = 1.0e-6    # REF edge that starts the oscillator
+FIRST_EDGE  = 1.5e-6    # REF edge that starts the oscillator
+SUPPLY_RAMP = 10e-9     # the run starts from zero with the rails ramping
+LOGIC_RESET = 100e-9    # end of the logic's reset
+OSC_ENABLE  = 400e-9    # EN_OSC rises, the oscillator stays parked
+REF_FALL    = 500e-9    # first falling REF edge samples ARM and INJ_EN
 WINDOW      = 8         # REF cycles at the end judged as locked
 REF_RISE    = 1.0e-9    # edges of the reference clock source
 REF_SOURCE  = 1.0e3     # its source impedance
@@ -50,8 +54,8 @@ def ref_edges(cycles=REF_CYCLES):
 
 
 def ref_pwl(edges, high):
-    """PWL of REF: high at the start, low from 5 ns, 50 % duty afterwards."""
-    points = [(0.0, high), (5e-9, high), (5e-9 + REF_RISE, 0.0)]
+    """PWL of REF: high at the start, low from REF_FALL, 50 % duty afterwards."""
+    points = [(0.0, 0.0), (SUPPLY_RAMP, high), (REF_FALL, high), (REF_FALL + REF_RISE, 0.0)]
     for edge in edges:
         points.append((edge, 0.0))
         points.append((edge + REF_RISE, high))
@@ -98,7 +102,7 @@ Aout  [lock_d loss_d {ct}] [lock loss {ct_analog}] from_logic
 def code_sources(prefix, width, value, active_low=False):
     lines = []
     for bit in range(width):
-        level = "{vdd}" if ((value >> bit) & 1) != active_low else "0"
+        level = "PWL(0 0 %g {vdd})" % SUPPLY_RAMP if ((value >> bit) & 1) != active_low else "0"
         lines.append("V%s%d %s%d 0 %s" % (prefix, bit, prefix.lower(), bit, level))
     return "\n".join(lines)
 
@@ -111,28 +115,30 @@ def deck(env, header, codes, vvp, edges, stop):
 .include {env['netlist']}
 .include {ROOT / 'circuits' / 'dclo.sp'}
 .include {ROOT / 'circuits' / 'daplo_analog.sp'}
-.option method=trap reltol=1e-4 chgtol=1e-19
+.option method=trap reltol=1e-4 chgtol=1e-19 xtrtol=7
 
 * Chip rail and reference
-Vdd      vdd 0 {{vdd}}
-Vrefin   vref_src 0 {{vref}}
+Vdd      vdd 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})
+Vrefin   vref_src 0 PWL(0 0 {SUPPLY_RAMP:g} {{vref}})
 Rrefin   vref_src vrefin 50k
+* reference route from the chip's reference, about 300 um
+Crefin   vrefin 0 {{50f*cscale}}
 
 * Reference clock through its source impedance
-Vrefclk  ref_src 0 PWL({ref_pwl(edges, 0.7)})
+Vrefclk  ref_src 0 PWL({ref_pwl(edges, spice.param('vdd'))})
 Rrefclk  ref_src ref {REF_SOURCE:g}
 
 * Logic outputs held during the run
-Ven_reg  en_reg 0 {{vdd}}
-Ven_osc  en_osc 0 PWL(0 0 2e-9 0 2.05e-9 {{vdd}})
+Ven_reg  en_reg 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})
+Ven_osc  en_osc 0 PWL(0 0 {OSC_ENABLE:g} 0 {OSC_ENABLE + 50e-12:g} {{vdd}})
 Vtrial   trial 0 0
-Vinj     inj_en 0 {{vdd}}
-Varm     arm 0 {{vdd}}
-Vband    band 0 {'{vdd}' if codes['band'] else '0'}
+Vinj     inj_en 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})
+Varm     arm 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})
+Vband    band 0 {'PWL(0 0 %g {vdd})' % SUPPLY_RAMP if codes['band'] else '0'}
 {code_sources('N', 4, N_DIVIDE)}
 {code_sources('CC', 13, codes['cc'], active_low=True)}
 {code_sources('CF', 6, codes['cf'], active_low=True)}
-Vrst     rst_n 0 PWL(0 0 10e-9 0 10.05e-9 {{vdd}})
+Vrst     rst_n 0 PWL(0 0 {LOGIC_RESET:g} 0 {LOGIC_RESET + 50e-12:g} {{vdd}})
 {logic_lines(vvp)}
 * Analog top level
 Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
@@ -142,9 +148,9 @@ Cload ckout 0 {{{LOAD_CKOUT:g}*cscale}}
 
 .control
 save v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.refl) v(lock) v(loss) i(vdd) v(early) v(xdut.vreg) v(ckout) {' '.join('v(ct%d)' % i for i in range(32))}
-tran 1n {stop:.6e} 0 5n
+tran 1n {stop:.6e} 0 5n uic
 wrdata loop.txt v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.refl) v(lock) v(loss) i(vdd) v(early) v(xdut.vreg) v(ckout)
-let ctn = 32 - ({' + '.join('v(ct%d)' % i for i in range(32))})/{{vdd}}
+let ctn = 32 - ({' + '.join('v(ct%d)' % i for i in range(32))})/{spice.param('vdd'):g}
 wrdata loop_ct.txt ctn
 .endc
 .end

@@ -40,6 +40,7 @@ Xbuf      VDD VSS CKL CKOUT out_buffer
 
 * Wire loads of the nets between blocks
 Cw_vreg   VREG   VSS {cwire*cscale}
+Cw_vrefin VREFIN VSS {cwire*cscale}
 Cw_refl   REFL   VSS {cwire*cscale}
 Cw_sel    SEL    VSS {cwire*cscale}
 Cw_nthl   NTHL   VSS {cwire*cscale}
