@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/daplo.toml
+JOBS    ?= $(shell nproc)
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
 .PHONY: all setup build loop test pytest logic signoff plots clean
@@ -41,7 +42,7 @@ build/logic/rtl.vvp: $(RTL)
 # ----------------------------------------------------------------------------
 
 loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D ref_cycles=24
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs
@@ -56,14 +57,15 @@ logic: setup
 	bash tests/logic/run.sh
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # ----------------------------------------------------------------------------
-# Plots for the datasheet (committed PNGs, made from the last signoff run)
+# Plots for the datasheet: tuning from the last signoff run, lock from make loop
 # ----------------------------------------------------------------------------
 
 plots: setup
-	$(PYTHON) doc/plots.py build/signoff doc/img
+	$(PYTHON) doc/plots.py tuning build/signoff/daplo/spec/osc/tt/tuning.csv doc/img/tuning_tt.png
+	$(PYTHON) doc/plots.py lock build/signoff/daplo.sim.loop/spec/loop/tt/loop doc/img/lock_tt.png
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ below, one leaf subcircuit a file under circuits/.
 .. code-block:: text
 
     VREFIN-50k->[ldo]--VREG 0.45 V---------------------------------------+
-    CC CF CT (0.7 V)       PARK                BAND                      |
+    CCB CFB CTB (0.7 V)    PARK                BAND                      |
       -->[leak_array]----------X-------------[band_cap]                  |
                                +-->[comparator]-CMP->[inject_mux]-P->[pulse_gen]-> reset of X
     REF-->[ref_in]--REFL------------------------------^ SEL               | PGB
@@ -59,9 +59,9 @@ INJ_EN          input      injection of every Nth cycle by REF
 ARM             input      restart of a parked oscillator at the next REF edge
 BAND            input      band capacitor on X
 N0..N3          input      division ratio, 8 to 12
-CC0..CC12       input      coarse code, binary
-CF0..CF5        input      fine code, binary
-CT0..CT31       input      finer code, thermometer
+CCB0..CCB12     input      coarse code, binary, active low
+CFB0..CFB5      input      fine code, binary, active low
+CTB0..CTB31     input      finer code, thermometer, active low
 CKOUT           output     output clock, 0.7 V, rising at the end of each reset
 EARLY           output     phase detector result, 1 when the oscillator is fast
 NTH             output     a trial has ended and the oscillator is parked
@@ -104,3 +104,35 @@ injected cycle therefore share one start delay and one decision point.
 
 With TRIAL and INJ_EN low, SEL stays low and the oscillator runs from its
 comparator alone. The code-space and supply benches use this mode.
+
+4.4 Code inputs
+---------------
+
+Each unit source of the leakage array is driven by one sram inverter fed
+straight from the 0.7 V logic, so the code inputs are active low: a low CCBk
+selects coarse bit k. A second inverter per bit would double the driver count
+of the array for no gain, and the logic drives either polarity at no cost.
+The pull-up of bit k has 2^k fins, so every bit sees the same relative drop
+and the binary weights hold to the carry of bit 12.
+
+5. Simulation
+=============
+
+Every figure in this datasheet is from ngspice 45 with the kit's BSIM-CMG
+cards. Two settings depart from the defaults, and both are needed for the
+transient runs to work at all.
+
+* The transient decks use a copy of the corner's card with gate tunnelling
+  switched off (igcmod = 0), written at run time by benches/models.py. With it
+  on, Newton runs to nan at logic edges and at the operating point. The gate
+  leakage left out is measured with the kit's cards unchanged in bench
+  ``unit``: the gate current of a deselected unit into X is at most 7.7e-4 of
+  a selected unit's current (ss), about 6 coarse LSBs of the ss code.
+* chgtol is set to 1e-19 C. The default of 1e-14 C is far above the charge of
+  a femtofarad node, so the truncation-error control never sees a comparator
+  edge and the trip falls anywhere inside one maximum step.
+
+Stacked units are drawn as single devices of twice the length, because the
+middle node of a deselected stack has no DC state that ngspice resolves. The
+lock run uses a 1 ns maximum step, because with the regulator in the loop a
+5 ns step let Newton settle on a false root at comparator trips.

@@ -108,3 +108,64 @@ A run marked *pending* does not exist yet and stands in ``signoff/pending``.
      - Ratios near 1/14 and 1/7, moved only as far as corners and mismatch
        require.
      - Rows fine_overlap and finer_overlap of bench ``osc``.
+
+4.2 Second review
+=================
+
+A second reading of the plan and the specification, by hand and without
+simulation, gave six more cases. Each was checked against the design as it
+now stands. The table keeps the case, the rule taken into the design and what
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - ID
+     - Failing case
+     - Rule
+     - Status and cover
+   * - R2-1
+     - A part started hot picks the large band; cooled by 105 C its coarse
+       code needs more than 8191, and cal_fail stops the sequencer although
+       the small band would lock.
+     - Band choice is repeated before every coarse SAR, and cal_fail is
+       raised only when every band fails.
+     - Not built yet (sequencer). Pending, with a logic-bench case of a part
+       cooled from 85 to -20 C.
+   * - R2-2
+     - Ordinary drift walks CF to a limit within a fraction of a degree, and
+       the fine and coarse SARs then run in trials, stopping CKOUT.
+     - With injection on, CC steps by one LSB and CF moves back by about one
+       coarse LSB, as CF and CT already do. Trials only for start-up and lost
+       lock.
+     - Not built yet (sequencer). Pending, with a model case of a slow
+       temperature ramp in which CKOUT never stops.
+   * - R2-3
+     - Trials judge the end of the Nth reset while injection judges the Nth
+       trip, so calibration settles off by the reset path delay, far beyond
+       the finer range at ss.
+     - The phase detector samples CMP AND SEL in both modes, and cycle N of a
+       trial is ended by the REF edge exactly as in injection.
+     - Fixed in the design (divider and bbpd). The transistor run showing
+       that a trial and an injected cycle flip at the same code is pending.
+   * - R2-4
+     - At high coarse codes one trial's jitter spans more than the fine
+       range, so the last coarse decisions are random and calibration
+       repeats.
+     - An upper bound on K in each band, from the trial noise, and trial
+       noise in the relock model.
+     - Not built yet (noise budget, model). Pending.
+   * - R2-5
+     - Reach and overlap are measured only at 2.56, 3.2 and 3.84 MHz, so a
+       hole at a major carry near 2.88 or 3.52 MHz goes unseen.
+     - Search N = 9 and N = 11 as well, and measure the step at every major
+       carry between the 2.56 and 3.84 MHz codes.
+     - Still open: bench ``osc`` searches three targets. Pending.
+   * - R2-6
+     - After standby at half the frequency, injection with SEL low on every
+       other REF edge locks at 1.6 MHz and reports lock.
+     - The first relock decisions are trials, and a REF edge with SEL low
+       counts as loss of lock.
+     - Relock is not built yet (sequencer). The lock run already requires N
+       resets in every REF cycle of its locked window. Pending.

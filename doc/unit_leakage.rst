@@ -192,3 +192,24 @@ lengths (arithmetic), a slvt 2-stack of about 315 nm gives 1/14 and one of
 about 2260 to 2340 nm gives 1/98. The final lengths are set by the code
 search of the oscillator testbench, and the mismatch rows may need a smaller
 fine ratio than these.
+
+8. As built
+-----------
+
+The first cut departs from the units above in one respect. ngspice cannot
+resolve the DC state of the middle node of a deselected 2-stack (two off
+devices and gate leakage, a few fA), and the operating point of the array then
+fails or lands on a false root. Every 2-stack is therefore drawn as one
+pmos_slvt of twice the length with the same fins: l=42n for the coarse array,
+600n for the fine array and 4200n for the finer array. The single l=42n device
+carries 1.02, 1.04 and 1.00 times the current of the 2-stack at l=21n at tt,
+ss and ff (bench ``unit``). The stacks, which average mismatch, come back with
+the mismatch runs.
+
+Bench ``osc`` at tt (schematic) measured the as-built array. The fine LSB is
+1/12.8 of a coarse LSB and the finer unit 1/6.5 of a fine LSB, which gives
+2.28 and 2.19 bits of overlap at the found codes. V_trip is 0.162 V from a DC
+sweep of the comparator, the fitted charge to the trip point is 50.1 fC
+(C_X about 309 fF), and the reset path adds 5.6 ns. The 3.2 MHz code is
+CC = 345, CF = 38, CT = 19 with the band capacitor off, below the range of
+section 4 because V_trip came out lower than 0.18 V.

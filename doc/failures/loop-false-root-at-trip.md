@@ -1,0 +1,14 @@
+# loop: false root at a comparator trip with the regulator in the loop
+
+The lock run at tt, with a 5 ns maximum step, stopped at the first or second
+comparator trip after the start (2.11 to 2.42 us) with "Timestep too small".
+The step before the failure was accepted on a false root: every node jumped
+by volts at once (VREG 30 V, X -130 V). The same deck with an ideal 0.45 V
+source in place of the regulator ran 5 us cleanly, so the regulator's VREG as
+a Newton unknown is what lets the solution run away.
+
+These did not help: gear (order 1 and 2), trap with xmu = 0.3, a 2 ns step
+(reached 3.96 us), a 1 pF filter on VREFIN, ten times the wire load on the
+regulator's inner nodes, and the regulator without its adaptive bias path.
+A 1 ns maximum step ran the same deck for 5 us cleanly, and the lock run
+uses it.
