@@ -17,13 +17,22 @@ Band choice, coarse SAR, fine SAR and finer search run on this model. Every
 found code is then run as a transient, and the measured frequency gives
 reach_error_pct. Where that run misses the target by more than 0.05 %, the
 target is corrected by the ratio of model to measured frequency and the
-search repeated, at most twice. The overlaps and the finer step are relative frequency steps computed
+search repeated, at most twice. The N = 9 and N = 11 outputs (2.88 and
+3.52 MHz) are searched and run the same way and give reach_n9_n11_error_pct.
+The overlaps and the finer step are relative frequency steps computed
 from the model at the found codes, so they rest on the measured DC currents
 and not on transient periods.
+
+carry_overlap_bits and carry_count also come from the model on the measured
+currents, not from transient runs. Every coarse carry m * 2^k - 1 -> m * 2^k
+(k >= 2) between the 2.56 and 3.84 MHz codes is judged by log2 of the fine
+span at the code below the carry over the coarse step across it, so a value
+below zero is a hole in the code space.
 """
 
 import csv
 import math
+import re
 import resource
 import sys
 import time as clock
@@ -43,6 +52,7 @@ import osc_measure as measure  # noqa: E402
 # ----------------------------------------------------------------------------
 
 TARGETS_HZ     = {"2p56": 2.56e6, "3p2": 3.2e6, "3p84": 3.84e6}
+MIDDLE_HZ      = {"2p88": 2.88e6, "3p52": 3.52e6}
 COARSE_BITS    = 13
 FINE_BITS      = 6
 FINER_UNITS    = 32
@@ -75,6 +85,11 @@ CHECK_TOL      = 0.01
 # is not left to fall anywhere inside one maximum step.
 TRAN_OPTIONS   = ".option method=trap reltol=1e-4 chgtol=1e-19"
 MAX_STEP       = 5e-9
+# ngspice can stop on "timestep too small" at a comparator trip (2.88 MHz
+# code at tt). Such a run is repeated once at a smaller maximum step, which
+# moves the time points. At 3 and 4 ns the periods of that code agree
+# within 5 ppm.
+RETRY_STEP     = 4e-9
 ENABLE_AT      = 2e-9
 PERIODS        = 3
 # The first two cycles after EN_OSC rises run up to 0.7 % short at ff while the
@@ -89,6 +104,7 @@ GUESS_CX       = 330e-15
 MODEL_TOL_PCT  = 0.05
 CORRECTIONS    = 2
 TUNING_POINTS  = 40
+CARRY_MIN_BIT  = 2
 
 
 def cpu_seconds():
@@ -191,7 +207,7 @@ def trip_deck(header, env):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_deck(header, env, codes, supply, stop):
+def oscillator_deck(header, env, codes, supply, stop, max_step=MAX_STEP):
     lines = ["* dclo free-running run",
              header,
              ".include %s" % env["netlist"],
@@ -206,7 +222,7 @@ def oscillator_deck(header, env, codes, supply, stop):
     lines.append(_dut())
     lines += [".control",
               "save v(x) v(xdut.xpulse.rst)",
-              "tran 1n %g 0 %g" % (stop, MAX_STEP),
+              "tran 1n %g 0 %g" % (stop, max_step),
               "wrdata osc.txt v(x) v(xdut.xpulse.rst)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -296,7 +312,16 @@ class Bench:
         folder = self.env["dir"] / name
         stop = ENABLE_AT + (PERIODS + SETTLE_CYCLES + 0.6) / guess_hz
         started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spice.run(oscillator_deck(self.header, self.env, codes, self.supply, stop), folder, name)
+        max_step = MAX_STEP
+        try:
+            spice.run(oscillator_deck(self.header, self.env, codes, self.supply, stop), folder, name)
+        except spice.SimulationError:
+            log = (folder / (name + ".log")).read_text(errors="replace")
+            if not re.search(r"timestep too small", log, re.IGNORECASE):
+                raise
+            max_step = RETRY_STEP
+            spice.run(oscillator_deck(self.header, self.env, codes, self.supply, stop, max_step),
+                      folder, name + "_retry")
         table = spice.read_table(folder / "osc.txt", ["x", "rst"])
         level = MEASURE_LEVEL * self.v_trip
         cycle = measure.periods(table["time"], table["x"], level, skip=SETTLE_CYCLES)
@@ -308,7 +333,7 @@ class Bench:
                 "spread_ppm": float(np.ptp(cycle) / np.mean(cycle) * 1e6),
                 "cycles": float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle)),
                 "reset_width": float(np.min(widths)), "residual": float(np.max(residuals)),
-                "steps": int(table["time"].size), "started": started}
+                "steps": int(table["time"].size), "max_step": max_step, "started": started}
 
     def transients(self, code_list):
         """Measured frequency of each code, two runs at a time."""
@@ -446,6 +471,39 @@ def code_space(model, codes):
     return fine_bits, finer_bits, finer_step
 
 
+def band_ranges(model, low, high):
+    """(band, first CC, last CC) of each band that the search uses between two codes.
+
+    When the two codes lie in different bands, each band runs to the switch
+    frequency, where band 0 needs BAND_MIN_LSB coarse LSBs.
+    """
+    if low["band"] == high["band"]:
+        return [(low["band"], low["cc"], high["cc"])]
+    switch = model(dict(START_CODES, band=0, cc=64)) * BAND_MIN_LSB / 64
+    if not (math.isfinite(switch) and switch > 0):
+        raise measure.MeasureError("probe code gave no frequency")
+    return [(low["band"], low["cc"], search_codes(model, switch, bands=(low["band"],))["cc"]),
+            (high["band"], search_codes(model, switch, bands=(high["band"],))["cc"], high["cc"])]
+
+
+def carry_overlap(model, low, high):
+    """Smallest fine overlap over the major coarse carries between two codes, and their count.
+
+    The fine span (CF from 0 to full) is taken at the code below each carry
+    and the coarse step across it at CF = 0, both with CT at mid-range, so
+    the figure falls below zero exactly where the fine array cannot bridge
+    the carry.
+    """
+    overlaps = {}
+    for band, first, last in band_ranges(model, low, high):
+        for upper in measure.carry_codes(first, last, CARRY_MIN_BIT, COARSE_BITS):
+            below = dict(START_CODES, band=band, cc=upper - 1, cf=0)
+            span = model(dict(below, cf=2 ** FINE_BITS - 1)) - model(below)
+            step = model(dict(below, cc=upper)) - model(below)
+            overlaps[(band, upper)] = measure.overlap_bits(span, [step])
+    return measure.worst(overlaps, largest=False)[1], len(overlaps)
+
+
 def write_tuning(bench, path):
     rows = [["source", "band", "cc", "cf", "ct", "f_hz"]]
     for cc in np.unique(np.round(np.geomspace(1, 2 ** COARSE_BITS - 1, TUNING_POINTS)).astype(int)):
@@ -461,7 +519,7 @@ def write_tuning(bench, path):
 
 def write_runs(bench, path):
     columns = ["band", "cc", "cf", "ct", "f_hz", "model_hz", "spread_ppm", "cycles",
-               "cpu_per_cycle_s", "reset_width_ns", "residual_mv", "steps"]
+               "cpu_per_cycle_s", "reset_width_ns", "residual_mv", "steps", "max_step_ns"]
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(columns)
@@ -471,18 +529,22 @@ def write_runs(bench, path):
                           "%.7e" % run["f"], "%.7e" % run["model_hz"], "%.1f" % run["spread_ppm"],
                           "%.2f" % run["cycles"], "%.2f" % run["cpu_per_cycle"],
                           "%.3f" % (run["reset_width"] * 1e9), "%.4f" % (run["residual"] * 1e3),
-                          run["steps"]])
+                          run["steps"], "%g" % (run["max_step"] * 1e9)])
 
 
 def main():
     env = spice.environment()
     bench = Bench(env)
     found = {label: reach(bench, target) for label, target in TARGETS_HZ.items()}
+    middle = {label: reach(bench, target) for label, target in MIDDLE_HZ.items()}
 
     errors, fine_bits, finer_bits, finer_steps = {}, {}, {}, {}
     for label, codes in found.items():
         errors[label] = measure.error_pct(codes["f"], TARGETS_HZ[label])
         fine_bits[label], finer_bits[label], finer_steps[label] = code_space(bench.model, codes)
+    middle_errors = {label: measure.error_pct(codes["f"], MIDDLE_HZ[label])
+                     for label, codes in middle.items()}
+    carry_bits, carry_count = carry_overlap(bench.model, found["2p56"], found["3p84"])
 
     # f_top comes from the model, not from a transient run
     top = bench.model({"band": 0, "cc": 2 ** COARSE_BITS - 1, "cf": 2 ** FINE_BITS - 1,
@@ -492,11 +554,14 @@ def main():
     charge, delay = bench.fits[0]
 
     print("reach_error_pct = %.5f" % measure.worst(errors, largest=True)[1])
+    print("reach_n9_n11_error_pct = %.5f" % measure.worst(middle_errors, largest=True)[1])
     print("fine_overlap_bits = %.4f" % measure.worst(fine_bits, largest=False)[1])
     print("finer_overlap_bits = %.4f" % measure.worst(finer_bits, largest=False)[1])
     print("finer_step_pct = %.5f" % measure.worst(finer_steps, largest=True)[1])
+    print("carry_overlap_bits = %.4f" % carry_bits)
+    print("carry_count = %d" % carry_count)
     print("f_top_mhz = %.4f" % (top / 1e6))
-    for label, codes in found.items():
+    for label, codes in list(found.items()) + list(middle.items()):
         for field in ("band", "cc", "cf", "ct"):
             print("%s_%s = %d" % (field, label, codes[field]))
     print("q_fc = %.4f" % (charge * 1e15))

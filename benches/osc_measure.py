@@ -181,6 +181,25 @@ def overlap_bits(span_hz, steps_hz):
     return math.log2(span / max(_positive(steps_hz, "steps")))
 
 
+def carry_codes(first, second, smallest=2, bits=13):
+    """Upper codes c of every carry c - 1 -> c with c = m * 2^k, k >= smallest.
+
+    Only carries whose two codes both lie between first and second (in
+    either order) are returned.
+    """
+    codes = []
+    for value in (first, second):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise MeasureError("coarse code must be an integer: %r" % (value,))
+        if not 0 <= value <= 2 ** bits - 1:
+            raise MeasureError("coarse code %d is outside 0 to %d" % (value, 2 ** bits - 1))
+        codes.append(int(value))
+    low, high = sorted(codes)
+    spacing = 2 ** smallest
+    start = (low // spacing + 1) * spacing
+    return list(range(start, high + 1, spacing))
+
+
 def steps_pct(frequencies_hz):
     """Largest step between neighbouring codes, in percent of the lower frequency."""
     values = _positive(frequencies_hz, "frequencies")

@@ -257,6 +257,73 @@ def test_search_takes_the_band_when_the_code_is_small():
     assert measure.error_pct(codes["f"], 2.56e6) < 0.05
 
 
+# ----------------------------------------------------------------------------
+# Coarse carries
+# ----------------------------------------------------------------------------
+
+def test_carry_codes_between_two_codes():
+    assert measure.carry_codes(3, 12) == [4, 8, 12]
+    assert measure.carry_codes(12, 3) == [4, 8, 12]
+    assert measure.carry_codes(4, 11) == [8]
+    assert measure.carry_codes(3, 16, smallest=3) == [8, 16]
+    assert len(measure.carry_codes(274, 416)) == 36
+    assert measure.carry_codes(5, 7) == []
+
+
+def test_carry_codes_reject_garbled_codes():
+    for first, second in ((-1, 12), (3, 8192), (3.0, 12), (3, None), (True, 12)):
+        with pytest.raises(measure.MeasureError):
+            measure.carry_codes(first, second)
+
+
+def weak_carry(upper):
+    """Linear oscillator whose step across the carry into upper is two coarse LSBs."""
+    linear = linear_oscillator(8000.0)
+    return lambda codes: linear(codes) + (8000.0 if codes["cc"] >= upper else 0.0)
+
+
+def code(band, cc):
+    return {"band": band, "cc": cc, "cf": 32, "ct": 16}
+
+
+def test_carry_overlap_of_the_known_oscillator():
+    import osc
+    bits, count = osc.carry_overlap(linear_oscillator(8000.0), code(0, 274), code(0, 416))
+    assert bits == pytest.approx(math.log2(63 / 14))
+    assert count == 36
+
+
+def test_carry_overlap_picks_the_weak_carry_in_both_orders():
+    import osc
+    for upper in (8, 16):
+        bits, count = osc.carry_overlap(weak_carry(upper), code(0, 5), code(0, 17))
+        assert bits == pytest.approx(math.log2(63 / 14 / 2))
+        assert count == 3
+
+
+def test_carry_overlap_spans_both_bands():
+    import osc
+    # Band switch near 2.907 MHz: band 1 holds CC 26 to 30, band 0 CC 18 to 24
+    model = linear_oscillator(140e3)
+    low, high = osc.search_codes(model, 2.56e6), osc.search_codes(model, 3.84e6)
+    assert (low["band"], low["cc"], high["band"], high["cc"]) == (1, 26, 0, 24)
+    assert osc.band_ranges(model, low, high) == [(1, 26, 30), (0, 18, 24)]
+    assert osc.carry_overlap(model, low, high) == (pytest.approx(math.log2(63 / 14)), 3)
+
+
+def test_carry_overlap_rejects_missing_or_garbled_input():
+    import osc
+    model = linear_oscillator(8000.0)
+    with pytest.raises(measure.MeasureError):
+        osc.carry_overlap(model, code(0, 5), code(0, 7))
+    with pytest.raises(measure.MeasureError):
+        osc.carry_overlap(model, code(0, 5), code(0, 9000))
+    with pytest.raises(measure.MeasureError):
+        osc.carry_overlap(lambda codes: float("nan"), code(0, 5), code(0, 17))
+    with pytest.raises(measure.MeasureError):
+        osc.carry_overlap(lambda codes: 1e6 - model(codes), code(0, 5), code(0, 17))
+
+
 # False operating points in a DC sweep
 
 def test_repair_false_point_known_answer():
