@@ -32,7 +32,9 @@ REF_CYCLES  = 24        # compared REF cycles after the late one
 TRACK_D     = 1         # update cycles per finer step
 FIRST_EDGE  = 1.5e-6    # REF edge that starts the oscillator
 SUPPLY_RAMP = 10e-9     # the run starts from zero with the rails ramping
-LOGIC_RESET = 100e-9    # end of the logic's reset
+# The logic leaves reset after the edge that starts the oscillator, so its
+# first decision reads a phase detector result of the running loop.
+LOGIC_RESET = FIRST_EDGE + T_REF / 2
 OSC_ENABLE  = 400e-9    # EN_OSC rises, the oscillator stays parked
 REF_FALL    = 500e-9    # first falling REF edge samples ARM and INJ_EN
 WINDOW      = 8         # REF cycles at the end judged as locked
@@ -201,7 +203,10 @@ def figures(table, ct_table, edges, supply, vreg_nominal):
     window_stop = ref_rises[-1]
     counts = lm.resets_per_ref(ends, ref_rises[-window - 1:])
 
-    lock_time, held = lm.lock_state(time, table["lock"], supply / 2, stop)
+    # The logic's outputs are undefined until its reset ends
+    after_reset = time > LOGIC_RESET + 10e-9
+    lock_time, held = lm.lock_state(time[after_reset], table["lock"][after_reset],
+                                    supply / 2, stop)
     ct_count = np.rint(ct_table["ctn"])
     in_window = (ct_table["time"] >= window_start) & (ct_table["time"] <= window_stop)
     ct_low, ct_high = int(ct_count[in_window].min()), int(ct_count[in_window].max())
