@@ -55,12 +55,15 @@ def lock(folder, target):
     figure, axes = plt.subplots(3, 1, figsize=(5.0, 4.6), dpi=110, sharex=True)
     axes[0].plot(counts[:, 0] * 1e6, np.rint(counts[:, 1]), drawstyle="steps-post")
     axes[0].set_ylabel("CT units")
-    axes[1].plot(resets[1:], np.diff(resets) * 1e3, ".", markersize=2)
+    periods = np.diff(resets) * 1e3
+    shown = periods < 2 * np.median(periods)
+    axes[1].plot(resets[1:][shown], periods[shown], ".", markersize=2)
     axes[1].set_ylabel("period (ns)")
     axes[2].plot(time, lock_level)
     axes[2].set_ylabel("lock (V)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("Lock run, N = 10, tt, schematic (bench loop)")
+    axes[0].set_title("Lock run, N = 10, tt, schematic (bench loop, 0 to %.1f us)"
+                      % time[-1], fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

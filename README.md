@@ -24,11 +24,56 @@ pre-layout on the ASAP7 predictive FinFET kit, simulated in ngspice.
 
 ## Results
 
-Every figure below names the run that made it and says whether it comes from
-the schematic (transistors) or the model. Only the typical corner is closed
-so far; the open items are listed in `signoff/pending`, which CI prints.
+Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
+and corner that made it, and whether it comes from the schematic
+(transistors) or from the model. All of them come from one CI run of
+`make test` on 8 cores. Only the typical corner is closed so far,
+and the closed loop has not yet been shown to lock on transistors. Everything
+not met or not built is listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | Run | Basis |
+|---|---|---|---|---|---|---|
+| Reach error at 2.56, 3.2, 3.84 MHz | <= 0.15 % | 0.009 % | no value | no value | osc | schematic, transient at the found codes |
+| Reach error at 2.88, 3.52 MHz | <= 0.15 % | 0.014 % | no value | no value | osc | schematic |
+| Fine overlap | >= 2 bits | 2.28 | no value | no value | osc | model on measured DC currents |
+| Finer overlap | >= 2 bits | 2.19 | no value | no value | osc | model on measured DC currents |
+| Overlap at every major carry | >= 2 bits | 2.28 (36 carries) | no value | no value | osc | model on measured DC currents |
+| Largest finer step | <= 0.15 % | 0.004 % | no value | no value | osc | model on measured DC currents |
+| Frequency with every unit on | stretch | 53.0 MHz | no value | no value | osc | model on measured DC currents |
+| V_trip, reset path delay, charge to trip | | 0.162 V, 5.6 ns, 50.1 fC | | | osc | schematic |
+| VREG error, 10 nA to 100 uA | <= 5 % | 0.72 % | 0.98 % | 1.45 % | ldo | schematic |
+| Line sensitivity dVREG/dVDD | <= 0.1 | 0.0036 | 0.0045 | 0.0088 | ldo | schematic |
+| Regulator quiescent power | <= 100 nW at tt | 53.9 nW | 5.0 nW | 616 nW | ldo | schematic |
+| Regulator settling after EN | <= 200 us | 0.028 us | 0.19 us | 0.009 us | ldo | schematic |
+| Regulator droop, 10 nA to 100 uA step | | 66 mV | 182 mV | 29 mV | ldo | schematic |
+| Divider and phase detector errors | 0 | 0 | 0 | 0 | blocks | schematic |
+| Divider power, N = 10, 3.2 MHz | | 4.7 nW | 3.8 nW | 18.2 nW | blocks | schematic |
+| Level shifter delay, static current | | 0.14 ns, 0.08 nA | 0.18 ns, 0.02 nA | 0.11 ns, 1.2 nA | blocks | schematic |
+| Lock at N = 10 | reached and held | not shown | not built | not built | loop | schematic |
+| Free-running frequency of the whole top at the corrected codes | | 3.19990 MHz | | | loop | schematic |
+| Injection step, analog power | <= 2 %, <= 600 nW | not measured (no lock yet) | | | loop | schematic |
+
+The CPU time of each bench at each corner comes from the same run, which
+took 20 minutes of wall time in all, 13 of them in `signoff run`. The CPU time
+a cycle of the lock run was measured in a development run of the same deck.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 217 s | stopped early | stopped early |
+| ldo | 52 s | 55 s | 54 s |
+| blocks | 415 s | 426 s | 286 s |
+| loop (4 REF cycles) | stopped at 4.63 us; about 22 s a cycle | not built | not built |
+
+The closed loop runs on transistors with the logic in d_cosim, but it has not
+locked yet. The short CI run (4 REF cycles) stops with an ngspice time-step
+failure at the first cycle whose trip waits for the REF edge, and 4 cycles
+are too short to declare lock in any case. The full 24-cycle run is
+`make loop`, about 100 CPU minutes at tt. The oscillator runs 1.6 % faster on
+the regulator than on the ideal 0.45 V rail of bench osc at the same codes, so
+the lock run first measures the free-running frequency of the whole top and
+corrects its codes (CC 339, CF 42, CT 20 at tt). The failure notes in
+`doc/failures` give the details, and `doc/img` holds the tuning curve and the
+start of the lock transient.
 
 ## Set-up and use
 

@@ -12,3 +12,11 @@ These did not help: gear (order 1 and 2), trap with xmu = 0.3, a 2 ns step
 regulator's inner nodes, and the regulator without its adaptive bias path.
 A 1 ns maximum step ran the same deck for 5 us cleanly, and the lock run
 uses it.
+
+The 1 ns step is not a full cure. The short lock run of CI (tt, codes
+corrected to 3.19990 MHz on the whole top) stopped at 4.63 us with
+"Timestep too small" at the trip of cycle N, the first one whose trip does
+not reset X because SEL is high and the late REF edge is still 0.93 us away.
+A longer run of the same deck with the logic leaving reset earlier passed the
+same point. Still open: the lock run has no retry, and no setting found so
+far runs every trip cleanly at an affordable step.
