@@ -81,8 +81,8 @@ Two commands do all set-up and run the work. Both install the Python packages
 of `requirements.txt` and check that the tools below are on the PATH.
 
 ```
-make loop     # main job: closed-loop lock run at typical (signoff sim ... loop --corner tt)
-make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml
+make loop     # main job: closed-loop lock run at typical, 24 REF cycles (about 100 CPU minutes)
+make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml (about 20 minutes on 8 cores)
 ```
 
 The project needs these tools, as installed on the ASAP7 design machines:

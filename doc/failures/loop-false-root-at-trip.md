@@ -20,3 +20,10 @@ not reset X because SEL is high and the late REF edge is still 0.93 us away.
 A longer run of the same deck with the logic leaving reset earlier passed the
 same point. Still open: the lock run has no retry, and no setting found so
 far runs every trip cleanly at an affordable step.
+
+The stop at 4.63 us is repeatable. The same deck with the phase detector
+replaced by a 1 MOhm load on its output ran past it to 5.2 us, so the switch
+of the phase detector's master latch (transparent while REFL is low, written
+through a transmission gate against an always-on keeper) when CMP rises in
+cycle N is what sets Newton off there. A latch whose feedback is clocked off
+while it is written is the next attempt.
