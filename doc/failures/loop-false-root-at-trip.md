@@ -25,5 +25,7 @@ The stop at 4.63 us is repeatable. The same deck with the phase detector
 replaced by a 1 MOhm load on its output ran past it to 5.2 us, so the switch
 of the phase detector's master latch (transparent while REFL is low, written
 through a transmission gate against an always-on keeper) when CMP rises in
-cycle N is what sets Newton off there. A latch whose feedback is clocked off
-while it is written is the next attempt.
+cycle N is what sets Newton off there. The phase detector's latches now hold
+through clocked inverters that are off while the latch is written, and the
+same deck then ran to 6.5 us with EARLY right at the late REF edge; bench
+blocks at tt still gave bbpd_errors = 0.
