@@ -49,7 +49,7 @@ not met or not built is listed in `signoff/pending`, which CI prints.
 | Divider and phase detector errors | 0 | 0 | 0 | 0 | blocks | schematic |
 | Divider power, N = 10, 3.2 MHz | | 4.7 nW | 3.8 nW | 18.2 nW | blocks | schematic |
 | Level shifter delay, static current | | 0.14 ns, 0.08 nA | 0.18 ns, 0.02 nA | 0.11 ns, 1.2 nA | blocks | schematic |
-| Lock at N = 10 | reached and held | not shown | not built | not built | loop | schematic |
+| Lock at N = 10 | reached and held | not shown (run stopped at 34.3 us, CT 25 to 18 to 20) | not built | not built | loop, 24 cycles | schematic |
 | Free-running frequency of the whole top at the corrected codes | | 3.19990 MHz | | | loop | schematic |
 | Injection step, analog power | <= 2 %, <= 600 nW | not measured (no lock yet) | | | loop | schematic |
 
@@ -65,15 +65,17 @@ a cycle of the lock run was measured in a development run of the same deck.
 | loop (4 REF cycles) | stopped at 4.63 us; about 22 s a cycle | not built | not built |
 
 The closed loop runs on transistors with the logic in d_cosim, but it has not
-locked yet. The short CI run (4 REF cycles) stops with an ngspice time-step
-failure at the first cycle whose trip waits for the REF edge, and 4 cycles
-are too short to declare lock in any case. The full 24-cycle run is
-`make loop`, about 100 CPU minutes at tt. The oscillator runs 1.6 % faster on
-the regulator than on the ideal 0.45 V rail of bench osc at the same codes, so
-the lock run first measures the free-running frequency of the whole top and
-corrects its codes (CC 339, CF 42, CT 20 at tt). The failure notes in
-`doc/failures` give the details, and `doc/img` holds the tuning curve and the
-start of the lock transient.
+been shown to lock yet. A 24-cycle run at tt (`signoff sim ... loop -D
+ref_cycles=24`, made before the phase detector's latches were changed) ran
+34.3 us before an ngspice time-step failure stopped it. In that time the
+tracker stepped CT from 25 down to 18 while EARLY read fast, and back up to
+20 once it read slow: every decision had the right sign, but lock was not yet
+declared (doc/img/lock_tt.png). The full run is `make loop`, about 100 CPU
+minutes at tt. The oscillator runs 1.6 % faster on the regulator than on the
+ideal 0.45 V rail of bench osc at the same codes, so the lock run first
+measures the free-running frequency of the whole top and corrects its codes
+(CC 339, CF 42, CT 20 at tt). The failure notes in `doc/failures` give the
+details, and `doc/img` holds the tuning curve and the lock transient.
 
 ## Set-up and use
 

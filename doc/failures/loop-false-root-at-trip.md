@@ -29,3 +29,7 @@ cycle N is what sets Newton off there. The phase detector's latches now hold
 through clocked inverters that are off while the latch is written, and the
 same deck then ran to 6.5 us with EARLY right at the late REF edge; bench
 blocks at tt still gave bbpd_errors = 0.
+
+A 24-cycle lock run started before that change (logic leaving reset at
+100 ns) ran to 34.3 us and then stopped the same way, so the new latches have
+not yet been through a whole lock run.
