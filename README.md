@@ -53,16 +53,16 @@ not met or not built is listed in `signoff/pending`, which CI prints.
 | Free-running frequency of the whole top at the corrected codes | | 3.19990 MHz | | | loop | schematic |
 | Injection step, analog power | <= 2 %, <= 600 nW | not measured (no lock yet) | | | loop | schematic |
 
-The CPU time of each bench at each corner comes from the same run, which
-took 20 minutes of wall time in all, 13 of them in `signoff run`. The CPU time
+The CPU time of each bench at each corner comes from the last CI run, which
+took about 21 minutes of wall time in all, 16 of them in `signoff run`. The CPU time
 a cycle of the lock run was measured in a development run of the same deck.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 217 s | stopped early | stopped early |
-| ldo | 52 s | 55 s | 54 s |
-| blocks | 415 s | 426 s | 286 s |
-| loop (4 REF cycles) | stopped at 4.63 us; about 22 s a cycle | not built | not built |
+| osc | 255 s | stopped early | stopped early |
+| ldo | 74 s | 70 s | 71 s |
+| blocks | 392 s | 398 s | 283 s |
+| loop (4 REF cycles) | stopped at 9.94 us; about 22 s a cycle | not built | not built |
 
 The closed loop runs on transistors with the logic in d_cosim, but it has not
 been shown to lock yet. A 24-cycle run at tt (`signoff sim ... loop -D

@@ -33,3 +33,7 @@ blocks at tt still gave bbpd_errors = 0.
 A 24-cycle lock run started before that change (logic leaving reset at
 100 ns) ran to 34.3 us and then stopped the same way, so the new latches have
 not yet been through a whole lock run.
+
+With the new latches the short CI lock run passed 4.63 us and stopped later,
+at 9.94 us, again on "timestep too small" (trouble reported at the BAND
+source's branch). That stop is not understood yet.
