@@ -14,6 +14,24 @@ class SimulationError(RuntimeError):
     pass
 
 
+# ----------------------------------------------------------------------------
+# Transient settings
+# ----------------------------------------------------------------------------
+# OSDI devices carry no convergence test of their own, so Newton can accept a
+# false root at a fast edge. These settings ran the whole lock deck at tt
+# where the older ones stopped.
+#   method=trap  no numerical damping of the ramp on X
+#   reltol=1e-4  0.01 % of a period, far below one finer step
+#   chgtol=1e-18 charge error of 1 aC, 2e-5 of the charge to trip
+#   rshunt=1e15  gives stack nodes a DC slope, about 0.45 fA a node at 0.45 V
+#   xtrtol=7     keeps trtol at 7 when XSPICE devices are present
+TRANSIENT_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7"
+MAX_STEP          = 1e-9
+
+# A node that leaves its rails by more than this has run onto a false root
+RAIL_MARGIN       = 0.05
+
+
 # Lines that void a run even when ngspice exits with status 0
 FATAL_PATTERNS = [
     r"timestep too small",
@@ -105,3 +123,29 @@ def measured(log, name):
     if not match:
         raise SimulationError("no value for %s in the log" % name)
     return float(match.group(1))
+
+
+def rail_extremes(table, nodes):
+    """Lowest and highest value of each node over a transient."""
+    extremes = {}
+    for node in nodes:
+        if node not in table:
+            raise SimulationError("no waveform of %s for the rail check" % node)
+        values = np.asarray(table[node], dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise SimulationError("waveform of %s is empty or not finite" % node)
+        extremes[node] = (float(values.min()), float(values.max()))
+    return extremes
+
+
+def check_rails(table, nodes, low, high, margin=RAIL_MARGIN):
+    """Fail when a node leaves low - margin .. high + margin.
+
+    Returns the extremes so that the bench can print them.
+    """
+    extremes = rail_extremes(table, nodes)
+    for node, (lowest, highest) in extremes.items():
+        if lowest < low - margin or highest > high + margin:
+            raise SimulationError("%s ran from %.4g V to %.4g V, outside %.3g to %.3g V"
+                                  % (node, lowest, highest, low, high))
+    return extremes
