@@ -1,0 +1,610 @@
+// ----------------------------------------------------------------------------
+// sequencer.sv  start-up, calibration, relock and standby sequencer
+// ----------------------------------------------------------------------------
+
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        standby,
+    input  logic        early,
+    input  logic        missed_nth,
+    input  logic        n_written,
+
+    input  logic [7:0]  wait_cycles,
+    input  logic [3:0]  r_units,
+    input  logic [4:0]  q_units,
+    input  logic [4:0]  loss_run,
+
+    input  logic [5:0]  ct_count,
+    input  logic        decision,
+    input  logic        decision_early,
+    input  logic        at_low,
+    input  logic        at_high,
+    input  logic        lock_found,
+
+    output logic        en_reg,
+    output logic        en_osc,
+    output logic        trial,
+    output logic        inj_en,
+    output logic        arm,
+    output logic        band,
+    output logic [12:0] cc,
+    output logic [5:0]  cf,
+    output logic [5:0]  ct_value,
+
+    output logic        track_enable,
+    output logic [5:0]  ct_start,
+    output logic        lock_enable,
+
+    output logic        lock,
+    output logic        loss_of_lock,
+    output logic        cal_fail,
+    output logic [3:0]  state_code
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        OFF    = 4'd0,
+        WAIT   = 4'd1,
+        BAND   = 4'd2,
+        COARSE = 4'd3,
+        FINE   = 4'd4,
+        SEARCH = 4'd5,
+        PROBE  = 4'd6,
+        TRACK  = 4'd7,
+        STEP   = 4'd8,
+        FAIL   = 4'd9
+    } state_t;
+
+    localparam logic [12:0] CC_RESET     = 13'd4096;
+    localparam logic [12:0] CC_MAX       = 13'd8191;
+    localparam logic [5:0]  CF_MID       = 6'd32;
+    localparam logic [5:0]  CF_MAX       = 6'd63;
+    localparam logic [5:0]  CF_HALF      = 6'd32;
+    localparam logic [5:0]  CF_EDGE      = 6'd8;
+    localparam logic [5:0]  CT_MID       = 6'd16;
+    localparam logic [5:0]  CT_HALF      = 6'd8;
+    localparam logic [5:0]  CT_LOW       = 6'd12;
+    localparam logic [5:0]  CT_HIGH      = 6'd20;
+    localparam logic [5:0]  CT_TOP       = 6'd32;
+
+    // Band trial codes. The large band (BAND high) is kept when it is still
+    // fast at three quarters of the coarse range, and the small band when it
+    // is slow at one sixteenth, so either choice leaves room for the coarse
+    // SAR and for drift.
+    localparam logic [12:0] BAND_LARGE_CC = 13'd6144;
+    localparam logic [12:0] BAND_SMALL_CC = 13'd512;
+
+    // Trial phases
+    localparam logic [1:0] SETUP  = 2'd0;
+    localparam logic [1:0] ARMED  = 2'd1;
+    localparam logic [1:0] RUN    = 2'd2;
+    localparam logic [1:0] DECIDE = 2'd3;
+
+    state_t      state;
+    logic [1:0]  phase;
+    logic [1:0]  substep;
+    logic [7:0]  wait_count;
+    logic [12:0] bit_mask;
+    logic [5:0]  probe_ct;
+    logic [5:0]  search_base;
+    logic [2:0]  search_code;
+    logic        use_tracker;
+    logic        calibrated;
+    logic        after_coarse;
+    logic [1:0]  bands_tried;
+    logic        first_early;
+    logic [4:0]  run;
+    logic        last_sign;
+    logic        have_sign;
+
+    assign state_code = state;
+    assign ct_start   = probe_ct;
+    assign ct_value   = use_tracker ? ct_count : probe_ct;
+
+    // ------------------------------------------------------------------------
+    // Successive approximation steps
+    // ------------------------------------------------------------------------
+
+    logic [12:0] coarse_first, coarse_next, coarse_mask;
+    logic        coarse_last, coarse_floor, coarse_ceiling;
+    logic [5:0]  fine_first, fine_next, fine_mask;
+    logic        fine_last, fine_floor, fine_ceiling;
+    logic [2:0]  search_first, search_next, search_mask;
+    logic        search_last, search_floor, search_ceiling;
+
+    sar #(.WIDTH(13)) coarse_sar (
+        .code       (cc),
+        .bit_mask   (bit_mask),
+        .early      (early),
+        .first_code (coarse_first),
+        .next_code  (coarse_next),
+        .next_mask  (coarse_mask),
+        .last       (coarse_last),
+        .at_floor   (coarse_floor),
+        .at_ceiling (coarse_ceiling)
+    );
+
+    sar #(.WIDTH(6)) fine_sar (
+        .code       (cf),
+        .bit_mask   (bit_mask[5:0]),
+        .early      (early),
+        .first_code (fine_first),
+        .next_code  (fine_next),
+        .next_mask  (fine_mask),
+        .last       (fine_last),
+        .at_floor   (fine_floor),
+        .at_ceiling (fine_ceiling)
+    );
+
+    sar #(.WIDTH(3)) search_sar (
+        .code       (search_code),
+        .bit_mask   (bit_mask[2:0]),
+        .early      (early),
+        .first_code (search_first),
+        .next_code  (search_next),
+        .next_mask  (search_mask),
+        .last       (search_last),
+        .at_floor   (search_floor),
+        .at_ceiling (search_ceiling)
+    );
+
+    // ------------------------------------------------------------------------
+    // Steps of the fine code with injection on
+    // ------------------------------------------------------------------------
+    // At the end of the finer range CF moves one LSB toward the drift and CT
+    // moves back by R. Once CF comes within CF_EDGE of a limit, CC takes one
+    // LSB as well and CF moves back by Q.
+
+    logic        step_down;
+    logic        step_possible;
+    logic [5:0]  cf_stepped;
+    logic [5:0]  cf_target;
+    logic [12:0] cc_target;
+    logic [5:0]  ct_target;
+
+    always_comb begin
+        step_possible = step_down ? (cf != 6'd0) : (cf != CF_MAX);
+        cf_stepped    = step_down ? cf - 6'd1 : cf + 6'd1;
+        cf_target     = cf_stepped;
+        cc_target     = cc;
+        if (step_down && cf_stepped < CF_EDGE && cc != 13'd0) begin
+            cc_target = cc - 13'd1;
+            cf_target = cf_stepped + 6'(q_units);
+        end else if (!step_down && cf_stepped > CF_MAX - CF_EDGE && cc != CC_MAX) begin
+            cc_target = cc + 13'd1;
+            cf_target = cf_stepped - 6'(q_units);
+        end
+        if (step_down)
+            ct_target = (ct_count + 6'(r_units) > CT_TOP) ? CT_TOP : ct_count + 6'(r_units);
+        else
+            ct_target = (ct_count < 6'(r_units)) ? 6'd0 : ct_count - 6'(r_units);
+    end
+
+    // ------------------------------------------------------------------------
+    // Tracking decisions
+    // ------------------------------------------------------------------------
+
+    logic       centred;
+    logic       want_step;
+    logic [4:0] run_next;
+    logic       lost;
+
+    assign centred   = (ct_count >= CT_LOW) && (ct_count <= CT_HIGH);
+    assign want_step = use_tracker && (at_low || at_high);
+    assign step_down = standby ? (ct_count < CT_LOW) : at_low;
+
+    assign run_next = !(have_sign && last_sign == decision_early) ? 5'd1
+                    : (run == 5'd31) ? run : run + 5'd1;
+
+    assign lost = use_tracker && lock
+               && ((decision && run_next >= loss_run) || missed_nth);
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= OFF;
+            phase        <= SETUP;
+            substep      <= 2'd0;
+            wait_count   <= 8'd0;
+            bit_mask     <= 13'd0;
+            probe_ct     <= CT_MID;
+            search_base  <= CT_MID;
+            search_code  <= 3'd0;
+            use_tracker  <= 1'b0;
+            calibrated   <= 1'b0;
+            after_coarse <= 1'b0;
+            bands_tried  <= 2'b00;
+            first_early  <= 1'b0;
+            run          <= 5'd0;
+            last_sign    <= 1'b0;
+            have_sign    <= 1'b0;
+            en_reg       <= 1'b0;
+            en_osc       <= 1'b0;
+            trial        <= 1'b0;
+            inj_en       <= 1'b0;
+            arm          <= 1'b0;
+            band         <= 1'b0;
+            cc           <= CC_RESET;
+            cf           <= CF_MID;
+            track_enable <= 1'b0;
+            lock_enable  <= 1'b0;
+            lock         <= 1'b0;
+            loss_of_lock <= 1'b0;
+            cal_fail     <= 1'b0;
+        end else begin
+            loss_of_lock <= 1'b0;
+
+            // Trial phases run on their own, the states act in SETUP and DECIDE
+            if (trial) begin
+                if (phase == ARMED) begin
+                    arm   <= 1'b0;
+                    phase <= RUN;
+                end else if (phase == RUN) begin
+                    phase <= DECIDE;
+                end
+            end
+
+            case (state)
+
+                // ------------------------------------------------------------
+                // Standby and regulator wait
+                // ------------------------------------------------------------
+
+                OFF: begin
+                    if (n_written)
+                        calibrated <= 1'b0;
+                    if (!standby) begin
+                        en_reg     <= 1'b1;
+                        wait_count <= 8'd0;
+                        state      <= WAIT;
+                    end
+                end
+
+                WAIT: begin
+                    if (n_written)
+                        calibrated <= 1'b0;
+                    if (standby) begin
+                        en_reg <= 1'b0;
+                        state  <= OFF;
+                    end else if (wait_count >= wait_cycles) begin
+                        en_osc <= 1'b1;
+                        trial  <= 1'b1;
+                        phase  <= SETUP;
+                        if (calibrated && !n_written)
+                            state <= PROBE;
+                        else
+                            state <= BAND;
+                    end else begin
+                        wait_count <= wait_count + 8'd1;
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Band choice
+                // ------------------------------------------------------------
+
+                BAND: begin
+                    if (phase == SETUP) begin
+                        band        <= 1'b1;
+                        cc          <= BAND_LARGE_CC;
+                        cf          <= CF_MID;
+                        probe_ct    <= CT_MID;
+                        bands_tried <= 2'b00;
+                        substep     <= 2'd0;
+                        arm         <= 1'b1;
+                        phase       <= ARMED;
+                    end else if (phase == DECIDE) begin
+                        if (substep == 2'd0 && early) begin
+                            band    <= 1'b0;
+                            cc      <= BAND_SMALL_CC;
+                            substep <= 2'd1;
+                            arm     <= 1'b1;
+                            phase   <= ARMED;
+                        end else begin
+                            // Slow in the large band, or fast in the small one
+                            band  <= (substep == 2'd0) ? 1'b0 : early;
+                            phase <= SETUP;
+                            state <= COARSE;
+                        end
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Coarse SAR
+                // ------------------------------------------------------------
+
+                COARSE: begin
+                    if (phase == SETUP) begin
+                        cc       <= coarse_first;
+                        cf       <= CF_MID;
+                        probe_ct <= CT_MID;
+                        bit_mask <= coarse_first;
+                        arm      <= 1'b1;
+                        phase    <= ARMED;
+                    end else if (phase == DECIDE) begin
+                        cc       <= coarse_next;
+                        bit_mask <= coarse_mask;
+                        if (!coarse_last) begin
+                            arm   <= 1'b1;
+                            phase <= ARMED;
+                        end else if (coarse_floor || coarse_ceiling) begin
+                            // This band cannot reach the target
+                            bands_tried <= bands_tried | (band ? 2'b10 : 2'b01);
+                            phase       <= SETUP;
+                            if (bands_tried[!band]) begin
+                                en_osc   <= 1'b0;
+                                trial    <= 1'b0;
+                                cal_fail <= 1'b1;
+                                state    <= FAIL;
+                            end else begin
+                                band  <= !band;
+                                state <= COARSE;
+                            end
+                        end else begin
+                            after_coarse <= 1'b1;
+                            phase        <= SETUP;
+                            state        <= FINE;
+                        end
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Fine SAR
+                // ------------------------------------------------------------
+
+                FINE: begin
+                    if (phase == SETUP) begin
+                        cf       <= fine_first;
+                        probe_ct <= CT_MID;
+                        bit_mask <= 13'(fine_first);
+                        arm      <= 1'b1;
+                        phase    <= ARMED;
+                    end else if (phase == DECIDE) begin
+                        cf       <= fine_next;
+                        bit_mask <= 13'(fine_mask);
+                        if (!fine_last) begin
+                            arm   <= 1'b1;
+                            phase <= ARMED;
+                        end else if ((fine_floor || fine_ceiling) && after_coarse) begin
+                            // Right after a coarse SAR this can only be a band
+                            // that does not reach, so the other band is tried.
+                            bands_tried <= bands_tried | (band ? 2'b10 : 2'b01);
+                            phase       <= SETUP;
+                            if (bands_tried[!band]) begin
+                                en_osc   <= 1'b0;
+                                trial    <= 1'b0;
+                                cal_fail <= 1'b1;
+                                state    <= FAIL;
+                            end else begin
+                                band  <= !band;
+                                state <= COARSE;
+                            end
+                        end else if (fine_floor || fine_ceiling) begin
+                            phase <= SETUP;
+                            state <= BAND;
+                        end else begin
+                            search_base <= CT_MID;
+                            phase       <= SETUP;
+                            state       <= SEARCH;
+                        end
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Binary search of CT
+                // ------------------------------------------------------------
+
+                SEARCH: begin
+                    if (phase == SETUP) begin
+                        search_code <= search_first;
+                        probe_ct    <= search_base + 6'(search_first);
+                        bit_mask    <= 13'(search_first);
+                        arm         <= 1'b1;
+                        phase       <= ARMED;
+                    end else if (phase == DECIDE) begin
+                        search_code <= search_next;
+                        probe_ct    <= search_base + 6'(search_next);
+                        bit_mask    <= 13'(search_mask);
+                        if (!search_last) begin
+                            arm   <= 1'b1;
+                            phase <= ARMED;
+                        end else begin
+                            trial        <= 1'b0;
+                            inj_en       <= 1'b1;
+                            track_enable <= 1'b1;
+                            lock_enable  <= 1'b1;
+                            calibrated   <= 1'b1;
+                            after_coarse <= 1'b0;
+                            have_sign    <= 1'b0;
+                            run          <= 5'd0;
+                            phase        <= SETUP;
+                            state        <= TRACK;
+                        end
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Relock probes
+                // ------------------------------------------------------------
+                // The stored codes at CT = 16 give the first sign, then half
+                // the finer range and half the fine range are probed toward
+                // it. A flipped sign says which search is enough.
+
+                PROBE: begin
+                    if (phase == SETUP) begin
+                        probe_ct <= CT_MID;
+                        substep  <= 2'd0;
+                        arm      <= 1'b1;
+                        phase    <= ARMED;
+                    end else if (phase == DECIDE) begin
+                        case (substep)
+                            2'd0: begin
+                                first_early <= early;
+                                probe_ct    <= early ? CT_MID - CT_HALF : CT_MID + CT_HALF;
+                                substep     <= 2'd1;
+                                arm         <= 1'b1;
+                                phase       <= ARMED;
+                            end
+                            2'd1: begin
+                                if (early != first_early) begin
+                                    search_base <= first_early ? CT_MID - CT_HALF : CT_MID;
+                                    phase       <= SETUP;
+                                    state       <= SEARCH;
+                                end else begin
+                                    probe_ct <= CT_MID;
+                                    if (first_early)
+                                        cf <= (cf < CF_HALF) ? 6'd0 : cf - CF_HALF;
+                                    else
+                                        cf <= (cf > CF_MAX - CF_HALF) ? CF_MAX : cf + CF_HALF;
+                                    substep <= 2'd2;
+                                    arm     <= 1'b1;
+                                    phase   <= ARMED;
+                                end
+                            end
+                            default: begin
+                                after_coarse <= 1'b0;
+                                phase        <= SETUP;
+                                if (early != first_early)
+                                    state <= FINE;
+                                else
+                                    state <= BAND;
+                            end
+                        endcase
+                    end
+                end
+
+                // ------------------------------------------------------------
+                // Tracking with injection on
+                // ------------------------------------------------------------
+
+                TRACK: begin
+                    use_tracker <= track_enable;
+                    if (use_tracker && decision) begin
+                        run       <= run_next;
+                        last_sign <= decision_early;
+                        have_sign <= 1'b1;
+                    end
+                    if (lock_found && use_tracker)
+                        lock <= 1'b1;
+
+                    if (lost) begin
+                        loss_of_lock <= 1'b1;
+                        lock         <= 1'b0;
+                        inj_en       <= 1'b0;
+                        trial        <= 1'b1;
+                        track_enable <= 1'b0;
+                        use_tracker  <= 1'b0;
+                        lock_enable  <= 1'b0;
+                        probe_ct     <= CT_MID;
+                        phase        <= SETUP;
+                        state        <= PROBE;
+                    end else if (use_tracker && standby && centred) begin
+                        en_reg       <= 1'b0;
+                        en_osc       <= 1'b0;
+                        inj_en       <= 1'b0;
+                        track_enable <= 1'b0;
+                        use_tracker  <= 1'b0;
+                        lock_enable  <= 1'b0;
+                        lock         <= 1'b0;
+                        probe_ct     <= CT_MID;
+                        state        <= OFF;
+                    end else if (use_tracker && (want_step || standby)) begin
+                        if (step_possible) begin
+                            // CF, CC and CT change together at this edge, and
+                            // the tracker reloads CT two edges later
+                            cc           <= cc_target;
+                            cf           <= cf_target;
+                            probe_ct     <= ct_target;
+                            track_enable <= 1'b0;
+                            use_tracker  <= 1'b0;
+                            state        <= STEP;
+                        end else if (standby) begin
+                            en_reg       <= 1'b0;
+                            en_osc       <= 1'b0;
+                            inj_en       <= 1'b0;
+                            track_enable <= 1'b0;
+                            use_tracker  <= 1'b0;
+                            lock_enable  <= 1'b0;
+                            lock         <= 1'b0;
+                            probe_ct     <= CT_MID;
+                            state        <= OFF;
+                        end else begin
+                            // CF and CC are both at a limit, so the fine
+                            // SAR runs again in trials
+                            inj_en       <= 1'b0;
+                            trial        <= 1'b1;
+                            track_enable <= 1'b0;
+                            use_tracker  <= 1'b0;
+                            lock_enable  <= 1'b0;
+                            lock         <= 1'b0;
+                            probe_ct     <= CT_MID;
+                            after_coarse <= 1'b0;
+                            phase        <= SETUP;
+                            state        <= FINE;
+                        end
+                    end
+                end
+
+                STEP: begin
+                    track_enable <= 1'b1;
+                    state        <= TRACK;
+                end
+
+                // ------------------------------------------------------------
+                // Calibration failure
+                // ------------------------------------------------------------
+
+                FAIL: ;
+
+                default: state <= OFF;
+
+            endcase
+
+            // ----------------------------------------------------------------
+            // Requests that override the sequence
+            // ----------------------------------------------------------------
+            // Standby in trials keeps the codes, and the relock probes find
+            // out later whether they still hold. Tracking leaves through the
+            // recentring steps above instead.
+
+            if (n_written && state != OFF && state != WAIT) begin
+                en_osc       <= 1'b1;
+                trial        <= 1'b1;
+                inj_en       <= 1'b0;
+                arm          <= 1'b0;
+                track_enable <= 1'b0;
+                use_tracker  <= 1'b0;
+                lock_enable  <= 1'b0;
+                lock         <= 1'b0;
+                cal_fail     <= 1'b0;
+                calibrated   <= 1'b0;
+                probe_ct     <= CT_MID;
+                phase        <= SETUP;
+                state        <= BAND;
+            end else if (standby && state != OFF && state != WAIT
+                         && state != TRACK && state != STEP) begin
+                en_reg       <= 1'b0;
+                en_osc       <= 1'b0;
+                trial        <= 1'b0;
+                inj_en       <= 1'b0;
+                arm          <= 1'b0;
+                track_enable <= 1'b0;
+                use_tracker  <= 1'b0;
+                lock_enable  <= 1'b0;
+                lock         <= 1'b0;
+                cal_fail     <= 1'b0;
+                probe_ct     <= CT_MID;
+                state        <= OFF;
+            end
+        end
+    end
+
+endmodule
