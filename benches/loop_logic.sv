@@ -4,10 +4,11 @@
 // The d_cosim vectors are most significant bit first and follow the port
 // order below, so the instance lists its nodes as
 //   inputs  [rst_n early clk]
-//   outputs [lock loss_of_lock ctb31 ctb30 ... ctb0], ctb active low
-// The outputs are two ports because the Icarus shim of d_cosim carries at
+//   outputs [lock loss_of_lock ctb31 .. ctb0 decision decision_early
+//            early_held tick], ctb active low
+// The outputs are three ports because the Icarus shim of d_cosim carries at
 // most 32 bits a port (a 34-bit port hangs ngspice). Icarus keeps the
-// declared port order, so the two ports form one output vector in SPICE.
+// declared port order, so the ports form one output vector in SPICE.
 //
 // CT_START and D come from loop_logic_params.svh, which the run writes into
 // its own folder before it compiles there:
@@ -20,7 +21,8 @@
 module loop_logic (
     input  logic [2:0]  pins_in,
     output logic [1:0]  pins_flag,
-    output logic [31:0] pins_ct
+    output logic [31:0] pins_ct,
+    output logic [3:0]  pins_track
 );
 
 `include "loop_logic_params.svh"
@@ -28,6 +30,8 @@ module loop_logic (
     logic        clk;
     logic        rst_n;
     logic        early;
+    logic        early_held;
+    logic        tick;
     logic [5:0]  ct_count;
     logic [31:0] ct;
     logic        decision;
@@ -56,6 +60,29 @@ module loop_logic (
     assign pins_flag           = {lock, loss_of_lock};
     // The array's finer inputs are active low
     assign pins_ct             = ~ct;
+    assign pins_track          = {decision, decision_early, early_held, tick};
+
+    // ------------------------------------------------------------------------
+    // EARLY sampled half a REF period after the phase detector writes it
+    // ------------------------------------------------------------------------
+    // The phase detector writes EARLY just after the REF rising edge, so the
+    // tracker reads it through a flop on the falling edge. At rise k+1 the
+    // tracker still sees the result written at rise k.
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            early_held <= 1'b0;
+        else
+            early_held <= early;
+    end
+
+    // Toggles once a tracker clock, so a bench can count clocks
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            tick <= 1'b0;
+        else
+            tick <= !tick;
+    end
 
     // ------------------------------------------------------------------------
     // Logic, tracking from reset
@@ -67,7 +94,7 @@ module loop_logic (
         .clk            (clk),
         .rst_n          (rst_n),
         .enable         (1'b1),
-        .early          (early),
+        .early          (early_held),
         .ct_start       (6'(CT_START)),
         .d              (4'(D)),
         .ct_count       (ct_count),

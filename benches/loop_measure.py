@@ -126,3 +126,155 @@ def mean_power(time, current, supply, start, stop):
     drawn = -np.interp(grid, time, current) * supply
     energy = np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(grid))
     return float(energy / (stop - start))
+
+
+# ----------------------------------------------------------------------------
+# Result file
+# ----------------------------------------------------------------------------
+
+def read_named_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The header must hold the time column and then exactly the given vector
+    names in that order.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError("%s: %s" % (path, error)) from None
+    if header[1:] != list(names):
+        raise MeasureError("%s: columns %s, expected %s" % (path, header[1:], list(names)))
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        raise MeasureError("%s: %d rows of %d columns" % (path, data.shape[0], data.shape[1]))
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, index + 1]
+    _checked(table["time"], table[names[0]], str(path))
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Tracker
+# ----------------------------------------------------------------------------
+
+def toggles(time, value, threshold, name="signal"):
+    """Number of rising and falling crossings of a logic waveform."""
+    rises = crossings(time, value, threshold, rising=True, name=name)
+    falls = crossings(time, value, threshold, rising=False, name=name)
+    return int(rises.size + falls.size)
+
+
+def code_steps(time, count):
+    """(time, new code) of every change of a thermometer count.
+
+    count is the decoded code as a float. A value more than 0.1 from an
+    integer is taken as a bus in transition and skipped.
+    """
+    time, count = _checked(time, count, "code")
+    whole = np.rint(count)
+    settled = np.abs(count - whole) < 0.1
+    time, whole = time[settled], whole[settled]
+    if time.size < 2:
+        raise MeasureError("code never settles")
+    index = np.nonzero(np.diff(whole) != 0)[0] + 1
+    return [(float(time[i]), int(whole[i])) for i in index]
+
+
+def step_spacing(step_times, ref_edges):
+    """Spacing of code steps in REF periods, each step taken at the REF edge before it."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise MeasureError("fewer than two REF edges")
+    index = [int(np.searchsorted(ref_edges, time, side="right")) - 1 for time in step_times]
+    if any(i < 0 for i in index):
+        raise MeasureError("a code step before the first REF edge")
+    return [b - a for a, b in zip(index[:-1], index[1:])]
+
+
+def decisions(time, decision, decision_early, ref_edges, threshold, lead=5e-9):
+    """(REF edge, early) of every decision of the tracker.
+
+    decision is high in the REF cycle whose closing edge takes the step, so
+    both signals are read lead before each REF rising edge.
+    """
+    time, decision = _checked(time, decision, "decision")
+    _, decision_early = _checked(time, decision_early, "decision_early")
+    taken = []
+    for edge in np.asarray(ref_edges, dtype=float):
+        at = edge - lead
+        if at <= time[0] or at >= time[-1]:
+            continue
+        if np.interp(at, time, decision) > threshold:
+            taken.append((float(edge), bool(np.interp(at, time, decision_early) > threshold)))
+    return taken
+
+
+def sign_changes(signs):
+    signs = list(signs)
+    return int(sum(1 for a, b in zip(signs[:-1], signs[1:]) if a != b))
+
+
+def code_spread(codes):
+    """Largest distance of a code from the median of the codes."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise MeasureError("no codes to judge")
+    return float(np.max(np.abs(codes - np.median(codes))))
+
+
+# ----------------------------------------------------------------------------
+# Nth trip against the REF edge
+# ----------------------------------------------------------------------------
+
+def trip_level(time, x, cmp, threshold, after):
+    """Median of X where CMP rises, over the trips after a given time."""
+    time, x = _checked(time, x, "x")
+    trips = crossings(time, cmp, threshold, rising=True, name="cmp")
+    trips = trips[trips > after]
+    if trips.size < 2:
+        raise MeasureError("fewer than two comparator trips after %.4g s" % after)
+    return float(np.median(np.interp(trips, time, x)))
+
+
+def nth_trip_margin(time, x, cmp, sel, threshold, level, edge, ramp=30e-9):
+    """REF edge minus the time of the Nth trip of the group that it closes.
+
+    The Nth cycle runs with SEL high, when a trip sets CMP without resetting
+    X. A positive margin means the trip came first (oscillator fast). When
+    REF comes first, X's ramp over the ramp window before the edge is
+    extrapolated to the trip level.
+    """
+    time, x = _checked(time, x, "x")
+    sel_rises = crossings(time, sel, threshold, rising=True, name="sel")
+    sel_rises = sel_rises[sel_rises < edge]
+    if sel_rises.size == 0:
+        raise MeasureError("no SEL before the REF edge at %.4g s" % edge)
+    start = sel_rises[-1]
+    trips = crossings(time, cmp, threshold, rising=True, name="cmp")
+    trips = trips[(trips > start) & (trips < edge)]
+    if trips.size:
+        return float(edge - trips[0])
+    before, at = np.interp([edge - ramp, edge], time, x)
+    slope = (at - before) / ramp
+    if not slope > 0 or at >= level:
+        raise MeasureError("X does not ramp toward the trip level before %.4g s" % edge)
+    return float(-(level - at) / slope)
+
+
+def flip_code(codes, margins):
+    """Code where the margin crosses zero, by a straight-line fit.
+
+    Returns (crossing, margin change per code).
+    """
+    codes = np.asarray(codes, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    if codes.size < 2 or codes.shape != margins.shape or np.unique(codes).size < 2:
+        raise MeasureError("a flip needs margins at two codes or more")
+    if not np.all(np.isfinite(margins)):
+        raise MeasureError("a margin is not a number")
+    slope, offset = np.polyfit(codes, margins, 1)
+    if not slope > 0:
+        raise MeasureError("the margin does not grow with the code")
+    return float(-offset / slope), float(slope)

@@ -115,3 +115,121 @@ def test_mean_power_keeps_narrow_spikes():
     current = np.array([0.0, 0.0, -1e-3, 0.0, 0.0])
     # A 2 ns triangle of 1 mA at 1 V over 1 us is 1 uW
     assert lm.mean_power(time, current, 1.0, 0.0, 1e-6) == pytest.approx(1e-6)
+
+
+# Result file
+
+def test_named_table_reads_columns_by_name(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = lm.read_named_table(path, ["v(a)", "v(b)"])
+    assert table["v(b)"].tolist() == [2.0, 4.0]
+    assert table["time"].tolist() == [0.0, 1e-9]
+
+
+def test_named_table_rejects_wrong_or_garbled_files(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(b) v(a)\n0 1 2\n1e-9 3 4\n")
+    with pytest.raises(lm.MeasureError):
+        lm.read_named_table(path, ["v(a)", "v(b)"])
+    path.write_text(" time v(a) v(b)\n0 1 2\n1e-9 3 oops\n")
+    with pytest.raises(lm.MeasureError):
+        lm.read_named_table(path, ["v(a)", "v(b)"])
+    with pytest.raises(lm.MeasureError):
+        lm.read_named_table(tmp_path / "missing.txt", ["v(a)"])
+
+
+# Tracker
+
+def test_toggles_counts_both_edges():
+    time, value = square(10.0, 0.5, 50.0)
+    assert lm.toggles(time, value, 0.5) == 9
+
+
+def test_code_steps_known_times_and_codes():
+    time = np.arange(0.0, 10.0, 0.5)
+    count = np.where(time < 3.0, 20.0, np.where(time < 7.0, 19.0, 20.0))
+    count[6] = 19.5  # bus in transition
+    assert lm.code_steps(time, count) == [(3.5, 19), (7.0, 20)]
+
+
+def test_step_spacing_in_ref_periods():
+    edges = np.arange(0.0, 100.0, 10.0)
+    assert lm.step_spacing([30.5, 50.2, 70.1], edges) == [2, 2]
+    assert lm.step_spacing([30.5, 40.2], edges) == [1]
+    with pytest.raises(lm.MeasureError):
+        lm.step_spacing([-1.0], edges)
+
+
+def test_decisions_read_before_each_edge():
+    time = np.linspace(0.0, 40.0, 4001)
+    decision = np.where(((time > 15.0) & (time < 20.0)) | ((time > 35.0) & (time < 40.0)), 1.0, 0.0)
+    early = np.where(time > 30.0, 1.0, 0.0)
+    taken = lm.decisions(time, decision, early, [10.0, 20.0, 30.0, 40.0], 0.5, lead=0.5)
+    assert taken == [(20.0, False), (40.0, True)]
+    # An edge whose reading time lies outside the run is left out
+    taken = lm.decisions(time, decision, early, [0.2, 20.0], 0.5, lead=0.5)
+    assert taken == [(20.0, False)]
+
+
+def test_sign_changes_and_code_spread():
+    assert lm.sign_changes([True, True, False, True]) == 2
+    assert lm.sign_changes([False, False]) == 0
+    assert lm.code_spread([18, 19, 19, 20]) == 1.0
+    assert lm.code_spread([19, 19, 22]) == 3.0
+    assert lm.code_spread([22, 19, 19]) == 3.0
+    with pytest.raises(lm.MeasureError):
+        lm.code_spread([])
+
+
+# Nth trip
+
+def ramp_group(trip_at, edge, level=0.16, slope=0.01):
+    """X ramping from 0 with CMP set at the trip, SEL high from 5."""
+    time = np.linspace(0.0, 20.0, 20001)
+    x = slope * time
+    cmp_ = np.where(time > trip_at, 1.0, 0.0)
+    sel = np.where(time > 5.0, 1.0, 0.0)
+    return time, x, cmp_, sel
+
+
+def test_margin_when_the_trip_comes_first():
+    time, x, cmp_, sel = ramp_group(trip_at=16.0, edge=18.0)
+    assert lm.nth_trip_margin(time, x, cmp_, sel, 0.5, 0.16, 18.0) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_margin_extrapolated_when_ref_comes_first():
+    time, x, cmp_, sel = ramp_group(trip_at=30.0, edge=14.0)
+    margin = lm.nth_trip_margin(time, x, cmp_, sel, 0.5, 0.16, 14.0, ramp=2.0)
+    assert margin == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_margin_needs_sel_and_a_ramp():
+    time, x, cmp_, sel = ramp_group(trip_at=30.0, edge=14.0)
+    with pytest.raises(lm.MeasureError):
+        lm.nth_trip_margin(time, x, cmp_, np.zeros_like(sel), 0.5, 0.16, 14.0)
+    with pytest.raises(lm.MeasureError):
+        lm.nth_trip_margin(time, np.zeros_like(x), cmp_, sel, 0.5, 0.16, 14.0)
+
+
+def test_trip_level_is_x_at_the_comparator_rise():
+    time = np.linspace(0.0, 30.0, 30001)
+    x = 0.02 * (time % 10.0)
+    cmp_ = np.where((time % 10.0) > 8.0, 1.0, 0.0)
+    assert lm.trip_level(time, x, cmp_, 0.5, after=0.0) == pytest.approx(0.16, abs=1e-4)
+    with pytest.raises(lm.MeasureError):
+        lm.trip_level(time, x, cmp_, 0.5, after=25.0)
+
+
+def test_flip_code_from_two_or_more_margins():
+    crossing, slope = lm.flip_code([8, 24], [-1.0e-9, 0.6e-9])
+    assert slope == pytest.approx(0.1e-9)
+    assert crossing == pytest.approx(18.0)
+    crossing, _ = lm.flip_code([24, 8], [0.6e-9, -1.0e-9])
+    assert crossing == pytest.approx(18.0)
+    with pytest.raises(lm.MeasureError):
+        lm.flip_code([8, 24], [0.6e-9, -1.0e-9])
+    with pytest.raises(lm.MeasureError):
+        lm.flip_code([8], [0.0])
+    with pytest.raises(lm.MeasureError):
+        lm.flip_code([8, 24], [np.nan, 0.0])

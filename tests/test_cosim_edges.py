@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_cosim_edges.py  one tracker clock per slow REF edge in d_cosim
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_measure as lm  # noqa: E402
+
+T_REF   = 3.125e-6
+RELEASE = 2.0e-6
+STOP    = 32e-6
+COLUMNS = ["v(ref)", "v(rst_n)", "v(tick)", "ctn", "v(early_held)", "v(decision)",
+           "v(decision_early)"]
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            pytest.fail("%s is not installed" % tool)
+    folder = tmp_path_factory.mktemp("cosim_edges")
+    for name in ("cosim_edges.sp", "loop_cosim.inc"):
+        shutil.copy(ROOT / "benches" / name, folder / name)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    (folder / "loop_logic_params.svh").write_text(
+        "localparam int CT_START = 20;\nlocalparam int D = 1;\n")
+    sources = [str(ROOT / "rtl" / "tracker.sv"), str(ROOT / "rtl" / "lock_detect.sv"),
+               str(ROOT / "benches" / "loop_logic.sv")]
+    subprocess.run(["iverilog", "-g2012", "-I.", "-s", "loop_logic", "-o", "loop_logic.vvp"]
+                   + sources, cwd=folder, check=True)
+    result = subprocess.run(["ngspice", "-b", "cosim_edges.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return lm.read_named_table(folder / "cosim_edges.txt", COLUMNS)
+
+
+def ref_edges(table):
+    edges = lm.crossings(table["time"], table["v(ref)"], 0.35)
+    return edges[edges > RELEASE]
+
+
+def test_one_tracker_clock_per_ref_edge(run):
+    edges = ref_edges(run)
+    assert edges.size == 9
+    after = run["time"] > RELEASE
+    assert lm.toggles(run["time"][after], run["v(tick)"][after], 0.35) == edges.size
+
+
+def test_code_steps_every_second_ref_edge(run):
+    edges = ref_edges(run)
+    after = run["time"] > RELEASE
+    steps = lm.code_steps(run["time"][after], run["ctn"][after])
+    # EARLY high (fast) steps down, then low steps up after the tracker reads it
+    assert [code for _, code in steps] == [19, 18, 19, 20]
+    assert lm.step_spacing([time for time, _ in steps], edges) == [2, 2, 2]
+    for time, _ in steps:
+        assert 0 < time - edges[edges < time][-1] < 10e-9
+
+
+def test_early_is_sampled_on_the_falling_edge(run):
+    time, held = run["time"], run["v(early_held)"]
+    # EARLY falls 20 ns after the REF edge at 17.19 us, and the tracker's copy
+    # follows at the falling edge 1.56 us later
+    changes = lm.crossings(time, held, 0.35, rising=False)
+    assert changes.size == 1
+    assert changes[0] == pytest.approx(17.1875e-6 + T_REF / 2, abs=5e-9)
+
+
+def test_decisions_carry_the_sign_of_early(run):
+    taken = lm.decisions(run["time"], run["v(decision)"], run["v(decision_early)"],
+                         ref_edges(run), 0.35)
+    assert [early for _, early in taken] == [True, True, False, False]
