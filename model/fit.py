@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# fit.py  model parameters of one corner from block measurements
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+import textwrap
+from pathlib import Path
+
+ELECTRON_C      = 1.602176634e-19
+COARSE_BITS     = 13
+FINE_BITS       = 6
+FINER_UNITS     = 32
+F_REF_HZ        = 320e3
+N_LOCK          = 10
+
+# Period jitter budget of the comparator and of the pulse generator with the
+# reset (architecture, section 7), added to the leakage shot noise
+COMPARATOR_JITTER_S = 1.2e-9
+PULSE_JITTER_S      = 0.5e-9
+
+REQUIRED = {
+    "corner": str, "run": str, "vdd_v": float, "vreg_v": float,
+    "q_band_c": list, "t_d_s": float, "reset_width_s": float, "v_trip_v": float,
+    "coarse_bit_a": list, "fine_lsb_a": float, "finer_unit_a": float, "off_a": list,
+    "vreg_sens_per_v": float, "line_sensitivity": float, "settle_s": float,
+    "lock_codes": dict,
+}
+
+
+class FitError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FitError("%s must be a finite number: %r" % (name, value))
+    return float(value)
+
+
+def _positive(value, name):
+    value = _number(value, name)
+    if value <= 0:
+        raise FitError("%s must be positive: %g" % (name, value))
+    return value
+
+
+def check(measured):
+    """Validated copy of a measurement record, or FitError."""
+    if not isinstance(measured, dict):
+        raise FitError("measurement record must be a mapping")
+    for key, kind in REQUIRED.items():
+        if key not in measured:
+            raise FitError("measurement record lacks %s" % key)
+        if kind is float:
+            _number(measured[key], key)
+        elif not isinstance(measured[key], kind):
+            raise FitError("%s must be a %s" % (key, kind.__name__))
+    record = dict(measured)
+    for key in ("vdd_v", "vreg_v", "t_d_s", "reset_width_s", "v_trip_v", "fine_lsb_a",
+                "finer_unit_a", "settle_s"):
+        record[key] = _positive(measured[key], key)
+    if len(measured["q_band_c"]) != 2 or len(measured["off_a"]) != 2:
+        raise FitError("q_band_c and off_a need one value for each band")
+    record["q_band_c"] = [_positive(v, "q_band_c") for v in measured["q_band_c"]]
+    record["off_a"] = [_number(v, "off_a") for v in measured["off_a"]]
+    if record["q_band_c"][1] <= record["q_band_c"][0]:
+        raise FitError("band 1 must carry more charge than band 0")
+    if len(measured["coarse_bit_a"]) != COARSE_BITS:
+        raise FitError("need %d coarse bit currents" % COARSE_BITS)
+    record["coarse_bit_a"] = [_positive(v, "coarse_bit_a") for v in measured["coarse_bit_a"]]
+    if not (record["coarse_bit_a"][0] > record["fine_lsb_a"] > record["finer_unit_a"]):
+        raise FitError("unit currents must fall from coarse to fine to finer")
+    if record["reset_width_s"] >= record["t_d_s"]:
+        raise FitError("reset width %g s is not below t_d %g s"
+                       % (record["reset_width_s"], record["t_d_s"]))
+    if not 0 <= record["line_sensitivity"] <= 1:
+        raise FitError("line sensitivity %g lies outside 0 .. 1" % record["line_sensitivity"])
+    if record["vreg_v"] >= record["vdd_v"]:
+        raise FitError("VREG must lie below VDD")
+    bias = measured.get("trial_bias")
+    record["trial_bias"] = None if bias is None else _number(bias, "trial_bias")
+    codes = measured["lock_codes"]
+    for field, top in (("band", 1), ("cc", 2 ** COARSE_BITS - 1), ("cf", 2 ** FINE_BITS - 1),
+                       ("ct", FINER_UNITS)):
+        value = codes.get(field)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+            raise FitError("lock code %s = %r is out of range" % (field, value))
+    return record
+
+
+# ----------------------------------------------------------------------------
+# Model equations
+# ----------------------------------------------------------------------------
+
+def net_current(fit, codes):
+    """I_net of a code: selected unit currents plus the band's offset."""
+    current = fit["off_a"][codes["band"]]
+    current += sum(fit["coarse_bit_a"][k] for k in range(COARSE_BITS) if codes["cc"] >> k & 1)
+    current += codes["cf"] * fit["fine_lsb_a"] + codes["ct"] * fit["finer_unit_a"]
+    return current
+
+
+def period(fit, codes, vreg=None, drift=0.0):
+    """T = (Q_band / I_net + t_d) / ((1 + drift) (1 + S (VREG - VREG_nom))), or inf."""
+    vreg = fit["vreg_v"] if vreg is None else vreg
+    current = net_current(fit, codes)
+    speed = (1 + drift) * (1 + fit["vreg_sens_per_v"] * (vreg - fit["vreg_v"]))
+    if current <= 0 or speed <= 0:
+        return math.inf
+    return (fit["q_band_c"][codes["band"]] / current + fit["t_d_s"]) / speed
+
+
+def jitter_estimate(fit, codes):
+    """Period jitter (rms, an estimate): shot noise of the ramp with the budgets."""
+    ramp = period(fit, codes) - fit["t_d_s"]
+    charge = fit["q_band_c"][codes["band"]]
+    shot = ramp * math.sqrt(ELECTRON_C / charge)
+    return math.sqrt(shot ** 2 + COMPARATOR_JITTER_S ** 2 + PULSE_JITTER_S ** 2), shot
+
+
+def flip_code(fit, codes, n=N_LOCK, f_ref=F_REF_HZ, bias=0.0):
+    """Smallest CT at which N T (1 + bias) is below T_REF (EARLY reads fast), or None."""
+    for ct in range(FINER_UNITS + 1):
+        if n * period(fit, dict(codes, ct=ct)) * (1 + bias) < 1 / f_ref:
+            return ct
+    return None
+
+
+def parameters(measured):
+    """Model parameters of one corner."""
+    fit = check(measured)
+    codes = fit["lock_codes"]
+    jitter, shot = jitter_estimate(fit, codes)
+    lock = period(fit, codes)
+    finer_step = (period(fit, dict(codes, ct=max(codes["ct"] - 1, 0)))
+                  / period(fit, dict(codes, ct=max(codes["ct"] - 1, 0) + 1)) - 1)
+    fit.update({
+        "jitter_s": jitter,
+        "shot_jitter_s": shot,
+        "lock_hz": 1 / lock,
+        "finer_step": finer_step,
+        "trial_bias_used": fit["trial_bias"] if fit["trial_bias"] is not None else 0.0,
+        "flip_ct": flip_code(fit, codes),
+    })
+    return fit
+
+
+def search_codes(fit, target_hz, band=0):
+    """Coarse SAR, fine SAR and finer search on the model, keeping a bit while not fast."""
+    codes = {"band": band, "cc": 0, "cf": 32, "ct": 16}
+    for field, bits in (("cc", COARSE_BITS), ("cf", FINE_BITS)):
+        codes[field] = 0
+        for k in reversed(range(bits)):
+            trial = dict(codes, **{field: codes[field] | 1 << k})
+            if 1 / period(fit, trial) <= target_hz:
+                codes = trial
+    codes["ct"] = min(range(FINER_UNITS + 1),
+                      key=lambda ct: abs(1 / period(fit, dict(codes, ct=ct)) - target_hz))
+    return codes
+
+
+def from_figures(figures):
+    """Measurement record from the published figures of the code search.
+
+    The finer and fine unit currents follow from the finer and fine overlaps
+    (log2 of each lower span over the upper step) and the coarse LSB from
+    the charge, delay and frequency at the found code. Coarse bits are taken
+    as exactly binary and the all-off current as zero.
+    """
+    need = ("corner", "run", "q_c", "t_d_s", "v_trip_v", "f_hz", "codes", "fine_overlap_bits",
+            "finer_overlap_bits", "band_cap_f", "reset_width_s", "vdd_v", "vreg_v",
+            "line_sensitivity", "settle_s", "current_scale", "charge_scale")
+    for key in need:
+        if key not in figures:
+            raise FitError("figures lack %s" % key)
+    codes = figures["codes"]
+    fine_per_coarse = 2 ** _number(figures["fine_overlap_bits"], "fine_overlap_bits") / 63
+    finer_per_fine = 2 ** _number(figures["finer_overlap_bits"], "finer_overlap_bits") / 32
+    units = (codes["cc"] + codes["cf"] * fine_per_coarse
+             + codes["ct"] * fine_per_coarse * finer_per_fine)
+    charge = _positive(figures["q_c"], "q_c")
+    ramp = 1 / _positive(figures["f_hz"], "f_hz") - _positive(figures["t_d_s"], "t_d_s")
+    if ramp <= 0 or units <= 0:
+        raise FitError("no ramp left at the found code")
+    lsb = charge / ramp / units * _positive(figures["current_scale"], "current_scale")
+    charge *= _positive(figures["charge_scale"], "charge_scale")
+    record = {
+        "corner": figures["corner"],
+        "run": figures["run"],
+        "vdd_v": figures["vdd_v"],
+        "vreg_v": figures["vreg_v"],
+        "q_band_c": [charge, charge + figures["band_cap_f"] * figures["charge_scale"]
+                     * figures["v_trip_v"]],
+        "t_d_s": figures["t_d_s"],
+        "reset_width_s": figures["reset_width_s"],
+        "v_trip_v": figures["v_trip_v"],
+        "coarse_bit_a": [lsb * 2 ** k for k in range(COARSE_BITS)],
+        "fine_lsb_a": lsb * fine_per_coarse,
+        "finer_unit_a": lsb * fine_per_coarse * finer_per_fine,
+        "off_a": [0.0, 0.0],
+        # V_trip taken proportional to VREG with the unit currents flat
+        "vreg_sens_per_v": -1 / figures["vreg_v"],
+        "line_sensitivity": figures["line_sensitivity"],
+        "settle_s": figures["settle_s"],
+        "trial_bias": None,
+        "lock_codes": {"band": 0, "cc": 0, "cf": 0, "ct": 0},
+    }
+    record["lock_codes"] = search_codes(record, 1 / (1 / figures["f_hz"]))
+    return record
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+RULE = "// " + "-" * 76
+
+
+def svh_text(fit, script="model/fit.py"):
+    lines = [RULE,
+             "// daplo_fit.svh  model parameters of corner %s" % fit["corner"],
+             RULE,
+             *textwrap.wrap("Generated by %s from %s." % (script, fit["run"]), 77,
+                            initial_indent="// ", subsequent_indent="// "),
+             "// JITTER_S is an estimate: leakage shot noise with the comparator and",
+             "// pulse generator budgets.",
+             ""]
+    if fit["trial_bias"] is None:
+        lines += ["// The trial bias was not measured in this run and is set to zero.", ""]
+    values = [("CORNER", '"%s"' % fit["corner"])]
+    values += [("I_CC%d_A" % k, "%.6e" % v) for k, v in enumerate(fit["coarse_bit_a"])]
+    values += [("I_CF_A", "%.6e" % fit["fine_lsb_a"]),
+               ("I_CT_A", "%.6e" % fit["finer_unit_a"]),
+               ("I_OFF0_A", "%.6e" % fit["off_a"][0]),
+               ("I_OFF1_A", "%.6e" % fit["off_a"][1]),
+               ("Q_BAND0_C", "%.6e" % fit["q_band_c"][0]),
+               ("Q_BAND1_C", "%.6e" % fit["q_band_c"][1]),
+               ("T_D_S", "%.6e" % fit["t_d_s"]),
+               ("T_RESET_S", "%.6e" % fit["reset_width_s"]),
+               ("V_TRIP_V", "%.6f" % fit["v_trip_v"]),
+               ("VREG_V", "%.6f" % fit["vreg_v"]),
+               ("VREG_SENS", "%.6f" % fit["vreg_sens_per_v"]),
+               ("VDD_V", "%.6f" % fit["vdd_v"]),
+               ("LINE_SENS", "%.6f" % fit["line_sensitivity"]),
+               ("SETTLE_S", "%.6e" % fit["settle_s"]),
+               ("TRIAL_BIAS", "%.6e" % fit["trial_bias_used"]),
+               ("JITTER_S", "%.6e" % fit["jitter_s"]),
+               ("LOCK_BAND", "%d" % fit["lock_codes"]["band"]),
+               ("LOCK_CC", "%d" % fit["lock_codes"]["cc"]),
+               ("LOCK_CF", "%d" % fit["lock_codes"]["cf"]),
+               ("LOCK_CT", "%d" % fit["lock_codes"]["ct"])]
+    width = max(len(name) for name, _ in values) + len("DAPLO_FIT_")
+    lines += ["`ifndef DAPLO_FIT_SVH", "`define DAPLO_FIT_SVH", ""]
+    lines += ["`define %-*s %s" % (width, "DAPLO_FIT_" + name, value) for name, value in values]
+    lines += ["", "`endif", ""]
+    return "\n".join(lines)
+
+
+def write(measured, folder, script="model/fit.py"):
+    """Fit one corner and write daplo_fit.svh and fit.json into folder."""
+    fit = parameters(measured)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "daplo_fit.svh").write_text(svh_text(fit, script))
+    (folder / "fit.json").write_text(json.dumps(fit, indent=1, sort_keys=True) + "\n")
+    return fit
+
+
+def load(folder):
+    """Fitted parameters written by write()."""
+    path = Path(folder) / "fit.json"
+    if not path.exists():
+        raise FitError("no fit in %s" % folder)
+    try:
+        fit = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FitError("%s is not valid JSON: %s" % (path, error))
+    return parameters(fit)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("measured", help="measurement record (JSON)")
+    parser.add_argument("--figures", action="store_true",
+                        help="the input holds published code-search figures, not a record")
+    parser.add_argument("folder", help="folder for daplo_fit.svh and fit.json")
+    args = parser.parse_args()
+    try:
+        measured = json.loads(Path(args.measured).read_text())
+        if args.figures:
+            measured = from_figures(measured)
+            Path(args.folder).mkdir(parents=True, exist_ok=True)
+            (Path(args.folder) / "measured.json").write_text(
+                json.dumps(measured, indent=1, sort_keys=True) + "\n")
+        fit = write(measured, args.folder)
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, FitError) as error:
+        print("fit: %s" % error, file=sys.stderr)
+        return 1
+    print("corner %s: lock %.4f MHz, jitter %.3f ns (estimate), flip CT %s"
+          % (fit["corner"], fit["lock_hz"] / 1e6, fit["jitter_s"] * 1e9, fit["flip_ct"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
