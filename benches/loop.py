@@ -5,9 +5,11 @@
 import argparse
 import json
 import resource
+import shutil
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,218 +25,319 @@ from osc import Bench, reach  # noqa: E402
 # Run settings
 # ----------------------------------------------------------------------------
 
-F_REF       = 320e3
-T_REF       = 1.0 / F_REF
-N_DIVIDE    = 10
-CT_OFFSET   = 4         # CT starts this many units above its locked value
-REF_LATE    = 0.3       # first compared REF edge late by this share of T_REF
-REF_CYCLES  = 24        # compared REF cycles after the late one
-TRACK_D     = 1         # update cycles per finer step
-FIRST_EDGE  = 1.5e-6    # REF edge that starts the oscillator
-SUPPLY_RAMP = 10e-9     # the run starts from zero with the rails ramping
-# The logic leaves reset after the edge that starts the oscillator, so its
-# first decision reads a phase detector result of the running loop.
-LOGIC_RESET = FIRST_EDGE + T_REF / 2
-OSC_ENABLE  = 400e-9    # EN_OSC rises, the oscillator stays parked
-REF_FALL    = 500e-9    # first falling REF edge samples ARM and INJ_EN
-WINDOW      = 8         # REF cycles at the end judged as locked
-REF_RISE    = 1.0e-9    # edges of the reference clock source
-REF_SOURCE  = 1.0e3     # its source impedance
-LOAD_CKOUT  = 10.5e-15  # 10 fF plus one logic clock pin
-# With the regulator in the loop, a 5 ns step let Newton settle on a false
-# root at comparator trips, and 1 ns ran cleanly.
-MAX_STEP    = 1e-9
+F_REF        = 320e3
+T_REF        = 1.0 / F_REF
+N_DIVIDE     = 10
+T_OSC        = T_REF / N_DIVIDE
+CT_OFFSET    = 4         # start this many finer units from the flip code
+# The first compared REF edge comes early by this share of an oscillator
+# period, so the Nth cycle is cut at about 0.7 of its ramp and X is never
+# held far above ground waiting for a late edge.
+PHASE_STEP   = 0.3
+REF_CYCLES   = 28        # REF cycles after the edge that starts the oscillator
+SHORT_CYCLES = 10        # ss and ff: REF cycles started next to lock
+TRACK_D      = 1         # update cycles per finer step
+FIRST_EDGE   = 1.5e-6    # REF edge that starts the oscillator from park
+# The logic leaves reset after the start edge, so its first decision reads a
+# phase detector result of the running loop.
+LOGIC_RESET  = FIRST_EDGE + T_REF / 2
+REF_FALL     = 500e-9    # first falling REF edge samples ARM and INJ_EN
+REF_RISE     = 1.0e-9    # edges of the reference clock source
+WINDOW       = 8         # REF cycles at the end judged as locked
+STOP_AFTER   = 50e-9     # run past the last REF edge
+# Decisions that read a phase detector result of the group right after the
+# phase step. The first decision (third REF edge) is the only one: its group
+# starts from the short Nth cycle's smaller reset dump.
+PHASE_EDGES  = 1
 
-ROOT = Path(__file__).resolve().parents[1]
-RTL  = [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
-        ROOT / "benches" / "loop_logic.sv"]
+# Flip code search: two injected REF cycles at a fixed code
+PROBE_CODES  = (8, 24)
+PROBE_RANGE  = (6, 26)   # flip codes that leave room for the offset
+PROBE_TRIES  = 3
+CONFIRM_TRIES = 3
+PARALLEL     = 2
+# Kit cards with gate tunnelling on ran the short runs cleanly with the
+# transient settings of the deck (see FC-6 in the design review).
+KIT_CARDS    = True
+
+ROOT   = Path(__file__).resolve().parents[1]
+DECK   = ROOT / "benches" / "loop.sp"
+COSIM  = ROOT / "benches" / "loop_cosim.inc"
+LEVELS = [ROOT / "circuits" / "dclo.sp", ROOT / "circuits" / "daplo_analog.sp"]
+RTL    = [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
+          ROOT / "benches" / "loop_logic.sv"]
+
+COLUMNS = ["v(ref)", "v(xdut.pgb)", "v(xdut.x)", "v(xdut.sel)", "v(xdut.cmp)",
+           "v(xdut.vreg)", "v(early)", "v(lock)", "v(loss)", "v(decision)",
+           "v(decision_early)", "v(tick)", "i(vdd)", "ctn"]
+NAMES   = ["ref", "pgb", "x", "sel", "cmp", "vreg", "early", "lock", "loss",
+           "decision", "decision_early", "tick", "i_vdd", "ctn"]
 
 
-def ref_edges(cycles=REF_CYCLES):
-    """Rising edges of REF: the start edge, one late edge, then regular."""
-    edges = [FIRST_EDGE, FIRST_EDGE + (1.0 + REF_LATE) * T_REF]
-    while len(edges) < cycles + 2:
-        edges.append(edges[-1] + T_REF)
-    return np.array(edges)
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return clock.process_time() + children.ru_utime + children.ru_stime
 
 
-def inj_pwl(free_run):
-    """INJ_EN high; a free run drops it after the edge that starts the oscillator."""
-    if not free_run:
-        return "PWL(0 0 %g {vdd})" % SUPPLY_RAMP
-    drop = FIRST_EDGE + T_REF / 4
-    return "PWL(0 0 %g {vdd} %g {vdd} %g 0)" % (SUPPLY_RAMP, drop, drop + 50e-12)
+# ----------------------------------------------------------------------------
+# Include files of the deck
+# ----------------------------------------------------------------------------
+
+def ref_edges(cycles, phase_step=True):
+    """Rising REF edges: the start edge, then cycles more, the first one early."""
+    first = FIRST_EDGE + T_REF - (PHASE_STEP * T_OSC if phase_step else 0.0)
+    return np.concatenate(([FIRST_EDGE], first + T_REF * np.arange(cycles)))
 
 
 def ref_pwl(edges, high):
-    """PWL of REF: high at the start, low from REF_FALL, 50 % duty afterwards."""
-    points = [(0.0, 0.0), (SUPPLY_RAMP, high), (REF_FALL, high), (REF_FALL + REF_RISE, 0.0)]
+    """REF high at the start, low from REF_FALL, 50 % duty from each edge."""
+    points = [(0.0, 0.0), (10e-9, high), (REF_FALL, high), (REF_FALL + REF_RISE, 0.0)]
     for edge in edges:
-        points.append((edge, 0.0))
-        points.append((edge + REF_RISE, high))
-        points.append((edge + T_REF / 2, high))
-        points.append((edge + T_REF / 2 + REF_RISE, 0.0))
-    return " ".join("%.6e %.4g" % point for point in points)
+        points += [(edge, 0.0), (edge + REF_RISE, high),
+                   (edge + T_REF / 2, high), (edge + T_REF / 2 + REF_RISE, 0.0)]
+    return "\n".join("+ %.9e %.4g" % point for point in points)
 
 
-# ----------------------------------------------------------------------------
-# Logic in d_cosim
-# ----------------------------------------------------------------------------
+def corner_include(header_text, netlist, folder):
+    lines = ["* corner header, cells and the levels above them", header_text.rstrip(),
+             ".include %s" % netlist]
+    for level in LEVELS:
+        shutil.copy(level, folder / level.name)
+        lines.append(".include %s" % level.name)
+    return "\n".join(lines) + "\n"
 
-def compile_logic(workdir, ct_start):
-    (workdir / "loop_logic_params.svh").write_text(
+
+def code_include(codes):
+    def level(on):
+        return "PWL(0 0 {supply_ramp} {vdd})" if on else "0"
+    lines = ["* N, BAND, CC and CF (code inputs active low)",
+             "Vband    band     0 %s" % level(codes["band"])]
+    lines += ["Vn%d      n%d       0 %s" % (bit, bit, level(N_DIVIDE >> bit & 1)) for bit in range(4)]
+    lines += ["Vccb%-4d ccb%-5d 0 %s" % (bit, bit, level(not codes["cc"] >> bit & 1)) for bit in range(13)]
+    lines += ["Vcfb%-4d cfb%-5d 0 %s" % (bit, bit, level(not codes["cf"] >> bit & 1)) for bit in range(6)]
+    return "\n".join(lines) + "\n"
+
+
+def stimulus_include(edges, release, stop, high):
+    return ("* REF edges, logic reset and stop time\n"
+            "Vrefclk  ref_src  0 PWL(\n%s)\n"
+            "Vrst     rst_n    0 PWL(0 0 %.9e 0 %.9e {vdd})\n"
+            ".csparam tstop = %.9e\n" % (ref_pwl(edges, high), release, release + 50e-12, stop))
+
+
+def compile_logic(folder, ct_start):
+    (folder / "loop_logic_params.svh").write_text(
         "localparam int CT_START = %d;\nlocalparam int D = %d;\n" % (ct_start, TRACK_D))
-    target = workdir / "loop_logic.vvp"
-    command = ["iverilog", "-g2012", "-I", str(workdir), "-s", "loop_logic", "-o", str(target)] + [str(p) for p in RTL]
-    result = subprocess.run(command, capture_output=True, text=True)
+    target = folder / "loop_logic.vvp"
+    command = ["iverilog", "-g2012", "-I", str(folder), "-s", "loop_logic", "-o", str(target)]
+    result = subprocess.run(command + [str(path) for path in RTL], capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
         raise spice.SimulationError("iverilog failed:\n" + result.stderr)
-    return target
 
 
-def logic_lines(vvp):
-    # The wrapper's output vector runs lock, loss_of_lock, ct[31] .. ct[0]
-    ct = " ".join("ct_d%d" % i for i in reversed(range(32)))
-    ct_analog = " ".join("ct%d" % i for i in reversed(range(32)))
-    return f"""
-* Control logic (tracker and lock detector) in Icarus
-.model to_logic   adc_bridge(in_low=0.3 in_high=0.4 rise_delay=10p fall_delay=10p)
-.model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}}
-+                            input_load=1f t_rise=20p t_fall=20p)
-.model logic_core d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=50p)
-Ain   [rst_n early ref] [rst_d early_d clk_d] to_logic
-Alog  [rst_d early_d clk_d] [lock_d loss_d {ct}] logic_core
-Aout  [lock_d loss_d {ct}] [lock loss {ct_analog}] from_logic
-"""
+def deck_text():
+    """The plain deck, checked against the shared transient settings."""
+    text = DECK.read_text()
+    if spice.TRANSIENT_OPTIONS not in text.splitlines():
+        raise spice.SimulationError("loop.sp does not use the shared transient options")
+    if "tran 1n $&tstop 0 %gn uic" % (spice.MAX_STEP * 1e9) not in text:
+        raise spice.SimulationError("loop.sp does not use the shared maximum step")
+    return text
+
+
+class Run:
+    """One transient of the loop deck in a folder of its own."""
+
+    def __init__(self, setup, name, codes, ct_start, edges, release):
+        self.folder = setup["dir"] / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.codes, self.ct_start, self.edges = dict(codes), ct_start, edges
+        self.release = release
+        self.setup = setup
+
+    def go(self):
+        folder, setup = self.folder, self.setup
+        (folder / "loop_corner.inc").write_text(
+            corner_include(setup["header"], setup["netlist"], folder))
+        (folder / "loop_codes.inc").write_text(code_include(self.codes))
+        stop = self.edges[-1] + STOP_AFTER
+        (folder / "loop_stimulus.inc").write_text(
+            stimulus_include(self.edges, self.release, stop, setup["supply"]))
+        shutil.copy(COSIM, folder / COSIM.name)
+        compile_logic(folder, self.ct_start)
+        spice.run(deck_text(), folder, "loop")
+        table = lm.read_named_table(folder / "loop.txt", COLUMNS)
+        self.table = {name: table[column] for name, column in zip(NAMES, COLUMNS)}
+        self.table["time"] = table["time"]
+        if self.table["time"][-1] < stop - 1e-9:
+            raise spice.SimulationError("%s stopped at %.4g s" % (folder.name, self.table["time"][-1]))
+        self.extremes = rail_check(self.table, setup)
+        return self
+
+
+def rail_check(table, setup):
+    """X within 0..VREG and VREG within 0..VDD, printed by the caller."""
+    extremes = spice.check_rails(table, ["x"], 0.0, setup["vreg"])
+    extremes.update(spice.check_rails(table, ["vreg"], 0.0, setup["supply"]))
+    return extremes
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Flip code
 # ----------------------------------------------------------------------------
 
-def code_sources(prefix, width, value, active_low=False):
-    lines = []
-    for bit in range(width):
-        level = "PWL(0 0 %g {vdd})" % SUPPLY_RAMP if ((value >> bit) & 1) != active_low else "0"
-        lines.append("V%s%d %s%d 0 %s" % (prefix, bit, prefix.lower(), bit, level))
-    return "\n".join(lines)
+def probe(setup, codes, ct):
+    """Margin of the second group's Nth trip and the phase detector's answer.
+
+    The logic stays in reset, so CT is held at ct. The first group starts
+    from park, the second follows an injected reset as in lock.
+    """
+    name = "probe_b%d_cc%d_cf%d_ct%d" % (codes["band"], codes["cc"], codes["cf"], ct)
+    edges = ref_edges(2, phase_step=False)
+    run = Run(setup, name, codes, ct, edges, release=1.0).go()
+    table, half = run.table, setup["vreg"] / 2
+    level = lm.trip_level(table["time"], table["x"], table["cmp"], half, after=edges[1])
+    margin = lm.nth_trip_margin(table["time"], table["x"], table["cmp"], table["sel"],
+                                half, level, edges[2])
+    early = lm.sample(table["time"], table["early"], edges[2] + 30e-9) > setup["supply"] / 2
+    return {"ct": ct, "margin": margin, "early": bool(early), "extremes": run.extremes}
 
 
-def deck(env, header, codes, vvp, edges, stop, free_run=False):
-    ports = " ".join(["cc%d" % i for i in range(13)] + ["cf%d" % i for i in range(6)]
-                     + ["ct%d" % i for i in range(32)])
-    return f"""* DAPLO closed loop, N = {N_DIVIDE}, corner {env['corner']}
-{header}
-.include {env['netlist']}
-.include {ROOT / 'circuits' / 'dclo.sp'}
-.include {ROOT / 'circuits' / 'daplo_analog.sp'}
-.option method=trap reltol=1e-4 chgtol=1e-19 xtrtol=7
-
-* Chip rail and reference
-Vdd      vdd 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})
-Vrefin   vref_src 0 PWL(0 0 {SUPPLY_RAMP:g} {{vref}})
-Rrefin   vref_src vrefin 50k
-* reference route from the chip's reference, about 300 um
-Crefin   vrefin 0 {{50f*cscale}}
-
-* Reference clock through its source impedance
-Vrefclk  ref_src 0 PWL({ref_pwl(edges, spice.param('vdd'))})
-Rrefclk  ref_src ref {REF_SOURCE:g}
-
-* Logic outputs held during the run
-Ven_reg  en_reg 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})
-Ven_osc  en_osc 0 PWL(0 0 {OSC_ENABLE:g} 0 {OSC_ENABLE + 50e-12:g} {{vdd}})
-Vtrial   trial 0 0
-Vinj     inj_en 0 {inj_pwl(free_run)}
-Varm     arm 0 PWL(0 0 {SUPPLY_RAMP:g} {{vdd}})
-Vband    band 0 {'PWL(0 0 %g {vdd})' % SUPPLY_RAMP if codes['band'] else '0'}
-{code_sources('N', 4, N_DIVIDE)}
-{code_sources('CC', 13, codes['cc'], active_low=True)}
-{code_sources('CF', 6, codes['cf'], active_low=True)}
-Vrst     rst_n 0 PWL(0 0 {LOGIC_RESET:g} 0 {LOGIC_RESET + 50e-12:g} {{vdd}})
-{logic_lines(vvp)}
-* Analog top level
-Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
-+ {ports}
-+ ckout early nth daplo_analog
-Cload ckout 0 {{{LOAD_CKOUT:g}*cscale}}
-
-.control
-save v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.refl) v(lock) v(loss) i(vdd) v(early) v(xdut.vreg) v(ckout) {' '.join('v(ct%d)' % i for i in range(32))}
-tran 1n {stop:.6e} 0 {MAX_STEP:g} uic
-wrdata loop.txt v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.refl) v(lock) v(loss) i(vdd) v(early) v(xdut.vreg) v(ckout)
-let ctn = 32 - ({' + '.join('v(ct%d)' % i for i in range(32))})/{spice.param('vdd'):g}
-wrdata loop_ct.txt ctn
-.endc
-.end
-"""
+def probes(setup, codes, cts):
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return list(pool.map(lambda ct: probe(setup, codes, ct), cts))
 
 
-COLUMNS = ["ref", "pgb", "x", "sel", "refl", "lock", "loss", "i_vdd", "early", "vreg", "ckout"]
+def flip_search(setup, codes, log):
+    """CT where the injected loop's decision flips, to one finer step.
+
+    Returns the codes with ct set to the highest CT judged slow, so that
+    ct + 1 is judged fast.
+    """
+    target = N_DIVIDE * F_REF
+    goal = target
+    bench = None
+    for attempt in range(PROBE_TRIES):
+        if codes is None:
+            bench = bench or Bench(setup["env"])
+            codes = reach(bench, goal)
+        found = probes(setup, codes, PROBE_CODES)
+        crossing, slope = lm.flip_code([p["ct"] for p in found], [p["margin"] for p in found])
+        for p in found:
+            log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s"
+                       % (codes["cc"], codes["cf"], p["ct"], p["margin"] * 1e9,
+                          "early" if p["early"] else "late"))
+        if PROBE_RANGE[0] <= crossing <= PROBE_RANGE[1]:
+            break
+        if attempt == PROBE_TRIES - 1:
+            raise lm.MeasureError("flip code %.1f is outside %d..%d after %d code searches"
+                                  % (crossing, PROBE_RANGE[0], PROBE_RANGE[1], PROBE_TRIES))
+        # A group shorter than T_REF by the margin at mid range runs fast
+        middle = np.interp(16, PROBE_CODES, [p["margin"] for p in found])
+        goal *= 1.0 - middle / T_REF
+        log.append("flip code %.1f out of range, code search again at %.6f MHz"
+                   % (crossing, goal / 1e6))
+        codes = None
+
+    slow = int(np.clip(np.floor(crossing), 0, 31))
+    for attempt in range(CONFIRM_TRIES):
+        low, high = probes(setup, codes, [slow, slow + 1])
+        for p in (low, high):
+            log.append("confirm ct %d: margin %.3f ns, %s"
+                       % (p["ct"], p["margin"] * 1e9, "early" if p["early"] else "late"))
+        if not low["early"] and high["early"]:
+            return dict(codes, ct=slow), crossing, slope
+        slow += 1 if not high["early"] else -1
+        if not 0 <= slow <= 31:
+            break
+    raise lm.MeasureError("no pair of adjacent CT codes with opposite decisions found")
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-def figures(table, ct_table, edges, supply, vreg_nominal):
-    """Figures of one lock run.
-
-    The injection step and the power are figures of a locked loop, so they
-    are given only when lock was reached and held through the judged window
-    (the last WINDOW REF cycles) with N resets in every REF cycle of it.
-    """
-    time = table["time"]
-    stop = time[-1]
-    half = vreg_nominal / 2
+def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True):
+    """Figures of one lock run; locked only from a judged window."""
+    time, supply, vreg = table["time"], setup["supply"], setup["vreg"]
+    half, logic_half = vreg / 2, supply / 2
 
     resets = lm.low_pulses(time, table["pgb"], half, name="pgb")
     if resets.shape[0] < N_DIVIDE * 2:
         raise lm.MeasureError("only %d resets in the run" % resets.shape[0])
     starts, ends = resets[:, 0], resets[:, 1]
-    widths = ends - starts
-    ref_rises = lm.crossings(time, table["ref"], supply / 2, name="ref")
+    ref_rises = lm.crossings(time, table["ref"], logic_half, name="ref")
+    ref_rises = ref_rises[ref_rises > REF_FALL]
+    if ref_rises.size != edges.size:
+        raise lm.MeasureError("%d REF edges in the run, %d applied" % (ref_rises.size, edges.size))
     injected = lm.ref_fired(starts, ref_rises, 50e-9)
 
-    window = min(WINDOW, ref_rises.size - 2)
-    if window < 1:
-        raise lm.MeasureError("the run holds fewer than three REF edges")
-    window_start = ref_rises[-window - 1]
-    window_stop = ref_rises[-1]
-    counts = lm.resets_per_ref(ends, ref_rises[-window - 1:])
+    # Every REF cycle after the phase step must hold N resets
+    counts = lm.resets_per_ref(ends, ref_rises[1:])
+    result = {"resets_per_ref_min": int(counts.min()), "resets_per_ref_max": int(counts.max()),
+              "reset_width_min_ns": float((ends - starts).min() * 1e9)}
 
-    # The logic's outputs are undefined until its reset ends
-    after_reset = time > LOGIC_RESET + 10e-9
-    lock_time, held = lm.lock_state(time[after_reset], table["lock"][after_reset],
-                                    supply / 2, stop)
-    ct_count = np.rint(ct_table["ctn"])
-    in_window = (ct_table["time"] >= window_start) & (ct_table["time"] <= window_stop)
-    ct_low, ct_high = int(ct_count[in_window].min()), int(ct_count[in_window].max())
-
-    frequency_ok = bool(np.all(counts == N_DIVIDE))
-    locked = bool(held and frequency_ok and lock_time is not None and lock_time < window_start)
-
-    # Residual on X at the start of cycles N-1 and N, and at every start
-    residual = lm.sample(time, table["x"], ends)
+    # Residual on X at the starts of cycles N-1 and N
     inj_index = np.nonzero(injected)[0]
-    before = np.concatenate([inj_index - 1, inj_index - 2])
-    before = before[before >= 0]
+    residual = lm.sample(time, table["x"], ends)
+    for name, back in (("x_residual_n1_mv", 2), ("x_residual_n_mv", 1)):
+        chosen = inj_index - back
+        chosen = chosen[chosen >= 0]
+        if chosen.size == 0:
+            raise lm.MeasureError("no cycle before an injected reset")
+        result[name] = float(residual[chosen].max() * 1e3)
 
-    inside = (ends[:-1] >= window_start) & (ends[1:] <= window_stop)
-    result = {
-        "locked": int(locked),
-        "ct_final_low": ct_low,
-        "ct_final_high": ct_high,
-        "resets_per_ref_min": int(counts.min()),
-        "resets_per_ref_max": int(counts.max()),
-        "mean_period_ns": float(np.diff(ends)[inside].mean() * 1e9),
-        "reset_width_min_ns": float(widths.min() * 1e9),
-        "x_residual_max_mv": float(residual.max() * 1e3),
-    }
-    if before.size:
-        result["x_residual_n1_n_mv"] = float(residual[before].max() * 1e3)
+    # Tracker
+    after_reset = time > LOGIC_RESET + 10e-9
+    steps = lm.code_steps(time[after_reset], table["ctn"][after_reset])
+    spacing = lm.step_spacing([t for t, _ in steps], ref_rises)
+    taken = lm.decisions(time, table["decision"], table["decision_early"], ref_rises, logic_half)
+    start_code = int(np.rint(table["ctn"][after_reset][0]))
+    log.append("CT trajectory: %d at start, %s" % (start_code, ", ".join(
+        "%d at %.3f us" % (code, t * 1e6) for t, code in steps) or "no step"))
+    for index, (edge, early) in enumerate(taken):
+        note = ", phase step, not judged" if index < PHASE_EDGES else ""
+        log.append("decision at REF edge %d, %.3f us: %s%s"
+                   % (int(np.argmin(np.abs(ref_rises - edge))), edge * 1e6,
+                      "early, CT down" if early else "late, CT up", note))
+    result["decision_count"] = len(taken)
+    result["phase_step_decisions"] = PHASE_EDGES
+    if spacing:
+        result["ct_step_spacing_min"] = int(min(spacing))
+        result["ct_step_spacing_max"] = int(max(spacing))
+    spacing_ok = bool(spacing) and all(gap == 2 * TRACK_D for gap in spacing)
+
+    # Corrections with the sign that the flip code asks for
+    judged = taken[PHASE_EDGES:]
+    codes_at = [lm.sample(time, table["ctn"], edge - 10e-9) for edge, _ in judged]
+    right = [early == (code > ct_flip) for (_, early), code in zip(judged, codes_at)]
+    result["corrections_judged"] = len(right)
+    result["corrections_right_sign"] = int(bool(right) and all(right))
+
+    if not judge_lock:
+        return result
+
+    # Judged window
+    window = min(WINDOW, ref_rises.size - 2)
+    window_start, window_stop = ref_rises[-window - 1], ref_rises[-1]
+    in_window = (time >= window_start) & (time <= window_stop)
+    spread = lm.code_spread(np.rint(table["ctn"][in_window]))
+    window_signs = [early for edge, early in judged if window_start < edge <= window_stop]
+    changes = lm.sign_changes(window_signs)
+    window_counts = lm.resets_per_ref(ends, ref_rises[-window - 1:])
+    lock_time, held = lm.lock_state(time[after_reset], table["lock"][after_reset],
+                                    logic_half, time[-1])
+    codes_in_window = np.rint(table["ctn"][in_window])
+    result.update({"window_ref_cycles": window, "window_sign_changes": changes,
+                   "window_ct_spread": spread,
+                   "ct_final_low": int(codes_in_window.min()),
+                   "ct_final_high": int(codes_in_window.max())})
     if lock_time is not None:
         result["lock_time_us"] = (lock_time - edges[0]) * 1e6
+    locked = (lock_time is not None and held and lock_time < window_start
+              and bool(np.all(window_counts == N_DIVIDE)) and spread <= 1
+              and changes >= 2 and spacing_ok)
+    result["locked"] = int(locked)
     if locked:
         step_pct, _ = lm.injection_step_pct(ends, injected, window_start, window_stop)
         power = lm.mean_power(time, table["i_vdd"], supply, window_start, window_stop)
@@ -244,104 +347,96 @@ def figures(table, ct_table, edges, supply, vreg_nominal):
 
 
 # ----------------------------------------------------------------------------
-# Codes for the whole loop
-# ----------------------------------------------------------------------------
-
-FREE_SETTLE  = 2        # periods left out after the start
-FREE_PERIODS = 6        # periods averaged
-LOOP_TOL_PCT = 0.03     # a quarter of the finer range
-CORRECTIONS  = 2
-
-
-def free_frequency(env, header, codes, workdir):
-    """Free-running frequency of the whole analog top at the given codes.
-
-    The oscillator search runs on an ideal 0.45 V rail; the loop runs on the
-    regulator, so its frequency at the same codes is measured here with the
-    deck of the lock run, started by one REF edge and with injection off.
-    """
-    folder = workdir / ("free_cc%d_cf%d_ct%d" % (codes["cc"], codes["cf"], codes["ct"]))
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = compile_logic(folder, codes["ct"])
-    edges = np.array([FIRST_EDGE])
-    stop = FIRST_EDGE + (FREE_SETTLE + FREE_PERIODS + 1.5) / (N_DIVIDE * F_REF)
-    spice.run(deck(env, header, codes, vvp, edges, stop, free_run=True), folder, "loop")
-    table = spice.read_table(folder / "loop.txt", COLUMNS)
-    resets = lm.low_pulses(table["time"], table["pgb"], spice.param("vref") / 2, name="pgb")
-    ends = resets[:, 1][resets[:, 1] > FIRST_EDGE]
-    if ends.size < FREE_SETTLE + FREE_PERIODS + 1:
-        raise lm.MeasureError("free run gave %d resets" % ends.size)
-    periods = np.diff(ends)[FREE_SETTLE:FREE_SETTLE + FREE_PERIODS]
-    return 1.0 / periods.mean()
-
-
-def loop_codes(env, header, workdir, target_hz):
-    """Codes whose free-running frequency in the whole loop is target_hz."""
-    bench = Bench(env)
-    goal = target_hz
-    for attempt in range(1 + CORRECTIONS):
-        codes = reach(bench, goal)
-        measured = free_frequency(env, header, codes, workdir)
-        error = (measured - target_hz) / target_hz * 100.0
-        if abs(error) <= LOOP_TOL_PCT or attempt == CORRECTIONS:
-            return codes, measured, attempt
-        # The loop runs a steady ratio faster or slower than the ideal rail
-        goal = target_hz * codes["f"] / measured
-
-
-# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
 def arguments():
     parser = argparse.ArgumentParser(description="closed-loop lock run")
     parser.add_argument("--ref-cycles", type=int, default=REF_CYCLES,
-                        help="compared REF cycles after the late one")
-    parser.add_argument("--codes", help="band,cc,cf,ct in place of the code search")
-    return parser.parse_args()
+                        help="REF cycles after the start edge (tt)")
+    parser.add_argument("--offsets", default=str(CT_OFFSET),
+                        help="start CT from the flip code, finer units, comma separated;"
+                             " the first gives the unprefixed figures")
+    parser.add_argument("--codes", help="band,cc,cf in place of the code search")
+    options = parser.parse_args()
+    options.offsets = [int(value) for value in options.offsets.split(",")]
+    return options
+
+
+def lock_run(setup, codes, ct_flip, offset, cycles, judge):
+    ct_start = ct_flip + offset
+    if not 0 <= ct_start <= 32:
+        raise lm.MeasureError("start code %d is outside the finer range" % ct_start)
+    edges = ref_edges(cycles)
+    name = "lock_%s%d" % ("m" if offset < 0 else "p", abs(offset))
+    run = Run(setup, name, codes, ct_start, edges, LOGIC_RESET).go()
+    log = []
+    result = lock_figures(run.table, edges, setup, ct_flip, log, judge_lock=judge)
+    result.update({"ct_start": ct_start, "start_offset": offset,
+                   "phase_step_pct": PHASE_STEP * 100.0, "ref_cycles": cycles})
+    for node, (low, high) in run.extremes.items():
+        result["%s_min_v" % node] = low
+        result["%s_max_v" % node] = high
+    return result, log, edges
 
 
 def main():
-    started = clock.process_time()
+    started = cpu_seconds()
     options = arguments()
     env = spice.environment()
-    if env["corner"] != "tt":
-        raise spice.SimulationError("the lock run is built for the tt corner only so far")
-    supply = spice.param("vdd")
-    vreg_nominal = spice.param("vref")
-    workdir = env["dir"] / "loop"
-    workdir.mkdir(parents=True, exist_ok=True)
-
-    header = models.transient_header(env["header"], workdir / "models")
-    if options.codes:
-        band, cc, cf, ct = (int(value) for value in options.codes.split(","))
-        codes = {"band": band, "cc": cc, "cf": cf, "ct": ct, "f": float("nan")}
-        free, corrections = free_frequency(env, header, codes, workdir), 0
+    folder = env["dir"] / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+    if KIT_CARDS:
+        header = Path(env["header"]).read_text()
     else:
-        codes, free, corrections = loop_codes(env, header, workdir, N_DIVIDE * F_REF)
-    ct_start = min(32, codes["ct"] + CT_OFFSET)
-    (workdir / "codes.json").write_text(json.dumps(dict(codes, free=free), indent=1))
+        header = models.transient_header(env["header"], folder / "models")
+    setup = {"env": env, "dir": folder, "header": header, "netlist": env["netlist"],
+             "supply": spice.param("vdd"), "vreg": spice.param("vref")}
+    log = []
 
-    vvp = compile_logic(workdir, ct_start)
-    edges = ref_edges(options.ref_cycles)
-    stop = edges[-1] + 20e-9
-    spice.run(deck(env, header, codes, vvp, edges, stop), workdir, "loop")
+    # Flip code on the whole deck with injection on
+    codes = None
+    if options.codes:
+        band, cc, cf = (int(value) for value in options.codes.split(","))
+        codes = {"band": band, "cc": cc, "cf": cf, "ct": 16}
+    codes, crossing, slope = flip_search(setup, codes, log)
+    ct_flip = codes["ct"]
+    (folder / "codes.json").write_text(json.dumps(codes, indent=1))
+    search_cpu = cpu_seconds() - started
 
-    table = spice.read_table(workdir / "loop.txt", COLUMNS)
-    ct_table = spice.read_table(workdir / "loop_ct.txt", ["ctn"])
-    result = figures(table, ct_table, edges, supply, vreg_nominal)
-    result["cc_start"] = codes["cc"]
-    result["cf_start"] = codes["cf"]
-    result["ct_search"] = codes["ct"]
-    result["ct_start"] = ct_start
-    result["free_mhz"] = free / 1e6
-    result["free_error_pct"] = (free - N_DIVIDE * F_REF) / (N_DIVIDE * F_REF) * 100.0
-    result["code_corrections"] = corrections
+    # Lock runs, one ngspice each. At ss and ff a short run next to lock
+    # checks the corrections; loop.locked there comes from the model.
+    tt = env["corner"] == "tt"
+    cycles = options.ref_cycles if tt else SHORT_CYCLES
+    before = cpu_seconds()
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        runs = list(pool.map(lambda offset: lock_run(setup, codes, ct_flip, offset, cycles, tt),
+                             options.offsets))
+    lock_cpu = cpu_seconds() - before
+    oscillator_cycles = sum((edges[-1] - edges[0]) / T_OSC for _, _, edges in runs)
 
-    own = clock.process_time() - started
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_s"] = own + children.ru_utime + children.ru_stime
-    for name, value in result.items():
+    for line in log:
+        print(line)
+    print("flip code %d: CT %d judged late and CT %d early (fit %.2f, %.1f ps a unit)"
+          % (ct_flip, ct_flip, ct_flip + 1, crossing, slope * 1e12))
+    for offset, (result, lines, _) in zip(options.offsets, runs):
+        print("start %+d from the flip code: first compared REF edge %.0f %% of an oscillator"
+              " period early, so the first decision reads the group after the phase step"
+              " and is left out of the judgement" % (offset, PHASE_STEP * 100.0))
+        for line in lines:
+            print("[%+d] %s" % (offset, line))
+
+    figures = {"cc": codes["cc"], "cf": codes["cf"], "band": codes["band"],
+               "ct_flip": ct_flip, "ct_flip_fit": crossing, "margin_per_ct_ps": slope * 1e12,
+               "kit_cards": int(KIT_CARDS)}
+    for index, (offset, (result, _, _)) in enumerate(zip(options.offsets, runs)):
+        prefix = "" if index == 0 else "start_%s%d_" % ("m" if offset < 0 else "p", abs(offset))
+        figures.update({prefix + name: value for name, value in result.items()})
+    figures["search_cpu_s"] = search_cpu
+    figures["lock_cpu_s"] = lock_cpu
+    figures["lock_cpu_per_cycle_s"] = lock_cpu / oscillator_cycles
+    figures["cpu_s"] = cpu_seconds() - started
+    for name, value in figures.items():
         print("%s = %.6g" % (name, value))
 
 

@@ -1,0 +1,104 @@
+* DAPLO closed loop on transistors, tracker and lock detect in d_cosim
+* ----------------------------------------------------------------------------
+* loop.sp  whole analog top with the finer tracker in the loop
+* ----------------------------------------------------------------------------
+* benches/loop.py writes the include files and the logic into a run folder
+* and runs this deck there. To rerun by hand, open that folder and call
+*   ngspice -b loop.sp
+*   loop_corner.inc     corner header, cell netlist, dclo.sp, daplo_analog.sp
+*   loop_codes.inc      N, BAND, CC and CF sources
+*   loop_stimulus.inc   REF source, logic reset, stop time (tstop)
+*   loop_cosim.inc      bridges and d_cosim instance (from benches/)
+*   loop_logic.vvp      tracker and lock detect, CT_START and D built in
+
+.include loop_corner.inc
+
+* ----------------------------------------------------------------------------
+* Transient settings
+* ----------------------------------------------------------------------------
+* OSDI devices carry no convergence test of their own, so Newton can accept a
+* false root at a comparator trip (every node jumps by volts) and stop a few
+* steps later with "timestep too small". With these settings and a 1 ns
+* maximum step the lock deck ran cleanly at tt.
+*   method=trap   no numerical damping of the ramp on X
+*   reltol=1e-4   0.01 % of a period, far below one finer step
+*   chgtol=1e-18  charge error of 1 aC, 2e-5 of the 50 fC to trip
+*   rshunt=1e15   gives floating stack nodes a DC path, about 0.45 fA a node
+*                 at 0.45 V, against a finer unit of some hundred fA
+*   xtrtol=7      keeps trtol at 7 with XSPICE devices in the deck
+* The rail check of the bench catches a false root that runs on.
+.option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7
+
+.param supply_ramp = 10n
+.param osc_enable  = 400n
+.param ref_source  = 1k
+.param load_ckout  = 10.5f
+.csparam vdd_logic = {vdd}
+
+* ----------------------------------------------------------------------------
+* Chip rail and reference
+* ----------------------------------------------------------------------------
+
+Vdd      vdd      0 PWL(0 0 {supply_ramp} {vdd})
+Vrefin   vref_src 0 PWL(0 0 {supply_ramp} {vref})
+Rrefin   vref_src vrefin 50k
+* reference route from the chip's reference, about 300 um
+Crefin   vrefin   0 {50f*cscale}
+
+* ----------------------------------------------------------------------------
+* Logic outputs held during the run
+* ----------------------------------------------------------------------------
+* Injection stays on from the start. The first REF rising edge starts the
+* oscillator from park.
+
+Ven_reg  en_reg   0 PWL(0 0 {supply_ramp} {vdd})
+Ven_osc  en_osc   0 PWL(0 0 {osc_enable} 0 {osc_enable+50p} {vdd})
+Vtrial   trial    0 0
+Vinj     inj_en   0 PWL(0 0 {supply_ramp} {vdd})
+Varm     arm      0 PWL(0 0 {supply_ramp} {vdd})
+
+.include loop_codes.inc
+.include loop_stimulus.inc
+Rrefclk  ref_src  ref {ref_source}
+
+* ----------------------------------------------------------------------------
+* Tracker and lock detect
+* ----------------------------------------------------------------------------
+
+.include loop_cosim.inc
+
+* ----------------------------------------------------------------------------
+* Analog top level
+* ----------------------------------------------------------------------------
+
+Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
++ ccb0 ccb1 ccb2 ccb3 ccb4 ccb5 ccb6 ccb7 ccb8 ccb9 ccb10 ccb11 ccb12
++ cfb0 cfb1 cfb2 cfb3 cfb4 cfb5
++ ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ctb8 ctb9 ctb10 ctb11 ctb12 ctb13
++ ctb14 ctb15 ctb16 ctb17 ctb18 ctb19 ctb20 ctb21 ctb22 ctb23 ctb24 ctb25
++ ctb26 ctb27 ctb28 ctb29 ctb30 ctb31
++ ckout early nth daplo_analog
+* 10 fF of output route plus one logic clock pin
+Cload    ckout    0 {load_ckout*cscale}
+
+.control
+save v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg) v(early)
++    v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd)
++    v(ctb0) v(ctb1) v(ctb2) v(ctb3) v(ctb4) v(ctb5) v(ctb6) v(ctb7) v(ctb8)
++    v(ctb9) v(ctb10) v(ctb11) v(ctb12) v(ctb13) v(ctb14) v(ctb15) v(ctb16)
++    v(ctb17) v(ctb18) v(ctb19) v(ctb20) v(ctb21) v(ctb22) v(ctb23) v(ctb24)
++    v(ctb25) v(ctb26) v(ctb27) v(ctb28) v(ctb29) v(ctb30) v(ctb31)
+* maximum step 1 ns: at 5 ns Newton settled on a false root at trips
+tran 1n $&tstop 0 1n uic
+let ctn = 32 - (v(ctb0)+v(ctb1)+v(ctb2)+v(ctb3)+v(ctb4)+v(ctb5)+v(ctb6)+v(ctb7)
++              +v(ctb8)+v(ctb9)+v(ctb10)+v(ctb11)+v(ctb12)+v(ctb13)+v(ctb14)
++              +v(ctb15)+v(ctb16)+v(ctb17)+v(ctb18)+v(ctb19)+v(ctb20)+v(ctb21)
++              +v(ctb22)+v(ctb23)+v(ctb24)+v(ctb25)+v(ctb26)+v(ctb27)+v(ctb28)
++              +v(ctb29)+v(ctb30)+v(ctb31))/vdd_logic
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg)
++    v(early) v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd) ctn
+.endc
+
+.end
