@@ -10,6 +10,8 @@ import sys
 import textwrap
 from pathlib import Path
 
+import numpy as np
+
 ELECTRON_C      = 1.602176634e-19
 COARSE_BITS     = 13
 FINE_BITS       = 6
@@ -94,6 +96,47 @@ def check(measured):
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
             raise FitError("lock code %s = %r is out of range" % (field, value))
     return record
+
+
+# ----------------------------------------------------------------------------
+# Effective currents
+# ----------------------------------------------------------------------------
+
+def linear_currents(voltages, reference, parts, v_trip, points=400):
+    """Effective current of each part of a charging current, linear at a code.
+
+    The ramp time is the integral of C dV / I(V) from 0 to V_trip, so the
+    effective current is the harmonic mean H of I(V). For a part u(V) of the
+    reference current, the first-order change of H is
+        H^2 / V_trip * integral(u / I_ref^2 dV),
+    and the parts of the reference current add up exactly to H. Returns H and
+    one effective current for each part (a dict of name to sweep).
+    """
+    voltages = np.asarray(voltages, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if voltages.ndim != 1 or voltages.shape != reference.shape or voltages.size < 3:
+        raise FitError("need one current sweep per voltage sweep")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(reference))):
+        raise FitError("current sweep holds nan or inf")
+    if np.any(np.diff(voltages) <= 0) or voltages[0] > 0 or not 0 < v_trip <= voltages[-1]:
+        raise FitError("trip voltage %g V lies outside the sweep" % v_trip)
+    ramp = np.linspace(0.0, v_trip, points)
+    current = np.interp(ramp, voltages, reference)
+    if np.any(current <= 0):
+        raise FitError("reference current is not positive over the ramp")
+    step = ramp[1] - ramp[0]
+
+    def integral(values):
+        return float(np.sum((values[1:] + values[:-1]) / 2) * step)
+
+    harmonic = v_trip / integral(1 / current)
+    result = {}
+    for name, part in parts.items():
+        part = np.asarray(part, dtype=float)
+        if part.shape != voltages.shape or not np.all(np.isfinite(part)):
+            raise FitError("part %s is not a finite sweep of the same voltages" % name)
+        result[name] = harmonic ** 2 / v_trip * integral(np.interp(ramp, voltages, part) / current ** 2)
+    return harmonic, result
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,181 @@
+# ----------------------------------------------------------------------------
+# test_model_fit.py  checks of the model fit and its equations
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+
+
+def record():
+    """A corner with a 1 nA coarse LSB, 1/16 and 1/128 units, 50 fC and 5 ns."""
+    return {
+        "corner": "tt", "run": "test record", "vdd_v": 0.7, "vreg_v": 0.45,
+        "q_band_c": [50e-15, 130e-15], "t_d_s": 5e-9, "reset_width_s": 4e-9,
+        "v_trip_v": 0.16, "coarse_bit_a": [1e-9 * 2 ** k for k in range(13)],
+        "fine_lsb_a": 1e-9 / 16, "finer_unit_a": 1e-9 / 128, "off_a": [0.0, -1e-10],
+        "vreg_sens_per_v": -2.0, "line_sensitivity": 0.004, "settle_s": 30e-9,
+        "trial_bias": None, "lock_codes": {"band": 0, "cc": 100, "cf": 0, "ct": 0},
+    }
+
+
+# ----------------------------------------------------------------------------
+# Equations
+# ----------------------------------------------------------------------------
+
+def test_period_known_answer():
+    codes = {"band": 0, "cc": 100, "cf": 16, "ct": 0}
+    # 100 nA + 1 nA: 50 fC / 101 nA + 5 ns
+    assert fit.period(record(), codes) == pytest.approx(50e-15 / 101e-9 + 5e-9, rel=1e-12)
+
+
+def test_period_band_offset_and_drift():
+    rec = record()
+    codes = {"band": 1, "cc": 100, "cf": 0, "ct": 32}
+    expected = 130e-15 / (100e-9 - 1e-10 + 32e-9 / 128) + 5e-9
+    assert fit.period(rec, codes) == pytest.approx(expected, rel=1e-12)
+    assert fit.period(rec, codes, drift=0.01) == pytest.approx(expected / 1.01, rel=1e-12)
+
+
+def test_period_vreg_sign():
+    rec = record()
+    codes = rec["lock_codes"]
+    # a negative sensitivity slows the oscillator when VREG rises
+    assert fit.period(rec, codes, vreg=0.46) > fit.period(rec, codes)
+    assert fit.period(rec, codes, vreg=0.46) == pytest.approx(
+        fit.period(rec, codes) / (1 - 2.0 * 0.01), rel=1e-12)
+
+
+def test_no_current_gives_no_period():
+    rec = record()
+    rec["off_a"] = [-1e-6, 0.0]
+    assert fit.period(rec, {"band": 0, "cc": 1, "cf": 0, "ct": 0}) == math.inf
+
+
+def test_flip_code_is_first_fast_code():
+    rec = record()
+    rec["lock_codes"] = {"band": 0, "cc": 162, "cf": 9, "ct": 0}
+    flip = fit.flip_code(rec, rec["lock_codes"])
+    assert flip == 6
+    assert 10 * fit.period(rec, dict(rec["lock_codes"], ct=flip)) < 1 / 320e3
+    assert 10 * fit.period(rec, dict(rec["lock_codes"], ct=flip - 1)) >= 1 / 320e3
+    # a slow trial bias needs more units to flip
+    assert fit.flip_code(rec, rec["lock_codes"], bias=1e-4) > flip
+
+
+def test_search_codes_reaches_target():
+    rec = record()
+    codes = fit.search_codes(rec, 3.2e6)
+    assert abs(1 / fit.period(rec, codes) / 3.2e6 - 1) < 1e-4
+
+
+def test_jitter_estimate_shot_term():
+    rec = record()
+    codes = rec["lock_codes"]
+    total, shot = fit.jitter_estimate(rec, codes)
+    ramp = fit.period(rec, codes) - 5e-9
+    assert shot == pytest.approx(ramp * math.sqrt(1.602176634e-19 / 50e-15), rel=1e-9)
+    assert total == pytest.approx(math.sqrt(shot ** 2 + 1.2e-9 ** 2 + 0.5e-9 ** 2), rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Effective currents
+# ----------------------------------------------------------------------------
+
+def test_linear_currents_constant_parts():
+    volts = np.linspace(0, 0.3, 31)
+    first, second = np.full(31, 1e-9), np.full(31, 3e-9)
+    harmonic, parts = fit.linear_currents(volts, first + second, {"a": first, "b": second}, 0.16)
+    assert harmonic == pytest.approx(4e-9, rel=1e-9)
+    assert parts["a"] == pytest.approx(1e-9, rel=1e-9)
+    assert parts["b"] == pytest.approx(3e-9, rel=1e-9)
+
+
+def test_linear_currents_weight_falling_part():
+    volts = np.linspace(0, 0.3, 301)
+    falling = 2e-9 * (1 - volts / 0.32)
+    flat = np.full(301, 2e-9)
+    harmonic, parts = fit.linear_currents(volts, falling + flat, {"f": falling, "c": flat}, 0.16)
+    assert parts["f"] + parts["c"] == pytest.approx(harmonic, rel=1e-9)
+    # the falling part counts for less than its mean over the ramp
+    assert parts["f"] < 2e-9 * (1 - 0.08 / 0.32)
+    assert parts["f"] > 1e-9
+
+
+def test_linear_currents_bad_inputs():
+    volts = np.linspace(0, 0.3, 31)
+    with pytest.raises(fit.FitError):
+        fit.linear_currents(volts, np.full(31, 1e-9), {}, 0.5)
+    with pytest.raises(fit.FitError):
+        fit.linear_currents(volts, np.full(31, -1e-9), {}, 0.16)
+    with pytest.raises(fit.FitError):
+        fit.linear_currents(volts, np.full(31, 1e-9), {"a": np.full(30, 1e-9)}, 0.16)
+    with pytest.raises(fit.FitError):
+        fit.linear_currents(volts, np.full(31, np.nan), {}, 0.16)
+
+
+# ----------------------------------------------------------------------------
+# Record checks and output
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change", [
+    lambda r: r.pop("t_d_s"),
+    lambda r: r.update(t_d_s="5n"),
+    lambda r: r.update(q_band_c=[50e-15]),
+    lambda r: r.update(q_band_c=[130e-15, 50e-15]),
+    lambda r: r.update(coarse_bit_a=[1e-9] * 12),
+    lambda r: r.update(fine_lsb_a=2e-9),
+    lambda r: r.update(reset_width_s=6e-9),
+    lambda r: r.update(line_sensitivity=float("nan")),
+    lambda r: r.update(lock_codes={"band": 0, "cc": 9000, "cf": 0, "ct": 0}),
+    lambda r: r.update(lock_codes={"band": 0, "cc": 100, "cf": 0, "ct": 33}),
+])
+def test_garbled_record_fails(change):
+    rec = record()
+    change(rec)
+    with pytest.raises(fit.FitError):
+        fit.parameters(rec)
+
+
+def test_write_and_load(tmp_path):
+    rec = record()
+    rec["trial_bias"] = 1e-4
+    written = fit.write(rec, tmp_path)
+    text = (tmp_path / "daplo_fit.svh").read_text()
+    assert "`define DAPLO_FIT_TRIAL_BIAS" in text and "1.000000e-04" in text
+    assert "`define DAPLO_FIT_I_CC12_A" in text
+    assert "estimate" in text
+    again = fit.load(tmp_path)
+    assert again["jitter_s"] == pytest.approx(written["jitter_s"])
+
+
+def test_load_garbled(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.load(tmp_path)
+    (tmp_path / "fit.json").write_text("{not json")
+    with pytest.raises(fit.FitError):
+        fit.load(tmp_path)
+
+
+def test_from_figures_reproduces_found_code():
+    figures = json.loads((ROOT / "model" / "fits" / "tt" / "figures.json").read_text())
+    rec = fit.from_figures(figures)
+    codes = figures["codes"]
+    assert 1 / fit.period(rec, codes) == pytest.approx(3.2e6, rel=1e-9)
+    # overlaps of 2.28 and 2.19 bits give units of about 1/13 and 1/91 of a coarse LSB
+    assert rec["coarse_bit_a"][0] / rec["fine_lsb_a"] == pytest.approx(63 / 2 ** 2.28, rel=1e-9)
+    assert rec["fine_lsb_a"] / rec["finer_unit_a"] == pytest.approx(32 / 2 ** 2.19, rel=1e-9)
+    broken = copy.deepcopy(figures)
+    broken.pop("q_c")
+    with pytest.raises(fit.FitError):
+        fit.from_figures(broken)
