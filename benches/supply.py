@@ -1,0 +1,383 @@
+# ----------------------------------------------------------------------------
+# supply.py  rail step of the oscillator on its regulator
+# ----------------------------------------------------------------------------
+
+import argparse
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import models                    # noqa: E402
+import spice                     # noqa: E402
+import trip_measure as measure   # noqa: E402
+
+ROOT  = Path(__file__).resolve().parents[1]
+DECK  = ROOT / "benches" / "supply.sp"
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+
+F_TARGET       = 3.2e6
+N_DIVIDE       = 10
+T_REF          = 1.0 / 320e3
+STEP_FRAC      = 0.05
+T_EDGE         = 1e-6          # rail step edge
+T_RAMP         = 10e-9         # rails and logic outputs rise from zero
+T_ENABLE       = 400e-9        # EN_OSC rises, X is still held
+T_REF_FALL     = 500e-9        # first falling REF edge samples INJ_EN and ARM
+T_START        = 1.0e-6        # REF edge that starts the oscillator
+T_REF_EDGE     = 1e-9
+R_REF          = 1e3           # source impedance of the reference clock
+T_LOGIC_EDGE   = 100e-12
+R_LOGIC        = 5e3           # 0.7 V logic output
+C_DRIVE        = 0.5e-15       # drain of the driving gate
+
+SETTLE_PERIODS = 2             # left out after the start
+BEFORE_PERIODS = 4             # reference before each step
+WINDOW         = 4             # periods averaged after a step
+HOLD_PERIODS   = 10            # from the start of a step to the next event
+# A run that stops on "timestep too small" at a trip is repeated once with
+# this maximum step, which moves the time points.
+RETRY_STEP     = 0.8e-9
+
+# Code search on the regulator
+X_DC           = 0.09          # X held here for the unit currents
+Q_GUESS        = 50e-15        # charge to trip at cscale = 1, first guess only
+PROBE_SETTLE   = 2
+PROBE_PERIODS  = 4
+PROBE_TOL_PCT  = 0.5
+PROBES         = 3
+CT_HELD        = 16
+COARSE_BITS    = 13
+FINE_BITS      = 6
+FINER_UNITS    = 32
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return clock.process_time() + children.ru_utime + children.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Include files of the decks
+# ----------------------------------------------------------------------------
+
+def bit_levels(codes):
+    """Level name of every code input: 'on' drives the active-low input to ground."""
+    for field, top in (("cc", 2 ** COARSE_BITS - 1), ("cf", 2 ** FINE_BITS - 1), ("ct", FINER_UNITS)):
+        value = codes.get(field)
+        if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise measure.MeasureError("code %s = %r is out of range" % (field, value))
+    levels = {}
+    for k in range(COARSE_BITS):
+        levels["ccb%d" % k] = bool(codes["cc"] >> k & 1)
+    for k in range(FINE_BITS):
+        levels["cfb%d" % k] = bool(codes["cf"] >> k & 1)
+    for k in range(FINER_UNITS):
+        levels["ctb%d" % k] = k < codes["ct"]
+    return levels
+
+
+def logic_wave(points, high):
+    """PWL of a 0.7 V logic output from (time, on) pairs, first at time 0."""
+    text = ["0 0"]
+    level = False
+    for when, on in points:
+        if when == 0:
+            level = on
+            text = ["0 0", "%.6e %s" % (T_RAMP, high if on else 0)]
+            continue
+        if on == level:
+            continue
+        text.append("%.6e %s" % (when, high if level else 0))
+        text.append("%.6e %s" % (when + T_LOGIC_EDGE, high if on else 0))
+        level = on
+    return "PWL(%s)" % " ".join(text)
+
+
+def code_lines(codes, later=None):
+    """Sources of BAND, N and the active-low code inputs.
+
+    later is an optional (time, codes) pair: the inputs change to those codes
+    at that time. An input that changes is driven through R_LOGIC and its
+    drain load, and a static one straight from its level, as in the loop run.
+    """
+    first = bit_levels(codes)
+    second = bit_levels(later[1]) if later else first
+    lines = ["* codes band %d, CC %d, CF %d, CT %d" % (codes["band"], codes["cc"], codes["cf"], codes["ct"])]
+    if later:
+        lines.append("* from %.6e s: CT %d" % (later[0], later[1]["ct"]))
+    waves = {"band": [(0, bool(codes["band"]))]}
+    for k in range(4):
+        waves["n%d" % k] = [(0, bool(N_DIVIDE >> k & 1))]
+    for name in first:
+        points = [(0, not first[name])]
+        if second[name] != first[name]:
+            points.append((later[0], not second[name]))
+        waves[name] = points
+    for name, points in waves.items():
+        if len(points) == 1:
+            lines.append("V%-6s %-8s 0 %s" % (name, name, logic_wave(points, "{vdd}")))
+            continue
+        lines.append("V%-6s %-8s 0 %s" % (name, name + "_d", logic_wave(points, "{vdd}")))
+        lines.append("R%-6s %-8s %s {r_logic}" % (name, name + "_d", name))
+        lines.append("C%-6s %-8s 0 {c_drive*cscale}" % (name, name))
+    return lines
+
+
+def setup_text(env, header_path, params, codes, later=None, title="setup", max_step=spice.MAX_STEP):
+    """Corner, options, timing and codes included by a bench deck."""
+    lines = ["* " + "-" * 76,
+             "* %s  corner %s, written by the bench script" % (title, env["corner"]),
+             "* " + "-" * 76,
+             ".include %s" % header_path,
+             ".include %s" % env["netlist"],
+             ".include %s" % (ROOT / "circuits" / "dclo.sp"),
+             ".include %s" % (ROOT / "circuits" / "daplo_analog.sp"),
+             spice.TRANSIENT_OPTIONS,
+             ""]
+    for name, value in params.items():
+        lines.append(".param %-14s = %.9g" % (name, value))
+    lines += [".csparam t_stop = {t_stop}",
+              ".csparam max_step = %g" % max_step,
+              ""]
+    lines += code_lines(codes, later)
+    return "\n".join(lines) + "\n"
+
+
+def write_header(env, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header.sp"
+    path.write_text(models.transient_header(env["header"], folder / "models"))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Supply run
+# ----------------------------------------------------------------------------
+
+def timing(period, step_frac, hold_periods=HOLD_PERIODS):
+    t_up = T_START + (SETTLE_PERIODS + BEFORE_PERIODS + 1) * period
+    t_down = t_up + hold_periods * period
+    return {"t_ramp": T_RAMP, "t_enable": T_ENABLE, "t_ref_fall": T_REF_FALL,
+            "t_start": T_START, "t_ref": T_REF, "t_ref_edge": T_REF_EDGE,
+            "t_logic_edge": T_LOGIC_EDGE, "r_ref": R_REF, "r_logic": R_LOGIC, "c_drive": C_DRIVE,
+            "t_edge": T_EDGE, "step_frac": step_frac, "t_up": t_up, "t_down": t_down,
+            "t_stop": t_down + hold_periods * period}
+
+
+COLUMNS = ["vdd", "x", "vreg", "pgb"]
+
+
+def run_deck(deck, setup, folder, name):
+    """Run a bench deck beside its include file, repeating a time-step stop once.
+
+    setup(max_step) gives the text of the include file. Returns the maximum
+    step of the run that finished.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    include = folder / (name + "_setup.sp")
+    include.write_text(setup(spice.MAX_STEP))
+    try:
+        spice.run(deck.read_text(), folder, name)
+        return spice.MAX_STEP
+    except spice.SimulationError:
+        log = folder / (name + ".log")
+        if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        log.rename(folder / (name + "_stopped.log"))
+    include.write_text(setup(RETRY_STEP))
+    spice.run(deck.read_text(), folder, name)
+    return RETRY_STEP
+
+
+def run_supply(env, header_path, codes, folder, params):
+    setup = lambda step: setup_text(env, header_path, params, codes,  # noqa: E731
+                                    title="supply_setup.sp", max_step=step)
+    max_step = run_deck(DECK, setup, folder, "supply")
+    table = spice.read_table(folder / "supply.txt", COLUMNS)
+    table["max_step"] = max_step
+    if table["time"][-1] < params["t_stop"] * 0.999:
+        raise spice.SimulationError("supply run stopped at %.4g s of %.4g s"
+                                    % (table["time"][-1], params["t_stop"]))
+    return table
+
+
+def reset_ends(table, vreg):
+    pulses = measure.low_pulses(table["time"], table["pgb"], vreg / 2, name="pgb")
+    return pulses[:, 1]
+
+
+def rails(table, supply, vreg, high_frac):
+    """Extremes of X and VREG, failing when either leaves its rails."""
+    extremes = spice.check_rails(table, ["x"], 0.0, vreg)
+    extremes.update(spice.check_rails(table, ["vreg"], 0.0, supply * (1 + high_frac)))
+    return extremes
+
+
+# ----------------------------------------------------------------------------
+# Code search on the regulator
+# ----------------------------------------------------------------------------
+
+def current_deck(env, header_path, supply):
+    """Unit currents into X held at X_DC: every array off, then each array full."""
+    names = (["ccb%d" % k for k in range(COARSE_BITS)] + ["cfb%d" % k for k in range(FINE_BITS)]
+             + ["ctb%d" % k for k in range(FINER_UNITS)])
+    lines = ["* unit currents for the first code guess",
+             ".include %s" % header_path,
+             ".include %s" % env["netlist"],
+             ".option abstol=1e-16",
+             "vreg vreg 0 {vref}",
+             "vx x 0 %g" % X_DC,
+             "vpark park 0 0",
+             "vband band 0 0"]
+    lines += ["v%s %s 0 %g" % (name, name, supply) for name in names]
+    lines += ["Xarray vreg 0 %s park x leak_array" % " ".join(names),
+              "Xband vreg 0 band x band_cap",
+              ".control", "op", "let i_off = i(vx)", "print i_off"]
+    for prefix in ("ccb", "cfb", "ctb"):
+        group = [name for name in names if name.startswith(prefix)]
+        lines += ["alter v%s = 0" % name for name in group]
+        lines += ["op", "let i_%s = i(vx)" % prefix, "print i_%s" % prefix]
+        lines += ["alter v%s = %g" % (name, supply) for name in group]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def unit_currents(env, header_path, folder, supply):
+    log = spice.run(current_deck(env, header_path, supply), folder, "units")
+    off = spice.measured(log, "i_off")
+    lsb = {prefix: abs(spice.measured(log, "i_" + prefix) - off) / count
+           for prefix, count in (("ccb", 2 ** COARSE_BITS - 1), ("cfb", 2 ** FINE_BITS - 1),
+                                 ("ctb", FINER_UNITS))}
+    if not all(value > 0 for value in lsb.values()):
+        raise measure.MeasureError("unit currents not positive: %r" % lsb)
+    return lsb
+
+
+def codes_for(weight, fine, finer, ct=CT_HELD):
+    """CC and CF whose current is closest to weight coarse LSBs, CT held."""
+    rest = weight - ct * finer
+    cc = int(np.floor(rest))
+    cf = int(round((rest - cc) / fine))
+    if cf > 2 ** FINE_BITS - 1:
+        cc, cf = cc + 1, 0
+    if not 1 <= cc <= 2 ** COARSE_BITS - 1:
+        raise measure.MeasureError("%.1f coarse LSBs lie outside the coarse array" % weight)
+    return {"band": 0, "cc": cc, "cf": cf, "ct": ct}
+
+
+def weight_of(codes, fine, finer):
+    return codes["cc"] + codes["cf"] * fine + codes["ct"] * finer
+
+
+def free_frequency(env, header_path, codes, folder):
+    """Mean free-running frequency on the regulator, rail held."""
+    guess = 1.0 / F_TARGET
+    params = timing(guess, 0.0)
+    params["t_stop"] = T_START + (PROBE_SETTLE + PROBE_PERIODS + 1.5) * guess
+    table = run_supply(env, header_path, codes, folder, params)
+    rails(table, spice.param("vdd"), spice.param("vref"), 0.0)
+    ends = reset_ends(table, spice.param("vref"))
+    ends = ends[ends > T_START]
+    if ends.size < PROBE_SETTLE + PROBE_PERIODS + 1:
+        raise measure.MeasureError("free run at %r gave %d resets" % (codes, ends.size))
+    return 1.0 / np.diff(ends)[PROBE_SETTLE:PROBE_SETTLE + PROBE_PERIODS].mean()
+
+
+def find_codes(env, header_path, workdir, target=F_TARGET):
+    """Codes for target on the regulator, by scaling the code weight.
+
+    The first guess takes the charge to trip as Q_GUESS times cscale. Later
+    probes scale the weight by the measured frequency error, which leaves out
+    the reset delay, so they repeat until within PROBE_TOL_PCT.
+    """
+    lsb = unit_currents(env, header_path, workdir / "units", spice.param("vdd"))
+    fine, finer = lsb["cfb"] / lsb["ccb"], lsb["ctb"] / lsb["ccb"]
+    weight = Q_GUESS * spice.param("cscale") * target / lsb["ccb"]
+    tried = []
+    for probe in range(PROBES):
+        codes = codes_for(weight, fine, finer)
+        if tried and all(codes[k] == tried[-1][k] for k in ("cc", "cf", "ct")):
+            break
+        name = "probe_cc%d_cf%d_ct%d" % (codes["cc"], codes["cf"], codes["ct"])
+        frequency = free_frequency(env, header_path, codes, workdir / name)
+        tried.append(dict(codes, f=frequency))
+        if abs(frequency / target - 1) * 100 <= PROBE_TOL_PCT:
+            break
+        weight = weight_of(codes, fine, finer) * target / frequency
+    best = min(tried, key=lambda item: abs(item["f"] / target - 1))
+    return dict(best, probes=len(tried), fine_ratio=fine, finer_ratio=finer)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def arguments():
+    parser = argparse.ArgumentParser(description="rail step of the oscillator on its regulator")
+    parser.add_argument("--codes", help="band,cc,cf,ct in place of the code search")
+    parser.add_argument("--hold", type=int, default=HOLD_PERIODS,
+                        help="periods from the start of a step to the next event")
+    return parser.parse_args()
+
+
+def main():
+    options = arguments()
+    env = spice.environment()
+    supply = spice.param("vdd")
+    vreg = spice.param("vref")
+    workdir = env["dir"] / "supply"
+    header_path = write_header(env, workdir)
+
+    if options.codes:
+        band, cc, cf, ct = (int(value) for value in options.codes.split(","))
+        codes = {"band": band, "cc": cc, "cf": cf, "ct": ct, "probes": 0}
+    else:
+        codes = find_codes(env, header_path, workdir)
+
+    period = 1.0 / codes.get("f", F_TARGET)
+    params = timing(period, STEP_FRAC, options.hold)
+    table = run_supply(env, header_path, codes, workdir / "step", params)
+    extremes = rails(table, supply, vreg, STEP_FRAC)
+
+    ends = reset_ends(table, vreg)
+    up = measure.step_shift(ends, params["t_up"], params["t_down"], BEFORE_PERIODS, WINDOW)
+    down = measure.step_shift(ends, params["t_down"], params["t_stop"], BEFORE_PERIODS, WINDOW)
+    shift = measure.worst([up["transient_pct"], up["settled_pct"],
+                           down["transient_pct"], down["settled_pct"]])
+
+    vreg_before = np.interp(params["t_up"], table["time"], table["vreg"])
+    vreg_up = np.interp(params["t_down"], table["time"], table["vreg"])
+    figures = {
+        "f_shift_pct": abs(shift),
+        "f_shift_signed_pct": shift,
+        "up_transient_pct": up["transient_pct"],
+        "up_settled_pct": up["settled_pct"],
+        "down_transient_pct": down["transient_pct"],
+        "down_settled_pct": down["settled_pct"],
+        "f_before_mhz": up["before_hz"] / 1e6,
+        "vreg_settled_shift_mv": (vreg_up - vreg_before) * 1e3,
+        "x_min_v": extremes["x"][0], "x_max_v": extremes["x"][1],
+        "vreg_min_v": extremes["vreg"][0], "vreg_max_v": extremes["vreg"][1],
+        "band": codes["band"], "cc": codes["cc"], "cf": codes["cf"], "ct": codes["ct"],
+        "code_probes": codes["probes"],
+        "max_step_ns": table["max_step"] * 1e9,
+        "cpu_s": cpu_seconds(),
+    }
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, models.ModelError) as error:
+        print("supply bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,168 @@
+# ----------------------------------------------------------------------------
+# trial.py  trial decision against the injected decision
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import models                    # noqa: E402
+import spice                     # noqa: E402
+import supply                    # noqa: E402
+import trip_measure as measure   # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "trial.sp"
+
+# ----------------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------------
+
+N_DIVIDE   = supply.N_DIVIDE
+T_REF      = supply.T_REF
+T_START    = supply.T_START
+T_LOGIC    = 20e-9         # logic outputs move this long after a REF edge
+CT_STEP    = 4             # code step of the second trial
+FIT_SPAN   = 60e-9         # ramp of X fitted when REF comes before the trip
+STOP_AFTER = 20e-9         # run ends this long after the last judging edge
+VREG_DRIFT_SPAN = 300e-9   # VREG drift printed over this span before edge 0
+
+# REF edges of the run: (start, judge) of each group
+GROUPS     = {"trial": (0, 1), "inject": (1, 2), "stepped": (3, 4)}
+EDGES      = 5
+CODE_STEP  = 2             # the code inputs step after this REF edge
+
+COLUMNS    = ["ref", "x", "cmp", "pgb", "vreg", "park", "early"]
+
+
+def stepped_code(ct):
+    """CT of the second trial: CT_STEP above, or below near the top."""
+    return ct + CT_STEP if ct + CT_STEP <= supply.FINER_UNITS else ct - CT_STEP
+
+
+def params():
+    return {"t_ramp": supply.T_RAMP, "t_enable": supply.T_ENABLE,
+            "t_ref_fall": supply.T_REF_FALL, "t_start": T_START, "t_ref": T_REF,
+            "t_ref_edge": supply.T_REF_EDGE, "t_logic": T_LOGIC,
+            "t_logic_edge": supply.T_LOGIC_EDGE, "r_ref": supply.R_REF,
+            "r_logic": supply.R_LOGIC, "c_drive": supply.C_DRIVE,
+            "t_stop": T_START + (EDGES - 1) * T_REF + STOP_AFTER}
+
+
+def ref_edges(table, supply_v):
+    edges = measure.crossings(table["time"], table["ref"], supply_v / 2, rising=True, name="ref")
+    edges = edges[edges > T_START - T_REF / 4]
+    if edges.size != EDGES:
+        raise measure.MeasureError("%d REF edges in the run, expected %d" % (edges.size, EDGES))
+    return edges
+
+
+def decisions(table, edges, supply_v):
+    """EARLY read a quarter REF period after each judging edge."""
+    read = {}
+    for label, (_, judge) in GROUPS.items():
+        when = min(edges[judge] + T_REF / 4, table["time"][-1])
+        read[label] = int(np.interp(when, table["time"], table["early"]) > supply_v / 2)
+    return read
+
+
+def trial_bias(env, header, codes, workdir):
+    """Trial bias in finer units at the given codes, on transistors.
+
+    header is a transient header file (supply.write_header). The run holds
+    a trial at the codes, an injected group and a trial from park with CT
+    moved by CT_STEP. Each margin is the judging REF edge less the Nth trip,
+    from X crossing the trip level (or its ramp extended when REF comes
+    first). Returns margins in ns, the time of one finer unit in ps and the
+    bias in finer units.
+    """
+    supply_v = spice.param("vdd")
+    vreg = spice.param("vref")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    run_params = params()
+    later_ct = stepped_code(codes["ct"])
+    change = T_START + CODE_STEP * T_REF + T_LOGIC
+    setup = lambda step: supply.setup_text(  # noqa: E731
+        env, header, run_params, codes, later=(change, dict(codes, ct=later_ct)),
+        title="trial_setup.sp", max_step=step)
+    max_step = supply.run_deck(DECK, setup, workdir, "trial")
+    table = spice.read_table(workdir / "trial.txt", COLUMNS)
+    if table["time"][-1] < run_params["t_stop"] * 0.999:
+        raise spice.SimulationError("trial run stopped at %.4g s" % table["time"][-1])
+
+    extremes = spice.check_rails(table, ["x"], 0.0, vreg)
+    extremes.update(spice.check_rails(table, ["vreg"], 0.0, supply_v))
+
+    edges = ref_edges(table, supply_v)
+    first_start, first_judge = edges[GROUPS["trial"][0]], edges[GROUPS["trial"][1]]
+    v_trip = measure.trip_level(table["time"], table["x"], table["cmp"], vreg / 2,
+                                first_start, first_judge)
+    trips = {}
+    for label, (start, judge) in GROUPS.items():
+        trips[label] = measure.nth_trip(table, edges[start], edges[judge], N_DIVIDE, v_trip,
+                                        vreg / 2, FIT_SPAN)
+
+    # The divider must park after the injected group, and the regulator must
+    # have settled before the first trial
+    parked = (table["time"] > edges[CODE_STEP] + 50e-9) & (table["time"] < edges[CODE_STEP] + T_REF / 2)
+    if not np.any(parked) or np.min(table["park"][parked]) < vreg / 2:
+        raise measure.MeasureError("the divider did not park after the injected group")
+    before = edges[0] - np.array([VREG_DRIFT_SPAN, 0.0])
+    vreg_drift = np.diff(np.interp(before, table["time"], table["vreg"]))[0]
+
+    units = later_ct - codes["ct"]
+    bias, per_unit = measure.bias_units(trips["inject"]["margin"], trips["trial"]["margin"],
+                                        trips["stepped"]["margin"], units)
+    result = {
+        "bias_finer": abs(bias),
+        "bias_finer_signed": bias,
+        "finer_step_ps": per_unit * 1e12,
+        "v_trip_v": v_trip,
+        "vreg_drift_mv": vreg_drift * 1e3,
+        "ct_stepped": later_ct,
+        "max_step_ns": max_step * 1e9,
+    }
+    for label, trip in trips.items():
+        result["margin_%s_ns" % label] = trip["margin"] * 1e9
+        result["extended_%s" % label] = int(trip["extended"])
+    periods = trips["inject"]["periods"]
+    result["f_inject_mhz"] = 1e-6 / periods.mean()
+    for label, value in decisions(table, edges, supply_v).items():
+        result["early_%s" % label] = value
+    result.update({"x_min_v": extremes["x"][0], "x_max_v": extremes["x"][1],
+                   "vreg_min_v": extremes["vreg"][0], "vreg_max_v": extremes["vreg"][1]})
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="trial decision against the injected decision")
+    parser.add_argument("--codes", help="band,cc,cf,ct in place of the code search")
+    options = parser.parse_args()
+    env = spice.environment()
+    workdir = env["dir"] / "trial"
+    header = supply.write_header(env, workdir)
+    if options.codes:
+        band, cc, cf, ct = (int(value) for value in options.codes.split(","))
+        codes = {"band": band, "cc": cc, "cf": cf, "ct": ct, "f": float("nan"), "probes": 0}
+    else:
+        codes = supply.find_codes(env, header, workdir)
+    result = trial_bias(env, header, codes, workdir / "run")
+    result.update({"band": codes["band"], "cc": codes["cc"], "cf": codes["cf"], "ct": codes["ct"],
+                   "f_free_mhz": codes["f"] / 1e6, "code_probes": codes["probes"],
+                   "cpu_s": supply.cpu_seconds()})
+    for name, value in result.items():
+        print("%s = %.6g" % (name, value))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, models.ModelError) as error:
+        print("trial bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

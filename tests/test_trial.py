@@ -1,0 +1,127 @@
+# ----------------------------------------------------------------------------
+# test_trial.py  known answers for the trial bias and trip margins
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import trial                     # noqa: E402
+import trip_measure as measure   # noqa: E402
+
+STEP = 0.1e-9
+
+
+def relaxation(start, judge, period, n, slope, v_trip, stop):
+    """X, CMP and PGB of one group: REF at start fires a 2 ns reset, n - 1
+    trips reset X after 1 ns, and cycle N ramps on until judge."""
+    time = np.arange(0.0, stop, STEP)
+    x = np.zeros_like(time)
+    pgb = np.ones_like(time)
+    resets = [start + 1e-9]
+    for k in range(1, n):
+        resets.append(resets[-1] + 2e-9 + period)
+    for begin in resets:
+        pgb[(time >= begin) & (time < begin + 2e-9)] = 0.0
+    for index, begin in enumerate(resets):
+        end = begin + 2e-9
+        last = index == n - 1
+        limit = judge if last else end + period
+        ramp = (time >= end) & (time < limit)
+        x[ramp] = slope * (time[ramp] - end)
+    x = np.minimum(x, 0.45)
+    cmp = np.where(x >= v_trip, 0.45, 0.0)
+    return {"time": time, "x": x, "cmp": cmp, "pgb": pgb}, resets
+
+
+# Trip margins
+
+def test_nth_trip_before_ref_known_margin():
+    slope, v_trip, period = 0.16 / 290e-9, 0.16, 300e-9
+    table, resets = relaxation(0.0, 3.1e-6, period, 10, slope, v_trip, 3.2e-6)
+    found = measure.nth_trip(table, 0.0, 3.1e-6, 10, v_trip, 0.225, 60e-9)
+    expected = resets[-1] + 2e-9 + v_trip / slope
+    assert not found["extended"]
+    assert found["trip"] == pytest.approx(expected, abs=2 * STEP)
+    assert found["margin"] == pytest.approx(3.1e-6 - expected, abs=2 * STEP)
+    assert found["margin"] > 0
+
+
+def test_nth_trip_after_ref_is_extended_with_negative_margin():
+    slope, v_trip, period = 0.16 / 290e-9, 0.16, 300e-9
+    table, resets = relaxation(0.0, 3.0e-6, period, 10, slope, v_trip, 3.0e-6 + 5e-9)
+    table["x"][table["time"] >= 3.0e-6] = 0.0
+    found = measure.nth_trip(table, 0.0, 3.0e-6, 10, v_trip, 0.225, 60e-9)
+    expected = resets[-1] + 2e-9 + v_trip / slope
+    assert found["extended"]
+    assert found["trip"] == pytest.approx(expected, abs=0.05e-9)
+    assert found["margin"] == pytest.approx(3.0e-6 - expected, abs=0.05e-9)
+    assert found["margin"] < 0
+
+
+def test_nth_trip_counts_resets():
+    slope, v_trip, period = 0.16 / 290e-9, 0.16, 300e-9
+    table, _ = relaxation(0.0, 3.1e-6, period, 9, slope, v_trip, 3.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.nth_trip(table, 0.0, 3.1e-6, 10, v_trip, 0.225, 60e-9)
+
+
+def test_trip_level_is_x_at_the_comparator_edge():
+    slope, v_trip, period = 0.16 / 290e-9, 0.16, 300e-9
+    table, _ = relaxation(0.0, 3.1e-6, period, 10, slope, v_trip, 3.2e-6)
+    level = measure.trip_level(table["time"], table["x"], table["cmp"], 0.225, 0.0, 3.1e-6)
+    assert level == pytest.approx(v_trip, abs=2 * STEP * slope)
+
+
+def test_ramp_that_stalls_short_of_the_level_fails():
+    time = np.arange(0.0, 100e-9, STEP)
+    x = 0.1 * (1 - np.exp(-time / 10e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_crossing(time, x, 0.16, 0.0, time[-1], 60e-9)
+
+
+def test_garbled_trip_inputs_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_crossing([0.0, 1.0], [0.0], 0.1, 0.0, 1.0, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_level([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], [0.0, 0.0, 0.0], 0.2, 0.0, 2.0)
+
+
+# Bias
+
+def test_bias_known_answer_and_sign():
+    # 40 ps a unit; the trial trips 400 ps later than the injected group
+    bias, per_unit = measure.bias_units(10.0e-9, 9.6e-9, 9.76e-9, 4)
+    assert per_unit == pytest.approx(40e-12)
+    assert bias == pytest.approx(10.0)
+    bias, _ = measure.bias_units(9.6e-9, 10.0e-9, 10.16e-9, 4)
+    assert bias == pytest.approx(-10.0)
+
+
+def test_bias_with_the_step_below():
+    bias, per_unit = measure.bias_units(10.0e-9, 9.6e-9, 9.44e-9, -4)
+    assert per_unit == pytest.approx(40e-12)
+    assert bias == pytest.approx(10.0)
+
+
+def test_bias_refuses_a_step_of_the_wrong_sign_or_garbled_margins():
+    with pytest.raises(measure.MeasureError):
+        measure.bias_units(10.0e-9, 9.6e-9, 9.4e-9, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_units(10.0e-9, 9.6e-9, 9.6e-9, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_units(float("nan"), 9.6e-9, 9.7e-9, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_units(None, 9.6e-9, 9.7e-9, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_units(10.0e-9, 9.6e-9, 9.7e-9, 0)
+
+
+def test_stepped_code_stays_in_range():
+    assert trial.stepped_code(16) == 20
+    assert trial.stepped_code(28) == 32
+    assert trial.stepped_code(30) == 26
