@@ -55,7 +55,8 @@ module daplo_ctrl (
     // Input sampling
     // ------------------------------------------------------------------------
     // EARLY and NTH are taken on the falling edge of REF, half a period away
-    // from the rising edge at which the phase detector writes EARLY.
+    // from the rising edge at which the phase detector writes EARLY and the
+    // divider parks the oscillator.
 
     logic early_sampled;
     logic nth_sampled;
@@ -115,16 +116,13 @@ module daplo_ctrl (
     // Sequencer
     // ------------------------------------------------------------------------
 
-    logic missed_nth;
-
-    assign missed_nth = 1'b0;
-
     sequencer sequencer (
         .clk            (ref_clk),
         .rst_n          (rst_n),
         .standby        (standby_sync),
         .early          (early_sampled),
-        .missed_nth     (missed_nth),
+        .parked         (nth_sampled),
+        .parked_now     (nth),
         .n_written      (n_written),
         .wait_cycles    (wait_cycles),
         .r_units        (r_units),

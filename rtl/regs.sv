@@ -48,8 +48,8 @@ module regs (
     localparam logic [7:0] RESET_WAIT  = 8'd64;
     localparam logic [3:0] RESET_D     = 4'd1;
     localparam logic [3:0] RESET_R     = 4'd7;
-    localparam logic [4:0] RESET_Q     = 5'd14;
-    localparam logic [4:0] RESET_LOSS  = 5'd8;
+    localparam logic [4:0] RESET_Q     = 5'd13;
+    localparam logic [4:0] RESET_LOSS  = 5'd16;
 
     // ------------------------------------------------------------------------
     // Writes

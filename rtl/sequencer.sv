@@ -8,7 +8,8 @@ module sequencer (
 
     input  logic        standby,
     input  logic        early,
-    input  logic        missed_nth,
+    input  logic        parked,
+    input  logic        parked_now,
     input  logic        n_written,
 
     input  logic [7:0]  wait_cycles,
@@ -74,19 +75,21 @@ module sequencer (
 
     // Band trial codes. The large band (BAND high) is kept when it is still
     // fast at three quarters of the coarse range, and the small band when it
-    // is slow at one sixteenth, so either choice leaves room for the coarse
-    // SAR and for drift.
+    // is slow at CC = 128, which keeps the finer step and the reverse leakage
+    // of the small band within their budgets.
     localparam logic [12:0] BAND_LARGE_CC = 13'd6144;
-    localparam logic [12:0] BAND_SMALL_CC = 13'd512;
+    localparam logic [12:0] BAND_SMALL_CC = 13'd128;
 
     // Trial phases
-    localparam logic [1:0] SETUP  = 2'd0;
-    localparam logic [1:0] ARMED  = 2'd1;
-    localparam logic [1:0] RUN    = 2'd2;
-    localparam logic [1:0] DECIDE = 2'd3;
+    localparam logic [2:0] SETUP     = 3'd0;
+    localparam logic [2:0] ARMED     = 3'd1;
+    localparam logic [2:0] RUN       = 3'd2;
+    localparam logic [2:0] DECIDE    = 3'd3;
+    localparam logic [2:0] FLUSH_OFF = 3'd4;
+    localparam logic [2:0] FLUSH_ON  = 3'd5;
 
     state_t      state;
-    logic [1:0]  phase;
+    logic [2:0]  phase;
     logic [1:0]  substep;
     logic [7:0]  wait_count;
     logic [12:0] bit_mask;
@@ -94,15 +97,26 @@ module sequencer (
     logic [5:0]  search_base;
     logic [2:0]  search_code;
     logic        use_tracker;
+    logic        lock_held;
     logic        calibrated;
     logic        after_coarse;
     logic [1:0]  bands_tried;
     logic        first_early;
+    logic        quick;
+    logic        fast;
     logic [4:0]  run;
     logic        last_sign;
     logic        have_sign;
 
     assign state_code = state;
+
+    // A trial whose oscillator is parked already when REF rises to judge it
+    // ran N - 1 cycles within half a REF period. Its last cycle ended on the
+    // rise of SEL while REF was still high, out of sight of the phase
+    // detector, so EARLY reads slow. NTH is taken straight at that REF edge,
+    // because the park can fall within nanoseconds of the falling edge, and
+    // such a trial is taken as fast.
+    assign fast = early || quick;
     assign ct_start   = probe_ct;
     assign ct_value   = use_tracker ? ct_count : probe_ct;
 
@@ -120,7 +134,7 @@ module sequencer (
     sar #(.WIDTH(13)) coarse_sar (
         .code       (cc),
         .bit_mask   (bit_mask),
-        .early      (early),
+        .early      (fast),
         .first_code (coarse_first),
         .next_code  (coarse_next),
         .next_mask  (coarse_mask),
@@ -132,7 +146,7 @@ module sequencer (
     sar #(.WIDTH(6)) fine_sar (
         .code       (cf),
         .bit_mask   (bit_mask[5:0]),
-        .early      (early),
+        .early      (fast),
         .first_code (fine_first),
         .next_code  (fine_next),
         .next_mask  (fine_mask),
@@ -144,7 +158,7 @@ module sequencer (
     sar #(.WIDTH(3)) search_sar (
         .code       (search_code),
         .bit_mask   (bit_mask[2:0]),
-        .early      (early),
+        .early      (fast),
         .first_code (search_first),
         .next_code  (search_next),
         .next_mask  (search_mask),
@@ -201,14 +215,25 @@ module sequencer (
     assign run_next = !(have_sign && last_sign == decision_early) ? 5'd1
                     : (run == 5'd31) ? run : run + 5'd1;
 
-    assign lost = use_tracker && lock
-               && ((decision && run_next >= loss_run) || missed_nth);
+    assign lost = use_tracker && lock && decision && run_next >= loss_run;
+
+    // lock_detect may drop its own lock after eight decisions of one sign,
+    // so lock_held keeps the declared lock until the LOSS run is reached.
+    assign lock = lock_enable && (lock_held || lock_found);
 
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
+    // A trial is launched with its codes in place. The oscillator must be
+    // parked at that moment, because a slow trial that is still counting
+    // would end on a later REF edge and be read as the next trial's result.
+    // When NTH shows no park, EN_OSC is dropped for one REF cycle, and the
+    // first REF edge after it parks the oscillator before ARM is raised.
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin : sequence_flow
+        logic launch;
+        logic leave_tracking;
+
         if (!rst_n) begin
             state        <= OFF;
             phase        <= SETUP;
@@ -219,10 +244,12 @@ module sequencer (
             search_base  <= CT_MID;
             search_code  <= 3'd0;
             use_tracker  <= 1'b0;
+            lock_held    <= 1'b0;
             calibrated   <= 1'b0;
             after_coarse <= 1'b0;
             bands_tried  <= 2'b00;
             first_early  <= 1'b0;
+            quick        <= 1'b0;
             run          <= 5'd0;
             last_sign    <= 1'b0;
             have_sign    <= 1'b0;
@@ -236,20 +263,34 @@ module sequencer (
             cf           <= CF_MID;
             track_enable <= 1'b0;
             lock_enable  <= 1'b0;
-            lock         <= 1'b0;
             loss_of_lock <= 1'b0;
             cal_fail     <= 1'b0;
         end else begin
-            loss_of_lock <= 1'b0;
+            launch         = 1'b0;
+            leave_tracking = 1'b0;
+            loss_of_lock  <= 1'b0;
 
-            // Trial phases run on their own, the states act in SETUP and DECIDE
+            // Trial phases between launch and decision
             if (trial) begin
-                if (phase == ARMED) begin
-                    arm   <= 1'b0;
-                    phase <= RUN;
-                end else if (phase == RUN) begin
-                    phase <= DECIDE;
-                end
+                case (phase)
+                    ARMED: begin
+                        arm   <= 1'b0;
+                        phase <= RUN;
+                    end
+                    RUN: begin
+                        quick <= parked_now;
+                        phase <= DECIDE;
+                    end
+                    FLUSH_OFF: begin
+                        en_osc <= 1'b1;
+                        phase  <= FLUSH_ON;
+                    end
+                    FLUSH_ON: begin
+                        arm   <= 1'b1;
+                        phase <= ARMED;
+                    end
+                    default: ;
+                endcase
             end
 
             case (state)
@@ -261,8 +302,8 @@ module sequencer (
                 OFF: begin
                     if (n_written)
                         calibrated <= 1'b0;
+                    en_reg <= !standby;
                     if (!standby) begin
-                        en_reg     <= 1'b1;
                         wait_count <= 8'd0;
                         state      <= WAIT;
                     end
@@ -272,12 +313,10 @@ module sequencer (
                     if (n_written)
                         calibrated <= 1'b0;
                     if (standby) begin
-                        en_reg <= 1'b0;
-                        state  <= OFF;
+                        state <= OFF;
                     end else if (wait_count >= wait_cycles) begin
-                        en_osc <= 1'b1;
-                        trial  <= 1'b1;
-                        phase  <= SETUP;
+                        trial <= 1'b1;
+                        phase <= SETUP;
                         if (calibrated && !n_written)
                             state <= PROBE;
                         else
@@ -299,18 +338,16 @@ module sequencer (
                         probe_ct    <= CT_MID;
                         bands_tried <= 2'b00;
                         substep     <= 2'd0;
-                        arm         <= 1'b1;
-                        phase       <= ARMED;
+                        launch       = 1'b1;
                     end else if (phase == DECIDE) begin
-                        if (substep == 2'd0 && early) begin
+                        if (substep == 2'd0 && fast) begin
                             band    <= 1'b0;
                             cc      <= BAND_SMALL_CC;
                             substep <= 2'd1;
-                            arm     <= 1'b1;
-                            phase   <= ARMED;
+                            launch   = 1'b1;
                         end else begin
                             // Slow in the large band, or fast in the small one
-                            band  <= (substep == 2'd0) ? 1'b0 : early;
+                            band  <= (substep == 2'd0) ? 1'b0 : fast;
                             phase <= SETUP;
                             state <= COARSE;
                         end
@@ -327,14 +364,12 @@ module sequencer (
                         cf       <= CF_MID;
                         probe_ct <= CT_MID;
                         bit_mask <= coarse_first;
-                        arm      <= 1'b1;
-                        phase    <= ARMED;
+                        launch    = 1'b1;
                     end else if (phase == DECIDE) begin
                         cc       <= coarse_next;
                         bit_mask <= coarse_mask;
                         if (!coarse_last) begin
-                            arm   <= 1'b1;
-                            phase <= ARMED;
+                            launch = 1'b1;
                         end else if (coarse_floor || coarse_ceiling) begin
                             // This band cannot reach the target
                             bands_tried <= bands_tried | (band ? 2'b10 : 2'b01);
@@ -365,14 +400,12 @@ module sequencer (
                         cf       <= fine_first;
                         probe_ct <= CT_MID;
                         bit_mask <= 13'(fine_first);
-                        arm      <= 1'b1;
-                        phase    <= ARMED;
+                        launch    = 1'b1;
                     end else if (phase == DECIDE) begin
                         cf       <= fine_next;
                         bit_mask <= 13'(fine_mask);
                         if (!fine_last) begin
-                            arm   <= 1'b1;
-                            phase <= ARMED;
+                            launch = 1'b1;
                         end else if ((fine_floor || fine_ceiling) && after_coarse) begin
                             // Right after a coarse SAR this can only be a band
                             // that does not reach, so the other band is tried.
@@ -407,20 +440,21 @@ module sequencer (
                         search_code <= search_first;
                         probe_ct    <= search_base + 6'(search_first);
                         bit_mask    <= 13'(search_first);
-                        arm         <= 1'b1;
-                        phase       <= ARMED;
+                        launch       = 1'b1;
                     end else if (phase == DECIDE) begin
                         search_code <= search_next;
                         probe_ct    <= search_base + 6'(search_next);
                         bit_mask    <= 13'(search_mask);
                         if (!search_last) begin
-                            arm   <= 1'b1;
-                            phase <= ARMED;
+                            launch = 1'b1;
                         end else begin
+                            // The tracker starts one REF cycle after injection,
+                            // so its first decision skips the group that
+                            // starts from park.
                             trial        <= 1'b0;
                             inj_en       <= 1'b1;
-                            track_enable <= 1'b1;
                             lock_enable  <= 1'b1;
+                            lock_held    <= 1'b0;
                             calibrated   <= 1'b1;
                             after_coarse <= 1'b0;
                             have_sign    <= 1'b0;
@@ -442,19 +476,17 @@ module sequencer (
                     if (phase == SETUP) begin
                         probe_ct <= CT_MID;
                         substep  <= 2'd0;
-                        arm      <= 1'b1;
-                        phase    <= ARMED;
+                        launch    = 1'b1;
                     end else if (phase == DECIDE) begin
                         case (substep)
                             2'd0: begin
-                                first_early <= early;
-                                probe_ct    <= early ? CT_MID - CT_HALF : CT_MID + CT_HALF;
+                                first_early <= fast;
+                                probe_ct    <= fast ? CT_MID - CT_HALF : CT_MID + CT_HALF;
                                 substep     <= 2'd1;
-                                arm         <= 1'b1;
-                                phase       <= ARMED;
+                                launch       = 1'b1;
                             end
                             2'd1: begin
-                                if (early != first_early) begin
+                                if (fast != first_early) begin
                                     search_base <= first_early ? CT_MID - CT_HALF : CT_MID;
                                     phase       <= SETUP;
                                     state       <= SEARCH;
@@ -465,14 +497,13 @@ module sequencer (
                                     else
                                         cf <= (cf > CF_MAX - CF_HALF) ? CF_MAX : cf + CF_HALF;
                                     substep <= 2'd2;
-                                    arm     <= 1'b1;
-                                    phase   <= ARMED;
+                                    launch   = 1'b1;
                                 end
                             end
                             default: begin
                                 after_coarse <= 1'b0;
                                 phase        <= SETUP;
-                                if (early != first_early)
+                                if (fast != first_early)
                                     state <= FINE;
                                 else
                                     state <= BAND;
@@ -486,36 +517,28 @@ module sequencer (
                 // ------------------------------------------------------------
 
                 TRACK: begin
-                    use_tracker <= track_enable;
+                    track_enable <= 1'b1;
+                    use_tracker  <= track_enable;
                     if (use_tracker && decision) begin
                         run       <= run_next;
                         last_sign <= decision_early;
                         have_sign <= 1'b1;
                     end
-                    if (lock_found && use_tracker)
-                        lock <= 1'b1;
+                    if (lock_found)
+                        lock_held <= 1'b1;
 
                     if (lost) begin
                         loss_of_lock <= 1'b1;
-                        lock         <= 1'b0;
                         inj_en       <= 1'b0;
                         trial        <= 1'b1;
-                        track_enable <= 1'b0;
-                        use_tracker  <= 1'b0;
-                        lock_enable  <= 1'b0;
-                        probe_ct     <= CT_MID;
                         phase        <= SETUP;
                         state        <= PROBE;
+                        leave_tracking = 1'b1;
                     end else if (use_tracker && standby && centred) begin
-                        en_reg       <= 1'b0;
-                        en_osc       <= 1'b0;
-                        inj_en       <= 1'b0;
-                        track_enable <= 1'b0;
-                        use_tracker  <= 1'b0;
-                        lock_enable  <= 1'b0;
-                        lock         <= 1'b0;
-                        probe_ct     <= CT_MID;
-                        state        <= OFF;
+                        en_osc <= 1'b0;
+                        inj_en <= 1'b0;
+                        state  <= OFF;
+                        leave_tracking = 1'b1;
                     end else if (use_tracker && (want_step || standby)) begin
                         if (step_possible) begin
                             // CF, CC and CT change together at this edge, and
@@ -527,28 +550,19 @@ module sequencer (
                             use_tracker  <= 1'b0;
                             state        <= STEP;
                         end else if (standby) begin
-                            en_reg       <= 1'b0;
-                            en_osc       <= 1'b0;
-                            inj_en       <= 1'b0;
-                            track_enable <= 1'b0;
-                            use_tracker  <= 1'b0;
-                            lock_enable  <= 1'b0;
-                            lock         <= 1'b0;
-                            probe_ct     <= CT_MID;
-                            state        <= OFF;
+                            en_osc <= 1'b0;
+                            inj_en <= 1'b0;
+                            state  <= OFF;
+                            leave_tracking = 1'b1;
                         end else begin
                             // CF and CC are both at a limit, so the fine
                             // SAR runs again in trials
                             inj_en       <= 1'b0;
                             trial        <= 1'b1;
-                            track_enable <= 1'b0;
-                            use_tracker  <= 1'b0;
-                            lock_enable  <= 1'b0;
-                            lock         <= 1'b0;
-                            probe_ct     <= CT_MID;
                             after_coarse <= 1'b0;
                             phase        <= SETUP;
                             state        <= FINE;
+                            leave_tracking = 1'b1;
                         end
                     end
                 end
@@ -569,40 +583,55 @@ module sequencer (
             endcase
 
             // ----------------------------------------------------------------
+            // Launch of a trial
+            // ----------------------------------------------------------------
+
+            if (launch) begin
+                if (parked) begin
+                    arm   <= 1'b1;
+                    phase <= ARMED;
+                end else begin
+                    en_osc <= 1'b0;
+                    arm    <= 1'b0;
+                    phase  <= FLUSH_OFF;
+                end
+            end
+
+            // ----------------------------------------------------------------
             // Requests that override the sequence
             // ----------------------------------------------------------------
             // Standby in trials keeps the codes, and the relock probes find
             // out later whether they still hold. Tracking leaves through the
-            // recentring steps above instead.
+            // recentring steps above instead. EN_REG falls one REF cycle
+            // after EN_OSC, in OFF.
 
             if (n_written && state != OFF && state != WAIT) begin
-                en_osc       <= 1'b1;
                 trial        <= 1'b1;
                 inj_en       <= 1'b0;
                 arm          <= 1'b0;
-                track_enable <= 1'b0;
-                use_tracker  <= 1'b0;
-                lock_enable  <= 1'b0;
-                lock         <= 1'b0;
                 cal_fail     <= 1'b0;
                 calibrated   <= 1'b0;
                 probe_ct     <= CT_MID;
                 phase        <= SETUP;
                 state        <= BAND;
+                leave_tracking = 1'b1;
             end else if (standby && state != OFF && state != WAIT
                          && state != TRACK && state != STEP) begin
-                en_reg       <= 1'b0;
                 en_osc       <= 1'b0;
                 trial        <= 1'b0;
                 inj_en       <= 1'b0;
                 arm          <= 1'b0;
-                track_enable <= 1'b0;
-                use_tracker  <= 1'b0;
-                lock_enable  <= 1'b0;
-                lock         <= 1'b0;
                 cal_fail     <= 1'b0;
                 probe_ct     <= CT_MID;
                 state        <= OFF;
+            end
+
+            if (leave_tracking) begin
+                track_enable <= 1'b0;
+                use_tracker  <= 1'b0;
+                lock_enable  <= 1'b0;
+                lock_held    <= 1'b0;
+                probe_ct     <= CT_MID;
             end
         end
     end

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run.sh  Icarus testbenches of the tracker logic
+# run.sh  Icarus testbenches of the control logic
 # ----------------------------------------------------------------------------
 # Usage: tests/logic/run.sh [run folder]
 # Every bench is compiled and run in the run folder (a new temporary folder
 # when none is given). A bench that does not compile, or stops before its
-# DONE line, counts as one failed case.
+# DONE line, counts as one failed case. An assertion of the model (an
+# Icarus ERROR or FATAL line) counts as one failed case as well.
 
 set -u
 
@@ -14,37 +15,73 @@ work=${1:-$(mktemp -d -t logic.XXXXXX)}
 mkdir -p "$work"
 
 rtl=("$root/rtl/tracker.sv" "$root/rtl/lock_detect.sv")
+control=("$root"/rtl/*.sv)
+model=("$root"/model/*.sv)
 passed=0
 failed=0
+unknown=0
 
 # ----------------------------------------------------------------------------
-# Self-checking benches
+# Running one bench
 # ----------------------------------------------------------------------------
+# run_bench NAME LOG TOP [iverilog arguments and sources]
 
 run_bench() {
-    local name=$1
-    shift
-    local log="$work/$name.log"
+    local name=$1 log=$2 top=$3
+    shift 3
 
-    if ! iverilog -g2012 -o "$work/$name.vvp" -s "$name" \
-            "$root/tests/logic/$name.sv" "$@" > "$log" 2>&1; then
+    if ! iverilog -g2012 -o "$work/$name.vvp" -s "$top" "$@" > "$log" 2>&1; then
         echo "FAIL $name (compile, see $log)"
         failed=$((failed + 1))
         return
     fi
 
     vvp -n "$work/$name.vvp" >> "$log" 2>&1
-    grep -E '^(PASS|FAIL|ERROR|INFO) ' "$log"
+    grep -E '^(PASS|FAIL|ERROR|INFO|RESET) ' "$log"
     passed=$((passed + $(grep -c '^PASS ' "$log")))
     failed=$((failed + $(grep -c '^FAIL ' "$log")))
-    if ! grep -q "^DONE $name " "$log"; then
+
+    local assertions
+    assertions=$(grep -cE '^(ERROR|FATAL): ' "$log")
+    if [ "$assertions" -gt 0 ]; then
+        grep -E '^(ERROR|FATAL): ' "$log" | sed "s/^/FAIL $name model assertion: /"
+        failed=$((failed + assertions))
+    fi
+
+    local count
+    for count in $(awk '/^RESET / { print $3 }' "$log"); do
+        unknown=$((unknown + count))
+    done
+
+    if ! grep -q "^DONE $top" "$log"; then
         echo "FAIL $name (stopped before the end, see $log)"
         failed=$((failed + 1))
     fi
 }
 
-run_bench tracker_tb     "${rtl[@]}"
-run_bench lock_detect_tb "$root/rtl/lock_detect.sv"
+# ----------------------------------------------------------------------------
+# Tracker and lock detector
+# ----------------------------------------------------------------------------
+
+run_bench tracker_tb     "$work/tracker_tb.log"     tracker_tb \
+    "$root/tests/logic/tracker_tb.sv" "${rtl[@]}"
+run_bench lock_detect_tb "$work/lock_detect_tb.log" lock_detect_tb \
+    "$root/tests/logic/lock_detect_tb.sv" "$root/rtl/lock_detect.sv"
+
+# ----------------------------------------------------------------------------
+# Control logic around the model
+# ----------------------------------------------------------------------------
+# The functional cases run on a noiseless oscillator at tt. Each corner's
+# own cases run with the fit's period jitter.
+
+for fit in tt ss ff; do
+    run_bench "daplo_ctrl_tb_$fit" "$work/daplo_ctrl_tb_$fit.log" daplo_ctrl_tb \
+        -I "$root/model/fits/$fit" \
+        "$root/tests/logic/daplo_ctrl_tb.sv" "${model[@]}" "${control[@]}"
+done
+run_bench daplo_ctrl_tb_tt_noiseless "$work/daplo_ctrl_tb_tt_noiseless.log" daplo_ctrl_tb \
+    -I "$root/model/fits/tt" -P daplo_ctrl_tb.NOISELESS=1 \
+    "$root/tests/logic/daplo_ctrl_tb.sv" "${model[@]}" "${control[@]}"
 
 # ----------------------------------------------------------------------------
 # d_cosim wrapper
@@ -80,5 +117,19 @@ else
     failed=$((failed + 1))
 fi
 
-echo "$passed passed, $failed failed"
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+# The control logic must elaborate and map in Yosys as the flow reads it.
+
+if yosys -q -p "read_slang ${control[*]}; synth -top daplo_ctrl; check -assert" \
+        > "$work/yosys.log" 2>&1; then
+    echo "PASS daplo_ctrl_synthesises"
+    passed=$((passed + 1))
+else
+    echo "FAIL daplo_ctrl_synthesises (see $work/yosys.log)"
+    failed=$((failed + 1))
+fi
+
+echo "$passed passed, $failed failed, $unknown unknown outputs after reset"
 [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
