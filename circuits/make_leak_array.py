@@ -10,9 +10,11 @@ COARSE_BITS = 13
 FINE_BITS   = 6
 FINER_UNITS = 32
 
-COARSE_L = "42n"
-FINE_L   = "600n"
-FINER_L  = "4200n"
+# Unit of each array: flavour and series depth, every device at l=21n
+COARSE_UNIT = ("pmos_slvt", 2)
+FINE_UNIT   = ("pmos_lvt", 1)
+FINER_UNIT  = ("pmos_lvt", 5)
+LENGTH      = "21n"
 
 
 def junction(fins):
@@ -20,21 +22,30 @@ def junction(fins):
             % (fins, fins, fins, fins))
 
 
-def device(name, drain, gate, source, body, model, length, fins):
-    return "%-9s %-6s %-6s %-6s %-4s %s l=%-6s nfin=%-5d %s" % (
-        name, drain, gate, source, body, model, length, fins, junction(fins))
+def device(name, drain, gate, source, body, model, fins):
+    return "%-9s %-6s %-6s %-6s %-4s %-9s l=%s nfin=%-5d %s" % (
+        name, drain, gate, source, body, model, LENGTH, fins, junction(fins))
 
 
-def bit(tag, code, fins, length, pulldown, note):
+def wire(net):
+    return "Cw_%-7s %-7s VSS {cwire*cscale}" % (net, net)
+
+
+def bit(tag, code, fins, unit, pulldown, note):
+    """Source driver and one unit stack from X down to the driven source."""
+    model, depth = unit
     source = tag + "s"
-    return [
+    lines = [
         "* %s: %s" % (code, note),
-        device("Nd%sp" % tag, source, code, "rail", "VREG", "pmos_sram", "21n", fins),
-        device("Nd%sn" % tag, source, code, "VSS", "VSS", "nmos_sram", "21n", pulldown),
-        device("Nu%s" % tag, "X", "VREG", source, "VREG", "pmos_slvt", length, fins),
-        "Cw_%-6s %-6s VSS {cwire*cscale}" % (source, source),
-        "",
+        device("Nd%sp" % tag, source, code, "rail", "VREG", "pmos_sram", fins),
+        device("Nd%sn" % tag, source, code, "VSS", "VSS", "nmos_sram", pulldown),
     ]
+    nets = ["X"] + ["%sm%d" % (tag, index) for index in range(1, depth)] + [source]
+    for index in range(depth):
+        lines.append(device("Nu%s_%d" % (tag, index), nets[index], "VREG", nets[index + 1],
+                            "VREG", model, fins))
+    lines += [wire(net) for net in nets[1:]]
+    return lines + [""]
 
 
 def ports():
@@ -63,17 +74,16 @@ def netlist():
               "* Every selected source is fed through the header, so its drop is common to all",
               "* bits and cannot upset the binary weights. PARK high opens it and grounds the rail.",
               "* header: 64 fins, 360 Ohm at tt, 0.07 mV at the 3.2 MHz code",
-              device("Nhead", "rail", "PARK", "VREG", "VREG", "pmos_sram", "21n", 64),
+              device("Nhead", "rail", "PARK", "VREG", "VREG", "pmos_sram", 64),
               "* rail pull-down: 2 fins empty the rail well within a REF period",
-              device("Nrailpd", "rail", "PARK", "VSS", "VSS", "nmos_sram", "21n", 2),
+              device("Nrailpd", "rail", "PARK", "VSS", "VSS", "nmos_sram", 2),
               "* rail runs along all 51 drivers, about 20 local nets long",
               "Cw_rail   rail   VSS {20*cwire*cscale}",
               "",
               rule, "* Coarse array, 13 binary bits", rule,
-              "* A bit is one pmos_slvt l=42n with 2^k fins, 1.02 / 1.04 / 1.00 times the",
-              "* current of a 2-stack at l=21n (tt / ss / ff, bench unit). Single devices",
-              "* stand in for stacks because the middle node of a deselected stack has no DC",
-              "* path that ngspice resolves; stacks come back with the mismatch attempts.",
+              "* A bit is a pmos_slvt 2-stack with 2^k fins in each position. The stack",
+              "* carries 0.44 times the current of one device (bench unit), which keeps the",
+              "* 3.84 MHz code at ss inside 8191 and averages the threshold mismatch.",
               "* Each source is driven by one sram inverter fed straight from the logic. Its",
               "* pull-up has 2^k fins, so every bit drops the same 10 uV at tt and the",
               "* weights stay binary to the carry of bit 12. The pull-down grows as 2^k/64",
@@ -82,24 +92,29 @@ def netlist():
               ""]
     for k in range(COARSE_BITS):
         fins = 2 ** k
-        lines += bit("c%d" % k, "CCB%d" % k, fins, COARSE_L, max(1, fins // 64),
+        lines += bit("c%d" % k, "CCB%d" % k, fins, COARSE_UNIT, max(1, fins // 64),
                      "%d fins, pull-up %d for equal drop, pull-down %d"
                      % (fins, fins, max(1, fins // 64)))
     lines += [rule, "* Fine array, 6 binary bits", rule,
-              "* One pmos_slvt at l=600n gives 1/12.8 of a coarse LSB at tt (bench osc), a",
-              "* span of 4.9 coarse steps. Drivers scale as in the coarse array.",
+              "* A bit is one pmos_lvt with 2^k fins. The LSB is 1/4.7, 1/7.1 and 1/3.1 of a",
+              "* coarse LSB at tt, ss and ff (bench unit). The flavour ratio moves 2.3 times",
+              "* over the corners, and the fine array is the one that has room for it,",
+              "* because even 1/7.1 leaves 3.1 bits of fine overlap. A 1/14 slvt stack",
+              "* would need about 28 devices a bit. Drivers scale as in the coarse array.",
               ""]
     for k in range(FINE_BITS):
         fins = 2 ** k
-        lines += bit("f%d" % k, "CFB%d" % k, fins, FINE_L, 1,
+        lines += bit("f%d" % k, "CFB%d" % k, fins, FINE_UNIT, 1,
                      "%d fins, pull-up %d for equal drop, pull-down 1" % (fins, fins))
     lines += [rule, "* Finer array, 32 thermometer units", rule,
-              "* One pmos_slvt at l=4200n, 1 fin, gives 1/6.5 of a fine LSB at tt (1/83",
-              "* of a coarse LSB), a span of 4.9 fine steps. Each unit has its own 1-fin",
-              "* sram driver.",
+              "* A unit is a 1-fin pmos_lvt 5-stack, 1/5.9 of a fine LSB at tt, ss and ff",
+              "* (1.5 % apart, bench unit), a span of 5.4 fine steps at every corner. The",
+              "* depth ratio of one flavour hardly moves with corner, so the finer overlap",
+              "* holds where a flavour step would not. Each unit has its own 1-fin sram",
+              "* driver.",
               ""]
     for k in range(FINER_UNITS):
-        lines += bit("t%d" % k, "CTB%d" % k, 1, FINER_L, 1, "unit and driver at 1 fin")
+        lines += bit("t%d" % k, "CTB%d" % k, 1, FINER_UNIT, 1, "unit and driver at 1 fin")
     lines.append(".ends leak_array")
     return "\n".join(lines) + "\n"
 
