@@ -56,9 +56,13 @@ PROBE_RANGE  = (6, 26)   # flip codes that leave room for the offset
 PROBE_TRIES  = 3
 CONFIRM_TRIES = 3
 PARALLEL     = 2
-# Kit cards with gate tunnelling on ran the short runs cleanly with the
-# transient settings of the deck (see FC-6 in the design review).
-KIT_CARDS    = True
+# With the kit's cards (gate tunnelling on) a flip-code run stopped on
+# "timestep too small" at a comparator trip, so the runs use the copy with
+# igcmod = 0 (see doc/failures/loop-kit-cards-timestep.md).
+KIT_CARDS    = False
+# A run that stops on "timestep too small" is repeated once at this maximum
+# step, which moves every time point.
+RETRY_STEP   = 0.7e-9
 
 ROOT   = Path(__file__).resolve().parents[1]
 DECK   = ROOT / "benches" / "loop.sp"
@@ -118,11 +122,16 @@ def code_include(codes):
     return "\n".join(lines) + "\n"
 
 
-def stimulus_include(edges, release, stop, high):
-    return ("* REF edges, logic reset and stop time\n"
+def stimulus_include(edges, release, stop, high, max_step):
+    if max_step > spice.MAX_STEP:
+        raise spice.SimulationError("maximum step %g s is above the shared %g s"
+                                    % (max_step, spice.MAX_STEP))
+    return ("* REF edges, logic reset, stop time and maximum step\n"
             "Vrefclk  ref_src  0 PWL(\n%s)\n"
             "Vrst     rst_n    0 PWL(0 0 %.9e 0 %.9e {vdd})\n"
-            ".csparam tstop = %.9e\n" % (ref_pwl(edges, high), release, release + 50e-12, stop))
+            ".csparam tstop = %.9e\n"
+            ".csparam tmax  = %.3e\n" % (ref_pwl(edges, high), release, release + 50e-12,
+                                          stop, max_step))
 
 
 def compile_logic(folder, ct_start):
@@ -140,8 +149,8 @@ def deck_text():
     text = DECK.read_text()
     if spice.TRANSIENT_OPTIONS not in text.splitlines():
         raise spice.SimulationError("loop.sp does not use the shared transient options")
-    if "tran 1n $&tstop 0 %gn uic" % (spice.MAX_STEP * 1e9) not in text:
-        raise spice.SimulationError("loop.sp does not use the shared maximum step")
+    if "tran 1n $&tstop 0 $&tmax uic" not in text:
+        raise spice.SimulationError("loop.sp does not take its maximum step from tmax")
     return text
 
 
@@ -161,11 +170,23 @@ class Run:
             corner_include(setup["header"], setup["netlist"], folder))
         (folder / "loop_codes.inc").write_text(code_include(self.codes))
         stop = self.edges[-1] + STOP_AFTER
-        (folder / "loop_stimulus.inc").write_text(
-            stimulus_include(self.edges, self.release, stop, setup["supply"]))
         shutil.copy(COSIM, folder / COSIM.name)
         compile_logic(folder, self.ct_start)
-        spice.run(deck_text(), folder, "loop")
+        self.retried = False
+        for max_step in (spice.MAX_STEP, RETRY_STEP):
+            (folder / "loop_stimulus.inc").write_text(
+                stimulus_include(self.edges, self.release, stop, setup["supply"], max_step))
+            try:
+                spice.run(deck_text(), folder, "loop")
+                break
+            except spice.SimulationError:
+                log = (folder / "loop.log").read_text(errors="replace")
+                stop_line = [line for line in log.splitlines() if "timestep too small" in line.lower()]
+                if self.retried or not stop_line:
+                    raise
+                (folder / "loop.log").rename(folder / "loop_first.log")
+                self.retried = True
+                self.first_failure = stop_line[0].strip()
         table = lm.read_named_table(folder / "loop.txt", COLUMNS)
         self.table = {name: table[column] for name, column in zip(NAMES, COLUMNS)}
         self.table["time"] = table["time"]
@@ -200,7 +221,12 @@ def probe(setup, codes, ct):
     margin = lm.nth_trip_margin(table["time"], table["x"], table["cmp"], table["sel"],
                                 half, level, edges[2])
     early = lm.sample(table["time"], table["early"], edges[2] + 30e-9) > setup["supply"] / 2
-    return {"ct": ct, "margin": margin, "early": bool(early), "extremes": run.extremes}
+    return {"ct": ct, "margin": margin, "early": bool(early), "extremes": run.extremes,
+            "retried": run.retried, "failure": getattr(run, "first_failure", "")}
+
+
+def retry_note(p):
+    return ", rerun at a 0.7 ns step after: %s" % p["failure"] if p["retried"] else ""
 
 
 def probes(setup, codes, cts):
@@ -224,9 +250,9 @@ def flip_search(setup, codes, log):
         found = probes(setup, codes, PROBE_CODES)
         crossing, slope = lm.flip_code([p["ct"] for p in found], [p["margin"] for p in found])
         for p in found:
-            log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s"
+            log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s%s"
                        % (codes["cc"], codes["cf"], p["ct"], p["margin"] * 1e9,
-                          "early" if p["early"] else "late"))
+                          "early" if p["early"] else "late", retry_note(p)))
         if PROBE_RANGE[0] <= crossing <= PROBE_RANGE[1]:
             break
         if attempt == PROBE_TRIES - 1:
@@ -243,8 +269,9 @@ def flip_search(setup, codes, log):
     for attempt in range(CONFIRM_TRIES):
         low, high = probes(setup, codes, [slow, slow + 1])
         for p in (low, high):
-            log.append("confirm ct %d: margin %.3f ns, %s"
-                       % (p["ct"], p["margin"] * 1e9, "early" if p["early"] else "late"))
+            log.append("confirm ct %d: margin %.3f ns, %s%s"
+                       % (p["ct"], p["margin"] * 1e9, "early" if p["early"] else "late",
+                          retry_note(p)))
         if not low["early"] and high["early"]:
             return dict(codes, ct=slow), crossing, slope
         slow += 1 if not high["early"] else -1
@@ -372,7 +399,9 @@ def lock_run(setup, codes, ct_flip, offset, cycles, judge):
     run = Run(setup, name, codes, ct_start, edges, LOGIC_RESET).go()
     log = []
     result = lock_figures(run.table, edges, setup, ct_flip, log, judge_lock=judge)
-    result.update({"ct_start": ct_start, "start_offset": offset,
+    if run.retried:
+        log.insert(0, "rerun at a %.2g ns maximum step after: %s" % (RETRY_STEP * 1e9, run.first_failure))
+    result.update({"ct_start": ct_start, "start_offset": offset, "step_retried": int(run.retried),
                    "phase_step_pct": PHASE_STEP * 100.0, "ref_cycles": cycles})
     for node, (low, high) in run.extremes.items():
         result["%s_min_v" % node] = low

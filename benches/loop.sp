@@ -7,7 +7,7 @@
 *   ngspice -b loop.sp
 *   loop_corner.inc     corner header, cell netlist, dclo.sp, daplo_analog.sp
 *   loop_codes.inc      N, BAND, CC and CF sources
-*   loop_stimulus.inc   REF source, logic reset, stop time (tstop)
+*   loop_stimulus.inc   REF source, logic reset, stop time and maximum step
 *   loop_cosim.inc      bridges and d_cosim instance (from benches/)
 *   loop_logic.vvp      tracker and lock detect, CT_START and D built in
 
@@ -88,8 +88,9 @@ save v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg) v(early)
 +    v(ctb9) v(ctb10) v(ctb11) v(ctb12) v(ctb13) v(ctb14) v(ctb15) v(ctb16)
 +    v(ctb17) v(ctb18) v(ctb19) v(ctb20) v(ctb21) v(ctb22) v(ctb23) v(ctb24)
 +    v(ctb25) v(ctb26) v(ctb27) v(ctb28) v(ctb29) v(ctb30) v(ctb31)
-* maximum step 1 ns: at 5 ns Newton settled on a false root at trips
-tran 1n $&tstop 0 1n uic
+* The maximum step (tmax) is 1 ns. At 5 ns Newton settled on a false root at
+* trips. A run that stops on "timestep too small" is repeated once at 0.7 ns.
+tran 1n $&tstop 0 $&tmax uic
 let ctn = 32 - (v(ctb0)+v(ctb1)+v(ctb2)+v(ctb3)+v(ctb4)+v(ctb5)+v(ctb6)+v(ctb7)
 +              +v(ctb8)+v(ctb9)+v(ctb10)+v(ctb11)+v(ctb12)+v(ctb13)+v(ctb14)
 +              +v(ctb15)+v(ctb16)+v(ctb17)+v(ctb18)+v(ctb19)+v(ctb20)+v(ctb21)
