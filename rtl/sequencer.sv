@@ -101,6 +101,7 @@ module sequencer (
     logic        calibrated;
     logic        after_coarse;
     logic [1:0]  bands_tried;
+    logic [1:0]  retries;
     logic        first_early;
     logic        quick;
     logic        fast;
@@ -248,6 +249,7 @@ module sequencer (
             calibrated   <= 1'b0;
             after_coarse <= 1'b0;
             bands_tried  <= 2'b00;
+            retries      <= 2'd0;
             first_early  <= 1'b0;
             quick        <= 1'b0;
             run          <= 5'd0;
@@ -406,9 +408,11 @@ module sequencer (
                         bit_mask <= 13'(fine_mask);
                         if (!fine_last) begin
                             launch = 1'b1;
-                        end else if ((fine_floor || fine_ceiling) && after_coarse) begin
-                            // Right after a coarse SAR this can only be a band
-                            // that does not reach, so the other band is tried.
+                        end else if ((fine_floor || fine_ceiling) && after_coarse
+                                     && retries == 2'd3) begin
+                            // A fine SAR that keeps ending at a limit right
+                            // after the coarse SAR means a band that does not
+                            // reach, so the other band is tried.
                             bands_tried <= bands_tried | (band ? 2'b10 : 2'b01);
                             phase       <= SETUP;
                             if (bands_tried[!band]) begin
@@ -421,6 +425,10 @@ module sequencer (
                                 state <= COARSE;
                             end
                         end else if (fine_floor || fine_ceiling) begin
+                            // Noisy decisions can end one fine SAR at a limit,
+                            // so the coarse SAR runs again up to three times
+                            if (after_coarse)
+                                retries <= retries + 2'd1;
                             phase <= SETUP;
                             state <= BAND;
                         end else begin
@@ -457,6 +465,7 @@ module sequencer (
                             lock_held    <= 1'b0;
                             calibrated   <= 1'b1;
                             after_coarse <= 1'b0;
+                            retries      <= 2'd0;
                             have_sign    <= 1'b0;
                             run          <= 5'd0;
                             phase        <= SETUP;
@@ -611,6 +620,7 @@ module sequencer (
                 arm          <= 1'b0;
                 cal_fail     <= 1'b0;
                 calibrated   <= 1'b0;
+                retries      <= 2'd0;
                 probe_ct     <= CT_MID;
                 phase        <= SETUP;
                 state        <= BAND;

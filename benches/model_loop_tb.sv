@@ -1,0 +1,299 @@
+// ----------------------------------------------------------------------------
+// model_loop_tb.sv  relock and tracking figures of the logic on the model
+// ----------------------------------------------------------------------------
+// Build with the fit of one corner on the include path, for example
+//   iverilog -g2012 -I model/fits/tt -s model_loop_tb -o model_loop_tb.vvp \
+//       model/ldo_model.sv model/divider_model.sv model/dclo_model.sv \
+//       model/daplo_model.sv rtl/*.sv benches/model_loop_tb.sv
+//   vvp -n model_loop_tb.vvp
+// It prints, besides INFO lines,
+//   relock_finer_cycles  = worst update cycles to relock after standby, drift within the finer range
+//   relock_coarse_cycles = worst update cycles to relock after standby, drift beyond the fine range
+//   tracking_bw_khz      = linearised bandwidth of the finer tracking loop
+// and ends with $finish. A run that cannot make a figure stops with $fatal.
+
+`timescale 1ns / 1fs
+
+`include "daplo_fit.svh"
+
+module model_loop_tb #(
+    parameter int SEED        = 1,
+    parameter int FINER_RUNS  = 5,
+    parameter int DECISIONS   = 12000,
+    parameter int SPAN_UNITS  = 12
+);
+
+    localparam real T_REF = 3125.0;
+
+    // ------------------------------------------------------------------------
+    // Logic and model
+    // ------------------------------------------------------------------------
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n   = 1'b1;
+    logic        standby = 1'b0;
+    logic        early;
+    logic        nth;
+    logic        ckout;
+    real         vreg;
+    real         drift = 0.0;
+    logic        reset_seen = 1'b0;
+    logic        en_reg_model;
+
+    logic        en_reg, en_osc, trial, inj_en, arm, band;
+    logic [3:0]  n;
+    logic [12:0] cc;
+    logic [5:0]  cf;
+    logic [31:0] ct;
+    logic        lock, loss_of_lock, cal_fail;
+    logic [15:0] rdata;
+
+    // The model sees EN_REG low until the logic has been reset once
+    assign en_reg_model = reset_seen ? en_reg : 1'b0;
+
+    always #(T_REF / 2.0) ref_clk = !ref_clk;
+
+    daplo_ctrl dut (
+        .ref_clk      (ref_clk),
+        .rst_n        (rst_n),
+        .standby      (standby),
+        .early        (early),
+        .nth          (nth),
+        .addr         (4'h0),
+        .wdata        (16'h0),
+        .write        (1'b0),
+        .read         (1'b0),
+        .rdata        (rdata),
+        .en_reg       (en_reg),
+        .en_osc       (en_osc),
+        .trial        (trial),
+        .inj_en       (inj_en),
+        .arm          (arm),
+        .band         (band),
+        .n            (n),
+        .cc           (cc),
+        .cf           (cf),
+        .ct           (ct),
+        .lock         (lock),
+        .loss_of_lock (loss_of_lock),
+        .cal_fail     (cal_fail)
+    );
+
+    daplo_model #(
+        .SEED (SEED)
+    ) model (
+        .ref_clk (ref_clk),
+        .en_reg  (en_reg_model),
+        .en_osc  (en_osc),
+        .trial   (trial),
+        .inj_en  (inj_en),
+        .arm     (arm),
+        .band    (band),
+        .n       (n),
+        .cc      (cc),
+        .cf      (cf),
+        .ct      (ct),
+        .drift   (drift),
+        .ckout   (ckout),
+        .early   (early),
+        .nth     (nth),
+        .vreg    (vreg)
+    );
+
+    // ------------------------------------------------------------------------
+    // Oscillator arithmetic from the fit
+    // ------------------------------------------------------------------------
+
+    function automatic real coarse_current(input logic [12:0] code);
+        real bit_a [13];
+        real sum = 0.0;
+        bit_a = '{`DAPLO_FIT_I_CC0_A, `DAPLO_FIT_I_CC1_A, `DAPLO_FIT_I_CC2_A,
+                  `DAPLO_FIT_I_CC3_A, `DAPLO_FIT_I_CC4_A, `DAPLO_FIT_I_CC5_A,
+                  `DAPLO_FIT_I_CC6_A, `DAPLO_FIT_I_CC7_A, `DAPLO_FIT_I_CC8_A,
+                  `DAPLO_FIT_I_CC9_A, `DAPLO_FIT_I_CC10_A, `DAPLO_FIT_I_CC11_A,
+                  `DAPLO_FIT_I_CC12_A};
+        for (int i = 0; i < 13; i++)
+            if (code[i])
+                sum += bit_a[i];
+        return sum;
+    endfunction
+
+    function automatic real base_current();
+        return (band ? `DAPLO_FIT_I_OFF1_A : `DAPLO_FIT_I_OFF0_A) + coarse_current(cc)
+             + cf * `DAPLO_FIT_I_CF_A;
+    endfunction
+
+    function automatic real charge();
+        return band ? `DAPLO_FIT_Q_BAND1_C : `DAPLO_FIT_Q_BAND0_C;
+    endfunction
+
+    // Finer code, not rounded, at which N periods equal one REF period
+    function automatic real target_ct();
+        real needed;
+        needed = charge() / (T_REF * 1e-9 * (1.0 + drift) / n - `DAPLO_FIT_T_D_S);
+        return (needed - base_current()) / `DAPLO_FIT_I_CT_A;
+    endfunction
+
+    // Relative drift worth one finer unit at the present codes
+    function automatic real finer_unit();
+        return `DAPLO_FIT_I_CT_A / (base_current() + 16.0 * `DAPLO_FIT_I_CT_A);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Counters
+    // ------------------------------------------------------------------------
+
+    int   trials = 0;
+    int   injected_cycles = 0;
+    logic last_arm = 1'b0;
+
+    always @(posedge ref_clk) begin
+        if (arm === 1'b1 && last_arm !== 1'b1)
+            trials++;
+        if (inj_en === 1'b1)
+            injected_cycles++;
+        last_arm = arm;
+    end
+
+    // ------------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------------
+
+    task automatic wait_lock(input int limit, output int taken);
+        taken = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge ref_clk);
+            #1;
+            if (lock === 1'b1) begin
+                taken = i + 1;
+                return;
+            end
+        end
+    endtask
+
+    // Standby with the recentring steps, a new drift, then wake. Returns the
+    // update cycles from the end of the regulator wait to lock: one for each
+    // trial and one for every two REF cycles with injection.
+    task automatic relock(input real offset, output int updates);
+        int start_trials;
+        int start_injected;
+        int taken;
+        int guard = 0;
+        standby = 1'b1;
+        while (en_reg === 1'b1 && guard < 200) begin
+            @(posedge ref_clk);
+            guard++;
+        end
+        if (en_reg === 1'b1)
+            $fatal(1, "model_loop_tb: no standby within 200 REF cycles");
+        repeat (50) @(posedge ref_clk);
+        drift   = drift + offset;
+        standby = 1'b0;
+        while (dut.sequencer.state == 4'd0 || dut.sequencer.state == 4'd1)
+            @(posedge ref_clk);
+        start_trials   = trials;
+        start_injected = injected_cycles;
+        wait_lock(2000, taken);
+        if (taken < 0)
+            $fatal(1, "model_loop_tb: no relock within 2000 REF cycles");
+        updates = (trials - start_trials) + (injected_cycles - start_injected + 1) / 2;
+        $display("INFO relock after a drift of %0.1f finer units: %0d update cycles, CC %0d CF %0d CT %0d",
+                 offset / finer_unit(), updates, cc, cf, $countones(ct));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Tracking gain
+    // ------------------------------------------------------------------------
+    // At every tracker decision in lock the offset x of the judged code from
+    // the flip code and the sign s of the decision (+1 fast) are kept. The
+    // slope of the mean of s against x, by least squares through the origin,
+    // is the loop gain per update g. A first-order loop with gain g per update
+    // has a bandwidth of g f_update / (2 pi), with f_update = f_REF / (2 D).
+
+    real sum_xs = 0.0;
+    real sum_xx = 0.0;
+    int  taken_decisions = 0;
+    logic gathering = 1'b0;
+
+    always @(posedge ref_clk) begin
+        real x;
+        if (gathering && dut.decision === 1'b1 && lock === 1'b1) begin
+            x = dut.ct_count - target_ct();
+            sum_xs += x * (dut.decision_early ? 1.0 : -1.0);
+            sum_xx += x * x;
+            taken_decisions++;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+
+    initial begin
+        int    taken;
+        int    updates;
+        int    worst_finer;
+        int    worst_coarse;
+        int    seed;
+        int    units;
+        real   gain;
+        real   bandwidth_khz;
+        real   coarse_offsets [2];
+
+        seed = SEED;
+
+        // Cold start
+        @(posedge ref_clk);
+        rst_n = 1'b0;
+        #1;
+        reset_seen = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        rst_n = 1'b1;
+        wait_lock(2000, taken);
+        if (taken < 0)
+            $fatal(1, "model_loop_tb: no lock within 2000 REF cycles of reset");
+        $display("INFO corner %s, seed %0d: lock %0d REF cycles after reset at band %0d CC %0d CF %0d CT %0d",
+                 `DAPLO_FIT_CORNER, SEED, taken, band, cc, cf, $countones(ct));
+        repeat (100) @(posedge ref_clk);
+
+        // Relock within the finer range
+        worst_finer = 0;
+        for (int i = 0; i < FINER_RUNS; i++) begin
+            units = $dist_uniform(seed, 3, SPAN_UNITS);
+            if ($dist_uniform(seed, 0, 1) == 0)
+                units = -units;
+            relock(units * finer_unit(), updates);
+            if (updates > worst_finer)
+                worst_finer = updates;
+            repeat (100) @(posedge ref_clk);
+        end
+
+        // Relock from the coarse step: 4 % either way, beyond the fine range
+        worst_coarse = 0;
+        coarse_offsets = '{0.04, -0.04};
+        foreach (coarse_offsets[i]) begin
+            relock(coarse_offsets[i], updates);
+            if (updates > worst_coarse)
+                worst_coarse = updates;
+            repeat (100) @(posedge ref_clk);
+        end
+
+        // Tracking gain in lock
+        gathering = 1'b1;
+        while (taken_decisions < DECISIONS)
+            @(posedge ref_clk);
+        gathering = 1'b0;
+        if (!(sum_xx > 0.0))
+            $fatal(1, "model_loop_tb: no spread of the code in lock");
+        gain          = sum_xs / sum_xx;
+        bandwidth_khz = gain * (1.0e9 / T_REF) / (2.0 * dut.d) / (2.0 * 3.14159265358979) / 1.0e3;
+        $display("INFO tracking over %0d decisions: gain %g per update, code spread %g finer units rms, D = %0d",
+                 taken_decisions, gain, $sqrt(sum_xx / taken_decisions), dut.d);
+
+        $display("relock_finer_cycles = %0d", worst_finer);
+        $display("relock_coarse_cycles = %0d", worst_coarse);
+        $display("tracking_bw_khz = %g", bandwidth_khz);
+        $finish;
+    end
+
+endmodule
