@@ -11,16 +11,18 @@
 //   relock_coarse_cycles = worst update cycles to relock after standby, drift beyond the fine range
 //   tracking_bw_khz      = linearised bandwidth of the finer tracking loop
 // and ends with $finish. A run that cannot make a figure stops with $fatal.
+// -P model_loop_tb.JITTER_S=0 gives the noiseless oscillator, SEED the seed of
+// the model's noise and of the drifts.
 
 `timescale 1ns / 1fs
 
 `include "daplo_fit.svh"
 
 module model_loop_tb #(
-    parameter int SEED        = 1,
-    parameter int FINER_RUNS  = 5,
-    parameter int DECISIONS   = 12000,
-    parameter int SPAN_UNITS  = 12
+    parameter int  SEED       = 1,
+    parameter real JITTER_S   = `DAPLO_FIT_JITTER_S,
+    parameter int  FINER_RUNS = 5,
+    parameter int  DECISIONS  = 12000
 );
 
     localparam real T_REF = 3125.0;
@@ -80,7 +82,8 @@ module model_loop_tb #(
     );
 
     daplo_model #(
-        .SEED (SEED)
+        .SEED     (SEED),
+        .JITTER_S (JITTER_S)
     ) model (
         .ref_clk (ref_clk),
         .en_reg  (en_reg_model),
@@ -134,6 +137,13 @@ module model_loop_tb #(
         return (needed - base_current()) / `DAPLO_FIT_I_CT_A;
     endfunction
 
+    // Drift that puts the flip at the finer code target, at the present codes
+    function automatic real drift_for(input real target);
+        real period_s;
+        period_s = charge() / (base_current() + target * `DAPLO_FIT_I_CT_A) + `DAPLO_FIT_T_D_S;
+        return n * period_s / (T_REF * 1e-9) - 1.0;
+    endfunction
+
     // Relative drift worth one finer unit at the present codes
     function automatic real finer_unit();
         return `DAPLO_FIT_I_CT_A / (base_current() + 16.0 * `DAPLO_FIT_I_CT_A);
@@ -171,10 +181,14 @@ module model_loop_tb #(
         end
     endtask
 
-    // Standby with the recentring steps, a new drift, then wake. Returns the
-    // update cycles from the end of the regulator wait to lock: one for each
-    // trial and one for every two REF cycles with injection.
-    task automatic relock(input real offset, output int updates);
+    // Standby with the recentring steps, a new drift, then wake. The new
+    // drift puts the flip at the finer code target when target is positive,
+    // and adds offset to the drift otherwise. Returns the update cycles from
+    // the end of the regulator wait to lock: one for each trial and one for
+    // every two REF cycles with injection.
+    task automatic relock(input real target, input real offset, output int updates);
+        real flip_before;
+        real flip_after;
         int start_trials;
         int start_injected;
         int taken;
@@ -187,8 +201,10 @@ module model_loop_tb #(
         if (en_reg === 1'b1)
             $fatal(1, "model_loop_tb: no standby within 200 REF cycles");
         repeat (50) @(posedge ref_clk);
-        drift   = drift + offset;
-        standby = 1'b0;
+        flip_before = target_ct();
+        drift       = (target > 0.0) ? drift_for(target) : drift + offset;
+        flip_after  = target_ct();
+        standby     = 1'b0;
         while (dut.sequencer.state == 4'd0 || dut.sequencer.state == 4'd1)
             @(posedge ref_clk);
         start_trials   = trials;
@@ -197,8 +213,8 @@ module model_loop_tb #(
         if (taken < 0)
             $fatal(1, "model_loop_tb: no relock within 2000 REF cycles");
         updates = (trials - start_trials) + (injected_cycles - start_injected + 1) / 2;
-        $display("INFO relock after a drift of %0.1f finer units: %0d update cycles, CC %0d CF %0d CT %0d",
-                 offset / finer_unit(), updates, cc, cf, $countones(ct));
+        $display("INFO relock with the flip moved from CT %0.1f to %0.1f at the stored codes: %0d update cycles, now CC %0d CF %0d CT %0d",
+                 flip_before, flip_after, updates, cc, cf, $countones(ct));
     endtask
 
     // ------------------------------------------------------------------------
@@ -235,7 +251,6 @@ module model_loop_tb #(
         int    worst_finer;
         int    worst_coarse;
         int    seed;
-        int    units;
         real   gain;
         real   bandwidth_khz;
         real   coarse_offsets [2];
@@ -256,23 +271,23 @@ module model_loop_tb #(
                  `DAPLO_FIT_CORNER, SEED, taken, band, cc, cf, $countones(ct));
         repeat (100) @(posedge ref_clk);
 
-        // Relock within the finer range
+        // Relock within the finer range: the flip lands within the half
+        // range that the first probe covers, CT = 8 to 24
         worst_finer = 0;
         for (int i = 0; i < FINER_RUNS; i++) begin
-            units = $dist_uniform(seed, 3, SPAN_UNITS);
-            if ($dist_uniform(seed, 0, 1) == 0)
-                units = -units;
-            relock(units * finer_unit(), updates);
+            relock($dist_uniform(seed, 850, 2350) / 100.0, 0.0, updates);
             if (updates > worst_finer)
                 worst_finer = updates;
             repeat (100) @(posedge ref_clk);
         end
 
-        // Relock from the coarse step: 4 % either way, beyond the fine range
+        // Relock from the coarse step: twice the span of the fine array either
+        // way, beyond the reach of the fine probe
         worst_coarse = 0;
-        coarse_offsets = '{0.04, -0.04};
+        coarse_offsets[0] = 2.0 * 63.0 * `DAPLO_FIT_I_CF_A / (base_current() + 16.0 * `DAPLO_FIT_I_CT_A);
+        coarse_offsets[1] = -coarse_offsets[0];
         foreach (coarse_offsets[i]) begin
-            relock(coarse_offsets[i], updates);
+            relock(0.0, coarse_offsets[i], updates);
             if (updates > worst_coarse)
                 worst_coarse = updates;
             repeat (100) @(posedge ref_clk);

@@ -1,0 +1,316 @@
+Control logic
+=============
+
+1. Design
+---------
+
+The control logic daplo_ctrl runs on REF (320 kHz) at 0.7 V and is
+synthesisable SystemVerilog under rtl/. It contains the register block
+(regs), the sequencer with its successive approximation steps (sequencer,
+sar), the finer bang-bang tracker (tracker) and the lock detector
+(lock_detect). The sequencer waits for the regulator, chooses the band, runs
+the coarse and fine SARs in trials, then turns injection on and hands CT to
+the tracker. It also moves CF and CC with injection on at the end of the
+finer range, recentres CT before standby and runs the relock probes.
+
+EARLY and NTH are sampled on the falling edge of REF, half a period away from
+the rising edge at which the phase detector writes EARLY and the divider
+parks the oscillator. The tracker reads the sampled EARLY on its own rising
+edges, so its ports and clocking are those of the transistor lock run.
+standby passes through a two-flop synchroniser. The register port is
+synchronous to REF.
+
+2. Ports
+--------
+
+The ports of daplo_ctrl are listed below. Every output is high when active.
+A set bit of CT selects one finer unit.
+
+============  =====  ====  ==========================================================
+Port          Dir    Bits  Function
+============  =====  ====  ==========================================================
+ref_clk       in     1     REF, the logic clock
+rst_n         in     1     Asynchronous reset, active low
+standby       in     1     Standby request
+early         in     1     Phase detector result, high when the oscillator is fast
+nth           in     1     Divider park flag (NTH), high while the oscillator is parked
+addr          in     4     Register address
+wdata         in     16    Register write data
+write         in     1     Write strobe, taken at a rising REF edge
+read          in     1     Read strobe, rdata is loaded at the same edge
+rdata         out    16    Register read data
+en_reg        out    1     Regulator enable
+en_osc        out    1     Oscillator enable
+trial         out    1     Trial mode
+inj_en        out    1     Injection enable
+arm           out    1     Arms the next REF edge of a trial
+band          out    1     Large band capacitor
+n             out    4     Division ratio N
+cc            out    13    Coarse code
+cf            out    6     Fine code
+ct            out    32    Finer thermometer code
+lock          out    1     Lock declared
+loss_of_lock  out    1     One REF cycle pulse when lock is lost
+cal_fail      out    1     Calibration cannot reach the target in either band
+============  =====  ====  ==========================================================
+
+3. Registers
+------------
+
+The registers are listed below. Writes of N outside 8 to 12 are ignored, and
+every accepted write of N starts a cold start from the band choice and the
+coarse SAR. A D of 0 acts as 1.
+
+=======  ======  ======  =====  ======  ======================================================
+Address  Name    Bits    Reset  Access  Function
+=======  ======  ======  =====  ======  ======================================================
+0x0      N       3:0     10     RW      Division ratio
+0x1      WAIT    7:0     64     RW      Regulator wait in REF cycles
+0x2      D       3:0     1      RW      Tracker decisions: one CT step every D update cycles
+0x3      R       3:0     7      RW      Finer units per fine LSB, the CT move of a CF step
+0x4      Q       4:0     13     RW      Fine LSBs per coarse LSB, the CF move of a CC step
+0x5      LOSS    4:0     16     RW      Decisions of one sign that end lock
+0x8      STATUS  7:0     0      R       inj_en, band, cal_fail, lock, sequencer state (3:0)
+0x9      CC      12:0    4096   R       Coarse code
+0xA      CODES   13:0    --     R       CT count (13:8), CF (5:0)
+=======  ======  ======  =====  ======  ======================================================
+
+The sequencer states read in STATUS are given below.
+
+=====  ======  =============================================
+Code   State   Activity
+=====  ======  =============================================
+0      OFF     Standby, regulator and oscillator off
+1      WAIT    Regulator wait
+2      BAND    Band choice
+3      COARSE  Coarse SAR
+4      FINE    Fine SAR
+5      SEARCH  Binary search of CT
+6      PROBE   Relock probes
+7      TRACK   Injection and finer tracking
+8      STEP    CT reload after a CF or CC step
+9      FAIL    Calibration failure, sequencer stopped
+=====  ======  =============================================
+
+R and Q follow the unit ratios of the model's tt fit (7.0 and 13.0). LOSS
+resets to 16 and not to the eight decisions of the plan, because at the
+model's period jitter a decision near lock is close to a coin toss and a run
+of eight comes about once in 128 decisions. D and LOSS can be set per corner.
+
+4. Trials
+---------
+
+A trial judges one set of codes with injection off. The codes and ARM are set
+at a rising REF edge. ARM is therefore high over the whole low half of REF,
+where the divider's input latches are open. The next REF edge restarts the
+oscillator, the logic lowers ARM at that edge, and the divider counts N
+trips. The REF edge after that is the judging edge: the phase detector
+samples the Nth trip, and the oscillator parks after the reset that the edge
+fires. The logic reads EARLY on the following falling edge and decides at the
+next rising edge, where it sets the codes of the next trial. A trial takes
+three REF cycles and counts as one update cycle.
+
+A trial is launched only when NTH shows the oscillator parked. A slow trial
+that is still counting would otherwise end on a later REF edge and be read
+as the result of the next one. When NTH is low at a launch, EN_OSC is dropped
+for one REF cycle and raised again, the first REF edge after that parks the
+oscillator, and ARM follows at that edge. The first trial after the regulator
+wait starts the oscillator in the same way.
+
+A trial whose oscillator is already parked at the judging edge is taken as
+fast. Such an oscillator runs N - 1 cycles within the high half of REF. SEL
+then rises while REF is high, the last cycle ends at once, and EARLY reads
+slow although the oscillator is many times too fast. NTH is read at the
+judging edge itself for this, because the park can fall within a nanosecond
+of the falling edge.
+
+5. Cold start
+-------------
+
+After reset, or when standby is released, EN_REG rises and the sequencer
+waits WAIT REF cycles. The band choice then takes one or two trials. The large
+band at CC = 6144 is tried first, and the small band is taken when that
+trial reads slow. Otherwise the small band at CC = 128 is tried, and the
+large band is kept only when that trial reads fast. The coarse SAR follows
+with CF = 32 and CT = 16 and takes 13 trials, the first at CC = 4096. The
+fine SAR takes 6 trials. It leaves the flip between CF and CF + 1 at CT = 16,
+so the flip in CT lies between 16 and 16 + R, and three trials search CT from
+16 to 23. Injection is then turned on with TRIAL low. The tracker takes over
+one REF cycle later, so that its first decision does not judge the group that
+starts from park.
+
+A coarse SAR that ends at 0 or 8191 cannot reach the target in its band, and
+the coarse SAR runs again in the other band. cal_fail is raised, EN_OSC is
+dropped and the sequencer stops only when both bands have failed. A fine SAR
+that ends at 0 or 63 right after a coarse SAR sends the sequencer back to
+the band choice, up to three times, before that band counts as failed. At ss
+one trial carries more jitter than the fine range, so a single fine SAR can
+end at a limit by chance. A new write of N or a standby cycle restarts a
+stopped sequencer.
+
+6. Tracking
+-----------
+
+With injection on, the tracker reads one decision every two REF cycles and
+steps CT by one unit every D decisions. Lock is declared by lock_detect after
+two sign changes in four decisions, and lost after LOSS decisions of one
+sign, which starts the relock probes without a regulator wait. lock_detect
+drops its own lock after eight decisions of one sign, so the sequencer holds
+the declared lock until the LOSS run is reached.
+
+At the end of the finer range (CT at 0 wanting lower, or at 32 wanting
+higher) CF moves one LSB toward the drift and CT moves back by R, with
+injection kept on. When the new CF lies within 8 of 0 or 63, CC takes one LSB
+in the same direction and CF moves back by Q. The codes change together at
+one REF edge, and the tracker reloads CT from the new value two edges later.
+When CF and CC are both at a limit, the fine SAR runs again in trials.
+
+7. Standby and relock
+---------------------
+
+On a standby request during tracking, CT is first brought to within 16 +- 4
+through the same CF and CC steps. EN_OSC then falls, EN_REG follows one REF
+cycle later, and BAND, CC and CF are kept. A standby request in any other
+state turns the oscillator off at once.
+
+When standby is released, the sequencer waits WAIT REF cycles and runs the
+relock probes as trials. The stored codes with CT = 16 give the first sign.
+The second trial probes CT = 8 after a fast sign or CT = 24 after a slow one.
+When the sign flips, CT is found by a three-trial search of the half range
+that the probe spanned. When it does not, a third trial probes CF - 32 or
+CF + 32 with CT = 16. A flip there restarts from the fine SAR, and no flip
+restarts from the band choice and the coarse SAR. Every relock decision is a
+trial, so an oscillator at half the frequency after standby reads slow
+instead of locking to every other REF edge (review R2-6).
+
+The update cycles from the end of the regulator wait to lock are counted as
+one for each trial and one for every two REF cycles with injection. Without
+decision noise they are as follows.
+
+===================================  ================================  =====
+Path                                 Update cycles                     Total
+===================================  ================================  =====
+Flip within the finer half range     1 + 1 + 3 + 4                     9
+Flip within the fine half range      1 + 1 + 1 + 6 + 3 + 4             16
+Coarse step                          1 + 1 + 1 + 2 + 13 + 6 + 3 + 4    31
+===================================  ================================  =====
+
+The terms are the first sign, the finer probe, the fine probe, the band
+choice, the coarse SAR, the fine SAR, the CT search and the decisions that
+lock_detect needs.
+
+8. Tracking bandwidth
+---------------------
+
+The finer loop is a bang-bang loop, and its linearised gain comes from the
+decision noise. With a code offset x from the flip and decision noise sigma
+in finer units, the mean decision is 2 Phi(x / sigma) - 1, and its slope at
+the flip is the loop gain per update g = 2 / (sqrt(2 pi) sigma). The
+bandwidth of the first-order loop is g f_update / (2 pi), where f_update is
+f_REF / (2 D).
+
+benches/model_loop_tb.sv measures g on the model in lock rather than
+computing sigma. At every tracker decision it takes the offset x of the
+judged CT from the flip (computed from the fit at the codes in force) and the
+sign s of the decision, +1 when fast. The least-squares slope of s against x
+through the origin, over 12000 decisions, is g. The figure is meaningful
+while g is well below 1. A noiseless model gives a g above 1, which only
+says that the loop limit-cycles around the flip.
+
+9. Verification
+---------------
+
+9.1 Logic testbench
+~~~~~~~~~~~~~~~~~~~
+
+tests/logic/daplo_ctrl_tb.sv closes daplo_ctrl around daplo_model. The
+functional cases run at the tt fit with the model's noise turned off, and
+each fit has its own cases with the fitted period jitter. The bench fails a
+case on any unknown output, TRIAL with INJ_EN, EN_OSC without EN_REG, ARM
+outside a trial or lock without injection, besides the checks of each case.
+Every case starts from a reset, and the reset test counts the output bits
+that are unknown while reset is held and at the first REF edge after it.
+Every model assertion counts as a failed case. The cases and their results
+are listed below (all from one run of tests/logic/run.sh).
+
+==================================  ====  ===============================================================  ======
+Case                                Fit   Check                                                            Result
+==================================  ====  ===============================================================  ======
+cold_start                          tt    Lock, at most 26 trials, frequency within 0.05 %                 pass
+standby_relock                      tt    Relock within 10 update cycles                                   pass (9)
+relock_finer_range                  tt    Drift of 6 finer units, relock within 10 update cycles           pass (9)
+relock_coarse_step                  tt    Drift of 1000 finer units, relock within 32 update cycles        pass (31)
+standby_from_ct_2                   tt    CT 2 recentred into 16 +- 4, relock within 10 (DR-10)            pass (9)
+standby_from_ct_30                  tt    CT 30 recentred into 16 +- 4, relock within 10 (DR-10)           pass (9)
+drift_ramp_fine_range               tt    1.3 fine spans of drift, no trial, N CKOUT edges a REF cycle     pass
+n_written_10_to_12                  tt    Writing N = 12 recalibrates and locks at N = 12                  pass
+loss_of_lock_and_relock             tt    3 % step gives loss_of_lock, then relock                         pass
+lock_from_ct_plus_4                 tt    Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)   pass (12)
+cal_fail_out_of_reach               tt    cal_fail, then no trial and EN_OSC low                           pass
+cold_start (jitter)                 tt    Lock, no loss of lock, frequency within 0.2 %                    pass
+no_false_loss_1000_decisions        tt    No loss of lock in 1000 decisions (FC-7)                         pass
+cold_start (jitter)                 ss    As at tt                                                         pass
+no_false_loss_1000_decisions        ss    As at tt                                                         pass
+cold_start_from_cc_4096             ff    First coarse trial at CC = 4096 reads fast, lock (DR-1)          pass
+cooled_part_other_band              ff    Locked hot in the large band, cooled, relocks in the small band  pass
+==================================  ====  ===============================================================  ======
+
+The DR-8 case counts REF cycles from the edge at which the tracker loads CT,
+with the flip placed between CT* = start - 4 and start - 3. The model's drift
+input scales the whole period, delay included, so the cooled part of the R2-1
+case uses a drift of -0.977, inside the narrow window at ff in which only
+the small band still reaches 3.2 MHz. The same run also contains the 19
+tracker and lock_detect cases, the two d_cosim wrapper checks and a Yosys
+synthesis of daplo_ctrl.
+
+The logic bench is the command bench ``logic`` in signoff/daplo.toml
+(benches/logic.py). ``signoff sim signoff/daplo.toml logic`` gave
+logic.cases = 39, logic.failures = 0 and logic.reset_unknown_outputs = 0.
+
+9.2 Relock and tracking figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/model_loop_tb.sv gives the figures of the model bench. It locks from
+reset, then relocks five times after standby with the flip moved to a seeded
+point between CT = 8.5 and 23.5 at the stored codes, and twice with a drift
+of twice the fine span either way. It prints the worst update cycles of each
+kind and the tracking bandwidth at the register defaults (D = 1). The figures
+of seed 1 with the fitted period jitter are listed below, with a noiseless
+tt run for comparison.
+
+==============  ====================  =====================  ==================
+Fit             relock_finer_cycles   relock_coarse_cycles   tracking_bw_khz
+==============  ====================  =====================  ==================
+tt              21                    31                     0.532
+ss              51                    34                     0.0311
+ff              23                    34                     2.41
+tt, noiseless   9                     31                     28.1 (g above 1)
+==============  ====================  =====================  ==================
+
+With the fitted jitter the relock figures miss the specification's 10 and 32
+update cycles. One decision at tt carries about 45 finer units of noise
+(4.5 ns of group jitter against 100 ps for a finer step), and several
+hundred at ss, which is more than the whole finer range. The first sign and
+the half-range probe are then close to coin tosses, the probes often take the
+fine or coarse path, and the SARs end with random low bits (review R2-4). The
+noiseless run meets both budgets.
+
+9.3 Synthesis
+~~~~~~~~~~~~~
+
+``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl"`` maps daplo_ctrl to
+1532 generic cells, of which 170 are flip-flops (two on the falling edge of
+REF).
+
+10. Open points
+---------------
+
+The model's NTH is the divider's park flag, and SEL does not reach the
+logic, so the R2-6 rule that a REF edge with SEL low counts as loss of lock
+is not built. The relock decisions are trials, which covers the half-frequency
+case after standby, but not a part that falls to half the frequency while it
+tracks.
+
+Dropping EN_OSC to flush a slow trial can cut an oscillator reset short,
+which the model flags as a reset below its width. It was not seen in the runs
+above. The band trial codes are constants of the sequencer.
