@@ -299,7 +299,7 @@ noiseless run meets both budgets.
 ~~~~~~~~~~~~~
 
 ``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl"`` maps daplo_ctrl to
-1532 generic cells, of which 170 are flip-flops (two on the falling edge of
+1537 generic cells, of which 170 are flip-flops (two on the falling edge of
 REF).
 
 10. Open points

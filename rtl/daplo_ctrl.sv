@@ -48,8 +48,6 @@ module daplo_ctrl (
     logic       at_low;
     logic       at_high;
     logic       lock_found;
-    logic       detector_loss;
-    logic [31:0] tracker_ct;
 
     // ------------------------------------------------------------------------
     // Input sampling
@@ -164,7 +162,7 @@ module daplo_ctrl (
         .ct_start       (ct_start),
         .d              (d),
         .ct_count       (ct_count),
-        .ct             (tracker_ct),
+        .ct             (),
         .decision       (decision),
         .decision_early (decision_early),
         .at_low         (at_low),
@@ -180,7 +178,7 @@ module daplo_ctrl (
         .decision       (decision),
         .decision_early (decision_early),
         .lock           (lock_found),
-        .loss_of_lock   (detector_loss)
+        .loss_of_lock   ()
     );
 
     // ------------------------------------------------------------------------

@@ -130,7 +130,7 @@ module sequencer (
     logic [5:0]  fine_first, fine_next, fine_mask;
     logic        fine_last, fine_floor, fine_ceiling;
     logic [2:0]  search_first, search_next, search_mask;
-    logic        search_last, search_floor, search_ceiling;
+    logic        search_last;
 
     sar #(.WIDTH(13)) coarse_sar (
         .code       (cc),
@@ -164,8 +164,8 @@ module sequencer (
         .next_code  (search_next),
         .next_mask  (search_mask),
         .last       (search_last),
-        .at_floor   (search_floor),
-        .at_ceiling (search_ceiling)
+        .at_floor   (),
+        .at_ceiling ()
     );
 
     // ------------------------------------------------------------------------
@@ -235,6 +235,9 @@ module sequencer (
         logic launch;
         logic leave_tracking;
 
+        launch         = 1'b0;
+        leave_tracking = 1'b0;
+
         if (!rst_n) begin
             state        <= OFF;
             phase        <= SETUP;
@@ -268,9 +271,7 @@ module sequencer (
             loss_of_lock <= 1'b0;
             cal_fail     <= 1'b0;
         end else begin
-            launch         = 1'b0;
-            leave_tracking = 1'b0;
-            loss_of_lock  <= 1'b0;
+            loss_of_lock <= 1'b0;
 
             // Trial phases between launch and decision
             if (trial) begin
