@@ -16,7 +16,8 @@ mkdir -p "$work"
 
 rtl=("$root/rtl/tracker.sv" "$root/rtl/lock_detect.sv")
 control=("$root"/rtl/*.sv)
-model=("$root"/model/*.sv)
+model=("$root/model/ldo_model.sv" "$root/model/divider_model.sv"
+       "$root/model/dclo_model.sv" "$root/model/daplo_model.sv")
 passed=0
 failed=0
 unknown=0
