@@ -246,7 +246,8 @@ drift_ramp_fine_range               tt    1.3 fine spans of drift, no trial, N C
 n_written_10_to_12                  tt    Writing N = 12 recalibrates and locks at N = 12                  pass
 loss_of_lock_and_relock             tt    3 % step gives loss_of_lock, then relock                         pass
 lock_from_ct_plus_4                 tt    Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)   pass (12)
-cal_fail_out_of_reach               tt    cal_fail, then no trial and EN_OSC low                           pass
+cal_fail_out_of_reach               tt    cal_fail, no trial, EN_OSC low, a write of N recalibrates        pass
+standby_during_coarse_sar           tt    Oscillator off in standby, full calibration after the wake       pass
 cold_start (jitter)                 tt    Lock, no loss of lock, frequency within 0.2 %                    pass
 no_false_loss_1000_decisions        tt    No loss of lock in 1000 decisions (FC-7)                         pass
 cold_start (jitter)                 ss    As at tt                                                         pass
@@ -265,7 +266,7 @@ synthesis of daplo_ctrl.
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
 (benches/logic.py). ``signoff sim signoff/daplo.toml logic`` gave
-logic.cases = 39, logic.failures = 0 and logic.reset_unknown_outputs = 0.
+logic.cases = 40, logic.failures = 0 and logic.reset_unknown_outputs = 0.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -669,6 +669,37 @@ module daplo_ctrl_tb #(
         cycles(50);
         if (trials != 0 || en_osc !== 1'b0 || lock !== 1'b0)
             error("the sequencer did not stop after cal_fail");
+
+        // A write of N restarts the calibration once the target is in reach
+        drift = 0.0;
+        write_register(ADDR_N, 16'd10);
+        cold_start(600, guard);
+        if (cal_fail !== 1'b0)
+            error("cal_fail kept after a new calibration locked");
+        end_case();
+    endtask
+
+    // Standby in the middle of the coarse SAR keeps the codes, and the wake
+    // runs a whole calibration because none had finished
+    task automatic case_standby_in_calibration();
+        int taken;
+        start_case("standby_during_coarse_sar");
+        apply_reset(0.0);
+        while (dut.sequencer.state != 4'd3)
+            @(posedge ref_clk);
+        cycles(10);
+        standby = 1'b1;
+        cycles(6);
+        if (en_osc !== 1'b0 || en_reg !== 1'b0 || trial !== 1'b0)
+            error("the oscillator or regulator stayed on in standby");
+        cycles(50);
+        standby = 1'b0;
+        clear_counters();
+        cold_start(600, taken);
+        if (trials < 20)
+            error($sformatf("only %0d trials after a standby that cut the calibration", trials));
+        cycles(100);
+        check_frequency(0.0005);
         end_case();
     endtask
 
@@ -711,6 +742,7 @@ module daplo_ctrl_tb #(
             case_loss_of_lock();
             case_lock_from_offset();
             case_cal_fail();
+            case_standby_in_calibration();
         end else if (CORNER == "ff") begin
             case_first_trial_fast();
             case_cooled_band(-0.977);
