@@ -41,19 +41,26 @@ C_DRIVE        = 0.5e-15       # drain of the driving gate
 SETTLE_PERIODS = 2             # left out after the start
 BEFORE_PERIODS = 4             # reference before each step
 WINDOW         = 4             # periods averaged after a step
-HOLD_PERIODS   = 10            # from the start of a step to the next event
-# A run that stops on "timestep too small" at a trip is repeated once with
-# this maximum step, which moves the time points.
-RETRY_STEP     = 0.8e-9
+HOLD_PERIODS   = 14            # from the start of a step to the next event
+# At 1 ns the rail-step run stopped on "timestep too small" at comparator
+# trips (tt, 1.6 and 5.1 us), and at 0.8 ns it ran through. A run that still
+# stops is repeated once at RETRY_STEP, which moves the time points.
+RUN_STEP       = 0.8e-9
+RETRY_STEP     = 0.6e-9
 
 # Code search on the regulator
 X_DC           = 0.09          # X held here for the unit currents
-Q_GUESS        = 50e-15        # charge to trip at cscale = 1, first guess only
-PROBE_SETTLE   = 2
-PROBE_PERIODS  = 4
+Q_GUESS        = 47.5e-15      # charge to trip at cscale = 1, first guess only
+PROBE_SETTLE   = 1
+PROBE_PERIODS  = 3
 PROBE_TOL_PCT  = 0.5
 PROBES         = 3
 CT_HELD        = 16
+# The band capacitor is taken below BAND_MIN_LSB coarse LSBs, as in the osc
+# search. BAND_GUESS is a first guess of the weight ratio, which the probes
+# correct.
+BAND_MIN_LSB   = 20
+BAND_GUESS     = 2.5
 COARSE_BITS    = 13
 FINE_BITS      = 6
 FINER_UNITS    = 32
@@ -183,10 +190,10 @@ def run_deck(deck, setup, folder, name):
     """
     folder.mkdir(parents=True, exist_ok=True)
     include = folder / (name + "_setup.sp")
-    include.write_text(setup(spice.MAX_STEP))
+    include.write_text(setup(RUN_STEP))
     try:
         spice.run(deck.read_text(), folder, name)
-        return spice.MAX_STEP
+        return RUN_STEP
     except spice.SimulationError:
         log = folder / (name + ".log")
         if not log.exists() or "timestep too small" not in log.read_text(errors="replace").lower():
@@ -261,7 +268,7 @@ def unit_currents(env, header_path, folder, supply):
     return lsb
 
 
-def codes_for(weight, fine, finer, ct=CT_HELD):
+def codes_for(weight, fine, finer, ct=CT_HELD, band=0):
     """CC and CF whose current is closest to weight coarse LSBs, CT held."""
     rest = weight - ct * finer
     cc = int(np.floor(rest))
@@ -270,7 +277,7 @@ def codes_for(weight, fine, finer, ct=CT_HELD):
         cc, cf = cc + 1, 0
     if not 1 <= cc <= 2 ** COARSE_BITS - 1:
         raise measure.MeasureError("%.1f coarse LSBs lie outside the coarse array" % weight)
-    return {"band": 0, "cc": cc, "cf": cf, "ct": ct}
+    return {"band": band, "cc": cc, "cf": cf, "ct": ct}
 
 
 def weight_of(codes, fine, finer):
@@ -301,9 +308,12 @@ def find_codes(env, header_path, workdir, target=F_TARGET):
     lsb = unit_currents(env, header_path, workdir / "units", spice.param("vdd"))
     fine, finer = lsb["cfb"] / lsb["ccb"], lsb["ctb"] / lsb["ccb"]
     weight = Q_GUESS * spice.param("cscale") * target / lsb["ccb"]
+    band = 0
+    if weight < BAND_MIN_LSB:
+        band, weight = 1, weight * BAND_GUESS
     tried = []
     for probe in range(PROBES):
-        codes = codes_for(weight, fine, finer)
+        codes = codes_for(weight, fine, finer, band=band)
         if tried and all(codes[k] == tried[-1][k] for k in ("cc", "cf", "ct")):
             break
         name = "probe_cc%d_cf%d_ct%d" % (codes["cc"], codes["cf"], codes["ct"])

@@ -29,7 +29,6 @@ T_LOGIC    = 20e-9         # logic outputs move this long after a REF edge
 CT_STEP    = 4             # code step of the second trial
 FIT_SPAN   = 60e-9         # ramp of X fitted when REF comes before the trip
 STOP_AFTER = 20e-9         # run ends this long after the last judging edge
-VREG_DRIFT_SPAN = 300e-9   # VREG drift printed over this span before edge 0
 
 # REF edges of the run: (start, judge) of each group
 GROUPS     = {"trial": (0, 1), "inject": (1, 2), "stepped": (3, 4)}
@@ -108,13 +107,13 @@ def trial_bias(env, header, codes, workdir):
         trips[label] = measure.nth_trip(table, edges[start], edges[judge], N_DIVIDE, v_trip,
                                         vreg / 2, FIT_SPAN)
 
-    # The divider must park after the injected group, and the regulator must
-    # have settled before the first trial
+    # The divider must park after the injected group. The first trial starts
+    # from power-up and the second from park, so VREG at the two restarts is
+    # printed to show that both start from the same regulator state.
     parked = (table["time"] > edges[CODE_STEP] + 50e-9) & (table["time"] < edges[CODE_STEP] + T_REF / 2)
     if not np.any(parked) or np.min(table["park"][parked]) < vreg / 2:
         raise measure.MeasureError("the divider did not park after the injected group")
-    before = edges[0] - np.array([VREG_DRIFT_SPAN, 0.0])
-    vreg_drift = np.diff(np.interp(before, table["time"], table["vreg"]))[0]
+    restarts = np.interp(edges[[GROUPS["trial"][0], GROUPS["stepped"][0]]], table["time"], table["vreg"])
 
     units = later_ct - codes["ct"]
     bias, per_unit = measure.bias_units(trips["inject"]["margin"], trips["trial"]["margin"],
@@ -124,7 +123,8 @@ def trial_bias(env, header, codes, workdir):
         "bias_finer_signed": bias,
         "finer_step_ps": per_unit * 1e12,
         "v_trip_v": v_trip,
-        "vreg_drift_mv": vreg_drift * 1e3,
+        "vreg_restart_mv": restarts[0] * 1e3,
+        "vreg_restart_offset_mv": (restarts[0] - restarts[1]) * 1e3,
         "ct_stepped": later_ct,
         "max_step_ns": max_step * 1e9,
     }

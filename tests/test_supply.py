@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import spice                     # noqa: E402
 import supply                    # noqa: E402
 import trip_measure as measure   # noqa: E402
 
@@ -107,3 +108,8 @@ def test_garbled_codes_fail():
         supply.bit_levels({"band": 0, "cc": 1, "cf": 0})
     with pytest.raises(measure.MeasureError):
         supply.bit_levels({"band": 0, "cc": 1.5, "cf": 0, "ct": 0})
+
+
+def test_run_steps_stay_under_the_shared_maximum():
+    assert supply.RUN_STEP <= spice.MAX_STEP
+    assert supply.RETRY_STEP < supply.RUN_STEP
