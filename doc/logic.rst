@@ -112,10 +112,11 @@ three REF cycles and counts as one update cycle.
 
 A trial is launched only when NTH shows the oscillator parked. A slow trial
 that is still counting would otherwise end on a later REF edge and be read
-as the result of the next one. When NTH is low at a launch, EN_OSC is dropped
-for one REF cycle and raised again, the first REF edge after that parks the
-oscillator, and ARM follows at that edge. The first trial after the regulator
-wait starts the oscillator in the same way.
+as the result of the next one. When NTH is low at a launch, the sequencer
+waits up to four REF cycles for the trial to end and park by itself. When it
+does not, EN_OSC is dropped for one REF cycle and raised again, the first REF
+edge after that parks the oscillator, and ARM follows at that edge. The
+first trial after the regulator wait starts the oscillator in the same way.
 
 A trial whose oscillator is already parked at the judging edge is taken as
 fast. Such an oscillator runs N - 1 cycles within the high half of REF. SEL
@@ -283,8 +284,8 @@ tt run for comparison.
 Fit             relock_finer_cycles   relock_coarse_cycles   tracking_bw_khz
 ==============  ====================  =====================  ==================
 tt              21                    31                     0.532
-ss              51                    34                     0.0311
-ff              23                    34                     2.41
+ss              51                    34                     0.0256
+ff              21                    33                     2.47
 tt, noiseless   9                     31                     28.1 (g above 1)
 ==============  ====================  =====================  ==================
 
@@ -300,7 +301,7 @@ noiseless run meets both budgets.
 ~~~~~~~~~~~~~
 
 ``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl"`` maps daplo_ctrl to
-1537 generic cells, of which 170 are flip-flops (two on the falling edge of
+1615 generic cells, of which 171 are flip-flops (two on the falling edge of
 REF).
 
 10. Open points
@@ -312,6 +313,7 @@ is not built. The relock decisions are trials, which covers the half-frequency
 case after standby, but not a part that falls to half the frequency while it
 tracks.
 
-Dropping EN_OSC to flush a slow trial can cut an oscillator reset short,
-which the model flags as a reset below its width. It was not seen in the runs
-above. The band trial codes are constants of the sequencer.
+Dropping EN_OSC to end a very slow trial can cut an oscillator reset short,
+which the model flags as a reset below its width. EN_OSC is therefore dropped
+only after four REF cycles without a park, and the short reset was not seen
+in the runs above. The band trial codes are constants of the sequencer.

@@ -87,6 +87,10 @@ module sequencer (
     localparam logic [2:0] DECIDE    = 3'd3;
     localparam logic [2:0] FLUSH_OFF = 3'd4;
     localparam logic [2:0] FLUSH_ON  = 3'd5;
+    localparam logic [2:0] PARK_WAIT = 3'd6;
+
+    // REF cycles that a launch waits for a slow trial to park by itself
+    localparam logic [7:0] PARK_CYCLES = 8'd4;
 
     state_t      state;
     logic [2:0]  phase;
@@ -228,8 +232,11 @@ module sequencer (
     // A trial is launched with its codes in place. The oscillator must be
     // parked at that moment, because a slow trial that is still counting
     // would end on a later REF edge and be read as the next trial's result.
-    // When NTH shows no park, EN_OSC is dropped for one REF cycle, and the
-    // first REF edge after it parks the oscillator before ARM is raised.
+    // When NTH shows no park, the launch waits up to PARK_CYCLES for the
+    // trial to end by itself. After that EN_OSC is dropped for one REF
+    // cycle, and the first REF edge after it parks the oscillator before
+    // ARM is raised. EN_OSC is dropped only for a very slow oscillator,
+    // because a drop that meets a reset pulse cuts it short.
 
     always_ff @(posedge clk or negedge rst_n) begin : sequence_flow
         logic launch;
@@ -291,6 +298,17 @@ module sequencer (
                     FLUSH_ON: begin
                         arm   <= 1'b1;
                         phase <= ARMED;
+                    end
+                    PARK_WAIT: begin
+                        if (parked) begin
+                            arm   <= 1'b1;
+                            phase <= ARMED;
+                        end else if (wait_count >= PARK_CYCLES) begin
+                            en_osc <= 1'b0;
+                            phase  <= FLUSH_OFF;
+                        end else begin
+                            wait_count <= wait_count + 8'd1;
+                        end
                     end
                     default: ;
                 endcase
@@ -597,13 +615,15 @@ module sequencer (
             // ----------------------------------------------------------------
 
             if (launch) begin
+                arm <= 1'b0;
                 if (parked) begin
                     arm   <= 1'b1;
                     phase <= ARMED;
+                end else if (en_osc) begin
+                    wait_count <= 8'd0;
+                    phase      <= PARK_WAIT;
                 end else begin
-                    en_osc <= 1'b0;
-                    arm    <= 1'b0;
-                    phase  <= FLUSH_OFF;
+                    phase <= FLUSH_OFF;
                 end
             end
 
