@@ -218,6 +218,11 @@ through the origin, over 12000 decisions, is g. The figure is meaningful
 while g is well below 1. A noiseless model gives a g above 1, which only
 says that the loop limit-cycles around the flip.
 
+As a check, the formula with sigma from the fit's period jitter (sqrt(N)
+times JITTER_S over the Nth-edge shift of one finer step) gives g = 0.017 at
+tt, 0.0011 at ss and 0.096 at ff. The measured slopes are 0.021, 0.0010 and
+0.097.
+
 9. Verification
 ---------------
 
@@ -249,6 +254,7 @@ loss_of_lock_and_relock             tt    3 % step gives loss_of_lock, then relo
 lock_from_ct_plus_4                 tt    Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)   pass (12)
 cal_fail_out_of_reach               tt    cal_fail, no trial, EN_OSC low, a write of N recalibrates        pass
 standby_during_coarse_sar           tt    Oscillator off in standby, full calibration after the wake       pass
+register_map                        tt    Reset values, read back, N = 13 refused, STATUS, CC and CF       pass
 cold_start (jitter)                 tt    Lock, no loss of lock, frequency within 0.2 %                    pass
 no_false_loss_1000_decisions        tt    No loss of lock in 1000 decisions (FC-7)                         pass
 cold_start (jitter)                 ss    As at tt                                                         pass
@@ -267,7 +273,7 @@ synthesis of daplo_ctrl.
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
 (benches/logic.py). ``signoff sim signoff/daplo.toml logic`` gave
-logic.cases = 40, logic.failures = 0 and logic.reset_unknown_outputs = 0.
+logic.cases = 41, logic.failures = 0 and logic.reset_unknown_outputs = 0.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

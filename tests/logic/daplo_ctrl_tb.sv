@@ -16,11 +16,15 @@ module daplo_ctrl_tb #(
     localparam real   JITTER_S  = NOISELESS ? 0.0 : `DAPLO_FIT_JITTER_S;
 
     // Register addresses
-    localparam logic [3:0] ADDR_N    = 4'h0;
-    localparam logic [3:0] ADDR_WAIT = 4'h1;
-    localparam logic [3:0] ADDR_D    = 4'h2;
-    localparam logic [3:0] ADDR_LOSS = 4'h5;
-    localparam logic [3:0] ADDR_CC   = 4'h9;
+    localparam logic [3:0] ADDR_N      = 4'h0;
+    localparam logic [3:0] ADDR_WAIT   = 4'h1;
+    localparam logic [3:0] ADDR_D      = 4'h2;
+    localparam logic [3:0] ADDR_R      = 4'h3;
+    localparam logic [3:0] ADDR_Q      = 4'h4;
+    localparam logic [3:0] ADDR_LOSS   = 4'h5;
+    localparam logic [3:0] ADDR_STATUS = 4'h8;
+    localparam logic [3:0] ADDR_CC     = 4'h9;
+    localparam logic [3:0] ADDR_CODES  = 4'hA;
 
     // ------------------------------------------------------------------------
     // Logic and model
@@ -679,6 +683,45 @@ module daplo_ctrl_tb #(
         end_case();
     endtask
 
+    // Reset values, read back of written values, a refused N, and the status
+    // and code registers against the outputs in lock
+    task automatic case_register_map();
+        int taken;
+        logic [15:0] value;
+        logic [15:0] expected [6];
+        start_case("register_map");
+        apply_reset(0.0);
+        expected = '{16'd10, 16'd64, 16'd1, 16'd7, 16'd13, 16'd16};
+        for (int i = 0; i < 6; i++) begin
+            read_register(4'(i), value);
+            if (value !== expected[i])
+                error($sformatf("register %0d reads %0d after reset, not %0d", i, value, expected[i]));
+        end
+        write_register(ADDR_D, 16'd3);
+        write_register(ADDR_R, 16'd6);
+        write_register(ADDR_Q, 16'd14);
+        write_register(ADDR_LOSS, 16'd20);
+        write_register(ADDR_N, 16'd13);
+        expected = '{16'd10, 16'd64, 16'd3, 16'd6, 16'd14, 16'd20};
+        for (int i = 0; i < 6; i++) begin
+            read_register(4'(i), value);
+            if (value !== expected[i])
+                error($sformatf("register %0d reads %0d after a write, not %0d", i, value, expected[i]));
+        end
+        apply_reset(0.0);
+        cold_start(600, taken);
+        read_register(ADDR_STATUS, value);
+        if (value !== {8'd0, inj_en, band, cal_fail, lock, 4'd7})
+            error($sformatf("STATUS reads %h in lock", value));
+        read_register(ADDR_CC, value);
+        if (value !== {3'd0, cc})
+            error($sformatf("CC reads %0d against %0d", value, cc));
+        read_register(ADDR_CODES, value);
+        if (value[5:0] !== cf)
+            error($sformatf("CF reads %0d against %0d", value[5:0], cf));
+        end_case();
+    endtask
+
     // Standby in the middle of the coarse SAR keeps the codes, and the wake
     // runs a whole calibration because none had finished
     task automatic case_standby_in_calibration();
@@ -743,6 +786,7 @@ module daplo_ctrl_tb #(
             case_lock_from_offset();
             case_cal_fail();
             case_standby_in_calibration();
+            case_register_map();
         end else if (CORNER == "ff") begin
             case_first_trial_fast();
             case_cooled_band(-0.977);
