@@ -295,12 +295,13 @@ ff              21                    33                     2.47
 tt, noiseless   9                     31                     28.1 (g above 1)
 ==============  ====================  =====================  ==================
 
-With the fitted jitter the relock figures miss the specification's 10 and 32
-update cycles. One decision at tt carries about 45 finer units of noise
-(4.5 ns of group jitter against 100 ps for a finer step), and several
-hundred at ss, which is more than the whole finer range. The first sign and
-the half-range probe are then close to coin tosses, the probes often take the
-fine or coarse path, and the SARs end with random low bits (review R2-4). The
+With the fitted jitter relock_finer_cycles misses the specification's 10
+update cycles at every fit, and relock_coarse_cycles misses 32 at ss and ff.
+One decision carries about 45 finer units of noise at tt (4.5 ns of group
+jitter against 100 ps for a finer step), about 8 at ff and about 700 at ss,
+where it exceeds the whole finer range. The first sign and the half-range
+probe are then close to coin tosses, the probes often take the fine or
+coarse path, and the SARs end with random low bits (review R2-4). The
 noiseless run meets both budgets.
 
 9.3 Synthesis
