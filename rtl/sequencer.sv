@@ -114,6 +114,8 @@ module sequencer (
     logic        have_sign;
 
     assign state_code = state;
+    assign ct_start   = probe_ct;
+    assign ct_value   = use_tracker ? ct_count : probe_ct;
 
     // A trial whose oscillator is parked already when REF rises to judge it
     // ran N - 1 cycles within half a REF period. Its last cycle ended on the
@@ -122,8 +124,6 @@ module sequencer (
     // because the park can fall within nanoseconds of the falling edge, and
     // such a trial is taken as fast.
     assign fast = early || quick;
-    assign ct_start   = probe_ct;
-    assign ct_value   = use_tracker ? ct_count : probe_ct;
 
     // ------------------------------------------------------------------------
     // Successive approximation steps
