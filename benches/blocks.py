@@ -21,10 +21,6 @@ R_LOGIC = 5e3          # 0.7 V logic output
 R_VREG = 10e3          # VREG-domain gate output
 REF_FIRED = 2e-9       # REF edge to the start of the reset pulse it fires
 
-# chgtol sits far below the charge of a fF node, so the truncation-error
-# control sees every logic edge.
-TRAN_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-19 noopiter"
-MAX_STEP = 5e-9
 
 
 # ----------------------------------------------------------------------------
@@ -128,7 +124,7 @@ def deck_head(title, env, transient=True):
     # puts a VREG inverter with a 0.7 V input on a false root.
     if transient:
         models_text = env["tran_header"]
-        options = TRAN_OPTIONS
+        options = spice.TRANSIENT_OPTIONS + "\n.option noopiter"
     else:
         models_text = ".include %s\n" % env["header"]
         options = ".option noopiter"
@@ -169,11 +165,11 @@ def divider_instance(tag, n, pgb_times, ref_changes, en_changes, arm_changes, tr
     return lines
 
 
-DIVIDER_COLUMNS = ["PGB", "REFL", "EN_OSC", "ARM", "TRIAL", "INJ_EN", "SEL", "NTH", "PARK"]
+DIVIDER_COLUMNS = ["PGB", "REFL", "EN_OSC", "ARM", "TRIAL", "INJ_EN", "SEL", "NTH", "PARK", "VREG"]
 
 
 def divider_vectors(tag):
-    nodes = ["pgb", "refl", "en", "arm", "tr", "inj", "sel", "nth", "park"]
+    nodes = ["pgb", "refl", "en", "arm", "tr", "inj", "sel", "nth", "park", "vreg"]
     return " ".join("v(%s%s)" % (node, tag) for node in nodes)
 
 
@@ -199,7 +195,7 @@ def injection_deck(env, n):
     lines += divider_instance(tag, n, times, ref_edges(first, periods),
                               [(enable, True)], [], False, True, env)
     start = first + 2 * T_REF
-    lines += [".tran 10p %.6e 0 %g" % (stop, MAX_STEP),
+    lines += [".tran 10p %.6e 0 %g" % (stop, spice.MAX_STEP),
               ".control",
               "run",
               "wrdata div_%s.txt %s" % (tag, divider_vectors(tag)),
@@ -223,7 +219,7 @@ def trial_deck(env):
     lines = deck_head("divider in trial mode", env)
     lines += divider_instance("t", n, sorted(times), ref_edges(first, 5),
                               [(enable, True)], arm, True, False, env)
-    lines += [".tran 10p %.6e 0 %g" % (stop, MAX_STEP),
+    lines += [".tran 10p %.6e 0 %g" % (stop, spice.MAX_STEP),
               ".control",
               "run",
               "wrdata div_t.txt %s" % divider_vectors("t"),
@@ -269,7 +265,7 @@ def bbpd_deck(env):
     lines += ["Xbbpd VREGA 0 cmp sel reflb early bbpd",
               "Xlearly VDDA VREGB 0 early earlyl level_up",
               "Xlearlyl VDDA 0 earlyl load_gate",
-              ".tran 10p %.6e 0 %g" % (stop, MAX_STEP / 2),
+              ".tran 10p %.6e 0 %g" % (stop, spice.MAX_STEP / 2),
               ".control",
               "run",
               "wrdata bbpd.txt v(reflb) v(cmp) v(sel) v(early)",
@@ -296,7 +292,7 @@ def interface_deck(env):
               "Xob VDDA 0 ck ckout out_buffer",
               "Cload ckout 0 {10f*cscale}",
               "Xpin VDDA 0 ckout load_clock",
-              ".tran 10p %.6e 0 %g" % (stop, MAX_STEP / 4),
+              ".tran 10p %.6e 0 %g" % (stop, spice.MAX_STEP / 4),
               ".control",
               "run",
               "wrdata interface.txt v(clk) v(ck) v(ckout)",
@@ -331,6 +327,12 @@ def static_deck(env):
 # Main
 # ----------------------------------------------------------------------------
 
+def check_rails(table, name, nodes, high):
+    extremes = spice.check_rails(table, nodes, 0.0, high)
+    for node, (lowest, highest) in extremes.items():
+        print("%s: %s from %.4f V to %.4f V" % (name, node, lowest, highest))
+
+
 def main():
     env = spice.environment()
     for cell in ["divider", "bbpd", "ref_in", "level_up", "out_buffer"]:
@@ -347,6 +349,7 @@ def main():
         deck, tag, window = injection_deck(env, n)
         spice.run(deck, work, "divider_injection_%s" % tag)
         table = spice.read_table(work / ("div_%s.txt" % tag), DIVIDER_COLUMNS)
+        check_rails(table, "divider N=%d" % n, ["VREG", "SEL", "NTH", "PARK"], VREG)
         found, checked, mismatches = check.divider_errors(table, n, vreg_half, logic_half)
         if checked < 6 * n:
             raise spice.SimulationError("divider N = %d: only %d samples checked" % (n, checked))
@@ -363,6 +366,7 @@ def main():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     trial_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     table = spice.read_table(work / "div_t.txt", DIVIDER_COLUMNS)
+    check_rails(table, "divider trial", ["VREG", "SEL", "NTH", "PARK"], VREG)
     trial_cycles = table["time"][-1] / (T_REF / 10)
     found, checked, mismatches = check.divider_errors(table, 10, vreg_half, logic_half)
     if checked < 40:
@@ -375,6 +379,7 @@ def main():
     deck, cases = bbpd_deck(env)
     spice.run(deck, work, "bbpd")
     table = spice.read_table(work / "bbpd.txt", ["REFL", "CMP", "SEL", "EARLY"])
+    check_rails(table, "bbpd", ["REFL", "EARLY"], VREG)
     bbpd_found, checked, mismatches = check.bbpd_errors(table, vreg_half)
     if checked < 2 * cases - 2:
         raise spice.SimulationError("bbpd: only %d samples checked" % checked)
@@ -384,6 +389,7 @@ def main():
     # level_up and out_buffer
     spice.run(interface_deck(env), work, "interface")
     table = spice.read_table(work / "interface.txt", ["A", "Y", "CKOUT"])
+    check_rails(table, "interface", ["Y", "CKOUT"], vdd)
     level_delay = check.worst_delay(table, "A", "Y", vreg_half, logic_half, start=20e-9)
     buffer_delay = check.worst_delay(table, "Y", "CKOUT", logic_half, logic_half, start=20e-9)
     log = spice.run(static_deck(env), work, "static")

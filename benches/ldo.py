@@ -78,10 +78,10 @@ def step_deck(env, first, second, name):
         common(env, "Venable ENSRC 0 {vdd}"),
         "Vset SET 0 " + pwl,
         "Vlog LOG 0 0",
-        ".option method=trap",
+        spice.TRANSIENT_OPTIONS,
         ".control",
         "tran %.9g %.9g 0 %.9g" % (FINE_STEP, STEP_STOP, FINE_STEP),
-        "wrdata %s.txt v(vreg)" % name,
+        "wrdata %s.txt v(vreg) v(xldo.gate)" % name,
         ".endc", ".end", ""])
 
 
@@ -97,10 +97,10 @@ def enable_start_deck(env, supply):
         common(env, "Venable ENSRC 0 " + pwl),
         "Vset SET 0 %.9g" % LOAD_LOW,
         "Vlog LOG 0 0",
-        ".option method=trap",
+        spice.TRANSIENT_OPTIONS,
         ".control",
         "tran %.9g %.9g 0 %.9g" % (FINE_STEP, ENABLE_FINE, FINE_STEP),
-        "wrdata ldo_enable_start.txt v(vreg) v(en)",
+        "wrdata ldo_enable_start.txt v(vreg) v(en) v(xldo.gate)",
         "set filetype=ascii",
         "write ldo_enable_start.raw",
         ".endc", ".end", ""])
@@ -114,16 +114,22 @@ def enable_rest_deck(env, initial):
         "Vset SET 0 %.9g" % LOAD_LOW,
         "Vlog LOG 0 0",
         ".ic " + conditions,
-        ".option method=trap",
+        spice.TRANSIENT_OPTIONS,
         ".control",
-        "tran 10n %.9g 0 100n" % (ENABLE_STOP - ENABLE_FINE),
-        "wrdata ldo_enable_rest.txt v(vreg) v(en)",
+        "tran 10n %.9g 0 %.9g" % (ENABLE_STOP - ENABLE_FINE, spice.MAX_STEP),
+        "wrdata ldo_enable_rest.txt v(vreg) v(en) v(xldo.gate)",
         ".endc", ".end", ""])
 
 
 # ----------------------------------------------------------------------------
 # Run and measure
 # ----------------------------------------------------------------------------
+
+def check_rails(table, name, supply):
+    extremes = spice.check_rails(table, ["vreg", "gate"], 0.0, supply)
+    for node, (lowest, highest) in extremes.items():
+        print("%s: %s from %.4f V to %.4f V" % (name, node.upper(), lowest, highest))
+
 
 def main():
     env = spice.environment()
@@ -151,15 +157,18 @@ def main():
     for first, second, name in ((LOAD_LOW, LOAD_HIGH, "ldo_step_up"),
                                 (LOAD_HIGH, LOAD_LOW, "ldo_step_down")):
         spice.run(step_deck(env, first, second, name), work, name)
-        step = spice.read_table(work / (name + ".txt"), ["vreg"])
+        step = spice.read_table(work / (name + ".txt"), ["vreg", "gate"])
+        check_rails(step, name, supply)
         droops.append(measure.droop_mv(step["time"], step["vreg"], STEP_AT))
     figures["droop_mv"] = max(droops)
 
     spice.run(enable_start_deck(env, supply), work, "ldo_enable_start")
-    first = spice.read_table(work / "ldo_enable_start.txt", ["vreg", "en"])
+    first = spice.read_table(work / "ldo_enable_start.txt", ["vreg", "en", "gate"])
+    check_rails(first, "ldo_enable_start", supply)
     initial = measure.final_voltages((work / "ldo_enable_start.raw").read_text())
     spice.run(enable_rest_deck(env, initial), work, "ldo_enable_rest")
-    rest = spice.read_table(work / "ldo_enable_rest.txt", ["vreg", "en"])
+    rest = spice.read_table(work / "ldo_enable_rest.txt", ["vreg", "en", "gate"])
+    check_rails(rest, "ldo_enable_rest", supply)
     time = np.concatenate([first["time"], rest["time"][1:] + first["time"][-1]])
     vreg = np.concatenate([first["vreg"], rest["vreg"][1:]])
     start = measure.crossing(first["time"], first["en"], supply / 2, "EN")

@@ -9,14 +9,14 @@
 * ----------------------------------------------------------------------------
 
 * PGB buffer
-Nckbp         ckb        PGB        VREG       VREG  pmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: twelve TG gates, edge far inside the 3 ns pulse at ss
-Nckbn         ckb        PGB        VSS        VSS   nmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: twelve TG gates, edge far inside the 3 ns pulse at ss
-Nckp          ck         ckb        VREG       VREG  pmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: twelve TG gates, edge far inside the 3 ns pulse at ss
-Nckn          ck         ckb        VSS        VSS   nmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: twelve TG gates, edge far inside the 3 ns pulse at ss
+Nckbp         ckb        PGB        VREG       VREG  pmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: eighteen gates, edge far inside the 3 ns pulse at ss
+Nckbn         ckb        PGB        VSS        VSS   nmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: eighteen gates, edge far inside the 3 ns pulse at ss
+Nckp          ck         ckb        VREG       VREG  pmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: eighteen gates, edge far inside the 3 ns pulse at ss
+Nckn          ck         ckb        VSS        VSS   nmos_rvt   l=21n   nfin=2 asej=1.78e-15 adej=1.78e-15 psej=1.08e-07 pdej=1.08e-07  $ 2 fins: eighteen gates, edge far inside the 3 ns pulse at ss
 
 * REFL complement
-Nrbp          rb         REFL       VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: three latch gates, 1.5 us half period
-Nrbn          rb         REFL       VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: three latch gates, 1.5 us half period
+Nrbp          rb         REFL       VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: six latch gates, 1.5 us half period
+Nrbn          rb         REFL       VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: six latch gates, 1.5 us half period
 
 * ratio bits to VREG, inverted
 Nn0bp         n0b        N0         VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: static, 0.7 V on gates only
@@ -33,7 +33,8 @@ Nn3bn         n3b        N3         VSS        VSS   nmos_rvt   l=21n   nfin=1 a
 * ----------------------------------------------------------------------------
 * Latches transparent while REFL is low. The logic moves these inputs just
 * after a REF rising edge, while the latches are closed, so every input seen
-* by the counter changes at the falling edge of REFL.
+* by the counter changes at the falling edge of REFL. Each latch holds through
+* a clocked inverter that is off while it is open.
 
 * arm: arm_l = NOT ARM_s
 Narm_ip       arm_i      ARM        VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: 0.7 V input on gates only
@@ -42,8 +43,10 @@ Narm_tn       arm_i      rb         arm_l      VSS   nmos_lvt   l=21n   nfin=1 a
 Narm_tp       arm_i      REFL       arm_l      VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: 1.5 us to settle
 Narm_op       arm_s      arm_l      VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives two or three gates
 Narm_on       arm_s      arm_l      VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives two or three gates
-Narm_kp       arm_l      arm_s      VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Narm_kn       arm_l      arm_s      VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Narm_kp1      arm_kp     arm_s      VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Narm_kp2      arm_l      rb         arm_kp     VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Narm_kn2      arm_l      REFL       arm_kn     VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Narm_kn1      arm_kn     arm_s      VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
 
 * mode: mode_l = NOT (INJ_EN_s OR TRIAL_s)
 Nmode_ip0     mode_p     INJ_EN     VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: 0.7 V inputs on gates only
@@ -54,8 +57,10 @@ Nmode_tn      mode_i     rb         mode_l     VSS   nmos_lvt   l=21n   nfin=1 a
 Nmode_tp      mode_i     REFL       mode_l     VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: 1.5 us to settle
 Nmode_op      mode_s     mode_l     VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives two or three gates
 Nmode_on      mode_s     mode_l     VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives two or three gates
-Nmode_kp      mode_l     mode_s     VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Nmode_kn      mode_l     mode_s     VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Nmode_kp1     mode_kp    mode_s     VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Nmode_kp2     mode_l     rb         mode_kp    VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nmode_kn2     mode_l     REFL       mode_kn    VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nmode_kn1     mode_kn    mode_s     VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
 
 * stay: stay_l = NOT (TRIAL_s AND NOT ARM_s)
 Nstay_ip0     stay_i     TRIAL      VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: static decode
@@ -66,14 +71,16 @@ Nstay_tn      stay_i     rb         stay_l     VSS   nmos_lvt   l=21n   nfin=1 a
 Nstay_tp      stay_i     REFL       stay_l     VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: 1.5 us to settle
 Nstay_op      stay_s     stay_l     VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives two or three gates
 Nstay_on      stay_s     stay_l     VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives two or three gates
-Nstay_kp      stay_l     stay_s     VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Nstay_kn      stay_l     stay_s     VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Nstay_kp1     stay_kp    stay_s     VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Nstay_kp2     stay_l     rb         stay_kp    VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nstay_kn2     stay_l     REFL       stay_kn    VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nstay_kn1     stay_kn    stay_s     VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
 
 * ----------------------------------------------------------------------------
 * State flops, rising edge of PGB
 * ----------------------------------------------------------------------------
-* Each master opens only for the reset pulse and keeps its value with a weak
-* keeper. The slave is open whenever PGB is high and holds its node on its
+* Each master opens only for the reset pulse. Its keeper is a clocked inverter
+* that is off while the master is open, so a write never fights it. The slave is open whenever PGB is high and holds its node on its
 * own capacitance for the 3 ns pulse, so only the slave's inverter output
 * (and static gates) may drive data into a master.
 * The counter d runs N, N-1 .. 2 while last is low and each flop c<k> holds
@@ -84,8 +91,10 @@ Nc0_tn        c0_d       ckb        c0_m       VSS   nmos_lvt   l=21n   nfin=1 a
 Nc0_tp        c0_d       ck         c0_m       VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens for the 3 ns pulse
 Nc0_fp        c0_mb      c0_m       VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
 Nc0_fn        c0_mb      c0_m       VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
-Nc0_kp        c0_m       c0_mb      VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Nc0_kn        c0_m       c0_mb      VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Nc0_kp1       c0_kp      c0_mb      VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Nc0_kp2       c0_m       ckb        c0_kp      VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc0_kn2       c0_m       ck         c0_kn      VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc0_kn1       c0_kn      c0_mb      VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
 Nc0_un        c0_mb      ck         d0         VSS   nmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc0_up        c0_mb      ckb        d0         VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc0_op        d0b        d0         VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives the next-state logic
@@ -96,8 +105,10 @@ Nc1_tn        c1_d       ckb        c1_m       VSS   nmos_lvt   l=21n   nfin=1 a
 Nc1_tp        c1_d       ck         c1_m       VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens for the 3 ns pulse
 Nc1_fp        c1_mb      c1_m       VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
 Nc1_fn        c1_mb      c1_m       VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
-Nc1_kp        c1_m       c1_mb      VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Nc1_kn        c1_m       c1_mb      VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Nc1_kp1       c1_kp      c1_mb      VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Nc1_kp2       c1_m       ckb        c1_kp      VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc1_kn2       c1_m       ck         c1_kn      VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc1_kn1       c1_kn      c1_mb      VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
 Nc1_un        c1_mb      ck         d1         VSS   nmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc1_up        c1_mb      ckb        d1         VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc1_op        d1b        d1         VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives the next-state logic
@@ -108,8 +119,10 @@ Nc2_tn        c2_d       ckb        c2_m       VSS   nmos_lvt   l=21n   nfin=1 a
 Nc2_tp        c2_d       ck         c2_m       VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens for the 3 ns pulse
 Nc2_fp        c2_mb      c2_m       VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
 Nc2_fn        c2_mb      c2_m       VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
-Nc2_kp        c2_m       c2_mb      VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Nc2_kn        c2_m       c2_mb      VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Nc2_kp1       c2_kp      c2_mb      VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Nc2_kp2       c2_m       ckb        c2_kp      VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc2_kn2       c2_m       ck         c2_kn      VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc2_kn1       c2_kn      c2_mb      VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
 Nc2_un        c2_mb      ck         d2         VSS   nmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc2_up        c2_mb      ckb        d2         VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc2_op        d2b        d2         VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives the next-state logic
@@ -120,8 +133,10 @@ Nc3_tn        c3_d       ckb        c3_m       VSS   nmos_lvt   l=21n   nfin=1 a
 Nc3_tp        c3_d       ck         c3_m       VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens for the 3 ns pulse
 Nc3_fp        c3_mb      c3_m       VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
 Nc3_fn        c3_mb      c3_m       VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
-Nc3_kp        c3_m       c3_mb      VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Nc3_kn        c3_m       c3_mb      VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Nc3_kp1       c3_kp      c3_mb      VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Nc3_kp2       c3_m       ckb        c3_kp      VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc3_kn2       c3_m       ck         c3_kn      VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nc3_kn1       c3_kn      c3_mb      VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
 Nc3_un        c3_mb      ck         d3         VSS   nmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc3_up        c3_mb      ckb        d3         VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nc3_op        d3b        d3         VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives the next-state logic
@@ -132,8 +147,10 @@ Nlast_tn      last_d     ckb        last_m     VSS   nmos_lvt   l=21n   nfin=1 a
 Nlast_tp      last_d     ck         last_m     VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens for the 3 ns pulse
 Nlast_fp      last_mb    last_m     VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
 Nlast_fn      last_mb    last_m     VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
-Nlast_kp      last_m     last_mb    VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Nlast_kn      last_m     last_mb    VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Nlast_kp1     last_kp    last_mb    VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Nlast_kp2     last_m     ckb        last_kp    VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nlast_kn2     last_m     ck         last_kn    VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Nlast_kn1     last_kn    last_mb    VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage, loses to the EN_OSC preset
 Nlast_un      last_mb    ck         lastb      VSS   nmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nlast_up      last_mb    ckb        lastb      VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Nlast_op      last       lastb      VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives the next-state logic
@@ -145,8 +162,10 @@ Npk_tn        pk_d       ckb        pk_m       VSS   nmos_lvt   l=21n   nfin=1 a
 Npk_tp        pk_d       ck         pk_m       VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens for the 3 ns pulse
 Npk_fp        pk_mb      pk_m       VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
 Npk_fn        pk_mb      pk_m       VSS        VSS   nmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: master output
-Npk_kp        pk_m       pk_mb      VREG       VREG  pmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
-Npk_kn        pk_m       pk_mb      VSS        VSS   nmos_rvt   l=500n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ l=500n: 1/25 of an lvt TG path, 1e3 above its leakage
+Npk_kp1       pk_kp      pk_mb      VREG       VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage only
+Npk_kp2       pk_m       ckb        pk_kp      VREG  pmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Npk_kn2       pk_m       ck         pk_kn      VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: feedback off while the latch is open
+Npk_kn1       pk_kn      pk_mb      VSS        VSS   nmos_sram  l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin sram: holds against leakage, loses to the EN_OSC preset
 Npk_un        pk_mb      ck         pkb        VSS   nmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Npk_up        pk_mb      ckb        pkb        VREG  pmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens after the pulse
 Npk_op        NTH        pkb        VREG       VREG  pmos_rvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: drives the next-state logic
@@ -315,5 +334,23 @@ Cw_sel_p   sel_p   VSS {cwire*cscale}
 Cw_SEL     SEL     VSS {cwire*cscale}
 Cw_park_p  park_p  VSS {cwire*cscale}
 Cw_PARK    PARK    VSS {cwire*cscale}
+Cw_arm_kp  arm_kp  VSS {cwire*cscale}
+Cw_arm_kn  arm_kn  VSS {cwire*cscale}
+Cw_mode_kp mode_kp VSS {cwire*cscale}
+Cw_mode_kn mode_kn VSS {cwire*cscale}
+Cw_stay_kp stay_kp VSS {cwire*cscale}
+Cw_stay_kn stay_kn VSS {cwire*cscale}
+Cw_c0_kp   c0_kp   VSS {cwire*cscale}
+Cw_c0_kn   c0_kn   VSS {cwire*cscale}
+Cw_c1_kp   c1_kp   VSS {cwire*cscale}
+Cw_c1_kn   c1_kn   VSS {cwire*cscale}
+Cw_c2_kp   c2_kp   VSS {cwire*cscale}
+Cw_c2_kn   c2_kn   VSS {cwire*cscale}
+Cw_c3_kp   c3_kp   VSS {cwire*cscale}
+Cw_c3_kn   c3_kn   VSS {cwire*cscale}
+Cw_last_kp last_kp VSS {cwire*cscale}
+Cw_last_kn last_kn VSS {cwire*cscale}
+Cw_pk_kp   pk_kp   VSS {cwire*cscale}
+Cw_pk_kn   pk_kn   VSS {cwire*cscale}
 
 .ends divider

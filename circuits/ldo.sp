@@ -30,13 +30,15 @@ Nbiasoff NBIAS ENB VSS VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-
 Nbiassw LEAKTOP ENB VDD VDD pmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 * 10 fins: about 15 nA of leakage at tt, 30 nA of tail after the mirror
 Nleak NBIAS VDD LEAKTOP VDD pmos_slvt l=21n nfin=10 asej={10*8.9e-16} adej={10*8.9e-16} psej={10*5.4e-8} pdej={10*5.4e-8}
-* 1 fin, l=42n: mirror diode, the tail device doubles it
-Nbiasdiode NBIAS NBIAS VSS VSS nmos_slvt l=42n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* 1 fin, 2-stack: mirror diode, the tail device doubles it
+Nbiasdiode1 NBIAS NBIAS BIASDIODE_MID VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nbiasdiode2 BIASDIODE_MID NBIAS VSS VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 
 * 1 fin against 32 of the pass device: sense ratio 1/32
 Nsense SENSE GATE VDD VDD pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* 1 fin, l=42n: sense diode, its tail device doubles it
-Nsensediode SENSE SENSE VSS VSS nmos_slvt l=42n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* 1 fin, 2-stack: sense diode, its tail device doubles it
+Nsensediode1 SENSE SENSE SENSEDIODE_MID VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nsensediode2 SENSEDIODE_MID SENSE VSS VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 
 * The sense path is positive feedback around the pass gate above the mirror
 * pole. Without this capacitor a 10 to 20 uA step rang at 240 MHz for about
@@ -48,16 +50,22 @@ Cfilter SENSE VSS {50f*cscale}
 * ----------------------------------------------------------------------------
 * OTA
 * ----------------------------------------------------------------------------
-* 2 fins, l=42n: twice the leakage diode, about 30 nA at tt
-Ntail TAIL NBIAS VSS VSS nmos_slvt l=42n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-* 2 fins, l=42n: twice the sense diode, 6 uA at 100 uA of load
-Ntailsense TAIL SENSE VSS VSS nmos_slvt l=42n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-* 2 fins, l=42n: gm/gds near 70 at a few nA a fin, OTA gain near 30
-Ninfb MIRROR VREG TAIL VSS nmos_slvt l=42n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-Ninref GATE VREFIN TAIL VSS nmos_slvt l=42n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-* 2 fins, l=42n: mirror load, same length as the pair for gain
-Nmirdiode MIRROR MIRROR VDD VDD pmos_slvt l=42n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-Nmirout GATE MIRROR VDD VDD pmos_slvt l=42n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* 2 fins, 2-stack: twice the leakage diode, about 30 nA at tt
+Ntail1 TAIL NBIAS TAIL_MID VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Ntail2 TAIL_MID NBIAS VSS VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* 2 fins, 2-stack: twice the sense diode, 6 uA at 100 uA of load
+Ntailsense1 TAIL SENSE TAILSENSE_MID VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Ntailsense2 TAILSENSE_MID SENSE VSS VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* 2 fins, 2-stack: output resistance for gain at a few nA a fin
+Ninfb1 MIRROR VREG INFB_MID VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Ninfb2 INFB_MID VREG TAIL VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Ninref1 GATE VREFIN INREF_MID VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Ninref2 INREF_MID VREFIN TAIL VSS nmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+* 2 fins, 2-stack: mirror load, same length as the pair for gain
+Nmirdiode1 MIRROR MIRROR MIRDIODE_MID VDD pmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Nmirdiode2 MIRDIODE_MID MIRROR VDD VDD pmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Nmirout1 GATE MIRROR MIROUT_MID VDD pmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
+Nmirout2 MIROUT_MID MIRROR VDD VDD pmos_slvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 
 * ----------------------------------------------------------------------------
 * Pass device and bleeder
@@ -74,13 +82,21 @@ Cdecouple VREG VSS {20p*cscale}
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-Cw_enb     ENB     VSS {cwire*cscale}
-Cw_gate    GATE    VSS {cwire*cscale}
-Cw_nbias   NBIAS   VSS {cwire*cscale}
-Cw_sense   SENSE   VSS {cwire*cscale}
-Cw_leaktop LEAKTOP VSS {cwire*cscale}
-Cw_tail    TAIL    VSS {cwire*cscale}
-Cw_mirror  MIRROR  VSS {cwire*cscale}
-Cw_vreg    VREG    VSS {cwire*cscale}
+Cw_enb              ENB              VSS {cwire*cscale}
+Cw_gate             GATE             VSS {cwire*cscale}
+Cw_nbias            NBIAS            VSS {cwire*cscale}
+Cw_sense            SENSE            VSS {cwire*cscale}
+Cw_leaktop          LEAKTOP          VSS {cwire*cscale}
+Cw_tail             TAIL             VSS {cwire*cscale}
+Cw_mirror           MIRROR           VSS {cwire*cscale}
+Cw_vreg             VREG             VSS {cwire*cscale}
+Cw_biasdiode_mid    BIASDIODE_MID    VSS {cwire*cscale}
+Cw_sensediode_mid   SENSEDIODE_MID   VSS {cwire*cscale}
+Cw_tail_mid         TAIL_MID         VSS {cwire*cscale}
+Cw_tailsense_mid    TAILSENSE_MID    VSS {cwire*cscale}
+Cw_infb_mid         INFB_MID         VSS {cwire*cscale}
+Cw_inref_mid        INREF_MID        VSS {cwire*cscale}
+Cw_mirdiode_mid     MIRDIODE_MID     VSS {cwire*cscale}
+Cw_mirout_mid       MIROUT_MID       VSS {cwire*cscale}
 
 .ends ldo

@@ -21,20 +21,25 @@ Nfire2 fire arm VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16
 * ----------------------------------------------------------------------------
 * Width delay
 * ----------------------------------------------------------------------------
-* Four sram inverters at l=168n into 1 fF each set the width (4.2 ns at
-* tt). sram devices slow down at ss together with the sram reset device.
-Nd1n  d1   arm  VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nd1p  d1   arm  VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nd2n  d2   d1   VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nd2p  d2   d1   VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nd3n  d3   d2   VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nd3p  d3   d2   VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nd4n  late d3   VSS  VSS  nmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Nd4p  late d3   VREG VREG pmos_sram l=168n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Cd1   d1   VSS  {1f*cscale}
-Cd2   d2   VSS  {1f*cscale}
-Cd3   d3   VSS  {1f*cscale}
-Cd4   late VSS  {1f*cscale}
+* Two sram inverters, each a 3-stack into 4.8 fF, set the width (about 4 ns
+* at tt, as the four l=168n inverters they replace). sram devices slow down at
+* ss together with the sram reset device.
+* sram, 1 fin, 3-stack: 0.8 uA at tt into 4.8 fF, 2 ns a stage
+Nd1p1 d1p1  arm  VREG  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1p2 d1p2  arm  d1p1  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1p3 d1    arm  d1p2  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1n1 d1    arm  d1n1  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1n2 d1n1  arm  d1n2  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1n3 d1n2  arm  VSS   VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* sram, 1 fin, 3-stack: as the first stage
+Nd2p1 d2p1  d1   VREG  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2p2 d2p2  d1   d2p1  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2p3 late  d1   d2p2  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2n1 late  d1   d2n1  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2n2 d2n1  d1   d2n2  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2n3 d2n2  d1   VSS   VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Cd1   d1   VSS  {4.8f*cscale}
+Cd2   late VSS  {4.8f*cscale}
 
 * ----------------------------------------------------------------------------
 * Pulse and its hold
@@ -80,8 +85,14 @@ Cw_rst   rst   VSS {cwire*cscale}
 Cw_rs1   rs1   VSS {cwire*cscale}
 Cw_rs2   rs2   VSS {cwire*cscale}
 Cw_d1    d1    VSS {cwire*cscale}
-Cw_d2    d2    VSS {cwire*cscale}
-Cw_d3    d3    VSS {cwire*cscale}
 Cw_late  late  VSS {cwire*cscale}
+Cw_d1p1  d1p1  VSS {cwire*cscale}
+Cw_d1p2  d1p2  VSS {cwire*cscale}
+Cw_d1n1  d1n1  VSS {cwire*cscale}
+Cw_d1n2  d1n2  VSS {cwire*cscale}
+Cw_d2p1  d2p1  VSS {cwire*cscale}
+Cw_d2p2  d2p2  VSS {cwire*cscale}
+Cw_d2n1  d2n1  VSS {cwire*cscale}
+Cw_d2n2  d2n2  VSS {cwire*cscale}
 
 .ends pulse_gen
