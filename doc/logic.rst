@@ -257,10 +257,13 @@ standby_during_coarse_sar           tt    Oscillator off in standby, full calibr
 register_map                        tt    Reset values, read back, N = 13 refused, STATUS, CC and CF       pass
 cold_start (jitter)                 tt    Lock, no loss of lock, frequency within 0.2 %                    pass
 no_false_loss_1000_decisions        tt    No loss of lock in 1000 decisions (FC-7)                         pass
+drift_ramp_fine_range (jitter)      tt    As without jitter                                                pass
 cold_start (jitter)                 ss    As at tt                                                         pass
 no_false_loss_1000_decisions        ss    As at tt                                                         pass
+drift_ramp_fine_range (jitter)      ss    As at tt                                                         pass
 cold_start_from_cc_4096             ff    First coarse trial at CC = 4096 reads fast, lock (DR-1)          pass
 cooled_part_other_band              ff    Locked hot in the large band, cooled, relocks in the small band  pass
+drift_ramp_fine_range (jitter)      ff    As at tt                                                         pass
 ==================================  ====  ===============================================================  ======
 
 The DR-8 case counts REF cycles from the edge at which the tracker loads CT,
@@ -273,7 +276,7 @@ synthesis of daplo_ctrl.
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
 (benches/logic.py). ``signoff sim signoff/daplo.toml logic`` gave
-logic.cases = 41, logic.failures = 0 and logic.reset_unknown_outputs = 0.
+logic.cases = 44, logic.failures = 0 and logic.reset_unknown_outputs = 0.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -790,9 +790,11 @@ module daplo_ctrl_tb #(
         end else if (CORNER == "ff") begin
             case_first_trial_fast();
             case_cooled_band(-0.977);
+            case_drift_ramp();
         end else begin
             case_cold_start("cold_start");
             case_no_false_loss(16, 1000);
+            case_drift_ramp();
         end
 
         $display("INFO %s: %0d cases, %0d passed, %0d failed, %0d unknown outputs after reset",
