@@ -6,9 +6,11 @@ import re
 from pathlib import Path
 
 # Gate tunnelling (igcmod = 1) drives Newton to nan at logic edges and at the
-# operating point in transient runs, so every oscillator deck uses a copy of
-# the corner's card with igcmod = 0. The gate leakage left out of these decks
-# is measured separately by bench unit (DC, kit cards unchanged).
+# operating point in transient runs. The oscillator decks of bench osc were
+# tried on the kit cards with the shared transient settings and stopped with
+# "timestep too small" at VREFIN (tt), so they use a copy of the corner's card
+# with igcmod = 0. The gate leakage left out of these decks is measured in DC
+# on the kit cards by bench unit, and bench osc prints its code offset.
 SWITCH_ON   = "igcmod  = 1"
 SWITCH_OFF  = "igcmod  = 0"
 MODEL_COUNT = 8

@@ -1,17 +1,15 @@
 # ----------------------------------------------------------------------------
-# osc.py  DCLO code search from measured array currents
+# osc.py  DCLO code search on its regulator
 # ----------------------------------------------------------------------------
 """Code space of the DCLO at one corner.
 
-The leak_array's DC current into X is measured at fixed X voltages from 0 to
-beyond V_trip for every bit alone and for every bit off (one DC deck). The
-branches are independent, so a code's current I_code(V) is the sum of its
-bits' currents (the driver rail drop, common to every bit, is the only
-shared part). The period model is T = Q / I_eff + t_d, with I_eff the
-harmonic mean of I_code(V) over the ramp from 0 to V_trip, which takes the
-capacitance of X as constant over the ramp. Q and t_d are
-fitted from two transient runs of the dclo at codes near the low and high
-targets.
+The charging current of a code is counted in coarse LSBs. The fine and finer
+units and the reverse leakage of deselected units are measured at the corner
+on the three unit stacks of the leak_array (a DC deck of the unit bench with
+10^6 fins, because the whole array has no DC solution that Newton reaches),
+and the coarse bits are binary by their drawn fins. The period model is
+T = Q / units + t_d, with Q and t_d of each band fitted to two transient runs
+of the dclo on its regulator at codes near the low and high targets.
 
 Band choice, coarse SAR, fine SAR and finer search run on this model. Every
 found code is then run as a transient, and the measured frequency gives
@@ -19,20 +17,12 @@ reach_error_pct. Where that run misses the target by more than 0.05 %, the
 target is corrected by the ratio of model to measured frequency and the
 search repeated, at most twice. The N = 9 and N = 11 outputs (2.88 and
 3.52 MHz) are searched and run the same way and give reach_n9_n11_error_pct.
-The overlaps and the finer step are relative frequency steps computed
-from the model at the found codes, so they rest on the measured DC currents
-and not on transient periods.
-
-carry_overlap_bits and carry_count also come from the model on the measured
-currents, not from transient runs. Every coarse carry m * 2^k - 1 -> m * 2^k
-(k >= 2) between the 2.56 and 3.84 MHz codes is judged by log2 of the fine
-span at the code below the carry over the coarse step across it, so a value
-below zero is a hole in the code space.
+The overlaps, the finer step and the carry overlap are relative frequency
+steps of the model at the found codes.
 """
 
 import csv
 import math
-import re
 import resource
 import sys
 import time as clock
@@ -45,6 +35,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import models                  # noqa: E402
 import spice                   # noqa: E402
+import unit_leakage            # noqa: E402
 import osc_measure as measure  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -56,51 +47,39 @@ MIDDLE_HZ      = {"2p88": 2.88e6, "3p52": 3.52e6}
 COARSE_BITS    = 13
 FINE_BITS      = 6
 FINER_UNITS    = 32
-BAND_MIN_LSB   = 20
+BAND_MIN_LSB   = 64
 START_CODES    = {"band": 0, "cc": 0, "cf": 32, "ct": 16}
 
-# DC current sweep of X and comparator transfer sweep
-SWEEP_STOP     = 0.26
-SWEEP_STEP     = 0.01
+# Units of the leak_array as drawn (flavour, stack depth, gate length in nm)
+COARSE_UNIT    = ("slvt", 2, 21)
+FINE_UNIT      = ("lvt", 1, 21)
+FINER_UNIT     = ("lvt", 5, 21)
+UNIT_TRIPS     = (0.15, 0.18)
+
+# Comparator transfer sweep
+TRIP_STOP      = 0.26
 TRIP_STEP      = 0.5e-3
-# abstol reaches below a finer unit at ss. A tighter reltol changes no
-# current and stalls the sweep at the pulse generator's nodes.
-DC_OPTIONS     = ".option abstol=1e-16"
-CHECK_CODES    = {"band": 0, "cc": 400, "cf": 32, "ct": 16}
 
-# The DC solution gives the current into X on a grid of 2^-40 A (0.9 pA),
-# which is more than a finer unit carries at ss. The fine and finer bits are
-# therefore taken as their drawn fin weights times one unit current, fitted
-# to every bit measured alone, and each bit is checked against its weight.
-# Coarse bits are used as measured: bits 10 to 12 alone draw enough to drop
-# the driver rail, and read up to 2.5 % low per fin at tt.
-QUANTUM        = 2.0 ** -40
-WEIGHT_TOL     = 0.05
-ARRAY_WEIGHTS  = {"cf": [2 ** k for k in range(FINE_BITS)],
-                  "ct": [1] * FINER_UNITS}
-CHECK_TOL      = 0.01
-
-# Transient runs. chgtol sits far below the charge of a fF node, so the
-# truncation-error control sees the comparator and pulse edges and the trip
-# is not left to fall anywhere inside one maximum step.
-TRAN_OPTIONS   = ".option method=trap reltol=1e-4 chgtol=1e-19"
-MAX_STEP       = 5e-9
-# ngspice can stop on "timestep too small" at a comparator trip (2.88 MHz
-# code at tt). Such a run is repeated once at a smaller maximum step, which
-# moves the time points. At 3 and 4 ns the periods of that code agree
-# within 5 ppm.
-RETRY_STEP     = 4e-9
+# Transient runs on the igcmod = 0 copies of the kit cards. On the kit's own
+# cards the tt run at CC = 256 stopped at 1.56 us with "timestep too small"
+# at VREFIN, so the bench prints the offset between the two cards instead.
+DECK           = Path(__file__).resolve().parent / "osc_tran.sp"
+CARDS          = "igc0"
+REFIN_OHM      = 50e3
+REFIN_WIRE     = 50e-15
 ENABLE_AT      = 2e-9
-PERIODS        = 3
-# The first two cycles after EN_OSC rises run up to 0.7 % short at ff while the
-# array nodes settle, so they are left out of the period.
-SETTLE_CYCLES  = 2
+PERIODS        = 4
+# Each reset kicks the regulator, and after EN_OSC rises its answer rings
+# from cycle to cycle (period-to-period swings of 0.2 % at tt in the third
+# cycle, halving each cycle). The first four cycles are left out.
+SETTLE_CYCLES  = 4
 SETTLED_PPM    = 500
 MEASURE_LEVEL  = 0.5            # of V_trip, on the rising ramp of X
 PARALLEL_RUNS  = 2
 
 # Model and search
 GUESS_CX       = 330e-15
+BAND_CAP       = 500e-15
 MODEL_TOL_PCT  = 0.05
 CORRECTIONS    = 2
 TUNING_POINTS  = 40
@@ -118,12 +97,18 @@ def bit_names():
             + ["ct%d" % k for k in range(FINER_UNITS)])
 
 
-def chosen_bits(codes):
-    """Names of the bits that a code selects."""
+def check_codes(codes):
     for field, top in (("cc", 2 ** COARSE_BITS - 1), ("cf", 2 ** FINE_BITS - 1), ("ct", FINER_UNITS)):
         value = codes[field]
         if not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
             raise measure.MeasureError("code %s = %r is out of range" % (field, value))
+    if codes["band"] not in (0, 1):
+        raise measure.MeasureError("band = %r is out of range" % codes["band"])
+
+
+def chosen_bits(codes):
+    """Names of the bits that a code selects."""
+    check_codes(codes)
     names = ["cc%d" % k for k in range(COARSE_BITS) if codes["cc"] >> k & 1]
     names += ["cf%d" % k for k in range(FINE_BITS) if codes["cf"] >> k & 1]
     names += ["ct%d" % k for k in range(codes["ct"])]
@@ -131,101 +116,126 @@ def chosen_bits(codes):
 
 
 # ----------------------------------------------------------------------------
-# Decks
+# Include files of the transient deck
 # ----------------------------------------------------------------------------
 
-def _fixed_sources(codes, high):
+def corner_include(header_text, netlist, root):
+    return "\n".join(["* corner header, cells and the dclo level", header_text.rstrip(),
+                      ".include %s" % netlist,
+                      ".include %s" % (Path(root) / "circuits" / "dclo.sp"), ""])
+
+
+def rail_include(regulated):
+    if regulated:
+        return "\n".join(["* regulator from VDD, VREFIN from the chip reference through 50 kOhm",
+                          "Vdd      vdd      0 {vdd}",
+                          "Vrefin   vref_src 0 {vref}",
+                          "Rrefin   vref_src vrefin %g" % REFIN_OHM,
+                          "Crefin   vrefin   0 {%g*cscale}" % REFIN_WIRE,
+                          "Ven_reg  en_reg   0 {vdd}",
+                          "Xldo     vdd 0 vrefin en_reg vreg ldo", ""])
+    return "\n".join(["* ideal rail at the chip reference", "Vreg     vreg     0 {vref}", ""])
+
+
+def code_include(codes, high):
     chosen = set(chosen_bits(codes))
-    # Code inputs are active low: a selected bit is driven to ground
-    lines = ["v%s %s 0 dc %s" % (name, name, "0" if name in chosen else high) for name in bit_names()]
-    lines.append("vband band 0 dc %s" % (high if codes["band"] else "0"))
-    lines += ["vpark park 0 0", "vhold hold 0 0", "vrefl refl 0 0", "vsel sel 0 0"]
-    return lines
-
-
-def _dut():
-    return "Xdut vreg 0 %s band park hold en refl sel x cmp p pgb dclo" % " ".join(bit_names())
-
-
-def _array_ports():
-    return "vreg 0 %s park x" % " ".join(bit_names())
-
-
-def current_deck(header, env, supply):
-    """X held by a source, with every bit alone and with all bits off.
-
-    The deck holds every DC path into X: the arrays, the band switch and the
-    reset device, with P held low. The comparator's input draws no DC current
-    in these models, and its trip would stall the sweep at tight tolerances,
-    so it is swept in a deck of its own.
-    """
-    lines = ["* current into X at fixed X voltages",
-             header,
-             ".include %s" % env["netlist"],
-             DC_OPTIONS,
-             "vreg vreg 0 {vref}",
-             "ven en 0 {vdd}",
-             "vp p 0 0",
-             "vx x 0 dc 0"]
-    lines += _fixed_sources({"band": 0, "cc": 0, "cf": 0, "ct": 0}, supply)
-    lines += ["Xarray %s leak_array" % _array_ports(),
-              "Xband vreg 0 band x band_cap",
-              "Xpulse vreg 0 p en hold x pgb pulse_gen"]
-
-    sweep = "dc vx 0 %g %g" % (SWEEP_STOP, SWEEP_STEP)
-    control = [".control",
-               sweep, "wrdata off0.txt i(vx)",
-               "alter vband = %g" % supply, sweep, "wrdata off1.txt i(vx)",
-               "alter vband = 0"]
+    lines = ["* BAND, CC, CF and CT (code inputs active low)",
+             "Vband    band     0 %s" % (high if codes["band"] else "0")]
     for name in bit_names():
-        if name.startswith("cc"):
-            control += ["alter v%s = 0" % name, sweep, "wrdata %s.txt i(vx)" % name,
-                        "alter v%s = %g" % (name, supply)]
-    for prefix in ARRAY_WEIGHTS:
-        group = [name for name in bit_names() if name.startswith(prefix)]
-        control += ["alter v%s = 0" % name for name in group]
-        control += [sweep, "wrdata %s_all.txt i(vx)" % prefix]
-        control += ["alter v%s = %g" % (name, supply) for name in group]
-    check = chosen_bits(CHECK_CODES)
-    control += ["alter v%s = 0" % name for name in check]
-    control += [sweep, "wrdata check.txt i(vx)", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+        port = name[:2] + "b" + name[2:]
+        lines.append("V%-7s %-8s 0 %s" % (port, port, "0" if name in chosen else high))
+    return "\n".join(lines) + "\n"
 
 
-def trip_deck(header, env):
+def stop_include(stop):
+    return "* stop time\n.csparam tstop = %.9e\n" % stop
+
+
+def deck_text():
+    """The plain deck, checked against the shared transient settings."""
+    text = DECK.read_text()
+    if spice.TRANSIENT_OPTIONS not in text.splitlines():
+        raise spice.SimulationError("osc_tran.sp does not use the shared transient options")
+    if "tran 1n $&tstop 0 %gn" % (spice.MAX_STEP * 1e9) not in text:
+        raise spice.SimulationError("osc_tran.sp does not use the shared maximum step")
+    return text
+
+
+def trip_deck(header_text, netlist):
     lines = ["* comparator transfer on the charging node",
-             header,
-             ".include %s" % env["netlist"],
+             header_text.rstrip(),
+             ".include %s" % netlist,
              "vreg vreg 0 {vref}",
              "vx x 0 dc 0",
              "Xcmp vreg 0 x cmp comparator",
              "Xmux vreg 0 cmp 0 0 p inject_mux",
              ".control",
-             "dc vx 0 %g %g" % (SWEEP_STOP, TRIP_STEP),
+             "dc vx 0 %g %g" % (TRIP_STOP, TRIP_STEP),
              "wrdata trip.txt v(cmp)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def oscillator_deck(header, env, codes, supply, stop, max_step=MAX_STEP):
-    lines = ["* dclo free-running run",
-             header,
-             ".include %s" % env["netlist"],
-             ".include %s" % (env["root"] / "circuits" / "dclo.sp"),
-             TRAN_OPTIONS,
-             "vreg vreg 0 {vref}",
-             # EN_OSC holds X at ground through the operating point, then
-             # releases it with a 100 ps edge through 10 kOhm
-             "ven en_drive 0 PWL(0 0 %g 0 %g {vdd})" % (ENABLE_AT, ENABLE_AT + 1e-10),
-             "Ren en_drive en 10k"]
-    lines += _fixed_sources(codes, supply)
-    lines.append(_dut())
-    lines += [".control",
-              "save v(x) v(xdut.xpulse.rst)",
-              "tran 1n %g 0 %g" % (stop, max_step),
-              "wrdata osc.txt v(x) v(xdut.xpulse.rst)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+# ----------------------------------------------------------------------------
+# Units of the array
+# ----------------------------------------------------------------------------
+
+def array_units(results, trip):
+    """Fine and finer ratios and reverse/forward ratios of the drawn units.
+
+    r_fine is the coarse LSB over the fine LSB, r_finer the fine LSB over the
+    finer unit, both as forward currents at X = trip.
+    """
+    label = unit_leakage.trip_label(trip)
+    entries = {}
+    for name, unit in (("coarse", COARSE_UNIT), ("fine", FINE_UNIT), ("finer", FINER_UNIT)):
+        if (unit, label) not in results:
+            raise measure.MeasureError("no unit result for %s at %s V" % (name, label))
+        entries[name] = results[(unit, label)]
+    return {"i_lsb": entries["coarse"]["fwd_a"],
+            "r_fine": entries["coarse"]["fwd_a"] / entries["fine"]["fwd_a"],
+            "r_finer": entries["fine"]["fwd_a"] / entries["finer"]["fwd_a"],
+            "rho_coarse": entries["coarse"]["rev_ratio"],
+            "rho_fine": entries["fine"]["rev_ratio"],
+            "rho_finer": entries["finer"]["rev_ratio"]}
+
+
+def unit_charge(codes, results, trip):
+    """Current into X of every drawn unit at a code, in A, from per-fin unit results."""
+    check_codes(codes)
+    label = unit_leakage.trip_label(trip)
+    counts = {COARSE_UNIT: (codes["cc"], 2 ** COARSE_BITS - 1),
+              FINE_UNIT:   (codes["cf"], 2 ** FINE_BITS - 1),
+              FINER_UNIT:  (codes["ct"], FINER_UNITS)}
+    total = 0.0
+    for unit, (selected, drawn) in counts.items():
+        if (unit, label) not in results:
+            raise measure.MeasureError("no unit result for %s at %s V"
+                                       % (unit_leakage.unit_name(*unit), label))
+        entry = results[(unit, label)]
+        total += selected * entry["fwd_a"] - (drawn - selected) * entry["rev_a"]
+    return total
+
+
+def card_offset(codes, own, kit, trip):
+    """Kit-card charging current less own-card current at a code, in own finer units."""
+    label = unit_leakage.trip_label(trip)
+    if (FINER_UNIT, label) not in own:
+        raise measure.MeasureError("no finer unit result at %s V" % label)
+    finer = own[(FINER_UNIT, label)]["fwd_a"]
+    return (unit_charge(codes, kit, trip) - unit_charge(codes, own, trip)) / finer
+
+
+def code_units(codes, units):
+    """Charging current of a code in coarse LSBs, less the reverse leakage of deselected units."""
+    check_codes(codes)
+    fine = 1 / units["r_fine"]
+    finer = fine / units["r_finer"]
+    forward = codes["cc"] + codes["cf"] * fine + codes["ct"] * finer
+    reverse = ((2 ** COARSE_BITS - 1 - codes["cc"]) * units["rho_coarse"]
+               + (2 ** FINE_BITS - 1 - codes["cf"]) * fine * units["rho_fine"]
+               + (FINER_UNITS - codes["ct"]) * finer * units["rho_finer"])
+    return forward - reverse
 
 
 # ----------------------------------------------------------------------------
@@ -233,113 +243,110 @@ def oscillator_deck(header, env, codes, supply, stop, max_step=MAX_STEP):
 # ----------------------------------------------------------------------------
 
 class Bench:
-    """DC currents, transient runs and the fitted period model at one corner."""
+    """Unit ratios, transient runs and the fitted period model at one corner."""
 
-    def __init__(self, env):
+    def __init__(self, env, cards=CARDS):
         self.env = env
         self.supply = spice.param("vdd")
         self.vreg = spice.param("vref")
-        self.header = models.transient_header(env["header"], env["dir"] / "models")
+        self.cscale = spice.param("cscale")
+        self.cards = cards
+        if cards == "kit":
+            self.header = Path(env["header"]).read_text()
+        elif cards == "igc0":
+            self.header = models.transient_header(env["header"], env["dir"] / "models")
+        else:
+            raise measure.MeasureError("unknown model cards %r" % cards)
         self.runs = []
         self.cache = {}
         self.fits = {}
-        self._measure_currents()
+        self._measure_units()
 
     # -------------------------------------------------------------------
-    # DC currents
+    # Trip point and units
     # -------------------------------------------------------------------
 
-    def _measure_currents(self):
-        folder = self.env["dir"] / "currents"
-        spice.run(trip_deck(self.header, self.env), folder, "trip")
+    def _measure_units(self):
+        folder = self.env["dir"] / "units"
+        spice.run(trip_deck(self.header, self.env["netlist"]), folder, "trip")
         trip = spice.read_table(folder / "trip.txt", ["cmp"])
         self.v_trip = measure.trip_voltage(trip["time"], trip["cmp"], self.vreg / 2)
-        spice.run(current_deck(self.header, self.env, self.supply), folder, "currents")
 
-        first = spice.read_table(folder / "off0.txt", ["i"])
-        self.voltages = first["time"]
-        expected = int(round(SWEEP_STOP / SWEEP_STEP)) + 1
-        if self.voltages.size != expected or abs(self.voltages[-1] - SWEEP_STOP) > 1e-9:
-            raise measure.MeasureError("current sweep has %d points, expected %d"
-                                       % (self.voltages.size, expected))
+        # The unit deck runs once on the transient cards, for the model, and
+        # once on the kit cards as signoff gives them, for the card offset.
+        kit = self._unit_results(folder / "kit", self.env["header"])
+        if self.cards == "kit":
+            own = kit
+        else:
+            own_header = folder / "igc0" / "header.spice"
+            own_header.parent.mkdir(parents=True, exist_ok=True)
+            own_header.write_text(self.header)
+            own = self._unit_results(folder / "igc0", own_header)
+        nearest = min(UNIT_TRIPS, key=lambda trip: abs(trip - self.v_trip))
+        self.units = array_units(own, nearest)
+        self.kit_units = array_units(kit, nearest)
+        self.unit_currents = {"own": own, "kit": kit, "trip": nearest}
 
-        self.false_points = 0
+    def _unit_results(self, folder, header):
+        chosen = [COARSE_UNIT, FINE_UNIT, FINER_UNIT]
+        output = folder / unit_leakage.RESULTS
+        if output.exists():
+            output.unlink()
+        spice.run(unit_leakage.build_deck(str(header), self.env["netlist"], chosen,
+                                          trips=UNIT_TRIPS), folder, "units")
+        if not output.exists():
+            raise spice.SimulationError("ngspice wrote no %s" % output)
+        return unit_leakage.parse_log(output.read_text(), chosen, trips=UNIT_TRIPS)
 
-        def current(name):
-            table = spice.read_table(folder / (name + ".txt"), ["i"])
-            if not np.allclose(table["time"], self.voltages):
-                raise measure.MeasureError("%s was swept at other X voltages" % name)
-            values, count = measure.repair_false_points(table["i"], QUANTUM)
-            self.false_points += count
-            return values
+    def card_offset(self, codes):
+        """Charging current of the kit cards less that of the transient cards, in finer units."""
+        own = self.unit_currents["own"]
+        kit = self.unit_currents["kit"]
+        return card_offset(codes, own, kit, self.unit_currents["trip"])
 
-        self.off = {0: current("off0"), 1: current("off1")}
-        coarse = [name for name in bit_names() if name.startswith("cc")]
-        self.alone = {name: current(name) for name in coarse}
-
-        # A fine or finer bit alone carries a few solver quanta, so each
-        # array is swept with every unit selected and shared out by the drawn
-        # fin weights (the bits differ only in fin count).
-        for prefix, weights in ARRAY_WEIGHTS.items():
-            names = ["%s%d" % (prefix, k) for k in range(len(weights))]
-            group = current(prefix + "_all") - self.off[0]
-            unit = measure.unit_current([group], [sum(weights)], QUANTUM, WEIGHT_TOL)
-            for name, weight in zip(names, weights):
-                self.alone[name] = self.off[0] + weight * unit
-
-        # A direct sweep of one code must match the sum of its bits, to
-        # within the drop of the shared driver rail.
-        direct = current("check")
-        summed = self.code_current(CHECK_CODES)
-        self.check_error = float(np.max(np.abs(summed / direct - 1)))
-        if self.check_error > CHECK_TOL:
-            raise measure.MeasureError("summed bit currents miss the direct sweep by %.3g"
-                                       % self.check_error)
-
-    def code_current(self, codes):
-        return measure.code_current(self.off[codes["band"]], self.alone, chosen_bits(codes))
-
-    def effective_current(self, codes):
-        return measure.harmonic_current(self.voltages, self.code_current(codes), self.v_trip)
+    def code_units(self, codes):
+        return code_units(codes, self.units)
 
     # -------------------------------------------------------------------
     # Transient runs
     # -------------------------------------------------------------------
 
-    def _transient(self, codes, guess_hz):
+    def _transient(self, codes, guess_hz, regulated=True):
         key = (codes["band"], codes["cc"], codes["cf"], codes["ct"])
-        name = "tran_b%d_cc%d_cf%d_ct%d" % key
+        name = "tran_b%d_cc%d_cf%d_ct%d" % key + ("" if regulated else "_ideal")
         folder = self.env["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
         stop = ENABLE_AT + (PERIODS + SETTLE_CYCLES + 0.6) / guess_hz
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        max_step = MAX_STEP
-        try:
-            spice.run(oscillator_deck(self.header, self.env, codes, self.supply, stop), folder, name)
-        except spice.SimulationError:
-            log = (folder / (name + ".log")).read_text(errors="replace")
-            if not re.search(r"timestep too small", log, re.IGNORECASE):
-                raise
-            max_step = RETRY_STEP
-            spice.run(oscillator_deck(self.header, self.env, codes, self.supply, stop, max_step),
-                      folder, name + "_retry")
-        table = spice.read_table(folder / "osc.txt", ["x", "rst"])
+        (folder / "osc_corner.inc").write_text(corner_include(self.header, self.env["netlist"],
+                                                              self.env["root"]))
+        (folder / "osc_rail.inc").write_text(rail_include(regulated))
+        (folder / "osc_codes.inc").write_text(code_include(codes, self.supply))
+        (folder / "osc_stop.inc").write_text(stop_include(stop))
+        spice.run(deck_text(), folder, "osc_tran")
+
+        table = spice.read_table(folder / "osc.txt", ["x", "rst", "vreg"])
+        rails = spice.check_rails(table, ["x", "rst"], 0.0, self.vreg)
+        rails.update(spice.check_rails(table, ["vreg"], 0.0, self.supply))
         level = MEASURE_LEVEL * self.v_trip
         cycle = measure.periods(table["time"], table["x"], level, skip=SETTLE_CYCLES)
-        if np.ptp(cycle) / np.mean(cycle) * 1e6 > SETTLED_PPM:
-            raise measure.MeasureError("%s: periods spread by more than %d ppm" % (name, SETTLED_PPM))
+        spread = float(np.ptp(cycle) / np.mean(cycle) * 1e6)
+        if spread > SETTLED_PPM:
+            raise measure.MeasureError("%s: periods spread by %.0f ppm, more than %d"
+                                       % (name, spread, SETTLED_PPM))
         widths, residuals = measure.reset_pulses(table["time"], table["rst"], table["x"],
                                                  self.vreg / 2, skip=SETTLE_CYCLES)
-        return {"codes": dict(codes), "f": 1 / float(np.mean(cycle)),
-                "spread_ppm": float(np.ptp(cycle) / np.mean(cycle) * 1e6),
+        return {"codes": dict(codes), "f": 1 / float(np.mean(cycle)), "spread_ppm": spread,
                 "cycles": float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle)),
                 "reset_width": float(np.min(widths)), "residual": float(np.max(residuals)),
-                "steps": int(table["time"].size), "max_step": max_step, "started": started}
+                "steps": int(table["time"].size), "rails": rails, "regulated": regulated,
+                "vreg_dip": measure.reset_dip(table["time"], table["vreg"], table["rst"],
+                                              self.vreg / 2, skip=SETTLE_CYCLES)}
 
-    def transients(self, code_list):
+    def transients(self, code_list, regulated=True):
         """Measured frequency of each code, two runs at a time."""
         todo = []
         for codes in code_list:
-            key = (codes["band"], codes["cc"], codes["cf"], codes["ct"])
+            key = (codes["band"], codes["cc"], codes["cf"], codes["ct"], regulated)
             if key not in self.cache and key not in [item[0] for item in todo]:
                 guess = self.model(codes) if codes["band"] in self.fits else self.guess(codes)
                 if guess <= 0:
@@ -347,22 +354,27 @@ class Bench:
                 todo.append((key, codes, guess))
         cpu_before = cpu_seconds()
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            results = list(pool.map(lambda item: self._transient(item[1], item[2]), todo))
-        share = (cpu_seconds() - cpu_before) / max(1, sum(r["cycles"] for r in results))
+            results = list(pool.map(lambda item: self._transient(item[1], item[2], regulated), todo))
+        share = (cpu_seconds() - cpu_before) / max(1, len(results))
         for (key, _, _), result in zip(todo, results):
-            result["cpu_per_cycle"] = share
+            result["cpu"] = share
             result["model_hz"] = self.model(result["codes"]) if key[0] in self.fits else float("nan")
             self.cache[key] = result
             self.runs.append(result)
-        return [self.cache[(c["band"], c["cc"], c["cf"], c["ct"])]["f"] for c in code_list]
+        return [self.cache[(c["band"], c["cc"], c["cf"], c["ct"], regulated)]["f"]
+                for c in code_list]
+
+    def run_of(self, codes, regulated=True):
+        return self.cache[(codes["band"], codes["cc"], codes["cf"], codes["ct"], regulated)]
 
     # -------------------------------------------------------------------
     # Period model
     # -------------------------------------------------------------------
 
     def guess(self, codes):
-        current = self.effective_current(codes)
-        return measure.model_frequency(current, GUESS_CX * self.v_trip, 0.0)
+        capacitance = (GUESS_CX + codes["band"] * BAND_CAP) * self.cscale
+        charge = capacitance * self.v_trip / self.units["i_lsb"]
+        return measure.model_frequency(self.code_units(codes), charge, 0.0)
 
     def fit(self, band):
         """Q and t_d of one band from runs at codes near the low and high targets."""
@@ -370,17 +382,16 @@ class Bench:
         ends = [search_codes(rough, target, bands=(band,))
                 for target in (min(TARGETS_HZ.values()), max(TARGETS_HZ.values()))]
         frequencies = self.transients(ends)
-        currents = [self.effective_current(codes) for codes in ends]
-        self.fits[band] = measure.fit_period(currents, [1 / f for f in frequencies])
+        units = [self.code_units(codes) for codes in ends]
+        self.fits[band] = measure.fit_period(units, [1 / f for f in frequencies])
         for codes in ends:
-            key = (codes["band"], codes["cc"], codes["cf"], codes["ct"])
-            self.cache[key]["model_hz"] = self.model(codes)
+            self.run_of(codes)["model_hz"] = self.model(codes)
 
     def model(self, codes):
         if codes["band"] not in self.fits:
             self.fit(codes["band"])
         charge, delay = self.fits[codes["band"]]
-        return measure.model_frequency(self.effective_current(codes), charge, delay)
+        return measure.model_frequency(self.code_units(codes), charge, delay)
 
 
 # ----------------------------------------------------------------------------
@@ -439,6 +450,30 @@ def reach(bench, target_hz):
         goal *= codes["f"] / measured
     best = min(tried, key=lambda item: abs(item["f"] - target_hz))
     return {field: best[field] for field in ("band", "cc", "cf", "ct", "f")}
+
+
+def reach_all(bench, targets):
+    """reach() for several targets, with the transient runs of each round side by side."""
+    goals = dict(targets)
+    tried = {label: [] for label in targets}
+    open_labels = list(targets)
+    for _ in range(1 + CORRECTIONS):
+        if not open_labels:
+            break
+        found = {label: search_codes(bench.model, goals[label]) for label in open_labels}
+        measured = bench.transients([found[label] for label in open_labels])
+        for label, frequency in zip(list(open_labels), measured):
+            codes = found[label]
+            tried[label].append(dict(codes, f=frequency, model=codes["f"]))
+            if measure.error_pct(frequency, targets[label]) <= MODEL_TOL_PCT:
+                open_labels.remove(label)
+            else:
+                goals[label] *= codes["f"] / frequency
+    result = {}
+    for label, target in targets.items():
+        best = min(tried[label], key=lambda item: abs(item["f"] - target))
+        result[label] = {field: best[field] for field in ("band", "cc", "cf", "ct", "f")}
+    return result
 
 
 def search(env, target_hz, bench=None):
@@ -519,7 +554,8 @@ def write_tuning(bench, path):
 
 def write_runs(bench, path):
     columns = ["band", "cc", "cf", "ct", "f_hz", "model_hz", "spread_ppm", "cycles",
-               "cpu_per_cycle_s", "reset_width_ns", "residual_mv", "steps", "max_step_ns"]
+               "rail", "cpu_s", "reset_width_ns", "residual_mv", "steps", "x_min_v",
+               "x_max_v", "vreg_min_v", "vreg_max_v", "vreg_dip_mv", "vreg_rise_mv"]
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(columns)
@@ -527,16 +563,20 @@ def write_runs(bench, path):
             codes = run["codes"]
             out.writerow([codes["band"], codes["cc"], codes["cf"], codes["ct"],
                           "%.7e" % run["f"], "%.7e" % run["model_hz"], "%.1f" % run["spread_ppm"],
-                          "%.2f" % run["cycles"], "%.2f" % run["cpu_per_cycle"],
+                          "%.2f" % run["cycles"], "regulator" if run["regulated"] else "ideal",
+                          "%.1f" % run["cpu"],
                           "%.3f" % (run["reset_width"] * 1e9), "%.4f" % (run["residual"] * 1e3),
-                          run["steps"], "%g" % (run["max_step"] * 1e9)])
+                          run["steps"], "%.4f" % run["rails"]["x"][0], "%.4f" % run["rails"]["x"][1],
+                          "%.4f" % run["rails"]["vreg"][0], "%.4f" % run["rails"]["vreg"][1],
+                          "%.3f" % (run["vreg_dip"][0] * 1e3), "%.3f" % (run["vreg_dip"][1] * 1e3)])
 
 
 def main():
     env = spice.environment()
     bench = Bench(env)
-    found = {label: reach(bench, target) for label, target in TARGETS_HZ.items()}
-    middle = {label: reach(bench, target) for label, target in MIDDLE_HZ.items()}
+    everything = reach_all(bench, dict(TARGETS_HZ, **MIDDLE_HZ))
+    found = {label: everything[label] for label in TARGETS_HZ}
+    middle = {label: everything[label] for label in MIDDLE_HZ}
 
     errors, fine_bits, finer_bits, finer_steps = {}, {}, {}, {}
     for label, codes in found.items():
@@ -546,13 +586,19 @@ def main():
                      for label, codes in middle.items()}
     carry_bits, carry_count = carry_overlap(bench.model, found["2p56"], found["3p84"])
 
+    # The 3.2 MHz code once more on an ideal rail, for the regulator's share
+    nominal = {field: found["3p2"][field] for field in ("band", "cc", "cf", "ct")}
+    ideal = bench.transients([nominal], regulated=False)[0]
+    regulated = bench.run_of(nominal)
+    dip, rise = regulated["vreg_dip"]
+
     # f_top comes from the model, not from a transient run
     top = bench.model({"band": 0, "cc": 2 ** COARSE_BITS - 1, "cf": 2 ** FINE_BITS - 1,
                        "ct": FINER_UNITS})
     write_tuning(bench, env["dir"] / "tuning.csv")
     write_runs(bench, env["dir"] / "transients.csv")
-    charge, delay = bench.fits[0]
 
+    print("kit_cards = %d" % (bench.cards == "kit"))
     print("reach_error_pct = %.5f" % measure.worst(errors, largest=True)[1])
     print("reach_n9_n11_error_pct = %.5f" % measure.worst(middle_errors, largest=True)[1])
     print("fine_overlap_bits = %.4f" % measure.worst(fine_bits, largest=False)[1])
@@ -564,10 +610,25 @@ def main():
     for label, codes in list(found.items()) + list(middle.items()):
         for field in ("band", "cc", "cf", "ct"):
             print("%s_%s = %d" % (field, label, codes[field]))
-    print("q_fc = %.4f" % (charge * 1e15))
-    print("t_d_ns = %.3f" % (delay * 1e9))
+    print("r_fine = %.4f" % bench.units["r_fine"])
+    print("r_finer = %.4f" % bench.units["r_finer"])
+    print("rev_ratio_coarse = %.4g" % bench.units["rho_coarse"])
+    for band, (charge, delay) in sorted(bench.fits.items()):
+        print("q_fc_band%d = %.4f" % (band, charge * bench.units["i_lsb"] * 1e15))
+        print("t_d_ns_band%d = %.3f" % (band, delay * 1e9))
     print("v_trip_v = %.4f" % bench.v_trip)
-    print("false_dc_points = %d" % bench.false_points)
+    print("rail_offset_pct = %.4f" % (100 * (regulated["f"] / ideal - 1)))
+    offset = bench.card_offset(nominal)
+    print("card_offset_finer = %.2f" % offset)
+    print("card_offset_pct = %.4f" % (100 * offset / bench.units["r_fine"] / bench.units["r_finer"]
+                                      / bench.code_units(nominal)))
+    print("vreg_dip_mv = %.4f" % (dip * 1e3))
+    print("vreg_ramp_rise_mv = %.4f" % (rise * 1e3))
+    print("x_min_v = %.4f" % min(run["rails"]["x"][0] for run in bench.runs))
+    print("x_max_v = %.4f" % max(run["rails"]["x"][1] for run in bench.runs))
+    print("vreg_min_v = %.4f" % min(run["rails"]["vreg"][0] for run in bench.runs))
+    print("vreg_max_v = %.4f" % max(run["rails"]["vreg"][1] for run in bench.runs))
+    print("transient_runs = %d" % len(bench.runs))
     print("cpu_s = %.1f" % cpu_seconds())
 
 

@@ -68,6 +68,31 @@ def reset_pulses(time, reset, x, level, skip=1):
     return np.array(widths), np.array(residuals)
 
 
+def reset_dip(time, rail, reset, level, skip=1):
+    """Mean dip of the rail at a reset and its rise over the ramp that follows.
+
+    The dip is the rail just before the reset rises less its lowest value
+    up to the next reset. The rise is the rail at the next reset less the
+    rail where the reset ends, which is what X gains over its ramp.
+    """
+    time, rail = _finite_pair(time, rail)
+    reset = _finite_pair(time, reset)[1]
+    rises = crossings(time, reset, level, rising=True)[skip:]
+    falls = crossings(time, reset, level, rising=False)
+    dips, gains = [], []
+    for start, following in zip(rises[:-1], rises[1:]):
+        ends = falls[(falls > start) & (falls < following)]
+        if ends.size == 0:
+            raise MeasureError("reset at %g s has no trailing edge before the next" % start)
+        inside = (time >= start) & (time <= following)
+        before = float(np.interp(start, time, rail))
+        dips.append(before - float(np.min(rail[inside])))
+        gains.append(float(np.interp(following, time, rail) - np.interp(ends[0], time, rail)))
+    if not dips:
+        raise MeasureError("fewer than two resets after settling")
+    return float(np.mean(dips)), float(np.mean(gains))
+
+
 def trip_voltage(x, out, level):
     """Input voltage where a DC transfer curve first rises through level."""
     points = crossings(x, out, level, rising=True)

@@ -18,10 +18,11 @@ import spice  # noqa: E402
 VREG = 0.45
 TRIPS = (0.15, 0.18, 0.225)
 FLAVOURS = ("slvt", "lvt", "rvt", "sram")
-STACKS = (1, 2, 3, 4, 6)
-LENGTHS = (21, 42)
-LONG_LENGTHS = (168, 336, 2200)
-LONG_STACKS = (1, 2)
+LENGTH = 21
+STACKS = {"slvt": (1, 2, 3, 4, 6, 8),
+          "lvt":  (1, 2, 3, 4, 5, 6, 8),
+          "rvt":  (1, 2, 3, 4),
+          "sram": (1, 2, 3, 4)}
 MODES = ("fwd", "rev")
 AC_FREQUENCY = 1e6
 
@@ -49,6 +50,8 @@ LARGEST_CAPACITANCE = 1e-15
 FINS = 1000000
 
 CHOSEN = ("slvt", 2, 21)
+FINE   = ("lvt", 1, 21)
+FINER  = ("lvt", 5, 21)
 NOMINAL_TRIP = 0.18
 
 CSV_COLUMNS = ["corner", "flavour", "stack", "length_nm", "vtrip_v", "fwd_a", "rev_a",
@@ -60,15 +63,7 @@ def unit_name(flavour, stack, length):
 
 
 def units():
-    chosen = []
-    for flavour in FLAVOURS:
-        for stack in STACKS:
-            for length in LENGTHS:
-                chosen.append((flavour, stack, length))
-    for stack in LONG_STACKS:
-        for length in LONG_LENGTHS:
-            chosen.append(("slvt", stack, length))
-    return chosen
+    return [(flavour, stack, LENGTH) for flavour in FLAVOURS for stack in STACKS[flavour]]
 
 
 def trip_label(trip):
@@ -285,20 +280,29 @@ def write_csv(rows, path):
 
 
 def key_figures(results):
-    """A handful of figures for the log, in pA, fF and plain ratios."""
+    """A handful of figures for the log, in pA, aF and plain ratios.
+
+    ratio_fine is the coarse LSB over the fine LSB and ratio_finer the fine
+    LSB over the finer unit, as forward currents at the nominal trip point.
+    """
     nominal = trip_label(NOMINAL_TRIP)
-    chosen = results[(CHOSEN, nominal)]
-    figures = [
-        ("fwd_slvt_s2_l21_pa", chosen["fwd_a"] * 1e12),
-        ("rev_ratio_slvt_s2_l21", chosen["rev_ratio"]),
+    entries = {}
+    for name, unit in (("coarse", CHOSEN), ("fine", FINE), ("finer", FINER)):
+        if (unit, nominal) not in results:
+            raise spice.SimulationError("no result for the %s unit %s" % (name, unit_name(*unit)))
+        entries[name] = results[(unit, nominal)]
+    coarse = entries["coarse"]
+    return [
+        ("fwd_slvt_s2_l21_pa", coarse["fwd_a"] * 1e12),
+        ("rev_ratio_slvt_s2_l21", coarse["rev_ratio"]),
         ("rev_ratio_slvt_s2_l21_v150", results[(CHOSEN, trip_label(0.15))]["rev_ratio"]),
         ("rev_ratio_slvt_s2_l21_v225", results[(CHOSEN, trip_label(0.225))]["rev_ratio"]),
-        ("cdrain_slvt_s2_l21_af", chosen["cdrain_desel_f"] * 1e18),
+        ("cdrain_slvt_s2_l21_af", coarse["cdrain_desel_f"] * 1e18),
+        ("ratio_fine", coarse["fwd_a"] / entries["fine"]["fwd_a"]),
+        ("ratio_finer", entries["fine"]["fwd_a"] / entries["finer"]["fwd_a"]),
+        ("rev_ratio_fine", entries["fine"]["rev_ratio"]),
+        ("rev_ratio_finer", entries["finer"]["rev_ratio"]),
     ]
-    for length in LONG_LENGTHS:
-        longer = results[(("slvt", 2, length), nominal)]
-        figures.append(("ratio_l%d_s2" % length, chosen["fwd_a"] / longer["fwd_a"]))
-    return figures
 
 
 # ----------------------------------------------------------------------------

@@ -1,30 +1,38 @@
 Unit leakage and code range
 ===========================
 
-1. Unit device
+1. Array units
 --------------
 
-The coarse LSB of the leakage array is a 2-stack of pmos_slvt with l=21n and
-one fin in each position. Coarse bit k places 2^k fins in each position. Every
-unit has its gate at VREG (0.45 V). A selected unit has its source at VREG and
-charges X. A deselected unit has its source at ground and leaks back from X
-when X is above ground. The oscillator trips at V_trip = 0.18 V. The fine
-LSB is 1/14 of a coarse LSB and the finer unit is 1/7 of a fine LSB. Both are
-2-stacks of the same flavour with a longer gate. One band capacitor of
-200 fF*cscale can be switched onto X.
+Every unit of the leakage array is an off-state PMOS stack with its gates at
+VREG (0.45 V), drawn at l=21n (design rule GATE.W.1). A selected unit has its
+source at VREG and charges X. A deselected unit has its source at ground and
+leaks back from X when X is above ground. The oscillator trips near
+V_trip = 0.16 V. The units of the three arrays are given below. Bit k of a
+binary array places 2^k fins in every position of its stack.
+
+======  ==========  ======  =====================  =======  =======
+Array   Flavour     Stack   Fins                   Bits     Devices
+======  ==========  ======  =====================  =======  =======
+Coarse  pmos_slvt   2       2^k, k = 0 to 12       13       26
+Fine    pmos_lvt    1       2^k, k = 0 to 5        6        6
+Finer   pmos_lvt    5       1                      32       160
+======  ==========  ======  =====================  =======  =======
+
+Each bit has its own sram inverter as source driver (102 devices), and a
+header and a pull-down form the shared driver rail (2 devices), so the
+leak_array holds 296 devices. One band capacitor of 500 fF*cscale can be
+switched onto X.
 
 2. Measurement
 --------------
 
 The unit testbench (bench ``unit`` in signoff/daplo.toml, script
 benches/unit_leakage.py) builds every candidate unit from ASAP7 BSIM-CMG
-devices with the project's junction areas and solves DC operating points in
-ngspice 45. The runs were ``signoff sim signoff/daplo.toml unit --corner tt``,
-then ``ss`` and ``ff``, on the schematic. The full table is written to
-unit_leakage.csv in the run folder. It covers the slvt, lvt, rvt and sram
-flavours, stacks of 1, 2, 3, 4 and 6 devices, gate lengths of 21 and 42 nm,
-and slvt single devices and 2-stacks of 168, 336 and 2200 nm, at X = 0.15,
-0.18 and 0.225 V.
+devices on the kit cards with the project's junction areas and solves DC
+operating points in ngspice 45. The candidates are stacks of 1 to 8 devices
+of the slvt, lvt, rvt and sram flavours, all at l=21n, at X = 0.15, 0.18 and
+0.225 V. The full table is written to unit_leakage.csv in the run folder.
 
 Forward current is the current that a selected unit delivers into X. Reverse
 current is the current that a deselected unit draws out of X, so a negative
@@ -33,13 +41,17 @@ Each unit is simulated with 10^6 fins and divided down, because a single fin
 leaks less than ngspice's default abstol of 1 pA at ss. Every operating point
 is solved twice (by Newton with gmin stepping, and at the end of a VREG ramp
 from 0 V), and the two must agree within 1 %. Either method alone can settle
-on a false point with stack nodes far outside the rails. The drain capacitance
-is the imaginary part of the drain current in a 1 MHz .ac run.
+on a false point with stack nodes far outside the rails. The drain
+capacitance is the imaginary part of the drain current in a 1 MHz .ac run.
 
-3. Measured currents
---------------------
+Every figure in sections 3 and 4 was measured by
+``signoff sim signoff/daplo.toml unit --corner tt`` (then ``ss`` and ``ff``)
+on the schematic.
 
-The chosen unit measured as follows. Every figure in this table is measured.
+3. Coarse unit
+--------------
+
+The coarse LSB, one fin of the slvt 2-stack, measured as follows.
 
 ======  =========  =============  ================  =================
 Corner  X (V)      Forward (A)    Reverse/forward   Drain cap (aF/fin)
@@ -55,45 +67,81 @@ ff      0.180      5.407e-09      +1.6e-4           37.9
 ff      0.225      5.279e-09      +7.7e-4           45.3
 ======  =========  =============  ================  =================
 
-The neighbouring units at X = 0.18 V are listed below (measured, forward
-current in A and reverse/forward ratio).
+A single slvt device carries 2.2 times the current of the 2-stack, so the ff
+code for 2.56 MHz would fall to about 12, and it has no stack to average its
+mismatch. A 3-stack needs about 10760 LSBs for 3.84 MHz at ss.
 
-====================  ==========  ========  ==========  ========  ==========  ========
-Unit                  tt fwd      tt rev    ss fwd      ss rev    ff fwd      ff rev
-====================  ==========  ========  ==========  ========  ==========  ========
-slvt 1 device l=21n   1.031e-09   +5.0e-6   7.895e-11   -1.8e-4   1.199e-08   +1.7e-4
-slvt 2-stack l=21n    4.582e-10   -7.4e-5   3.484e-11   -7.7e-4   5.407e-09   +1.6e-4
-slvt 3-stack l=21n    2.961e-10   -2.1e-4   2.248e-11   -1.7e-3   3.509e-09   +1.4e-4
-slvt 4-stack l=21n    2.190e-10   -4.0e-4   1.661e-11   -3.1e-3   2.600e-09   +1.1e-4
-slvt 2-stack l=42n    2.163e-10   -2.0e-4   1.611e-11   -1.7e-3   2.639e-09   +1.3e-4
-lvt 2-stack l=21n     4.342e-11   -4.7e-4   2.176e-12   -5.5e-3   7.728e-10   +1.2e-4
-rvt 2-stack l=21n     4.316e-12   -2.2e-3   1.476e-13   -3.5e-2   1.128e-10   -6.0e-6
-sram 2-stack l=21n    1.008e-12   -4.8e-3   2.857e-14   -8.9e-2   3.289e-11   -1.6e-4
-====================  ==========  ========  ==========  ========  ==========  ========
+4. Candidate units
+------------------
 
-The weaker slvt units are given below as the ratio of the chosen unit's
-forward current to theirs at X = 0.18 V (measured). The ratio moves by at
-most 3.3 % from ss to ff, and for 2-stacks it rises by about 0.043 per nm of
-gate.
+The table below gives each candidate as the ratio of the coarse LSB's forward
+current to its own at X = 0.18 V, with its reverse/forward ratio at ss, where
+gate leakage into X is largest relative to the forward current.
 
-====================  ======  ======  ======  ==================
-Unit                  tt      ss      ff      tt reverse/forward
-====================  ======  ======  ======  ==================
-1 device l=168n       3.74    3.76    3.67    -1.8e-4
-1 device l=336n       7.32    7.32    7.19    -3.7e-4
-1 device l=2200n      47.3    46.4    46.6    -2.5e-3
-2-stack l=168n        7.63    7.70    7.41    -7.7e-4
-2-stack l=336n        14.90   14.95   14.52   -1.5e-3
-2-stack l=2200n       95.4    92.3    93.5    -9.4e-3
-====================  ======  ======  ======  ==================
+==========  =====  ========  ========  ========  ========  ===========
+Flavour     Stack  tt        ss        ff        ss / ff   ss rev/fwd
+==========  =====  ========  ========  ========  ========  ===========
+slvt        1      0.444     0.441     0.451     0.98      -1.8e-4
+slvt        3      1.547     1.550     1.541     1.01      -1.7e-3
+slvt        4      2.092     2.097     2.080     1.01      -3.1e-3
+slvt        6      3.178     3.185     3.154     1.01      -6.8e-3
+slvt        8      4.261     4.267     4.226     1.01      -1.2e-2
+lvt         1      4.686     7.077     3.142     2.25      -1.3e-3
+lvt         2      10.55     16.01     6.998     2.29      -5.5e-3
+lvt         3      16.33     24.75     10.79     2.29      -1.2e-2
+lvt         4      22.07     33.37     14.57     2.29      -2.0e-2
+lvt         5      27.79     41.87     18.34     2.28      -3.1e-2
+lvt         6      33.50     50.24     22.10     2.27      -4.3e-2
+lvt         8      44.88     66.52     29.61     2.25      -7.1e-2
+rvt         1      47.28     106.0     21.56     4.92      -8.6e-3
+rvt         2      106.1     236.0     47.95     4.92      -3.5e-2
+sram        1      209.1     579.8     76.26     7.60      -2.0e-2
+sram        2      454.3     1219      164.4     7.42      -8.9e-2
+==========  =====  ========  ========  ========  ========  ===========
 
-The slvt 2-stack at l=21n is the only slvt stack at l=21n that meets the
-three rules of section 4 at 0.18 V. A single device carries 2.2 times the
-current, so the ff code for 2.56 MHz falls to about 12 against K_min = 13.9,
-and it has no stack to average its mismatch. A 3-stack needs about 10760 LSBs
-for 3.84 MHz at ss. lvt and slower flavours are weaker still.
+Within one flavour the ratio of two stack depths moves by at most 1.5 %
+from ss to ff, while the ratio between flavours moves 2.3 times (lvt to slvt)
+to 7.6 times (sram to slvt). Stack depth is therefore the stable way to make
+a ratio, but each step of depth costs one device a bit, and a slvt stack near
+1/14 of the coarse LSB would need about 28 devices.
 
-4. Code range
+5. Choice of the fine and finer units
+-------------------------------------
+
+The fine ratio r_fine is the coarse LSB over the fine LSB and the finer ratio
+r_finer is the fine LSB over the finer unit. Three conditions bound them at
+every corner:
+
+1. The fine overlap log2(63 / r_fine) must be at least 2 bits, so
+   r_fine <= 15.75.
+2. The finer overlap log2(32 / r_finer) must be at least 2 bits, so
+   r_finer <= 8.
+3. One finer step, 1 / (K r_fine r_finer) of the frequency at coarse code K,
+   must stay at or below 0.15 %, so K r_fine r_finer >= 667.
+
+The flavour step, which moves with the corner, is placed in the fine array,
+where condition 1 has room for it. An lvt device gives r_fine = 7.08 at ss,
+well below 15.75, while an lvt 2-stack (16.0 at ss) breaks condition 1. The
+finer unit is an lvt 5-stack, whose ratio to the single lvt device is set by
+depth and holds at every corner. Neither array needs any other flavour. The
+resulting ratios are given below (bench ``unit``, figures ratio_fine and
+ratio_finer).
+
+======  =======  ========  ============  =============  ==================
+Corner  r_fine   r_finer   Fine overlap  Finer overlap  r_fine x r_finer
+======  =======  ========  ============  =============  ==================
+tt      4.686    5.931     3.75 bits     2.43 bits      27.8
+ss      7.077    5.916     3.15 bits     2.44 bits      41.9
+ff      3.142    5.836     4.33 bits     2.46 bits      18.3
+======  =======  ========  ============  =============  ==================
+
+Condition 3 then needs K >= 24 at tt, 16 at ss and 36 at ff. The codes at tt
+and ss lie in the hundreds and thousands. At ff the 2.56 MHz code without the
+band capacitor is about 24, so the band capacitor of section 8 is sized for
+ff. The reverse leakage of the deselected finer units, the largest relative
+to their forward current (-3.1e-2 at ss), adds at most 0.02 coarse LSB.
+
+6. Code range
 -------------
 
 The charging current is K coarse LSBs, and with the delay of the reset path
@@ -101,36 +149,28 @@ neglected the coarse code for an output frequency f is
 K = C_X V_trip f / I_LSB. The capacitance of X is taken as 300 to 350 fF. The
 8191 coarse drains alone give 294 fF (ss) to 311 fF (ff) at 0.18 V from the
 measured capacitance per fin. The fine and finer drains, the comparator input,
-the reset device and the wiring make up the rest (estimate). Three rules bound
-K at every corner:
+the reset device and the wiring make up the rest (estimate). Two further
+rules bound K at every corner:
 
-1. A finer step changes the current by r/K, where r is the finer unit over the
-   coarse LSB. It must stay at or below 0.15 % of the frequency, so
-   K >= r/0.0015. With r = 1/98 this gives K >= 6.8 at every corner.
-2. The deselected coarse units must not draw more than 10 % of the charging
+1. The deselected coarse units must not draw more than 10 % of the charging
    current at the trip point, so (8191 - K) |rho| <= 0.1 K, with rho the
    measured reverse/forward ratio. The magnitude is used because gate leakage
    into X is an offset of either sign that no code controls.
-3. The code for 3.84 MHz at ss must fit the coarse array, K <= 8191.
+2. The code for 3.84 MHz at ss must fit the coarse array, K <= 8191.
 
-The deselected fine and finer units (4.5 and 0.33 coarse LSBs of forward
-current) add at most 0.07 coarse LSB of reverse current at ss with the ratios
-of the weaker 2-stacks above, against 3.3 LSBs from the coarse array.
-
-The lower bounds from rules 1 and 2 at each V_trip follow from the measured
-currents by arithmetic.
+The lower bounds from rule 1 follow from the measured currents by arithmetic.
 
 =========  =============  =============  =============
 V_trip     tt K_min       ss K_min       ff K_min
 =========  =============  =============  =============
-0.150 V    7.8            63.1           6.8
-0.180 V    6.8            62.6           13.2
-0.225 V    6.8            59.5           62.5
+0.150 V    7.8            63.1           4.0
+0.180 V    6.0            62.6           13.2
+0.225 V    6.5            59.5           62.5
 =========  =============  =============  =============
 
 The codes that reach the three target frequencies with C_X of 300 to 350 fF
-are given below (arithmetic on the measured LSB current). A band capacitor of
-200 fF*cscale adds 200, 240 and 160 fF at tt, ss and ff.
+and the band capacitor off are given below (arithmetic on the measured LSB
+current).
 
 =========  =========  ===========  ===========  ===========
 V_trip     Corner     2.56 MHz     3.2 MHz      3.84 MHz
@@ -144,72 +184,31 @@ V_trip     Corner     2.56 MHz     3.2 MHz      3.84 MHz
 0.225 V    tt         387 - 451    483 - 564    580 - 677
 0.225 V    ss         5085 - 5933  6357 - 7416  7628 - 8900
 0.225 V    ff         33 - 38      41 - 48      49 - 57
-0.180 V    tt, band   503 - 553    629 - 691    754 - 830
-0.180 V    ss, band   7142 - 7804  8928 - 9754  10713 - 11705
-0.180 V    ff, band   39 - 43      49 - 54      59 - 65
 =========  =========  ===========  ===========  ===========
 
 The delay of the comparator and reset path raises every code by the factor
 1/(1 - f t_d). At 0.18 V the ss code for 3.84 MHz stays within 8191 for
 t_d up to 40 ns at 350 fF.
 
-5. Choice of V_trip
+7. Choice of V_trip
 -------------------
 
-V_trip is 0.18 V. At 0.225 V the ss code for 3.84 MHz exceeds 8191 at 350 fF,
-and at ff the reverse leakage needs K >= 62.5 while 2.56 MHz falls at K = 33.
-At 0.15 V all three rules hold, but the period is set by C_X V_trip / I, so
-the same comparator noise voltage gives 20 % more jitter relative to the
-period. At 0.18 V every
-corner holds all three rules without the band capacitor: the ff codes of 26
-to 45 stay about twice above K_min = 13.2, and the ss code for 3.84 MHz leaves 15 %
-of the coarse range. The charging power at tt is about C_X V_trip VREG f =
-84 nW at 325 fF and 3.2 MHz (arithmetic).
+V_trip is near 0.16 V (0.162 to 0.164 V in the comparator's DC sweep). At
+0.225 V the ss code for 3.84 MHz exceeds 8191 at 350 fF, and at ff the
+reverse leakage needs K >= 62.5 while 2.56 MHz falls at K = 33. Near 0.15 V
+all rules hold, but the period is set by C_X V_trip / I, so the same
+comparator noise voltage gives more jitter relative to the period. The
+charging power at tt is about C_X V_trip VREG f = 75 nW at 325 fF and
+3.2 MHz (arithmetic).
 
-6. Band capacitor
+8. Band capacitor
 -----------------
 
-One band capacitor of 200 fF*cscale is placed. It is not needed by the three
-rules at 0.18 V, and it must stay off at ss, where it would push the
-3.2 and 3.84 MHz codes past 8191. At ff it raises the codes to 39 to 65, three
-times K_min, and makes the coarse step at 2.56 MHz 1/39 of the current in
-place of 1/26. BAND is asserted only where the target code with BAND low would
-be below 64 coarse LSBs, which is ff alone among the three corners. At tt it
-stays low, so the 150 nW charging budget is not spent on the extra
-capacitance.
-
-7. Fine and finer ratios
-------------------------
-
-The fine LSB is 1/14 of a coarse LSB and the finer unit is 1/7 of a fine LSB
-(r = 1/98). The specification's one sixteenth and one eighth give a fine span
-of 63/16 = 3.94 coarse steps (1.98 bits) and a finer span of 32/8 = 4 fine
-steps (2.00 bits), which leave the overlap rows no margin. One fourteenth gives
-63/14 = 4.5 steps (2.17 bits) and one seventh gives 32/7 = 4.57 steps
-(2.19 bits). The measured ratios of the weaker 2-stacks move by at most 3.3 %
-from ss to ff, which is 0.05 bits. By interpolation between the measured
-lengths (arithmetic), a slvt 2-stack of about 315 nm gives 1/14 and one of
-about 2260 to 2340 nm gives 1/98. The final lengths are set by the code
-search of the oscillator testbench, and the mismatch rows may need a smaller
-fine ratio than these.
-
-8. As built
------------
-
-The first cut departs from the units above in one respect. ngspice cannot
-resolve the DC state of the middle node of a deselected 2-stack (two off
-devices and gate leakage, a few fA), and the operating point of the array then
-fails or lands on a false root. Every 2-stack is therefore drawn as one
-pmos_slvt of twice the length with the same fins: l=42n for the coarse array,
-600n for the fine array and 4200n for the finer array. The single l=42n device
-carries 1.02, 1.04 and 1.00 times the current of the 2-stack at l=21n at tt,
-ss and ff (bench ``unit``). The stacks, which average mismatch, come back with
-the mismatch runs.
-
-Bench ``osc`` at tt (schematic) measured the as-built array. The fine LSB is
-1/12.8 of a coarse LSB and the finer unit 1/6.5 of a fine LSB, which gives
-2.28 and 2.19 bits of overlap at the found codes. V_trip is 0.162 V from a DC
-sweep of the comparator, the fitted charge to the trip point is 50.1 fC
-(C_X about 309 fF), and the reset path adds 5.6 ns. The 3.2 MHz code is
-CC = 345, CF = 38, CT = 19 with the band capacitor off, below the range of
-section 4 because V_trip came out lower than 0.18 V.
+BAND is asserted only where the target code with BAND low would be below 64
+coarse LSBs, which is ff alone among the three corners. At tt it stays low,
+so the 150 nW charging budget is not spent on the extra capacitance, and at
+ss it must stay low because it would push the 3.84 MHz code past 8191. The
+capacitor is 500 fF*cscale (400 fF at ff), which raises C_X about 2.3 times
+at ff and the 2.56 MHz code from about 24 to about 55. One finer step there
+is then about 1 / (55 x 18.3), or 0.10 %, against 0.15 %. The 200 fF of the
+first cut raised that code only to about 36, at the limit of condition 3.

@@ -303,12 +303,13 @@ def test_carry_overlap_picks_the_weak_carry_in_both_orders():
 
 def test_carry_overlap_spans_both_bands():
     import osc
-    # Band switch near 2.907 MHz: band 1 holds CC 26 to 30, band 0 CC 18 to 24
-    model = linear_oscillator(140e3)
+    # Band switch near 2.99 MHz (64.4 LSBs in band 0): band 1 holds CC 88 to
+    # 103, band 0 CC 64 to 82
+    model = linear_oscillator(45e3)
     low, high = osc.search_codes(model, 2.56e6), osc.search_codes(model, 3.84e6)
-    assert (low["band"], low["cc"], high["band"], high["cc"]) == (1, 26, 0, 24)
-    assert osc.band_ranges(model, low, high) == [(1, 26, 30), (0, 18, 24)]
-    assert osc.carry_overlap(model, low, high) == (pytest.approx(math.log2(63 / 14)), 3)
+    assert (low["band"], low["cc"], high["band"], high["cc"]) == (1, 88, 0, 82)
+    assert osc.band_ranges(model, low, high) == [(1, 88, 103), (0, 64, 82)]
+    assert osc.carry_overlap(model, low, high) == (pytest.approx(math.log2(63 / 14)), 7)
 
 
 def test_carry_overlap_rejects_missing_or_garbled_input():
@@ -354,3 +355,182 @@ def test_repair_refuses_many_or_end_points():
         measure.repair_false_points(end, 2.0 ** -40)
     with pytest.raises(measure.MeasureError):
         measure.repair_false_points([1.0, np.nan, 1.0, 1.0, 1.0], 2.0 ** -40)
+
+
+# ----------------------------------------------------------------------------
+# Regulator dip at the reset
+# ----------------------------------------------------------------------------
+
+def regulated_rail(period=300e-9, cycles=6, dip=2.4e-3, width=2e-9, points=3000):
+    """Rail that drops by dip during each reset and recovers linearly over the ramp."""
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = time % period
+    reset = np.where(phase < width, 0.45, 0.0)
+    rail = np.where(phase < width, 0.45 - dip * phase / width,
+                    0.45 - dip + dip * (phase - width) / (period - width))
+    return time, rail, reset
+
+
+def test_reset_dip_known_answer():
+    time, rail, reset = regulated_rail()
+    dip, rise = measure.reset_dip(time, rail, reset, 0.225, skip=1)
+    assert dip == pytest.approx(2.4e-3, rel=0.02)
+    assert rise == pytest.approx(2.4e-3, rel=0.02)
+    half = measure.reset_dip(time, 0.45 - (0.45 - rail) / 2, reset, 0.225, skip=1)
+    assert half[0] == pytest.approx(1.2e-3, rel=0.02)
+
+
+def test_reset_dip_sign_of_a_rail_that_rises():
+    time, rail, reset = regulated_rail()
+    dip, rise = measure.reset_dip(time, 0.9 - rail, reset, 0.225, skip=1)
+    assert dip < 0.05 * 2.4e-3
+    assert rise == pytest.approx(-2.4e-3, rel=0.02)
+
+
+def test_reset_dip_rejects_missing_or_garbled_input():
+    time, rail, reset = regulated_rail(cycles=2)
+    with pytest.raises(measure.MeasureError):
+        measure.reset_dip(time, rail, reset, 0.225, skip=1)
+    time, rail, reset = regulated_rail()
+    rail[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.reset_dip(time, rail, reset, 0.225, skip=1)
+    with pytest.raises(measure.MeasureError):
+        measure.reset_dip(time, rail[:-1], reset, 0.225, skip=1)
+
+
+# ----------------------------------------------------------------------------
+# Array units and the transient deck
+# ----------------------------------------------------------------------------
+
+UNITS = {"i_lsb": 4.58e-10, "r_fine": 4.7, "r_finer": 5.9,
+         "rho_coarse": 0.0, "rho_fine": 0.0, "rho_finer": 0.0}
+
+
+def test_code_units_known_answer():
+    import osc
+    codes = {"band": 0, "cc": 345, "cf": 47, "ct": 20}
+    assert osc.code_units(codes, UNITS) == pytest.approx(345 + 47 / 4.7 + 20 / 4.7 / 5.9)
+    swapped = dict(UNITS, r_fine=5.9, r_finer=4.7)
+    assert osc.code_units(codes, swapped) != pytest.approx(osc.code_units(codes, UNITS), rel=1e-3)
+
+
+def test_code_units_take_reverse_leakage_off():
+    import osc
+    leaky = dict(UNITS, rho_coarse=1.6e-4)
+    codes = {"band": 1, "cc": 55, "cf": 0, "ct": 32}
+    expected = 55 + 32 / 4.7 / 5.9 - (8191 - 55) * 1.6e-4
+    assert osc.code_units(codes, leaky) == pytest.approx(expected)
+    # gate current into X (negative ratio) adds to the charging current
+    assert osc.code_units(codes, dict(UNITS, rho_coarse=-1.6e-4)) > osc.code_units(codes, UNITS)
+
+
+def test_code_units_reject_bad_codes():
+    import osc
+    for codes in ({"band": 0, "cc": 8192, "cf": 0, "ct": 0}, {"band": 2, "cc": 1, "cf": 0, "ct": 0},
+                  {"band": 0, "cc": 1, "cf": 64, "ct": 0}, {"band": 0, "cc": 1.5, "cf": 0, "ct": 0}):
+        with pytest.raises(measure.MeasureError):
+            osc.code_units(codes, UNITS)
+
+
+def unit_results(coarse, fine, finer, label="0.180"):
+    import osc
+    entry = lambda fwd, ratio: {"fwd_a": fwd, "rev_ratio": ratio}  # noqa: E731
+    return {(osc.COARSE_UNIT, label): entry(coarse, -7.4e-5),
+            (osc.FINE_UNIT, label): entry(fine, -9.0e-5),
+            (osc.FINER_UNIT, label): entry(finer, -3.1e-3)}
+
+
+def test_array_units_known_answer_and_order():
+    import osc
+    units = osc.array_units(unit_results(4.58e-10, 9.78e-11, 1.65e-11), 0.18)
+    assert units["r_fine"] == pytest.approx(4.683, rel=1e-3)
+    assert units["r_finer"] == pytest.approx(5.927, rel=1e-3)
+    assert units["rho_finer"] == pytest.approx(-3.1e-3)
+    units = osc.array_units(unit_results(4.58e-10, 1.65e-11, 9.78e-11), 0.18)
+    assert units["r_fine"] == pytest.approx(27.76, rel=1e-3)
+    assert units["r_finer"] == pytest.approx(0.1687, rel=1e-3)
+
+
+def test_array_units_need_every_unit_at_the_trip():
+    import osc
+    results = unit_results(4.58e-10, 9.78e-11, 1.65e-11)
+    with pytest.raises(measure.MeasureError):
+        osc.array_units(results, 0.15)
+    del results[(osc.FINER_UNIT, "0.180")]
+    with pytest.raises(measure.MeasureError):
+        osc.array_units(results, 0.18)
+
+
+def test_code_include_drives_selected_bits_low():
+    import osc
+    text = osc.code_include({"band": 1, "cc": 5, "cf": 32, "ct": 2}, 0.7)
+    sources = dict(line.split()[1:4:2] for line in text.splitlines() if line.startswith("V"))
+    assert len(sources) == 1 + 13 + 6 + 32
+    assert sources["band"] == "0.7"
+    low = sorted(name for name, level in sources.items() if level == "0")
+    assert low == ["ccb0", "ccb2", "cfb5", "ctb0", "ctb1"]
+
+
+def test_rail_include_places_the_regulator():
+    import osc
+    regulated = osc.rail_include(True)
+    assert "Xldo     vdd 0 vrefin en_reg vreg ldo" in regulated
+    assert "Rrefin   vref_src vrefin 50000" in regulated
+    assert "ldo" not in osc.rail_include(False)
+
+
+def test_transient_deck_uses_the_shared_settings():
+    import osc
+    import spice
+    text = osc.deck_text()
+    assert spice.TRANSIENT_OPTIONS in text.splitlines()
+    assert "tran 1n $&tstop 0 1n" in text
+
+
+def test_reach_all_matches_reach_for_each_target():
+    import osc
+    targets = {"low": 2.56e6, "high": 3.84e6}
+    together = osc.reach_all(FakeBench(), targets)
+    for label, target in targets.items():
+        alone = osc.reach(FakeBench(), target)
+        assert together[label] == alone
+        assert measure.error_pct(together[label]["f"], target) < 1e-3
+
+
+def per_fin(coarse, fine, finer, label="0.180"):
+    import osc
+    return {(osc.COARSE_UNIT, label): {"fwd_a": coarse[0], "rev_a": coarse[1]},
+            (osc.FINE_UNIT, label): {"fwd_a": fine[0], "rev_a": fine[1]},
+            (osc.FINER_UNIT, label): {"fwd_a": finer[0], "rev_a": finer[1]}}
+
+
+def test_unit_charge_known_answer():
+    import osc
+    results = per_fin((4.58e-10, 3.4e-14), (9.78e-11, 0.0), (1.65e-11, 0.0))
+    codes = {"band": 0, "cc": 345, "cf": 40, "ct": 20}
+    expected = 345 * 4.58e-10 - (8191 - 345) * 3.4e-14 + 40 * 9.78e-11 + 20 * 1.65e-11
+    assert osc.unit_charge(codes, results, 0.18) == pytest.approx(expected)
+
+
+def test_card_offset_in_finer_units_with_sign():
+    import osc
+    own = per_fin((4.58e-10, 0.0), (9.78e-11, 0.0), (1.65e-11, 0.0))
+    # 23 fA a fin of gate current into X on every deselected unit of the kit cards
+    kit = per_fin((4.58e-10, -2.3e-14), (9.78e-11, -2.3e-14), (1.65e-11, -2.3e-14))
+    codes = {"band": 0, "cc": 345, "cf": 40, "ct": 20}
+    deselected = (8191 - 345) + (63 - 40) + (32 - 20)
+    offset = osc.card_offset(codes, own, kit, 0.18)
+    assert offset == pytest.approx(deselected * 2.3e-14 / 1.65e-11)
+    assert osc.card_offset(codes, kit, own, 0.18) == pytest.approx(-offset, rel=1e-2)
+
+
+def test_card_offset_needs_every_unit():
+    import osc
+    own = per_fin((4.58e-10, 0.0), (9.78e-11, 0.0), (1.65e-11, 0.0))
+    kit = dict(own)
+    del kit[(osc.FINE_UNIT, "0.180")]
+    with pytest.raises(measure.MeasureError):
+        osc.card_offset({"band": 0, "cc": 1, "cf": 1, "ct": 1}, own, kit, 0.18)
+    with pytest.raises(measure.MeasureError):
+        osc.card_offset({"band": 0, "cc": 1, "cf": 1, "ct": 1}, own, own, 0.15)

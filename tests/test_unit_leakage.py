@@ -14,7 +14,6 @@ import unit_leakage as bench  # noqa: E402
 
 FINS = 1000
 UNIT = ("slvt", 2, 21)
-LONG = ("slvt", 2, 336)
 TRIPS = (0.18,)
 
 
@@ -98,16 +97,34 @@ def test_reverse_that_discharges_x_is_positive():
     assert entry["rev_ratio"] == pytest.approx(1.61e-4, rel=1e-2)
 
 
-def test_length_ratio_in_both_orders():
-    text = results_text(lines_for(UNIT, 4.58e-10, 0.0), lines_for(LONG, 3.07e-11, 0.0))
-    results = bench.parse_log(text, [UNIT, LONG], TRIPS, fins=FINS)
-    results[(("slvt", 2, 168), "0.180")] = results[(LONG, "0.180")]
-    results[(("slvt", 2, 2200), "0.180")] = results[(LONG, "0.180")]
+def test_unit_ratios_known_answer_and_order():
+    fine, finer = bench.FINE, bench.FINER
+    text = results_text(lines_for(UNIT, 4.58e-10, 0.0), lines_for(fine, 9.78e-11, 0.0),
+                        lines_for(finer, 1.65e-11, -5.1e-14))
+    results = bench.parse_log(text, [UNIT, fine, finer], TRIPS, fins=FINS)
     for trip in ("0.150", "0.225"):
         results[(UNIT, trip)] = results[(UNIT, "0.180")]
     figures = dict(bench.key_figures(results))
-    assert figures["ratio_l336_s2"] == pytest.approx(14.92, rel=1e-3)
+    assert figures["ratio_fine"] == pytest.approx(4.683, rel=1e-3)
+    assert figures["ratio_finer"] == pytest.approx(5.927, rel=1e-3)
+    assert figures["rev_ratio_finer"] == pytest.approx(-3.09e-3, rel=1e-2)
     assert figures["fwd_slvt_s2_l21_pa"] == pytest.approx(458.0, rel=1e-3)
+
+    # fine and finer swapped: both ratios move, one below 1
+    swapped = dict(results)
+    swapped[(fine, "0.180")], swapped[(finer, "0.180")] = results[(finer, "0.180")], results[(fine, "0.180")]
+    figures = dict(bench.key_figures(swapped))
+    assert figures["ratio_fine"] == pytest.approx(27.76, rel=1e-3)
+    assert figures["ratio_finer"] == pytest.approx(1 / 5.927, rel=1e-3)
+
+
+def test_key_figures_need_every_chosen_unit():
+    text = results_text(lines_for(UNIT, 4.58e-10, 0.0))
+    results = bench.parse_log(text, [UNIT], TRIPS, fins=FINS)
+    for trip in ("0.150", "0.225"):
+        results[(UNIT, trip)] = results[(UNIT, "0.180")]
+    with pytest.raises(spice.SimulationError):
+        bench.key_figures(results)
 
 
 def test_missing_result_raises():

@@ -16,3 +16,7 @@ The same sweep with reltol=1e-5 or tighter stalled at the pulse generator's node
 ("trouble with node vhold#branch" and transient operating points, over 300 s at tt),
 while the default reltol gave the same currents in 40 s, so the deck sets only
 abstol=1e-16.
+
+The whole-array DC sweep has since been dropped (osc-dc-sweep-stacked-array).
+The fine and finer ratios now come from the unit stacks alone at 10^6 fins,
+where the grid is far below the currents.

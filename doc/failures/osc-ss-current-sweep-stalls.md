@@ -14,3 +14,7 @@ NMOS stacks (rs1, rs2 and nand, held only by off devices) are the likely cause, 
 deselected array stacks were before. Not fixed yet: the deck can leave the pulse
 generator out and account for the reset device's leakage separately, or start each
 sweep from the previous solution.
+
+With the stacked units the whole-array DC sweep no longer converges at any
+corner (osc-dc-sweep-stacked-array), and the bench has dropped it together
+with the pulse generator in its DC deck. The ss case is closed with it.
