@@ -50,6 +50,8 @@ RETRY_STEP     = 0.6e-9
 
 # Code search on the regulator
 X_DC           = 0.09          # X held here for the unit currents
+CURRENT_STOP   = 400e-9
+CURRENT_SPAN   = 100e-9        # currents averaged over the end of the run
 Q_GUESS        = 47.5e-15      # charge to trip at cscale = 1, first guess only
 PROBE_SETTLE   = 1
 PROBE_PERIODS  = 3
@@ -232,39 +234,58 @@ def rails(table, supply, vreg, high_frac):
 # Code search on the regulator
 # ----------------------------------------------------------------------------
 
+CURRENT_SETS = {"off": (), "ccb": ("ccb",), "cfb": ("cfb",), "ctb": ("ctb",)}
+
+
 def current_deck(env, header_path, supply):
-    """Unit currents into X held at X_DC: every array off, then each array full."""
+    """Unit currents into X held at X_DC, one array copy for each set of bits.
+
+    The copies sit on one regulator. A short transient stands in for the
+    operating point, which at ss took minutes of gmin and source stepping and
+    then failed on the deselected stacks. The finer units carry tens of fA at
+    ss, below abstol, so their ratio is rough, but it enters the guess only
+    through the held CT.
+    """
     names = (["ccb%d" % k for k in range(COARSE_BITS)] + ["cfb%d" % k for k in range(FINE_BITS)]
              + ["ctb%d" % k for k in range(FINER_UNITS)])
     lines = ["* unit currents for the first code guess",
              ".include %s" % header_path,
              ".include %s" % env["netlist"],
-             ".option abstol=1e-16",
-             "vreg vreg 0 {vref}",
-             "vx x 0 %g" % X_DC,
-             "vpark park 0 0",
-             "vband band 0 0"]
-    lines += ["v%s %s 0 %g" % (name, name, supply) for name in names]
-    lines += ["Xarray vreg 0 %s park x leak_array" % " ".join(names),
-              "Xband vreg 0 band x band_cap",
-              ".control", "op", "let i_off = i(vx)", "print i_off"]
-    for prefix in ("ccb", "cfb", "ctb"):
-        group = [name for name in names if name.startswith(prefix)]
-        lines += ["alter v%s = 0" % name for name in group]
-        lines += ["op", "let i_%s = i(vx)" % prefix, "print i_%s" % prefix]
-        lines += ["alter v%s = %g" % (name, supply) for name in group]
-    lines += [".endc", ".end"]
+             spice.TRANSIENT_OPTIONS,
+             "Vdd vdd 0 PWL(0 0 %g {vdd})" % T_RAMP,
+             "Vrefin vref_src 0 PWL(0 0 %g {vref})" % T_RAMP,
+             "Rrefin vref_src vrefin 50k",
+             "Xldo vdd 0 vrefin vdd vreg ldo",
+             "Vhigh high 0 PWL(0 0 %g {vdd})" % T_RAMP]
+    for copy, (label, chosen) in enumerate(CURRENT_SETS.items()):
+        ports = " ".join("0" if name[:3] in chosen else "high" for name in names)
+        lines += ["Vx%d x%d 0 PWL(0 0 %g %g)" % (copy, copy, T_RAMP, X_DC),
+                  "Xarray%d vreg 0 %s 0 x%d leak_array" % (copy, ports, copy),
+                  "Xband%d vreg 0 0 x%d band_cap" % (copy, copy)]
+    lines += [".control",
+              "save v(vreg) %s %s" % (" ".join("v(x%d)" % k for k in range(len(CURRENT_SETS))),
+                                      " ".join("i(vx%d)" % k for k in range(len(CURRENT_SETS)))),
+              "tran 1n %g 0 %g uic" % (CURRENT_STOP, spice.MAX_STEP)]
+    for copy, label in enumerate(CURRENT_SETS):
+        lines.append("meas tran i_%s avg i(vx%d) from=%g to=%g"
+                     % (label, copy, CURRENT_STOP - CURRENT_SPAN, CURRENT_STOP))
+    lines += ["wrdata units.txt v(vreg) %s" % " ".join("v(x%d)" % k for k in range(len(CURRENT_SETS))),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def unit_currents(env, header_path, folder, supply):
     log = spice.run(current_deck(env, header_path, supply), folder, "units")
+    table = spice.read_table(folder / "units.txt", ["vreg"] + ["x%d" % k for k in range(len(CURRENT_SETS))])
+    extremes = spice.check_rails(table, ["vreg"], 0.0, supply)
+    extremes.update(spice.check_rails(table, ["x%d" % k for k in range(len(CURRENT_SETS))], 0.0, X_DC))
     off = spice.measured(log, "i_off")
     lsb = {prefix: abs(spice.measured(log, "i_" + prefix) - off) / count
            for prefix, count in (("ccb", 2 ** COARSE_BITS - 1), ("cfb", 2 ** FINE_BITS - 1),
                                  ("ctb", FINER_UNITS))}
     if not all(value > 0 for value in lsb.values()):
         raise measure.MeasureError("unit currents not positive: %r" % lsb)
+    lsb["vreg_range"] = extremes["vreg"]
     return lsb
 
 
