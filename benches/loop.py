@@ -230,7 +230,7 @@ def retry_note(p):
 
 
 def probes(setup, codes, cts):
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=setup["parallel"]) as pool:
         return list(pool.map(lambda ct: probe(setup, codes, ct), cts))
 
 
@@ -385,6 +385,8 @@ def arguments():
                         help="start CT from the flip code, finer units, comma separated;"
                              " the first gives the unprefixed figures")
     parser.add_argument("--codes", help="band,cc,cf in place of the code search")
+    parser.add_argument("--parallel", type=int, default=PARALLEL,
+                        help="ngspice runs at once")
     options = parser.parse_args()
     options.offsets = [int(value) for value in options.offsets.split(",")]
     return options
@@ -420,7 +422,8 @@ def main():
     else:
         header = models.transient_header(env["header"], folder / "models")
     setup = {"env": env, "dir": folder, "header": header, "netlist": env["netlist"],
-             "supply": spice.param("vdd"), "vreg": spice.param("vref")}
+             "supply": spice.param("vdd"), "vreg": spice.param("vref"),
+             "parallel": max(1, options.parallel)}
     log = []
 
     # Flip code on the whole deck with injection on
@@ -438,7 +441,7 @@ def main():
     tt = env["corner"] == "tt"
     cycles = options.ref_cycles if tt else SHORT_CYCLES
     before = cpu_seconds()
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=setup["parallel"]) as pool:
         runs = list(pool.map(lambda offset: lock_run(setup, codes, ct_flip, offset, cycles, tt),
                              options.offsets))
     lock_cpu = cpu_seconds() - before
