@@ -51,11 +51,12 @@ STOP_AFTER   = 50e-9     # run past the last REF edge
 PHASE_EDGES  = 1
 
 # Flip code search: two injected REF cycles at a fixed code
-PROBE_CODES  = (8, 24)
+PROBE_CODES  = (8, 16, 24)
 PROBE_RANGE  = (6, 26)   # flip codes that leave room for the offset
 PROBE_TRIES  = 3
 CONFIRM_TRIES = 3
 PARALLEL     = 2
+FINER_PER_FINE = 7       # finer units a fine LSB, the tracker's R default
 # With the kit's cards (gate tunnelling on) a flip-code run stopped on
 # "timestep too small" at a comparator trip, so the runs use the copy with
 # igcmod = 0 (see doc/failures/loop-kit-cards-timestep.md).
@@ -71,10 +72,10 @@ LEVELS = [ROOT / "circuits" / "dclo.sp", ROOT / "circuits" / "daplo_analog.sp"]
 RTL    = [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
           ROOT / "benches" / "loop_logic.sv"]
 
-COLUMNS = ["v(ref)", "v(xdut.pgb)", "v(xdut.x)", "v(xdut.sel)", "v(xdut.cmp)",
+COLUMNS = ["v(ref)", "v(xdut.refl)", "v(xdut.pgb)", "v(xdut.x)", "v(xdut.sel)", "v(xdut.cmp)",
            "v(xdut.vreg)", "v(early)", "v(lock)", "v(loss)", "v(decision)",
            "v(decision_early)", "v(tick)", "i(vdd)", "ctn"]
-NAMES   = ["ref", "pgb", "x", "sel", "cmp", "vreg", "early", "lock", "loss",
+NAMES   = ["ref", "refl", "pgb", "x", "sel", "cmp", "vreg", "early", "lock", "loss",
            "decision", "decision_early", "tick", "i_vdd", "ctn"]
 
 
@@ -217,9 +218,14 @@ def probe(setup, codes, ct):
     edges = ref_edges(2, phase_step=False)
     run = Run(setup, name, codes, ct, edges, release=1.0).go()
     table, half = run.table, setup["vreg"] / 2
+    # The phase detector is clocked by REFL, the reference after ref_in
     level = lm.trip_level(table["time"], table["x"], table["cmp"], half, after=edges[1])
+    clocks = lm.crossings(table["time"], table["refl"], half, name="refl")
+    clocks = clocks[clocks > edges[2]]
+    if clocks.size == 0:
+        raise lm.MeasureError("%s: no REFL edge after the last REF edge" % name)
     margin = lm.nth_trip_margin(table["time"], table["x"], table["cmp"], table["sel"],
-                                half, level, edges[2])
+                                half, level, clocks[0])
     early = lm.sample(table["time"], table["early"], edges[2] + 30e-9) > setup["supply"] / 2
     return {"ct": ct, "margin": margin, "early": bool(early), "extremes": run.extremes,
             "retried": run.retried, "failure": getattr(run, "first_failure", "")}
@@ -230,51 +236,80 @@ def retry_note(p):
 
 
 def probes(setup, codes, cts):
+    """Probe results of several CT codes, each code run once per search."""
+    done = setup.setdefault("probes", {})
+    key = lambda ct: (codes["band"], codes["cc"], codes["cf"], ct)  # noqa: E731
+    todo = [ct for ct in dict.fromkeys(cts) if key(ct) not in done]
     with ThreadPoolExecutor(max_workers=setup["parallel"]) as pool:
-        return list(pool.map(lambda ct: probe(setup, codes, ct), cts))
+        for ct, result in zip(todo, pool.map(lambda ct: probe(setup, codes, ct), todo)):
+            done[key(ct)] = result
+    return [done[key(ct)] for ct in cts]
 
 
 def flip_search(setup, codes, log):
     """CT where the injected loop's decision flips, to one finer step.
 
-    Returns the codes with ct set to the highest CT judged slow, so that
-    ct + 1 is judged fast.
+    Probes at three CT codes give the Nth trip's margin against REFL, whose
+    slope converts margins into finer units, and the phase detector's
+    answer, which places its threshold. A flip outside the probed range
+    moves CF (FINER_PER_FINE units an LSB), or repeats the code search when
+    CF would leave its range. Adjacent codes around the estimate then
+    confirm it. Returns the codes with ct set to the highest CT judged late.
     """
-    target = N_DIVIDE * F_REF
-    goal = target
+    goal = N_DIVIDE * F_REF
     bench = None
     for attempt in range(PROBE_TRIES):
         if codes is None:
             bench = bench or Bench(setup["env"])
             codes = reach(bench, goal)
         found = probes(setup, codes, PROBE_CODES)
-        crossing, slope = lm.flip_code([p["ct"] for p in found], [p["margin"] for p in found])
         for p in found:
             log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s%s"
                        % (codes["cc"], codes["cf"], p["ct"], p["margin"] * 1e9,
                           "early" if p["early"] else "late", retry_note(p)))
-        if PROBE_RANGE[0] <= crossing <= PROBE_RANGE[1]:
+        margins = [p["margin"] for p in found]
+        zero, slope = lm.flip_code(PROBE_CODES, margins)
+        threshold, bracketed = lm.decision_threshold(margins, [p["early"] for p in found])
+        crossing = zero + threshold / slope
+        if not bracketed:
+            # beyond the probes: assume the flip one probe spacing further out
+            spacing = PROBE_CODES[1] - PROBE_CODES[0]
+            crossing += -spacing if found[0]["early"] else spacing
+        if bracketed and PROBE_RANGE[0] <= crossing <= PROBE_RANGE[1]:
             break
         if attempt == PROBE_TRIES - 1:
-            raise lm.MeasureError("flip code %.1f is outside %d..%d after %d code searches"
+            raise lm.MeasureError("flip code near %.1f is outside %d..%d after %d tries"
                                   % (crossing, PROBE_RANGE[0], PROBE_RANGE[1], PROBE_TRIES))
-        # A group shorter than T_REF by the margin at mid range runs fast
-        middle = np.interp(16, PROBE_CODES, [p["margin"] for p in found])
-        goal *= 1.0 - middle / T_REF
-        log.append("flip code %.1f out of range, code search again at %.6f MHz"
-                   % (crossing, goal / 1e6))
-        codes = None
+        shift = int(np.rint((crossing - 16) / FINER_PER_FINE))
+        if shift == 0:
+            shift = 1 if crossing > 16 else -1
+        if 0 <= codes["cf"] + shift <= 63:
+            codes = dict(codes, cf=codes["cf"] + shift)
+            log.append("flip code near %.1f, CF moved by %+d" % (crossing, shift))
+        else:
+            # A group shorter than T_REF by the margin at mid range runs fast
+            goal *= 1.0 - float(np.interp(16, PROBE_CODES, margins) - threshold) / T_REF
+            log.append("flip code near %.1f, code search again at %.6f MHz"
+                       % (crossing, goal / 1e6))
+            codes = None
 
     slow = int(np.clip(np.floor(crossing), 0, 31))
     for attempt in range(CONFIRM_TRIES):
-        low, high = probes(setup, codes, [slow, slow + 1])
-        for p in (low, high):
+        around = [ct for ct in (slow, slow + 1, slow - 1, slow + 2)[:max(2, setup["parallel"])]
+                  if 0 <= ct <= 32]
+        for p in sorted(probes(setup, codes, around), key=lambda p: p["ct"]):
             log.append("confirm ct %d: margin %.3f ns, %s%s"
                        % (p["ct"], p["margin"] * 1e9, "early" if p["early"] else "late",
                           retry_note(p)))
-        if not low["early"] and high["early"]:
-            return dict(codes, ct=slow), crossing, slope
-        slow += 1 if not high["early"] else -1
+        known = {key[3]: p["early"] for key, p in setup["probes"].items()
+                 if key[:3] == (codes["band"], codes["cc"], codes["cf"])}
+        pairs = [ct for ct in known if ct + 1 in known and not known[ct] and known[ct + 1]]
+        if pairs:
+            return dict(codes, ct=pairs[0]), crossing, slope
+        if known.get(slow + 1) is False:
+            slow += 2
+        elif known.get(slow) is True:
+            slow -= 2
         if not 0 <= slow <= 31:
             break
     raise lm.MeasureError("no pair of adjacent CT codes with opposite decisions found")

@@ -82,7 +82,7 @@ Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
 Cload    ckout    0 {load_ckout*cscale}
 
 .control
-save v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg) v(early)
+save v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg) v(early)
 +    v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd)
 +    v(ctb0) v(ctb1) v(ctb2) v(ctb3) v(ctb4) v(ctb5) v(ctb6) v(ctb7) v(ctb8)
 +    v(ctb9) v(ctb10) v(ctb11) v(ctb12) v(ctb13) v(ctb14) v(ctb15) v(ctb16)
@@ -98,7 +98,7 @@ let ctn = 32 - (v(ctb0)+v(ctb1)+v(ctb2)+v(ctb3)+v(ctb4)+v(ctb5)+v(ctb6)+v(ctb7)
 +              +v(ctb29)+v(ctb30)+v(ctb31))/vdd_logic
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg)
+wrdata loop.txt v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg)
 +    v(early) v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd) ctn
 .endc
 
