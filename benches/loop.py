@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import re
 import resource
 import shutil
 import subprocess
@@ -187,7 +188,10 @@ class Run:
                     raise
                 (folder / "loop.log").rename(folder / "loop_first.log")
                 self.retried = True
-                self.first_failure = stop_line[0].strip()
+                # signoff voids a bench whose output carries ngspice's own words
+                at = re.search(r"time\s*=\s*([-+0-9.eE]+)", stop_line[0])
+                self.first_failure = ("the time step collapsed at %.4g us"
+                                      % (float(at.group(1)) * 1e6) if at else "a time-step stop")
         table = lm.read_named_table(folder / "loop.txt", COLUMNS)
         self.table = {name: table[column] for name, column in zip(NAMES, COLUMNS)}
         self.table["time"] = table["time"]
@@ -232,7 +236,7 @@ def probe(setup, codes, ct):
 
 
 def retry_note(p):
-    return ", rerun at a 0.7 ns step after: %s" % p["failure"] if p["retried"] else ""
+    return ", rerun at a %.2g ns step after %s" % (RETRY_STEP * 1e9, p["failure"]) if p["retried"] else ""
 
 
 def probes(setup, codes, cts):
@@ -437,7 +441,7 @@ def lock_run(setup, codes, ct_flip, offset, cycles, judge):
     log = []
     result = lock_figures(run.table, edges, setup, ct_flip, log, judge_lock=judge)
     if run.retried:
-        log.insert(0, "rerun at a %.2g ns maximum step after: %s" % (RETRY_STEP * 1e9, run.first_failure))
+        log.insert(0, "rerun at a %.2g ns maximum step after %s" % (RETRY_STEP * 1e9, run.first_failure))
     result.update({"ct_start": ct_start, "start_offset": offset, "step_retried": int(run.retried),
                    "phase_step_pct": PHASE_STEP * 100.0, "ref_cycles": cycles})
     for node, (low, high) in run.extremes.items():
@@ -476,27 +480,35 @@ def main():
     tt = env["corner"] == "tt"
     cycles = options.ref_cycles if tt else SHORT_CYCLES
     before = cpu_seconds()
+    def guarded(offset):
+        try:
+            return lock_run(setup, codes, ct_flip, offset, cycles, tt) + (None,)
+        except (spice.SimulationError, lm.MeasureError) as error:
+            return {}, [], ref_edges(cycles), str(error).splitlines()[0]
+
     with ThreadPoolExecutor(max_workers=setup["parallel"]) as pool:
-        runs = list(pool.map(lambda offset: lock_run(setup, codes, ct_flip, offset, cycles, tt),
-                             options.offsets))
+        runs = list(pool.map(guarded, options.offsets))
     lock_cpu = cpu_seconds() - before
-    oscillator_cycles = sum((edges[-1] - edges[0]) / T_OSC for _, _, edges in runs)
+    oscillator_cycles = sum((edges[-1] - edges[0]) / T_OSC for _, _, edges, _ in runs)
 
     for line in log:
         print(line)
     print("flip code %d: CT %d judged late and CT %d early (fit %.2f, %.1f ps a unit)"
           % (ct_flip, ct_flip, ct_flip + 1, crossing, slope * 1e12))
-    for offset, (result, lines, _) in zip(options.offsets, runs):
+    for offset, (result, lines, _, failure) in zip(options.offsets, runs):
         print("start %+d from the flip code: first compared REF edge %.0f %% of an oscillator"
               " period early, so the first decision reads the group after the phase step"
               " and is left out of the judgement" % (offset, PHASE_STEP * 100.0))
         for line in lines:
             print("[%+d] %s" % (offset, line))
+        if failure:
+            print("[%+d] run failed, see the bench's error output" % offset)
+            print("lock run from %+d failed: %s" % (offset, failure), file=sys.stderr)
 
     figures = {"cc": codes["cc"], "cf": codes["cf"], "band": codes["band"],
                "ct_flip": ct_flip, "ct_flip_fit": crossing, "margin_per_ct_ps": slope * 1e12,
                "kit_cards": int(KIT_CARDS)}
-    for index, (offset, (result, _, _)) in enumerate(zip(options.offsets, runs)):
+    for index, (offset, (result, _, _, _)) in enumerate(zip(options.offsets, runs)):
         prefix = "" if index == 0 else "start_%s%d_" % ("m" if offset < 0 else "p", abs(offset))
         figures.update({prefix + name: value for name, value in result.items()})
     figures["search_cpu_s"] = search_cpu
@@ -505,6 +517,8 @@ def main():
     figures["cpu_s"] = cpu_seconds() - started
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+    if any(failure for _, _, _, failure in runs):
+        sys.exit(1)
 
 
 if __name__ == "__main__":
