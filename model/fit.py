@@ -10,8 +10,6 @@ import sys
 import textwrap
 from pathlib import Path
 
-import numpy as np
-
 ELECTRON_C      = 1.602176634e-19
 COARSE_BITS     = 13
 FINE_BITS       = 6
@@ -99,47 +97,6 @@ def check(measured):
 
 
 # ----------------------------------------------------------------------------
-# Effective currents
-# ----------------------------------------------------------------------------
-
-def linear_currents(voltages, reference, parts, v_trip, points=400):
-    """Effective current of each part of a charging current, linear at a code.
-
-    The ramp time is the integral of C dV / I(V) from 0 to V_trip, so the
-    effective current is the harmonic mean H of I(V). For a part u(V) of the
-    reference current, the first-order change of H is
-        H^2 / V_trip * integral(u / I_ref^2 dV),
-    and the parts of the reference current add up exactly to H. Returns H and
-    one effective current for each part (a dict of name to sweep).
-    """
-    voltages = np.asarray(voltages, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if voltages.ndim != 1 or voltages.shape != reference.shape or voltages.size < 3:
-        raise FitError("need one current sweep per voltage sweep")
-    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(reference))):
-        raise FitError("current sweep holds nan or inf")
-    if np.any(np.diff(voltages) <= 0) or voltages[0] > 0 or not 0 < v_trip <= voltages[-1]:
-        raise FitError("trip voltage %g V lies outside the sweep" % v_trip)
-    ramp = np.linspace(0.0, v_trip, points)
-    current = np.interp(ramp, voltages, reference)
-    if np.any(current <= 0):
-        raise FitError("reference current is not positive over the ramp")
-    step = ramp[1] - ramp[0]
-
-    def integral(values):
-        return float(np.sum((values[1:] + values[:-1]) / 2) * step)
-
-    harmonic = v_trip / integral(1 / current)
-    result = {}
-    for name, part in parts.items():
-        part = np.asarray(part, dtype=float)
-        if part.shape != voltages.shape or not np.all(np.isfinite(part)):
-            raise FitError("part %s is not a finite sweep of the same voltages" % name)
-        result[name] = harmonic ** 2 / v_trip * integral(np.interp(ramp, voltages, part) / current ** 2)
-    return harmonic, result
-
-
-# ----------------------------------------------------------------------------
 # Model equations
 # ----------------------------------------------------------------------------
 
@@ -175,6 +132,19 @@ def flip_code(fit, codes, n=N_LOCK, f_ref=F_REF_HZ, bias=0.0):
         if n * period(fit, dict(codes, ct=ct)) * (1 + bias) < 1 / f_ref:
             return ct
     return None
+
+
+def centred_codes(fit, codes, n=N_LOCK, centre=FINER_UNITS // 2):
+    """The codes with CF moved so that the flip CT lies nearest the centre, and that CT."""
+    best = None
+    for cf in range(2 ** FINE_BITS):
+        flip = flip_code(fit, dict(codes, cf=cf), n=n)
+        if flip is not None and 0 < flip < FINER_UNITS:
+            if best is None or abs(flip - centre) < abs(best[1] - centre):
+                best = (cf, flip)
+    if best is None:
+        raise FitError("no fine code puts the flip inside the finer range")
+    return dict(codes, cf=best[0], ct=best[1]), best[1]
 
 
 def parameters(measured):

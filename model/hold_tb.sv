@@ -8,6 +8,9 @@ module hold_tb #(
     parameter int CT_START  = 16,
     parameter int D         = 1,
     parameter int N         = 10,
+    parameter int BAND      = `DAPLO_FIT_LOCK_BAND,
+    parameter int CC        = `DAPLO_FIT_LOCK_CC,
+    parameter int CF        = `DAPLO_FIT_LOCK_CF,
     parameter int DECISIONS = 1000,
     parameter int SEED      = 1,
     parameter real JITTER_S = `DAPLO_FIT_JITTER_S
@@ -23,9 +26,9 @@ module hold_tb #(
     logic        en_osc  = 1'b0;
     logic        inj_en  = 1'b0;
     logic [3:0]  n       = 4'(N);
-    logic [12:0] cc      = `DAPLO_FIT_LOCK_CC;
-    logic [5:0]  cf      = `DAPLO_FIT_LOCK_CF;
-    logic        band    = `DAPLO_FIT_LOCK_BAND;
+    logic [12:0] cc      = 13'(CC);
+    logic [5:0]  cf      = 6'(CF);
+    logic        band    = 1'(BAND);
     logic [31:0] ct;
     real         drift   = 0.0;
     logic        ckout;

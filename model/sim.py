@@ -76,27 +76,31 @@ def figures(text):
 # Finer step response
 # ----------------------------------------------------------------------------
 
-def step_response(fit_dir, workdir, offset=4, ref_cycles=10, d=1, n=10, seed=1, jitter_s=0.0):
+def step_response(fit_dir, workdir, offset=4, ref_cycles=10, d=1, n=10, seed=1, jitter_s=0.0,
+                  codes=None):
     """Model response of the finer tracker to a step of `offset` codes.
 
     The model runs at the fit in fit_dir with injection on, from CT* + offset,
-    where CT* is the smallest CT that reads fast without noise. Returns a
-    dict with flip_ct, start_ct and one entry a REF cycle in "cycles": the
+    where CT* is the smallest CT that reads fast without noise. The codes
+    (band, cc, cf) default to the fit's lock codes, and CF is moved so that
+    CT* lies nearest mid-range. Returns a dict with the codes, flip_ct,
+    start_ct and one entry a REF cycle in "cycles": the
     CT in force over that cycle, the model's frequency at that code (Hz) and
     EARLY as the logic reads it at the cycle's end. jitter_s = 0 gives the
     noiseless response that transistors are compared with.
     """
     fit = fitting.load(fit_dir)
-    codes = fit["lock_codes"]
-    flip = fitting.flip_code(fit, codes, n=n)
-    if flip is None:
-        raise SimError("no CT reads fast at the lock code of %s" % fit_dir)
+    try:
+        codes, flip = fitting.centred_codes(fit, codes or fit["lock_codes"], n=n)
+    except fitting.FitError as error:
+        raise SimError(str(error))
     start = flip + offset
     if not 0 <= start <= fitting.FINER_UNITS:
         raise SimError("CT* + %d = %d is outside the finer range" % (offset, start))
     text = compile_and_run(MODEL + [ROOT / "rtl" / "tracker.sv", STEP_TB], "step_tb", fit_dir,
                            workdir, {"CT_START": start, "D": d, "N": n, "CYCLES": ref_cycles,
-                                     "SEED": seed, "JITTER_S": "%.6e" % jitter_s})
+                                     "SEED": seed, "JITTER_S": "%.6e" % jitter_s,
+                                     "BAND": codes["band"], "CC": codes["cc"], "CF": codes["cf"]})
     cycles = []
     for line in text.splitlines():
         match = re.match(r"^cycle\s+(\d+)\s+ct\s+(\d+)\s+early\s+([01])\s*$", line.strip())
@@ -106,7 +110,7 @@ def step_response(fit_dir, workdir, offset=4, ref_cycles=10, d=1, n=10, seed=1, 
                            "f_hz": 1 / fitting.period(fit, dict(codes, ct=ct))})
     if len(cycles) != ref_cycles:
         raise SimError("step run gave %d of %d REF cycles" % (len(cycles), ref_cycles))
-    return {"flip_ct": flip, "start_ct": start, "cycles": cycles}
+    return {"codes": codes, "flip_ct": flip, "start_ct": start, "cycles": cycles}
 
 
 # ----------------------------------------------------------------------------
@@ -116,14 +120,18 @@ def step_response(fit_dir, workdir, offset=4, ref_cycles=10, d=1, n=10, seed=1, 
 def hold_case(fit_dir, workdir, decisions=1000, d=1, n=10, seed=1, jitter_s=None):
     """Tracker and lock detector on the model from lock for a number of decisions.
 
-    Returns the figures that hold_tb prints (losses of lock, the longest run
-    of one sign, the CT range and the ends of the finer range reached).
+    The run starts from CT* at the lock codes with CF moved so that CT* lies
+    nearest mid-range. Returns the figures that hold_tb prints (losses of
+    lock, the longest run of one sign, the CT range, the ends of the finer
+    range reached and the count of runs of one sign that reached each length).
     """
     fit = fitting.load(fit_dir)
-    flip = fitting.flip_code(fit, fit["lock_codes"], n=n)
-    if flip is None:
-        raise SimError("no CT reads fast at the lock code of %s" % fit_dir)
-    parameters = {"CT_START": flip, "D": d, "N": n, "DECISIONS": decisions, "SEED": seed}
+    try:
+        codes, flip = fitting.centred_codes(fit, fit["lock_codes"], n=n)
+    except fitting.FitError as error:
+        raise SimError(str(error))
+    parameters = {"CT_START": flip, "D": d, "N": n, "DECISIONS": decisions, "SEED": seed,
+                  "BAND": codes["band"], "CC": codes["cc"], "CF": codes["cf"]}
     if jitter_s is not None:
         parameters["JITTER_S"] = "%.6e" % jitter_s
     text = compile_and_run(MODEL + [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
@@ -136,3 +144,37 @@ def hold_case(fit_dir, workdir, decisions=1000, d=1, n=10, seed=1, jitter_s=None
         raise SimError("hold run made %d of %d decisions" % (found["decisions"], decisions))
     found["flip_ct"] = flip
     return found
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main():
+    import argparse
+    import tempfile
+    parser = argparse.ArgumentParser(description="hold case of the model over D and seeds")
+    parser.add_argument("fit_dir", help="folder with daplo_fit.svh and fit.json")
+    parser.add_argument("--d", type=int, nargs="+", default=[1])
+    parser.add_argument("--seeds", type=int, nargs="+", default=[1])
+    parser.add_argument("--decisions", type=int, default=1000)
+    args = parser.parse_args()
+    columns = ["d", "seed", "losses", "longest_run", "ct_low", "ct_high", "range_ends"]
+    columns += ["runs_%d" % length for length in range(8, 25, 2)]
+    print(" ".join("%11s" % name for name in columns))
+    with tempfile.TemporaryDirectory() as work:
+        for d in args.d:
+            for seed in args.seeds:
+                try:
+                    found = hold_case(args.fit_dir, Path(work) / ("d%d_s%d" % (d, seed)),
+                                      decisions=args.decisions, d=d, seed=seed)
+                except (SimError, fitting.FitError) as error:
+                    print("hold case failed: %s" % error, file=sys.stderr)
+                    return 1
+                found.update(d=d, seed=seed)
+                print(" ".join("%11d" % found[name] for name in columns), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,7 +8,6 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,42 +85,6 @@ def test_jitter_estimate_shot_term():
     ramp = fit.period(rec, codes) - 5e-9
     assert shot == pytest.approx(ramp * math.sqrt(1.602176634e-19 / 50e-15), rel=1e-9)
     assert total == pytest.approx(math.sqrt(shot ** 2 + 1.2e-9 ** 2 + 0.5e-9 ** 2), rel=1e-9)
-
-
-# ----------------------------------------------------------------------------
-# Effective currents
-# ----------------------------------------------------------------------------
-
-def test_linear_currents_constant_parts():
-    volts = np.linspace(0, 0.3, 31)
-    first, second = np.full(31, 1e-9), np.full(31, 3e-9)
-    harmonic, parts = fit.linear_currents(volts, first + second, {"a": first, "b": second}, 0.16)
-    assert harmonic == pytest.approx(4e-9, rel=1e-9)
-    assert parts["a"] == pytest.approx(1e-9, rel=1e-9)
-    assert parts["b"] == pytest.approx(3e-9, rel=1e-9)
-
-
-def test_linear_currents_weight_falling_part():
-    volts = np.linspace(0, 0.3, 301)
-    falling = 2e-9 * (1 - volts / 0.32)
-    flat = np.full(301, 2e-9)
-    harmonic, parts = fit.linear_currents(volts, falling + flat, {"f": falling, "c": flat}, 0.16)
-    assert parts["f"] + parts["c"] == pytest.approx(harmonic, rel=1e-9)
-    # the falling part counts for less than its mean over the ramp
-    assert parts["f"] < 2e-9 * (1 - 0.08 / 0.32)
-    assert parts["f"] > 1e-9
-
-
-def test_linear_currents_bad_inputs():
-    volts = np.linspace(0, 0.3, 31)
-    with pytest.raises(fit.FitError):
-        fit.linear_currents(volts, np.full(31, 1e-9), {}, 0.5)
-    with pytest.raises(fit.FitError):
-        fit.linear_currents(volts, np.full(31, -1e-9), {}, 0.16)
-    with pytest.raises(fit.FitError):
-        fit.linear_currents(volts, np.full(31, 1e-9), {"a": np.full(30, 1e-9)}, 0.16)
-    with pytest.raises(fit.FitError):
-        fit.linear_currents(volts, np.full(31, np.nan), {}, 0.16)
 
 
 # ----------------------------------------------------------------------------

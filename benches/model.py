@@ -1,0 +1,314 @@
+# ----------------------------------------------------------------------------
+# model.py  block fits at one corner, then the model with the logic
+# ----------------------------------------------------------------------------
+
+import datetime
+import json
+import resource
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit as fitting          # noqa: E402
+import ldo                     # noqa: E402
+import ldo_measure             # noqa: E402
+import models                  # noqa: E402
+import osc                     # noqa: E402
+import osc_measure             # noqa: E402
+import sim                     # noqa: E402
+import spice                   # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+LOCK_HZ        = 3.2e6
+T_REF          = 1 / 320e3
+VREG_STEP      = 0.02          # relative VREG change of the sensitivity runs
+VREG_DECK      = ROOT / "benches" / "model_vreg.sp"
+VREG_ENABLE    = 2.1e-9        # EN_OSC edge of model_vreg.sp
+VREG_CYCLES    = 4
+# Each reset kicks the rail network and the first cycles after EN_OSC run
+# short while the array nodes settle, so four are left out as in bench osc.
+VREG_SKIP      = 4
+HOLD_DECISIONS = 1000
+HOLD_D         = 1
+LOOP_TOP       = "model_loop_tb"
+LOOP_FIGURES   = ("relock_finer_cycles", "relock_coarse_cycles", "tracking_bw_khz")
+
+
+def cpu_seconds():
+    own = clock.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own + children.ru_utime + children.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Oscillator tuning
+# ----------------------------------------------------------------------------
+
+def tuning(bench):
+    """Lock codes, band charges, delay and unit currents at the corner.
+
+    Bench osc counts a code's charging current in coarse LSBs less the
+    reverse leakage of its deselected units, which is linear in the code:
+      units = cc (1 + rho_c) + cf f (1 + rho_f) + ct g (1 + rho_t)
+              - (8191 rho_c + 63 f rho_f + 32 g rho_t)
+    with f and g the fine and finer units in LSBs. Its fitted charge is in
+    LSB seconds, so Q = charge I_LSB.
+    """
+    units = bench.units
+    for key in ("i_lsb", "r_fine", "r_finer", "rho_coarse", "rho_fine", "rho_finer"):
+        value = units.get(key)
+        if not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise osc_measure.MeasureError("unit figure %s is missing or not finite: %r" % (key, value))
+    if units["i_lsb"] <= 0 or units["r_fine"] <= 1 or units["r_finer"] <= 1:
+        raise osc_measure.MeasureError("unit currents are not ordered coarse, fine, finer")
+    codes = osc.search_codes(bench.model, LOCK_HZ)
+    codes = {field: int(codes[field]) for field in ("band", "cc", "cf", "ct")}
+    lsb = units["i_lsb"]
+    fine = 1 / units["r_fine"]
+    finer = fine / units["r_finer"]
+    offset = -((2 ** osc.COARSE_BITS - 1) * units["rho_coarse"]
+               + (2 ** osc.FINE_BITS - 1) * fine * units["rho_fine"]
+               + osc.FINER_UNITS * finer * units["rho_finer"])
+
+    charges = [bench.fits[band][0] * lsb if band in bench.fits else None for band in (0, 1)]
+    band = codes["band"]
+    # Band charge not fitted by the search: the band capacitor at V_trip
+    band_charge = osc.BAND_CAP * bench.cscale * bench.v_trip
+    if charges[1 - band] is None:
+        charges[1 - band] = charges[band] + (band_charge if band == 0 else -band_charge)
+    return {
+        "codes": codes,
+        "q_band_c": charges,
+        "t_d_s": bench.fits[band][1],
+        "coarse_bit_a": [2 ** k * lsb * (1 + units["rho_coarse"]) for k in range(osc.COARSE_BITS)],
+        "fine_lsb_a": fine * lsb * (1 + units["rho_fine"]),
+        "finer_unit_a": finer * lsb * (1 + units["rho_finer"]),
+        "off_a": [offset * lsb, offset * lsb],
+    }
+
+
+def vreg_sensitivity(env, bench, codes):
+    """d ln f / d VREG at fixed codes, from two free runs on an ideal rail.
+
+    The runs of benches/model_vreg.sp put the rail VREG_STEP below and above
+    its nominal value and go two at a time. Each returns its frequency and
+    the extremes of X and VREG, which must stay within the rails.
+    """
+    vreg = spice.param("vref")
+    supply = spice.param("vdd")
+    deck = VREG_DECK.read_text()
+    if spice.TRANSIENT_OPTIONS not in deck.splitlines():
+        raise spice.SimulationError("model_vreg.sp does not use the shared transient options")
+    if "tran 1n $&tstop 0 %gn" % (spice.MAX_STEP * 1e9) not in deck:
+        raise spice.SimulationError("model_vreg.sp does not use the shared maximum step")
+    levels = [vreg * (1 - VREG_STEP), vreg * (1 + VREG_STEP)]
+    stop = VREG_ENABLE + (VREG_CYCLES + VREG_SKIP + 0.6) / (bench.model(codes) * 0.9)
+
+    def run(level):
+        folder = env["dir"] / ("vreg_%.4f" % level)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "model_corner.inc").write_text("\n".join([
+            "* corner header, cells and the dclo level", bench.header.rstrip(),
+            ".include %s" % env["netlist"], ".include %s" % (ROOT / "circuits" / "dclo.sp"), ""]))
+        (folder / "model_codes.inc").write_text(code_include(codes, supply))
+        (folder / "model_run.inc").write_text(
+            "* rail level and stop time\n.param vreg_level = %.6g\n.csparam tstop = %.9e\n"
+            % (level, stop))
+        spice.run(deck, folder, "model_vreg")
+        table = spice.read_table(folder / "model_vreg.txt", ["x", "rst", "vreg"])
+        rails = spice.check_rails(table, ["x", "rst", "vreg"], 0.0, level)
+        cycle = osc_measure.periods(table["time"], table["x"], 0.5 * bench.v_trip * level / vreg,
+                                    skip=VREG_SKIP)
+        return 1 / float(np.mean(cycle)), rails
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (low, low_rails), (high, high_rails) = list(pool.map(run, levels))
+    rails = {"x_vreg_low": low_rails["x"], "x_vreg_high": high_rails["x"]}
+    return (np.log(high) - np.log(low)) / (levels[1] - levels[0]), rails
+
+
+def code_include(codes, high):
+    """BAND and the code sources; the code inputs are active low."""
+    chosen = set(osc.chosen_bits(codes))
+    lines = ["* BAND, CC, CF and CT (code inputs active low)",
+             "Vband    band     0 %s" % (high if codes["band"] else "0")]
+    for name in osc.bit_names():
+        port = name[:2] + "b" + name[2:]
+        lines.append("V%-7s %-8s 0 %s" % (port, port, "0" if name in chosen else high))
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Regulator
+# ----------------------------------------------------------------------------
+
+def regulator(env):
+    """Line sensitivity and settling time after EN, with bench ldo's decks."""
+    supply = spice.param("vdd")
+    work = env["dir"]
+    ldo.write_includes(env)
+    ldo.run_deck(env, "ldo_dc.sp", "ldo_dc", transient=False)
+    sweeps = [spice.read_table(work / ("ldo_dc_%d.txt" % index), ["vreg", "ivdd", "iout"])
+              for index in range(3)]
+    line = ldo_measure.line_sensitivity(
+        *[ldo_measure.at_load(10.0 ** sweep["time"], sweep["vreg"], ldo.LOAD_NOMINAL)
+          for sweep in sweeps], supply)
+
+    # Only the first 2 us of the start-up: settle_us fails when VREG is not
+    # within 1 % by their end, and every corner settles well inside them.
+    ldo.run_deck(env, "ldo_enable_start.sp", "ldo_enable_start",
+                 {"load": ldo.LOAD_LOW, "enable_at": ldo.ENABLE_AT})
+    first = spice.read_table(work / "ldo_enable_start.txt", ["vreg", "en", "gate"])
+    rails = spice.check_rails(first, ["vreg"], 0.0, supply)
+    start = ldo_measure.crossing(first["time"], first["en"], supply / 2, "EN")
+    load = 10.0 ** sweeps[1]["time"]
+    final = ldo_measure.at_load(load, sweeps[1]["vreg"], ldo.LOAD_LOW)
+    settle = ldo_measure.settle_us(first["time"], first["vreg"], start, final) * 1e-6
+    return {"line_sensitivity": line, "settle_s": settle, "rails": rails}
+
+
+# ----------------------------------------------------------------------------
+# Trial bias
+# ----------------------------------------------------------------------------
+
+def trial_bias(env, codes):
+    """Trial bias of the corner from bench trial, or None while it is not there."""
+    if not (ROOT / "benches" / "trial.py").exists():
+        return None
+    import supply  # noqa: E402
+    import trial   # noqa: E402
+    folder = env["dir"] / "trial"
+    header = supply.write_header(env, folder)
+    result = trial.trial_bias(env, header, codes, folder / "run")
+    # A group's relative slowing: finer units times the margin of one unit
+    result["trial_bias"] = result["bias_finer_signed"] * result["finer_step_ps"] * 1e-12 / T_REF
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def measure_corner(env):
+    bench = osc.Bench(env)
+    tune = tuning(bench)
+    runs = list(bench.runs)
+    if not runs:
+        raise osc_measure.MeasureError("the code search ran no transient")
+    reset_width = min(run["reset_width"] for run in runs)
+    sensitivity, vreg_rails = vreg_sensitivity(env, bench, dict(tune["codes"]))
+    rail = regulator(env)
+    bias = trial_bias(env, tune["codes"])
+
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    measured = {
+        "corner": env["corner"],
+        "run": "bench model at corner %s (signoff sim), %s" % (env["corner"], stamp),
+        "vdd_v": spice.param("vdd"),
+        "vreg_v": spice.param("vref"),
+        "q_band_c": tune["q_band_c"],
+        "t_d_s": tune["t_d_s"],
+        "reset_width_s": reset_width,
+        "v_trip_v": bench.v_trip,
+        "coarse_bit_a": tune["coarse_bit_a"],
+        "fine_lsb_a": tune["fine_lsb_a"],
+        "finer_unit_a": tune["finer_unit_a"],
+        "off_a": tune["off_a"],
+        "vreg_sens_per_v": sensitivity,
+        "line_sensitivity": rail["line_sensitivity"],
+        "settle_s": rail["settle_s"],
+        "trial_bias": None if bias is None else bias["trial_bias"],
+        "lock_codes": tune["codes"],
+    }
+    extremes = {}
+    for run in runs:
+        for node, (low, high) in run.get("rails", {}).items():
+            old = extremes.get(node, (low, high))
+            extremes[node] = (min(old[0], low), max(old[1], high))
+    extremes["vreg_enable"] = rail["rails"]["vreg"]
+    extremes.update(vreg_rails)
+    return measured, bias, extremes, bench
+
+
+def print_fit(fit, bias, extremes):
+    codes = fit["lock_codes"]
+    values = [
+        ("q_band0_fc", fit["q_band_c"][0] * 1e15),
+        ("q_band1_fc", fit["q_band_c"][1] * 1e15),
+        ("t_d_ns", fit["t_d_s"] * 1e9),
+        ("reset_width_ns", fit["reset_width_s"] * 1e9),
+        ("v_trip_v", fit["v_trip_v"]),
+        ("i_coarse_lsb_na", fit["coarse_bit_a"][0] * 1e9),
+        ("i_coarse_top_na", fit["coarse_bit_a"][-1] * 1e9),
+        ("i_fine_pa", fit["fine_lsb_a"] * 1e12),
+        ("i_finer_pa", fit["finer_unit_a"] * 1e12),
+        ("i_off0_pa", fit["off_a"][0] * 1e12),
+        ("i_off1_pa", fit["off_a"][1] * 1e12),
+        ("vreg_sens_per_v", fit["vreg_sens_per_v"]),
+        ("line_sensitivity", fit["line_sensitivity"]),
+        ("settle_us", fit["settle_s"] * 1e6),
+        ("jitter_ns", fit["jitter_s"] * 1e9),
+        ("shot_jitter_ns", fit["shot_jitter_s"] * 1e9),
+        ("finer_step_ppm", fit["finer_step"] * 1e6),
+        ("lock_band", codes["band"]),
+        ("lock_cc", codes["cc"]),
+        ("lock_cf", codes["cf"]),
+        ("lock_ct", codes["ct"]),
+        ("flip_ct", fit["flip_ct"] if fit["flip_ct"] is not None else float("nan")),
+        ("trial_bias_ppm", fit["trial_bias_used"] * 1e6),
+    ]
+    if bias is not None:
+        values.append(("trial_bias_finer", bias["bias_finer_signed"]))
+    for node, (low, high) in sorted(extremes.items()):
+        values += [("%s_min_v" % node, low), ("%s_max_v" % node, high)]
+    for name, value in values:
+        print("%s = %.6g" % (name, value))
+    if bias is None:
+        print("# trial bias: open, benches/trial.py is not there, so TRIAL_BIAS = 0")
+
+
+def main():
+    env = spice.environment()
+    measured, bias, extremes, _ = measure_corner(env)
+    fit_dir = env["dir"] / "fit"
+    (fit_dir).mkdir(parents=True, exist_ok=True)
+    (fit_dir / "measured.json").write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
+    fit = fitting.write(measured, fit_dir, script="model/fit.py")
+    print_fit(fit, bias, extremes)
+
+    hold = sim.hold_case(fit_dir, env["dir"] / "hold", decisions=HOLD_DECISIONS, d=HOLD_D)
+    for name in ("losses", "longest_run", "ct_low", "ct_high", "range_ends"):
+        print("hold_%s = %d" % (name, hold[name]))
+
+    if not sim.LOOP_TB.exists():
+        print("cpu_s = %.1f" % cpu_seconds())
+        raise sim.SimError("%s is not there, so the relock and tracking figures cannot be made"
+                           % sim.LOOP_TB.relative_to(ROOT))
+    sources = sim.MODEL + sorted((ROOT / "rtl").glob("*.sv")) + [sim.LOOP_TB]
+    text = sim.compile_and_run(sources, LOOP_TOP, fit_dir, env["dir"] / "loop")
+    found = sim.figures(text)
+    missing = [name for name in LOOP_FIGURES if name not in found]
+    if missing:
+        raise sim.SimError("%s printed no %s" % (LOOP_TOP, ", ".join(missing)))
+    for name in LOOP_FIGURES:
+        print("%s = %.6g" % (name, found[name]))
+    print("cpu_s = %.1f" % cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, osc_measure.MeasureError, models.ModelError,
+            ldo_measure.MeasureError, fitting.FitError, sim.SimError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
