@@ -26,7 +26,10 @@ N_DIVIDE   = supply.N_DIVIDE
 T_REF      = supply.T_REF
 T_START    = supply.T_START
 T_LOGIC    = 20e-9         # logic outputs move this long after a REF edge
-CT_STEP    = 4             # code step of the second trial
+# Code step of the second trial. At ss one finer unit moves the Nth trip by
+# a few ps, so half the finer range is stepped to keep the step well above
+# the run's numerical noise.
+CT_STEP    = 16
 FIT_SPAN   = 60e-9         # ramp of X fitted when REF comes before the trip
 STOP_AFTER = 20e-9         # run ends this long after the last judging edge
 

@@ -122,6 +122,6 @@ def test_bias_refuses_a_step_of_the_wrong_sign_or_garbled_margins():
 
 
 def test_stepped_code_stays_in_range():
-    assert trial.stepped_code(16) == 20
-    assert trial.stepped_code(28) == 32
-    assert trial.stepped_code(30) == 26
+    assert trial.stepped_code(16) == 32
+    assert trial.stepped_code(0) == 16
+    assert trial.stepped_code(20) == 4

@@ -14,3 +14,19 @@ through 5 kOhm and 0.5 fF, which adds 56 nodes with time constants of a few ps.
 Static code inputs, BAND and N are now driven straight from their levels, as in
 the lock run, and only inputs that change during a run (REF, the mode inputs
 and the finer units that the trial bench steps) keep a source impedance.
+
+At ss (circuits with every device at l=21n, CC=5368, CF=3, CT=16, about
+3.8 MHz) the free-running probe of the code search stopped at the second trip
+after the start (1.524 us, "trouble with node vrefin") at both 0.8 and 0.6 ns,
+at the same time to 0.1 ns, so a smaller step does not help there. The same
+deck run by hand to 1.7 us gave the results below.
+
+| Options (method=trap reltol=1e-4 xtrtol=7 in each) | Result |
+|---|---|
+| chgtol=1e-18 rshunt=1e15 (spice.TRANSIENT_OPTIONS) | stopped at 1.524 us |
+| the same with itl4=100 | stopped at 1.524 us |
+| chgtol=1e-18, no shunt | stopped at 1.264 us (first trip) |
+| chgtol=1e-19, no shunt (the lock deck's own setting) | ran to 1.7 us |
+
+So chgtol, not the shunt, decides this stop. Not fixed: the benches keep the
+shared settings, so both fail at ss until spice.TRANSIENT_OPTIONS changes.
