@@ -1,0 +1,16 @@
+# level_up static deck finds no operating point with 4-stack pull-ups
+
+The first l=21n level_up replaced each l=168n rvt pull-up by a 4-stack of 1-fin sram devices, which
+matches its current at every corner (4.1 uA against 4.6 uA at ss). `signoff sim signoff/daplo.toml
+blocks --corner tt` then ran every transient deck without error (divider, trial, bbpd, interface)
+and stopped in the static deck, whose operating point on the kit's cards failed in gmin stepping,
+source stepping and the transient ramp, with every node at nan.
+
+The same static deck was run by hand with other pull-ups. A 3-stack or 4-stack of sram failed the
+same way, and a 4-stack of rvt converged on a false point (negative supply current). `rshunt=1e15`,
+`.nodeset` of every latch and stack node, and the igcmod = 0 card did not give a valid point either.
+A 2-stack of sram or rvt converged at once, with 0.074 nA of static current against 0.075 nA for the
+old l=168n pull-ups.
+
+The pull-ups are now 2-stacks of sram (8.4 uA at ss against 19 uA for the three-fin pull-down). In the
+interface deck at ss run by hand, A to Y took 0.14 ns against 0.17 ns for the 4-stack.
