@@ -16,109 +16,41 @@ import spice  # noqa: E402
 LOAD_LOW     = 10e-9
 LOAD_HIGH    = 100e-6
 LOAD_NOMINAL = 200e-9
-FINE_STEP    = 20e-12
 STEP_AT      = 50e-9
-STEP_STOP    = 1.5e-6
 ENABLE_AT    = 50e-9
-ENABLE_FINE  = 2e-6
-ENABLE_STOP  = 400e-6
+
+DECKS = Path(__file__).resolve().parent
 
 
 # ----------------------------------------------------------------------------
-# Deck parts
+# Runs
 # ----------------------------------------------------------------------------
-# The sink follows a current set by SET (in A) times 10^LOG, and fades out
-# below about 0.15 V as a transistor sink would, so a collapsing rail is not
-# driven negative. Rconst is 1 nA of static leakage of the VREG domain.
-# VREFIN carries the wire load of its route from the reference.
+# Each deck is a plain file beside this script. The run folder gets the
+# corner (ldo_corner.inc), the shared transient options (ldo_transient.inc)
+# and the parameters of one run (ldo_run.inc), which is rewritten before
+# every run.
 
-def common(env, enable_source):
-    return """
-.include {header}
-.include {netlist}
-
-Vsupply VDD 0 {{vdd}}
-Vreference REFSRC 0 {{vref}}
-Rreference REFSRC VREFIN 50k
-Cw_vrefin VREFIN 0 {{cwire*cscale}}
-{enable_source}
-Renable ENSRC EN 1k
-Xldo VDD 0 VREFIN EN VREG ldo
-Vout VREG LOAD 0
-Rconst LOAD 0 450meg
-Csink LOAD 0 {{50f*cscale}}
-Bsink LOAD 0 I = v(SET) * pwr(10, v(LOG)) * (1 - exp(-max(v(LOAD), 0) / 0.05))
-""".format(header=env["header"], netlist=env["netlist"], enable_source=enable_source)
+def write_includes(env):
+    work = env["dir"]
+    (work / "ldo_corner.inc").write_text(
+        "* corner of the ldo runs\n.include %s\n.include %s\n" % (env["header"], env["netlist"]))
+    (work / "ldo_transient.inc").write_text(
+        "* shared transient settings\n%s\n" % spice.TRANSIENT_OPTIONS)
 
 
-# EN moves with the rail in the line steps, as the logic that drives it runs
-# on VDD.
-
-def dc_deck(env, supply):
-    lines = ["* ldo DC load sweep at three supplies",
-             common(env, "Venable ENSRC 0 {vdd}"),
-             "Vset SET 0 1",
-             "Vlog LOG 0 -8",
-             ".control"]
-    for index, scale in enumerate((0.95, 1.0, 1.05)):
-        lines += ["alter vsupply dc = %.6g" % (supply * scale),
-                  "alter venable dc = %.6g" % (supply * scale),
-                  "dc vlog -8 -4 0.05",
-                  "let ivdd = 0 - i(vsupply)",
-                  "let iout = i(vout)",
-                  "wrdata ldo_dc_%d.txt v(vreg) ivdd iout" % index]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def step_deck(env, first, second, name):
-    pwl = "PWL(0 %.9g %.9g %.9g %.9g %.9g)" % (first, STEP_AT, first, STEP_AT + 10e-9, second)
-    return "\n".join([
-        "* ldo load step from %g A to %g A" % (first, second),
-        common(env, "Venable ENSRC 0 {vdd}"),
-        "Vset SET 0 " + pwl,
-        "Vlog LOG 0 0",
-        spice.TRANSIENT_OPTIONS,
-        ".control",
-        "tran %.9g %.9g 0 %.9g" % (FINE_STEP, STEP_STOP, FINE_STEP),
-        "wrdata %s.txt v(vreg) v(xldo.gate)" % name,
-        ".endc", ".end", ""])
-
-
-# Start-up runs in two parts. The regenerative tail bias pulls the pass gate
-# down in about 1 ns, which trap only follows with picosecond steps, so the
-# first part uses them and hands its final node voltages to a coarse second
-# part as .ic.
-
-def enable_start_deck(env, supply):
-    pwl = "PWL(0 0 %.9g 0 %.9g %.6g)" % (ENABLE_AT, ENABLE_AT + 1e-9, supply)
-    return "\n".join([
-        "* ldo enable, first microseconds",
-        common(env, "Venable ENSRC 0 " + pwl),
-        "Vset SET 0 %.9g" % LOAD_LOW,
-        "Vlog LOG 0 0",
-        spice.TRANSIENT_OPTIONS,
-        ".control",
-        "tran %.9g %.9g 0 %.9g" % (FINE_STEP, ENABLE_FINE, FINE_STEP),
-        "wrdata ldo_enable_start.txt v(vreg) v(en) v(xldo.gate)",
-        "set filetype=ascii",
-        "write ldo_enable_start.raw",
-        ".endc", ".end", ""])
-
-
-def enable_rest_deck(env, initial):
-    conditions = " ".join("v(%s)=%.9g" % item for item in sorted(initial.items()))
-    return "\n".join([
-        "* ldo enable, settling tail",
-        common(env, "Venable ENSRC 0 {vdd}"),
-        "Vset SET 0 %.9g" % LOAD_LOW,
-        "Vlog LOG 0 0",
-        ".ic " + conditions,
-        spice.TRANSIENT_OPTIONS,
-        ".control",
-        "tran 10n %.9g 0 %.9g" % (ENABLE_STOP - ENABLE_FINE, spice.MAX_STEP),
-        "wrdata ldo_enable_rest.txt v(vreg) v(en) v(xldo.gate)",
-        ".endc", ".end", ""])
+def run_deck(env, deck, name, parameters=None, initial=None, transient=True):
+    lines = ["* parameters of %s" % name]
+    for key, value in sorted((parameters or {}).items()):
+        lines.append(".param %s = %.9g" % (key, value))
+    if initial:
+        lines.append(".ic " + " ".join("v(%s)=%.9g" % item for item in sorted(initial.items())))
+    (env["dir"] / "ldo_run.inc").write_text("\n".join(lines) + "\n")
+    text = (DECKS / deck).read_text()
+    if transient and ".include ldo_transient.inc" not in text:
+        raise spice.SimulationError("%s does not include the shared transient options" % deck)
+    if transient and measure.tran_max_step(text) > spice.MAX_STEP:
+        raise spice.SimulationError("%s: maximum step above %g s" % (deck, spice.MAX_STEP))
+    return spice.run(text, env["dir"], name)
 
 
 # ----------------------------------------------------------------------------
@@ -137,7 +69,8 @@ def main():
     target = spice.param("vref")
     work = env["dir"]
 
-    spice.run(dc_deck(env, supply), work, "ldo_dc")
+    write_includes(env)
+    run_deck(env, "ldo_dc.sp", "ldo_dc", transient=False)
     sweeps = [spice.read_table(work / ("ldo_dc_%d.txt" % index), ["vreg", "ivdd", "iout"])
               for index in range(3)]
     low, nominal, high = sweeps
@@ -156,17 +89,19 @@ def main():
     droops = []
     for first, second, name in ((LOAD_LOW, LOAD_HIGH, "ldo_step_up"),
                                 (LOAD_HIGH, LOAD_LOW, "ldo_step_down")):
-        spice.run(step_deck(env, first, second, name), work, name)
-        step = spice.read_table(work / (name + ".txt"), ["vreg", "gate"])
+        run_deck(env, "ldo_step.sp", name,
+                 {"load_first": first, "load_second": second, "step_at": STEP_AT})
+        step = spice.read_table(work / "ldo_step.txt", ["vreg", "gate"])
         check_rails(step, name, supply)
         droops.append(measure.droop_mv(step["time"], step["vreg"], STEP_AT))
     figures["droop_mv"] = max(droops)
 
-    spice.run(enable_start_deck(env, supply), work, "ldo_enable_start")
+    run_deck(env, "ldo_enable_start.sp", "ldo_enable_start",
+             {"load": LOAD_LOW, "enable_at": ENABLE_AT})
     first = spice.read_table(work / "ldo_enable_start.txt", ["vreg", "en", "gate"])
     check_rails(first, "ldo_enable_start", supply)
     initial = measure.final_voltages((work / "ldo_enable_start.raw").read_text())
-    spice.run(enable_rest_deck(env, initial), work, "ldo_enable_rest")
+    run_deck(env, "ldo_enable_rest.sp", "ldo_enable_rest", {"load": LOAD_LOW}, initial)
     rest = spice.read_table(work / "ldo_enable_rest.txt", ["vreg", "en", "gate"])
     check_rails(rest, "ldo_enable_rest", supply)
     time = np.concatenate([first["time"], rest["time"][1:] + first["time"][-1]])

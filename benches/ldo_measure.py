@@ -2,6 +2,8 @@
 # ldo_measure.py  figures of the regulator bench
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 
@@ -169,3 +171,32 @@ def final_voltages(raw):
     if not voltages:
         raise MeasureError("raw file: no node voltages")
     return voltages
+
+
+# ----------------------------------------------------------------------------
+# Deck checks
+# ----------------------------------------------------------------------------
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def tran_max_step(deck):
+    """Largest maximum step over the tran commands of a deck, in s.
+
+    A tran command without a maximum step fails, because ngspice would then
+    choose one itself.
+    """
+    steps = []
+    for line in deck.splitlines():
+        fields = line.split()
+        if not fields or fields[0].lower() not in ("tran", ".tran"):
+            continue
+        if len(fields) < 5:
+            raise MeasureError("tran without a maximum step: %r" % line.strip())
+        match = re.match(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", fields[4].lower())
+        if not match:
+            raise MeasureError("maximum step not understood: %r" % line.strip())
+        steps.append(float(match.group(1)) * SUFFIX.get(match.group(2), 1.0))
+    if not steps:
+        raise MeasureError("the deck has no tran command")
+    return max(steps)

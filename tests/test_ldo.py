@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import ldo_measure as lm  # noqa: E402
+import spice  # noqa: E402
 
 
 # DC figures
@@ -165,3 +166,24 @@ def test_final_voltages_truncated_or_empty_raises():
         lm.final_voltages(RAW.rsplit("\n", 2)[0])
     with pytest.raises(lm.MeasureError):
         lm.final_voltages("")
+
+
+# Deck checks
+
+def test_tran_max_step_known_decks():
+    deck = "* deck\n.control\ntran 20p 1.5u 0 20p\ntran 10n 398u 0 1n\n.endc\n"
+    assert lm.tran_max_step(deck) == pytest.approx(1e-9)
+    assert lm.tran_max_step(".tran 10p 1u 0 2e-9\n") == pytest.approx(2e-9)
+    assert lm.tran_max_step("tran 10n 398u 0 1n\ntran 20p 1.5u 0 20p\n") == pytest.approx(1e-9)
+
+
+def test_tran_max_step_missing_or_garbled_fails():
+    for deck in ["* no analysis\n", "tran 10n 398u\n", "tran 10n 398u 0 fast\n"]:
+        with pytest.raises(lm.MeasureError):
+            lm.tran_max_step(deck)
+
+
+def test_plain_decks_keep_the_shared_step():
+    decks = Path(__file__).resolve().parents[1] / "benches"
+    for name in ["ldo_step.sp", "ldo_enable_start.sp", "ldo_enable_rest.sp"]:
+        assert lm.tran_max_step((decks / name).read_text()) <= spice.MAX_STEP
