@@ -76,6 +76,11 @@ SETTLE_CYCLES  = 4
 SETTLED_PPM    = 500
 MEASURE_LEVEL  = 0.5            # of V_trip, on the rising ramp of X
 PARALLEL_RUNS  = 2
+# OSDI devices carry no convergence test of their own, and a run can stop on
+# "timestep too small" after a false root. Such a run is repeated once at
+# half the maximum step, which moves every time point. The rail check still
+# applies to the repeated run.
+RETRY_STEP     = 0.5e-9
 
 # Model and search
 GUESS_CX       = 330e-15
@@ -147,8 +152,11 @@ def code_include(codes, high):
     return "\n".join(lines) + "\n"
 
 
-def stop_include(stop):
-    return "* stop time\n.csparam tstop = %.9e\n" % stop
+def stop_include(stop, max_step):
+    if not 0 < max_step <= spice.MAX_STEP:
+        raise spice.SimulationError("maximum step %g s is outside 0 to %g s" % (max_step, spice.MAX_STEP))
+    return "* stop time and maximum step\n.csparam tstop = %.9e\n.csparam tmax  = %.3e\n" % (
+        stop, max_step)
 
 
 def deck_text():
@@ -156,8 +164,8 @@ def deck_text():
     text = DECK.read_text()
     if spice.TRANSIENT_OPTIONS not in text.splitlines():
         raise spice.SimulationError("osc_tran.sp does not use the shared transient options")
-    if "tran 1n $&tstop 0 %gn" % (spice.MAX_STEP * 1e9) not in text:
-        raise spice.SimulationError("osc_tran.sp does not use the shared maximum step")
+    if "tran 1n $&tstop 0 $&tmax" not in text:
+        raise spice.SimulationError("osc_tran.sp does not take its maximum step from tmax")
     return text
 
 
@@ -321,8 +329,17 @@ class Bench:
                                                               self.env["root"]))
         (folder / "osc_rail.inc").write_text(rail_include(regulated))
         (folder / "osc_codes.inc").write_text(code_include(codes, self.supply))
-        (folder / "osc_stop.inc").write_text(stop_include(stop))
-        spice.run(deck_text(), folder, "osc_tran")
+        max_step = spice.MAX_STEP
+        (folder / "osc_stop.inc").write_text(stop_include(stop, max_step))
+        try:
+            spice.run(deck_text(), folder, "osc_tran")
+        except spice.SimulationError:
+            log = (folder / "osc_tran.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log:
+                raise
+            max_step = RETRY_STEP
+            (folder / "osc_stop.inc").write_text(stop_include(stop, max_step))
+            spice.run(deck_text(), folder, "osc_tran_retry")
 
         table = spice.read_table(folder / "osc.txt", ["x", "rst", "vreg"])
         rails = spice.check_rails(table, ["x", "rst"], 0.0, self.vreg)
@@ -339,6 +356,7 @@ class Bench:
                 "cycles": float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle)),
                 "reset_width": float(np.min(widths)), "residual": float(np.max(residuals)),
                 "steps": int(table["time"].size), "rails": rails, "regulated": regulated,
+                "max_step": max_step,
                 "vreg_dip": measure.reset_dip(table["time"], table["vreg"], table["rst"],
                                               self.vreg / 2, skip=SETTLE_CYCLES)}
 
@@ -555,7 +573,7 @@ def write_tuning(bench, path):
 def write_runs(bench, path):
     columns = ["band", "cc", "cf", "ct", "f_hz", "model_hz", "spread_ppm", "cycles",
                "rail", "cpu_s", "reset_width_ns", "residual_mv", "steps", "x_min_v",
-               "x_max_v", "vreg_min_v", "vreg_max_v", "vreg_dip_mv", "vreg_rise_mv"]
+               "x_max_v", "vreg_min_v", "vreg_max_v", "vreg_dip_mv", "vreg_rise_mv", "max_step_ns"]
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
         out.writerow(columns)
@@ -568,7 +586,8 @@ def write_runs(bench, path):
                           "%.3f" % (run["reset_width"] * 1e9), "%.4f" % (run["residual"] * 1e3),
                           run["steps"], "%.4f" % run["rails"]["x"][0], "%.4f" % run["rails"]["x"][1],
                           "%.4f" % run["rails"]["vreg"][0], "%.4f" % run["rails"]["vreg"][1],
-                          "%.3f" % (run["vreg_dip"][0] * 1e3), "%.3f" % (run["vreg_dip"][1] * 1e3)])
+                          "%.3f" % (run["vreg_dip"][0] * 1e3), "%.3f" % (run["vreg_dip"][1] * 1e3),
+                          "%g" % (run["max_step"] * 1e9)])
 
 
 def main():

@@ -9,7 +9,7 @@
 *   osc_rail.inc     regulator from VDD with VREFIN through 50 kOhm, or an
 *                    ideal 0.45 V rail for the comparison run
 *   osc_codes.inc    BAND, CC, CF and CT sources (code inputs active low)
-*   osc_stop.inc     stop time (tstop)
+*   osc_stop.inc     stop time (tstop) and maximum step (tmax)
 
 .include osc_corner.inc
 
@@ -55,7 +55,7 @@ Xdut vreg 0 ccb0 ccb1 ccb2 ccb3 ccb4 ccb5 ccb6 ccb7 ccb8 ccb9 ccb10 ccb11 ccb12
 * 10 us in 10 ns steps, which settles the regulator and the stack nodes.
 optran 0 0 0 10n 10u 0
 save v(x) v(xdut.xpulse.rst) v(vreg)
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 $&tmax
 wrdata osc.txt v(x) v(xdut.xpulse.rst) v(vreg)
 .endc
 

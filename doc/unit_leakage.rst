@@ -153,7 +153,7 @@ the reset device and the wiring make up the rest (estimate). Two further
 rules bound K at every corner:
 
 1. The deselected coarse units must not draw more than 10 % of the charging
-   current at the trip point, so (8191 - K) |rho| <= 0.1 K, with rho the
+   current at the trip point, so (8191 - K) abs(rho) <= 0.1 K, with rho the
    measured reverse/forward ratio. The magnitude is used because gate leakage
    into X is an offset of either sign that no code controls.
 2. The code for 3.84 MHz at ss must fit the coarse array, K <= 8191.
@@ -212,3 +212,84 @@ capacitor is 500 fF*cscale (400 fF at ff), which raises C_X about 2.3 times
 at ff and the 2.56 MHz code from about 24 to about 55. One finer step there
 is then about 1 / (55 x 18.3), or 0.10 %, against 0.15 %. The 200 fF of the
 first cut raised that code only to about 36, at the limit of condition 3.
+
+9. As built
+-----------
+
+Bench ``osc`` measured the rebuilt array on its regulator, on the schematic
+with the igcmod = 0 copies of the kit cards (section 10), with
+``signoff sim signoff/daplo.toml osc --corner tt`` and likewise at ss and ff.
+The fine and finer ratios come from the unit stacks solved in DC at the
+corner, at the trip voltage of the unit deck nearest V_trip (0.15 V), so
+they differ slightly from section 5, which used the kit cards at 0.18 V.
+Every other figure in the table below comes from the period model fitted to
+transient runs on the regulator, and every found code was run as a
+transient. The rows' figures are the worst of the 2.56, 3.2 and 3.84 MHz
+codes.
+
+=========================  ============  ======  ============
+Figure                     tt            ss      ff
+=========================  ============  ======  ============
+V_trip (V)                 0.1623        --      0.1622
+r_fine                     4.592         --      3.083
+r_finer                    6.120         --      6.004
+Charge to trip, band 0     47.2 fC       --      45.2 fC
+Charge to trip, band 1     not used      --      82.4 fC
+t_d (ns), band in use      7.10          --      4.36
+BAND                       0             --      1
+2.56 MHz (CC, CF, CT)      257, 32, 21   --      28, 32, 17
+3.2 MHz (CC, CF, CT)       324, 36, 16   --      37, 34, 22
+3.84 MHz (CC, CF, CT)      393, 32, 22   --      47, 34, 20
+reach_error_pct            0.0176        --      0.0480
+reach_n9_n11_error_pct     0.0166        --      0.0237
+fine_overlap_bits          3.78          --      4.35
+finer_overlap_bits         2.39          --      2.41
+finer_step_pct             0.0132        --      0.1412
+carry_overlap_bits         3.78 (34)     --      4.34 (4)
+f_top_mhz (model)          51.4          --      70.6
+Transient runs             8             --      12
+CPU time                   782 s         --      1005 s
+=========================  ============  ======  ============
+
+The finer step at ff (0.141 % against 0.15 %) has less margin than section 8
+intended, because the reset leaves about 30 mV on X while the band capacitor
+is switched in, and the capacitor then adds only about 57 % of its value
+(failure note osc-band-reset-residual).
+
+Every transient's extremes of X and VREG are checked against the rails. Over
+all runs at tt X stayed within -0.1 to 163.3 mV and VREG within 445.8 to
+450.0 mV, at ff within -0.2 to 162.5 mV and 445.9 to 453.4 mV.
+
+10. Model cards and the regulator
+---------------------------------
+
+The oscillator runs of bench osc use copies of the kit cards with gate
+tunnelling off. On the kit's own cards a free run at tt stopped at 1.56 us
+with "timestep too small" at VREFIN (failure note osc-kit-cards-timestep).
+The bench therefore solves the three unit stacks on both cards in DC and
+prints the offset of the 3.2 MHz code between them (card_offset_finer). The
+kit cards charge X faster by the amounts below, which the codes of the kit
+cards would sit lower by.
+
+======  ====================  ==================
+Corner  Offset (finer units)  Offset (frequency)
+======  ====================  ==================
+tt      23.8                  0.26 %
+ff      2.4                   0.27 %
+======  ====================  ==================
+
+On the regulator the oscillator runs faster than on an ideal 0.45 V rail at
+the same code, because the reset dumps the charge of X out of VREG and X
+rises with VREG as the regulator restores it (failure note
+loop-rail-frequency-offset). The table below gives the measurement at the
+3.2 MHz code.
+
+======  ===============  ==========================  =================
+Corner  VREG dip (mV)    VREG rise over ramp (mV)    Faster by
+======  ===============  ==========================  =================
+tt      2.57             2.51                        1.63 %
+ff      2.45             2.44                        0.64 %
+======  ===============  ==========================  =================
+
+At ff the band capacitor on X takes a larger share of the dump to ground, so
+the offset is smaller.

@@ -485,7 +485,10 @@ def test_transient_deck_uses_the_shared_settings():
     import spice
     text = osc.deck_text()
     assert spice.TRANSIENT_OPTIONS in text.splitlines()
-    assert "tran 1n $&tstop 0 1n" in text
+    assert "tran 1n $&tstop 0 $&tmax" in text
+    assert "tmax  = 1.000e-09" in osc.stop_include(1e-6, spice.MAX_STEP)
+    with pytest.raises(spice.SimulationError):
+        osc.stop_include(1e-6, 2e-9)
 
 
 def test_reach_all_matches_reach_for_each_target():
