@@ -52,12 +52,9 @@ STOP_AFTER   = 50e-9     # run past the last REF edge
 PHASE_EDGES  = 1
 
 # Flip code search: two injected REF cycles at a fixed code
-PROBE_CODES  = (8, 16, 24)
-PROBE_RANGE  = (6, 26)   # flip codes that leave room for the offset
-PROBE_TRIES  = 3
-CONFIRM_TRIES = 3
+FINER_UNITS  = 32
+PROBE_TRIES  = 3         # CF moves
 PARALLEL     = 2
-FINER_PER_FINE = 7       # finer units a fine LSB, the tracker's R default
 # With the kit's cards (gate tunnelling on) a flip-code run stopped on
 # "timestep too small" at a comparator trip, so the runs use the copy with
 # igcmod = 0 (see doc/failures/loop-kit-cards-timestep.md).
@@ -253,70 +250,45 @@ def probes(setup, codes, cts):
 def flip_search(setup, codes, log):
     """CT where the injected loop's decision flips, to one finer step.
 
-    Probes at three CT codes give the Nth trip's margin against REFL, whose
-    slope converts margins into finer units, and the phase detector's
-    answer, which places its threshold. A flip outside the probed range
-    moves CF (FINER_PER_FINE units an LSB), or repeats the code search when
-    CF would leave its range. Adjacent codes around the estimate then
-    confirm it. Returns the codes with ct set to the highest CT judged late.
+    The phase detector's answer is monotonic in CT, so the flip is bracketed
+    by rounds of probes spread evenly over the open interval (one ngspice
+    each, run together). A flip below CT = 0 or above 32 moves CF by one LSB
+    and starts again. The margins against REFL give the margin per finer
+    unit, which is printed. Returns the codes with ct set to the highest CT
+    judged late, the fitted zero-margin code and the slope.
     """
-    goal = N_DIVIDE * F_REF
-    bench = None
+    if codes is None:
+        codes = reach(Bench(setup["env"]), N_DIVIDE * F_REF)
     for attempt in range(PROBE_TRIES):
-        if codes is None:
-            bench = bench or Bench(setup["env"])
-            codes = reach(bench, goal)
-        found = probes(setup, codes, PROBE_CODES)
-        for p in found:
-            log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s%s"
-                       % (codes["cc"], codes["cf"], p["ct"], p["margin"] * 1e9,
-                          "early" if p["early"] else "late", retry_note(p)))
-        margins = [p["margin"] for p in found]
-        zero, slope = lm.flip_code(PROBE_CODES, margins)
-        threshold, bracketed = lm.decision_threshold(margins, [p["early"] for p in found])
-        crossing = zero + threshold / slope
-        if not bracketed:
-            # beyond the probes: assume the flip one probe spacing further out
-            spacing = PROBE_CODES[1] - PROBE_CODES[0]
-            crossing += -spacing if found[0]["early"] else spacing
-        if bracketed and PROBE_RANGE[0] <= crossing <= PROBE_RANGE[1]:
+        low, high = -1, FINER_UNITS + 1      # low judged late, high early
+        while high - low > 1:
+            count = min(setup["parallel"], high - low - 1)
+            picks = sorted({int(round(low + (high - low) * (k + 1) / (count + 1)))
+                            for k in range(count)} - {low, high})
+            for p in probes(setup, codes, picks):
+                log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s%s"
+                           % (codes["cc"], codes["cf"], p["ct"], p["margin"] * 1e9,
+                              "early" if p["early"] else "late", retry_note(p)))
+                if p["early"]:
+                    high = min(high, p["ct"])
+                else:
+                    low = max(low, p["ct"])
+            if low >= high:
+                raise lm.MeasureError("the phase detector's answers are not monotonic in CT")
+        if 0 <= low < FINER_UNITS:
+            known = [p for key, p in setup["probes"].items()
+                     if key[:3] == (codes["band"], codes["cc"], codes["cf"])]
+            if len(known) >= 2:
+                zero, slope = lm.flip_code([p["ct"] for p in known], [p["margin"] for p in known])
+            else:
+                zero, slope = float("nan"), float("nan")
+            return dict(codes, ct=low), zero, slope
+        shift = -1 if low < 0 else 1
+        if not 0 <= codes["cf"] + shift < 2 ** 6:
             break
-        if attempt == PROBE_TRIES - 1:
-            raise lm.MeasureError("flip code near %.1f is outside %d..%d after %d tries"
-                                  % (crossing, PROBE_RANGE[0], PROBE_RANGE[1], PROBE_TRIES))
-        shift = int(np.rint((crossing - 16) / FINER_PER_FINE))
-        if shift == 0:
-            shift = 1 if crossing > 16 else -1
-        if 0 <= codes["cf"] + shift <= 63:
-            codes = dict(codes, cf=codes["cf"] + shift)
-            log.append("flip code near %.1f, CF moved by %+d" % (crossing, shift))
-        else:
-            # A group shorter than T_REF by the margin at mid range runs fast
-            goal *= 1.0 - float(np.interp(16, PROBE_CODES, margins) - threshold) / T_REF
-            log.append("flip code near %.1f, code search again at %.6f MHz"
-                       % (crossing, goal / 1e6))
-            codes = None
-
-    slow = int(np.clip(np.floor(crossing), 0, 31))
-    for attempt in range(CONFIRM_TRIES):
-        around = [ct for ct in (slow, slow + 1, slow - 1, slow + 2)[:max(2, setup["parallel"])]
-                  if 0 <= ct <= 32]
-        for p in sorted(probes(setup, codes, around), key=lambda p: p["ct"]):
-            log.append("confirm ct %d: margin %.3f ns, %s%s"
-                       % (p["ct"], p["margin"] * 1e9, "early" if p["early"] else "late",
-                          retry_note(p)))
-        known = {key[3]: p["early"] for key, p in setup["probes"].items()
-                 if key[:3] == (codes["band"], codes["cc"], codes["cf"])}
-        pairs = [ct for ct in known if ct + 1 in known and not known[ct] and known[ct + 1]]
-        if pairs:
-            return dict(codes, ct=pairs[0]), crossing, slope
-        if known.get(slow + 1) is False:
-            slow += 2
-        elif known.get(slow) is True:
-            slow -= 2
-        if not 0 <= slow <= 31:
-            break
-    raise lm.MeasureError("no pair of adjacent CT codes with opposite decisions found")
+        log.append("no flip inside the finer range, CF moved by %+d" % shift)
+        codes = dict(codes, cf=codes["cf"] + shift)
+    raise lm.MeasureError("no flip code found within %d CF moves" % PROBE_TRIES)
 
 
 # ----------------------------------------------------------------------------
@@ -493,7 +465,7 @@ def main():
 
     for line in log:
         print(line)
-    print("flip code %d: CT %d judged late and CT %d early (fit %.2f, %.1f ps a unit)"
+    print("flip code %d: CT %d judged late and CT %d early (zero margin at %.2f, %.1f ps a unit)"
           % (ct_flip, ct_flip, ct_flip + 1, crossing, slope * 1e12))
     for offset, (result, lines, _, failure) in zip(options.offsets, runs):
         print("start %+d from the flip code: first compared REF edge %.0f %% of an oscillator"

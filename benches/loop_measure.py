@@ -279,24 +279,3 @@ def flip_code(codes, margins):
         raise MeasureError("the margin does not grow with the code")
     return float(-offset / slope), float(slope)
 
-
-def decision_threshold(margins, early):
-    """Margin at which the phase detector's answer turns early.
-
-    Returns (threshold, bracketed). Between the largest late margin and the
-    smallest early one the midpoint is taken. When every answer has one sign
-    the threshold lies beyond the probed margins, and the nearest margin is
-    returned with bracketed False.
-    """
-    margins = np.asarray(margins, dtype=float)
-    early = np.asarray(early, dtype=bool)
-    if margins.size == 0 or margins.shape != early.shape or not np.all(np.isfinite(margins)):
-        raise MeasureError("margins and answers must be equal and finite")
-    if early.all():
-        return float(margins.min()), False
-    if not early.any():
-        return float(margins.max()), False
-    late_top, early_bottom = margins[~early].max(), margins[early].min()
-    if late_top > early_bottom:
-        raise MeasureError("answers are not monotonic in the margin")
-    return float(0.5 * (late_top + early_bottom)), True

@@ -234,18 +234,3 @@ def test_flip_code_from_two_or_more_margins():
     with pytest.raises(lm.MeasureError):
         lm.flip_code([8, 24], [np.nan, 0.0])
 
-
-def test_decision_threshold_between_late_and_early():
-    threshold, bracketed = lm.decision_threshold([-0.3e-9, 0.1e-9, 0.5e-9], [False, True, True])
-    assert bracketed and threshold == pytest.approx(-0.1e-9)
-    threshold, _ = lm.decision_threshold([0.5e-9, -0.3e-9, 0.1e-9], [True, False, True])
-    assert threshold == pytest.approx(-0.1e-9)
-
-
-def test_decision_threshold_one_sided_and_garbled():
-    assert lm.decision_threshold([0.2e-9, 0.6e-9], [True, True]) == (pytest.approx(0.2e-9), False)
-    assert lm.decision_threshold([0.2e-9, 0.6e-9], [False, False]) == (pytest.approx(0.6e-9), False)
-    with pytest.raises(lm.MeasureError):
-        lm.decision_threshold([0.2e-9, 0.6e-9], [True, False])
-    with pytest.raises(lm.MeasureError):
-        lm.decision_threshold([0.2e-9], [True, False])
