@@ -234,3 +234,40 @@ def test_flip_code_from_two_or_more_margins():
     with pytest.raises(lm.MeasureError):
         lm.flip_code([8, 24], [np.nan, 0.0])
 
+
+
+# Flip search of the lock run, on a phase detector stand-in
+
+def fake_probes(monkeypatch, flip, lsb_units=36):
+    import loop
+    calls = []
+
+    def probe(setup, codes, ct):
+        calls.append(ct)
+        shifted = flip - (codes["cf"] - 34) * lsb_units
+        return {"ct": ct, "margin": (ct - shifted - 0.5) * 50e-12, "early": ct > shifted,
+                "retried": False, "failure": ""}
+
+    monkeypatch.setattr(loop, "probe", probe)
+    return loop, calls
+
+
+@pytest.mark.parametrize("flip", [0, 5, 17, 31])
+def test_flip_search_finds_the_highest_late_code(monkeypatch, flip):
+    loop, calls = fake_probes(monkeypatch, flip)
+    codes, zero, slope = loop.flip_search({"parallel": 3}, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, [])
+    assert codes["ct"] == flip and codes["cf"] == 34
+    assert zero == pytest.approx(flip + 0.5) and slope == pytest.approx(50e-12)
+    assert len(calls) <= 8
+
+
+def test_flip_search_moves_cf_when_the_flip_is_outside(monkeypatch):
+    loop, _ = fake_probes(monkeypatch, 40)
+    codes, _, _ = loop.flip_search({"parallel": 2}, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, [])
+    assert codes["cf"] == 35 and codes["ct"] == 4
+
+
+def test_flip_search_fails_on_a_hole_between_fine_steps(monkeypatch):
+    loop, _ = fake_probes(monkeypatch, -3)
+    with pytest.raises(lm.MeasureError):
+        loop.flip_search({"parallel": 3}, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, [])
