@@ -37,3 +37,22 @@ not yet been through a whole lock run.
 With the new latches the short CI lock run passed 4.63 us and stopped later,
 at 9.94 us, again on "timestep too small" (trouble reported at the BAND
 source's branch). That stop is not understood yet.
+
+With the shared transient settings (benches/spice.py) the same kind of stop
+came back on the leakage array built from l=21n stacks. Three two-cycle
+flip-code runs of the loop deck at tt stopped at a comparator trip of the
+ramp, with X at the trip level and the last accepted points inside the
+rails. The step fell from 1 ns to about 0.2 ns over the trip and then to
+1.25e-21 s.
+
+| Cards | CC | CF | CT | Stop |
+|---|---|---|---|---|
+| kit (gate tunnelling on) | 345 | 38 | 8 | 3.039 us |
+| igcmod = 0 copy | 324 | 34 | 8 | 6.811 us |
+| igcmod = 0 copy | 324 | 32 | 8 | 4.937 us (reported at the CF5 source's branch) |
+
+Runs of the same deck at other CT codes passed these points, so the stop
+depends on where the time points fall. The loop bench now repeats a run
+that stops this way once at a 0.7 ns maximum step and prints that it did.
+Whether that rerun clears every such stop is not shown yet, and the cause
+inside the comparator has not been isolated.
