@@ -28,5 +28,6 @@ deck run by hand to 1.7 us gave the results below.
 | chgtol=1e-18, no shunt | stopped at 1.264 us (first trip) |
 | chgtol=1e-19, no shunt (the lock deck's own setting) | ran to 1.7 us |
 
-So chgtol, not the shunt, decides this stop. Not fixed: the benches keep the
+Without the shunt, the tighter chgtol is what let this deck through. The shunt
+was not tried together with chgtol=1e-19. Not fixed: the benches keep the
 shared settings, so both fail at ss until spice.TRANSIENT_OPTIONS changes.
