@@ -30,7 +30,7 @@ T_LOGIC    = 20e-9         # logic outputs move this long after a REF edge
 # a few ps, so half the finer range is stepped to keep the step well above
 # the run's numerical noise.
 CT_STEP    = 16
-FIT_SPAN   = 60e-9         # ramp of X fitted when REF comes before the trip
+FIT_SPAN   = 100e-9        # ramp of X fitted when REF comes before the trip
 STOP_AFTER = 20e-9         # run ends this long after the last judging edge
 
 # REF edges of the run: (start, judge) of each group
