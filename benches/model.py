@@ -182,14 +182,22 @@ def regulator(env):
 # ----------------------------------------------------------------------------
 
 def trial_bias(env, codes):
-    """Trial bias of the corner from bench trial, or None while it is not there."""
-    if not (ROOT / "benches" / "trial.py").exists():
-        return None
+    """Trial bias of the corner from bench trial's measurement.
+
+    A run that ends but gives no bias (a margin that does not move with the
+    code) is returned with its reason and leaves TRIAL_BIAS at zero, because
+    the model can still close around the logic without it. A failed
+    simulation stops the bench.
+    """
     import supply  # noqa: E402
     import trial   # noqa: E402
+    import trip_measure  # noqa: E402
     folder = env["dir"] / "trial"
     header = supply.write_header(env, folder)
-    result = trial.trial_bias(env, header, codes, folder / "run")
+    try:
+        result = trial.trial_bias(env, header, codes, folder / "run")
+    except trip_measure.MeasureError as error:
+        return {"trial_bias": None, "reason": str(error)}
     # A group's relative slowing: finer units times the margin of one unit
     result["trial_bias"] = result["bias_finer_signed"] * result["finer_step_ps"] * 1e-12 / T_REF
     return result
@@ -227,7 +235,7 @@ def measure_corner(env):
         "vreg_sens_per_v": sensitivity,
         "line_sensitivity": rail["line_sensitivity"],
         "settle_s": rail["settle_s"],
-        "trial_bias": None if bias is None else bias["trial_bias"],
+        "trial_bias": bias["trial_bias"],
         "lock_codes": tune["codes"],
     }
     extremes = {}
@@ -267,14 +275,14 @@ def print_fit(fit, bias, extremes):
         ("flip_ct", fit["flip_ct"] if fit["flip_ct"] is not None else float("nan")),
         ("trial_bias_ppm", fit["trial_bias_used"] * 1e6),
     ]
-    if bias is not None:
+    if bias["trial_bias"] is not None:
         values.append(("trial_bias_finer", bias["bias_finer_signed"]))
     for node, (low, high) in sorted(extremes.items()):
         values += [("%s_min_v" % node, low), ("%s_max_v" % node, high)]
     for name, value in values:
         print("%s = %.6g" % (name, value))
-    if bias is None:
-        print("# trial bias: open, benches/trial.py is not there, so TRIAL_BIAS = 0")
+    if bias["trial_bias"] is None:
+        print("# trial bias not measured, TRIAL_BIAS = 0: %s" % bias["reason"])
 
 
 def main():
