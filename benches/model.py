@@ -31,7 +31,7 @@ import spice                   # noqa: E402
 
 LOCK_HZ        = 3.2e6
 T_REF          = 1 / 320e3
-VREG_STEP      = 0.02          # relative VREG change of the sensitivity runs
+VREG_STEP      = 0.02          # relative VREFIN change of the sensitivity runs
 VREG_DECK      = ROOT / "benches" / "model_vreg.sp"
 VREG_ENABLE    = 2.1e-9        # EN_OSC edge of model_vreg.sp
 VREG_CYCLES    = 4
@@ -98,20 +98,22 @@ def tuning(bench):
 
 
 def vreg_sensitivity(env, bench, codes):
-    """d ln f / d VREG at fixed codes, from two free runs on an ideal rail.
+    """d ln f / d VREG at fixed codes, from two free runs on the regulator.
 
-    The runs of benches/model_vreg.sp put the rail VREG_STEP below and above
-    its nominal value and go two at a time. Each returns its frequency and
-    the extremes of X and VREG, which must stay within the rails.
+    The runs of benches/model_vreg.sp move VREFIN by VREG_STEP below and
+    above its nominal value and go two at a time. The slope is taken against
+    the mean VREG over the counted cycles of each run. Each run returns its
+    frequency, that mean and the extremes of X and VREG, which must stay
+    within the rails.
     """
-    vreg = spice.param("vref")
+    vref = spice.param("vref")
     supply = spice.param("vdd")
     deck = VREG_DECK.read_text()
     if spice.TRANSIENT_OPTIONS not in deck.splitlines():
         raise spice.SimulationError("model_vreg.sp does not use the shared transient options")
     if "tran 1n $&tstop 0 %gn" % (spice.MAX_STEP * 1e9) not in deck:
         raise spice.SimulationError("model_vreg.sp does not use the shared maximum step")
-    levels = [vreg * (1 - VREG_STEP), vreg * (1 + VREG_STEP)]
+    levels = [vref * (1 - VREG_STEP), vref * (1 + VREG_STEP)]
     stop = VREG_ENABLE + (VREG_CYCLES + VREG_SKIP + 0.6) / (bench.model(codes) * 0.9)
 
     def run(level):
@@ -122,19 +124,27 @@ def vreg_sensitivity(env, bench, codes):
             ".include %s" % env["netlist"], ".include %s" % (ROOT / "circuits" / "dclo.sp"), ""]))
         (folder / "model_codes.inc").write_text(code_include(codes, supply))
         (folder / "model_run.inc").write_text(
-            "* rail level and stop time\n.param vreg_level = %.6g\n.csparam tstop = %.9e\n"
+            "* reference level and stop time\n.param vref_level = %.6g\n.csparam tstop = %.9e\n"
             % (level, stop))
         spice.run(deck, folder, "model_vreg")
         table = spice.read_table(folder / "model_vreg.txt", ["x", "rst", "vreg"])
-        rails = spice.check_rails(table, ["x", "rst", "vreg"], 0.0, level)
-        cycle = osc_measure.periods(table["time"], table["x"], 0.5 * bench.v_trip * level / vreg,
-                                    skip=VREG_SKIP)
-        return 1 / float(np.mean(cycle)), rails
+        rails = spice.check_rails(table, ["vreg"], 0.0, supply)
+        rails.update(spice.check_rails(table, ["x", "rst"], 0.0, float(np.max(table["vreg"]))))
+        edges = osc_measure.crossings(table["time"], table["x"], 0.5 * bench.v_trip * level / vref)
+        edges = edges[VREG_SKIP:]
+        if edges.size < 3:
+            raise osc_measure.MeasureError("run at VREFIN %g V has %d counted edges" % (level, edges.size))
+        counted = (table["time"] >= edges[0]) & (table["time"] <= edges[-1])
+        rail = float(np.trapezoid(table["vreg"][counted], table["time"][counted]) / (edges[-1] - edges[0]))
+        return 1 / float(np.mean(np.diff(edges))), rail, rails
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (low, low_rails), (high, high_rails) = list(pool.map(run, levels))
-    rails = {"x_vreg_low": low_rails["x"], "x_vreg_high": high_rails["x"]}
-    return (np.log(high) - np.log(low)) / (levels[1] - levels[0]), rails
+        (low, low_rail, low_rails), (high, high_rail, high_rails) = list(pool.map(run, levels))
+    if not high_rail > low_rail:
+        raise osc_measure.MeasureError("VREG did not rise with VREFIN (%g, %g V)" % (low_rail, high_rail))
+    rails = {"x_vreg_low": low_rails["x"], "x_vreg_high": high_rails["x"],
+             "vreg_vreg_low": low_rails["vreg"], "vreg_vreg_high": high_rails["vreg"]}
+    return (np.log(high) - np.log(low)) / (high_rail - low_rail), rails
 
 
 def code_include(codes, high):

@@ -1,13 +1,14 @@
-* DCLO free run on an ideal rail off its nominal value
+* DCLO free run on its regulator with VREFIN off its nominal value
 * ----------------------------------------------------------------------------
-* model_vreg.sp  free-running dclo at fixed codes on an ideal VREG
+* model_vreg.sp  free-running dclo at fixed codes, VREFIN moved
 * ----------------------------------------------------------------------------
 * benches/model.py writes the include files into a run folder and runs this
-* deck there, once a little below and once a little above the nominal VREG.
+* deck there, once with VREFIN a little below and once a little above its
+* nominal value, so that VREG follows through the regulator.
 * To rerun by hand, open that folder and call ngspice -b model_vreg.sp.
 *   model_corner.inc  corner header, cell netlist and dclo.sp
 *   model_codes.inc   BAND, CC, CF and CT sources (code inputs active low)
-*   model_run.inc     rail level (vreg_level) and stop time (tstop)
+*   model_run.inc     reference level (vref_level) and stop time (tstop)
 
 .include model_corner.inc
 
@@ -20,12 +21,17 @@
 .include model_codes.inc
 
 * ----------------------------------------------------------------------------
-* Rail and held logic inputs
+* Regulator and held logic inputs
 * ----------------------------------------------------------------------------
 * EN_OSC holds X at ground through the operating point, then releases it
 * with a 100 ps edge through 10 kOhm.
 
-Vreg     vreg     0 {vreg_level}
+Vdd      vdd      0 {vdd}
+Vrefin   vref_src 0 {vref_level}
+Rrefin   vref_src vrefin 50k
+Crefin   vrefin   0 {50f*cscale}
+Ven_reg  en_reg   0 {vdd}
+Xldo     vdd 0 vrefin en_reg vreg ldo
 Ven      en_drive 0 PWL(0 0 2n 0 2.1n {vdd})
 Ren      en_drive en 10k
 Vpark    park     0 0
