@@ -38,6 +38,9 @@ VREG_CYCLES    = 4
 # Each reset kicks the rail network and the first cycles after EN_OSC run
 # short while the array nodes settle, so four are left out as in bench osc.
 VREG_SKIP      = 4
+# A run that stops on "timestep too small" (at VREFIN, as in bench osc) is
+# repeated once at this maximum step, which moves the time points.
+VREG_RETRY_STEP = 0.5e-9
 HOLD_DECISIONS = 1000
 HOLD_D         = 1
 LOOP_TOP       = "model_loop_tb"
@@ -111,8 +114,8 @@ def vreg_sensitivity(env, bench, codes):
     deck = VREG_DECK.read_text()
     if spice.TRANSIENT_OPTIONS not in deck.splitlines():
         raise spice.SimulationError("model_vreg.sp does not use the shared transient options")
-    if "tran 1n $&tstop 0 %gn" % (spice.MAX_STEP * 1e9) not in deck:
-        raise spice.SimulationError("model_vreg.sp does not use the shared maximum step")
+    if "tran 1n $&tstop 0 $&tmax" not in deck:
+        raise spice.SimulationError("model_vreg.sp does not take its maximum step from tmax")
     levels = [vref * (1 - VREG_STEP), vref * (1 + VREG_STEP)]
     stop = VREG_ENABLE + (VREG_CYCLES + VREG_SKIP + 0.6) / (bench.model(codes) * 0.9)
 
@@ -123,10 +126,17 @@ def vreg_sensitivity(env, bench, codes):
             "* corner header, cells and the dclo level", bench.header.rstrip(),
             ".include %s" % env["netlist"], ".include %s" % (ROOT / "circuits" / "dclo.sp"), ""]))
         (folder / "model_codes.inc").write_text(code_include(codes, supply))
-        (folder / "model_run.inc").write_text(
-            "* reference level and stop time\n.param vref_level = %.6g\n.csparam tstop = %.9e\n"
-            % (level, stop))
-        spice.run(deck, folder, "model_vreg")
+        for max_step, name in ((spice.MAX_STEP, "model_vreg"), (VREG_RETRY_STEP, "model_vreg_retry")):
+            (folder / "model_run.inc").write_text(
+                "* reference level, stop time and maximum step\n.param vref_level = %.6g\n"
+                ".csparam tstop = %.9e\n.csparam tmax = %.3e\n" % (level, stop, max_step))
+            try:
+                spice.run(deck, folder, name)
+                break
+            except spice.SimulationError:
+                log = (folder / (name + ".log")).read_text(errors="replace").lower()
+                if name.endswith("retry") or "timestep too small" not in log:
+                    raise
         table = spice.read_table(folder / "model_vreg.txt", ["x", "rst", "vreg"])
         rails = spice.check_rails(table, ["vreg"], 0.0, supply)
         rails.update(spice.check_rails(table, ["x", "rst"], 0.0, float(np.max(table["vreg"]))))

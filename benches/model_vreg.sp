@@ -8,7 +8,8 @@
 * To rerun by hand, open that folder and call ngspice -b model_vreg.sp.
 *   model_corner.inc  corner header, cell netlist and dclo.sp
 *   model_codes.inc   BAND, CC, CF and CT sources (code inputs active low)
-*   model_run.inc     reference level (vref_level) and stop time (tstop)
+*   model_run.inc     reference level (vref_level), stop time (tstop) and
+*                     maximum step (tmax)
 
 .include model_corner.inc
 
@@ -55,7 +56,7 @@ Xdut vreg 0 ccb0 ccb1 ccb2 ccb3 ccb4 ccb5 ccb6 ccb7 ccb8 ccb9 ccb10 ccb11 ccb12
 * the operating point comes from a transient of 10 us in 10 ns steps.
 optran 0 0 0 10n 10u 0
 save v(x) v(xdut.xpulse.rst) v(vreg)
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 $&tmax
 wrdata model_vreg.txt v(x) v(xdut.xpulse.rst) v(vreg)
 .endc
 
