@@ -1,6 +1,6 @@
 # level_up static deck finds no operating point with 4-stack pull-ups
 
-The first l=21n level_up replaced each l=168n rvt pull-up by a 4-stack of 1-fin sram devices, which
+The l=21n level_up replaces each l=168n rvt pull-up by a 4-stack of 1-fin sram devices, which
 matches its current at every corner (4.1 uA against 4.6 uA at ss). `signoff sim signoff/daplo.toml
 blocks --corner tt` then ran every transient deck without error (divider, trial, bbpd, interface)
 and stopped in the static deck, whose operating point on the kit's cards failed in gmin stepping,
@@ -12,5 +12,8 @@ same way, and a 4-stack of rvt converged on a false point (negative supply curre
 A 2-stack of sram or rvt converged at once, with 0.074 nA of static current against 0.075 nA for the
 old l=168n pull-ups.
 
-The pull-ups are now 2-stacks of sram (8.4 uA at ss against 19 uA for the three-fin pull-down). In the
-interface deck at ss run by hand, A to Y took 0.14 ns against 0.17 ns for the 4-stack.
+A 2-stack of sram was tried in the circuit and then withdrawn. Its interface deck at ss ran by hand
+(A to Y 0.14 ns against 0.17 ns), but the divider trial deck of the bench, which loads NTH with a
+level_up, took more than 400 s of CPU for its first 3.5 us at tt against 48 s with the 4-stack, and
+the bench ran out of its 30 minutes. The pull-ups are the 4-stacks again. The static deck is not
+fixed, so the bench still stops there.
