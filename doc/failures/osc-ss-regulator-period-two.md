@@ -17,8 +17,11 @@ The swing alone keeps the spread of the periods far above the bench's
 500 ppm, and the run ends on a false root at VREFIN, the input of the
 regulator, before it settles.
 
+On an ideal 0.45 V rail the run at CC = 7031 settled at once (204.95 ns,
+periods within 5 ppm), and a copy of the bench run by hand outside signoff
+with the ideal rail in place of the regulator finished at ss with every
+code-space row met. Those figures are not rows of the regulator.
+
 Not fixed. The regulator needs more damping at ss under this load (a
 periodic dump of about 48 fC at 2.6 to 3.8 MHz). The ss rows of bench osc
-are not measured. The same search on an ideal 0.45 V rail, run by hand from
-a copy of the bench outside signoff, gave the code-space figures that the
-report lists as a diagnostic.
+are not measured.
