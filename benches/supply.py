@@ -38,7 +38,10 @@ T_LOGIC_EDGE   = 100e-12
 R_LOGIC        = 5e3           # 0.7 V logic output
 C_DRIVE        = 0.5e-15       # drain of the driving gate
 
-SETTLE_PERIODS = 2             # left out after the start
+# With the stacked array the free-running period at tt rose from 312.9 to
+# 318.1 ns over the first 7 us after the start at constant VDD and VREG, so
+# the oscillator runs this long before the reference window.
+SETTLE_PERIODS = 24
 BEFORE_PERIODS = 4             # reference before each step
 WINDOW         = 4             # periods averaged after a step
 HOLD_PERIODS   = 14            # from the start of a step to the next event
