@@ -21,5 +21,5 @@ whole analog top at tt.
 The rail-step run now lets the oscillator run 24 periods before the reference
 window. That version has not been run yet. Two further effects were seen in the
 +5 % state at tt and are still open: the cycle mean of VREG fell by about
-1.3 mV, and the periods alternated by +-3.3 ns from one cycle to the next (the
+1.7 mV, and the periods alternated by +-3.3 ns from one cycle to the next (the
 regulator recovers from each reset in about one period).
