@@ -13,4 +13,7 @@ At CF = 34 the phase detector already answered early at CT = 8 although
 the trip came 65 ps after REFL, so its decision point lies later than REFL
 and the flip sits below CT = 8. The finer span must cover a fine LSB with
 margin (the overlap row), so the ratio of the finer to the fine unit on
-the stacked array needs to come back to the array's owner.
+the stacked array needs to come back to the array's owner. Every margin
+here comes from the first injected group after the start, which drifts
+(see the note on the period drift after the start), so the ratio should be
+measured again on a settled deck.

@@ -8,7 +8,7 @@ alone would make the oscillator faster.
 
 | Group after the start edge | CT | Mean period (ns) | Mean VREG (V) | Nth trip against REFL (ns) |
 |---|---|---|---|---|
-| 1 | 10 | 312.69 | 0.44791 | -5.10 (group 2) |
+| 1 | 10 | 312.69 | 0.44791 | -5.10 |
 | 2 | 10 | 312.99 | 0.44786 | -8.77 |
 | 3 | 11 | 313.39 | 0.44787 | -11.09 |
 | 4 | 11 | 313.64 | 0.44787 | -12.40 |
