@@ -117,17 +117,13 @@ Cw_ab ab VSS {cwire*cscale}
     "Cw_ab%d ab%d VSS {cwire*cscale}" % ((k,) * 6) for k in range(17))
 
 
-def deck_head(title, env, transient=True):
+def deck_head(title, env):
     # Transients run on the igcmod = 0 card (benches/models.py) and start from
     # the operating point, which every deck sets with EN_OSC low or an idle
     # input. noopiter goes straight to gmin stepping, because direct Newton
     # puts a VREG inverter with a 0.7 V input on a false root.
-    if transient:
-        models_text = env["tran_header"]
-        options = spice.TRANSIENT_OPTIONS + "\n.option noopiter"
-    else:
-        models_text = ".include %s\n" % env["header"]
-        options = ".option noopiter"
+    models_text = env["tran_header"]
+    options = spice.TRANSIENT_OPTIONS + "\n.option noopiter"
     return ["* " + title,
             models_text.rstrip("\n"),
             ".include %s" % env["netlist"],
@@ -300,25 +296,58 @@ def interface_deck(env):
     return "\n".join(lines) + "\n"
 
 
+STATIC_WINDOW = (10e-6, 20e-6)
+STATIC_COLUMNS = ["LU_LOW", "LU_HIGH", "OB_LOW", "OB_HIGH", "YL", "YH", "CKL", "CKH",
+                  "LOL", "HIL", "LOH", "HIH"]
+
+
 def static_deck(env):
-    """Quiescent current of level_up with A low and with A high."""
-    lines = deck_head("level_up static current", env, transient=False)
-    lines += ["VDDL VDDL 0 {vdd}",
-              "VREGL VREGL 0 %g" % VREG,
-              "VDDH VDDH 0 {vdd}",
-              "VREGH VREGH 0 %g" % VREG,
-              "Val al 0 0",
-              "Vah ah 0 %g" % VREG,
-              "Xlow VDDL VREGL 0 al yl level_up",
-              "Xhigh VDDH VREGH 0 ah yh level_up",
-              "Xyl VDDA 0 yl load_gate",
-              "Xyh VDDA 0 yh load_gate",
+    """Quiescent current of level_up and out_buffer with A low and with A high.
+
+    The deck solves no operating point, because the 4-stack pull-ups of
+    level_up leave the kit's cards without one. It starts with uic from the
+    latch state of each input and averages the supply current once the
+    stack nodes have settled. It runs on the kit card, not the igcmod = 0
+    copy, so gate tunnelling is part of the current.
+    """
+    vdd = env["vdd"]
+    lines = ["* level_up and out_buffer static current",
+             ".include %s" % env["header"],
+             ".include %s" % env["netlist"],
+             spice.TRANSIENT_OPTIONS,
+             LOADS,
+             "VDDA VDDA 0 %g" % vdd]
+
+    # one level_up and out_buffer per input level, each on supplies of its own
+    for tag, a in (("l", 0.0), ("h", VREG)):
+        lines += ["VDDL%s vddl%s 0 %g" % (tag, tag, vdd),
+                  "VREGL%s vregl%s 0 %g" % (tag, tag, VREG),
+                  "VDDO%s vddo%s 0 %g" % (tag, tag, vdd),
+                  "Va%s a%s 0 %g" % (tag, tag, a),
+                  "Xlu%s vddl%s vregl%s 0 a%s y%s level_up" % ((tag,) * 5),
+                  "Xob%s vddo%s 0 y%s ck%s out_buffer" % ((tag,) * 4),
+                  "Cload%s ck%s 0 {10f*cscale}" % (tag, tag),
+                  "Xpin%s VDDA 0 ck%s load_clock" % (tag, tag)]
+
+    # latch state of each input
+    low = {"xlul.ab": VREG, "xlul.hi": 0, "xlul.lo": vdd, "yl": 0,
+           "xlul.ul_s1": vdd, "xlul.ul_s2": vdd, "xlul.ul_s3": vdd,
+           "xobl.ab": vdd, "ckl": 0, "xpinl.ab": vdd}
+    high = {"xluh.ab": 0, "xluh.hi": vdd, "xluh.lo": 0, "yh": vdd,
+            "xluh.ur_s1": vdd, "xluh.ur_s2": vdd, "xluh.ur_s3": vdd,
+            "xobh.ab": 0, "ckh": vdd, "xpinh.ab": 0}
+    states = sorted(list(low.items()) + list(high.items()))
+    lines += [".ic " + " ".join("v(%s)=%g" % state for state in states)]
+
+    lines += [".tran 1n %.6e 0 %g uic" % (STATIC_WINDOW[1], spice.MAX_STEP),
               ".control",
-              "op",
-              "let lu_low_a = -(i(VDDL) + i(VREGL))",
-              "let lu_high_a = -(i(VDDH) + i(VREGH))",
-              "print lu_low_a lu_high_a",
-              "print v(yl) v(yh)",
+              "run",
+              "let lu_low = -(i(VDDLl) + i(VREGLl))",
+              "let lu_high = -(i(VDDLh) + i(VREGLh))",
+              "let ob_low = -i(VDDOl)",
+              "let ob_high = -i(VDDOh)",
+              "wrdata static.txt lu_low lu_high ob_low ob_high v(yl) v(yh) v(ckl) v(ckh) "
+              "v(xlul.lo) v(xlul.hi) v(xluh.lo) v(xluh.hi)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -392,10 +421,18 @@ def main():
     check_rails(table, "interface", ["Y", "CKOUT"], vdd)
     level_delay = check.worst_delay(table, "A", "Y", vreg_half, logic_half, start=20e-9)
     buffer_delay = check.worst_delay(table, "Y", "CKOUT", logic_half, logic_half, start=20e-9)
-    log = spice.run(static_deck(env), work, "static")
-    static = max(spice.measured(log, "lu_low_a"), spice.measured(log, "lu_high_a"))
-    if static <= 0:
-        raise spice.SimulationError("level_up static current %g A is not a drain" % static)
+
+    # static current
+    spice.run(static_deck(env), work, "static")
+    table = spice.read_table(work / "static.txt", STATIC_COLUMNS)
+    check_rails(table, "static", ["YL", "YH", "CKL", "CKH", "LOL", "HIL", "LOH", "HIH"], vdd)
+    last = {name: table[name][-1] for name in ["YL", "YH", "CKL", "CKH"]}
+    if last["YL"] > logic_half or last["YH"] < logic_half or last["CKL"] > logic_half \
+            or last["CKH"] < logic_half:
+        raise spice.SimulationError("static deck left its outputs at the wrong levels: %s"
+                                    % ", ".join("%s %.3f V" % item for item in sorted(last.items())))
+    static = check.static_current(table, ["LU_LOW", "LU_HIGH"], *STATIC_WINDOW)
+    buffer_static = check.static_current(table, ["OB_LOW", "OB_HIGH"], *STATIC_WINDOW)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("divider_errors = %d" % errors)
@@ -403,6 +440,7 @@ def main():
     print("level_up_delay_ns = %.4f" % (level_delay * 1e9))
     print("level_up_static_na = %.4f" % (static * 1e9))
     print("out_buffer_delay_ns = %.4f" % (buffer_delay * 1e9))
+    print("out_buffer_static_na = %.4f" % (buffer_static * 1e9))
     print("divider_power_nw = %.3f" % power_nw)
     print("divider_cpu_ms_per_cycle = %.1f" % (1e3 * trial_cpu / trial_cycles))
     print("cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))

@@ -261,3 +261,28 @@ def average(table, name, start, end):
     v = np.concatenate([[np.interp(start, time, values)], values[inside],
                         [np.interp(end, time, values)]])
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (end - start))
+
+
+def settled_average(table, name, start, end, tolerance=0.1):
+    """Time average over [start, end] of a column that has settled.
+
+    The two halves of the window must agree within tolerance of the larger
+    one, or the check cannot run.
+    """
+    middle = 0.5 * (start + end)
+    first = average(table, name, start, middle)
+    second = average(table, name, middle, end)
+    if abs(second - first) > tolerance * max(abs(first), abs(second)):
+        raise CheckError("%s moves from %g to %g within the window" % (name, first, second))
+    return average(table, name, start, end)
+
+
+def static_current(table, names, start, end):
+    """Largest settled supply current of the given states, which must all drain."""
+    if not names:
+        raise CheckError("no state to measure")
+    currents = [settled_average(table, name, start, end) for name in names]
+    for name, current in zip(names, currents):
+        if current <= 0:
+            raise CheckError("%s averages %g A, which is not a drain" % (name, current))
+    return max(currents)

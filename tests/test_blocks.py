@@ -280,3 +280,27 @@ def test_crossings_interpolate_and_reject_bad_edge():
     assert check.crossings(time, values, 0.25, "fall") == pytest.approx([2.75])
     with pytest.raises(check.CheckError):
         check.crossings(time, values, 0.25, "both")
+
+
+def test_static_current_takes_the_larger_state_in_both_orders():
+    time = np.linspace(0, 20e-6, 2001)
+    settling = 75e-12 + 5e-9 * np.exp(-time / 0.2e-6)
+    for low, high in [(75e-12, 60e-12), (60e-12, 75e-12)]:
+        table = {"time": time, "L": settling - 75e-12 + low, "H": np.full(time.shape, high)}
+        current = check.static_current(table, ["L", "H"], 10e-6, 20e-6)
+        assert current == pytest.approx(75e-12, rel=1e-3)
+
+
+def test_static_current_must_settle_and_drain():
+    time = np.linspace(0, 20e-6, 2001)
+    drifting = {"time": time, "I": 1e-11 * time / 1e-6}
+    with pytest.raises(check.CheckError):
+        check.static_current(drifting, ["I"], 10e-6, 20e-6)
+    source = {"time": time, "I": np.full(time.shape, -1e-11)}
+    with pytest.raises(check.CheckError):
+        check.static_current(source, ["I"], 10e-6, 20e-6)
+    garbled = {"time": time, "I": np.where(time > 15e-6, np.nan, 1e-11)}
+    with pytest.raises(check.CheckError):
+        check.static_current(garbled, ["I"], 10e-6, 20e-6)
+    with pytest.raises(check.CheckError):
+        check.static_current(drifting, [], 10e-6, 20e-6)
