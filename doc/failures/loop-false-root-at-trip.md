@@ -50,9 +50,17 @@ rails. The step fell from 1 ns to about 0.2 ns over the trip and then to
 | kit (gate tunnelling on) | 345 | 38 | 8 | 3.039 us |
 | igcmod = 0 copy | 324 | 34 | 8 | 6.811 us |
 | igcmod = 0 copy | 324 | 32 | 8 | 4.937 us (reported at the CF5 source's branch) |
+| igcmod = 0 copy, lock run from CT = 12 | 324 | 34 | 12 | 5.470 us |
+| igcmod = 0 copy, lock run from CT = 8 | 324 | 34 | 8 to 10 | 21.726 us |
+| igcmod = 0 copy, lock run from CT = 10 | 324 | 34 | 10 to 13 | 23.910 us |
+| the same at a 0.7 ns maximum step | 324 | 34 | 10 to 12 | 12.975 us |
+| igcmod = 0 copy, four-cycle run | 324 | 34 | 10 | 5.873 us |
+| igcmod = 0 copy, four-cycle run | 324 | 34 | 14 | 11.502 us |
 
-Runs of the same deck at other CT codes passed these points, so the stop
-depends on where the time points fall. The loop bench now repeats a run
-that stops this way once at a 0.7 ns maximum step and prints that it did.
-Whether that rerun clears every such stop is not shown yet, and the cause
-inside the comparator has not been isolated.
+Runs of the same deck at other CT codes passed some of these points, so
+the stop depends on where the time points fall. On the present circuits a
+run stops about once every 15 to 70 oscillator cycles, which no lock run
+of about 260 cycles survives. The loop bench repeats a run that stops this
+way once at a 0.7 ns maximum step and prints that it did, but the lock run
+from CT = 10 stopped again at 12.975 us with that step. The cause inside
+the comparator has not been isolated, and no lock run has finished.
