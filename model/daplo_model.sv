@@ -151,7 +151,9 @@ module daplo_model #(
     // next REF edge. Its expected EARLY is the sign of T_REF - N T (1 + bias),
     // with the bias for a trial from park only. The check is skipped when the
     // period moved during the group or the margin is within six sigma of the
-    // group's jitter.
+    // group's jitter. A group whose (N-1)th trip comes before REF falls is
+    // counted and not judged, because SEL then rises while REFL is high and the
+    // mux fires the last cycle at once, in the circuit as here.
 
     real    group_start_ns;
     real    group_period;
@@ -162,6 +164,8 @@ module daplo_model #(
     int     group_changes;
     int     decisions_checked;
     int     decisions_wrong;
+    int     groups_cut;
+    real    ref_fall_ns;
 
     initial begin
         group_open        = 1'b0;
@@ -169,7 +173,11 @@ module daplo_model #(
         period_changes    = 0;
         decisions_checked = 0;
         decisions_wrong   = 0;
+        groups_cut        = 0;
+        ref_fall_ns       = 0.0;
     end
+
+    always @(negedge refl) ref_fall_ns = $realtime;
 
     always @(period) period_changes = period_changes + 1;
 
@@ -190,7 +198,14 @@ module daplo_model #(
             bias      = group_trial ? TRIAL_BIAS : 0.0;
             margin_ns = ($realtime - group_start_ns) - n * group_period * 1e9 * (1.0 + bias);
             sigma_ns  = $sqrt(n) * JITTER_S * 1e9;
-            if ($abs(margin_ns) > 6.0 * sigma_ns + 1e-3) begin
+            if (ref_fall_ns > group_start_ns
+                && group_start_ns + (n - 1) * group_period * 1e9 * (1.0 + bias)
+                   < ref_fall_ns + 6.0 * sigma_ns) begin
+                groups_cut = groups_cut + 1;
+                if (groups_cut == 1)
+                    $warning("daplo_model: SEL rose while REF was high, the last cycle fired at once (%s group) at %t",
+                             group_trial ? "trial" : "injected", $realtime);
+            end else if ($abs(margin_ns) > 6.0 * sigma_ns + 1e-3) begin
                 decisions_checked = decisions_checked + 1;
                 if ((cmp && sel) != (margin_ns > 0.0)) begin
                     decisions_wrong = decisions_wrong + 1;
