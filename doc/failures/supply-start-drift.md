@@ -18,8 +18,16 @@ settle through leakage. A start from an operating point was tried: gmin
 stepping, source stepping and the transient operating point all failed on the
 whole analog top at tt.
 
+The drift does not need the oscillator. With X held until 6 us and the same
+codes (run by hand at a 0.6 ns step, 0.8 ns stopped at the first trip), the
+periods were 317.4 to 318.5 ns from the second cycle on. A held start of about
+6 us is therefore enough, and it is cheaper than oscillating, because a held
+microsecond costs about 20 CPU seconds against about 60 oscillating. The trial
+bench needs the same, because its groups lie inside the drift.
+
 The rail-step run now lets the oscillator run 24 periods before the reference
-window. That version has not been run yet. Two further effects were seen in the
+window. That version has not been run yet, and neither bench has the held
+start yet. Two further effects were seen in the
 +5 % state at tt and are still open: the cycle mean of VREG fell by about
 1.7 mV, and the periods alternated by +-3.3 ns from one cycle to the next (the
 regulator recovers from each reset in about one period).
