@@ -1,0 +1,261 @@
+.. ----------------------------------------------------------------------------
+.. model.rst  real-number model of the DAPLO analog top
+.. ----------------------------------------------------------------------------
+
+===============================
+DAPLO real-number model
+===============================
+
+1. Description
+==============
+
+The model stands in for the analog top (circuits/daplo_analog.sp) in
+SystemVerilog testbenches of the control logic. It holds the regulator
+(model/ldo_model.sv), the oscillator with its injection mux and pulse
+generator (model/dclo_model.sv), the divider (model/divider_model.sv) and the
+bang-bang phase detector, joined in model/daplo_model.sv. Its parameters are
+fitted at each corner by bench ``model`` from transistor runs of the blocks
+and are written by model/fit.py into model/fits/CORNER/daplo_fit.svh. The
+model runs in Icarus Verilog 13 (``iverilog -g2012``).
+
+2. Ports
+========
+
+The module daplo_model has the ports below. All logic inputs are active high.
+
+==========  =========  ======  ===============================================
+Port        Direction  Type    Function
+==========  =========  ======  ===============================================
+ref_clk     input      logic   320 kHz reference (REF)
+en_reg      input      logic   regulator enable
+en_osc      input      logic   oscillator enable, low holds X at ground
+trial       input      logic   trial mode
+inj_en      input      logic   injection of every Nth cycle by REF
+arm         input      logic   restart of a parked oscillator at the next REF edge
+band        input      logic   band capacitor on X
+n[3:0]      input      logic   division ratio, 8 to 12
+cc[12:0]    input      logic   coarse code, binary
+cf[5:0]     input      logic   fine code, binary
+ct[31:0]    input      logic   finer code, thermometer, a set bit selects a unit
+drift       input      real    relative frequency offset (drift, temperature)
+ckout       output     logic   output clock, rising at the end of each reset
+early       output     logic   phase detector result, 1 when the oscillator is fast
+nth         output     logic   a trial has ended and the oscillator is parked
+vreg        output     real    regulated rail (V)
+==========  =========  ======  ===============================================
+
+The corner is chosen by the include path, which must hold one
+daplo_fit.svh, for example
+``iverilog -g2012 -I model/fits/ss model/*_model.sv rtl/*.sv TESTBENCH.sv``.
+The parameters below can be set on the instance.
+
+==========  ===========  =====================================================
+Parameter   Default      Meaning
+==========  ===========  =====================================================
+SEED        1            seed of the period noise
+JITTER_S    from fit     period jitter (rms, s), an estimate; 0 gives a noiseless oscillator
+TRIAL_BIAS  from fit     relative slowing of a trial group against an injected group
+VDD_V       from fit     chip rail seen by the regulator (V)
+EARLY_NS    0.5          delay of EARLY after the REF edge (ns)
+==========  ===========  =====================================================
+
+3. Operation
+============
+
+3.1 Oscillator
+--------------
+
+The oscillator is event driven. A cycle starts when the reset releases X,
+and the comparator trips after the ramp time
+
+.. code-block:: text
+
+    I_net = sum(cc[k] I_CCk) + cf I_CF + count(ct) I_CT + I_OFF(band)
+    T     = (Q_band / I_net + t_d) / ((1 + drift) (1 + S_vreg (VREG - VREG_nom)))
+    ramp  = T - t_d
+
+I_CCk, I_CF and I_CT are the currents of each coarse bit and of one fine and
+one finer unit, and I_OFF is the all-off current. Bench osc counts a code's
+charging current in coarse LSBs less the reverse leakage of its deselected
+units, from the forward current and the reverse-to-forward ratio rho of each
+unit measured at the corner. That count is linear in the code, so each unit
+current is its forward current times (1 + rho), and I_OFF is minus the
+reverse leakage of the whole array with every unit deselected. Q_band and
+t_d are the charge and delay that bench osc fits to its transient runs on
+the regulator. The charge of a band that the search did not fit is the other
+band's charge with the band capacitor at V_trip added or taken away.
+S_vreg is the relative frequency change per volt of VREG at fixed codes,
+from two free runs of the oscillator on its regulator with VREFIN moved by
++-2 %, taken against the mean VREG of each run.
+
+A code change during a ramp keeps the charge already on X and reschedules
+the trip. After a trip, P rises (the comparator, or REF while SEL is high),
+and the reset starts t_d less the reset width later and lasts the reset
+width. The comparator delay is lumped into this pulse path. A REF edge fires
+the reset through the same path, so the lumping moves no decision. CKOUT is
+PGB.
+
+3.2 Divider and phase detector
+------------------------------
+
+The divider counts reset trailing edges, N, N-1 to 2 and then one cycle
+marked last, so SEL is high in exactly one cycle of N. ARM, TRIAL and
+INJ_EN are latched while REF is low. In the last cycle of a trial with ARM
+low, the trailing edge parks the oscillator: NTH rises, X is held, and the
+unit sources are grounded until ARM is latched high. The next REF edge then
+fires the reset, and its trailing edge restarts the count and releases X.
+The phase detector takes CMP AND SEL on the rising REF edge, so EARLY is 1
+when the Nth trip came before REF, in injection and in trials alike.
+
+3.3 Regulator
+-------------
+
+VREG follows EN with a first-order step whose time constant is the measured
+settling time to 1 % over ln(100), and moves with VDD by the measured line
+sensitivity. The rail also falls with this time constant when EN drops.
+
+3.4 Trial bias and noise
+------------------------
+
+Every reset dumps charge from VREG, so an injected cycle runs a little faster
+than the first cycle of a trial, which starts from a parked X. The model
+lengthens the first ramp after park by N T TRIAL_BIAS, so a trial group reads
+slow by TRIAL_BIAS. Bench trial measures the bias in finer units on
+transistors, and bench model converts it into a fraction of the REF period.
+
+Each ramp is stretched by a normal draw of sigma JITTER_S. The value is an
+estimate: the leakage shot noise of one ramp, ramp times sqrt(q / Q_band),
+added in quadrature to the comparator budget of 1.2 ns and the pulse
+generator and reset budget of 0.5 ns. The noise bench will replace it.
+
+4. Assertions
+=============
+
+The model stops or reports an error in the cases below.
+
+=====================================================  ==========================
+Assertion                                              Module
+=====================================================  ==========================
+EARLY equals the sign of T_REF - N T (1 + bias), the   daplo_model
+bias for a trial only, wherever the period did not
+change during the group and the margin exceeds six
+sigma of the group's jitter
+EN_OSC rises with EN_REG high, EN_REG does not fall    daplo_model
+while EN_OSC is high
+Every reset lasts at least 0.99 of the reset width     dclo_model
+VREG within 5 % when EN_OSC rises                      dclo_model
+CT is a thermometer code                               dclo_model
+t_d above the reset width, band charges rising, unit   dclo_model
+currents ordered coarse, fine, finer
+VREG between ground and VDD, and within 5 % of its     ldo_model
+value once settled
+N within 8 to 12 and no unknown control input at a     divider_model
+reset
+=====================================================  ==========================
+
+5. Fitted parameters
+====================
+
+Each corner's parameters are committed in model/fits/CORNER, with the
+measurement record (measured.json) that model/fit.py fitted them from. The
+table below gives the main ones. The ff fit comes from bench model at ff
+(``signoff sim signoff/daplo.toml model --corner ff`` at commit 2fbd112, run
+of 2026-12-20 14:46 UTC, schematic). The ss fit is provisional: bench model
+stops at ss, because the oscillator's fit runs on the regulator stop there
+(model-ss-fit-runs-stop.md), so it is the tt figures of bench osc scaled by
+the unit bench's forward current ratio at ss (0.0760) and cscale 1.2, with
+bench ldo's ss figures.
+
+The tt fit is still the first one, made by model/fit.py from the tt figures
+of bench osc and bench ldo in README.md on the earlier array, because bench
+model at tt ran past its time limit in the trial run.
+
+=========================  ==========  ==========  ==========
+Parameter                  tt          ss          ff
+=========================  ==========  ==========  ==========
+Q band 0, band 1 (fC)      50.1, 131   60.1, 157   45.2, 82.4
+t_d (ns)                   5.60        5.60        4.36
+Reset width (ns)           4.20        4.20        2.05
+V_trip (V)                 0.162       0.162       0.162
+Coarse LSB (nA)            0.469       0.0357      5.49
+Fine LSB (pA)              36.1        2.75        1781
+Finer unit (pA)            5.15        0.392       297
+I_OFF (pA)                 0           0           -2951
+S_vreg (1/V)               -2.22       -2.22       -1.71
+Line sensitivity           0.0036      0.0045      0.0102
+Regulator settling (ns)    28          190         9.2
+Trial bias                 0           0           not measured, 0
+Finer step (ppm)           31.0        2.0         1095
+Period jitter (ns rms)     1.41        1.39        1.37
+3.2 MHz code (band CC CF)  0 345 38    0 5491 40   1 37 34
+=========================  ==========  ==========  ==========
+
+The period jitter is an estimate, as described in section 3.4. At ff bench
+trial's measurement gave no bias (too few points of X in the fitted window),
+so the fit carries none.
+
+6. Runs of the model
+====================
+
+6.1 Finer step response
+-----------------------
+
+``sim.step_response(fit_dir, workdir, offset=4, ref_cycles=10, d=1)`` in
+model/sim.py runs the real tracker on the model with injection on, from
+CT* + 4, where CT* is the smallest CT that reads fast without noise. The
+codes default to the fit's lock codes with CF moved so that CT* lies nearest
+mid-range, and other codes can be given (codes = {"band", "cc", "cf"}). The
+call returns the codes, CT*, the starting CT, and for each REF cycle the CT
+in force, the model's frequency at that code and EARLY as the logic reads it
+at the end of the cycle. It runs without noise unless jitter_s is given,
+because the transistor run that it is compared with is noiseless. The loop
+bench compares it with the transistors for the agreement rows.
+
+6.2 Hold of lock
+----------------
+
+``sim.hold_case(fit_dir, workdir, decisions=1000, d=1, seed=1)`` runs the
+tracker and lock detector on the model with its estimated period noise from
+CT*, at the same codes as the step response, for a number of tracker
+decisions. It returns the losses of lock that lock_detect declares, the
+longest run of one sign, the CT range, the number of times the ends of the
+finer range were reached, and for L = 8 to 24 the number of runs of one sign
+that reached L decisions, which is the number of losses a rule of L would
+declare. ``python3 model/sim.py FIT_DIR --d 1 3 7 15 --seeds 1 2 3`` prints
+these figures for several D and seeds.
+
+7. Decision noise and loss of lock
+==================================
+
+One decision sees the jitter of a whole group of N cycles, sqrt(N) times the
+period jitter (about 4.4 ns rms at N = 10), while one finer step moves the
+Nth edge by N T times the finer step. The table below gives the hold case of
+section 6.2 (model, seed 1, D = 1, 1000 decisions, lock_detect with its loss
+rule of eight decisions) at each corner's committed fit.
+
+======  ===========  ======  ===========  ========  ===========  =========
+Corner  Edge step    Losses  Longest run  CT range  Range ends   Runs >= 16
+======  ===========  ======  ===========  ========  ===========  =========
+tt      97 ps        3       9            4 to 31   0            0
+ss      6 ps         3       9            0 to 28   12           0
+ff      3.4 ns       0       4            13 to 19  0            0
+======  ===========  ======  ===========  ========  ===========  =========
+
+At tt and ss the decisions near lock are close to coin tosses, and a run of
+L decisions of one sign comes about 1000 / 2^L times in 1000 decisions. At ss
+the runs with D = 1, 7 and 15 and seeds 1 and 2 gave between 2 and 8 runs of
+eight and one run of 16 in 6000 decisions, and the code reached the ends of
+the finer range 4 to 18 times in 1000 decisions whatever D was. A larger D
+therefore neither sharpens a decision near lock nor keeps CT inside the
+finer range there. The settings below follow.
+
+======  ===  =====================  ===========================================
+Corner  D    Loss of lock           Reason
+======  ===  =====================  ===========================================
+tt      1    16 decisions           about 0.015 false losses in 1000 decisions
+ss      1    20 decisions           about 0.001 false losses in 1000 decisions
+ff      1    8 or more decisions    no run above 4 in 3000 decisions
+======  ===  =====================  ===========================================
+
+The tt and ss rows rest on fits that bench model has not yet made on the
+present array, and must be repeated once it has.
