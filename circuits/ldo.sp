@@ -41,11 +41,13 @@ Nsensediode1 SENSE SENSE SENSEDIODE_MID VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-
 Nsensediode2 SENSEDIODE_MID SENSE VSS VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 
 * The sense path is positive feedback around the pass gate above the mirror
-* pole. Without this capacitor a 10 to 20 uA step rang at 240 MHz for about
-* 40 cycles at ff, so the sense share of the tail follows the load within
-* tens of ns only. It sits on its own diode to leave the leakage bias fast
-* at start-up.
-Cfilter SENSE VSS {50f*cscale}
+* pole. With 50 fF here a 10 to 20 uA step rang at 240 MHz at ff, and at ss
+* under a few hundred nA the output impedance peaked 10 dB above the
+* decoupling at 2.5 MHz, so the periodic reset of the oscillator rang it.
+* 400 fF holds the sense pole near 100 kHz at that load, which leaves the
+* sense share of the tail to follow the load within a few us. It sits on its
+* own diode to leave the leakage bias fast at start-up.
+Cfilter SENSE VSS {400f*cscale}
 
 * ----------------------------------------------------------------------------
 * OTA
