@@ -29,20 +29,27 @@ build/.setup: requirements.txt
 # Build
 # ----------------------------------------------------------------------------
 
-RTL := $(wildcard rtl/*.sv)
+RTL     := $(wildcard rtl/*.sv)
+MODEL   := model/daplo_model.sv model/dclo_model.sv model/ldo_model.sv model/divider_model.sv
+CORNERS := tt ss ff
 
-build: setup build/logic/rtl.vvp
+build: setup build/logic/rtl.vvp $(CORNERS:%=build/model/%.vvp)
 
 build/logic/rtl.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $(RTL)
+
+# The model compiled at each corner's fit
+build/model/%.vvp: $(MODEL) model/fits/%/daplo_fit.svh
+	@mkdir -p build/model
+	iverilog -g2012 -I model/fits/$* -s daplo_model -o $@ $(MODEL)
 
 # ----------------------------------------------------------------------------
 # Main job: closed loop at typical
 # ----------------------------------------------------------------------------
 
 loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D ref_cycles=24
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D offsets=4,-4
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs

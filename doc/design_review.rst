@@ -31,7 +31,7 @@ A run marked *pending* does not exist yet and stands in ``signoff/pending``.
      - Trial mode: an armed REF edge restarts the oscillator, cycle N is
        ended by the next REF edge, and the oscillator then parks.
      - Divider trial sequence in bench ``blocks``. Model assertion and
-       logic-bench cold start from CC = 4096: pending (model, sequencer).
+       logic-bench case ff.cold_start_from_cc_4096 (passes).
    * - DR-2
      - A trial started by EN_OSC begins earlier than an injected cycle, so
        the SARs settle slow by more than the finer range at ss.
@@ -48,8 +48,9 @@ A run marked *pending* does not exist yet and stands in ``signoff/pending``.
      - End of the finer range steps CF with injection on; limits escalate to
        the fine SAR, the coarse SAR and cal_fail; writing N runs the coarse
        SAR.
-     - Logic-bench drift ramp, N written from 10 to 12, unreachable target;
-       model case with 2 K of drift: pending (sequencer, model).
+     - Logic-bench cases drift_ramp_fine_range (misses at the ff fit),
+       n_written_10_to_12 and cal_fail_out_of_reach (pass). The model case
+       with 2 K of drift at each corner is not built: pending.
    * - DR-4
      - With single-device coarse LSBs, 20 mV of mismatch per device opens
        holes at the binary carries and the mismatch rows fail.
@@ -100,7 +101,8 @@ A run marked *pending* does not exist yet and stands in ``signoff/pending``.
        18 update cycles instead of 10.
      - medium
      - CT is recentred to 16 +-4 before standby.
-     - Model relock cases from CT near 2 and near 30: pending (model).
+     - Logic-bench cases standby_from_ct_2 and standby_from_ct_30 on the
+       noiseless model (9 update cycles each).
    * - DR-11
      - With exactly 1/16 and 1/8 the overlaps are 1.98 and 2.00 bits, so the
        overlap rows pass or fail on noise.
@@ -131,41 +133,150 @@ covers it.
        the small band would lock.
      - Band choice is repeated before every coarse SAR, and cal_fail is
        raised only when every band fails.
-     - Not built yet (sequencer). Pending, with a logic-bench case of a part
-       cooled from 85 to -20 C.
+     - Built in the sequencer. Logic-bench case ff.cooled_part_other_band,
+       which misses at the ff fit made by bench ``model`` and is listed in
+       ``signoff/pending``.
    * - R2-2
      - Ordinary drift walks CF to a limit within a fraction of a degree, and
        the fine and coarse SARs then run in trials, stopping CKOUT.
      - With injection on, CC steps by one LSB and CF moves back by about one
        coarse LSB, as CF and CT already do. Trials only for start-up and lost
        lock.
-     - Not built yet (sequencer). Pending, with a model case of a slow
-       temperature ramp in which CKOUT never stops.
+     - Built in the sequencer. Logic-bench case drift_ramp_fine_range at the
+       three fits, which misses at the ff fit made by bench ``model``
+       (listed in ``signoff/pending``).
    * - R2-3
      - Trials judge the end of the Nth reset while injection judges the Nth
        trip, so calibration settles off by the reset path delay, far beyond
        the finer range at ss.
      - The phase detector samples CMP AND SEL in both modes, and cycle N of a
        trial is ended by the REF edge exactly as in injection.
-     - Fixed in the design (divider and bbpd). The transistor run showing
-       that a trial and an injected cycle flip at the same code is pending.
+     - Fixed in the design (divider and bbpd). Bench ``trial`` measures the
+       difference as row trial_bias. It gave 34.9 finer units at tt on the
+       single-device array (FC-4) and has not yet run on the stacked array.
+       Pending.
    * - R2-4
      - At high coarse codes one trial's jitter spans more than the fine
        range, so the last coarse decisions are random and calibration
        repeats.
      - An upper bound on K in each band, from the trial noise, and trial
        noise in the relock model.
-     - Not built yet (noise budget, model). Pending.
+     - The model carries the decision noise as an estimate, and the logic
+       bench runs cold starts with it. The bound on K awaits the noise
+       budget. Pending (relock_finer, relock_coarse).
    * - R2-5
      - Reach and overlap are measured only at 2.56, 3.2 and 3.84 MHz, so a
        hole at a major carry near 2.88 or 3.52 MHz goes unseen.
      - Search N = 9 and N = 11 as well, and measure the step at every major
        carry between the 2.56 and 3.84 MHz codes.
-     - Still open: bench ``osc`` searches three targets. Pending.
+     - Bench ``osc`` searches 2.88 and 3.52 MHz (row reach_n9_n11) and
+       judges every major carry (row carry_overlap). On the stacked array
+       the coarse bits are taken as binary by drawn fins, because the array
+       has no DC solution, so the carries are not judged on measured
+       currents. Pending.
    * - R2-6
      - After standby at half the frequency, injection with SEL low on every
        other REF edge locks at 1.6 MHz and reports lock.
      - The first relock decisions are trials, and a REF edge with SEL low
        counts as loss of lock.
-     - Relock is not built yet (sequencer). The lock run already requires N
-       resets in every REF cycle of its locked window. Pending.
+     - The relock decisions and probes are trials. The SEL-low rule is not
+       built, because SEL does not reach the logic. The lock run requires N
+       resets in every REF cycle of its judged window. Pending.
+
+4.3 Review of the first cut
+===========================
+
+The first cut of every block and the closed loop at tt were read as a
+designer reads them, netlists, benches and the lock transient, and each
+failing case was worked through with the project's own measured figures. The
+table below keeps every finding, the fix taken into the design and the test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FC-1
+     - The bridges into the logic had in_low = 0.3 V and in_high = 0.4 V, so
+       a 1 ns REF edge passed UNKNOWN and Icarus counted two rising edges.
+       The tracker then stepped on every REF edge, the limit cycle of DR-8.
+     - high
+     - Every logic input bridge has one threshold, and the logic samples
+       EARLY on the falling edge of REF.
+     - tests/test_cosim_edges.py counts one tracker clock per REF edge (9
+       edges, 9 clocks; the old thresholds gave 18). Bench ``loop`` prints
+       the spacing of its CT steps in REF periods.
+   * - FC-2
+     - The lock transient stopped on "timestep too small" after Newton had
+       accepted a false root (X at -34 V), so no lock run ever finished.
+     - high
+     - Every transient deck uses trap with reltol = 1e-4, chgtol = 1e-18,
+       rshunt = 1e15 and a 1 ns maximum step, each with its reason in
+       benches/spice.py.
+     - Every transient bench prints the extremes of X and VREG and fails
+       when a node leaves its rails (benches/spice.py, tests/test_spice.py).
+       Not closed: on the stacked array the same settings still stop at
+       comparator trips every 15 to 70 cycles, and the benches repeat a
+       stopped run once at a smaller step. Pending (lock_tt).
+   * - FC-3
+     - The lock verdict was no evidence. The start offset was not known to
+       a finer step, the judged window could not fail once lock was set, and
+       the late REF edge parked X at 0.35 V so that the next decision read
+       fast whatever the code.
+     - high
+     - The run starts from the CT at which the transistor deck with
+       injection on flips its decision, offset by 4. The phase error is an
+       early REF edge, so X is never parked above its trip point. The window
+       needs N resets in every REF cycle, CT within one code of its median
+       and at least two sign changes.
+     - Bench ``loop`` prints the start offset, every decision and the CT
+       trajectory. Lock from 4 above at tt in CI, from 4 below in
+       ``make loop``. Built, but no run has finished on the stacked array:
+       pending (lock_tt).
+   * - FC-4
+     - About 95 % of C_X returns to VREG at every reset, so the regulator's
+       recovery shortens each injected cycle by about 1.4 %, and a trial
+       from park reads slow by the same amount.
+     - high
+     - Codes are searched on the oscillator with its regulator, and the
+       trial bias is measured and kept in the model.
+     - Bench ``osc`` on the regulator (measured at tt: 2.57 mV dip, 1.63 %
+       faster than the ideal rail). Bench ``trial`` at every corner, row
+       trial_bias (at most 16 finer units), not yet run on the stacked
+       array: pending.
+   * - FC-5
+     - The fine and finer units, coarse units, pulse delay, level-shifter
+       loads, divider keepers and regulator devices were drawn at lengths
+       that ASAP7 cannot draw (the gate is exactly 20 nm).
+     - high
+     - Every device at l = 21 nm. Longer channels are series stacks, and the
+       weak units are stacks and flavours whose ratios are measured at three
+       corners.
+     - tests/test_device_lengths.py. Bench ``unit`` at tt, ss and ff, and
+       the overlap rows at every corner (met at tt and ff, ss pending).
+   * - FC-6
+     - The transient decks used a copy of the kit's cards with gate
+       tunnelling off, which drops about 190 pA of gate current into X at tt,
+       so every printed code was off the kit's.
+     - medium
+     - The kit's own cards stopped on a time step in bench ``osc`` and the
+       loop deck, so the transient decks keep the copy with gate tunnelling
+       off, and bench ``osc`` prints the code offset between the cards.
+     - Bench ``osc`` prints kit_cards and card_offset_finer (23.8 finer
+       units at tt, 2.4 at ff; ss pending).
+   * - FC-7
+     - Near lock at ss a decision is close to a coin toss, so a run of
+       eight of one sign, a false loss of lock, comes about every 256
+       decisions.
+     - medium
+     - D and the loss-of-lock rule are registers, set per corner from the
+       model's decision noise.
+     - Seeded model case at the ss fit over 1000 decisions: lock is lost 3
+       times with the rule of 8, so the reset default of LOSS is 16 (20
+       suggested at ss), on fits not yet made on the stacked array. Row
+       tracking_bandwidth. Pending.

@@ -18,64 +18,69 @@ pre-layout on the ASAP7 predictive FinFET kit, simulated in ngspice.
             |                                       |                   v
             +------------>[bbpd]<---CMP, SEL----[divider]<-- N TRIAL INJ_EN ARM EN_OSC
                             | EARLY                 | NTH, PARK
-                 [level_up] x3 (EARLY, NTH, clock) --> logic (tracker, lock_detect)
-                                                    [out_buffer] --> CKOUT
+                 [level_up] x3 (EARLY, NTH, clock) --> logic daplo_ctrl (sequencer,
+                                                    [out_buffer] --> CKOUT   SARs, tracker,
+                                                                             lock detect, registers)
 ```
 
 ## Results
 
 Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
 and corner that made it, and whether it comes from the schematic
-(transistors) or from the model. All of them come from one CI run of
-`make test` on 8 cores. Only the typical corner is closed so far,
-and the closed loop has not yet been shown to lock on transistors. Everything
-not met or not built is listed in `signoff/pending`, which CI prints.
+(transistors) or from the model. The runs are single-bench runs of
+`signoff sim signoff/daplo.toml BENCH --corner C` on the circuits in this
+tree, unless the table says otherwise. The closed loop has not yet been
+shown to lock on transistors, and the slow corner of every oscillator bench
+is still blocked by time-step stops. Everything not met or not built is
+listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Reach error at 2.56, 3.2, 3.84 MHz | <= 0.15 % | 0.009 % | no value | no value | osc | schematic, transient at the found codes |
-| Reach error at 2.88, 3.52 MHz | <= 0.15 % | 0.014 % | no value | no value | osc | schematic |
-| Fine overlap | >= 2 bits | 2.28 | no value | no value | osc | model on measured DC currents |
-| Finer overlap | >= 2 bits | 2.19 | no value | no value | osc | model on measured DC currents |
-| Overlap at every major carry | >= 2 bits | 2.28 (36 carries) | no value | no value | osc | model on measured DC currents |
-| Largest finer step | <= 0.15 % | 0.004 % | no value | no value | osc | model on measured DC currents |
-| Frequency with every unit on | stretch | 53.0 MHz | no value | no value | osc | model on measured DC currents |
-| V_trip, reset path delay, charge to trip | | 0.162 V, 5.6 ns, 50.1 fC | | | osc | schematic |
-| VREG error, 10 nA to 100 uA | <= 5 % | 0.72 % | 0.98 % | 1.45 % | ldo | schematic |
-| Line sensitivity dVREG/dVDD | <= 0.1 | 0.0036 | 0.0045 | 0.0088 | ldo | schematic |
-| Regulator quiescent power | <= 100 nW at tt | 53.9 nW | 5.0 nW | 616 nW | ldo | schematic |
-| Regulator settling after EN | <= 200 us | 0.028 us | 0.19 us | 0.009 us | ldo | schematic |
-| Regulator droop, 10 nA to 100 uA step | | 66 mV | 182 mV | 29 mV | ldo | schematic |
-| Divider and phase detector errors | 0 | 0 | 0 | 0 | blocks | schematic |
-| Divider power, N = 10, 3.2 MHz | | 4.7 nW | 3.8 nW | 18.2 nW | blocks | schematic |
-| Level shifter delay, static current | | 0.14 ns, 0.08 nA | 0.18 ns, 0.02 nA | 0.11 ns, 1.2 nA | blocks | schematic |
-| Lock at N = 10 | reached and held | not shown (run stopped at 34.3 us, CT 25 to 18 to 20) | not built | not built | loop, 24 cycles | schematic |
-| Free-running frequency of the whole top at the corrected codes | | 3.19990 MHz | | | loop | schematic |
-| Injection step, analog power | <= 2 %, <= 600 nW | not measured (no lock yet) | | | loop | schematic |
+| Reach error at 2.56, 3.2, 3.84 MHz | <= 0.15 % | 0.0176 % | stops | 0.0480 % | osc | schematic, transient on the regulator |
+| Reach error at 2.88, 3.52 MHz | <= 0.15 % | 0.0166 % | stops | 0.0237 % | osc | schematic |
+| Fine overlap | >= 2 bits | 3.78 | stops | 4.35 | osc | measured unit ratios, coarse bits as drawn |
+| Finer overlap | >= 2 bits | 2.39 | stops | 2.41 | osc | measured unit ratios |
+| Largest finer step | <= 0.15 % | 0.0132 % | stops | 0.141 % | osc | period model on measured currents |
+| Frequency with every unit on | stretch | 51.4 MHz | stops | 70.6 MHz | osc | period model |
+| 3.2 MHz code (band, CC, CF, CT) | | 0, 324, 36, 16 | | 1, 37, 34, 22 | osc | schematic |
+| Code offset, kit cards against igcmod = 0 | | 23.8 finer units | | 2.4 | osc | schematic |
+| Unit ratios coarse/fine, fine/finer | | 4.69, 5.93 | 7.08, 5.92 | 3.14, 5.84 | unit | schematic, DC |
+| VREG error, 10 nA to 100 uA | <= 5 % | 0.53 % | 0.70 % | 1.62 % | ldo | schematic |
+| Line sensitivity dVREG/dVDD | <= 0.1 | 0.0031 | 0.0029 | 0.0102 | ldo | schematic |
+| Regulator quiescent power | <= 100 nW at tt | 53.4 nW | 5.0 nW | 609 nW | ldo | schematic |
+| Regulator settling after EN | <= 200 us | 0.030 us | 0.21 us | 0.0092 us | ldo | schematic |
+| Divider and phase detector errors | 0 | 0 | see pending | see pending | blocks | schematic |
+| Supply step, 5 % of the rail | <= 0.5 % | 0.899 % (start-up drift, not valid) | stops | not run | supply | schematic |
+| Trial bias | <= 16 finer units | 34.9 (single-device array) | not run | not run | trial | schematic |
+| Lock at N = 10 | reached and held | not shown | not shown | not shown | loop | schematic |
+| Relock within the finer range | <= 10 update cycles | 21 | 51 | 15 | model_loop_tb | model (tt, ss first fits) |
+| Relock from the coarse step | <= 32 update cycles | 31 | 34 | 18 | model_loop_tb | model |
+| Tracking bandwidth | <= 32 kHz | 0.53 kHz | 0.026 kHz | 12.7 kHz | model_loop_tb | model |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 44, 2, 0 | | | logic | Icarus around the model |
 
-The CPU time of each bench at each corner comes from the last CI run, which
-took about 21 minutes of wall time in all, 16 of them in `signoff run`. The CPU time
-a cycle of the lock run was measured in a development run of the same deck.
+The relock and bandwidth figures come from benches/model_loop_tb.sv run by
+hand at the fits under model/fits. Bench `model` has made the ff fit. The tt
+and ss fits are the first ones, made from the earlier oscillator figures,
+because bench `model` did not finish at tt (its trial run exceeded the bench
+time) or at ss (the oscillator fit runs stop there). The two logic cases that
+miss are both at the ff fit, and signoff/pending names them.
+
+The carry overlap row of bench `osc` equals the fine overlap on the stacked
+array. The stacked array has no DC solution in ngspice, so the coarse bits
+are taken as binary by their drawn fins and the carries are not judged on
+measured currents.
+
+The CPU time of each bench at each corner is given below, from the runs
+above.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 255 s | stopped early | stopped early |
-| ldo | 74 s | 70 s | 71 s |
-| blocks | 392 s | 398 s | 283 s |
-| loop (4 REF cycles) | stopped at 9.94 us; about 22 s a cycle | not built | not built |
-
-The closed loop runs on transistors with the logic in d_cosim, but it has not
-been shown to lock yet. A 24-cycle run at tt (`signoff sim ... loop -D
-ref_cycles=24`, made before the phase detector's latches were changed) ran
-34.3 us before an ngspice time-step failure stopped it. In that time the
-tracker stepped CT from 25 down to 18 while EARLY read fast, and back up to
-20 once it read slow: every decision had the right sign, but lock was not yet
-declared (doc/img/lock_tt.png). The full run is `make loop`, about 100 CPU
-minutes at tt. The oscillator runs 1.6 % faster on the regulator than on the
-ideal 0.45 V rail of bench osc at the same codes, so the lock run first
-measures the free-running frequency of the whole top and corrects its codes
-(CC 339, CF 42, CT 20 at tt). The failure notes in `doc/failures` give the
-details, and `doc/img` holds the tuning curve and the lock transient.
+| osc | 782 s | stops | 1005 s |
+| unit | 9 s | 9 s | 9 s |
+| ldo | 362 s | 336 s | 359 s |
+| blocks | about 900 s | | |
+| model | over 30 min | stops after 4 min | 1302 s |
+| loop, two-cycle flip runs | about 460 s each | | |
 
 ## Set-up and use
 
@@ -83,26 +88,27 @@ Two commands do all set-up and run the work. Both install the Python packages
 of `requirements.txt` and check that the tools below are on the PATH.
 
 ```
-make loop     # main job: closed-loop lock run at typical, 24 REF cycles (about 100 CPU minutes)
-make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml (about 20 minutes on 8 cores)
+make loop     # main job: closed-loop lock run at typical, from 4 finer units above and below the flip code
+make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml
 ```
 
 The project needs these tools, as installed on the ASAP7 design machines:
-ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Yosys, Python 3 with
-NumPy, the ASAP7 kit under `$PDK_ROOT`, and **signoff**, the project's sign-off
-command. signoff runs every bench at the tt, ss and ff corners and judges each
-figure against the specification's limits in `signoff/daplo.limits.toml` (a
-locked copy that is never edited). Only a run that ends in **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending
-list.
+ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Yosys with read_slang,
+Python 3 with NumPy, the ASAP7 kit under `$PDK_ROOT`, and **signoff**, the
+project's sign-off command. signoff runs every bench at the tt, ss and ff
+corners and judges each figure against the specification's limits in
+`signoff/daplo.limits.toml` (a locked copy that is never edited). Only a run
+that ends in **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf block, dclo.sp and daplo_analog.sp above them |
-| rtl/ | control logic (tracker, lock_detect) |
-| benches/ | signoff benches (unit, osc, ldo, blocks, loop) and their measurements |
+| rtl/ | control logic: daplo_ctrl, sequencer, sar, tracker, lock_detect, regs |
+| model/ | real-number model of the analog top, its fits per corner and their generator |
+| benches/ | ngspice decks and the scripts that run and measure them |
 | tests/ | pytest tests of the measurements, Icarus benches of the logic |
-| doc/ | datasheet, unit leakage study, design review, failure notes |
+| doc/ | datasheet, logic, model, unit leakage study, design review, failure notes |
 | signoff/ | configuration, locked limits, pending list |
