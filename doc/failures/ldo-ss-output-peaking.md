@@ -27,6 +27,13 @@ cost is a slower start and a larger droop, since the sense share of the
 tail follows the load within a few us (`signoff sim signoff/daplo.toml ldo`,
 schematic).
 
+On a copy of the osc deck at the same code, run under gear so that it
+passes the trips (see ldo-vrefin-trouble-node), the periods with 50 fF read
+298.43, 297.16, 299.21, 297.14, 298.99 and 297.46 ns, the first three within
+2 ps of the trap run. With 400 fF they read 298.15, 297.99, 298.20, 298.14,
+298.20 and 298.20 ns, and VREG at each reset rose steadily from 449.55 to
+449.64 mV.
+
 The following table lists the ldo figures before and after the change.
 
 | Corner | Settle before (us) | Settle after (us) | Droop before (mV) | Droop after (mV) |
