@@ -15,7 +15,9 @@ VREFIN is the first node not held by a source, because the rail include
 comes ahead of the oscillator. With the ideal rail the same kind of stop
 named EN for the same reason (osc-timestep-at-trip). At a 0.5 ns step the
 deck passed two trips and took a false root at the third (892.07 ns, X at
--542 V, VREG at 24.5 V). Under gear it passed the trip. With the regulator
+-542 V, VREG at 24.5 V). Under gear it passed the trip, and under trap at a
+0.25 ns step it ran to 2.1 us through seven trips with periods within 0.01 ns
+of the gear run. With the regulator
 replaced by 0.45 V through 2 kOhm and the 24 pF of decoupling, the deck
 stopped at the first trip as well (297.03 ns, "trouble with node vreg"), so
 any rail that is a free node brings the stop and the regulator's devices
