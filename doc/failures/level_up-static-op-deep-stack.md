@@ -34,3 +34,6 @@ The table below gives the static currents of this deck, run by hand on the curre
 
 The level_up figures at tt match the 0.075 nA of the old l=168n pull-ups, so the shifter draws no
 more than before. The deck takes about 17 s of CPU at tt.
+
+With this deck `signoff sim signoff/daplo.toml blocks` runs to its end at tt, ss and ff with no
+divider or bbpd error, in 865 s, 931 s and 686 s of CPU.
