@@ -48,8 +48,12 @@ listed in `signoff/pending`, which CI prints.
 | VREG error, 10 nA to 100 uA | <= 5 % | 0.53 % | 0.70 % | 1.62 % | ldo | schematic |
 | Line sensitivity dVREG/dVDD | <= 0.1 | 0.0031 | 0.0029 | 0.0102 | ldo | schematic |
 | Regulator quiescent power | <= 100 nW at tt | 53.4 nW | 5.0 nW | 609 nW | ldo | schematic |
-| Regulator settling after EN | <= 200 us | 0.030 us | 0.21 us | 0.0092 us | ldo | schematic |
-| Divider and phase detector errors | 0 | 0 | see pending | see pending | blocks | schematic |
+| Regulator settling after EN | <= 200 us | 3.58 us | 6.41 us | 0.61 us | ldo | schematic |
+| Regulator droop, 10 nA to 100 uA step | | 73.7 mV | 244.5 mV | 31.5 mV | ldo | schematic |
+| Divider and phase detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks | schematic |
+| Divider power, N = 10, 3.2 MHz | | 4.53 nW | 3.74 nW | 18.0 nW | blocks | schematic |
+| Level shifter delay, static current | | 0.128 ns, 0.076 nA | 0.174 ns, 0.018 nA | 0.097 ns, 1.21 nA | blocks | schematic |
+| Output buffer delay, static current | | 0.059 ns, 0.065 nA | 0.089 ns, 0.015 nA | 0.039 ns, 1.46 nA | blocks | schematic |
 | Supply step, 5 % of the rail | <= 0.5 % | 0.899 % (start-up drift, not valid) | stops | not run | supply | schematic |
 | Trial bias | <= 16 finer units | 34.9 (single-device array) | not run | not run | trial | schematic |
 | Lock at N = 10 | reached and held | not shown | not shown | not shown | loop | schematic |
@@ -75,10 +79,10 @@ above.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 782 s | stops | 1005 s |
+| osc | 782 s | stops after 137 s | 1005 s |
 | unit | 9 s | 9 s | 9 s |
-| ldo | 362 s | 336 s | 359 s |
-| blocks | about 900 s | | |
+| ldo | 341 s | 333 s | 335 s |
+| blocks | 865 s | 931 s | 686 s |
 | model | over 30 min | stops after 4 min | 1302 s |
 | loop, two-cycle flip runs | about 460 s each | | |
 
