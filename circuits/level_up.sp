@@ -17,11 +17,11 @@ Nabn          ab        A         VSS       VSS   nmos_rvt   l=21n  nfin=1 asej=
 * pull-ups.
 Ndl           lo        A         VSS       VSS   nmos_rvt   l=21n  nfin=3 asej=2.67e-15 adej=2.67e-15 psej=1.62e-07 pdej=1.62e-07  $ 3 fins: beats the pull-up 4x at ss, 46 pA off at tt
 Ndr           hi        ab        VSS       VSS   nmos_rvt   l=21n  nfin=3 asej=2.67e-15 adej=2.67e-15 psej=1.62e-07 pdej=1.62e-07  $ 3 fins: beats the pull-up 4x at ss, 46 pA off at tt
-Nul1          ul_s1     hi        VDD       VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram: 4 uA at ss like the l=168n rvt device it replaces
+Nul1          ul_s1     hi        VDD       VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram: 4 uA at ss like the rvt device of eight gate lengths it replaces
 Nul2          ul_s2     hi        ul_s1     VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram
 Nul3          ul_s3     hi        ul_s2     VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram
 Nul4          lo        hi        ul_s3     VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram
-Nur1          ur_s1     lo        VDD       VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram: 4 uA at ss like the l=168n rvt device it replaces
+Nur1          ur_s1     lo        VDD       VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram: 4 uA at ss like the rvt device of eight gate lengths it replaces
 Nur2          ur_s2     lo        ur_s1     VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram
 Nur3          ur_s3     lo        ur_s2     VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram
 Nur4          hi        lo        ur_s3     VDD   pmos_sram  l=21n  nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 4-stack sram
