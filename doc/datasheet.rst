@@ -119,20 +119,33 @@ and the binary weights hold to the carry of bit 12.
 =============
 
 Every figure in this datasheet is from ngspice 45 with the kit's BSIM-CMG
-cards. Two settings depart from the defaults, and both are needed for the
-transient runs to work at all.
+cards. Every device is drawn at l = 21 nm, and longer channels are series
+stacks. The settings below depart from the defaults.
 
 * The transient decks use a copy of the corner's card with gate tunnelling
-  switched off (igcmod = 0), written at run time by benches/models.py. With it
-  on, Newton runs to nan at logic edges and at the operating point. The gate
-  leakage left out is measured with the kit's cards unchanged in bench
-  ``unit``: the gate current of a deselected unit into X is at most 7.7e-4 of
-  a selected unit's current (ss), about 6 coarse LSBs of the ss code.
-* chgtol is set to 1e-19 C. The default of 1e-14 C is far above the charge of
-  a femtofarad node, so the truncation-error control never sees a comparator
-  edge and the trip falls anywhere inside one maximum step.
+  switched off (igcmod = 0), written at run time by benches/models.py. With
+  the kit's own cards the oscillator deck and the loop deck stopped on a time
+  step. Bench ``osc`` prints the code offset between the two cards (23.8
+  finer units at tt and 2.4 at ff, schematic). The gate leakage is measured
+  with the kit's cards unchanged in bench ``unit``.
+* Every transient deck runs trap with reltol = 1e-4, chgtol = 1e-18,
+  rshunt = 1e15 and xtrtol = 7, at a maximum step of 1 ns (benches/spice.py
+  gives the reason for each). Every transient bench prints the extremes of X
+  and VREG and fails when a node leaves its rails, because Newton can accept
+  a false root at a comparator trip.
+* The stacked arrays have no DC operating point that ngspice finds, so the
+  oscillator decks start from a transient operating point (optran) and the
+  static block decks from a defined state with uic.
 
-Stacked units are drawn as single devices of twice the length, because the
-middle node of a deselected stack has no DC state that ngspice resolves. The
-lock run uses a 1 ns maximum step, because with the regulator in the loop a
-5 ns step let Newton settle on a false root at comparator trips.
+Two faults of the simulation are still open and stand in signoff/pending.
+Runs on the stacked array stop with "timestep too small" at comparator trips,
+every 15 to 70 oscillator cycles in the loop deck and at the first trips at
+ss, and a stopped run is repeated once at a smaller step. Decks that start
+from uic drift for more than 20 us while the inner nodes of the stacks
+charge through leakage.
+
+6. Control logic and model
+==========================
+
+The control logic is described in doc/logic.rst and the real-number model of
+the analog top in doc/model.rst.
