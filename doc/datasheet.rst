@@ -147,5 +147,5 @@ charge through leakage.
 6. Control logic and model
 ==========================
 
-The control logic is described in doc/logic.rst and the real-number model of
-the analog top in doc/model.rst.
+The control logic is described in "Control logic", and the real-number model
+of the analog top in "DAPLO real-number model".
