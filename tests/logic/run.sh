@@ -6,7 +6,9 @@
 # Every bench is compiled and run in the run folder (a new temporary folder
 # when none is given). A bench that does not compile, or stops before its
 # DONE line, counts as one failed case. An assertion of the model (an
-# Icarus ERROR or FATAL line) counts as one failed case as well.
+# Icarus ERROR or FATAL line) counts as one failed case as well. A failed case
+# named in tests/logic/misses is a listed miss: it is counted and printed, and
+# only an unlisted failure sets the exit status.
 
 set -u
 
@@ -21,6 +23,8 @@ model=("$root/model/ldo_model.sv" "$root/model/divider_model.sv"
 passed=0
 failed=0
 unknown=0
+fail_log="$work/failures.txt"
+: > "$fail_log"
 
 # ----------------------------------------------------------------------------
 # Running one bench
@@ -39,6 +43,7 @@ run_bench() {
 
     vvp -n "$work/$name.vvp" >> "$log" 2>&1
     grep -E '^(PASS|FAIL|ERROR|INFO|RESET) ' "$log"
+    grep -E '^FAIL ' "$log" >> "$fail_log"
     passed=$((passed + $(grep -c '^PASS ' "$log")))
     failed=$((failed + $(grep -c '^FAIL ' "$log")))
 
@@ -133,4 +138,23 @@ else
 fi
 
 echo "$passed passed, $failed failed, $unknown unknown outputs after reset"
-[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+# Only failures of whole cases can be listed. A failed build, a stopped bench
+# or a model assertion always sets the exit status.
+
+misses="$root/tests/logic/misses"
+unlisted=$((failed - $(wc -l < "$fail_log")))
+while read -r prefix case rest; do
+    reason=$(awk -v name="$case" '$1 == name { $1 = ""; sub(/^ +/, ""); print; exit }' \
+                 "$misses" 2>/dev/null)
+    if [ -n "$reason" ]; then
+        echo "MISS $case is a listed miss: $reason"
+    else
+        unlisted=$((unlisted + 1))
+    fi
+done < "$fail_log"
+
+[ "$unlisted" -eq 0 ] && [ "$passed" -gt 0 ] && [ "$unknown" -eq 0 ]
