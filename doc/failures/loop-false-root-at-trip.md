@@ -62,5 +62,61 @@ the stop depends on where the time points fall. On the present circuits a
 run stops about once every 15 to 70 oscillator cycles, which no lock run
 of about 260 cycles survives. The loop bench repeats a run that stops this
 way once at a 0.7 ns maximum step and prints that it did, but the lock run
-from CT = 10 stopped again at 12.975 us with that step. The cause inside
-the comparator has not been isolated, and no lock run has finished.
+from CT = 10 stopped again at 12.975 us with that step, and no lock run
+has finished.
+
+## Where Newton fails at the trip
+
+One failing case was taken apart node by node: the loop deck at tt (igcmod
+= 0 cards, BAND = 0, CC = 324, CF = 34, CT = 10 held, three REF cycles,
+shared settings, 1 ns maximum step, stack nodes given `.ic` values that
+did not hold), with every node saved from 1.6 us. It stopped at 5.2473 us.
+The same deck stopping at 5.8 us stopped at the same time (337 CPU s), so
+the case is repeatable.
+
+At each of the eleven trips that passed, the step fell to about 5 ps while
+the second stage of the comparator (x2) crossed mid-rail. At the failing
+trip the step stayed between 0.21 and 0.27 ns over the same edge. The last
+accepted points are listed below. X and VREG stayed inside their rails.
+
+| Time (us) | X (V) | x1 (V) | x2 (V) | x3 (V) | CMP (V) | VREG (V) |
+|---|---|---|---|---|---|---|
+| 5.24595 | 0.16180 | 0.2437 | 0.0151 | 0.4490 | 0.0000 | 0.44900 |
+| 5.24637 | 0.16200 | 0.2360 | 0.0265 | 0.4490 | 0.0000 | 0.44899 |
+| 5.24664 | 0.16212 | 0.2313 | 0.0402 | 0.4490 | 0.0000 | 0.44899 |
+| 5.24684 | 0.16222 | 0.2280 | 0.0582 | 0.4489 | 0.0000 | 0.44898 |
+| 5.24708 | 0.16233 | 0.2247 | 0.0908 | 0.4486 | 0.0000 | 0.44897 |
+| 5.24731 | 0.16243 | 0.2221 | 0.1367 | 0.4463 | 0.0000 | 0.44897 |
+
+The largest changes over each of the last three accepted steps were, in
+order, x2 (+18, +33 and +46 mV, with the internal nodes of Nn2 and Np2),
+x1 (about -3 mV) and x3. The stack nodes and VREG moved by 0.1 mV or less.
+Newton therefore fails on the comparator's second and third stages, once
+the step control has let a step about 45 times the usual one into the
+fast part of the edge. The step then falls to 1.25e-21 s without a
+converged point.
+
+## Options tried on the failing case
+
+Each run changed one option of the deck above, with the stop time at 5.8 us.
+
+| Change | Result | CPU (s) |
+|---|---|---|
+| none | stop at 5.2473 us | 337 |
+| rshunt=1e13 | ran to 5.8 us, every trip at a 5 ps step, periods within 0.01 ns | 366 |
+| `.option klu` | ran to 5.8 us, every trip at a 5 ps step, periods within 0.002 ns | 377 |
+| xtrtol=1 (ngspice's own trtol with XSPICE devices) | ran to 5.8 us, every trip at a 3.3 ps step, periods within 0.002 ns, 1.6 times the accepted points | 575 |
+| gmin=1e-15 | stop at 5.2473 us, as without it | 313 |
+| 1 fF more on the comparator's x2 (circuit change, not kept) | stop at the first trip, 1.811 us, with the step at 0.28 to 0.35 ns over the edge of x2 | 73 |
+
+Both stops examined here look alike. The step is still some tenths of a
+nanosecond when x2 swings and x3 starts to fall, and Newton then finds no
+point at any step. The truncation-error control normally cuts the step
+to a few ps before that edge, and the stop comes on the trips where it does
+not. The node shunt, the solver and the integration tolerance each moved
+this case past its stop, and gmin did not. One case cannot show that any of
+them holds over a lock run, because any change moves every time point. The
+tighter trtol addresses the mechanism (a step too large for the edge of
+x2) at about 1.6 times the accepted points, so it is the one to try on a
+whole lock run next. The larger shunt draws 45 fA a node at 0.45 V, a
+sizeable part of a finer unit, so it is not a candidate for the bench.

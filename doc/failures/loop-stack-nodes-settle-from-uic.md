@@ -20,11 +20,69 @@ group alone (1 ns) is some twenty finer units. The flip-code runs of two
 REF cycles see only the first injected group and judged CT = 8 early,
 while the loop, a few groups on, judged CT = 8 to 12 late.
 
-The likely cause is the inner nodes of the stacked units. The deck starts
-with uic and every node at 0 V, the array is parked (unit sources grounded)
-until the first REF edge, and the inner nodes then charge through leakage
-alone, so the unit currents fall for many microseconds. It has not been
-isolated by a run of its own. The loop deck must start with the stacks
-settled (an operating point with the array unparked, or initial conditions
-from a DC solution near the mean ramp voltage), and the flip search must
-only read groups whose period is flat to well within one finer unit.
+## 1. Drift at a held code
+
+The same deck with the logic held in reset (CT = 10 throughout, three REF
+cycles, 1 ns maximum step, shared settings) ran to 10.93 us in 721 CPU s.
+The drift is far larger than one finer unit a REF cycle.
+
+| Group | Mean period, cycles 2 to N-1 (ns) | Nth trip against REFL (ns) | Mean VREG (V) |
+|---|---|---|---|
+| 1 | 310.08 | +23.75 | 0.44805 |
+| 2 | 312.29 | +3.28 | 0.44799 |
+| 3 | 312.75 | -2.25 | 0.44802 |
+
+## 2. Nodes that drift
+
+Every node of that deck was saved over the first group and sampled 100 ns
+before each reset. Apart from logic state and a few millivolts in the level
+shifters and the regulator's bias, the nodes that move monotonically from
+cycle to cycle are the inner nodes of the stacks. The table compares them with a DC solution of
+one stack of each kind alone (fins scaled to 10^6, shunts scaled with them,
+VREG at 0.4479 V and X at 0.08 V, the middle of the ramp).
+
+| Node | At 1.71 us (V) | At 4.19 us (V) | DC solution (V) |
+|---|---|---|---|
+| selected finer unit, m1 (next to X) | 0.251 | 0.378 | 0.400 |
+| selected finer unit, m2 | 0.323 | 0.416 | 0.422 |
+| selected finer unit, m3 | 0.419 | 0.432 | 0.434 |
+| deselected coarse bits above bit 0, m1 | 0.249 to 0.259 | 0.231 to 0.237 | 0.165 |
+| selected coarse bit, m1 | 0.428 | 0.428 | 0.426 |
+
+The m1 node of a selected finer unit reached 0.399 V by 5.25 us. The
+deselected coarse nodes fall about 2 mV a cycle toward a level that sits
+above X (0.165 V with X at 0.08 V, 0.173 V at 0.16 V), because junction
+leakage from the n-well feeds them. A held start with X at 0 therefore
+settles them to a level that the running oscillator does not keep.
+
+## 3. Starts tried
+
+`.ic` on every stack node from the DC solution, with `uic`, gave the same
+periods as the plain start to within 0.01 ns, and the run stopped at
+7.12 us on "timestep too small" (465 CPU s). A short run that saved the
+stack nodes showed why. With VREG also given an `.ic` of 0.448 V, the
+selected coarse m1 node fell from 0.426 V to 0.146 V and the finer m1 node
+from 0.400 V to 0.270 V within the first 10 ps. The cause of that jump
+was not found. The same `.ic` held on a plain RC node in a subcircuit, and
+on the middle node of a two-device lvt stack with its rails as DC sources
+(0.400 V to 0.407 V at the first point), so the jump probably comes from
+the rails and driven sources of the whole deck starting at 0 V. Every
+BSIM-CMG instance also has internal nodes (`#di` and `#t` in the saved
+vectors), and ngspice rejects `.ic` on them ("IC on non-existent node").
+
+Without `uic` the initial transient solution ignored the `.ic` values
+(VREG at 0.16 mV, the stack nodes at X), probably because every rail
+source starts at 0 V. A first REF edge moved to 6.5 us (X held for 6 us) stopped at
+7.13 us on "timestep too small", so it gave no drift figure.
+
+## 4. Status
+
+Not fixed. The drifting nodes are known. The inner nodes of the stacked
+units, the m1 node next to X most of all, charge through leakage from 0 V
+for several microseconds. A settled start still needs a way to set them that survives
+the first step. The candidates are an operating point with the rails
+already at their DC values and X held at its mean (so that the internal
+nodes are solved too), or a held phase long enough for the finer nodes
+followed by an `.ic` on the deselected coarse nodes. Until then every
+flip-code or margin figure from the first three REF cycles after the start
+carries several finer units of drift.
