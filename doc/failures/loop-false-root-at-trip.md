@@ -118,5 +118,8 @@ this case past its stop, and gmin did not. One case cannot show that any of
 them holds over a lock run, because any change moves every time point. The
 tighter trtol addresses the mechanism (a step too large for the edge of
 x2) at about 1.6 times the accepted points, so it is the one to try on a
-whole lock run next. The larger shunt draws 45 fA a node at 0.45 V, a
+whole lock run next. A second case agrees. The same deck without the
+`.ic` values and with its first REF edge at 6.5 us stopped at 7.1289 us
+(175 CPU s, also with the stop time at 8 us), and with xtrtol=1 it ran to
+8 us (299 CPU s). The larger shunt draws 45 fA a node at 0.45 V, a
 sizeable part of a finer unit, so it is not a candidate for the bench.
