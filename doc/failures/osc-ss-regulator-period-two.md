@@ -25,3 +25,10 @@ code-space row met. Those figures are not rows of the regulator.
 Not fixed. The regulator needs more damping at ss under this load (a
 periodic dump of about 48 fC at 2.6 to 3.8 MHz). The ss rows of bench osc
 are not measured.
+
+The swing itself is mended in the regulator: the sense-diode filter went from
+50 fF to 400 fF, and the periods of the same code at ss then spread by 193 ppm
+in place of 6198 ppm (doc/failures/ldo-ss-output-peaking.md). Bench osc at ss
+still stops, now at the comparator trips alone, at 1 ns and at the 0.5 ns
+repeat, with VREFIN only the node that ngspice names
+(doc/failures/ldo-vrefin-trouble-node.md).
