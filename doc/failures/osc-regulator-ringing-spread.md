@@ -11,3 +11,17 @@ CC = 286 had settled to 290 ppm in the same number of cycles.
 
 The bench now leaves out the first four cycles and averages the next four.
 The 500 ppm limit on the spread stays as it was.
+
+After the regulator's sense filter went from 50 fF to 400 fF (the damping fix
+at ss, doc/failures/ldo-ss-output-peaking.md), the CI run of bench osc at tt
+stopped the same way at CC = 286, CF = 36, CT = 19: 659 ppm over cycles 5 to
+8. The periods rose steadily (351.42, 351.54, 351.64, 351.71, 351.77, 351.83,
+351.87 ns), each step about 0.84 of the one before, so the oscillator was
+still settling and not ringing. A copy of the bench with ten cycles left out
+in place of four, run by hand outside the repository
+(`signoff sim signoff/daplo.toml osc --corner tt`, 1495 CPU s), met every
+osc row at tt: reach 0.0198 %, N = 9 and 11 at 0.0198 %, fine overlap 3.78
+bits, finer overlap 2.39 bits, finer step 0.0132 %. Not yet taken into the
+bench, because the benches that share its code search (loop, model, supply,
+trial) would then run on into their lock and trial parts, and the CI time of
+that has not been measured.
