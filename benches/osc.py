@@ -69,10 +69,12 @@ REFIN_OHM      = 50e3
 REFIN_WIRE     = 50e-15
 ENABLE_AT      = 2e-9
 PERIODS        = 4
-# Each reset kicks the regulator, and after EN_OSC rises its answer rings
-# from cycle to cycle (period-to-period swings of 0.2 % at tt in the third
-# cycle, halving each cycle). The first four cycles are left out.
-SETTLE_CYCLES  = 4
+# After EN_OSC rises the period still settles for some cycles. Each reset
+# kicks the regulator, whose answer rings from cycle to cycle, and the inner
+# nodes of the stacked units charge on toward their running voltages (each
+# period step about 0.84 of the one before at tt). The first ten cycles are
+# left out.
+SETTLE_CYCLES  = 10
 SETTLED_PPM    = 500
 MEASURE_LEVEL  = 0.5            # of V_trip, on the rising ramp of X
 PARALLEL_RUNS  = 2

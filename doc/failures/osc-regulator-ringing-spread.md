@@ -21,7 +21,7 @@ still settling and not ringing. A copy of the bench with ten cycles left out
 in place of four, run by hand outside the repository
 (`signoff sim signoff/daplo.toml osc --corner tt`, 1495 CPU s), met every
 osc row at tt: reach 0.0198 %, N = 9 and 11 at 0.0198 %, fine overlap 3.78
-bits, finer overlap 2.39 bits, finer step 0.0132 %. Not yet taken into the
-bench, because the benches that share its code search (loop, model, supply,
-trial) would then run on into their lock and trial parts, and the CI time of
-that has not been measured.
+bits, finer overlap 2.39 bits, finer step 0.0132 %. The bench now leaves out
+ten cycles. The slow part is the inner nodes of the stacked units, which
+charge through leakage alone after the start (see the note on the loop's
+period drift after the start).
