@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * cosim_edges.sp  tracker clocks on slow REF edges, no transistors
 * ----------------------------------------------------------------------------
-* Runs in a folder that also holds loop_cosim.inc, loop_logic.vvp (built
-* with CT_START = 20 and D = 1) and a .spiceinit with set num_threads=1.
+* Runs in a folder that also holds loop_cosim.inc, loop_start.inc and
+* loop_logic.vvp (built with CT_START = 20 and D = 1) and a .spiceinit with
+* set num_threads=1.
 
 .param vdd=0.7
 .option method=trap
@@ -21,6 +22,10 @@ Cref    ref 0 2f
 Vrst    rst_n 0 PWL(0 0 2u 0 2.0001u {vdd})
 Vearly  early 0 PWL(0 {vdd} 17.2075u {vdd} 17.2085u 0)
 
+* start gates of the bridges open throughout
+Ven_osc en_osc 0 {vdd}
+
+.include loop_start.inc
 .include loop_cosim.inc
 
 .control

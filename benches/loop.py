@@ -51,10 +51,13 @@ STOP_AFTER   = 50e-9     # run past the last REF edge
 # starts from the short Nth cycle's smaller reset dump.
 PHASE_EDGES  = 1
 
-# Flip code search: two injected REF cycles at a fixed code
+# Flip code search at a fixed code. The period still settles for a few REF
+# cycles after the start, each step about half the one before, so the probe
+# judges the third group.
+PROBE_CYCLES = 3
 FINER_UNITS  = 32
 PROBE_TRIES  = 3         # CF moves
-PARALLEL     = 2
+PARALLEL     = 3
 # With the kit's cards (gate tunnelling on) a flip-code run stopped on
 # "timestep too small" at a comparator trip, so the runs use the copy with
 # igcmod = 0 (see doc/failures/loop-kit-cards-timestep.md).
@@ -112,12 +115,20 @@ def corner_include(header_text, netlist, folder):
 
 def code_include(codes):
     def level(on):
-        return "PWL(0 0 {supply_ramp} {vdd})" if on else "0"
+        return "{vdd}" if on else "0"
     lines = ["* N, BAND, CC and CF (code inputs active low)",
              "Vband    band     0 %s" % level(codes["band"])]
     lines += ["Vn%d      n%d       0 %s" % (bit, bit, level(N_DIVIDE >> bit & 1)) for bit in range(4)]
     lines += ["Vccb%-4d ccb%-5d 0 %s" % (bit, bit, level(not codes["cc"] >> bit & 1)) for bit in range(13)]
     lines += ["Vcfb%-4d cfb%-5d 0 %s" % (bit, bit, level(not codes["cf"] >> bit & 1)) for bit in range(6)]
+    return "\n".join(lines) + "\n"
+
+
+def start_include(ct_start):
+    """CT levels (active low) that the deck holds until EN_OSC rises."""
+    lines = ["* CT start code %d, active low" % ct_start]
+    lines += ["Vctbs%-4d ctb%d_start 0 %s" % (bit, bit, "0" if bit < ct_start else "{vdd}")
+              for bit in range(FINER_UNITS)]
     return "\n".join(lines) + "\n"
 
 
@@ -148,7 +159,7 @@ def deck_text():
     text = DECK.read_text()
     if spice.TRANSIENT_OPTIONS not in text.splitlines():
         raise spice.SimulationError("loop.sp does not use the shared transient options")
-    if "tran 1n $&tstop 0 $&tmax uic" not in text:
+    if "tran 1n $&tstop 0 $&tmax" not in text.splitlines():
         raise spice.SimulationError("loop.sp does not take its maximum step from tmax")
     return text
 
@@ -156,18 +167,21 @@ def deck_text():
 class Run:
     """One transient of the loop deck in a folder of its own."""
 
-    def __init__(self, setup, name, codes, ct_start, edges, release):
+    def __init__(self, setup, name, codes, ct_start, edges, release, processes=None):
         self.folder = setup["dir"] / name
         self.folder.mkdir(parents=True, exist_ok=True)
         self.codes, self.ct_start, self.edges = dict(codes), ct_start, edges
         self.release = release
         self.setup = setup
+        self.processes = processes
+        self.cpu = []
 
     def go(self):
         folder, setup = self.folder, self.setup
         (folder / "loop_corner.inc").write_text(
             corner_include(setup["header"], setup["netlist"], folder))
         (folder / "loop_codes.inc").write_text(code_include(self.codes))
+        (folder / "loop_start.inc").write_text(start_include(self.ct_start))
         stop = self.edges[-1] + STOP_AFTER
         shutil.copy(COSIM, folder / COSIM.name)
         compile_logic(folder, self.ct_start)
@@ -176,7 +190,7 @@ class Run:
             (folder / "loop_stimulus.inc").write_text(
                 stimulus_include(self.edges, self.release, stop, setup["supply"], max_step))
             try:
-                spice.run(deck_text(), folder, "loop")
+                spice.run(deck_text(), folder, "loop", processes=self.processes, cpu=self.cpu)
                 break
             except spice.SimulationError:
                 log = (folder / "loop.log").read_text(errors="replace")
@@ -213,21 +227,22 @@ def probe(setup, codes, ct):
     """Margin of the second group's Nth trip and the phase detector's answer.
 
     The logic stays in reset, so CT is held at ct. The first group starts
-    from park, the second follows an injected reset as in lock.
+    from park, the later ones follow an injected reset as in lock, and the
+    last is judged.
     """
     name = "probe_b%d_cc%d_cf%d_ct%d" % (codes["band"], codes["cc"], codes["cf"], ct)
-    edges = ref_edges(2, phase_step=False)
+    edges = ref_edges(PROBE_CYCLES, phase_step=False)
     run = Run(setup, name, codes, ct, edges, release=1.0).go()
     table, half = run.table, setup["vreg"] / 2
     # The phase detector is clocked by REFL, the reference after ref_in
-    level = lm.trip_level(table["time"], table["x"], table["cmp"], half, after=edges[1])
+    level = lm.trip_level(table["time"], table["x"], table["cmp"], half, after=edges[-2])
     clocks = lm.crossings(table["time"], table["refl"], half, name="refl")
-    clocks = clocks[clocks > edges[2]]
+    clocks = clocks[clocks > edges[-1]]
     if clocks.size == 0:
         raise lm.MeasureError("%s: no REFL edge after the last REF edge" % name)
     margin = lm.nth_trip_margin(table["time"], table["x"], table["cmp"], table["sel"],
                                 half, level, clocks[0])
-    early = lm.sample(table["time"], table["early"], edges[2] + 30e-9) > setup["supply"] / 2
+    early = lm.sample(table["time"], table["early"], edges[-1] + 30e-9) > setup["supply"] / 2
     return {"ct": ct, "margin": margin, "early": bool(early), "extremes": run.extremes,
             "retried": run.retried, "failure": getattr(run, "first_failure", "")}
 
@@ -247,7 +262,29 @@ def probes(setup, codes, cts):
     return [done[key(ct)] for ct in cts]
 
 
-def flip_search(setup, codes, log):
+def guided_picks(setup, codes, low, high):
+    """The two codes around the straight-line zero of the margins known so far.
+
+    Each probe costs some ten oscillator periods a CPU minute, so once two
+    margins are known the next round goes straight to the fitted crossing.
+    Returns the picks, empty when no fit is possible or it points outside the
+    open bracket, and the fitted flip code.
+    """
+    known = [p for key, p in setup.get("probes", {}).items()
+             if key[:3] == (codes["band"], codes["cc"], codes["cf"])]
+    if len({p["ct"] for p in known}) < 2:
+        return [], None
+    try:
+        zero, _ = lm.flip_code([p["ct"] for p in known], [p["margin"] for p in known])
+    except lm.MeasureError:
+        return [], None
+    base = int(np.floor(zero))
+    done = {p["ct"] for p in known}
+    picks = sorted(ct for ct in (base, base + 1) if low < ct < high and ct not in done)
+    return picks, base
+
+
+def flip_search(setup, codes, log, on_guess=None):
     """CT where the injected loop's decision flips, to one finer step.
 
     The phase detector's answer is monotonic in CT, so the flip is bracketed
@@ -262,9 +299,13 @@ def flip_search(setup, codes, log):
     for attempt in range(PROBE_TRIES):
         low, high = -1, FINER_UNITS + 1      # low judged late, high early
         while high - low > 1:
-            count = min(setup["parallel"], high - low - 1)
-            picks = sorted({int(round(low + (high - low) * (k + 1) / (count + 1)))
-                            for k in range(count)} - {low, high})
+            picks, guess = guided_picks(setup, codes, low, high)
+            if picks and on_guess is not None and 0 <= guess < FINER_UNITS:
+                on_guess(codes, guess)
+            if not picks:
+                count = min(setup["parallel"], high - low - 1)
+                picks = sorted({int(round(low + (high - low) * (k + 1) / (count + 1)))
+                                for k in range(count)} - {low, high})
             for p in probes(setup, codes, picks):
                 log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s%s"
                            % (codes["cc"], codes["cf"], p["ct"], p["margin"] * 1e9,
@@ -314,6 +355,14 @@ def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True):
     counts = lm.resets_per_ref(ends, ref_rises[1:])
     result = {"resets_per_ref_min": int(counts.min()), "resets_per_ref_max": int(counts.max()),
               "reset_width_min_ns": float((ends - starts).min() * 1e9)}
+
+    # Period of each REF cycle, which settles after the start and follows CT
+    periods = lm.group_periods(ends, ref_rises[1:])
+    log.append("mean free-running period by REF cycle (ns): %s"
+               % ", ".join("%.3f" % (value * 1e9) for value in periods))
+    result["period_first_ns"] = float(periods[0] * 1e9)
+    result["period_last_ns"] = float(periods[-1] * 1e9)
+    result["period_change_pct"] = float((periods[-1] / periods[0] - 1) * 100)
 
     # Residual on X at the starts of cycles N-1 and N
     inj_index = np.nonzero(injected)[0]
@@ -403,23 +452,83 @@ def arguments():
     return options
 
 
-def lock_run(setup, codes, ct_flip, offset, cycles, judge):
+def lock_run(setup, codes, ct_flip, offset, cycles, judge, processes=None):
     ct_start = ct_flip + offset
     if not 0 <= ct_start <= 32:
         raise lm.MeasureError("start code %d is outside the finer range" % ct_start)
     edges = ref_edges(cycles)
-    name = "lock_%s%d" % ("m" if offset < 0 else "p", abs(offset))
-    run = Run(setup, name, codes, ct_start, edges, LOGIC_RESET).go()
+    name = "lock_%s%d_cf%d_ct%d" % ("m" if offset < 0 else "p", abs(offset), codes["cf"], ct_start)
+    run = Run(setup, name, codes, ct_start, edges, LOGIC_RESET, processes).go()
     log = []
     result = lock_figures(run.table, edges, setup, ct_flip, log, judge_lock=judge)
     if run.retried:
         log.insert(0, "rerun at a %.2g ns maximum step after %s" % (RETRY_STEP * 1e9, run.first_failure))
     result.update({"ct_start": ct_start, "start_offset": offset, "step_retried": int(run.retried),
-                   "phase_step_pct": PHASE_STEP * 100.0, "ref_cycles": cycles})
+                   "phase_step_pct": PHASE_STEP * 100.0, "ref_cycles": cycles,
+                   "run_cpu_s": float(sum(run.cpu))})
     for node, (low, high) in run.extremes.items():
         result["%s_min_v" % node] = low
         result["%s_max_v" % node] = high
     return result, log, edges
+
+
+class ProcessList(list):
+    """ngspice processes of one set of lock runs, stopped together."""
+
+    cancelled = False
+
+    def append(self, process):
+        super().append(process)
+        if self.cancelled:
+            process.kill()
+
+    def cancel(self):
+        self.cancelled = True
+        for process in self:
+            if process.returncode is None:
+                process.kill()
+
+
+class LockRuns:
+    """Lock runs, started as soon as the flip search has a fitted guess.
+
+    The runs from a guess are kept only if the search ends on that same
+    code, so every lock run that is judged starts from the flip code found
+    on the deck. Runs from a guess that the probes overturn are stopped.
+    """
+
+    def __init__(self, setup, offsets, cycles, judge):
+        self.setup, self.offsets, self.cycles, self.judge = setup, offsets, cycles, judge
+        self.pool = ThreadPoolExecutor(max_workers=len(offsets))
+        self.sets = {}
+
+    def start(self, codes, ct_flip):
+        key = (codes["band"], codes["cc"], codes["cf"], ct_flip)
+        if key in self.sets:
+            return
+        for _, processes in self.sets.values():
+            processes.cancel()
+        processes = ProcessList()
+        futures = [self.pool.submit(self._guarded, dict(codes), ct_flip, offset, processes)
+                   for offset in self.offsets]
+        self.sets[key] = (futures, processes)
+
+    def _guarded(self, codes, ct_flip, offset, processes):
+        try:
+            return lock_run(self.setup, codes, ct_flip, offset, self.cycles, self.judge,
+                            processes) + (None,)
+        except (spice.SimulationError, lm.MeasureError) as error:
+            return {}, [], ref_edges(self.cycles), str(error).splitlines()[0]
+
+    def results(self, codes, ct_flip):
+        key = (codes["band"], codes["cc"], codes["cf"], ct_flip)
+        for other, (_, processes) in self.sets.items():
+            if other != key:
+                processes.cancel()
+        self.start(codes, ct_flip)
+        runs = [future.result() for future in self.sets[key][0]]
+        self.pool.shutdown(wait=True)
+        return runs, len(self.sets) - 1
 
 
 def main():
@@ -437,30 +546,27 @@ def main():
              "parallel": max(1, options.parallel)}
     log = []
 
-    # Flip code on the whole deck with injection on
+    # Flip code on the whole deck with injection on. At ss and ff a short run
+    # next to lock checks the corrections; loop.locked there comes from the
+    # model.
+    tt = env["corner"] == "tt"
+    cycles = options.ref_cycles if tt else SHORT_CYCLES
+    lock_runs = LockRuns(setup, options.offsets, cycles, tt)
     codes = None
     if options.codes:
         band, cc, cf = (int(value) for value in options.codes.split(","))
         codes = {"band": band, "cc": cc, "cf": cf, "ct": 16}
-    codes, crossing, slope = flip_search(setup, codes, log)
+    codes, crossing, slope = flip_search(setup, codes, log, on_guess=lock_runs.start)
     ct_flip = codes["ct"]
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
     search_cpu = cpu_seconds() - started
 
-    # Lock runs, one ngspice each. At ss and ff a short run next to lock
-    # checks the corrections; loop.locked there comes from the model.
-    tt = env["corner"] == "tt"
-    cycles = options.ref_cycles if tt else SHORT_CYCLES
-    before = cpu_seconds()
-    def guarded(offset):
-        try:
-            return lock_run(setup, codes, ct_flip, offset, cycles, tt) + (None,)
-        except (spice.SimulationError, lm.MeasureError) as error:
-            return {}, [], ref_edges(cycles), str(error).splitlines()[0]
-
-    with ThreadPoolExecutor(max_workers=setup["parallel"]) as pool:
-        runs = list(pool.map(guarded, options.offsets))
-    lock_cpu = cpu_seconds() - before
+    # Lock runs, one ngspice each
+    runs, stopped = lock_runs.results(codes, ct_flip)
+    if stopped:
+        log.append("%d set(s) of lock runs from an earlier guess of the flip code stopped"
+                   % stopped)
+    lock_cpu = sum(result.get("run_cpu_s", 0.0) for result, _, _, _ in runs)
     oscillator_cycles = sum((edges[-1] - edges[0]) / T_OSC for _, _, edges, _ in runs)
 
     for line in log:
@@ -486,6 +592,7 @@ def main():
     figures["search_cpu_s"] = search_cpu
     figures["lock_cpu_s"] = lock_cpu
     figures["lock_cpu_per_cycle_s"] = lock_cpu / oscillator_cycles
+    figures["lock_sets_stopped"] = stopped
     figures["cpu_s"] = cpu_seconds() - started
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

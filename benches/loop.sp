@@ -8,6 +8,7 @@
 *   loop_corner.inc     corner header, cell netlist, dclo.sp, daplo_analog.sp
 *   loop_codes.inc      N, BAND, CC and CF sources
 *   loop_stimulus.inc   REF source, logic reset, stop time and maximum step
+*   loop_start.inc      CT start levels held until EN_OSC rises
 *   loop_cosim.inc      bridges and d_cosim instance (from benches/)
 *   loop_logic.vvp      tracker and lock detect, CT_START and D built in
 
@@ -18,18 +19,19 @@
 * ----------------------------------------------------------------------------
 * OSDI devices carry no convergence test of their own, so Newton can accept a
 * false root at a comparator trip (every node jumps by volts) and stop a few
-* steps later with "timestep too small". With these settings and a 1 ns
-* maximum step the lock deck ran cleanly at tt.
+* steps later with "timestep too small". With Sparse 1.3 such stops came every
+* 15 to 70 oscillator cycles; with KLU and a 1 ns maximum step the six-REF-cycle
+* runs of this deck at tt finished.
 *   method=trap   no numerical damping of the ramp on X
-*   reltol=1e-4   0.01 % of a period, far below one finer step
+*   reltol=1e-4   ten times the default accuracy, for the slow ramp on X
 *   chgtol=1e-18  charge error of 1 aC, 2e-5 of the 50 fC to trip
 *   rshunt=1e15   gives floating stack nodes a DC path, about 0.45 fA a node
 *                 at 0.45 V, against a finer unit of some hundred fA
 *   xtrtol=7      keeps trtol at 7 with XSPICE devices in the deck
+*   klu           KLU in place of Sparse 1.3
 * The rail check of the bench catches a false root that runs on.
-.option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7
+.option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7 klu
 
-.param supply_ramp = 10n
 .param osc_enable  = 400n
 .param ref_source  = 1k
 .param load_ckout  = 10.5f
@@ -39,8 +41,8 @@
 * Chip rail and reference
 * ----------------------------------------------------------------------------
 
-Vdd      vdd      0 PWL(0 0 {supply_ramp} {vdd})
-Vrefin   vref_src 0 PWL(0 0 {supply_ramp} {vref})
+Vdd      vdd      0 {vdd}
+Vrefin   vref_src 0 {vref}
 Rrefin   vref_src vrefin 50k
 * reference route from the chip's reference, about 300 um
 Crefin   vrefin   0 {50f*cscale}
@@ -51,11 +53,11 @@ Crefin   vrefin   0 {50f*cscale}
 * Injection stays on from the start. The first REF rising edge starts the
 * oscillator from park.
 
-Ven_reg  en_reg   0 PWL(0 0 {supply_ramp} {vdd})
+Ven_reg  en_reg   0 {vdd}
 Ven_osc  en_osc   0 PWL(0 0 {osc_enable} 0 {osc_enable+50p} {vdd})
 Vtrial   trial    0 0
-Vinj     inj_en   0 PWL(0 0 {supply_ramp} {vdd})
-Varm     arm      0 PWL(0 0 {supply_ramp} {vdd})
+Vinj     inj_en   0 {vdd}
+Varm     arm      0 {vdd}
 
 .include loop_codes.inc
 .include loop_stimulus.inc
@@ -65,6 +67,7 @@ Rrefclk  ref_src  ref {ref_source}
 * Tracker and lock detect
 * ----------------------------------------------------------------------------
 
+.include loop_start.inc
 .include loop_cosim.inc
 
 * ----------------------------------------------------------------------------
@@ -88,9 +91,14 @@ save v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vr
 +    v(ctb9) v(ctb10) v(ctb11) v(ctb12) v(ctb13) v(ctb14) v(ctb15) v(ctb16)
 +    v(ctb17) v(ctb18) v(ctb19) v(ctb20) v(ctb21) v(ctb22) v(ctb23) v(ctb24)
 +    v(ctb25) v(ctb26) v(ctb27) v(ctb28) v(ctb29) v(ctb30) v(ctb31)
-* The maximum step (tmax) is 1 ns. At 5 ns Newton settled on a false root at
-* trips. A run that stops on "timestep too small" is repeated once at 0.7 ns.
-tran 1n $&tstop 0 $&tmax uic
+* The run starts from a transient operating point: 10 us in 10 ns steps with
+* EN_OSC low, which settles the regulator and the inner nodes of the stacked
+* units with X held low. From 0 V (uic) those nodes charge through leakage
+* alone and the period drifts for tens of microseconds. The maximum step
+* (tmax) is 1 ns, because at 5 ns Newton settled on a false root at trips. A
+* run that stops on "timestep too small" is repeated once at 0.7 ns.
+optran 0 0 0 10n 10u 0
+tran 1n $&tstop 0 $&tmax
 let ctn = 32 - (v(ctb0)+v(ctb1)+v(ctb2)+v(ctb3)+v(ctb4)+v(ctb5)+v(ctb6)+v(ctb7)
 +              +v(ctb8)+v(ctb9)+v(ctb10)+v(ctb11)+v(ctb12)+v(ctb13)+v(ctb14)
 +              +v(ctb15)+v(ctb16)+v(ctb17)+v(ctb18)+v(ctb19)+v(ctb20)+v(ctb21)

@@ -95,6 +95,28 @@ def resets_per_ref(reset_ends, ref_edges):
     return np.array(counts, dtype=int)
 
 
+def group_periods(reset_ends, ref_edges):
+    """Mean free-running period of each REF cycle, from the reset ends inside it.
+
+    The first end after a REF edge closes the injected reset, so the spacings
+    of the ends that follow it within the cycle are whole free-running
+    periods. A cycle with fewer than two ends fails.
+    """
+    reset_ends = np.asarray(reset_ends, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if reset_ends.ndim != 1 or ref_edges.ndim != 1 or ref_edges.size < 2:
+        raise MeasureError("group periods need reset ends and two REF edges or more")
+    if not (np.all(np.isfinite(reset_ends)) and np.all(np.isfinite(ref_edges))):
+        raise MeasureError("a reset end or REF edge is not a number")
+    means = []
+    for first, second in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = reset_ends[(reset_ends > first) & (reset_ends <= second)]
+        if inside.size < 2:
+            raise MeasureError("fewer than two resets between REF edges at %.4g s" % first)
+        means.append(float(np.mean(np.diff(inside))))
+    return np.array(means)
+
+
 def lock_state(time, lock, threshold, stop):
     """Time of the last rising edge of lock and whether it then held to stop.
 

@@ -18,14 +18,16 @@ class SimulationError(RuntimeError):
 # Transient settings
 # ----------------------------------------------------------------------------
 # OSDI devices carry no convergence test of their own, so Newton can accept a
-# false root at a fast edge. These settings ran the whole lock deck at tt
-# where the older ones stopped.
+# false root at a fast edge. With Sparse 1.3 the lock deck at tt also stopped
+# on "timestep too small" at a comparator trip every 15 to 70 oscillator
+# cycles; with KLU the same six-REF-cycle runs finished.
 #   method=trap  no numerical damping of the ramp on X
-#   reltol=1e-4  0.01 % of a period, far below one finer step
+#   reltol=1e-4  ten times the default accuracy, for the slow ramp on X
 #   chgtol=1e-18 charge error of 1 aC, 2e-5 of the charge to trip
 #   rshunt=1e15  gives stack nodes a DC slope, about 0.45 fA a node at 0.45 V
 #   xtrtol=7     keeps trtol at 7 when XSPICE devices are present
-TRANSIENT_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7"
+#   klu          KLU in place of Sparse 1.3, never in a .noise deck
+TRANSIENT_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7 klu"
 MAX_STEP          = 1e-9
 
 # A node that leaves its rails by more than this has run onto a false root
@@ -79,20 +81,29 @@ def check_log(text, name="run"):
             raise SimulationError("%s: ngspice reported '%s'\n%s" % (name, match.group(0), line))
 
 
-def run(deck, workdir, name, timeout=None):
-    """Run one deck in batch mode, single-threaded, and return its log."""
+def run(deck, workdir, name, processes=None, cpu=None):
+    """Run one deck in batch mode, single-threaded, and return its log.
+
+    The ngspice process is appended to processes, when given, so that a
+    caller can stop a run it no longer needs, and its CPU seconds to cpu.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / (name + ".sp")
     path.write_text(deck)
     log = workdir / (name + ".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
-                                stdout=handle, stderr=subprocess.STDOUT,
-                                timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        if processes is not None:
+            processes.append(process)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if cpu is not None:
+        cpu.append(usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exited with %d" % (name, result.returncode))
+    if process.returncode != 0:
+        raise SimulationError("%s: ngspice exited with %d" % (name, process.returncode))
     check_log(text, name)
     return text
 

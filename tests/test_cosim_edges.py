@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import loop  # noqa: E402
 import loop_measure as lm  # noqa: E402
 
 T_REF   = 3.125e-6
@@ -30,6 +31,7 @@ def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cosim_edges")
     for name in ("cosim_edges.sp", "loop_cosim.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
+    (folder / "loop_start.inc").write_text(loop.start_include(20))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     (folder / "loop_logic_params.svh").write_text(
         "localparam int CT_START = 20;\nlocalparam int D = 1;\n")

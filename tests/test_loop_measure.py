@@ -271,3 +271,31 @@ def test_flip_search_fails_on_a_hole_between_fine_steps(monkeypatch):
     loop, _ = fake_probes(monkeypatch, -3)
     with pytest.raises(lm.MeasureError):
         loop.flip_search({"parallel": 3}, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, [])
+
+
+# ----------------------------------------------------------------------------
+# Group periods
+# ----------------------------------------------------------------------------
+
+def test_group_periods_known_answer():
+    edges = np.array([0.0, 10.0, 20.0])
+    ends = np.concatenate((0.5 + 2.0 * np.arange(4), 10.5 + 3.0 * np.arange(3)))
+    assert np.allclose(lm.group_periods(ends, edges), [2.0, 3.0])
+
+
+def test_group_periods_order_kept():
+    edges = np.array([0.0, 10.0, 20.0])
+    ends = np.concatenate((0.5 + 3.0 * np.arange(3), 10.5 + 2.0 * np.arange(4)))
+    assert np.allclose(lm.group_periods(ends, edges), [3.0, 2.0])
+
+
+def test_group_periods_fail_on_empty_cycle():
+    with pytest.raises(lm.MeasureError):
+        lm.group_periods(np.array([0.5, 2.5]), np.array([0.0, 10.0, 20.0]))
+
+
+def test_group_periods_fail_on_garbled_input():
+    with pytest.raises(lm.MeasureError):
+        lm.group_periods(np.array([0.5, np.nan, 4.5]), np.array([0.0, 10.0]))
+    with pytest.raises(lm.MeasureError):
+        lm.group_periods(np.array([0.5, 2.5]), np.array([0.0]))
