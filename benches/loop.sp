@@ -19,18 +19,18 @@
 * ----------------------------------------------------------------------------
 * OSDI devices carry no convergence test of their own, so Newton can accept a
 * false root at a comparator trip (every node jumps by volts) and stop a few
-* steps later with "timestep too small". With Sparse 1.3 such stops came every
-* 15 to 70 oscillator cycles; with KLU and a 1 ns maximum step the six-REF-cycle
+* steps later with "timestep too small". At a truncation bound of 7 such stops
+* came every 15 to 70 oscillator cycles, because a step of some tenths of a ns
+* entered the edge of the comparator's second stage; at 3 the six-REF-cycle
 * runs of this deck at tt finished.
 *   method=trap   no numerical damping of the ramp on X
 *   reltol=1e-4   ten times the default accuracy, for the slow ramp on X
 *   chgtol=1e-18  charge error of 1 aC, 2e-5 of the 50 fC to trip
 *   rshunt=1e15   gives floating stack nodes a DC path, about 0.45 fA a node
 *                 at 0.45 V, against a finer unit of some hundred fA
-*   xtrtol=7      keeps trtol at 7 with XSPICE devices in the deck
-*   klu           KLU in place of Sparse 1.3
+*   trtol=3       truncation bound, and xtrtol=3 the same with XSPICE devices
 * The rail check of the bench catches a false root that runs on.
-.option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7 klu
+.option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 trtol=3 xtrtol=3
 
 .param osc_enable  = 400n
 .param ref_source  = 1k

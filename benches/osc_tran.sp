@@ -16,7 +16,7 @@
 * ----------------------------------------------------------------------------
 * Transient settings
 * ----------------------------------------------------------------------------
-.option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7 klu
+.option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 trtol=3 xtrtol=3
 
 .param enable_at = 2n
 

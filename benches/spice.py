@@ -18,16 +18,17 @@ class SimulationError(RuntimeError):
 # Transient settings
 # ----------------------------------------------------------------------------
 # OSDI devices carry no convergence test of their own, so Newton can accept a
-# false root at a fast edge. With Sparse 1.3 the lock deck at tt also stopped
-# on "timestep too small" at a comparator trip every 15 to 70 oscillator
-# cycles; with KLU the same six-REF-cycle runs finished.
+# false root at a fast edge. At ngspice's truncation bound of 7 a step of some
+# tenths of a ns entered the edge of the comparator's second stage, and the
+# lock deck at tt stopped on "timestep too small" every 15 to 70 oscillator
+# cycles. At 3 the same six-REF-cycle runs finished, at about 1.2 times the
+# time points.
 #   method=trap  no numerical damping of the ramp on X
 #   reltol=1e-4  ten times the default accuracy, for the slow ramp on X
 #   chgtol=1e-18 charge error of 1 aC, 2e-5 of the charge to trip
 #   rshunt=1e15  gives stack nodes a DC slope, about 0.45 fA a node at 0.45 V
-#   xtrtol=7     keeps trtol at 7 when XSPICE devices are present
-#   klu          KLU in place of Sparse 1.3, never in a .noise deck
-TRANSIENT_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 xtrtol=7 klu"
+#   trtol=3      truncation bound, and xtrtol=3 the same with XSPICE devices
+TRANSIENT_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 trtol=3 xtrtol=3"
 MAX_STEP          = 1e-9
 
 # A node that leaves its rails by more than this has run onto a false root
