@@ -123,3 +123,33 @@ whole lock run next. A second case agrees. The same deck without the
 (175 CPU s, also with the stop time at 8 us), and with xtrtol=1 it ran to
 8 us (299 CPU s). The larger shunt draws 45 fA a node at 0.45 V, a
 sizeable part of a finer unit, so it is not a candidate for the bench.
+
+## Settings tried on whole runs
+
+Each run below is the loop deck at tt (CC = 324, CF = 34, BAND = 0, igcmod = 0
+cards, uic start with X held until 6.5 us, then six REF cycles, 1 ns maximum
+step unless given), with one change to the shared options of the time. The
+runs with the logic tracking started at CT = 12 with the 30 % phase step.
+
+| Change | Logic | Result | CPU (s) |
+|---|---|---|---|
+| none (trtol 7) | held at CT = 12 | stop at 21.51 us | 1109 |
+| none (trtol 7) | tracking | stop at 9.004 us | 296 |
+| xtrtol=1 | held at CT = 12 | ran to 25.3 us | 2215 |
+| KLU | tracking | ran to 25.2 us | 1368 |
+| KLU and xtrtol=1 | tracking | ran to 25.2 us | 2154 |
+| xtrtol=3 | tracking | ran to 25.2 us | 1663 |
+| xtrtol=1, 2 ns maximum step | tracking | ran to 25.2 us | 1971 |
+| KLU, 2 ns maximum step | tracking | stop at 7.13 us | 90 |
+| KLU, tracking from CT = 4 | tracking | stop at 14.88 us | 593 |
+| KLU, reltol=3e-4 | tracking | stop at 0.50 us | 26 |
+| itl4=100 | tracking | stop at 9.004 us, as without it | 342 |
+| gear, maxord=2 | tracking | ran past 9.004 us to its 12 us stop | 722 |
+
+KLU moved the time points of one case past its stops and failed on two
+others, so it is not a cure. A tighter truncation bound (ngspice's trtol,
+which becomes xtrtol when XSPICE devices are present) passed every case it
+ran, at 1.6 times the CPU time for 1 and 1.2 times for 3. A looser reltol
+stopped sooner, and more Newton iterations did not help: at the failing
+point Newton finds no solution at any step. The shared options now carry
+trtol=3 and xtrtol=3. The periods of the passing runs agree within 5 ps.

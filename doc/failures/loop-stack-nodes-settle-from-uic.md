@@ -75,14 +75,46 @@ Without `uic` the initial transient solution ignored the `.ic` values
 source starts at 0 V. A first REF edge moved to 6.5 us (X held for 6 us) stopped at
 7.13 us on "timestep too small", so it gave no drift figure.
 
-## 4. Status
+## 4. Longer held start
 
-Not fixed. The drifting nodes are known. The inner nodes of the stacked
-units, the m1 node next to X most of all, charge through leakage from 0 V
-for several microseconds. A settled start still needs a way to set them that survives
-the first step. The candidates are an operating point with the rails
-already at their DC values and X held at its mean (so that the internal
-nodes are solved too), or a held phase long enough for the finer nodes
-followed by an `.ic` on the deselected coarse nodes. Until then every
-flip-code or margin figure from the first three REF cycles after the start
-carries several finer units of drift.
+With X held low and the rail up until the first REF edge at 6.5 us in place
+of 1.5 us (logic held at CT = 12, xtrtol=1), the mean period of successive
+REF cycles still rose: 312.51, 312.97, 313.22, 313.38, 313.50 and 313.58 ns.
+Each step is about 0.6 of the one before, and after six REF cycles the period
+still moved 0.08 ns a cycle, about two finer units. A longer hold therefore
+does not settle the nodes that matter. They are the nodes whose running level
+depends on the ramp of X, which a start with X at ground cannot set.
+
+## 5. Start from a transient operating point
+
+The deck without XSPICE devices starts from ngspice's transient operating
+point (`optran 0 0 0 10n 10u 0`, rails as DC sources, no uic), as bench osc
+does. It settles every node with X held low, the inner nodes of the BSIM-CMG
+instances included. The periods by REF cycle were then 313.13, 313.41 and
+313.53 ns at CT = 10, each step about half the one before. The selected
+finer unit's m1 node started at 0.3985 V and settled at 0.4015 V, the
+deselected coarse m1 nodes at 0.1705 V and fell by 0.15 mV a microsecond.
+
+Two things stopped this start in the lock deck:
+
+- An adc_bridge whose input is a solved node stops the transient operating
+  point ("trouble with node early", also through a VCVS or with a 1 fF load).
+  With the input on a source it passes.
+- XSPICE outputs read 0 at the operating point, so every CT input was
+  selected there. The logic's reset code then switched 22 finer units off at
+  50 ps, and the run stopped 2.5 ns later at VREFIN. With CT_START = 32, where
+  nothing switches, the same deck ran.
+
+The lock deck therefore reads EARLY and REF through B sources that give 0
+until EN_OSC rises, and takes CT from DC sources at the logic's start code
+until then. EN_OSC rises at 400 ns, while the logic is still in reset and
+holds the same code, so the gates change nothing that the logic would not.
+The `.ic` values on the stack nodes together with the transient operating
+point stopped at an instance's thermal node, so they are not used.
+
+## 6. Status
+
+The lock deck starts from the transient operating point with X held low. The
+periods still settle over the first REF cycles, by less than after a uic
+start. The flip-code probes therefore judge their third group, and the lock
+run prints the mean period of every REF cycle.
