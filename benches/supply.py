@@ -28,36 +28,34 @@ N_DIVIDE       = 10
 T_REF          = 1.0 / 320e3
 STEP_FRAC      = 0.05
 T_EDGE         = 1e-6          # rail step edge
-T_RAMP         = 10e-9         # rails and logic outputs rise from zero
-T_ENABLE       = 400e-9        # EN_OSC rises, X is still held
-T_REF_FALL     = 500e-9        # first falling REF edge samples INJ_EN and ARM
-T_START        = 1.0e-6        # REF edge that starts the oscillator
-T_REF_EDGE     = 1e-9
-R_REF          = 1e3           # source impedance of the reference clock
+T_ENABLE       = 50e-9         # EN_OSC releases X
 T_LOGIC_EDGE   = 100e-12
 R_LOGIC        = 5e3           # 0.7 V logic output
 C_DRIVE        = 0.5e-15       # drain of the driving gate
 
-# With the stacked array the free-running period at tt rose from 312.9 to
-# 318.1 ns over the first 7 us after the start at constant VDD and VREG, so
-# the oscillator runs this long before the reference window.
-SETTLE_PERIODS = 24
-BEFORE_PERIODS = 4             # reference before each step
+# Periods of the rail-step run. The run starts from the transient operating
+# point with X held, and the inner nodes of the stacked units still settle
+# for some microseconds after the start. The step run is paired with a held
+# run (step_frac = 0) of the same deck, and every period after the step is
+# compared with the same period of the held run, so the settling cancels.
+SETTLE_PERIODS = 18
+BEFORE_PERIODS = 4             # periods before the step, where both runs must agree
 WINDOW         = 4             # periods averaged after a step
-HOLD_PERIODS   = 14            # from the start of a step to the next event
-# At 1 ns the rail-step run stopped on "timestep too small" at comparator
-# trips (tt, 1.6 and 5.1 us), and at 0.8 ns it ran through. A run that still
-# stops is repeated once at RETRY_STEP, which moves the time points.
-RUN_STEP       = 0.8e-9
-RETRY_STEP     = 0.6e-9
+HOLD_PERIODS   = 10            # from the start of a step to the next event
+DRIFT_PERIODS  = 10            # one REF cycle, for the printed settling figure
+PAIR_TOL_PPM   = 50            # step and held runs before the step
+RUN_STEP       = spice.MAX_STEP
+# A run that stops on "timestep too small" is repeated once at RETRY_STEP,
+# which moves every time point.
+RETRY_STEP     = 0.8e-9
 
 # Code search on the regulator
 X_DC           = 0.09          # X held here for the unit currents
-CURRENT_STOP   = 400e-9
-CURRENT_SPAN   = 100e-9        # currents averaged over the end of the run
+CURRENT_STOP   = 100e-9
+CURRENT_SPAN   = 50e-9         # currents averaged over the end of the run
 Q_GUESS        = 47.5e-15      # charge to trip at cscale = 1, first guess only
-PROBE_SETTLE   = 1
-PROBE_PERIODS  = 3
+PROBE_SETTLE   = 2
+PROBE_PERIODS  = 4
 PROBE_TOL_PCT  = 0.5
 PROBES         = 3
 CT_HELD        = 16
@@ -97,19 +95,23 @@ def bit_levels(codes):
 
 
 def logic_wave(points, high):
-    """PWL of a 0.7 V logic output from (time, on) pairs, first at time 0."""
-    text = ["0 0"]
-    level = False
-    for when, on in points:
-        if when == 0:
-            level = on
-            text = ["0 0", "%.6e %s" % (T_RAMP, high if on else 0)]
-            continue
+    """Level of a 0.7 V logic output from (time, on) pairs, the first at time 0.
+
+    A static output is a DC level. One that changes is a PWL that starts at
+    its first level, so that the transient operating point sees it.
+    """
+    if not points or points[0][0] != 0:
+        raise measure.MeasureError("a logic wave must start at time 0")
+    level = points[0][1]
+    text = ["0 %s" % (high if level else 0)]
+    for when, on in points[1:]:
         if on == level:
             continue
         text.append("%.6e %s" % (when, high if level else 0))
         text.append("%.6e %s" % (when + T_LOGIC_EDGE, high if on else 0))
         level = on
+    if len(text) == 1:
+        return str(high if level else 0)
     return "PWL(%s)" % " ".join(text)
 
 
@@ -174,14 +176,12 @@ def write_header(env, folder):
 # Supply run
 # ----------------------------------------------------------------------------
 
-def timing(period, step_frac, hold_periods=HOLD_PERIODS):
-    t_up = T_START + (SETTLE_PERIODS + BEFORE_PERIODS + 1) * period
+def timing(period, step_frac, hold_periods=HOLD_PERIODS, settle_periods=SETTLE_PERIODS):
+    t_up = T_ENABLE + (settle_periods + BEFORE_PERIODS + 1) * period
     t_down = t_up + hold_periods * period
-    return {"t_ramp": T_RAMP, "t_enable": T_ENABLE, "t_ref_fall": T_REF_FALL,
-            "t_start": T_START, "t_ref": T_REF, "t_ref_edge": T_REF_EDGE,
-            "t_logic_edge": T_LOGIC_EDGE, "r_ref": R_REF, "r_logic": R_LOGIC, "c_drive": C_DRIVE,
-            "t_edge": T_EDGE, "step_frac": step_frac, "t_up": t_up, "t_down": t_down,
-            "t_stop": t_down + hold_periods * period}
+    return {"t_enable": T_ENABLE, "t_logic_edge": T_LOGIC_EDGE, "r_logic": R_LOGIC,
+            "c_drive": C_DRIVE, "t_edge": T_EDGE, "step_frac": step_frac,
+            "t_up": t_up, "t_down": t_down, "t_stop": t_down + hold_periods * period}
 
 
 COLUMNS = ["vdd", "x", "vreg", "pgb"]
@@ -234,6 +234,72 @@ def rails(table, supply, vreg, high_frac):
 
 
 # ----------------------------------------------------------------------------
+# Rail step against the held run
+# ----------------------------------------------------------------------------
+
+def paired_periods(step_ends, held_ends, pair_until, before=BEFORE_PERIODS, tol_ppm=PAIR_TOL_PPM):
+    """Periods of the step and held runs, paired by their count from the start.
+
+    Both runs come from one deck and one start, so the last `before` periods
+    that end by pair_until must agree within tol_ppm. Returns the start times
+    and periods of the step run, the periods of the held run and the largest
+    difference before pair_until in ppm.
+    """
+    step_ends = np.asarray(step_ends, dtype=float)
+    held_ends = np.asarray(held_ends, dtype=float)
+    for ends, name in ((step_ends, "step"), (held_ends, "held")):
+        if ends.ndim != 1 or ends.size < 2 or np.any(np.diff(ends) <= 0):
+            raise measure.MeasureError("reset times of the %s run are missing or out of order" % name)
+    count = min(step_ends.size, held_ends.size)
+    step_ends, held_ends = step_ends[:count], held_ends[:count]
+    step_periods, held_periods = np.diff(step_ends), np.diff(held_ends)
+
+    prior = np.nonzero(step_ends[1:] <= pair_until)[0]
+    if prior.size < before:
+        raise measure.MeasureError("only %d periods before the step, %d needed" % (prior.size, before))
+    prior = prior[-before:]
+    mismatch = float(np.max(np.abs(step_periods[prior] / held_periods[prior] - 1.0)) * 1e6)
+    if not mismatch <= tol_ppm:
+        raise measure.MeasureError("step and held runs differ by %.1f ppm before the step, more than %g"
+                                   % (mismatch, tol_ppm))
+    return step_ends[:-1], step_periods, held_periods, mismatch
+
+
+def held_shift(pairs, step_at, until, window=WINDOW):
+    """Frequency shift in % after one rail step, against the held run.
+
+    pairs is what paired_periods returns. Every run of `window` consecutive
+    periods that starts at or after step_at and ends by until is averaged in
+    both runs. The transient figure is the one furthest from zero and the
+    settled figure is the last one.
+    """
+    starts, step_periods, held_periods, _ = pairs
+    if not until > step_at:
+        raise measure.MeasureError("the window after the step is empty")
+    after = np.nonzero((starts >= step_at) & (starts + step_periods <= until))[0]
+    if after.size < window + 1:
+        raise measure.MeasureError("only %d periods after the step, %d needed" % (after.size, window + 1))
+    shifts = []
+    for k in range(after.size - window + 1):
+        index = after[k:k + window]
+        shifts.append((held_periods[index].mean() / step_periods[index].mean() - 1.0) * 100.0)
+    return {"transient_pct": measure.worst(shifts), "settled_pct": float(shifts[-1]),
+            "periods_after": int(after.size)}
+
+
+def settling_ppm(ends, until, span=DRIFT_PERIODS):
+    """Change of the mean period between the last two spans that end by until, in ppm."""
+    ends = np.asarray(ends, dtype=float)
+    if ends.ndim != 1 or ends.size < 2 or np.any(np.diff(ends) <= 0):
+        raise measure.MeasureError("reset times are missing or out of order")
+    periods = np.diff(ends)[ends[1:] <= until]
+    if periods.size < 2 * span:
+        raise measure.MeasureError("only %d periods for the settling figure, %d needed"
+                                   % (periods.size, 2 * span))
+    return (periods[-span:].mean() / periods[-2 * span:-span].mean() - 1.0) * 1e6
+
+
+# ----------------------------------------------------------------------------
 # Code search on the regulator
 # ----------------------------------------------------------------------------
 
@@ -243,11 +309,11 @@ CURRENT_SETS = {"off": (), "ccb": ("ccb",), "cfb": ("cfb",), "ctb": ("ctb",)}
 def current_deck(env, header_path, supply):
     """Unit currents into X held at X_DC, one array copy for each set of bits.
 
-    The copies sit on one regulator. A short transient stands in for the
-    operating point, which at ss took minutes of gmin and source stepping and
-    then failed on the deselected stacks. The finer units carry tens of fA at
-    ss, below abstol, so their ratio is rough, but it enters the guess only
-    through the held CT.
+    The copies sit on one regulator. The operating point is a transient one,
+    because gmin and source stepping at ss took minutes and then failed on
+    the deselected stacks. The finer units carry tens of fA at ss, below
+    abstol, so their ratio is rough, but it enters the guess only through the
+    held CT.
     """
     names = (["ccb%d" % k for k in range(COARSE_BITS)] + ["cfb%d" % k for k in range(FINE_BITS)]
              + ["ctb%d" % k for k in range(FINER_UNITS)])
@@ -255,20 +321,21 @@ def current_deck(env, header_path, supply):
              ".include %s" % header_path,
              ".include %s" % env["netlist"],
              spice.TRANSIENT_OPTIONS,
-             "Vdd vdd 0 PWL(0 0 %g {vdd})" % T_RAMP,
-             "Vrefin vref_src 0 PWL(0 0 %g {vref})" % T_RAMP,
+             "Vdd vdd 0 {vdd}",
+             "Vrefin vref_src 0 {vref}",
              "Rrefin vref_src vrefin 50k",
              "Xldo vdd 0 vrefin vdd vreg ldo",
-             "Vhigh high 0 PWL(0 0 %g {vdd})" % T_RAMP]
+             "Vhigh high 0 {vdd}"]
     for copy, (label, chosen) in enumerate(CURRENT_SETS.items()):
         ports = " ".join("0" if name[:3] in chosen else "high" for name in names)
-        lines += ["Vx%d x%d 0 PWL(0 0 %g %g)" % (copy, copy, T_RAMP, X_DC),
+        lines += ["Vx%d x%d 0 %g" % (copy, copy, X_DC),
                   "Xarray%d vreg 0 %s 0 x%d leak_array" % (copy, ports, copy),
                   "Xband%d vreg 0 0 x%d band_cap" % (copy, copy)]
     lines += [".control",
               "save v(vreg) %s %s" % (" ".join("v(x%d)" % k for k in range(len(CURRENT_SETS))),
                                       " ".join("i(vx%d)" % k for k in range(len(CURRENT_SETS)))),
-              "tran 1n %g 0 %g uic" % (CURRENT_STOP, spice.MAX_STEP)]
+              "optran 0 0 0 10n 10u 0",
+              "tran 1n %g 0 %g" % (CURRENT_STOP, spice.MAX_STEP)]
     for copy, label in enumerate(CURRENT_SETS):
         lines.append("meas tran i_%s avg i(vx%d) from=%g to=%g"
                      % (label, copy, CURRENT_STOP - CURRENT_SPAN, CURRENT_STOP))
@@ -312,32 +379,40 @@ def free_frequency(env, header_path, codes, folder):
     """Mean free-running frequency on the regulator, rail held."""
     guess = 1.0 / F_TARGET
     params = timing(guess, 0.0)
-    params["t_stop"] = T_START + (PROBE_SETTLE + PROBE_PERIODS + 1.5) * guess
+    params["t_stop"] = T_ENABLE + (PROBE_SETTLE + PROBE_PERIODS + 1.5) * guess
     table = run_supply(env, header_path, codes, folder, params)
     rails(table, spice.param("vdd"), spice.param("vref"), 0.0)
     ends = reset_ends(table, spice.param("vref"))
-    ends = ends[ends > T_START]
     if ends.size < PROBE_SETTLE + PROBE_PERIODS + 1:
         raise measure.MeasureError("free run at %r gave %d resets" % (codes, ends.size))
     return 1.0 / np.diff(ends)[PROBE_SETTLE:PROBE_SETTLE + PROBE_PERIODS].mean()
 
 
-def find_codes(env, header_path, workdir, target=F_TARGET):
-    """Codes for target on the regulator, by scaling the code weight.
-
-    The first guess takes the charge to trip as Q_GUESS times cscale. Later
-    probes scale the weight by the measured frequency error, which leaves out
-    the reset delay, so they repeat until within PROBE_TOL_PCT.
-    """
+def guess_codes(env, header_path, workdir, target=F_TARGET):
+    """First code guess from the unit currents, with the charge to trip
+    taken as Q_GUESS times cscale. Returns the codes and the ratios of the
+    fine and finer units to the coarse LSB."""
     lsb = unit_currents(env, header_path, workdir / "units", spice.param("vdd"))
     fine, finer = lsb["cfb"] / lsb["ccb"], lsb["ctb"] / lsb["ccb"]
     weight = Q_GUESS * spice.param("cscale") * target / lsb["ccb"]
     band = 0
     if weight < BAND_MIN_LSB:
         band, weight = 1, weight * BAND_GUESS
+    return codes_for(weight, fine, finer, band=band), fine, finer
+
+
+def find_codes(env, header_path, workdir, target=F_TARGET):
+    """Codes for target on the regulator, by scaling the code weight.
+
+    Probes after the first scale the weight by the measured frequency error,
+    which leaves out the reset delay, so they repeat until within
+    PROBE_TOL_PCT.
+    """
+    codes, fine, finer = guess_codes(env, header_path, workdir, target)
+    weight = weight_of(codes, fine, finer)
     tried = []
     for probe in range(PROBES):
-        codes = codes_for(weight, fine, finer, band=band)
+        codes = codes_for(weight, fine, finer, band=codes["band"])
         if tried and all(codes[k] == tried[-1][k] for k in ("cc", "cf", "ct")):
             break
         name = "probe_cc%d_cf%d_ct%d" % (codes["cc"], codes["cf"], codes["ct"])
@@ -370,25 +445,34 @@ def main():
     workdir = env["dir"] / "supply"
     header_path = write_header(env, workdir)
 
+    # The held run measures the frequency of the guessed code, so there is no
+    # probe: the row holds any code, and the frequency is printed.
     if options.codes:
         band, cc, cf, ct = (int(value) for value in options.codes.split(","))
-        codes = {"band": band, "cc": cc, "cf": cf, "ct": ct, "probes": 0}
+        codes = {"band": band, "cc": cc, "cf": cf, "ct": ct}
     else:
-        codes = find_codes(env, header_path, workdir)
+        codes = guess_codes(env, header_path, workdir)[0]
 
-    period = 1.0 / codes.get("f", F_TARGET)
+    # Held and step runs
+    period = 1.0 / F_TARGET
     params = timing(period, STEP_FRAC, options.hold)
-    table = run_supply(env, header_path, codes, workdir / "step", params)
-    extremes = rails(table, supply, vreg, STEP_FRAC)
+    held = run_supply(env, header_path, codes, workdir / "held", timing(period, 0.0, options.hold))
+    step = run_supply(env, header_path, codes, workdir / "step", params)
+    extremes = rails(step, supply, vreg, STEP_FRAC)
+    held_extremes = rails(held, supply, vreg, 0.0)
 
-    ends = reset_ends(table, vreg)
-    up = measure.step_shift(ends, params["t_up"], params["t_down"], BEFORE_PERIODS, WINDOW)
-    down = measure.step_shift(ends, params["t_down"], params["t_stop"], BEFORE_PERIODS, WINDOW)
+    # Shifts against the held run
+    held_ends, step_ends = reset_ends(held, vreg), reset_ends(step, vreg)
+    pairs = paired_periods(step_ends, held_ends, params["t_up"])
+    up = held_shift(pairs, params["t_up"], params["t_down"])
+    down = held_shift(pairs, params["t_down"], params["t_stop"])
     shift = measure.worst([up["transient_pct"], up["settled_pct"],
                            down["transient_pct"], down["settled_pct"]])
 
-    vreg_before = np.interp(params["t_up"], table["time"], table["vreg"])
-    vreg_up = np.interp(params["t_down"], table["time"], table["vreg"])
+    # Settling left in the held run
+    before = measure.step_shift(held_ends, params["t_up"], params["t_stop"], BEFORE_PERIODS, WINDOW)
+    vreg_before = np.interp(params["t_up"], step["time"], step["vreg"])
+    vreg_up = np.interp(params["t_down"], step["time"], step["vreg"])
     figures = {
         "f_shift_pct": abs(shift),
         "f_shift_signed_pct": shift,
@@ -396,13 +480,17 @@ def main():
         "up_settled_pct": up["settled_pct"],
         "down_transient_pct": down["transient_pct"],
         "down_settled_pct": down["settled_pct"],
-        "f_before_mhz": up["before_hz"] / 1e6,
+        "f_before_mhz": before["before_hz"] / 1e6,
+        "settling_ppm": settling_ppm(held_ends, params["t_up"]),
+        "held_drift_pct": before["settled_pct"],
+        "pair_ppm": pairs[3],
         "vreg_settled_shift_mv": (vreg_up - vreg_before) * 1e3,
-        "x_min_v": extremes["x"][0], "x_max_v": extremes["x"][1],
-        "vreg_min_v": extremes["vreg"][0], "vreg_max_v": extremes["vreg"][1],
+        "x_min_v": min(extremes["x"][0], held_extremes["x"][0]),
+        "x_max_v": max(extremes["x"][1], held_extremes["x"][1]),
+        "vreg_min_v": min(extremes["vreg"][0], held_extremes["vreg"][0]),
+        "vreg_max_v": max(extremes["vreg"][1], held_extremes["vreg"][1]),
         "band": codes["band"], "cc": codes["cc"], "cf": codes["cf"], "ct": codes["ct"],
-        "code_probes": codes["probes"],
-        "max_step_ns": table["max_step"] * 1e9,
+        "max_step_ns": max(step["max_step"], held["max_step"]) * 1e9,
         "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():

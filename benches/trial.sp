@@ -4,19 +4,25 @@
 * ----------------------------------------------------------------------------
 * Run from a folder that holds trial_setup.sp (corner, options, timing and
 * codes), as benches/trial.py writes it. REF edge k rises at
-* t_start + k*t_ref. Edge 0 restarts the oscillator from its held start, the
-* same state as a park after ARM, so the group it starts is a trial. Edge 1
-* starts an injected group, judged at edge 2. The divider then parks, the
-* code inputs step and ARM rises half a REF period ahead of edge 3, which
-* starts a second trial judged at edge 4.
+* t_start + k*t_ref, and S stands for the parameter groups. Edges 0 to S end
+* S injected groups at the held codes. The last of them runs in trial mode,
+* which changes nothing before its judging edge, and it parks on edge S. From
+* there the timing is the logic's trial cycle of three REF periods: ARM rises
+* after edge S+1 and falls after S+2, edge S+2 restarts the oscillator and
+* S+3 judges the trial. The code inputs step and ARM rises again after edge
+* S+4, and S+5 starts a second trial, judged at S+6.
 
 .include trial_setup.sp
+
+.param e_trial = {t_start+(groups-1)*t_ref+t_logic}
 
 * ----------------------------------------------------------------------------
 * Chip rail and reference
 * ----------------------------------------------------------------------------
-Vdd      vdd      0 PWL(0 0 {t_ramp} {vdd})
-Vrefin   vref_src 0 PWL(0 0 {t_ramp} {vref})
+* DC from t = 0, so that the transient operating point settles the regulator
+* and the stack nodes.
+Vdd      vdd      0 {vdd}
+Vrefin   vref_src 0 {vref}
 Rrefin   vref_src vrefin 50k
 Crefin   vrefin   0 {50f*cscale}
 
@@ -25,7 +31,7 @@ Crefin   vrefin   0 {50f*cscale}
 * ----------------------------------------------------------------------------
 * High from the start until t_ref_fall, so that the divider's input latches
 * see the first logic levels, then a square wave from t_start.
-Vrefpre  ref_pre  0 PWL(0 0 {t_ramp} {vdd} {t_ref_fall} {vdd} {t_ref_fall+t_ref_edge} 0)
+Vrefpre  ref_pre  0 PWL(0 {vdd} {t_ref_fall} {vdd} {t_ref_fall+t_ref_edge} 0)
 Vrefclk  ref_src  ref_pre PULSE(0 {vdd} {t_start} {t_ref_edge} {t_ref_edge}
 +                       {t_ref/2-t_ref_edge} {t_ref})
 Rrefclk  ref_src  ref {r_ref}
@@ -34,30 +40,27 @@ Crefclk  ref      0 {c_drive*cscale}
 * ----------------------------------------------------------------------------
 * Logic outputs
 * ----------------------------------------------------------------------------
-* The logic moves its outputs t_logic after a REF edge.
-Ven_reg  en_reg_d 0 PWL(0 0 {t_ramp} {vdd})
-Ren_reg  en_reg_d en_reg {r_logic}
-Cen_reg  en_reg   0 {c_drive*cscale}
+* The logic moves its outputs t_logic after a REF edge. EN_OSC holds X low
+* through the operating point.
+Ven_reg  en_reg   0 {vdd}
 Ven_osc  en_osc_d 0 PWL(0 0 {t_enable} 0 {t_enable+t_logic_edge} {vdd})
 Ren_osc  en_osc_d en_osc {r_logic}
 Cen_osc  en_osc   0 {c_drive*cscale}
 
-* trial, injection from edge 0, trial again from edge 1
-Vtrial   trial_d  0 PWL(0 0 {t_ramp} {vdd}
-+                       {t_start+t_logic} {vdd} {t_start+t_logic+t_logic_edge} 0
-+                       {t_start+t_ref+t_logic} 0 {t_start+t_ref+t_logic+t_logic_edge} {vdd})
+* injection until edge S-1, trials after it
+Vtrial   trial_d  0 PWL(0 0 {e_trial} 0 {e_trial+t_logic_edge} {vdd})
 Rtrial   trial_d  trial {r_logic}
 Ctrial   trial    0 {c_drive*cscale}
-Vinj     inj_en_d 0 PWL(0 0 {t_start+t_logic} 0 {t_start+t_logic+t_logic_edge} {vdd}
-+                       {t_start+t_ref+t_logic} {vdd} {t_start+t_ref+t_logic+t_logic_edge} 0)
+Vinj     inj_en_d 0 PWL(0 {vdd} {e_trial} {vdd} {e_trial+t_logic_edge} 0)
 Rinj     inj_en_d inj_en {r_logic}
 Cinj     inj_en   0 {c_drive*cscale}
 
-* ARM low through the last cycle of each group that parks
-Varm     arm_d    0 PWL(0 0 {t_ramp} {vdd}
-+                       {t_start+1*t_ref+t_logic} {vdd} {t_start+1*t_ref+t_logic+t_logic_edge} 0
-+                       {t_start+2*t_ref+t_logic} 0 {t_start+2*t_ref+t_logic+t_logic_edge} {vdd}
-+                       {t_start+3*t_ref+t_logic} {vdd} {t_start+3*t_ref+t_logic+t_logic_edge} 0)
+* ARM high through injection, then for the REF period before each restart
+Varm     arm_d    0 PWL(0 {vdd} {e_trial} {vdd} {e_trial+t_logic_edge} 0
++                       {e_trial+2*t_ref} 0 {e_trial+2*t_ref+t_logic_edge} {vdd}
++                       {e_trial+3*t_ref} {vdd} {e_trial+3*t_ref+t_logic_edge} 0
++                       {e_trial+5*t_ref} 0 {e_trial+5*t_ref+t_logic_edge} {vdd}
++                       {e_trial+6*t_ref} {vdd} {e_trial+6*t_ref+t_logic_edge} 0)
 Rarm     arm_d    arm {r_logic}
 Carm     arm      0 {c_drive*cscale}
 
@@ -73,9 +76,16 @@ Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
 + ckout early nth daplo_analog
 Cload    ckout    0 {10.5f*cscale}
 
+* ----------------------------------------------------------------------------
+* Transient
+* ----------------------------------------------------------------------------
+* Newton, gmin and source stepping fail on the middle nodes of deselected
+* stacks, so the operating point comes from a transient of 10 us in 10 ns
+* steps with X held low by EN_OSC. No uic: the run starts from that point.
 .control
+optran 0 0 0 10n 10u 0
 save v(ref) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park) v(early)
-tran 1n $&t_stop 0 $&max_step uic
+tran 1n $&t_stop 0 $&max_step
 wrdata trial.txt v(ref) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park) v(early)
 .endc
 .end

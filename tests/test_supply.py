@@ -68,6 +68,106 @@ def test_step_shift_refuses_short_or_garbled_input():
         measure.worst([0.1, float("nan")])
 
 
+# Rail step against the held run
+
+def drifting(count, start=100.0, rise=1.0):
+    """Periods that settle toward start + rise, as after the start of a run."""
+    return start + rise * (1 - 0.9 ** np.arange(count))
+
+
+def step_and_held(factor, step_from=24, step_to=None, count=40):
+    """Reset ends of a held run and of a step run whose periods are factor
+    times the held ones from period step_from to step_to."""
+    held = drifting(count)
+    step = held.copy()
+    step[step_from:step_to] *= factor
+    return reset_times(step), reset_times(held)
+
+
+def test_held_shift_removes_the_drift():
+    step_ends, held_ends = step_and_held(1 / 1.004)
+    step_at = held_ends[24]
+    pairs = supply.paired_periods(step_ends, held_ends, step_at, before=4)
+    result = supply.held_shift(pairs, step_at, step_ends[-1], window=4)
+    assert result["transient_pct"] == pytest.approx(0.4, rel=1e-9)
+    assert result["settled_pct"] == pytest.approx(0.4, rel=1e-9)
+    assert pairs[3] == pytest.approx(0.0, abs=1e-9)
+    # the drift alone, read against the periods before the step
+    alone = measure.step_shift(held_ends, step_at, held_ends[-1], before=4, window=4)
+    assert abs(alone["settled_pct"]) > 0.01
+
+
+def test_held_shift_sign_follows_the_period():
+    step_ends, held_ends = step_and_held(1.003)
+    pairs = supply.paired_periods(step_ends, held_ends, held_ends[24], before=4)
+    result = supply.held_shift(pairs, held_ends[24], step_ends[-1], window=4)
+    assert result["settled_pct"] == pytest.approx((1 / 1.003 - 1) * 100, rel=1e-9)
+    assert result["settled_pct"] < 0
+
+
+def test_held_shift_picks_the_worst_window_in_either_order():
+    held = np.full(40, 100.0)
+    for first, second in ((0.995, 1.002), (1.002, 0.995)):
+        step = held.copy()
+        step[24:28] *= first
+        step[28:] *= second
+        step_ends, held_ends = reset_times(step), reset_times(held)
+        pairs = supply.paired_periods(step_ends, held_ends, held_ends[24], before=4)
+        result = supply.held_shift(pairs, held_ends[24], step_ends[-1], window=4)
+        assert result["transient_pct"] == pytest.approx((1 / 0.995 - 1) * 100, rel=1e-9)
+        assert result["settled_pct"] == pytest.approx((1 / second - 1) * 100, rel=1e-9)
+
+
+def test_held_shift_window_ends_at_the_next_step():
+    # shift of the first step only, read up to the second
+    held = np.full(60, 100.0)
+    step = held.copy()
+    step[24:38] /= 1.004
+    step[38:] /= 0.998
+    step_ends, held_ends = reset_times(step), reset_times(held)
+    pairs = supply.paired_periods(step_ends, held_ends, held_ends[24], before=4)
+    up = supply.held_shift(pairs, held_ends[24], step_ends[38], window=4)
+    down = supply.held_shift(pairs, step_ends[38], step_ends[-1], window=4)
+    assert up["settled_pct"] == pytest.approx(0.4, rel=1e-9)
+    assert down["settled_pct"] == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_held_shift_refuses_unpaired_or_garbled_runs():
+    step_ends, held_ends = step_and_held(1 / 1.004)
+    other = step_ends.copy()
+    other[10:] += 0.01          # one period 100 ppm long before the step
+    with pytest.raises(measure.MeasureError):
+        supply.paired_periods(other, held_ends, held_ends[24], before=20)
+    with pytest.raises(measure.MeasureError):
+        supply.paired_periods(step_ends, held_ends, held_ends[2], before=4)
+    with pytest.raises(measure.MeasureError):
+        supply.paired_periods(step_ends[::-1], held_ends, held_ends[24], before=4)
+    with pytest.raises(measure.MeasureError):
+        supply.paired_periods([], held_ends, held_ends[24], before=4)
+    pairs = supply.paired_periods(step_ends, held_ends, held_ends[24], before=4)
+    with pytest.raises(measure.MeasureError):
+        supply.held_shift(pairs, held_ends[24], held_ends[24], window=4)
+    with pytest.raises(measure.MeasureError):
+        supply.held_shift(pairs, held_ends[36], held_ends[-1], window=4)
+
+
+def test_settling_known_answer_and_sign():
+    ends = reset_times([100.0] * 10 + [100.01] * 10)
+    assert supply.settling_ppm(ends, ends[-1], span=10) == pytest.approx(100.0, rel=1e-6)
+    ends = reset_times([100.01] * 10 + [100.0] * 10 + [50.0])
+    assert supply.settling_ppm(ends, ends[-2], span=10) == pytest.approx(-99.99, rel=1e-4)
+
+
+def test_settling_refuses_short_or_garbled_input():
+    ends = reset_times([100.0] * 15)
+    with pytest.raises(measure.MeasureError):
+        supply.settling_ppm(ends, ends[-1], span=10)
+    with pytest.raises(measure.MeasureError):
+        supply.settling_ppm(ends[::-1], ends[0], span=5)
+    with pytest.raises(measure.MeasureError):
+        supply.settling_ppm([], 1.0, span=5)
+
+
 # Codes
 
 def test_codes_for_known_weight():
@@ -89,8 +189,21 @@ def test_code_inputs_are_active_low():
     assert [levels["cfb%d" % k] for k in range(3)] == [False, True, False]
     assert [levels["ctb%d" % k] for k in range(5)] == [True, True, True, False, False]
     lines = "\n".join(supply.code_lines({"band": 0, "cc": 1, "cf": 0, "ct": 0}))
-    assert "Vccb0   ccb0     0 PWL(0 0 1.000000e-08 0)" in lines
-    assert "Vccb1   ccb1     0 PWL(0 0 1.000000e-08 {vdd})" in lines
+    assert "Vccb0   ccb0     0 0\n" in lines
+    assert "Vccb1   ccb1     0 {vdd}\n" in lines
+
+
+def test_logic_wave_starts_at_its_first_level():
+    assert supply.logic_wave([(0, True)], "{vdd}") == "{vdd}"
+    assert supply.logic_wave([(0, False)], "{vdd}") == "0"
+    wave = supply.logic_wave([(0, True), (2e-6, False)], "{vdd}")
+    assert wave == "PWL(0 {vdd} 2.000000e-06 {vdd} 2.000100e-06 0)"
+    wave = supply.logic_wave([(0, False), (2e-6, True)], "{vdd}")
+    assert wave == "PWL(0 0 2.000000e-06 0 2.000100e-06 {vdd})"
+    with pytest.raises(measure.MeasureError):
+        supply.logic_wave([(1e-6, True)], "{vdd}")
+    with pytest.raises(measure.MeasureError):
+        supply.logic_wave([], "{vdd}")
 
 
 def test_code_step_changes_only_the_moved_units():

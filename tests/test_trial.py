@@ -125,3 +125,27 @@ def test_stepped_code_stays_in_range():
     assert trial.stepped_code(16) == 32
     assert trial.stepped_code(0) == 16
     assert trial.stepped_code(20) == 4
+
+
+# Run plan
+
+def test_group_edges_of_the_run():
+    labels = trial.group_edges(3)
+    assert labels["inject0"] == (0, 1)
+    assert labels["inject2"] == (2, 3)
+    assert labels["trial"] == (5, 6)
+    assert labels["stepped"] == (8, 9)
+    assert "inject3" not in labels
+    assert trial.edge_count(3) == 10
+
+
+def test_run_ends_after_the_last_judging_edge():
+    run = trial.params(3)
+    last_judge = trial.T_START + trial.group_edges(3)["stepped"][1] * trial.T_REF
+    assert run["t_stop"] == pytest.approx(last_judge + trial.STOP_AFTER)
+    assert run["groups"] == 3
+
+
+def test_too_few_injected_groups_fail():
+    with pytest.raises(measure.MeasureError):
+        trial.group_edges(1)
