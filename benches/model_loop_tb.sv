@@ -39,6 +39,7 @@ module model_loop_tb #(
     logic        ckout;
     real         vreg;
     real         drift = 0.0;
+    real         leakage_drift = 0.0;
     logic        reset_seen = 1'b0;
     logic        en_reg_model;
 
@@ -85,22 +86,23 @@ module model_loop_tb #(
         .SEED     (SEED),
         .JITTER_S (JITTER_S)
     ) model (
-        .ref_clk (ref_clk),
-        .en_reg  (en_reg_model),
-        .en_osc  (en_osc),
-        .trial   (trial),
-        .inj_en  (inj_en),
-        .arm     (arm),
-        .band    (band),
-        .n       (n),
-        .cc      (cc),
-        .cf      (cf),
-        .ct      (ct),
-        .drift   (drift),
-        .ckout   (ckout),
-        .early   (early),
-        .nth     (nth),
-        .vreg    (vreg)
+        .ref_clk       (ref_clk),
+        .en_reg        (en_reg_model),
+        .en_osc        (en_osc),
+        .trial         (trial),
+        .inj_en        (inj_en),
+        .arm           (arm),
+        .band          (band),
+        .n             (n),
+        .cc            (cc),
+        .cf            (cf),
+        .ct            (ct),
+        .drift         (drift),
+        .leakage_drift (leakage_drift),
+        .ckout         (ckout),
+        .early         (early),
+        .nth           (nth),
+        .vreg          (vreg)
     );
 
     // ------------------------------------------------------------------------
@@ -225,11 +227,18 @@ module model_loop_tb #(
     // slope of the mean of s against x, by least squares through the origin,
     // is the loop gain per update g. A first-order loop with gain g per update
     // has a bandwidth of g f_update / (2 pi), with f_update = f_REF / (2 D).
+    // The same decisions give the runs of one sign, counted at every length
+    // that they reach, which set the loss-of-lock rule.
 
     real sum_xs = 0.0;
     real sum_xx = 0.0;
     int  taken_decisions = 0;
     logic gathering = 1'b0;
+    int  run_length = 0;
+    logic run_sign;
+    int  reached [1:32];
+
+    initial for (int k = 1; k <= 32; k++) reached[k] = 0;
 
     always @(posedge ref_clk) begin
         real x;
@@ -238,6 +247,12 @@ module model_loop_tb #(
             sum_xs += x * (dut.decision_early ? 1.0 : -1.0);
             sum_xx += x * x;
             taken_decisions++;
+            run_length = (run_length > 0 && dut.decision_early == run_sign) ? run_length + 1 : 1;
+            run_sign   = dut.decision_early;
+            if (run_length <= 32)
+                reached[run_length]++;
+        end else if (lock !== 1'b1) begin
+            run_length = 0;
         end
     end
 
@@ -304,6 +319,9 @@ module model_loop_tb #(
         bandwidth_khz = gain * (1.0e9 / T_REF) / (2.0 * dut.d) / (2.0 * 3.14159265358979) / 1.0e3;
         $display("INFO tracking over %0d decisions: gain %g per update, code spread %g finer units rms, D = %0d",
                  taken_decisions, gain, $sqrt(sum_xx / taken_decisions), dut.d);
+        $display("INFO runs of one sign reaching 8, 10 .. 24 decisions: %0d %0d %0d %0d %0d %0d %0d %0d %0d, LOSS = %0d",
+                 reached[8], reached[10], reached[12], reached[14], reached[16], reached[18],
+                 reached[20], reached[22], reached[24], dut.loss_run);
 
         $display("relock_finer_cycles = %0d", worst_finer);
         $display("relock_coarse_cycles = %0d", worst_coarse);

@@ -5,9 +5,10 @@
 `timescale 1ns / 1fs
 
 module check_tb #(
-    parameter int  CT_SLOW    = 19,
-    parameter int  CT_FAST    = 20,
-    parameter real TRIAL_BIAS = 0.0
+    parameter int  CT_SLOW       = 19,
+    parameter int  CT_FAST       = 20,
+    parameter real TRIAL_BIAS    = 0.0,
+    parameter real LEAKAGE_DRIFT = 0.0
 );
 
     localparam real T_REF_NS = 3125.0;
@@ -26,6 +27,7 @@ module check_tb #(
     logic [31:0] ct;
     int          ct_count = CT_SLOW;
     real         drift   = 0.0;
+    real         leakage_drift = LEAKAGE_DRIFT;
     logic        ckout;
     logic        early;
     logic        nth;

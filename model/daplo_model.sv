@@ -31,6 +31,7 @@ module daplo_model #(
     input  logic [5:0]  cf,
     input  logic [31:0] ct,
     input  real         drift,
+    input  real         leakage_drift,
     output logic        ckout,
     output logic        early,
     output logic        nth,
@@ -98,22 +99,23 @@ module daplo_model #(
         .JITTER_S   (JITTER_S),
         .SEED       (SEED)
     ) dclo (
-        .en_osc (en_osc),
-        .hold   (nth_l),
-        .park   (park),
-        .band   (band),
-        .cc     (cc),
-        .cf     (cf),
-        .ct     (ct),
-        .n      (n),
-        .refl   (refl),
-        .sel    (sel),
-        .vreg   (vreg),
-        .drift  (drift),
-        .cmp    (cmp),
-        .pgb    (pgb),
-        .x      (x),
-        .period (period)
+        .en_osc        (en_osc),
+        .hold          (nth_l),
+        .park          (park),
+        .band          (band),
+        .cc            (cc),
+        .cf            (cf),
+        .ct            (ct),
+        .n             (n),
+        .refl          (refl),
+        .sel           (sel),
+        .vreg          (vreg),
+        .drift         (drift),
+        .leakage_drift (leakage_drift),
+        .cmp           (cmp),
+        .pgb           (pgb),
+        .x             (x),
+        .period        (period)
     );
 
     divider_model divider (

@@ -48,6 +48,7 @@ module dclo_model #(
     input  logic        sel,
     input  real         vreg,
     input  real         drift,
+    input  real         leakage_drift,
     output logic        cmp,
     output logic        pgb,
     output real         x,
@@ -75,7 +76,7 @@ module dclo_model #(
     // ------------------------------------------------------------------------
     // Period of the code in force
     // ------------------------------------------------------------------------
-    //   I_net = sum of selected unit currents + I_OFF(band)
+    //   I_net = (sum of selected unit currents + I_OFF(band)) (1 + leakage_drift)
     //   T     = (Q_band / I_net + t_d) / ((1 + drift) (1 + S_vreg (VREG - VREG_nom)))
 
     function automatic real net_current();
@@ -89,7 +90,7 @@ module dclo_model #(
                  + cc[9]  * I_CC9_A  + cc[10] * I_CC10_A + cc[11] * I_CC11_A
                  + cc[12] * I_CC12_A;
         current += cf * I_CF_A + $countones(ct) * I_CT_A;
-        return current;
+        return current * (1.0 + leakage_drift);
     endfunction
 
     function automatic real code_period();
@@ -187,7 +188,7 @@ module dclo_model #(
 
     assign p = sel ? refl : cmp;
 
-    always @(cc or cf or ct or band or park or vreg or drift or n) begin
+    always @(cc or cf or ct or band or park or vreg or drift or leakage_drift or n) begin
         period = code_period();
         if (state == RAMP) begin
             if (ramp_ns() > 0.0 && stretch > 0.0)

@@ -31,6 +31,7 @@ module hold_tb #(
     logic        band    = 1'(BAND);
     logic [31:0] ct;
     real         drift   = 0.0;
+    real         leakage_drift = 0.0;
     logic        ckout;
     logic        early;
     logic        nth;
@@ -49,22 +50,23 @@ module hold_tb #(
         .SEED     (SEED),
         .JITTER_S (JITTER_S)
     ) dut (
-        .ref_clk (ref_clk),
-        .en_reg  (en_reg),
-        .en_osc  (en_osc),
-        .trial   (1'b0),
-        .inj_en  (inj_en),
-        .arm     (1'b0),
-        .band    (band),
-        .n       (n),
-        .cc      (cc),
-        .cf      (cf),
-        .ct      (ct),
-        .drift   (drift),
-        .ckout   (ckout),
-        .early   (early),
-        .nth     (nth),
-        .vreg    (vreg)
+        .ref_clk       (ref_clk),
+        .en_reg        (en_reg),
+        .en_osc        (en_osc),
+        .trial         (1'b0),
+        .inj_en        (inj_en),
+        .arm           (1'b0),
+        .band          (band),
+        .n             (n),
+        .cc            (cc),
+        .cf            (cf),
+        .ct            (ct),
+        .drift         (drift),
+        .leakage_drift (leakage_drift),
+        .ckout         (ckout),
+        .early         (early),
+        .nth           (nth),
+        .vreg          (vreg)
     );
 
     tracker #(

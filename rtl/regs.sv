@@ -49,7 +49,7 @@ module regs (
     localparam logic [3:0] RESET_D     = 4'd1;
     localparam logic [3:0] RESET_R     = 4'd7;
     localparam logic [4:0] RESET_Q     = 5'd13;
-    localparam logic [4:0] RESET_LOSS  = 5'd16;
+    localparam logic [4:0] RESET_LOSS  = 5'd31;
 
     // ------------------------------------------------------------------------
     // Writes

@@ -41,6 +41,22 @@ def test_decisions_and_period(tmp_path, corner):
     assert (found["trial_fast_early"], found["trial_slow_early"]) == (1, 0)
 
 
+@pytest.mark.parametrize("leakage", [0.5, -0.25])
+def test_leakage_drift_scales_charging_current_only(tmp_path, corner, leakage):
+    parameters, flip = corner
+    text = sim.compile_and_run(CHECK, "check_tb", FIT_TT, tmp_path,
+                               {"CT_SLOW": flip - 1, "CT_FAST": flip,
+                                "LEAKAGE_DRIFT": "%g" % leakage})
+    found = sim.figures(text)
+    codes = dict(parameters["lock_codes"], ct=flip - 1)
+    current = fit.net_current(parameters, codes) * (1 + leakage)
+    expected = parameters["q_band_c"][codes["band"]] / current + parameters["t_d_s"]
+    assert found["free_period_ns"] == pytest.approx(expected * 1e9, rel=1e-6)
+    # the delay is not scaled, so a whole-period scaling would miss
+    assert found["free_period_ns"] != pytest.approx(fit.period(parameters, codes) / (1 + leakage) * 1e9,
+                                                    rel=1e-4)
+
+
 def test_trial_bias_reads_slow(tmp_path, corner):
     _, flip = corner
     # 1e-3 of a group is about 30 finer units, so eight units above the flip

@@ -11,9 +11,10 @@ module daplo_ctrl_tb #(
     parameter int SEED      = 7
 );
 
-    localparam string CORNER    = `DAPLO_FIT_CORNER;
-    localparam real   T_REF     = 3125.0;
-    localparam real   JITTER_S  = NOISELESS ? 0.0 : `DAPLO_FIT_JITTER_S;
+    localparam string CORNER        = `DAPLO_FIT_CORNER;
+    localparam real   T_REF         = 3125.0;
+    localparam real   JITTER_S      = NOISELESS ? 0.0 : `DAPLO_FIT_JITTER_S;
+    localparam real   LEAKAGE_PER_K = 0.03;
 
     // Register addresses
     localparam logic [3:0] ADDR_N      = 4'h0;
@@ -38,6 +39,7 @@ module daplo_ctrl_tb #(
     logic        ckout;
     real         vreg;
     real         drift = 0.0;
+    real         leakage_drift = 0.0;
 
     logic [3:0]  addr  = 4'h0;
     logic [15:0] wdata = 16'h0;
@@ -91,22 +93,23 @@ module daplo_ctrl_tb #(
         .SEED     (SEED),
         .JITTER_S (JITTER_S)
     ) model (
-        .ref_clk (ref_clk),
-        .en_reg  (en_reg_model),
-        .en_osc  (en_osc),
-        .trial   (trial),
-        .inj_en  (inj_en),
-        .arm     (arm),
-        .band    (band),
-        .n       (n),
-        .cc      (cc),
-        .cf      (cf),
-        .ct      (ct),
-        .drift   (drift),
-        .ckout   (ckout),
-        .early   (early),
-        .nth     (nth),
-        .vreg    (vreg)
+        .ref_clk       (ref_clk),
+        .en_reg        (en_reg_model),
+        .en_osc        (en_osc),
+        .trial         (trial),
+        .inj_en        (inj_en),
+        .arm           (arm),
+        .band          (band),
+        .n             (n),
+        .cc            (cc),
+        .cf            (cf),
+        .ct            (ct),
+        .drift         (drift),
+        .leakage_drift (leakage_drift),
+        .ckout         (ckout),
+        .early         (early),
+        .nth           (nth),
+        .vreg          (vreg)
     );
 
     // ------------------------------------------------------------------------
@@ -182,8 +185,8 @@ module daplo_ctrl_tb #(
 
     function automatic real net_current(input logic b, input logic [12:0] c,
                                         input logic [5:0] f, input real t);
-        return (b ? `DAPLO_FIT_I_OFF1_A : `DAPLO_FIT_I_OFF0_A) + coarse_current(c)
-             + f * `DAPLO_FIT_I_CF_A + t * `DAPLO_FIT_I_CT_A;
+        return ((b ? `DAPLO_FIT_I_OFF1_A : `DAPLO_FIT_I_OFF0_A) + coarse_current(c)
+                + f * `DAPLO_FIT_I_CF_A + t * `DAPLO_FIT_I_CT_A) * (1.0 + leakage_drift);
     endfunction
 
     function automatic real charge(input logic b);
@@ -214,7 +217,8 @@ module daplo_ctrl_tb #(
     // ------------------------------------------------------------------------
     // Counted over the whole case: trials (ARM pulses), REF cycles with
     // injection, REF cycles with injection whose count of CKOUT edges is not
-    // N, and changes of the sequence that a case may forbid.
+    // N, the longest time between two CKOUT edges, and changes of the
+    // sequence that a case may forbid.
 
     int  ref_cycles;
     int  ckout_edges;
@@ -222,6 +226,8 @@ module daplo_ctrl_tb #(
     int  injected_cycles;
     int  wrong_groups;
     int  silent_cycles;
+    real longest_gap_ns;
+    real last_ckout_ns = -1.0;
     int  inj_drops;
     int  losses;
     int  band_changes;
@@ -231,8 +237,12 @@ module daplo_ctrl_tb #(
     logic last_band = 1'b0;
     logic [12:0] last_cc = 13'd0;
 
-    always @(posedge ckout)
+    always @(posedge ckout) begin
         ckout_edges++;
+        if (last_ckout_ns >= 0.0 && $realtime - last_ckout_ns > longest_gap_ns)
+            longest_gap_ns = $realtime - last_ckout_ns;
+        last_ckout_ns = $realtime;
+    end
 
     always @(posedge ref_clk) begin
         ref_cycles++;
@@ -260,10 +270,13 @@ module daplo_ctrl_tb #(
         last_cc   = cc;
     end
 
-    // Rules that hold at every REF edge once reset has been applied
+    // Rules that hold at every REF edge once reset has been applied. The
+    // unknown check is a reduction, because counting bits at every edge
+    // slows the long cases by a third.
     always @(negedge ref_clk) begin
         if (reset_seen && rst_n === 1'b1) begin
-            if (output_unknowns() != 0)
+            if ((^{en_reg, en_osc, trial, inj_en, arm, band, n, cc, cf, ct, rdata,
+                   lock, loss_of_lock, cal_fail}) === 1'bx)
                 error("unknown output");
             if (trial === 1'b1 && inj_en === 1'b1)
                 error("TRIAL and INJ_EN both high");
@@ -282,6 +295,8 @@ module daplo_ctrl_tb #(
         injected_cycles = 0;
         wrong_groups    = 0;
         silent_cycles   = 0;
+        longest_gap_ns  = 0.0;
+        last_ckout_ns   = -1.0;
         inj_drops       = 0;
         losses          = 0;
         band_changes    = 0;
@@ -318,8 +333,9 @@ module daplo_ctrl_tb #(
     // on the first REF edge after it
     task automatic apply_reset(input real start_drift);
         int unknown;
-        drift   = start_drift;
-        standby = 1'b0;
+        drift         = start_drift;
+        leakage_drift = 0.0;
+        standby       = 1'b0;
         // Asserted on the rising REF edge, ahead of the reset that the edge
         // fires, so no reset pulse of the oscillator is cut short
         @(posedge ref_clk);
@@ -551,6 +567,51 @@ module daplo_ctrl_tb #(
         end_case();
     endtask
 
+    // DR-3: the part warms by 2 K while locked. Every unit current follows
+    // the leakage, which moves about 3 % a kelvin (design review of the
+    // architecture, DR-3). CKOUT must never pause for longer than two
+    // periods, which a single trial would break.
+    task automatic case_warming(input real kelvin, input real kelvin_per_s);
+        int          ramp_cycles;
+        int          taken;
+        real         error_now;
+        real         worst;
+        logic [12:0] cc_before;
+        logic [5:0]  cf_low, cf_high;
+        start_case($sformatf("warming_%0dk", $rtoi(kelvin)));
+        ramp_cycles = $rtoi(kelvin / kelvin_per_s / (T_REF * 1e-9));
+        apply_reset(0.0);
+        cold_start(600, taken);
+        cycles(40);
+        clear_counters();
+        cc_before = cc;
+        cf_low    = cf;
+        cf_high   = cf;
+        worst     = 0.0;
+        for (int i = 1; i <= ramp_cycles; i++) begin
+            @(posedge ref_clk);
+            leakage_drift = $pow(1.0 + LEAKAGE_PER_K, kelvin * i / ramp_cycles) - 1.0;
+            error_now = $abs(frequency_error());
+            if (error_now > worst)  worst   = error_now;
+            if (cf < cf_low)        cf_low  = cf;
+            if (cf > cf_high)       cf_high = cf;
+        end
+        cycles(200);
+        info($sformatf("%g K in %0d REF cycles, leakage %+.2f %%, CC %0d to %0d, CF %0d .. %0d, %0d trials, longest CKOUT gap %.0f ns, worst frequency error %.3g %%",
+                       kelvin, ramp_cycles, 100.0 * leakage_drift, cc_before, cc, cf_low, cf_high,
+                       trials, longest_gap_ns, 100.0 * worst));
+        if (longest_gap_ns > 2.0 * T_REF / n)
+            error($sformatf("CKOUT paused for %.0f ns", longest_gap_ns));
+        if (trials != 0 || inj_drops != 0)
+            error($sformatf("%0d trials and %0d drops of injection", trials, inj_drops));
+        if (wrong_groups != 0)
+            error($sformatf("%0d injected REF cycles without N CKOUT edges", wrong_groups));
+        if (losses != 0 || lock !== 1'b1)
+            error($sformatf("%0d losses of lock, lock %b at the end", losses, lock));
+        check_frequency(0.002);
+        end_case();
+    endtask
+
     task automatic case_write_n();
         int taken;
         start_case("n_written_10_to_12");
@@ -655,6 +716,85 @@ module daplo_ctrl_tb #(
         end_case();
     endtask
 
+    // R2-6: with injection on, an oscillator at half the frequency takes
+    // every other REF edge with SEL low, and the edges with SEL high judge
+    // two REF periods. Lock must fall within four REF cycles and come back
+    // at N times REF. The tracker reads every other REF edge, so the step is
+    // applied once in each of its two phases.
+    task automatic case_half_frequency_in_lock();
+        int  taken;
+        int  guard;
+        int  false_lock;
+        start_case("half_frequency_in_lock");
+        for (int phase = 0; phase < 2; phase++) begin
+            apply_reset(0.0);
+            cold_start(600, taken);
+            cycles(40);
+            while (dut.tracker.read_phase !== 1'(phase))
+                @(posedge ref_clk);
+            clear_counters();
+            drift = (1.0 + drift_for(ct_count() + 0.5)) / 2.0 - 1.0;
+            guard = 0;
+            while (lock === 1'b1 && guard < 64) begin
+                @(posedge ref_clk);
+                #1;
+                guard++;
+            end
+            if (lock === 1'b1)
+                error($sformatf("lock held 64 REF cycles at half the frequency (tracker phase %0d)", phase));
+            else if (guard > 4)
+                error($sformatf("lock fell %0d REF cycles after the step, not at the first edge with SEL low (tracker phase %0d)",
+                                guard, phase));
+            false_lock = 0;
+            for (int i = 0; i < 600 && !(lock === 1'b1 && frequency_error() > -0.01); i++) begin
+                @(posedge ref_clk);
+                #1;
+                if (lock === 1'b1 && frequency_error() < -0.01)
+                    false_lock++;
+            end
+            info($sformatf("tracker phase %0d: lock high for %0d REF cycles after the step, then %0d REF cycles of lock at the wrong frequency, CC %0d CF %0d CT %0d",
+                           phase, guard, false_lock, cc, cf, ct_count()));
+            if (false_lock != 0)
+                error($sformatf("lock reported at %.1f %% of the frequency", 100.0 * (1.0 + frequency_error())));
+            cycles(100);
+            check_frequency(NOISELESS ? 0.0005 : 0.002);
+        end
+        end_case();
+    endtask
+
+    // R2-6: standby, then a wake at half the frequency. The relock probes
+    // are trials, which read slow at half the frequency, so the sequencer
+    // must calibrate again and never report lock at the wrong frequency.
+    task automatic case_relock_half_frequency();
+        int taken;
+        int false_lock;
+        start_case("relock_half_frequency");
+        apply_reset(0.0);
+        cold_start(600, taken);
+        cycles(40);
+        standby_cycle(100, -0.5);
+        clear_counters();
+        false_lock = 0;
+        for (int i = 0; i < 1000 && lock !== 1'b1; i++) begin
+            @(posedge ref_clk);
+            #1;
+        end
+        if (lock !== 1'b1)
+            error("no lock within 1000 REF cycles of the wake");
+        for (int i = 0; i < 200; i++) begin
+            @(posedge ref_clk);
+            #1;
+            if (lock === 1'b1 && $abs(frequency_error()) > 0.01)
+                false_lock++;
+        end
+        info($sformatf("%0d trials, band %0d CC %0d CF %0d CT %0d, %0d REF cycles of lock at the wrong frequency",
+                       trials, band, cc, cf, ct_count(), false_lock));
+        if (false_lock != 0)
+            error($sformatf("lock reported at %.1f %% of the frequency", 100.0 * (1.0 + frequency_error())));
+        check_frequency(NOISELESS ? 0.0005 : 0.002);
+        end_case();
+    endtask
+
     task automatic case_cal_fail();
         int guard;
         start_case("cal_fail_out_of_reach");
@@ -691,7 +831,7 @@ module daplo_ctrl_tb #(
         logic [15:0] expected [6];
         start_case("register_map");
         apply_reset(0.0);
-        expected = '{16'd10, 16'd64, 16'd1, 16'd7, 16'd13, 16'd16};
+        expected = '{16'd10, 16'd64, 16'd1, 16'd7, 16'd13, 16'd31};
         for (int i = 0; i < 6; i++) begin
             read_register(4'(i), value);
             if (value !== expected[i])
@@ -746,16 +886,15 @@ module daplo_ctrl_tb #(
         end_case();
     endtask
 
-    // FC-7: at the fit's decision noise the LOSS register must hold lock
-    task automatic case_no_false_loss(input int loss_run, input int decisions);
+    // FC-7: at the fit's decision noise the reset value of LOSS must hold lock
+    task automatic case_no_false_loss(input int decisions);
         int taken;
         start_case($sformatf("no_false_loss_%0d_decisions", decisions));
         apply_reset(0.0);
-        write_register(ADDR_LOSS, 16'(loss_run));
         cold_start(600, taken);
         clear_counters();
         cycles(2 * decisions);
-        info($sformatf("LOSS = %0d: %0d losses in %0d decisions", loss_run, losses, decisions));
+        info($sformatf("LOSS = %0d: %0d losses in %0d decisions", dut.loss_run, losses, decisions));
         if (losses != 0)
             error($sformatf("%0d false losses of lock", losses));
         check_frequency(0.002);
@@ -785,16 +924,20 @@ module daplo_ctrl_tb #(
             case_loss_of_lock();
             case_lock_from_offset();
             case_cal_fail();
+            case_relock_half_frequency();
+            case_half_frequency_in_lock();
             case_standby_in_calibration();
             case_register_map();
         end else if (CORNER == "ff") begin
             case_first_trial_fast();
             case_cooled_band(-0.977);
             case_drift_ramp();
+            case_warming(2.0, 5.0);
         end else begin
             case_cold_start("cold_start");
-            case_no_false_loss(16, 1000);
+            case_no_false_loss(1000);
             case_drift_ramp();
+            case_warming(2.0, 5.0);
         end
 
         $display("INFO %s: %0d cases, %0d passed, %0d failed, %0d unknown outputs after reset",
