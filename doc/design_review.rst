@@ -49,8 +49,11 @@ A run marked *pending* does not exist yet and stands in ``signoff/pending``.
        the fine SAR, the coarse SAR and cal_fail; writing N runs the coarse
        SAR.
      - Logic-bench cases drift_ramp_fine_range (misses at the ff fit),
-       n_written_10_to_12 and cal_fail_out_of_reach (pass). The model case
-       with 2 K of drift at each corner is not built: pending.
+       n_written_10_to_12 and cal_fail_out_of_reach (pass). Case warming_2k
+       raises the leakage by 3 %/K over 2 K at 5 K/s and keeps CKOUT
+       running with no trial at the tt and ff fits. It misses at the ss fit,
+       because the lagging tracker loses lock by chance and the relock
+       trials stop CKOUT, and passes there at 2 K/s. Pending at ss.
    * - DR-4
      - With single-device coarse LSBs, 20 mV of mismatch per device opens
        holes at the binary carries and the mismatch rows fail.
@@ -179,9 +182,14 @@ covers it.
        other REF edge locks at 1.6 MHz and reports lock.
      - The first relock decisions are trials, and a REF edge with SEL low
        counts as loss of lock.
-     - The relock decisions and probes are trials. The SEL-low rule is not
-       built, because SEL does not reach the logic. The lock run requires N
-       resets in every REF cycle of its judged window. Pending.
+     - The relock decisions and probes are trials, and case
+       relock_half_frequency (a wake at half the frequency) passes. The
+       SEL-low rule is not built, because SEL does not reach the logic and
+       NTH, the divider's park flag, stays low through injection. Case
+       half_frequency_in_lock holds lock at 1.6 MHz and is a listed miss.
+       The rule needs a flop in bbpd that samples SEL on REFL and a fourth
+       level shifter. The lock run requires N resets in every REF cycle of
+       its judged window. Pending.
 
 4.3 Review of the first cut
 ===========================

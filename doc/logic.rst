@@ -69,7 +69,7 @@ Address  Name    Bits    Reset  Access  Function
 0x2      D       3:0     1      RW      Tracker decisions: one CT step every D update cycles
 0x3      R       3:0     7      RW      Finer units per fine LSB, the CT move of a CF step
 0x4      Q       4:0     13     RW      Fine LSBs per coarse LSB, the CF move of a CC step
-0x5      LOSS    4:0     16     RW      Decisions of one sign that end lock
+0x5      LOSS    4:0     31     RW      Decisions of one sign that end lock
 0x8      STATUS  7:0     0      R       inj_en, band, cal_fail, lock, sequencer state (3:0)
 0x9      CC      12:0    4096   R       Coarse code
 0xA      CODES   13:0    --     R       CT count (13:8), CF (5:0)
@@ -93,9 +93,13 @@ Code   State   Activity
 =====  ======  =============================================
 
 R and Q follow the unit ratios of the model's tt fit (7.0 and 13.0). LOSS
-resets to 16 and not to the eight decisions of the plan, because at the
-model's period jitter a decision near lock is close to a coin toss and a run
-of eight comes about once in 128 decisions. D and LOSS can be set per corner.
+resets to 31, its largest value, and not to the eight decisions of the plan.
+At the model's period jitter a decision near lock at tt and ss is close to a
+coin toss, and with 160000 decisions a second a run of L comes about
+160000 / 2^L times a second. A LOSS of 31 makes a false loss of lock about
+once in 3.7 hours (an estimate, DAPLO real-number model, section 7), and a
+real loss is reported 62 REF cycles or more after it starts. D and LOSS can
+be set per corner.
 
 4. Trials
 ---------
@@ -239,32 +243,37 @@ that are unknown while reset is held and at the first REF edge after it.
 Every model assertion counts as a failed case. The cases and their results
 are listed below (all from one run of tests/logic/run.sh).
 
-==================================  ====  ===============================================================  ======
-Case                                Fit   Check                                                            Result
-==================================  ====  ===============================================================  ======
-cold_start                          tt    Lock, at most 26 trials, frequency within 0.05 %                 pass
-standby_relock                      tt    Relock within 10 update cycles                                   pass (9)
-relock_finer_range                  tt    Drift of 6 finer units, relock within 10 update cycles           pass (9)
-relock_coarse_step                  tt    Drift of 1000 finer units, relock within 32 update cycles        pass (31)
-standby_from_ct_2                   tt    CT 2 recentred into 16 +- 4, relock within 10 (DR-10)            pass (9)
-standby_from_ct_30                  tt    CT 30 recentred into 16 +- 4, relock within 10 (DR-10)           pass (9)
-drift_ramp_fine_range               tt    1.3 fine spans of drift, no trial, N CKOUT edges a REF cycle     pass
-n_written_10_to_12                  tt    Writing N = 12 recalibrates and locks at N = 12                  pass
-loss_of_lock_and_relock             tt    3 % step gives loss_of_lock, then relock                         pass
-lock_from_ct_plus_4                 tt    Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)   pass (12)
-cal_fail_out_of_reach               tt    cal_fail, no trial, EN_OSC low, a write of N recalibrates        pass
-standby_during_coarse_sar           tt    Oscillator off in standby, full calibration after the wake       pass
-register_map                        tt    Reset values, read back, N = 13 refused, STATUS, CC and CF       pass
-cold_start (jitter)                 tt    Lock, no loss of lock, frequency within 0.2 %                    pass
-no_false_loss_1000_decisions        tt    No loss of lock in 1000 decisions (FC-7)                         pass
-drift_ramp_fine_range (jitter)      tt    As without jitter                                                pass
-cold_start (jitter)                 ss    As at tt                                                         pass
-no_false_loss_1000_decisions        ss    As at tt                                                         pass
-drift_ramp_fine_range (jitter)      ss    As at tt                                                         pass
-cold_start_from_cc_4096             ff    First coarse trial at CC = 4096 reads fast, lock (DR-1)          pass
-cooled_part_other_band              ff    Locked hot in the large band, cooled, relocks in the small band  pass
-drift_ramp_fine_range (jitter)      ff    As at tt                                                         pass
-==================================  ====  ===============================================================  ======
+==============================  ===  =================================================================  =========
+Case                            Fit  Check                                                              Result
+==============================  ===  =================================================================  =========
+cold_start                      tt   Lock, at most 26 trials, frequency within 0.05 %                   pass
+standby_relock                  tt   Relock within 10 update cycles                                     pass (9)
+relock_finer_range              tt   Drift of 6 finer units, relock within 10 update cycles             pass (9)
+relock_coarse_step              tt   Drift of 1000 finer units, relock within 32 update cycles          pass (31)
+standby_from_ct_2               tt   CT 2 recentred into 16 +- 4, relock within 10 (DR-10)              pass (9)
+standby_from_ct_30              tt   CT 30 recentred into 16 +- 4, relock within 10 (DR-10)             pass (9)
+drift_ramp_fine_range           tt   1.3 fine spans of drift, no trial, N CKOUT edges a REF cycle       pass
+n_written_10_to_12              tt   Writing N = 12 recalibrates and locks at N = 12                    pass
+loss_of_lock_and_relock         tt   3 % step gives loss_of_lock within 100 REF cycles, then relock     pass (68)
+lock_from_ct_plus_4             tt   Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)     pass (12)
+cal_fail_out_of_reach           tt   cal_fail, no trial, EN_OSC low, a write of N recalibrates          pass
+relock_half_frequency           tt   Wake at half the frequency, no lock at the wrong one (R2-6)        pass
+half_frequency_in_lock          tt   Half the frequency in lock, lock falls within 4 REF cycles (R2-6)  miss
+standby_during_coarse_sar       tt   Oscillator off in standby, full calibration after the wake         pass
+register_map                    tt   Reset values, read back, N = 13 refused, STATUS, CC and CF         pass
+cold_start (jitter)             tt   Lock, no loss of lock, frequency within 0.2 %                      pass
+no_false_loss_1000_decisions    tt   No loss of lock in 1000 decisions at the LOSS reset value (FC-7)   pass
+drift_ramp_fine_range (jitter)  tt   As without jitter                                                  pass
+warming_2k                      tt   2 K at 5 K/s, CKOUT gap at most two periods, no trial (DR-3)       pass
+cold_start (jitter)             ss   As at tt                                                           pass
+no_false_loss_1000_decisions    ss   As at tt                                                           pass
+drift_ramp_fine_range (jitter)  ss   As at tt                                                           pass
+warming_2k                      ss   As at tt                                                           miss
+cold_start_from_cc_4096         ff   First coarse trial at CC = 4096 reads fast, lock (DR-1)            pass
+cooled_part_other_band          ff   Locked hot in the large band, cooled, relocks in the small band    pass
+drift_ramp_fine_range (jitter)  ff   As at tt                                                           miss
+warming_2k                      ff   As at tt                                                           pass
+==============================  ===  =================================================================  =========
 
 The DR-8 case counts REF cycles from the edge at which the tracker loads CT,
 with the flip placed between CT* = start - 4 and start - 3. The model's drift
@@ -274,9 +283,38 @@ the small band still reaches 3.2 MHz. The same run also contains the 19
 tracker and lock_detect cases, the two d_cosim wrapper checks and a Yosys
 synthesis of daplo_ctrl.
 
+The warming case (DR-3) starts from lock and raises every unit current by
+3 % a kelvin, the leakage figure of the design review, through the model's
+leakage_drift input. The ramp is 2 K at 5 K/s (128000 REF cycles). Its
+figures at each fit, with that fit's period jitter and seed 7, are listed
+below.
+
+======  ============  ========  ======  =================  =====================
+Fit     CC            CF        Trials  Longest CKOUT gap  Worst frequency error
+======  ============  ========  ======  =================  =====================
+tt      345 to 327    8 to 37   0       333 ns             0.143 %
+ss      5487 to 5183  0 to 55   52      3125 ns            56.1 %
+ff      38 to 38      25 to 32  0       335 ns             0.443 %
+======  ============  ========  ======  =================  =====================
+
+At the ss fit one finer step is 2 ppm, and the tracker must lag the ramp
+until most of its decisions have one sign. Two runs of 31 then ended lock by
+chance, and each loss started the relock trials, which stop CKOUT for a REF
+period and give the worst frequency error of that row (failure note "Warming
+of 5 K/s ends lock by chance at the ss fit").
+The same case with a ramp of 2 K/s (320000 REF cycles, run outside the
+bench) passes at ss, with no trial, a longest CKOUT gap of 332 ns and a
+worst frequency error of 0.082 %.
+
+Three cases are listed misses in tests/logic/misses: ss.warming_2k,
+ff.drift_ramp_fine_range (84 trials and injection dropped at the ff fit made
+by bench model) and tt_noiseless.half_frequency_in_lock (section 10).
+
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
 (benches/logic.py). ``signoff sim signoff/daplo.toml logic`` gave
-logic.cases = 44, logic.failures = 0 and logic.reset_unknown_outputs = 0.
+logic.cases = 49, logic.failures = 3 (the three listed misses) and
+logic.reset_unknown_outputs = 0. The warming cases take most of its run time
+of about seven minutes.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -285,27 +323,38 @@ benches/model_loop_tb.sv gives the figures of the model bench. It locks from
 reset, then relocks five times after standby with the flip moved to a seeded
 point between CT = 8.5 and 23.5 at the stored codes, and twice with a drift
 of twice the fine span either way. It prints the worst update cycles of each
-kind and the tracking bandwidth at the register defaults (D = 1). The figures
-of seed 1 with the fitted period jitter are listed below, with a noiseless
-tt run for comparison.
+kind and the tracking bandwidth at the register defaults (D = 1, LOSS =
+31). The figures with the fitted period jitter are listed below for seeds 1
+to 3 (seed 1 is the one that bench model runs), with a noiseless tt run for
+comparison. They come from the model at the committed fits.
 
-==============  ====================  =====================  ==================
-Fit             relock_finer_cycles   relock_coarse_cycles   tracking_bw_khz
-==============  ====================  =====================  ==================
-tt              21                    31                     0.532
-ss              51                    34                     0.0256
-ff              21                    33                     2.47
-tt, noiseless   9                     31                     28.1 (g above 1)
-==============  ====================  =====================  ==================
+==============  ====  ====================  =====================  ==================
+Fit             Seed  relock_finer_cycles   relock_coarse_cycles   tracking_bw_khz
+==============  ====  ====================  =====================  ==================
+tt              1     21                    31                     0.532
+tt              2     18                    69
+tt              3     50                    42
+ss              1     51                    26                     0.0332
+ss              2     22                    30
+ss              3     31                    32
+ff              1     15                    18                     12.7
+ff              2     12                    19
+ff              3     12                    17
+tt, noiseless   1     9                     31                     28.1 (g above 1)
+==============  ====  ====================  =====================  ==================
 
 With the fitted jitter relock_finer_cycles misses the specification's 10
-update cycles at every fit, and relock_coarse_cycles misses 32 at ss and ff.
-One decision carries about 45 finer units of noise at tt (4.5 ns of group
-jitter against 100 ps for a finer step), about 8 at ff and about 700 at ss,
-where it exceeds the whole finer range. The first sign and the half-range
-probe are then close to coin tosses, the probes often take the fine or
-coarse path, and the SARs end with random low bits (review R2-4). The
-noiseless run meets both budgets.
+update cycles at every fit and seed. relock_coarse_cycles meets 32 at seed 1
+at every fit but misses it at tt for seeds 2 and 3. One decision carries
+about 45 finer units of noise at tt (4.4 ns of group jitter against 97 ps
+for a finer step), about 700 at ss, where it exceeds the whole finer range,
+and about 1.3 at ff. At tt and ss the first sign and the probe at CT = 8 or
+24 are then close to coin tosses, about half of the relocks take the fine or
+coarse path, and the SARs end with random low bits (review R2-4). At ff the
+probes hold, and the time goes to lock detection after a search that ends a
+unit or two off the flip. The noiseless run meets both budgets. Three
+changes of the relock probes were tried and none was kept (failure note
+"Relock misses its budget at the model's decision noise").
 
 9.3 Synthesis
 ~~~~~~~~~~~~~
@@ -317,11 +366,18 @@ REF).
 10. Open points
 ---------------
 
-The model's NTH is the divider's park flag, and SEL does not reach the
-logic, so the R2-6 rule that a REF edge with SEL low counts as loss of lock
-is not built. The relock decisions are trials, which covers the half-frequency
-case after standby, but not a part that falls to half the frequency while it
-tracks.
+The R2-6 rule that a REF edge with SEL low counts as loss of lock is not
+built, because SEL does not reach the logic. NTH cannot stand in for it. In
+the divider NTH is the park flop, whose input is the last-cycle flag AND
+TRIAL AND NOT ARM, so it stays low through the whole of injection. EARLY
+reads slow at an edge with SEL low, which a slow oscillator also gives. The
+relock decisions are trials, which covers the half-frequency case after
+standby (case relock_half_frequency), but a part that falls to half the
+frequency while it tracks keeps lock at 1.6 MHz in both phases of the
+tracker (case half_frequency_in_lock, a listed miss). The rule needs a
+second flop in bbpd that samples SEL on REFL, a fourth level_up and an input
+of daplo_ctrl that is sampled on the falling REF edge like EARLY (failure
+note "Lock held at half the frequency with injection on").
 
 Dropping EN_OSC to end a very slow trial can cut an oscillator reset short,
 which the model flags as a reset below its width. EN_OSC is therefore dropped

@@ -23,26 +23,27 @@ model runs in Icarus Verilog 13 (``iverilog -g2012``).
 
 The module daplo_model has the ports below. All logic inputs are active high.
 
-==========  =========  ======  ===============================================
-Port        Direction  Type    Function
-==========  =========  ======  ===============================================
-ref_clk     input      logic   320 kHz reference (REF)
-en_reg      input      logic   regulator enable
-en_osc      input      logic   oscillator enable, low holds X at ground
-trial       input      logic   trial mode
-inj_en      input      logic   injection of every Nth cycle by REF
-arm         input      logic   restart of a parked oscillator at the next REF edge
-band        input      logic   band capacitor on X
-n[3:0]      input      logic   division ratio, 8 to 12
-cc[12:0]    input      logic   coarse code, binary
-cf[5:0]     input      logic   fine code, binary
-ct[31:0]    input      logic   finer code, thermometer, a set bit selects a unit
-drift       input      real    relative frequency offset (drift, temperature)
-ckout       output     logic   output clock, rising at the end of each reset
-early       output     logic   phase detector result, 1 when the oscillator is fast
-nth         output     logic   a trial has ended and the oscillator is parked
-vreg        output     real    regulated rail (V)
-==========  =========  ======  ===============================================
+=============  =========  ======  ====================================================
+Port           Direction  Type    Function
+=============  =========  ======  ====================================================
+ref_clk        input      logic   320 kHz reference (REF)
+en_reg         input      logic   regulator enable
+en_osc         input      logic   oscillator enable, low holds X at ground
+trial          input      logic   trial mode
+inj_en         input      logic   injection of every Nth cycle by REF
+arm            input      logic   restart of a parked oscillator at the next REF edge
+band           input      logic   band capacitor on X
+n[3:0]         input      logic   division ratio, 8 to 12
+cc[12:0]       input      logic   coarse code, binary
+cf[5:0]        input      logic   fine code, binary
+ct[31:0]       input      logic   finer code, thermometer, a set bit selects a unit
+drift          input      real    relative frequency offset (drift, temperature)
+leakage_drift  input      real    relative change of every unit current (temperature)
+ckout          output     logic   output clock, rising at the end of each reset
+early          output     logic   phase detector result, 1 when the oscillator is fast
+nth            output     logic   a trial has ended and the oscillator is parked
+vreg           output     real    regulated rail (V)
+=============  =========  ======  ====================================================
 
 The corner is chosen by the include path, which must hold one
 daplo_fit.svh, for example
@@ -70,7 +71,7 @@ and the comparator trips after the ramp time
 
 .. code-block:: text
 
-    I_net = sum(cc[k] I_CCk) + cf I_CF + count(ct) I_CT + I_OFF(band)
+    I_net = (sum(cc[k] I_CCk) + cf I_CF + count(ct) I_CT + I_OFF(band)) (1 + leakage_drift)
     T     = (Q_band / I_net + t_d) / ((1 + drift) (1 + S_vreg (VREG - VREG_nom)))
     ramp  = T - t_d
 
@@ -86,7 +87,10 @@ the regulator. The charge of a band that the search did not fit is the other
 band's charge with the band capacitor at V_trip added or taken away.
 S_vreg is the relative frequency change per volt of VREG at fixed codes,
 from two free runs of the oscillator on its regulator with VREFIN moved by
-+-2 %, taken against the mean VREG of each run.
++-2 %, taken against the mean VREG of each run. The input drift scales the
+whole period, delay included. leakage_drift scales the charging current
+alone, as a change of temperature does, and the model has no temperature
+term of its own.
 
 A code change during a ramp keeps the charge already on X and reschedules
 the trip. After a trip, P rises (the comparator, or REF while SEL is high),
@@ -247,15 +251,27 @@ the runs with D = 1, 7 and 15 and seeds 1 and 2 gave between 2 and 8 runs of
 eight and one run of 16 in 6000 decisions, and the code reached the ends of
 the finer range 4 to 18 times in 1000 decisions whatever D was. A larger D
 therefore neither sharpens a decision near lock nor keeps CT inside the
-finer range there. The settings below follow.
+finer range there.
 
-======  ===  =====================  ===========================================
-Corner  D    Loss of lock           Reason
-======  ===  =====================  ===========================================
-tt      1    16 decisions           about 0.015 false losses in 1000 decisions
-ss      1    20 decisions           about 0.001 false losses in 1000 decisions
-ff      1    8 or more decisions    no run above 4 in 3000 decisions
-======  ===  =====================  ===========================================
+The hold case has no CF steps, so its code stops at the ends of the finer
+range. The whole logic was therefore run in lock as well, in
+benches/model_loop_tb.sv with DECISIONS = 100000 (seed 1, D = 1, LOSS at 31
+so that no run shorter than 31 ends lock). The table below counts the runs
+of one sign that reached each length.
 
-The tt and ss rows rest on fits that bench model has not yet made on the
-present array, and must be repeated once it has.
+======  ======  ======  ======  ======  ======  ======
+Fit     8       10      12      14      16      18
+======  ======  ======  ======  ======  ======  ======
+tt      312     71      20      5       1       0
+ss      378     88      17      4       3       1
+Coin    391     98      24      6       1.5     0.4
+======  ======  ======  ======  ======  ======  ======
+
+The last row is the count for fair coin tosses, 100000 / 2^L. At D = 1 the
+tracker decides 160000 times a second, so a rule of L decisions loses lock
+by chance about 160000 / 2^L times a second at tt and ss. That is several
+times a second for a rule of 16 and once in about 3.7 hours for 31. LOSS therefore resets to 31, the largest
+value of its register, at every corner, and D stays at 1. A real loss is
+reported after at least 62 REF cycles. These rates are estimates, because
+the decision noise comes from the estimated period jitter, and the tt and ss
+fits have not yet been made by bench model on the present array.
