@@ -285,6 +285,8 @@ or run that covers it.
      - D and the loss-of-lock rule are registers, set per corner from the
        model's decision noise.
      - Seeded model case at the ss fit over 1000 decisions: lock is lost 3
-       times with the rule of 8, so the reset default of LOSS is 16 (20
-       suggested at ss), on fits not yet made on the stacked array. Row
-       tracking_bandwidth. Pending.
+       times with the rule of 8. Runs of one sign over 100000 decisions in
+       lock (model, seed 1, estimated noise) fall as 1/2^L at tt and ss, so
+       the reset default of LOSS is 31, about one false loss in 3.7 hours
+       (estimate). The tt and ss fits are not yet made on the stacked
+       array. Row tracking_bandwidth. Pending.
