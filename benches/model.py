@@ -184,16 +184,24 @@ def regulator(env):
         *[ldo_measure.at_load(10.0 ** sweep["time"], sweep["vreg"], ldo.LOAD_NOMINAL)
           for sweep in sweeps], supply)
 
-    # Only the first 2 us of the start-up: settle_us fails when VREG is not
-    # within 1 % by their end, and every corner settles well inside them.
+    # Start-up in two decks as in bench ldo: the first 2 us at a fine step,
+    # then the tail from the first deck's last point. With the 400 fF sense
+    # filter VREG settles after the first deck at tt and ss.
     ldo.run_deck(env, "ldo_enable_start.sp", "ldo_enable_start",
                  {"load": ldo.LOAD_LOW, "enable_at": ldo.ENABLE_AT})
     first = spice.read_table(work / "ldo_enable_start.txt", ["vreg", "en", "gate"])
+    initial = ldo_measure.final_voltages((work / "ldo_enable_start.raw").read_text())
+    ldo.run_deck(env, "ldo_enable_rest.sp", "ldo_enable_rest", {"load": ldo.LOAD_LOW}, initial)
+    rest = spice.read_table(work / "ldo_enable_rest.txt", ["vreg", "en", "gate"])
     rails = spice.check_rails(first, ["vreg"], 0.0, supply)
+    tail = spice.check_rails(rest, ["vreg"], 0.0, supply)["vreg"]
+    rails["vreg"] = (min(rails["vreg"][0], tail[0]), max(rails["vreg"][1], tail[1]))
+    time = np.concatenate([first["time"], rest["time"][1:] + first["time"][-1]])
+    vreg = np.concatenate([first["vreg"], rest["vreg"][1:]])
     start = ldo_measure.crossing(first["time"], first["en"], supply / 2, "EN")
     load = 10.0 ** sweeps[1]["time"]
     final = ldo_measure.at_load(load, sweeps[1]["vreg"], ldo.LOAD_LOW)
-    settle = ldo_measure.settle_us(first["time"], first["vreg"], start, final) * 1e-6
+    settle = ldo_measure.settle_us(time, vreg, start, final) * 1e-6
     return {"line_sensitivity": line, "settle_s": settle, "rails": rails}
 
 
