@@ -49,7 +49,7 @@ build/model/%.vvp: $(MODEL) model/fits/%/daplo_fit.svh
 # ----------------------------------------------------------------------------
 
 loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D offsets=4,-4
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D mode=full -D offsets=4,-4 -D parallel=3
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs

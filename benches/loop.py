@@ -35,8 +35,8 @@ CT_OFFSET    = 4         # start this many finer units from the flip code
 # period, so the Nth cycle is cut at about 0.7 of its ramp and X is never
 # held far above ground waiting for a late edge.
 PHASE_STEP   = 0.3
-REF_CYCLES   = 28        # REF cycles after the edge that starts the oscillator
-SHORT_CYCLES = 10        # ss and ff: REF cycles started next to lock
+REF_CYCLES   = 26        # full run at tt: REF cycles after the start edge
+SHORT_CYCLES = 10        # short run: REF cycles started next to lock
 TRACK_D      = 1         # update cycles per finer step
 FIRST_EDGE   = 1.5e-6    # REF edge that starts the oscillator from park
 # The logic leaves reset after the start edge, so its first decision reads a
@@ -439,8 +439,11 @@ def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True):
 
 def arguments():
     parser = argparse.ArgumentParser(description="closed-loop lock run")
+    parser.add_argument("--mode", choices=("full", "short"), default="full",
+                        help="full: the lock run judged at tt; short: ten REF cycles"
+                             " started next to lock, lock not judged (ss and ff always)")
     parser.add_argument("--ref-cycles", type=int, default=REF_CYCLES,
-                        help="REF cycles after the start edge (tt)")
+                        help="REF cycles after the start edge of the full run")
     parser.add_argument("--offsets", default=str(CT_OFFSET),
                         help="start CT from the flip code, finer units, comma separated;"
                              " the first gives the unprefixed figures")
@@ -546,12 +549,12 @@ def main():
              "parallel": max(1, options.parallel)}
     log = []
 
-    # Flip code on the whole deck with injection on. At ss and ff a short run
-    # next to lock checks the corrections; loop.locked there comes from the
-    # model.
-    tt = env["corner"] == "tt"
-    cycles = options.ref_cycles if tt else SHORT_CYCLES
-    lock_runs = LockRuns(setup, options.offsets, cycles, tt)
+    # Flip code on the whole deck with injection on. The full run judges lock
+    # at tt. At ss and ff, and in the short mode, ten REF cycles next to lock
+    # check the resets and the corrections.
+    full = options.mode == "full" and env["corner"] == "tt"
+    cycles = options.ref_cycles if full else SHORT_CYCLES
+    lock_runs = LockRuns(setup, options.offsets, cycles, full)
     codes = None
     if options.codes:
         band, cc, cf = (int(value) for value in options.codes.split(","))
@@ -583,7 +586,11 @@ def main():
             print("[%+d] run failed, see the bench's error output" % offset)
             print("lock run from %+d failed: %s" % (offset, failure), file=sys.stderr)
 
+    if not full:
+        print("short run of %d REF cycles: corrections and resets are measured, lock is"
+              " judged only by the full run at tt" % cycles)
     figures = {"cc": codes["cc"], "cf": codes["cf"], "band": codes["band"],
+               "full_run": int(full),
                "ct_flip": ct_flip, "ct_flip_fit": crossing, "margin_per_ct_ps": slope * 1e12,
                "kit_cards": int(KIT_CARDS)}
     for index, (offset, (result, _, _, _)) in enumerate(zip(options.offsets, runs)):
