@@ -448,6 +448,9 @@ def arguments():
                         help="start CT from the flip code, finer units, comma separated;"
                              " the first gives the unprefixed figures")
     parser.add_argument("--codes", help="band,cc,cf in place of the code search")
+    parser.add_argument("--guess", type=int,
+                        help="start the lock runs at once from this flip code; they are"
+                             " kept only if the flip search ends on it")
     parser.add_argument("--parallel", type=int, default=PARALLEL,
                         help="ngspice runs at once")
     options = parser.parse_args()
@@ -559,6 +562,8 @@ def main():
     if options.codes:
         band, cc, cf = (int(value) for value in options.codes.split(","))
         codes = {"band": band, "cc": cc, "cf": cf, "ct": 16}
+        if options.guess is not None:
+            lock_runs.start(codes, options.guess)
     codes, crossing, slope = flip_search(setup, codes, log, on_guess=lock_runs.start)
     ct_flip = codes["ct"]
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
