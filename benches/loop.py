@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import agree  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import models  # noqa: E402
 import spice  # noqa: E402
@@ -336,7 +337,8 @@ def flip_search(setup, codes, log, on_guess=None):
 # Figures
 # ----------------------------------------------------------------------------
 
-def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True):
+def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True, codes=None,
+                 start_offset=None):
     """Figures of one lock run; locked only from a judged window."""
     time, supply, vreg = table["time"], setup["supply"], setup["vreg"]
     half, logic_half = vreg / 2, supply / 2
@@ -363,6 +365,34 @@ def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True):
     result["period_first_ns"] = float(periods[0] * 1e9)
     result["period_last_ns"] = float(periods[-1] * 1e9)
     result["period_change_pct"] = float((periods[-1] / periods[0] - 1) * 100)
+
+    # Model against transistors over the first REF cycles of the step. Cycle k
+    # of either run ends on the k-th REF edge after the logic leaves reset.
+    if setup.get("corner") and start_offset == CT_OFFSET:
+        try:
+            count = min(SHORT_CYCLES, periods.size, ref_rises.size - 2)
+            transistor_ct = [int(np.rint(lm.sample(time, table["ctn"], edge - 10e-9)))
+                             for edge in ref_rises[2:2 + count]]
+            transistor_f = [1.0 / value for value in periods[:count]]
+            try:
+                model_ct, model_f, step = agree.model_response(
+                    setup["corner"], setup["dir"] / "agree", codes, offset=CT_OFFSET,
+                    ref_cycles=count)
+            except agree.AgreeError as error:
+                # The fit places the flip elsewhere in code space; the step is
+                # then taken at the fit's own lock codes.
+                log.append("model step at the fit's lock codes: %s" % str(error).splitlines()[0])
+                model_ct, model_f, step = agree.model_response(
+                    setup["corner"], setup["dir"] / "agree", None, offset=CT_OFFSET,
+                    ref_cycles=count)
+            code_pct, freq_pct = agree.agreement(transistor_ct, transistor_f, model_ct, model_f,
+                                                 step, offset=CT_OFFSET)
+            log.append("model against schematic over %d REF cycles: CT %s (model %s)"
+                       % (count, transistor_ct, model_ct))
+            result["agree_code_pct"] = code_pct
+            result["agree_freq_pct"] = freq_pct
+        except (agree.AgreeError, lm.MeasureError) as error:
+            log.append("agreement with the model not measured: %s" % str(error).splitlines()[0])
 
     # Residual on X at the starts of cycles N-1 and N
     inj_index = np.nonzero(injected)[0]
@@ -466,7 +496,8 @@ def lock_run(setup, codes, ct_flip, offset, cycles, judge, processes=None):
     name = "lock_%s%d_cf%d_ct%d" % ("m" if offset < 0 else "p", abs(offset), codes["cf"], ct_start)
     run = Run(setup, name, codes, ct_start, edges, LOGIC_RESET, processes).go()
     log = []
-    result = lock_figures(run.table, edges, setup, ct_flip, log, judge_lock=judge)
+    result = lock_figures(run.table, edges, setup, ct_flip, log, judge_lock=judge,
+                          codes=codes, start_offset=offset)
     if run.retried:
         log.insert(0, "rerun at a %.2g ns maximum step after %s" % (RETRY_STEP * 1e9, run.first_failure))
     result.update({"ct_start": ct_start, "start_offset": offset, "step_retried": int(run.retried),
@@ -548,7 +579,7 @@ def main():
     else:
         header = models.transient_header(env["header"], folder / "models")
     setup = {"env": env, "dir": folder, "header": header, "netlist": env["netlist"],
-             "supply": spice.param("vdd"), "vreg": spice.param("vref"),
+             "supply": spice.param("vdd"), "vreg": spice.param("vref"), "corner": env["corner"],
              "parallel": max(1, options.parallel)}
     log = []
 
