@@ -375,8 +375,8 @@ def weight_of(codes, fine, finer):
     return codes["cc"] + codes["cf"] * fine + codes["ct"] * finer
 
 
-def free_frequency(env, header_path, codes, folder):
-    """Mean free-running frequency on the regulator, rail held."""
+def free_run(env, header_path, codes, folder):
+    """Reset ends of a short free run on the regulator, rail held."""
     guess = 1.0 / F_TARGET
     params = timing(guess, 0.0)
     params["t_stop"] = T_ENABLE + (PROBE_SETTLE + PROBE_PERIODS + 1.5) * guess
@@ -385,7 +385,11 @@ def free_frequency(env, header_path, codes, folder):
     ends = reset_ends(table, spice.param("vref"))
     if ends.size < PROBE_SETTLE + PROBE_PERIODS + 1:
         raise measure.MeasureError("free run at %r gave %d resets" % (codes, ends.size))
-    return 1.0 / np.diff(ends)[PROBE_SETTLE:PROBE_SETTLE + PROBE_PERIODS].mean()
+    return ends
+
+
+def probe_periods(ends):
+    return np.diff(ends)[PROBE_SETTLE:PROBE_SETTLE + PROBE_PERIODS]
 
 
 def guess_codes(env, header_path, workdir, target=F_TARGET):
@@ -416,8 +420,9 @@ def find_codes(env, header_path, workdir, target=F_TARGET):
         if tried and all(codes[k] == tried[-1][k] for k in ("cc", "cf", "ct")):
             break
         name = "probe_cc%d_cf%d_ct%d" % (codes["cc"], codes["cf"], codes["ct"])
-        frequency = free_frequency(env, header_path, codes, workdir / name)
-        tried.append(dict(codes, f=frequency))
+        ends = free_run(env, header_path, codes, workdir / name)
+        frequency = 1.0 / probe_periods(ends).mean()
+        tried.append(dict(codes, f=frequency, ends=ends))
         if abs(frequency / target - 1) * 100 <= PROBE_TOL_PCT:
             break
         weight = weight_of(codes, fine, finer) * target / frequency

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -30,30 +31,33 @@ T_START    = 500e-9        # REF edge that starts the oscillator
 T_REF_EDGE = 1e-9
 R_REF      = 1e3           # source impedance of the reference clock
 T_LOGIC    = 20e-9         # logic outputs move this long after a REF edge
-# Code step of the second trial. At ss one finer unit moves the Nth trip by
-# a few ps, so half the finer range is stepped to keep the step well above
-# the run's numerical noise.
-CT_STEP    = 16
 FIT_SPAN   = 100e-9        # ramp of X fitted when REF comes before the trip
-STOP_AFTER = 20e-9         # run ends this long after the last judging edge
+STOP_AFTER = 20e-9         # run ends this long after the judging edge
 
-# Injected groups before the trials. After the start from the transient
+# Injected groups before the trial. After the start from the transient
 # operating point the injected margin still moves from group to group, and
 # the last two give the settling figure. The last group is the reference.
 GROUPS     = 3
-TRIAL_EDGE = {"trial": 2, "stepped": 5}    # restart edges after edge GROUPS
-CODE_EDGE  = 4                             # the code inputs step after this edge
+TRIAL_EDGE = 2             # restart edge of the trial after edge GROUPS
+
+# Time of one finer unit over a group, from two free runs on the regulator
+# and oscillator deck with CT stepped by CT_STEP. Both runs start from the
+# same operating point, so each period is compared with the same period of
+# the other and their common settling cancels. At ss one finer unit moves a
+# period by a few ppm, so half the finer range is stepped to keep the step
+# well above the numerical noise.
+CT_STEP    = 16
 
 COLUMNS    = ["ref", "x", "cmp", "pgb", "vreg", "park", "early"]
 
 
 def stepped_code(ct):
-    """CT of the second trial: CT_STEP above, or below near the top."""
+    """CT of the second free run: CT_STEP above, or below near the top."""
     return ct + CT_STEP if ct + CT_STEP <= supply.FINER_UNITS else ct - CT_STEP
 
 
 def edge_count(groups):
-    return groups + TRIAL_EDGE["stepped"] + 2
+    return groups + TRIAL_EDGE + 2
 
 
 def params(groups=GROUPS):
@@ -70,8 +74,7 @@ def group_edges(groups):
     if groups < 2:
         raise measure.MeasureError("at least two injected groups are needed, got %r" % groups)
     labels = {"inject%d" % k: (k, k + 1) for k in range(groups)}
-    for label, start in TRIAL_EDGE.items():
-        labels[label] = (groups + start, groups + start + 1)
+    labels["trial"] = (groups + TRIAL_EDGE, groups + TRIAL_EDGE + 1)
     return labels
 
 
@@ -92,29 +95,89 @@ def decisions(table, edges, labels, supply_v):
     return read
 
 
-def trial_bias(env, header, codes, workdir, groups=GROUPS):
+# ----------------------------------------------------------------------------
+# Finer unit
+# ----------------------------------------------------------------------------
+
+def unit_time(ends, stepped_ends, units, first, count, n=N_DIVIDE):
+    """Time of one finer unit over a group of n periods, from two free runs.
+
+    ends and stepped_ends are reset ends of runs from one start whose CT
+    differs by units. Periods first .. first + count - 1 are compared pair by
+    pair. The result is positive when more units shorten the period.
+    """
+    ends = np.asarray(ends, dtype=float)
+    stepped_ends = np.asarray(stepped_ends, dtype=float)
+    for values, name in ((ends, "held code"), (stepped_ends, "stepped code")):
+        if values.ndim != 1 or values.size < first + count + 1 or np.any(np.diff(values) <= 0):
+            raise measure.MeasureError("reset times of the %s run are missing, short or out of order"
+                                       % name)
+    if units == 0:
+        raise measure.MeasureError("the stepped run must differ in code")
+    window = slice(first, first + count)
+    change = np.mean(np.diff(ends)[window] - np.diff(stepped_ends)[window])
+    per_unit = n * change / units
+    if not per_unit > 0:
+        raise measure.MeasureError("a code step of %d moved the period by %.4g s, not shorter"
+                                   % (units, -change))
+    return per_unit
+
+
+def finer_unit(env, header, codes, workdir, ends=None):
+    """Time of one finer unit over a group at codes, and the stepped CT.
+
+    ends may hold the reset ends of a free run at codes that the code search
+    made already.
+    """
+    workdir = Path(workdir)
+    if ends is None:
+        ends = supply.free_run(env, header, codes, workdir / "free_held")
+    later_ct = stepped_code(codes["ct"])
+    stepped = supply.free_run(env, header, dict(codes, ct=later_ct), workdir / "free_stepped")
+    per_unit = unit_time(ends, stepped, later_ct - codes["ct"], supply.PROBE_SETTLE, supply.PROBE_PERIODS)
+    return per_unit, later_ct
+
+
+def bias_finer(margin_inject, margin_trial, per_unit):
+    """Trial bias in finer units from two trip margins at one code.
+
+    A margin is the judging REF edge less the Nth trip, so it grows with the
+    current. A positive bias means that the trial reads slower than the
+    injected group and needs that many more units to flip at the same point.
+    """
+    values = [margin_inject, margin_trial, per_unit]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise measure.MeasureError("margins and unit time must be finite numbers: %r" % (values,))
+    if not per_unit > 0:
+        raise measure.MeasureError("the time of one finer unit must be positive, got %r" % per_unit)
+    return (margin_inject - margin_trial) / per_unit
+
+
+# ----------------------------------------------------------------------------
+# Trial run
+# ----------------------------------------------------------------------------
+
+def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
     """Trial bias in finer units at the given codes, on transistors.
 
     header is a transient header file (supply.write_header). The run holds
-    `groups` injected groups at the codes, then a trial at the codes and a
-    trial with CT moved by CT_STEP, each from park. Each margin is the
-    judging REF edge less the Nth trip, from X crossing the trip level (or
-    its ramp extended when REF comes first). Returns margins in ns, the time
-    of one finer unit in ps, the bias and the settling of the injected
-    margin in finer units.
+    `groups` injected groups at the codes and then a trial from park. Each
+    margin is the judging REF edge less the Nth trip, from X crossing the
+    trip level (or its ramp extended when REF comes first). ends may hold
+    the reset ends of a free run at the codes (supply.free_run). Returns
+    margins in ns, the time of one finer unit in ps, the bias and the
+    settling of the injected groups.
     """
     supply_v = spice.param("vdd")
     vreg = spice.param("vref")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    per_unit, later_ct = finer_unit(env, header, codes, workdir, ends)
 
     run_params = params(groups)
     labels = group_edges(groups)
-    later_ct = stepped_code(codes["ct"])
-    change = T_START + (groups + CODE_EDGE) * T_REF + T_LOGIC
     setup = lambda step: supply.setup_text(  # noqa: E731
-        env, header, run_params, codes, later=(change, dict(codes, ct=later_ct)),
-        title="trial_setup.sp", max_step=step)
+        env, header, run_params, codes, title="trial_setup.sp", max_step=step)
     max_step = supply.run_deck(DECK, setup, workdir, "trial")
     table = spice.read_table(workdir / "trial.txt", COLUMNS)
     if table["time"][-1] < run_params["t_stop"] * 0.999:
@@ -124,32 +187,25 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS):
     extremes.update(spice.check_rails(table, ["vreg"], 0.0, supply_v))
 
     edges = ref_edges(table, supply_v, edge_count(groups))
-    first_start, first_judge = edges[0], edges[1]
-    v_trip = measure.trip_level(table["time"], table["x"], table["cmp"], vreg / 2,
-                                first_start, first_judge)
+    v_trip = measure.trip_level(table["time"], table["x"], table["cmp"], vreg / 2, edges[0], edges[1])
     trips = {}
     for label, (start, judge) in labels.items():
         trips[label] = measure.nth_trip(table, edges[start], edges[judge], N_DIVIDE, v_trip,
                                         vreg / 2, FIT_SPAN)
 
-    # Both trials must start from park, with the sources back before the
-    # restart. VREG at the two restarts shows that both start from the same
-    # regulator state.
-    restarts = []
-    for label in TRIAL_EDGE:
-        start = edges[labels[label][0]]
-        parked = (table["time"] > start - 2 * T_REF + 50e-9) & (table["time"] < start - T_REF)
-        restored = (table["time"] > start - T_REF / 4) & (table["time"] < start)
-        if not np.any(parked) or np.min(table["park"][parked]) < vreg / 2:
-            raise measure.MeasureError("the divider did not park before the %s group" % label)
-        if not np.any(restored) or np.max(table["park"][restored]) > vreg / 2:
-            raise measure.MeasureError("ARM did not restore the sources before the %s group" % label)
-        restarts.append(float(np.interp(start, table["time"], table["vreg"])))
+    # The trial must start from park, with the sources back before the
+    # restart
+    start = edges[labels["trial"][0]]
+    parked = (table["time"] > start - 2 * T_REF + 50e-9) & (table["time"] < start - T_REF)
+    restored = (table["time"] > start - T_REF / 4) & (table["time"] < start)
+    if not np.any(parked) or np.min(table["park"][parked]) < vreg / 2:
+        raise measure.MeasureError("the divider did not park before the trial")
+    if not np.any(restored) or np.max(table["park"][restored]) > vreg / 2:
+        raise measure.MeasureError("ARM did not restore the sources before the trial")
 
-    units = later_ct - codes["ct"]
     inject = "inject%d" % (groups - 1)
-    bias, per_unit = measure.bias_units(trips[inject]["margin"], trips["trial"]["margin"],
-                                        trips["stepped"]["margin"], units)
+    bias = bias_finer(trips[inject]["margin"], trips["trial"]["margin"], per_unit)
+
     # Settling of the injected groups: the change of the reference margin, and
     # of the mean period of cycles 2 to N-1, from the group before
     before = "inject%d" % (groups - 2)
@@ -162,8 +218,7 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS):
         "free_settling_ppm": (free_now / free_before - 1) * 1e6,
         "finer_step_ps": per_unit * 1e12,
         "v_trip_v": v_trip,
-        "vreg_restart_mv": restarts[0] * 1e3,
-        "vreg_restart_offset_mv": (restarts[0] - restarts[1]) * 1e3,
+        "vreg_restart_mv": float(np.interp(start, table["time"], table["vreg"])) * 1e3,
         "ct_stepped": later_ct,
         "groups": groups,
         "max_step_ns": max_step * 1e9,
@@ -179,10 +234,14 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS):
     return result
 
 
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
 def main():
     parser = argparse.ArgumentParser(description="trial decision against the injected decision")
     parser.add_argument("--codes", help="band,cc,cf,ct in place of the code search")
-    parser.add_argument("--groups", type=int, default=GROUPS, help="injected groups before the trials")
+    parser.add_argument("--groups", type=int, default=GROUPS, help="injected groups before the trial")
     options = parser.parse_args()
     env = spice.environment()
     workdir = env["dir"] / "trial"
@@ -192,7 +251,7 @@ def main():
         codes = {"band": band, "cc": cc, "cf": cf, "ct": ct, "f": float("nan"), "probes": 0}
     else:
         codes = supply.find_codes(env, header, workdir)
-    result = trial_bias(env, header, codes, workdir / "run", options.groups)
+    result = trial_bias(env, header, codes, workdir / "run", options.groups, codes.get("ends"))
     result.update({"band": codes["band"], "cc": codes["cc"], "cf": codes["cf"], "ct": codes["ct"],
                    "f_free_mhz": codes["f"] / 1e6, "code_probes": codes["probes"],
                    "cpu_s": supply.cpu_seconds()})

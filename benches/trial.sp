@@ -1,6 +1,6 @@
 * DAPLO trial against injection on the regulator
 * ----------------------------------------------------------------------------
-* trial.sp  injected groups, then two trials from park
+* trial.sp  injected groups, then a trial from park
 * ----------------------------------------------------------------------------
 * Run from a folder that holds trial_setup.sp (corner, options, timing and
 * codes), as benches/trial.py writes it. REF edge k rises at
@@ -9,8 +9,7 @@
 * which changes nothing before its judging edge, and it parks on edge S. From
 * there the timing is the logic's trial cycle of three REF periods: ARM rises
 * after edge S+1 and falls after S+2, edge S+2 restarts the oscillator and
-* S+3 judges the trial. The code inputs step and ARM rises again after edge
-* S+4, and S+5 starts a second trial, judged at S+6.
+* S+3 judges the trial.
 
 .include trial_setup.sp
 
@@ -55,12 +54,10 @@ Vinj     inj_en_d 0 PWL(0 {vdd} {e_trial} {vdd} {e_trial+t_logic_edge} 0)
 Rinj     inj_en_d inj_en {r_logic}
 Cinj     inj_en   0 {c_drive*cscale}
 
-* ARM high through injection, then for the REF period before each restart
+* ARM high through injection, then for the REF period before the restart
 Varm     arm_d    0 PWL(0 {vdd} {e_trial} {vdd} {e_trial+t_logic_edge} 0
 +                       {e_trial+2*t_ref} 0 {e_trial+2*t_ref+t_logic_edge} {vdd}
-+                       {e_trial+3*t_ref} {vdd} {e_trial+3*t_ref+t_logic_edge} 0
-+                       {e_trial+5*t_ref} 0 {e_trial+5*t_ref+t_logic_edge} {vdd}
-+                       {e_trial+6*t_ref} {vdd} {e_trial+6*t_ref+t_logic_edge} 0)
++                       {e_trial+3*t_ref} {vdd} {e_trial+3*t_ref+t_logic_edge} 0)
 Rarm     arm_d    arm {r_logic}
 Carm     arm      0 {c_drive*cscale}
 

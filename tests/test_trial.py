@@ -121,12 +121,6 @@ def test_bias_refuses_a_step_of_the_wrong_sign_or_garbled_margins():
         measure.bias_units(10.0e-9, 9.6e-9, 9.7e-9, 0)
 
 
-def test_stepped_code_stays_in_range():
-    assert trial.stepped_code(16) == 32
-    assert trial.stepped_code(0) == 16
-    assert trial.stepped_code(20) == 4
-
-
 # Run plan
 
 def test_group_edges_of_the_run():
@@ -134,18 +128,77 @@ def test_group_edges_of_the_run():
     assert labels["inject0"] == (0, 1)
     assert labels["inject2"] == (2, 3)
     assert labels["trial"] == (5, 6)
-    assert labels["stepped"] == (8, 9)
     assert "inject3" not in labels
-    assert trial.edge_count(3) == 10
+    assert trial.edge_count(3) == 7
 
 
-def test_run_ends_after_the_last_judging_edge():
+def test_run_ends_after_the_judging_edge():
     run = trial.params(3)
-    last_judge = trial.T_START + trial.group_edges(3)["stepped"][1] * trial.T_REF
-    assert run["t_stop"] == pytest.approx(last_judge + trial.STOP_AFTER)
+    judge = trial.T_START + trial.group_edges(3)["trial"][1] * trial.T_REF
+    assert run["t_stop"] == pytest.approx(judge + trial.STOP_AFTER)
     assert run["groups"] == 3
 
 
 def test_too_few_injected_groups_fail():
     with pytest.raises(measure.MeasureError):
         trial.group_edges(1)
+
+
+# Finer unit from two free runs
+
+def free_ends(periods):
+    return np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_unit_time_known_answer_with_common_drift():
+    # both runs drift by the same amount a period; 16 units shorten it 64 ps
+    drift = 300e-9 + 0.05e-9 * np.arange(12)
+    held, stepped = free_ends(drift), free_ends(drift - 64e-12)
+    per_unit = trial.unit_time(held, stepped, 16, 2, 6, n=10)
+    assert per_unit == pytest.approx(10 * 4e-12, rel=1e-6)
+
+
+def test_unit_time_with_the_step_below():
+    periods = np.full(12, 300e-9)
+    held, stepped = free_ends(periods), free_ends(periods + 64e-12)
+    assert trial.unit_time(held, stepped, -16, 2, 6, n=10) == pytest.approx(40e-12, rel=1e-6)
+
+
+def test_unit_time_refuses_wrong_sign_or_garbled_runs():
+    periods = np.full(12, 300e-9)
+    held = free_ends(periods)
+    with pytest.raises(measure.MeasureError):
+        trial.unit_time(held, free_ends(periods + 64e-12), 16, 2, 6)
+    with pytest.raises(measure.MeasureError):
+        trial.unit_time(held, held, 16, 2, 6)
+    with pytest.raises(measure.MeasureError):
+        trial.unit_time(held, free_ends(periods - 64e-12), 0, 2, 6)
+    with pytest.raises(measure.MeasureError):
+        trial.unit_time(held[:5], held, 16, 2, 6)
+    with pytest.raises(measure.MeasureError):
+        trial.unit_time(held[::-1], held, 16, 2, 6)
+    with pytest.raises(measure.MeasureError):
+        trial.unit_time([], held, 16, 2, 6)
+
+
+def test_bias_finer_known_answer_and_sign():
+    # 40 ps a unit; the trial trips 400 ps later than the injected group
+    assert trial.bias_finer(10.0e-9, 9.6e-9, 40e-12) == pytest.approx(10.0)
+    assert trial.bias_finer(9.6e-9, 10.0e-9, 40e-12) == pytest.approx(-10.0)
+
+
+def test_bias_finer_refuses_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        trial.bias_finer(10.0e-9, 9.6e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        trial.bias_finer(10.0e-9, 9.6e-9, -40e-12)
+    with pytest.raises(measure.MeasureError):
+        trial.bias_finer(float("nan"), 9.6e-9, 40e-12)
+    with pytest.raises(measure.MeasureError):
+        trial.bias_finer(None, 9.6e-9, 40e-12)
+
+
+def test_stepped_code_stays_in_range():
+    assert trial.stepped_code(16) == 32
+    assert trial.stepped_code(0) == 16
+    assert trial.stepped_code(20) == 4
