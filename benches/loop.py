@@ -52,10 +52,13 @@ STOP_AFTER   = 50e-9     # run past the last REF edge
 # starts from the short Nth cycle's smaller reset dump.
 PHASE_EDGES  = 1
 
-# Flip code search at a fixed code. The period still settles for a few REF
-# cycles after the start, each step about half the one before, so the probe
-# judges the third group.
-PROBE_CYCLES = 3
+# Flip code search at a fixed code. The first group starts from park, and
+# the Nth trips of later groups alternated by about 1.2 ns from one REF cycle
+# to the next at tt, so the full run's probes judge the third group. The short
+# run judges the second and stops after two rounds of probes, to keep CI
+# within its time.
+PROBE_CYCLES = {"full": 3, "short": 2}
+PROBE_ROUNDS = {"full": None, "short": 2}
 FINER_UNITS  = 32
 PROBE_TRIES  = 3         # CF moves
 PARALLEL     = 3
@@ -232,7 +235,7 @@ def probe(setup, codes, ct):
     last is judged.
     """
     name = "probe_b%d_cc%d_cf%d_ct%d" % (codes["band"], codes["cc"], codes["cf"], ct)
-    edges = ref_edges(PROBE_CYCLES, phase_step=False)
+    edges = ref_edges(setup["probe_cycles"], phase_step=False)
     run = Run(setup, name, codes, ct, edges, release=1.0).go()
     table, half = run.table, setup["vreg"] / 2
     # The phase detector is clocked by REFL, the reference after ref_in
@@ -297,9 +300,14 @@ def flip_search(setup, codes, log, on_guess=None):
     """
     if codes is None:
         codes = reach(Bench(setup["env"]), N_DIVIDE * F_REF)
+    rounds = 0
     for attempt in range(PROBE_TRIES):
         low, high = -1, FINER_UNITS + 1      # low judged late, high early
         while high - low > 1:
+            if setup.get("probe_rounds") is not None and rounds >= setup["probe_rounds"]:
+                raise lm.MeasureError("no flip code bracketed within %d rounds of probes"
+                                      % setup["probe_rounds"])
+            rounds += 1
             picks, guess = guided_picks(setup, codes, low, high)
             if picks and on_guess is not None and 0 <= guess < FINER_UNITS:
                 on_guess(codes, guess)
@@ -588,6 +596,8 @@ def main():
     # check the resets and the corrections.
     full = options.mode == "full" and env["corner"] == "tt"
     cycles = options.ref_cycles if full else SHORT_CYCLES
+    setup["probe_cycles"] = PROBE_CYCLES["full" if full else "short"]
+    setup["probe_rounds"] = PROBE_ROUNDS["full" if full else "short"]
     lock_runs = LockRuns(setup, options.offsets, cycles, full)
     codes = None
     if options.codes:
