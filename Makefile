@@ -8,7 +8,7 @@ CONFIG  := signoff/daplo.toml
 JOBS    ?= $(shell nproc)
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
-.PHONY: all setup build loop test pytest logic signoff plots clean
+.PHONY: all setup build loop loop_corners test pytest logic signoff plots clean
 
 all: test
 
@@ -50,6 +50,11 @@ build/model/%.vvp: $(MODEL) model/fits/%/daplo_fit.svh
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D mode=full -D offsets=4,-4 -D parallel=3
+
+# Ten REF cycles next to lock at ss and ff, left out of CI for time
+loop_corners: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss
+	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs

@@ -489,6 +489,9 @@ def arguments():
     parser.add_argument("--guess", type=int,
                         help="start the lock runs at once from this flip code; they are"
                              " kept only if the flip search ends on it")
+    parser.add_argument("--corners", default="tt,ss,ff",
+                        help="corners at which the transistor runs are made; at any other"
+                             " corner the bench stops with a failure that says so")
     parser.add_argument("--parallel", type=int, default=PARALLEL,
                         help="ngspice runs at once")
     options = parser.parse_args()
@@ -580,6 +583,11 @@ def main():
     started = cpu_seconds()
     options = arguments()
     env = spice.environment()
+    if env["corner"] not in options.corners.split(","):
+        print("loop bench failed: the transistor runs at %s are left out of this run"
+              " (corners %s); `make loop_corners` runs them" % (env["corner"], options.corners),
+              file=sys.stderr)
+        sys.exit(1)
     folder = env["dir"] / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     if KIT_CARDS:
