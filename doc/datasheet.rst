@@ -129,20 +129,35 @@ stacks. The settings below depart from the defaults.
   finer units at tt and 2.4 at ff, schematic). The gate leakage is measured
   with the kit's cards unchanged in bench ``unit``.
 * Every transient deck runs trap with reltol = 1e-4, chgtol = 1e-18,
-  rshunt = 1e15 and xtrtol = 7, at a maximum step of 1 ns (benches/spice.py
-  gives the reason for each). Every transient bench prints the extremes of X
-  and VREG and fails when a node leaves its rails, because Newton can accept
-  a false root at a comparator trip.
+  rshunt = 1e15 and a truncation bound of 3 (trtol and xtrtol), at a maximum
+  step of 1 ns (benches/spice.py gives the reason for each). At ngspice's
+  bound of 7 the loop deck stopped on "timestep too small" at a comparator
+  trip every 15 to 70 oscillator cycles. Every transient bench prints the
+  extremes of X and VREG and fails when a node leaves its rails, because
+  Newton can accept a false root at a comparator trip.
 * The stacked arrays have no DC operating point that ngspice finds, so the
-  oscillator decks start from a transient operating point (optran) and the
-  static block decks from a defined state with uic.
+  oscillator and loop decks start from a transient operating point (optran,
+  10 us with X held low) and the static block decks from a defined state
+  with uic. An XSPICE bridge on a solved node stops the transient operating
+  point, so the loop deck's bridges read 0 and CT holds the logic's start
+  code until EN_OSC rises, while the logic is still in reset.
 
-Two faults of the simulation are still open and stand in signoff/pending.
-Runs on the stacked array stop with "timestep too small" at comparator trips,
-every 15 to 70 oscillator cycles in the loop deck and at the first trips at
-ss, and a stopped run is repeated once at a smaller step. Decks that start
-from uic drift for more than 20 us while the inner nodes of the stacks
-charge through leakage.
+5.1 Run time
+------------
+
+One oscillator cycle of the loop deck costs about 20 to 30 CPU seconds at tt
+(about 925 time points, some 420 of them within 1 ns of the edges of the
+reset pulse, and 89 % of the time in device evaluation of about 650 BSIM-CMG
+instances). The full lock run at tt (26 REF cycles, 260 oscillator cycles)
+therefore needs two hours or more of CPU time, and with its code and flip
+searches it does not fit CI beside the other benches. CI runs bench loop in
+its short mode at every corner (ten REF cycles started 4 finer units above
+the flip code, lock not judged), and `make loop` runs the full run at tt.
+
+The settling of the period after the start is still open. The inner nodes of
+the stacked units charge through leakage alone, and the flip-code probes,
+which judge their third REF cycle, see the groups of successive REF cycles
+alternate by about 1.2 ns at the Nth trip (schematic, bench loop at tt).
 
 6. Control logic and model
 ==========================
