@@ -287,6 +287,22 @@ def held_shift(pairs, step_at, until, window=WINDOW):
             "periods_after": int(after.size)}
 
 
+def cycle_means(time, values, ends):
+    """Mean of a waveform over each period between successive reset ends."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.shape != values.shape or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("waveform is empty, unequal to its time or out of order")
+    if ends.ndim != 1 or ends.size < 2 or np.any(np.diff(ends) <= 0):
+        raise measure.MeasureError("reset times are missing or out of order")
+    if ends[0] < time[0] or ends[-1] > time[-1]:
+        raise measure.MeasureError("reset times lie outside the waveform")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    at_ends = np.interp(ends, time, integral)
+    return np.diff(at_ends) / np.diff(ends)
+
+
 def settling_ppm(ends, until, span=DRIFT_PERIODS):
     """Change of the mean period between the last two spans that end by until, in ppm."""
     ends = np.asarray(ends, dtype=float)
@@ -474,10 +490,14 @@ def main():
     shift = measure.worst([up["transient_pct"], up["settled_pct"],
                            down["transient_pct"], down["settled_pct"]])
 
+    # Cycle mean of VREG against the held run, last window before the return
+    count = min(held_ends.size, step_ends.size)
+    vreg_change = (cycle_means(step["time"], step["vreg"], step_ends[:count])
+                   - cycle_means(held["time"], held["vreg"], held_ends[:count]))
+    last = np.nonzero(step_ends[1:count] <= params["t_down"])[0][-WINDOW:]
+
     # Settling left in the held run
     before = measure.step_shift(held_ends, params["t_up"], params["t_stop"], BEFORE_PERIODS, WINDOW)
-    vreg_before = np.interp(params["t_up"], step["time"], step["vreg"])
-    vreg_up = np.interp(params["t_down"], step["time"], step["vreg"])
     figures = {
         "f_shift_pct": abs(shift),
         "f_shift_signed_pct": shift,
@@ -489,7 +509,7 @@ def main():
         "settling_ppm": settling_ppm(held_ends, params["t_up"]),
         "held_drift_pct": before["settled_pct"],
         "pair_ppm": pairs[3],
-        "vreg_settled_shift_mv": (vreg_up - vreg_before) * 1e3,
+        "vreg_settled_shift_mv": vreg_change[last].mean() * 1e3,
         "x_min_v": min(extremes["x"][0], held_extremes["x"][0]),
         "x_max_v": max(extremes["x"][1], held_extremes["x"][1]),
         "vreg_min_v": min(extremes["vreg"][0], held_extremes["vreg"][0]),

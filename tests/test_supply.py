@@ -168,6 +168,27 @@ def test_settling_refuses_short_or_garbled_input():
         supply.settling_ppm([], 1.0, span=5)
 
 
+def test_cycle_means_known_answer():
+    time = np.linspace(0.0, 4.0, 4001)
+    ramp = time.copy()
+    means = supply.cycle_means(time, ramp, [0.0, 1.0, 3.0, 4.0])
+    assert means == pytest.approx([0.5, 2.0, 3.5], rel=1e-9)
+    square = np.where(time < 1.0, 1.0, 0.0)
+    assert supply.cycle_means(time, square, [0.0, 2.0])[0] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_cycle_means_refuses_garbled_input():
+    time = np.linspace(0.0, 4.0, 401)
+    with pytest.raises(measure.MeasureError):
+        supply.cycle_means(time, time[:-1], [0.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        supply.cycle_means(time, time, [1.0, 0.5])
+    with pytest.raises(measure.MeasureError):
+        supply.cycle_means(time, time, [0.0, 5.0])
+    with pytest.raises(measure.MeasureError):
+        supply.cycle_means(time, time, [])
+
+
 # Codes
 
 def test_codes_for_known_weight():
