@@ -1,33 +1,68 @@
-# supply: the free-running period drifts for 7 us after the start
+# supply: the free-running period drifts for many cycles after the start
 
 Bench supply at tt on the stacked array (circuits at bf263fa, CC=325, CF=3,
 CT=16, band 0, schematic) gave f_shift_pct = 0.899, against the specification's
-0.5 %. The figure is not the rail's. At constant VDD and VREG the period rose
-from 312.9 ns just after the start to 318.1 ns about 7 us later and then held,
-while the mean of VREG over each cycle stayed at 0.4488 +-0.0001 V, the peak of
-X at 0.1628 V and the reset width at 4.17 ns. The same deck with the rail held
-(step_frac = 0, run by hand) read -1.27 % over the window of the rising step,
-more than the -0.90 % read with the step, so the drift hides a rail effect of
-the order of +0.4 %. The array of single devices before the stacks showed no
-such drift (periods within 312.3 to 312.7 ns), and there the rail step gave
-0.416 % (transient) and 0.405 % (settled).
+0.5 %. The figure was not the rail's. The deck started with `uic`, and at
+constant VDD and VREG the period rose from 312.9 ns just after the start to
+318.1 ns about 7 us later, while the cycle mean of VREG stayed at
+0.4488 +-0.0001 V. The same deck with the rail held read -1.27 % over the
+window of the rising step, so the drift hid a rail effect of the order of
++0.4 %. The array of single devices before the stacks showed no such drift.
+The slow part is in the charging current: the inner nodes of the stacked
+units charge through leakage alone.
 
-The decks start with `uic`, so every node starts at 0 V. The slow part is in
-the charging current, most likely internal nodes of the stacked units that
-settle through leakage. A start from an operating point was tried: gmin
-stepping, source stepping and the transient operating point all failed on the
-whole analog top at tt.
+## 1. Settled start
 
-The drift does not need the oscillator. With X held until 6 us and the same
-codes (run by hand at a 0.6 ns step, 0.8 ns stopped at the first trip), the
-periods were 317.4 to 318.5 ns from the second cycle on. A held start of about
-6 us is therefore enough, and it is cheaper than oscillating, because a held
-microsecond costs about 20 CPU seconds against about 60 oscillating. The trial
-bench needs the same, because its groups lie inside the drift.
+The decks now have every rail at its DC value from t = 0 and start from a
+transient operating point (`optran 0 0 0 10n 10u 0`, then `tran` without
+`uic`), with X held low by EN_OSC. The operating point took about 27 CPU s
+on the whole analog top and settles the regulator and the stack nodes for
+X at ground. The running oscillator then still settles toward its own
+state, far more slowly than after the `uic` start but over many cycles. On
+the regulator and oscillator deck at tt (CC=325, CF=3, CT=16, 1 ns maximum
+step, run by hand) the periods were as below.
 
-The rail-step run now lets the oscillator run 24 periods before the reference
-window. That version has not been run yet, and neither bench has the held
-start yet. Two further effects were seen in the
-+5 % state at tt and are still open: the cycle mean of VREG fell by about
-1.7 mV, and the periods alternated by +-3.3 ns from one cycle to the next (the
-regulator recovers from each reset in about one period).
+| Cycles after the release | Period (ns) | Change a cycle (ns) |
+|---|---|---|
+| 2 | 318.27 | |
+| 10 | 318.75 | 0.028 |
+| 20 | 318.95 | 0.016 |
+| 30 | 319.07 | 0.011 |
+| 38 | 319.15 | 0.009 |
+
+Each change is about 0.95 of the one before, so the remaining drift after
+40 cycles is still about 0.05 %, a tenth of the row's limit.
+
+## 2. Separation of the rail's effect
+
+Settling that far costs more than the bench can spend, at about 10 CPU s a
+cycle. The bench therefore runs the deck twice from the same start, once
+with the rail held and once with the +5 % step and its return, and compares
+each period after the step with the same period of the held run. Before
+the step both runs are the same to the last digit (pair_ppm = 0 at tt). The
+bench prints the change of the held run's mean period over the last two
+REF-long spans before the step (settling_ppm) and the drift of the held run
+over the measured windows (held_drift_pct), which the pairing removes.
+
+The results below are from `signoff sim signoff/daplo.toml supply --corner
+tt` (schematic, regulator and oscillator core, guessed code CC=333, CF=2,
+CT=16, 3.208 MHz, 18 settling and 4 reference cycles, 10 cycles a step).
+
+| Figure | tt |
+|---|---|
+| f_shift_pct (row) | 0.437 |
+| up_transient_pct, up_settled_pct | 0.437, 0.415 |
+| down_transient_pct, down_settled_pct | 0.249, -0.005 |
+| settling_ppm | 783 |
+| held_drift_pct | -0.067 |
+| CPU s | 889 |
+
+The drift over the windows (0.067 %) would have been read as a rail effect
+without the held run. After the return of the rail the step run matches the
+held run within 0.005 %.
+
+The deck is now the regulator and the oscillator core alone, as the DAPLO
+architecture has it (section 8, Benches and run time). The whole analog top
+cost about 27 CPU s a cycle and stopped on "timestep too small" at trips (the
+supply note on time-step stops), and its divider and output stages play no
+part in a free-running run.

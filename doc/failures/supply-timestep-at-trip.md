@@ -7,27 +7,48 @@ comparator trip, once at 5.07 us (during the rising rail edge) and once at
 lock run. The same deck ran to the end (9.44 us) at a 0.8 ns maximum step, in
 about 17 CPU seconds a cycle.
 
-The benches now run at 0.8 ns, under spice.MAX_STEP. A run that still stops is
-repeated once at 0.6 ns, and the log of the stopped run is kept beside the
-repeated one. In the failing runs every code input and BAND was also driven
-through 5 kOhm and 0.5 fF, which adds 56 nodes with time constants of a few ps.
-Static code inputs, BAND and N are now driven straight from their levels, as in
-the lock run, and only inputs that change during a run (REF, the mode inputs
-and the finer units that the trial bench steps) keep a source impedance.
-
 At ss (circuits with every device at l=21n, CC=5368, CF=3, CT=16, about
 3.8 MHz) the free-running probe of the code search stopped at the second trip
 after the start (1.524 us, "trouble with node vrefin") at both 0.8 and 0.6 ns,
-at the same time to 0.1 ns, so a smaller step does not help there. The same
+at the same time to 0.1 ns, so a smaller step did not help there. The same
 deck run by hand to 1.7 us gave the results below.
 
 | Options (method=trap reltol=1e-4 xtrtol=7 in each) | Result |
 |---|---|
-| chgtol=1e-18 rshunt=1e15 (spice.TRANSIENT_OPTIONS) | stopped at 1.524 us |
+| chgtol=1e-18 rshunt=1e15 (the shared settings of that time) | stopped at 1.524 us |
 | the same with itl4=100 | stopped at 1.524 us |
-| chgtol=1e-18, no shunt | stopped at 1.264 us (first trip) |
+| chgtol=1e-18, no shunt | stopped at 1.524 us (first trip) |
 | chgtol=1e-19, no shunt (the lock deck's own setting) | ran to 1.7 us |
 
-Without the shunt, the tighter chgtol is what let this deck through. The shunt
-was not tried together with chgtol=1e-19. Not fixed: the benches keep the
-shared settings, so both fail at ss until spice.TRANSIENT_OPTIONS changes.
+## 1. KLU and the settled start
+
+The shared settings now add `klu`, and the decks start from a transient
+operating point with DC rails. On the whole analog top that was not enough.
+The table lists runs at tt (CC=325, CF=3, CT=16, schematic, run by hand).
+
+| Deck | Maximum step | Result |
+|---|---|---|
+| supply, whole top, rail held | 1 ns | stopped at 8.977 us ("trouble with node vtrial#branch") |
+| the same | 0.8 ns | stopped at 10.889 us ("trouble with node vrefin") |
+| trial, whole top | 1 ns | stopped at 2.278 us ("trouble with node ctb16") |
+| the same | 0.8 ns | stopped at 4.446 us, same node |
+| trial, whole top, no source resistors on the logic inputs | 1 ns | ran to 3 us |
+| trial, whole top, `.option trtol=1` added | 1 ns | ran to 5 us, 1600 points a cycle against about 1050 |
+| supply, regulator and oscillator core only, rail held | 1 ns | ran 38 cycles (12.8 us) cleanly, 399 CPU s |
+
+Each stop came at a comparator trip, and the node named is a bystander. A
+tighter trtol works on the mechanism (a step too large for the comparator's
+second stage), but it costs about 40 CPU s a cycle on the whole top.
+
+## 2. Fix
+
+Bench supply now runs the regulator and the oscillator core alone, which is
+the deck the DAPLO architecture describes for it (section 8, Benches and run
+time). It needs about 780 points and 10 CPU s a cycle at tt, against about
+1050 points and 27 CPU s on the whole top. The held and step runs at tt and
+ss ran through at 1 ns with no stop (`signoff sim signoff/daplo.toml supply`,
+889 and 1089 CPU s for the whole bench). The retry at 0.8 ns stays for a run
+that still stops. Static code inputs, BAND and N are driven straight from
+their levels, and only inputs that change during a run keep a source
+impedance. Bench trial needs the divider and the whole top, so it
+keeps the risk, and its runs repeat once at 0.8 ns.

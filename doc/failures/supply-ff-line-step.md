@@ -1,0 +1,36 @@
+# supply: a 5 % rail step moves the frequency by 0.55 % at ff
+
+Bench supply at ff (`signoff sim signoff/daplo.toml supply --corner ff`,
+schematic, regulator and oscillator core, CC=28, CF=1, CT=16, 3.279 MHz)
+gave f_shift_pct = 0.548 against the specification's 0.5 %. The step run
+is compared period by period with a held run from the same start, so the
+figure is the rail's alone (the held run drifted by 0.002 % over the
+windows).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_shift_pct (row) | 0.437 | 0.068 | 0.548 |
+| up_settled_pct | 0.415 | 0.063 | 0.545 |
+| down_transient_pct | 0.249 | 0.048 | 0.505 |
+| f_before_mhz | 3.208 | 3.592 | 3.279 |
+
+The shift is a settled one. At ff the cycle mean of VREG fell by 2.82 mV
+within two cycles of the end of the rising edge and stayed there, and the
+frequency rose by 0.544 % in every cycle after that. When the rail came
+back both returned to the held run within 0.007 %.
+
+The cause is the regulator's line shift under the oscillator's load,
+together with the oscillator's gain from VREG. The fall of 2.82 mV for a
+36.75 mV step is 0.077 V/V, against a DC line sensitivity of 0.003 that
+bench ldo reports at tt with a steady load (its ff figure is not recorded).
+The frequency moves by about -0.87 times the relative change of VREG, most
+likely because the trip level of the comparator scales with VREG while the
+unit currents, with their gates and sources at VREG, hardly do. A frequency row of 0.5 % therefore needs the
+loaded line shift within about 0.06 V/V at ff, with margin for the
+transient.
+
+Not fixed. The fix belongs to the regulator (a loaded line shift within
+about 0.05 V/V at every corner, checked with the oscillator's pulsed load
+rather than a steady one) or to the oscillator (a trip level that tracks the
+unit currents). Bench ldo's line row probably misses it because its load is
+steady.
