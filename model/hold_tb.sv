@@ -17,6 +17,7 @@ module hold_tb #(
 );
 
     localparam real T_REF_NS   = 3125.0;
+    localparam int  REG_WAIT   = 64;
     localparam int  LONGEST    = 64;
     localparam int  REF_LIMIT  = DECISIONS * (D + 1) * 4 + 100;
 
@@ -146,7 +147,10 @@ module hold_tb #(
     // ------------------------------------------------------------------------
 
     initial begin
+        // Hold EN_OSC for the sequencer's regulator wait, because the
+        // regulator start-up at the fit takes microseconds, not nanoseconds.
         en_reg = 1'b1;
+        repeat (REG_WAIT) @(negedge ref_clk);
         #(T_REF_NS * 0.25);
         en_osc = 1'b1;
         inj_en = 1'b1;

@@ -17,6 +17,7 @@ module step_tb #(
 );
 
     localparam real T_REF_NS = 3125.0;
+    localparam int  REG_WAIT = 64;
 
     logic        ref_clk = 1'b0;
     logic        rst_n   = 1'b0;
@@ -90,7 +91,10 @@ module step_tb #(
     always @(negedge ref_clk) held_ct = ct_count;
 
     initial begin
+        // Hold EN_OSC for the sequencer's regulator wait, because the
+        // regulator start-up at the fit takes microseconds, not nanoseconds.
         en_reg = 1'b1;
+        repeat (REG_WAIT) @(negedge ref_clk);
         #(T_REF_NS * 0.25);
         en_osc = 1'b1;
         inj_en = 1'b1;
