@@ -43,10 +43,14 @@ TRIAL_EDGE = 2             # restart edge of the trial after edge GROUPS
 # Time of one finer unit over a group, from two free runs on the regulator
 # and oscillator deck with CT stepped by CT_STEP. Both runs start from the
 # same operating point, so each period is compared with the same period of
-# the other and their common settling cancels. At ss one finer unit moves a
-# period by a few ppm, so half the finer range is stepped to keep the step
-# well above the numerical noise.
-CT_STEP    = 16
+# the other and their common settling cancels. Two runs at different codes
+# still differ by some tens of ppm of numerical noise. At ss a finer unit
+# moves the period by about 3 ppm, so a step below RESOLUTION_PPM is not
+# used, and the time comes from the unit's share of the charging current.
+# That estimate leaves out the reset and comparator delays and the shape of
+# the ramp, and read 337 ps against 314 ps from the free runs at tt.
+CT_STEP        = 16
+RESOLUTION_PPM = 200
 
 COLUMNS    = ["ref", "x", "cmp", "pgb", "vreg", "park", "early"]
 
@@ -99,12 +103,12 @@ def decisions(table, edges, labels, supply_v):
 # Finer unit
 # ----------------------------------------------------------------------------
 
-def unit_time(ends, stepped_ends, units, first, count, n=N_DIVIDE):
-    """Time of one finer unit over a group of n periods, from two free runs.
+def free_step(ends, stepped_ends, first, count):
+    """Mean period of a free run and its change when CT steps.
 
-    ends and stepped_ends are reset ends of runs from one start whose CT
-    differs by units. Periods first .. first + count - 1 are compared pair by
-    pair. The result is positive when more units shorten the period.
+    ends and stepped_ends are reset ends of two runs from one start. Periods
+    first .. first + count - 1 are compared pair by pair, and the change is
+    the held period less the stepped one.
     """
     ends = np.asarray(ends, dtype=float)
     stepped_ends = np.asarray(stepped_ends, dtype=float)
@@ -112,30 +116,65 @@ def unit_time(ends, stepped_ends, units, first, count, n=N_DIVIDE):
         if values.ndim != 1 or values.size < first + count + 1 or np.any(np.diff(values) <= 0):
             raise measure.MeasureError("reset times of the %s run are missing, short or out of order"
                                        % name)
+    window = slice(first, first + count)
+    periods = np.diff(ends)[window]
+    return float(periods.mean()), float(np.mean(periods - np.diff(stepped_ends)[window]))
+
+
+def unit_time(period, change, units, fraction, n=N_DIVIDE, resolution_ppm=None):
+    """Time of one finer unit over a group of n periods, and its source.
+
+    change is the period change for a step of `units` finer units (free_step).
+    When the step moves the period by less than resolution_ppm, the time is
+    estimated instead from fraction, the current of one finer unit over the
+    charging current at the code. Returns the time and True when it comes
+    from the free runs.
+    """
+    if resolution_ppm is None:
+        resolution_ppm = RESOLUTION_PPM
+    values = [period, change, fraction]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values) or not period > 0:
+        raise measure.MeasureError("period, change and current fraction must be finite: %r" % (values,))
     if units == 0:
         raise measure.MeasureError("the stepped run must differ in code")
-    window = slice(first, first + count)
-    change = np.mean(np.diff(ends)[window] - np.diff(stepped_ends)[window])
-    per_unit = n * change / units
-    if not per_unit > 0:
-        raise measure.MeasureError("a code step of %d moved the period by %.4g s, not shorter"
-                                   % (units, -change))
-    return per_unit
+    if abs(change) / period * 1e6 >= resolution_ppm:
+        per_unit = n * change / units
+        if not per_unit > 0:
+            raise measure.MeasureError("a code step of %d moved the period by %.4g s, not shorter"
+                                       % (units, -change))
+        return per_unit, True
+    if not fraction > 0:
+        raise measure.MeasureError("the finer unit's share of the current must be positive, got %r"
+                                   % fraction)
+    return n * period * fraction, False
 
 
 def finer_unit(env, header, codes, workdir, ends=None):
-    """Time of one finer unit over a group at codes, and the stepped CT.
+    """Time of one finer unit over a group at codes.
 
     ends may hold the reset ends of a free run at codes that the code search
-    made already.
+    made already. The share of one finer unit in the current comes from the
+    code search, or from the unit currents when the search did not run.
     """
     workdir = Path(workdir)
     if ends is None:
         ends = supply.free_run(env, header, codes, workdir / "free_held")
     later_ct = stepped_code(codes["ct"])
     stepped = supply.free_run(env, header, dict(codes, ct=later_ct), workdir / "free_stepped")
-    per_unit = unit_time(ends, stepped, later_ct - codes["ct"], supply.PROBE_SETTLE, supply.PROBE_PERIODS)
-    return per_unit, later_ct
+    period, change = free_step(ends, stepped, supply.PROBE_SETTLE, supply.PROBE_PERIODS)
+
+    units = later_ct - codes["ct"]
+    fraction = 0.0
+    if abs(change) / period * 1e6 < RESOLUTION_PPM:
+        if "finer_ratio" in codes:
+            fine, finer = codes["fine_ratio"], codes["finer_ratio"]
+        else:
+            lsb = supply.unit_currents(env, header, workdir / "units", spice.param("vdd"))
+            fine, finer = lsb["cfb"] / lsb["ccb"], lsb["ctb"] / lsb["ccb"]
+        fraction = finer / supply.weight_of(codes, fine, finer)
+    per_unit, from_free = unit_time(period, change, units, fraction)
+    return {"per_unit": per_unit, "from_free": from_free, "later_ct": later_ct,
+            "step_ppm": change / period * 1e6}
 
 
 def bias_finer(margin_inject, margin_trial, per_unit):
@@ -172,7 +211,8 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
     vreg = spice.param("vref")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    per_unit, later_ct = finer_unit(env, header, codes, workdir, ends)
+    unit = finer_unit(env, header, codes, workdir, ends)
+    per_unit = unit["per_unit"]
 
     run_params = params(groups)
     labels = group_edges(groups)
@@ -217,9 +257,11 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
         "settling_finer": settling,
         "free_settling_ppm": (free_now / free_before - 1) * 1e6,
         "finer_step_ps": per_unit * 1e12,
+        "finer_from_free_runs": int(unit["from_free"]),
+        "ct_step_ppm": unit["step_ppm"],
         "v_trip_v": v_trip,
         "vreg_restart_mv": float(np.interp(start, table["time"], table["vreg"])) * 1e3,
-        "ct_stepped": later_ct,
+        "ct_stepped": unit["later_ct"],
         "groups": groups,
         "max_step_ns": max_step * 1e9,
     }

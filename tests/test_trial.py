@@ -150,35 +150,53 @@ def free_ends(periods):
     return np.concatenate(([0.0], np.cumsum(periods)))
 
 
-def test_unit_time_known_answer_with_common_drift():
-    # both runs drift by the same amount a period; 16 units shorten it 64 ps
+def test_free_step_cancels_common_drift():
     drift = 300e-9 + 0.05e-9 * np.arange(12)
-    held, stepped = free_ends(drift), free_ends(drift - 64e-12)
-    per_unit = trial.unit_time(held, stepped, 16, 2, 6, n=10)
-    assert per_unit == pytest.approx(10 * 4e-12, rel=1e-6)
+    period, change = trial.free_step(free_ends(drift), free_ends(drift - 64e-12), 2, 6)
+    assert period == pytest.approx(drift[2:8].mean(), rel=1e-12)
+    assert change == pytest.approx(64e-12, rel=1e-6)
 
 
-def test_unit_time_with_the_step_below():
-    periods = np.full(12, 300e-9)
-    held, stepped = free_ends(periods), free_ends(periods + 64e-12)
-    assert trial.unit_time(held, stepped, -16, 2, 6, n=10) == pytest.approx(40e-12, rel=1e-6)
+def test_free_step_refuses_garbled_runs():
+    held = free_ends(np.full(12, 300e-9))
+    with pytest.raises(measure.MeasureError):
+        trial.free_step(held[:5], held, 2, 6)
+    with pytest.raises(measure.MeasureError):
+        trial.free_step(held[::-1], held, 2, 6)
+    with pytest.raises(measure.MeasureError):
+        trial.free_step([], held, 2, 6)
 
 
-def test_unit_time_refuses_wrong_sign_or_garbled_runs():
-    periods = np.full(12, 300e-9)
-    held = free_ends(periods)
+def test_unit_time_from_the_free_runs():
+    # 16 units shorten a 300 ns period by 64 ps, 213 ppm
+    per_unit, from_free = trial.unit_time(300e-9, 64e-12, 16, 1e-3, n=10, resolution_ppm=200)
+    assert from_free
+    assert per_unit == pytest.approx(10 * 4e-12, rel=1e-9)
+    per_unit, from_free = trial.unit_time(300e-9, -64e-12, -16, 1e-3, n=10, resolution_ppm=200)
+    assert from_free and per_unit == pytest.approx(40e-12, rel=1e-9)
+
+
+def test_unit_time_below_the_resolution_uses_the_current_share():
+    per_unit, from_free = trial.unit_time(300e-9, 1.6e-12, 16, 3e-6, n=10, resolution_ppm=200)
+    assert not from_free
+    assert per_unit == pytest.approx(10 * 300e-9 * 3e-6, rel=1e-9)
+    per_unit, from_free = trial.unit_time(300e-9, -1.6e-12, 16, 3e-6, n=10, resolution_ppm=200)
+    assert not from_free and per_unit == pytest.approx(9e-12, rel=1e-9)
+
+
+def test_unit_time_refuses_wrong_sign_or_garbled_input():
     with pytest.raises(measure.MeasureError):
-        trial.unit_time(held, free_ends(periods + 64e-12), 16, 2, 6)
+        trial.unit_time(300e-9, -64e-12, 16, 1e-3, resolution_ppm=200)
     with pytest.raises(measure.MeasureError):
-        trial.unit_time(held, held, 16, 2, 6)
+        trial.unit_time(300e-9, 64e-12, 0, 1e-3, resolution_ppm=200)
     with pytest.raises(measure.MeasureError):
-        trial.unit_time(held, free_ends(periods - 64e-12), 0, 2, 6)
+        trial.unit_time(300e-9, 1e-12, 16, 0.0, resolution_ppm=200)
     with pytest.raises(measure.MeasureError):
-        trial.unit_time(held[:5], held, 16, 2, 6)
+        trial.unit_time(float("nan"), 64e-12, 16, 1e-3)
     with pytest.raises(measure.MeasureError):
-        trial.unit_time(held[::-1], held, 16, 2, 6)
+        trial.unit_time(0.0, 64e-12, 16, 1e-3)
     with pytest.raises(measure.MeasureError):
-        trial.unit_time([], held, 16, 2, 6)
+        trial.unit_time(300e-9, None, 16, 1e-3)
 
 
 def test_bias_finer_known_answer_and_sign():
