@@ -145,17 +145,21 @@ def code_lines(codes, later=None):
     return lines
 
 
-def setup_text(env, header_path, params, codes, later=None, title="setup", max_step=spice.MAX_STEP):
-    """Corner, options, timing and codes included by a bench deck."""
+def setup_text(env, header_path, params, codes, later=None, title="setup", max_step=spice.MAX_STEP,
+               top=True):
+    """Corner, options, timing and codes included by a bench deck.
+
+    top includes the analog top level, whose cells the netlist must hold.
+    """
     lines = ["* " + "-" * 76,
              "* %s  corner %s, written by the bench script" % (title, env["corner"]),
              "* " + "-" * 76,
              ".include %s" % header_path,
              ".include %s" % env["netlist"],
-             ".include %s" % (ROOT / "circuits" / "dclo.sp"),
-             ".include %s" % (ROOT / "circuits" / "daplo_analog.sp"),
-             spice.TRANSIENT_OPTIONS,
-             ""]
+             ".include %s" % (ROOT / "circuits" / "dclo.sp")]
+    if top:
+        lines.append(".include %s" % (ROOT / "circuits" / "daplo_analog.sp"))
+    lines += [spice.TRANSIENT_OPTIONS, ""]
     for name, value in params.items():
         lines.append(".param %-14s = %.9g" % (name, value))
     lines += [".csparam t_stop = {t_stop}",
@@ -211,7 +215,7 @@ def run_deck(deck, setup, folder, name):
 
 def run_supply(env, header_path, codes, folder, params):
     setup = lambda step: setup_text(env, header_path, params, codes,  # noqa: E731
-                                    title="supply_setup.sp", max_step=step)
+                                    title="supply_setup.sp", max_step=step, top=False)
     max_step = run_deck(DECK, setup, folder, "supply")
     table = spice.read_table(folder / "supply.txt", COLUMNS)
     table["max_step"] = max_step
