@@ -231,8 +231,8 @@ def reset_ends(table, vreg):
 
 
 def rails(table, supply, vreg, high_frac):
-    """Extremes of X and VREG, failing when either leaves its rails."""
-    extremes = spice.check_rails(table, ["x"], 0.0, vreg)
+    """Extremes of X, PGB and VREG, failing when one leaves its rails."""
+    extremes = spice.check_rails(table, ["x", "pgb"], 0.0, vreg)
     extremes.update(spice.check_rails(table, ["vreg"], 0.0, supply * (1 + high_frac)))
     return extremes
 
@@ -518,6 +518,8 @@ def main():
         "x_max_v": max(extremes["x"][1], held_extremes["x"][1]),
         "vreg_min_v": min(extremes["vreg"][0], held_extremes["vreg"][0]),
         "vreg_max_v": max(extremes["vreg"][1], held_extremes["vreg"][1]),
+        "pgb_min_v": min(extremes["pgb"][0], held_extremes["pgb"][0]),
+        "pgb_max_v": max(extremes["pgb"][1], held_extremes["pgb"][1]),
         "band": codes["band"], "cc": codes["cc"], "cf": codes["cf"], "ct": codes["ct"],
         "max_step_ns": max(step["max_step"], held["max_step"]) * 1e9,
         "cpu_s": cpu_seconds(),

@@ -223,8 +223,8 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
     if table["time"][-1] < run_params["t_stop"] * 0.999:
         raise spice.SimulationError("trial run stopped at %.4g s" % table["time"][-1])
 
-    extremes = spice.check_rails(table, ["x"], 0.0, vreg)
-    extremes.update(spice.check_rails(table, ["vreg"], 0.0, supply_v))
+    extremes = spice.check_rails(table, ["x", "cmp", "pgb", "park"], 0.0, vreg)
+    extremes.update(spice.check_rails(table, ["vreg", "ref", "early"], 0.0, supply_v))
 
     edges = ref_edges(table, supply_v, edge_count(groups))
     v_trip = measure.trip_level(table["time"], table["x"], table["cmp"], vreg / 2, edges[0], edges[1])
@@ -271,8 +271,8 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
     result["f_inject_mhz"] = 1e-6 / trips[inject]["periods"].mean()
     for label, value in decisions(table, edges, labels, supply_v).items():
         result["early_%s" % label] = value
-    result.update({"x_min_v": extremes["x"][0], "x_max_v": extremes["x"][1],
-                   "vreg_min_v": extremes["vreg"][0], "vreg_max_v": extremes["vreg"][1]})
+    for node in ("x", "vreg", "pgb"):
+        result["%s_min_v" % node], result["%s_max_v" % node] = extremes[node]
     return result
 
 
