@@ -1,22 +1,72 @@
-# trial: a trial reads about 35 finer units slower than injection
+# trial: a trial reads slower than injection
 
 Bench trial at tt (whole analog top on the regulator, CC=339, CF=42, CT=20 and
 24, array of before the l=21n stacks, schematic) put the Nth trip of a trial
 3.20 ns later against its judging REF edge than the Nth trip of an injected
-group at the same codes (margins -3.22 and -0.02 ns). One finer unit moves the
-Nth trip by 92 ps, so the trial bias is +34.9 finer units against the project's
-limit of 16 (half the finer range). The phase detector read slow in all three
-groups, as the margins say.
+group at the same codes (margins -3.22 and -0.02 ns). One finer unit moved the
+Nth trip by 92 ps, so the trial bias was +34.9 finer units against the
+project's limit of 16 (half the finer range).
 
 The cause is the one given in the design review (FC-4). A reset dumps the
 charge of X into VREG, and while the regulator restores it during the next ramp
 X rises with VREG, so every cycle that follows a reset ends early. An injected
-group starts with such a recovery and a trial from park does not. VREG idles at
-0.4512 V while parked, 0.4485 V with the sources restored and X held, and dips
-by about 3 mV at each reset. ARM restores the sources half a REF period ahead of
-the restart, which is long enough: VREG at the two trial restarts of the run
-differed by 0.02 mV.
+group starts with such a recovery and a trial from park does not.
 
-Not fixed yet. The bias must come down in the circuit (less charge returned to
-VREG at a reset, or a regulator that recovers within the reset), or be kept in
-the model and taken out by the logic, which the row does not allow for.
+## 1. Stacked array and settled start
+
+On the array of l=21n stacks the first runs failed, because the groups lay
+inside the drift of the stack nodes after the `uic` start. The bench now
+starts from a transient operating point with DC rails (as bench osc does),
+runs three injected groups, and then follows the logic's trial cycle: the
+third group runs in trial mode and parks on its judging edge, ARM rises
+after the next edge and falls after the one after it, that edge restarts the
+oscillator and the following edge judges the trial. This is the sequencer's
+timing when it leaves injection for a SAR (a launch waits one REF edge for
+the park). The third injected group is the reference.
+
+The time of one finer unit over a group now comes from two short free runs
+on the regulator and oscillator deck, CT and CT + 16 from the same start,
+compared period by period. A run with a second trial from park at CT - 16
+(CC=325, CF=32, CT=17, made by bench model with this deck before the change)
+gave 319 ps a unit, and the free runs gave 314 ps at tt. The free runs cost
+about 200 CPU s against about 500 for the second trial.
+
+## 2. Results
+
+The table lists the tt runs (schematic, 1 ns maximum step, no time-step
+stop). The second column is `signoff sim signoff/daplo.toml trial --corner
+tt` (CC=333, CF=2, CT=16, 3.208 MHz injected), the third the bench model run
+of the earlier deck.
+
+| Figure | trial bench | earlier deck |
+|---|---|---|
+| bias_finer | 17.83 | 16.4 |
+| finer unit over a group (ps) | 314 | 319 |
+| margin of injected groups 1 and 2 (ns) | 9.46, 8.04 | -1.18, -2.54 |
+| margin of the trial (ns) | 2.43 | -7.79 |
+| settling_finer (group 2 less group 1) | -4.53 | -4.25 |
+| free_settling_ppm | 453 | 453 |
+| CPU s | 1445 | about 1700 for the run |
+
+In the earlier run the first cycle of the trial lasted 317.28 ns against
+312.84 ns in the injected group, 1.4 % longer, as FC-4 predicts, and VREG
+stood at 448.15 mV at the trial's restart against 448.96 mV at an injected
+one. That cycle alone is about 14 finer units. Cycles 2 to N-1 of the trial
+(312.86 ns) were 0.09 ns longer than those of the reference group, which is
+the drift of the stack nodes over the three REF periods between the two
+groups.
+
+## 3. Status
+
+Not decided at tt. The injected margin still moves by about 4.5 finer
+units a group after three groups, and the free-running period by 453 ppm.
+The group-to-group changes fall by a ratio of about 0.45, so about 3.7 more
+units are still to come, and the settled bias lies near 14 units, within
+the limit but close to it. The row reads the raw figure, 17.8, which
+fails. Two more injected groups would bring the change under one unit, but
+each costs about 270 CPU s at tt, and the bench already needs 1445 s of its
+30 minutes.
+
+The circuit fix is the one in the design review: less charge returned to
+VREG at a reset, or a regulator that recovers within the reset, so that the
+first cycle of an injected group is not shortened.
