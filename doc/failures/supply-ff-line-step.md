@@ -12,6 +12,7 @@ windows).
 | f_shift_pct (row) | 0.437 | 0.068 | 0.548 |
 | up_settled_pct | 0.415 | 0.063 | 0.545 |
 | down_transient_pct | 0.249 | 0.048 | 0.505 |
+| vreg_settled_shift_mv (cycle mean against the held run) | -1.97 | -0.38 | -2.82 |
 | f_before_mhz | 3.208 | 3.592 | 3.279 |
 
 The shift is a settled one. At ff the cycle mean of VREG fell by 2.82 mV
@@ -20,13 +21,14 @@ frequency rose by 0.544 % in every cycle after that. When the rail came
 back both returned to the held run within 0.007 %.
 
 The cause is the regulator's line shift under the oscillator's load,
-together with the oscillator's gain from VREG. The fall of 2.82 mV for a
-36.75 mV step is 0.077 V/V, against a DC line sensitivity of 0.003 that
-bench ldo reports at tt with a steady load (its ff figure is not recorded).
-The frequency moves by about -0.87 times the relative change of VREG, most
-likely because the trip level of the comparator scales with VREG while the
-unit currents, with their gates and sources at VREG, hardly do. A frequency row of 0.5 % therefore needs the
-loaded line shift within about 0.06 V/V at ff, with margin for the
+together with the oscillator's gain from VREG, and the three corners rank by
+the fall of VREG. At tt the fall of 1.97 mV for a 35 mV step is 0.056 V/V,
+against the DC line sensitivity of 0.003 that bench ldo reports at tt with a
+steady load. At ff it is 0.077 V/V. The frequency moves by -0.74 (ss) to
+-0.95 (tt) times the relative change of VREG, most likely because the trip
+level of the comparator scales with VREG while the unit currents, with their
+gates and sources at VREG, hardly do. A frequency row of 0.5 % therefore
+needs the loaded line shift within about 0.06 V/V at ff, with margin for the
 transient.
 
 Not fixed. The fix belongs to the regulator (a loaded line shift within
