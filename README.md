@@ -107,9 +107,10 @@ make loop     # main job: closed-loop lock run at typical, from 4 finer units ab
 make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml
 ```
 
-The loop bench is held to 40 minutes of run time while no lock run
-finishes on the stacked array, so `make loop` stops there. A whole lock run
-needs about 90 CPU minutes at tt.
+A full lock run needs about 160 CPU minutes at tt after its code and flip
+searches, so CI runs bench loop in a short mode at tt only (ten REF cycles
+from 4 above the flip code, lock not judged), and `make loop_corners` runs
+the short mode at ss and ff.
 
 The project needs these tools, as installed on the ASAP7 design machines:
 ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Yosys with read_slang,
