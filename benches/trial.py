@@ -48,7 +48,9 @@ TRIAL_EDGE = 2             # restart edge of the trial after edge GROUPS
 # moves the period by about 3 ppm, so a step below RESOLUTION_PPM is not
 # used, and the time comes from the unit's share of the charging current.
 # That estimate leaves out the reset and comparator delays and the shape of
-# the ramp, and read 337 ps against 314 ps from the free runs at tt.
+# the ramp, and read 337 ps against 314 ps from the free runs at tt. The
+# stepped free run is skipped when the share predicts a step below a quarter
+# of RESOLUTION_PPM (about 2 ppm at ss).
 CT_STEP        = 16
 RESOLUTION_PPM = 200
 
@@ -154,27 +156,30 @@ def finer_unit(env, header, codes, workdir, ends=None):
 
     ends may hold the reset ends of a free run at codes that the code search
     made already. The share of one finer unit in the current comes from the
-    code search, or from the unit currents when the search did not run.
+    code search, or from the unit currents when the search did not run. The
+    stepped free run is left out when that share puts the step far below
+    RESOLUTION_PPM.
     """
     workdir = Path(workdir)
+    if "finer_ratio" in codes:
+        fine, finer = codes["fine_ratio"], codes["finer_ratio"]
+    else:
+        lsb = supply.unit_currents(env, header, workdir / "units", spice.param("vdd"))
+        fine, finer = lsb["cfb"] / lsb["ccb"], lsb["ctb"] / lsb["ccb"]
+    fraction = finer / supply.weight_of(codes, fine, finer)
+    later_ct = stepped_code(codes["ct"])
+    units = later_ct - codes["ct"]
+
     if ends is None:
         ends = supply.free_run(env, header, codes, workdir / "free_held")
-    later_ct = stepped_code(codes["ct"])
-    stepped = supply.free_run(env, header, dict(codes, ct=later_ct), workdir / "free_stepped")
-    period, change = free_step(ends, stepped, supply.PROBE_SETTLE, supply.PROBE_PERIODS)
-
-    units = later_ct - codes["ct"]
-    fraction = 0.0
-    if abs(change) / period * 1e6 < RESOLUTION_PPM:
-        if "finer_ratio" in codes:
-            fine, finer = codes["fine_ratio"], codes["finer_ratio"]
-        else:
-            lsb = supply.unit_currents(env, header, workdir / "units", spice.param("vdd"))
-            fine, finer = lsb["cfb"] / lsb["ccb"], lsb["ctb"] / lsb["ccb"]
-        fraction = finer / supply.weight_of(codes, fine, finer)
+    period, change, step_ppm = float(supply.probe_periods(ends).mean()), 0.0, None
+    if abs(units) * fraction * 1e6 >= RESOLUTION_PPM / 4:
+        stepped = supply.free_run(env, header, dict(codes, ct=later_ct), workdir / "free_stepped")
+        period, change = free_step(ends, stepped, supply.PROBE_SETTLE, supply.PROBE_PERIODS)
+        step_ppm = change / period * 1e6
     per_unit, from_free = unit_time(period, change, units, fraction)
     return {"per_unit": per_unit, "from_free": from_free, "later_ct": later_ct,
-            "step_ppm": change / period * 1e6}
+            "step_ppm": step_ppm, "fraction": fraction}
 
 
 def bias_finer(margin_inject, margin_trial, per_unit):
@@ -258,13 +263,15 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
         "free_settling_ppm": (free_now / free_before - 1) * 1e6,
         "finer_step_ps": per_unit * 1e12,
         "finer_from_free_runs": int(unit["from_free"]),
-        "ct_step_ppm": unit["step_ppm"],
+        "finer_share_ppm": unit["fraction"] * 1e6,
         "v_trip_v": v_trip,
         "vreg_restart_mv": float(np.interp(start, table["time"], table["vreg"])) * 1e3,
         "ct_stepped": unit["later_ct"],
         "groups": groups,
         "max_step_ns": max_step * 1e9,
     }
+    if unit["step_ppm"] is not None:
+        result["ct_step_ppm"] = unit["step_ppm"]
     for label, trip in trips.items():
         result["margin_%s_ns" % label] = trip["margin"] * 1e9
         result["extended_%s" % label] = int(trip["extended"])
