@@ -224,13 +224,14 @@ or run that covers it.
        accepted a false root (X at -34 V), so no lock run ever finished.
      - high
      - Every transient deck uses trap with reltol = 1e-4, chgtol = 1e-18,
-       rshunt = 1e15 and a 1 ns maximum step, each with its reason in
-       benches/spice.py.
+       rshunt = 1e15, a truncation bound of 3 (trtol, xtrtol) and a 1 ns
+       maximum step, each with its reason in benches/spice.py.
      - Every transient bench prints the extremes of X and VREG and fails
        when a node leaves its rails (benches/spice.py, tests/test_spice.py).
-       Not closed: on the stacked array the same settings still stop at
-       comparator trips every 15 to 70 cycles, and the benches repeat a
-       stopped run once at a smaller step. Pending (lock_tt).
+       At a bound of 7 the loop deck stopped at comparator trips every 15
+       to 70 cycles. At 3 every whole-deck run tried so far finished, and
+       bench osc ran at ss for the first time. No full lock run has
+       finished yet: pending (lock_tt).
    * - FC-3
      - The lock verdict was no evidence. The start offset was not known to
        a finer step, the judged window could not fail once lock was set, and
@@ -242,10 +243,13 @@ or run that covers it.
        early REF edge, so X is never parked above its trip point. The window
        needs N resets in every REF cycle, CT within one code of its median
        and at least two sign changes.
-     - Bench ``loop`` prints the start offset, every decision and the CT
-       trajectory. Lock from 4 above at tt in CI, from 4 below in
-       ``make loop``. Built, but no run has finished on the stacked array:
-       pending (lock_tt).
+     - Bench ``loop`` prints the start offset, every decision, the CT
+       trajectory and the period of every REF cycle. The full run (``make
+       loop``) starts from 4 above and 4 below. It needs about 160 CPU
+       minutes at tt, more than CI can hold, so CI runs ten REF cycles from
+       4 above. The Nth trip alternates by about 1.2 ns between REF cycles,
+       so a probe of one group sees one phase of the swing. No full run has
+       finished: pending (lock_tt).
    * - FC-4
      - About 95 % of C_X returns to VREG at every reset, so the regulator's
        recovery shortens each injected cycle by about 1.4 %, and a trial
@@ -255,8 +259,8 @@ or run that covers it.
        trial bias is measured and kept in the model.
      - Bench ``osc`` on the regulator (measured at tt: 2.57 mV dip, 1.63 %
        faster than the ideal rail). Bench ``trial`` at every corner, row
-       trial_bias (at most 16 finer units), not yet run on the stacked
-       array: pending.
+       trial_bias (at most 16 finer units): 17.8 at tt on the stacked
+       array, with the injected groups still settling: pending.
    * - FC-5
      - The fine and finer units, coarse units, pulse delay, level-shifter
        loads, divider keepers and regulator devices were drawn at lengths
@@ -266,7 +270,7 @@ or run that covers it.
        weak units are stacks and flavours whose ratios are measured at three
        corners.
      - tests/test_device_lengths.py. Bench ``unit`` at tt, ss and ff, and
-       the overlap rows at every corner (met at tt and ff, ss pending).
+       the overlap rows at every corner (met at tt, ss and ff).
    * - FC-6
      - The transient decks used a copy of the kit's cards with gate
        tunnelling off, which drops about 190 pA of gate current into X at tt,
