@@ -56,16 +56,30 @@ one. That cycle alone is about 14 finer units. Cycles 2 to N-1 of the trial
 the drift of the stack nodes over the three REF periods between the two
 groups.
 
-## 3. Status
+## 3. The slow corner
 
-Not decided at tt. The injected margin still moves by about 4.5 finer
-units a group after three groups, and the free-running period by 453 ppm.
-The group-to-group changes fall by a ratio of about 0.45, so about 3.7 more
-units are still to come, and the settled bias lies near 14 units, within
-the limit but close to it. The row reads the raw figure, 17.8, which
-fails. Two more injected groups would bring the change under one unit, but
-each costs about 270 CPU s at tt, and the bench already needs 1445 s of its
-30 minutes.
+At ss (CC=4489, CF=5, CT=16, 3.214 MHz injected, 1529 CPU s) the margins
+were 13.68 and 13.18 ns for injected groups 1 and 2 and 8.80 ns for the
+trial, so the trial again ends about 4.4 ns late. The free runs with CT at
+16 and 32 differed by 5 ppm, below their numerical noise of some tens of
+ppm, so the time of a finer unit came from its share of the charging
+current, 0.15 ppm of the period or 0.48 ps over a group, and the bias read
+9157 units. The free runs put the unit within a factor of two of that. At
+ss the whole finer range is a few ppm of the period, while the trial bias
+is 0.14 % of a group, so the row is out of reach there until the bias
+itself comes down in the circuit. The bench now skips the stepped free run
+when the current share predicts a step below 50 ppm.
+
+## 4. Status
+
+Not decided at tt, failed at ss. At tt the injected margin still moves by
+about 4.5 finer units a group after three groups, and the free-running
+period by 453 ppm. The group-to-group changes fall by a ratio of about
+0.45, so about 3.7 more units are still to come, and the settled bias lies
+near 14 units, within the limit but close to it. The row reads the raw
+figure, 17.8, which fails. Two more injected groups would bring the change
+under one unit, but each costs about 270 CPU s at tt, and the bench already
+needs 1445 s of its 30 minutes.
 
 The circuit fix is the one in the design review: less charge returned to
 VREG at a reset, or a regulator that recovers within the reset, so that the
