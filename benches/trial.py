@@ -40,17 +40,12 @@ STOP_AFTER = 20e-9         # run ends this long after the judging edge
 GROUPS     = 3
 TRIAL_EDGE = 2             # restart edge of the trial after edge GROUPS
 
-# Time of one finer unit over a group, from two free runs on the regulator
-# and oscillator deck with CT stepped by CT_STEP. Both runs start from the
-# same operating point, so each period is compared with the same period of
-# the other and their common settling cancels. Two runs at different codes
-# still differ by some tens of ppm of numerical noise. At ss a finer unit
-# moves the period by about 3 ppm, so a step below RESOLUTION_PPM is not
-# used, and the time comes from the unit's share of the charging current.
-# That estimate leaves out the reset and comparator delays and the shape of
-# the ramp, and read 337 ps against 314 ps from the free runs at tt. The
-# stepped free run is skipped when the share predicts a step below a quarter
-# of RESOLUTION_PPM (about 2 ppm at ss).
+# The finer unit comes from two free runs from one start with CT stepped by
+# CT_STEP, compared period by period so that their common settling cancels.
+# Runs at different codes still differ by some tens of ppm, so a step below
+# RESOLUTION_PPM (a few ppm at ss) is replaced by the unit's share of the
+# charging current. That estimate leaves out the delays and read 337 ps
+# against 314 ps from the free runs at tt.
 CT_STEP        = 16
 RESOLUTION_PPM = 200
 
