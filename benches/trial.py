@@ -49,7 +49,7 @@ TRIAL_EDGE = 2             # restart edge of the trial after edge GROUPS
 CT_STEP        = 16
 RESOLUTION_PPM = 200
 
-COLUMNS    = ["ref", "x", "cmp", "pgb", "vreg", "park", "early"]
+COLUMNS    = ["ref", "refl", "x", "cmp", "pgb", "vreg", "park", "early"]
 
 
 def stepped_code(ct):
@@ -79,8 +79,10 @@ def group_edges(groups):
     return labels
 
 
-def ref_edges(table, supply_v, count):
-    edges = measure.crossings(table["time"], table["ref"], supply_v / 2, rising=True, name="ref")
+def ref_edges(table, vreg, count):
+    """Rising edges of REFL, which clocks the phase detector and fires the
+    reset. At ff the reset falls before REF itself reaches half the rail."""
+    edges = measure.crossings(table["time"], table["refl"], vreg / 2, rising=True, name="refl")
     edges = edges[edges > T_START - T_REF / 4]
     if edges.size != count:
         raise measure.MeasureError("%d REF edges in the run, expected %d" % (edges.size, count))
@@ -223,10 +225,10 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
     if table["time"][-1] < run_params["t_stop"] * 0.999:
         raise spice.SimulationError("trial run stopped at %.4g s" % table["time"][-1])
 
-    extremes = spice.check_rails(table, ["x", "cmp", "pgb", "park"], 0.0, vreg)
+    extremes = spice.check_rails(table, ["x", "cmp", "pgb", "park", "refl"], 0.0, vreg)
     extremes.update(spice.check_rails(table, ["vreg", "ref", "early"], 0.0, supply_v))
 
-    edges = ref_edges(table, supply_v, edge_count(groups))
+    edges = ref_edges(table, vreg, edge_count(groups))
     v_trip = measure.trip_level(table["time"], table["x"], table["cmp"], vreg / 2, edges[0], edges[1])
     trips = {}
     for label, (start, judge) in labels.items():

@@ -81,8 +81,9 @@ Cload    ckout    0 {10.5f*cscale}
 * steps with X held low by EN_OSC. No uic: the run starts from that point.
 .control
 optran 0 0 0 10n 10u 0
-save v(ref) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park) v(early)
+save v(ref) v(xdut.refl) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park) v(early)
 tran 1n $&t_stop 0 $&max_step
-wrdata trial.txt v(ref) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park) v(early)
+wrdata trial.txt v(ref) v(xdut.refl) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park)
++ v(early)
 .endc
 .end

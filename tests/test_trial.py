@@ -220,3 +220,15 @@ def test_stepped_code_stays_in_range():
     assert trial.stepped_code(16) == 32
     assert trial.stepped_code(0) == 16
     assert trial.stepped_code(20) == 4
+
+
+def test_ref_edges_come_from_refl():
+    time = np.arange(0.0, 20e-6, 1e-9)
+    refl = np.where(((time - trial.T_START) % trial.T_REF < trial.T_REF / 2) & (time >= trial.T_START),
+                    0.45, 0.0)
+    table = {"time": time, "refl": refl, "ref": np.zeros_like(time)}
+    edges = trial.ref_edges(table, 0.45, 7)
+    assert edges[0] == pytest.approx(trial.T_START, abs=2e-9)
+    assert np.diff(edges) == pytest.approx(np.full(6, trial.T_REF), abs=2e-9)
+    with pytest.raises(measure.MeasureError):
+        trial.ref_edges(table, 0.45, 6)
