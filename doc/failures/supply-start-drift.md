@@ -20,7 +20,8 @@ on the whole analog top and settles the regulator and the stack nodes for
 X at ground. The running oscillator then still settles toward its own
 state, far more slowly than after the `uic` start but over many cycles. On
 the regulator and oscillator deck at tt (CC=325, CF=3, CT=16, 1 ns maximum
-step, run by hand) the periods were as below.
+step, shared settings with `trtol=3`, run by hand) the periods were as
+below.
 
 | Cycles after the release | Period (ns) | Change a cycle (ns) |
 |---|---|---|
@@ -63,6 +64,6 @@ held run within 0.005 %.
 
 The deck is now the regulator and the oscillator core alone, as the DAPLO
 architecture has it (section 8, Benches and run time). The whole analog top
-cost about 27 CPU s a cycle and stopped on "timestep too small" at trips (the
-supply note on time-step stops), and its divider and output stages play no
-part in a free-running run.
+cost about 25 CPU s a cycle and, with the settings of that time, stopped on
+"timestep too small" at trips (the supply note on time-step stops). Its
+divider and output stages play no part in a free-running run.

@@ -22,33 +22,33 @@ deck run by hand to 1.7 us gave the results below.
 
 ## 1. KLU and the settled start
 
-The shared settings now add `klu`, and the decks start from a transient
-operating point with DC rails. On the whole analog top that was not enough.
-The table lists runs at tt (CC=325, CF=3, CT=16, schematic, run by hand).
+For a while the shared settings added `klu` (with ngspice's truncation
+bound of 7), and the decks now start from a transient operating point with
+DC rails. On the whole analog top that was not enough. The table lists runs
+at tt (CC=325, CF=3, CT=16, schematic, run by hand).
 
-| Deck | Maximum step | Result |
+| Deck and options | Maximum step | Result |
 |---|---|---|
-| supply, whole top, rail held | 1 ns | stopped at 8.977 us ("trouble with node vtrial#branch") |
+| supply, whole top, rail held, `klu` | 1 ns | stopped at 8.977 us ("trouble with node vtrial#branch") |
 | the same | 0.8 ns | stopped at 10.889 us ("trouble with node vrefin") |
-| trial, whole top | 1 ns | stopped at 2.278 us ("trouble with node ctb16") |
+| trial, whole top, `klu` | 1 ns | stopped at 2.278 us ("trouble with node ctb16") |
 | the same | 0.8 ns | stopped at 4.446 us, same node |
-| trial, whole top, no source resistors on the logic inputs | 1 ns | ran to 3 us |
-| trial, whole top, `.option trtol=1` added | 1 ns | ran to 5 us, 1600 points a cycle against about 1050 |
-| supply, regulator and oscillator core only, rail held | 1 ns | ran 38 cycles (12.8 us) cleanly, 399 CPU s |
+| trial, whole top, `klu`, no source resistors on the logic inputs | 1 ns | ran to 3 us |
+| trial, whole top, `klu` and `trtol=1` | 1 ns | ran to 5 us, 1600 points a cycle against about 1050 |
+| supply, regulator and oscillator core, rail held, `trtol=3` | 1 ns | ran 38 cycles (12.8 us), 399 CPU s |
 
 Each stop came at a comparator trip, and the node named is a bystander. A
-tighter trtol works on the mechanism (a step too large for the comparator's
-second stage), but it costs about 40 CPU s a cycle on the whole top.
+tighter truncation bound works on the mechanism, a step too large for the
+edge of the comparator's second stage.
 
 ## 2. Fix
 
-Bench supply now runs the regulator and the oscillator core alone, which is
-the deck the DAPLO architecture describes for it (section 8, Benches and run
-time). It needs about 780 points and 10 CPU s a cycle at tt, against about
-1050 points and 27 CPU s on the whole top. The held and step runs at tt and
-ss ran through at 1 ns with no stop (`signoff sim signoff/daplo.toml supply`,
-889 and 1089 CPU s for the whole bench). The retry at 0.8 ns stays for a run
-that still stops. Static code inputs, BAND and N are driven straight from
-their levels, and only inputs that change during a run keep a source
-impedance. Bench trial needs the divider and the whole top, so it
-keeps the risk, and its runs repeat once at 0.8 ns.
+The shared settings now carry `trtol=3` in place of `klu`. Bench supply
+also runs the regulator and the oscillator core alone, which is the deck
+the DAPLO architecture describes for it (section 8, Benches and run time).
+It needs about 780 points and 10 CPU s a cycle at tt, against about 25 CPU
+s a cycle for the whole top. With these settings every `signoff sim` run of
+benches supply and trial at tt, ss and ff ran through at 1 ns with no stop.
+The retry at 0.8 ns stays for a run that still stops. Static code inputs,
+BAND and N are driven straight from their levels, and only inputs that
+change during a run keep a source impedance.
