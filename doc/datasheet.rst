@@ -145,14 +145,17 @@ stacks. The settings below depart from the defaults.
 5.1 Run time
 ------------
 
-One oscillator cycle of the loop deck costs about 20 to 30 CPU seconds at tt
-(about 925 time points, some 420 of them within 1 ns of the edges of the
-reset pulse, and 89 % of the time in device evaluation of about 650 BSIM-CMG
-instances). The full lock run at tt (26 REF cycles, 260 oscillator cycles)
-therefore needs two hours or more of CPU time, and with its code and flip
-searches it does not fit CI beside the other benches. CI runs bench loop in
-its short mode at every corner (ten REF cycles started 4 finer units above
-the flip code, lock not judged), and `make loop` runs the full run at tt.
+One oscillator cycle of the loop deck costs about 37 CPU seconds at tt with
+the truncation bound of 3 (a flip-code probe of 31 cycles took about 1260 CPU
+s, bench loop at tt, schematic). A cycle has about 925 time points, some 420
+of them within 1 ns of the edges of the reset pulse, and 89 % of the time is
+device evaluation of about 650 BSIM-CMG instances. The full lock run at tt
+(26 REF cycles, 260 oscillator cycles) therefore needs about 160 CPU minutes
+after its code and flip searches, and it does not fit CI beside the other
+benches. CI runs bench loop in its short mode at tt only (ten REF cycles
+started 4 finer units above the flip code, lock not judged). `make loop`
+runs the full run at tt and `make loop_corners` the short mode at ss and
+ff.
 
 The settling of the period after the start is still open. The inner nodes of
 the stacked units charge through leakage alone, and the flip-code probes,
