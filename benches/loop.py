@@ -269,8 +269,8 @@ def probes(setup, codes, cts):
 def guided_picks(setup, codes, low, high):
     """The two codes around the straight-line zero of the margins known so far.
 
-    Each probe costs some ten oscillator periods a CPU minute, so once two
-    margins are known the next round goes straight to the fitted crossing.
+    A probe of three REF cycles costs about twenty CPU minutes at tt, so once
+    two margins are known the next round goes straight to the fitted crossing.
     Returns the picks, empty when no fit is possible or it points outside the
     open bracket, and the fitted flip code.
     """
