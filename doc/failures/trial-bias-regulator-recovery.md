@@ -70,9 +70,30 @@ is 0.14 % of a group, so the row is out of reach there until the bias
 itself comes down in the circuit. The bench now skips the stepped free run
 when the current share predicts a step below 50 ppm.
 
-## 4. Status
+## 4. The fast corner
 
-Not decided at tt, failed at ss. At tt the injected margin still moves by
+At ff (CC=27, CF=2, CT=16, 3.207 MHz injected, 1361 CPU s) the first run
+failed to count the groups. The reset fired by a REF edge fell before REF
+itself reached half the 0.735 V rail, so the judging edge's reset was
+counted inside the group. Groups are now taken between edges of REFL, the
+VREG-side copy of REF that clocks the phase detector and fires the reset.
+This shifts every margin by the same delay and leaves the bias as it was.
+
+The second run gave margins of 4.50 and 6.31 ns for injected groups 1 and
+2 and -10.82 ns for the trial. The trial again ends late, by 17.1 ns, but
+one finer unit is 5.62 ns over a group at ff (the stepped free run moved
+the period by 2.9 %), so the bias is 3.0 units and the row is met. The
+injected groups had settled to 0.3 units.
+
+| Corner | bias_finer | settling_finer | finer unit over a group (ps) | source of the unit | CPU s |
+|---|---|---|---|---|---|
+| tt | 17.8 | -4.5 | 314 | free runs | 1445 |
+| ss | 9157 | -1040 | 0.48 | current share | 1529 |
+| ff | 3.0 | 0.3 | 5622 | free runs | 1361 |
+
+## 5. Status
+
+Met at ff, not decided at tt, failed at ss. At tt the injected margin still moves by
 about 4.5 finer units a group after three groups, and the free-running
 period by 453 ppm. The group-to-group changes fall by a ratio of about
 0.45, so about 3.7 more units are still to come, and the settled bias lies
