@@ -267,7 +267,7 @@ def probes(setup, codes, cts):
 
 
 def guided_picks(setup, codes, low, high):
-    """The two codes around the straight-line zero of the margins known so far.
+    """The codes around the straight-line zero of the margins known so far.
 
     A probe of three REF cycles costs about twenty CPU minutes at tt, so once
     two margins are known the next round goes straight to the fitted crossing.
@@ -282,10 +282,13 @@ def guided_picks(setup, codes, low, high):
         zero, _ = lm.flip_code([p["ct"] for p in known], [p["margin"] for p in known])
     except lm.MeasureError:
         return [], None
+    # The phase detector decides a few ps after REFL, so a code whose margin
+    # is just above zero still reads late (CT = 23 at +0.013 ns and 26 at
+    # +0.006 ns at tt). The guess is therefore the code above the crossing.
     base = int(np.floor(zero))
     done = {p["ct"] for p in known}
-    picks = sorted(ct for ct in (base, base + 1) if low < ct < high and ct not in done)
-    return picks, base
+    picks = [ct for ct in (base, base + 1, base + 2) if low < ct < high and ct not in done]
+    return picks[:max(2, setup.get("parallel", 2))], base + 1
 
 
 def flip_search(setup, codes, log, on_guess=None):
@@ -309,7 +312,7 @@ def flip_search(setup, codes, log, on_guess=None):
                                       % setup["probe_rounds"])
             rounds += 1
             picks, guess = guided_picks(setup, codes, low, high)
-            if picks and on_guess is not None and 0 <= guess < FINER_UNITS:
+            if picks and on_guess is not None and 0 <= guess <= FINER_UNITS - 4:
                 on_guess(codes, guess)
             if not picks:
                 count = min(setup["parallel"], high - low - 1)
@@ -568,6 +571,12 @@ class LockRuns:
         except (spice.SimulationError, lm.MeasureError) as error:
             return {}, [], ref_edges(self.cycles), str(error).splitlines()[0]
 
+    def cancel(self):
+        """Stop every run, when the flip search fails."""
+        for _, processes in self.sets.values():
+            processes.cancel()
+        self.pool.shutdown(wait=False, cancel_futures=True)
+
     def results(self, codes, ct_flip):
         key = (codes["band"], codes["cc"], codes["cf"], ct_flip)
         for other, (_, processes) in self.sets.items():
@@ -613,7 +622,13 @@ def main():
         codes = {"band": band, "cc": cc, "cf": cf, "ct": 16}
         if options.guess is not None:
             lock_runs.start(codes, options.guess)
-    codes, crossing, slope = flip_search(setup, codes, log, on_guess=lock_runs.start)
+    try:
+        codes, crossing, slope = flip_search(setup, codes, log, on_guess=lock_runs.start)
+    except lm.MeasureError:
+        lock_runs.cancel()
+        for line in log:
+            print(line)
+        raise
     ct_flip = codes["ct"]
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
     search_cpu = cpu_seconds() - started
