@@ -52,15 +52,15 @@ unfinished (see below). Everything not met or not built is listed in
 | Line sensitivity dVREG/dVDD | <= 0.1 | 0.0031 | 0.0029 | 0.0102 | ldo | schematic |
 | Regulator quiescent power | <= 100 nW at tt | 53.4 nW | 5.0 nW | 609 nW | ldo | schematic |
 | Regulator settling after EN | <= 200 us | 3.58 us | 6.41 us | 0.61 us | ldo | schematic |
-| Divider and phase detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks, earlier CI run | schematic |
-| Supply step, 5 % of the rail | <= 0.5 % | 0.437 % | 0.068 % | 0.548 % | supply (tt, ss single-bench runs) | schematic, against a held run |
-| Trial bias | <= 16 finer units | 17.8 | | | trial, single-bench run | schematic |
+| Divider and phase detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks | schematic |
+| Supply step, 5 % of the rail | <= 0.5 % | 0.437 % | 0.068 % | 0.548 % | supply (tt and ss in single-bench runs; in CI they passed the bench's 30 minutes) | schematic, against a held run |
+| Trial bias | <= 16 finer units | 17.8 | | | trial | schematic |
 | Flip code of the third probe group (CC 325, CF 32) | | 26 or above | | | loop, full mode, stopped run | schematic |
 | Lock at N = 10 | reached and held | not shown | not shown | not shown | loop | schematic |
-| Relock within the finer range | <= 10 update cycles | 24 | 51 | 15 | model_loop_tb by hand on bench model's tt fit; committed fits at ss; CI of commit 02eee7d at ff | model |
-| Relock from the coarse step | <= 32 update cycles | 35 | 26 | 18 | as above | model |
-| Tracking bandwidth | <= 32 kHz | 1.44 kHz | 0.033 kHz | 12.7 kHz | as above | model |
-| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 49, 3, 0 | | | logic, single-bench run | Icarus around the model |
+| Relock within the finer range | <= 10 update cycles | 24 | 51 | 10 | model (ss: model_loop_tb by hand on the committed first fit) | model |
+| Relock from the coarse step | <= 32 update cycles | 35 | 26 | 24 | as above | model |
+| Tracking bandwidth | <= 32 kHz | 1.44 kHz | 0.033 kHz | 13.0 kHz | as above | model |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 49, 3, 0 | | | logic | Icarus around the model |
 
 The lock run of bench loop in its full mode was started at tt from the
 code search's CC = 325, CF = 32 and the flip code 25 that the margins of
@@ -80,9 +80,12 @@ The CPU time of each bench at each corner in the CI run is given below.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 1581 s | | 1972 s |
-| ldo | 271 s | | |
-| supply | | | 958 s |
+| osc | 1581 s | 2138 s | 1972 s |
+| ldo | 271 s | 301 s | 360 s |
+| blocks | 1198 s | 1233 s | 890 s |
+| supply | stopped at 30 minutes (889 s in a single-bench run) | stopped at 30 minutes | 958 s |
+| trial | 1642 s | | |
+| model | 2508 s | | 2563 s |
 | loop, full mode, probes of three REF cycles | about 1260 s each (single-bench run) | | |
 
 ## Set-up and use
