@@ -54,7 +54,7 @@ unfinished (see below). Everything not met or not built is listed in
 | Regulator settling after EN | <= 200 us | 3.58 us | 6.41 us | 0.61 us | ldo | schematic |
 | Divider and phase detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks | schematic |
 | Supply step, 5 % of the rail | <= 0.5 % | 0.437 % | 0.068 % | 0.548 % | supply (tt and ss in single-bench runs; in CI they passed the bench's 30 minutes) | schematic, against a held run |
-| Trial bias | <= 16 finer units | 17.8 | | | trial | schematic |
+| Trial bias | <= 16 finer units | 17.8 | 9157 (single-bench run) | 3.05 (single-bench run, commit d5462b4) | trial | schematic |
 | Flip code of the third probe group (CC 325, CF 32) | | 26 or above | | | loop, full mode, stopped run | schematic |
 | Lock at N = 10 | reached and held | not shown | not shown | not shown | loop | schematic |
 | Relock within the finer range | <= 10 update cycles | 24 | 51 | 10 | model (ss: model_loop_tb by hand on the committed first fit) | model |
