@@ -57,9 +57,9 @@ unfinished (see below). Everything not met or not built is listed in
 | Trial bias | <= 16 finer units | 17.8 | 9157 (single-bench run) | 3.05 (single-bench run, commit d5462b4) | trial | schematic |
 | Flip code of the third probe group (CC 325, CF 32) | | 26 or above | | | loop, full mode, stopped run | schematic |
 | Lock at N = 10 | reached and held | not shown | not shown | not shown | loop | schematic |
-| Relock within the finer range | <= 10 update cycles | 24 | 51 | 10 | model (ss: model_loop_tb by hand on the committed first fit) | model |
-| Relock from the coarse step | <= 32 update cycles | 35 | 26 | 24 | as above | model |
-| Tracking bandwidth | <= 32 kHz | 1.44 kHz | 0.033 kHz | 13.0 kHz | as above | model |
+| Relock within the finer range | <= 10 update cycles | 24 | 17 | 10 | model | model |
+| Relock from the coarse step | <= 32 update cycles | 35 | 97 | 24 | model | model |
+| Tracking bandwidth | <= 32 kHz | 1.44 kHz | 0.058 kHz | 13.0 kHz | model | model |
 | Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 49, 3, 0 | | | logic | Icarus around the model |
 
 The lock run of bench loop in its full mode was started at tt from the
@@ -84,8 +84,8 @@ The CPU time of each bench at each corner in the CI run is given below.
 | ldo | 271 s | 301 s | 360 s |
 | blocks | 1198 s | 1233 s | 890 s |
 | supply | stopped at 30 minutes (889 s in a single-bench run) | stopped at 30 minutes | 958 s |
-| trial | 1642 s | | |
-| model | 2508 s | | 2563 s |
+| trial | 1642 s | 1759 s | |
+| model | 2508 s | 3423 s | 2563 s |
 | loop, full mode, probes of three REF cycles | about 1260 s each (single-bench run) | | |
 
 ## Set-up and use
