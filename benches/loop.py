@@ -483,6 +483,8 @@ def arguments():
     parser.add_argument("--mode", choices=("full", "short"), default="full",
                         help="full: the lock run judged at tt; short: ten REF cycles"
                              " started next to lock, lock not judged (ss and ff always)")
+    parser.add_argument("--short-cycles", type=int, default=SHORT_CYCLES,
+                        help="REF cycles of the short run")
     parser.add_argument("--ref-cycles", type=int, default=REF_CYCLES,
                         help="REF cycles after the start edge of the full run")
     parser.add_argument("--offsets", default=str(CT_OFFSET),
@@ -612,7 +614,7 @@ def main():
     # at tt. At ss and ff, and in the short mode, ten REF cycles next to lock
     # check the resets and the corrections.
     full = options.mode == "full" and env["corner"] == "tt"
-    cycles = options.ref_cycles if full else SHORT_CYCLES
+    cycles = options.ref_cycles if full else options.short_cycles
     setup["probe_cycles"] = PROBE_CYCLES["full" if full else "short"]
     setup["probe_rounds"] = PROBE_ROUNDS["full" if full else "short"]
     lock_runs = LockRuns(setup, options.offsets, cycles, full)

@@ -152,7 +152,7 @@ of them within 1 ns of the edges of the reset pulse, and 89 % of the time is
 device evaluation of about 650 BSIM-CMG instances. The full lock run at tt
 (26 REF cycles, 260 oscillator cycles) therefore needs about 160 CPU minutes
 after its code and flip searches, and it does not fit CI beside the other
-benches. CI runs bench loop in its short mode at tt only (ten REF cycles
+benches. CI runs bench loop in its short mode at tt only (six REF cycles
 started 4 finer units above the flip code, lock not judged). `make loop`
 runs the full run at tt and `make loop_corners` the short mode at ss and
 ff.

@@ -31,7 +31,7 @@ and corner that made it, and whether it comes from the schematic
 comes from the whole CI run (`.ci/run` in a clean clone of commit 489ab42,
 `signoff run` on 8 cores). The closed loop has not yet been shown to lock
 on transistors: the full lock run needs about 160 CPU minutes at tt, CI runs
-ten REF cycles at tt only, and the one full run started so far was stopped
+six REF cycles at tt only, and the one full run started so far was stopped
 unfinished (see below). Everything not met or not built is listed in
 `signoff/pending`, which CI prints.
 
@@ -99,7 +99,7 @@ make test     # what CI runs: unit tests, logic benches, then signoff run on sig
 ```
 
 A full lock run needs about 160 CPU minutes at tt after its code and flip
-searches, so CI runs bench loop in a short mode at tt only (ten REF cycles
+searches, so CI runs bench loop in a short mode at tt only (six REF cycles
 from 4 above the flip code, lock not judged), and `make loop_corners` runs
 the short mode at ss and ff.
 
