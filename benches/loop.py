@@ -69,6 +69,7 @@ KIT_CARDS    = False
 # A run that stops on "timestep too small" is repeated once at this maximum
 # step, which moves every time point.
 RETRY_STEP   = 0.7e-9
+RETRY_RAMP   = 2e-6      # rails ramped in the transient operating point
 
 ROOT   = Path(__file__).resolve().parents[1]
 DECK   = ROOT / "benches" / "loop.sp"
@@ -136,7 +137,7 @@ def start_include(ct_start):
     return "\n".join(lines) + "\n"
 
 
-def stimulus_include(edges, release, stop, high, max_step):
+def stimulus_include(edges, release, stop, high, max_step, ramp=0.0):
     if max_step > spice.MAX_STEP:
         raise spice.SimulationError("maximum step %g s is above the shared %g s"
                                     % (max_step, spice.MAX_STEP))
@@ -144,8 +145,9 @@ def stimulus_include(edges, release, stop, high, max_step):
             "Vrefclk  ref_src  0 PWL(\n%s)\n"
             "Vrst     rst_n    0 PWL(0 0 %.9e 0 %.9e {vdd})\n"
             ".csparam tstop = %.9e\n"
-            ".csparam tmax  = %.3e\n" % (ref_pwl(edges, high), release, release + 50e-12,
-                                          stop, max_step))
+            ".csparam tmax  = %.3e\n"
+            ".csparam ramp  = %.3e\n" % (ref_pwl(edges, high), release, release + 50e-12,
+                                          stop, max_step, ramp))
 
 
 def compile_logic(folder, ct_start):
@@ -165,7 +167,33 @@ def deck_text():
         raise spice.SimulationError("loop.sp does not use the shared transient options")
     if "tran 1n $&tstop 0 $&tmax" not in text.splitlines():
         raise spice.SimulationError("loop.sp does not take its maximum step from tmax")
+    if "optran 0 0 0 10n 10u $&ramp" not in text.splitlines():
+        raise spice.SimulationError("loop.sp does not take its supply ramp from ramp")
     return text
+
+
+def retry_settings(log, max_step, ramp):
+    """Settings of the rerun after a time-step stop, or None when none is left.
+
+    A failed transient operating point is rerun with the rails ramped, and a
+    stop in the transient itself at the shorter maximum step. Each is tried
+    once.
+    """
+    lines = [line for line in log.splitlines() if "timestep too small" in line.lower()]
+    if not lines:
+        return None
+    if "transient op failed" in log.lower():
+        if ramp > 0:
+            return None
+        return max_step, RETRY_RAMP, ("the transient operating point failed, rerun with the"
+                                      " rails ramped over %.3g us" % (RETRY_RAMP * 1e6))
+    if max_step <= RETRY_STEP:
+        return None
+    # signoff voids a bench whose output carries ngspice's own words
+    at = re.search(r"time\s*=\s*([-+0-9.eE]+)", lines[0])
+    where = "at %.4g us" % (float(at.group(1)) * 1e6) if at else "in the transient"
+    return RETRY_STEP, ramp, ("the time step collapsed %s, rerun at a %.2g ns maximum step"
+                              % (where, RETRY_STEP * 1e9))
 
 
 class Run:
@@ -189,24 +217,23 @@ class Run:
         stop = self.edges[-1] + STOP_AFTER
         shutil.copy(COSIM, folder / COSIM.name)
         compile_logic(folder, self.ct_start)
-        self.retried = False
-        for max_step in (spice.MAX_STEP, RETRY_STEP):
+        self.retried, self.notes = False, []
+        max_step, ramp = spice.MAX_STEP, 0.0
+        while True:
             (folder / "loop_stimulus.inc").write_text(
-                stimulus_include(self.edges, self.release, stop, setup["supply"], max_step))
+                stimulus_include(self.edges, self.release, stop, setup["supply"], max_step, ramp))
             try:
                 spice.run(deck_text(), folder, "loop", processes=self.processes, cpu=self.cpu)
                 break
             except spice.SimulationError:
                 log = (folder / "loop.log").read_text(errors="replace")
-                stop_line = [line for line in log.splitlines() if "timestep too small" in line.lower()]
-                if self.retried or not stop_line:
+                settings = retry_settings(log, max_step, ramp)
+                if settings is None:
                     raise
-                (folder / "loop.log").rename(folder / "loop_first.log")
+                max_step, ramp, note = settings
+                (folder / "loop.log").rename(folder / ("loop_try%d.log" % (len(self.notes) + 1)))
                 self.retried = True
-                # signoff voids a bench whose output carries ngspice's own words
-                at = re.search(r"time\s*=\s*([-+0-9.eE]+)", stop_line[0])
-                self.first_failure = ("the time step collapsed at %.4g us"
-                                      % (float(at.group(1)) * 1e6) if at else "a time-step stop")
+                self.notes.append(note)
         table = lm.read_named_table(folder / "loop.txt", COLUMNS)
         self.table = {name: table[column] for name, column in zip(NAMES, COLUMNS)}
         self.table["time"] = table["time"]
@@ -248,11 +275,11 @@ def probe(setup, codes, ct):
                                 half, level, clocks[0])
     early = lm.sample(table["time"], table["early"], edges[-1] + 30e-9) > setup["supply"] / 2
     return {"ct": ct, "margin": margin, "early": bool(early), "extremes": run.extremes,
-            "retried": run.retried, "failure": getattr(run, "first_failure", "")}
+            "retried": run.retried, "failure": "; ".join(run.notes)}
 
 
 def retry_note(p):
-    return ", rerun at a %.2g ns step after %s" % (RETRY_STEP * 1e9, p["failure"]) if p["retried"] else ""
+    return " (%s)" % p["failure"] if p["retried"] else ""
 
 
 def probes(setup, codes, cts):
@@ -515,7 +542,7 @@ def lock_run(setup, codes, ct_flip, offset, cycles, judge, processes=None):
     result = lock_figures(run.table, edges, setup, ct_flip, log, judge_lock=judge,
                           codes=codes, start_offset=offset)
     if run.retried:
-        log.insert(0, "rerun at a %.2g ns maximum step after %s" % (RETRY_STEP * 1e9, run.first_failure))
+        log[:0] = run.notes
     result.update({"ct_start": ct_start, "start_offset": offset, "step_retried": int(run.retried),
                    "phase_step_pct": PHASE_STEP * 100.0, "ref_cycles": cycles,
                    "run_cpu_s": float(sum(run.cpu))})

@@ -299,3 +299,40 @@ def test_group_periods_fail_on_garbled_input():
         lm.group_periods(np.array([0.5, np.nan, 4.5]), np.array([0.0, 10.0]))
     with pytest.raises(lm.MeasureError):
         lm.group_periods(np.array([0.5, 2.5]), np.array([0.0]))
+
+
+# ----------------------------------------------------------------------------
+# Reruns after a time-step stop
+# ----------------------------------------------------------------------------
+
+OPTRAN_STOP = ("Note: Transient op started\nError: Transient op failed, timestep too small\n"
+               'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "vrefin"\n')
+TRAN_STOP = 'doAnalyses: TRAN:  Timestep too small; time = 2.378e-09, timestep = 1.25e-21: trouble with node "vrefin"\n'
+
+
+def test_failed_operating_point_is_rerun_with_ramped_rails():
+    import loop
+    max_step, ramp, note = loop.retry_settings(OPTRAN_STOP, 1e-9, 0.0)
+    assert max_step == 1e-9 and ramp == pytest.approx(2e-6)
+    assert "operating point" in note and "Timestep" not in note
+
+
+def test_stop_in_the_transient_is_rerun_at_the_short_step():
+    import loop
+    max_step, ramp, note = loop.retry_settings(TRAN_STOP, 1e-9, 0.0)
+    assert max_step == pytest.approx(0.7e-9) and ramp == 0.0
+    assert "0.002378 us" in note
+
+
+def test_each_rerun_is_tried_once():
+    import loop
+    assert loop.retry_settings(OPTRAN_STOP, 1e-9, 2e-6) is None
+    assert loop.retry_settings(TRAN_STOP, 0.7e-9, 2e-6) is None
+    _, ramp, _ = loop.retry_settings(TRAN_STOP, 1e-9, 2e-6)
+    assert ramp == pytest.approx(2e-6)
+
+
+def test_other_failures_are_not_rerun():
+    import loop
+    assert loop.retry_settings("", 1e-9, 0.0) is None
+    assert loop.retry_settings("Error: no such vector v(ref)\n", 1e-9, 0.0) is None
