@@ -1,0 +1,31 @@
+# loop: the transient operating point fails at ff for one CT code
+
+The short run of bench loop at ff (`make loop_corners`, CC=37, CF=34 in
+band 1, schematic) probed CT = 10 and 22 without trouble, but the probe at
+CT = 26 stopped before its transient began. ngspice reported that the
+transient operating point failed on a time-step stop, and the transient that
+followed stopped at its first point on node VREFIN. The rerun at the 0.7 ns
+maximum step stopped in the same way, because the maximum step does not
+reach the operating point, and the bench ended with no flip code.
+
+The deck was rerun by hand in a copy of the run folder, 300 ns after the
+operating point, with four settings of `optran`:
+
+| optran | operating point | transient |
+|---|---|---|
+| 10 ns steps, rails at full value (as before) | failed | stopped at 0 s |
+| 1 ns steps | not finished in 20 minutes | not reached |
+| 10 ns steps, rails ramped over 2 us | finished | ran to the end |
+| 10 ns steps, gmin and source stepping on | finished | ran to the end |
+
+Which node stops Newton inside the operating point is not printed. VREFIN
+(50 kOhm and the 50 fF reference route) is the node named when the
+transient starts from the failed point.
+
+Fix: the ramp is the physical start of a part, so a run whose operating
+point fails is repeated once with the rails ramped over 2 us of the 10 us
+operating point (`.csparam ramp`). A stop inside the transient is still
+repeated once at 0.7 ns, and a run can take both reruns. Runs whose
+operating point passes are unchanged, so the tt runs keep their start. At
+ss the regulator settles 6.4 us after its rails are up (bench ldo), which
+leaves 1.6 us of margin within the 10 us when the ramp is used.
