@@ -14,7 +14,7 @@ operating point, with four settings of `optran`:
 | optran | operating point | transient |
 |---|---|---|
 | 10 ns steps, rails at full value (as before) | failed | stopped at 0 s |
-| 1 ns steps | not finished in 20 minutes | not reached |
+| 1 ns steps | finished, after about 5 CPU minutes | ran to the end |
 | 10 ns steps, rails ramped over 2 us | finished | ran to the end |
 | 10 ns steps, gmin and source stepping on | finished | ran to the end |
 
@@ -22,7 +22,8 @@ Which node stops Newton inside the operating point is not printed. VREFIN
 (50 kOhm and the 50 fF reference route) is the node named when the
 transient starts from the failed point.
 
-Fix: the ramp is the physical start of a part, so a run whose operating
+Fix: the ramp is the physical start of a part and the cheapest of the
+three, so a run whose operating
 point fails is repeated once with the rails ramped over 2 us of the 10 us
 operating point (`.csparam ramp`). A stop inside the transient is still
 repeated once at 0.7 ns, and a run can take both reruns. Runs whose
