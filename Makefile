@@ -53,8 +53,8 @@ loop: build
 
 # Ten REF cycles next to lock at ss and ff, left out of CI for time
 loop_corners: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss -D short_cycles=10
-	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff -D short_cycles=10
+	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss -D short_cycles=10 -D "loop_args=--probe-rounds 5"
+	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff -D short_cycles=10 -D "loop_args=--probe-rounds 5"
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs

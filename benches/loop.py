@@ -526,6 +526,9 @@ def arguments():
                              " corner the bench stops with a failure that says so")
     parser.add_argument("--parallel", type=int, default=PARALLEL,
                         help="ngspice runs at once")
+    parser.add_argument("--probe-rounds", type=int,
+                        help="rounds of flip probes before the search gives up"
+                             " (short mode: %d, full mode: no bound)" % PROBE_ROUNDS["short"])
     options = parser.parse_args()
     options.offsets = [int(value) for value in options.offsets.split(",")]
     return options
@@ -644,6 +647,8 @@ def main():
     cycles = options.ref_cycles if full else options.short_cycles
     setup["probe_cycles"] = PROBE_CYCLES["full" if full else "short"]
     setup["probe_rounds"] = PROBE_ROUNDS["full" if full else "short"]
+    if options.probe_rounds is not None:
+        setup["probe_rounds"] = options.probe_rounds
     lock_runs = LockRuns(setup, options.offsets, cycles, full)
     codes = None
     if options.codes:
