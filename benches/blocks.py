@@ -232,8 +232,8 @@ BBPD_HOLD = 0.5e-9     # CMP falls this long after REFL when the edge fires the 
 
 
 def bbpd_deck(env):
-    """Both decisions, a late CMP fall on each 1, and data that moves between
-    the rising and the falling edge of REF."""
+    """Both decisions, a late CMP fall on each 1, SEL high and low at the
+    edge, and data that moves between the rising and the falling edge of REF."""
     first = 0.2e-6
     # (CMP before the edge, SEL before the edge, CMP pulse in the high half)
     cases = [(True, True, False), (False, True, True), (True, False, False),
@@ -258,13 +258,15 @@ def bbpd_deck(env):
     lines += refl_driver("b", ref, env)
     lines += source("cmp", "cmp", pwl(False, cmp_wave, VREG), R_VREG)
     lines += source("sel", "sel", pwl(False, sel_wave, VREG), R_VREG)
-    lines += ["Xbbpd VREGA 0 cmp sel reflb early bbpd",
+    lines += ["Xbbpd VREGA 0 cmp sel reflb early seld bbpd",
               "Xlearly VDDA VREGB 0 early earlyl level_up",
               "Xlearlyl VDDA 0 earlyl load_gate",
+              "Xlseld VDDA VREGB 0 seld seldl level_up",
+              "Xlseldl VDDA 0 seldl load_gate",
               ".tran 10p %.6e 0 %g" % (stop, spice.MAX_STEP / 2),
               ".control",
               "run",
-              "wrdata bbpd.txt v(reflb) v(cmp) v(sel) v(early)",
+              "wrdata bbpd.txt v(reflb) v(cmp) v(sel) v(early) v(seld)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", len(cases)
 
@@ -407,10 +409,10 @@ def main():
     # bbpd
     deck, cases = bbpd_deck(env)
     spice.run(deck, work, "bbpd")
-    table = spice.read_table(work / "bbpd.txt", ["REFL", "CMP", "SEL", "EARLY"])
-    check_rails(table, "bbpd", ["REFL", "EARLY"], VREG)
+    table = spice.read_table(work / "bbpd.txt", ["REFL", "CMP", "SEL", "EARLY", "SELD"])
+    check_rails(table, "bbpd", ["REFL", "EARLY", "SELD"], VREG)
     bbpd_found, checked, mismatches = check.bbpd_errors(table, vreg_half)
-    if checked < 2 * cases - 2:
+    if checked < 4 * cases - 4:
         raise spice.SimulationError("bbpd: only %d samples checked" % checked)
     for miss in mismatches[:5]:
         print("bbpd mismatch at %.4e s: %s expected %s" % miss[:3], file=sys.stderr)

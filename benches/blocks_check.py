@@ -185,13 +185,14 @@ def divider_errors(table, n, vreg_half, logic_half, settle=1e-9):
 # ----------------------------------------------------------------------------
 
 def bbpd_errors(table, vreg_half, settle=1e-9):
-    """EARLY against CMP AND SEL taken at each rising edge of REFL.
+    """EARLY against CMP AND SEL, and SELD against SEL, taken at each rising
+    edge of REFL.
 
     Both halves of every REFL period are checked at their middle, so a flop
     that samples on the falling edge is caught. Returns (errors, checked,
-    mismatches).
+    mismatches), with one check for each output in each half period.
     """
-    for name in ["REFL", "CMP", "SEL", "EARLY"]:
+    for name in ["REFL", "CMP", "SEL", "EARLY", "SELD"]:
         _signal(table, name)
     time = np.asarray(table["time"], dtype=float)
     rises = crossings(time, table["REFL"], vreg_half, "rise")
@@ -205,17 +206,19 @@ def bbpd_errors(table, vreg_half, settle=1e-9):
     bounds = [when for when, _ in events] + [time[-1]]
     for index, (when, kind) in enumerate(events):
         if kind == "clock":
-            expected = (level_at(table, "CMP", when, vreg_half)
-                        and level_at(table, "SEL", when, vreg_half))
+            selected = level_at(table, "SEL", when, vreg_half)
+            expected = {"EARLY": level_at(table, "CMP", when, vreg_half) and selected,
+                        "SELD": selected}
         start, end = when, bounds[index + 1]
         if expected is None or end - start < 2 * settle:
             continue
         middle = 0.5 * (start + end)
-        checked += 1
-        seen = level_at(table, "EARLY", middle, vreg_half)
-        if seen != expected:
-            errors += 1
-            mismatches.append((middle, "EARLY", expected, seen))
+        for name in ["EARLY", "SELD"]:
+            checked += 1
+            seen = level_at(table, name, middle, vreg_half)
+            if seen != expected[name]:
+                errors += 1
+                mismatches.append((middle, name, expected[name], seen))
     return errors, checked, mismatches
 
 

@@ -79,9 +79,9 @@ RTL    = [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
 
 COLUMNS = ["v(ref)", "v(xdut.refl)", "v(xdut.pgb)", "v(xdut.x)", "v(xdut.sel)", "v(xdut.cmp)",
            "v(xdut.vreg)", "v(early)", "v(lock)", "v(loss)", "v(decision)",
-           "v(decision_early)", "v(tick)", "i(vdd)", "ctn"]
+           "v(decision_early)", "v(tick)", "i(vdd)", "ctn", "v(seld)"]
 NAMES   = ["ref", "refl", "pgb", "x", "sel", "cmp", "vreg", "early", "lock", "loss",
-           "decision", "decision_early", "tick", "i_vdd", "ctn"]
+           "decision", "decision_early", "tick", "i_vdd", "ctn", "seld"]
 
 
 def cpu_seconds():

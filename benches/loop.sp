@@ -80,7 +80,7 @@ Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
 + ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ctb8 ctb9 ctb10 ctb11 ctb12 ctb13
 + ctb14 ctb15 ctb16 ctb17 ctb18 ctb19 ctb20 ctb21 ctb22 ctb23 ctb24 ctb25
 + ctb26 ctb27 ctb28 ctb29 ctb30 ctb31
-+ ckout early nth daplo_analog
++ ckout early nth seld daplo_analog
 * 10 fF of output route plus one logic clock pin
 Cload    ckout    0 {load_ckout*cscale}
 
@@ -90,7 +90,7 @@ save v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vr
 +    v(ctb0) v(ctb1) v(ctb2) v(ctb3) v(ctb4) v(ctb5) v(ctb6) v(ctb7) v(ctb8)
 +    v(ctb9) v(ctb10) v(ctb11) v(ctb12) v(ctb13) v(ctb14) v(ctb15) v(ctb16)
 +    v(ctb17) v(ctb18) v(ctb19) v(ctb20) v(ctb21) v(ctb22) v(ctb23) v(ctb24)
-+    v(ctb25) v(ctb26) v(ctb27) v(ctb28) v(ctb29) v(ctb30) v(ctb31)
++    v(ctb25) v(ctb26) v(ctb27) v(ctb28) v(ctb29) v(ctb30) v(ctb31) v(seld)
 * The run starts from a transient operating point: 10 us in 10 ns steps with
 * EN_OSC low, which settles the regulator and the inner nodes of the stacked
 * units with X held low. From 0 V (uic) those nodes charge through leakage
@@ -107,7 +107,7 @@ let ctn = 32 - (v(ctb0)+v(ctb1)+v(ctb2)+v(ctb3)+v(ctb4)+v(ctb5)+v(ctb6)+v(ctb7)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg)
-+    v(early) v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd) ctn
++    v(early) v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd) ctn v(seld)
 .endc
 
 .end

@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 * Needs loop_logic.vvp in the folder where ngspice runs, and the nodes
 * ctb0_start .. ctb31_start of loop_start.inc. Vectors are most significant
-* bit first: inputs (rst_n, early, clk), outputs (lock, loss_of_lock,
-* ctb[31:0], decision, decision_early, early_held, tick).
+* bit first: inputs (rst_n, early, seld, clk), outputs (lock, loss_of_lock,
+* ctb[31:0], decision, decision_early, early_held, seld_held, tick).
 
 * Bridges
 * One threshold at half the logic rail. With in_low below in_high the bridge
@@ -17,10 +17,11 @@
 
 * Start gates
 * An adc_bridge on a solved node stops the transient operating point, and
-* XSPICE outputs read 0 there. Until EN_OSC rises the logic reads 0 on EARLY
-* and REF, and CT comes from loop_start.inc at the code that the logic holds
-* in reset. From then on the gates pass the logic's pins unchanged.
+* XSPICE outputs read 0 there. Until EN_OSC rises the logic reads 0 on EARLY,
+* SELD and REF, and CT comes from loop_start.inc at the code that the logic
+* holds in reset. From then on the gates pass the logic's pins unchanged.
 Bearly      early_in 0 V = v(en_osc) > {vdd/2} ? v(early) : 0
+Bseld       seld_in  0 V = v(en_osc) > {vdd/2} ? v(seld) : 0
 Bref        ref_in   0 V = v(en_osc) > {vdd/2} ? v(ref) : 0
 Bctb0       ctb0      0 V = v(en_osc) > {vdd/2} ? v(ctb0_l) : v(ctb0_start)
 Bctb1       ctb1      0 V = v(en_osc) > {vdd/2} ? v(ctb1_l) : v(ctb1_start)
@@ -56,19 +57,19 @@ Bctb30      ctb30     0 V = v(en_osc) > {vdd/2} ? v(ctb30_l) : v(ctb30_start)
 Bctb31      ctb31     0 V = v(en_osc) > {vdd/2} ? v(ctb31_l) : v(ctb31_start)
 
 * Logic
-Alogic_in   [rst_n early_in ref_in] [rst_n_d early_d ref_d] to_logic
-Alogic      [rst_n_d early_d ref_d]
+Alogic_in   [rst_n early_in seld_in ref_in] [rst_n_d early_d seld_d ref_d] to_logic
+Alogic      [rst_n_d early_d seld_d ref_d]
 +           [lock_d loss_d ctb31_d ctb30_d ctb29_d ctb28_d ctb27_d ctb26_d
 +           ctb25_d ctb24_d ctb23_d ctb22_d ctb21_d ctb20_d ctb19_d ctb18_d
 +           ctb17_d ctb16_d ctb15_d ctb14_d ctb13_d ctb12_d ctb11_d ctb10_d ctb9_d
 +           ctb8_d ctb7_d ctb6_d ctb5_d ctb4_d ctb3_d ctb2_d ctb1_d ctb0_d
-+           decision_d decision_early_d early_held_d tick_d] loop_vlog
++           decision_d decision_early_d early_held_d seld_held_d tick_d] loop_vlog
 Alogic_out  [lock_d loss_d ctb31_d ctb30_d ctb29_d ctb28_d ctb27_d ctb26_d
 +           ctb25_d ctb24_d ctb23_d ctb22_d ctb21_d ctb20_d ctb19_d ctb18_d
 +           ctb17_d ctb16_d ctb15_d ctb14_d ctb13_d ctb12_d ctb11_d ctb10_d ctb9_d
 +           ctb8_d ctb7_d ctb6_d ctb5_d ctb4_d ctb3_d ctb2_d ctb1_d ctb0_d
-+           decision_d decision_early_d early_held_d tick_d]
++           decision_d decision_early_d early_held_d seld_held_d tick_d]
 +           [lock loss ctb31_l ctb30_l ctb29_l ctb28_l ctb27_l ctb26_l ctb25_l ctb24_l ctb23_l
 +           ctb22_l ctb21_l ctb20_l ctb19_l ctb18_l ctb17_l ctb16_l ctb15_l ctb14_l ctb13_l ctb12_l
 +           ctb11_l ctb10_l ctb9_l ctb8_l ctb7_l ctb6_l ctb5_l ctb4_l ctb3_l ctb2_l ctb1_l ctb0_l decision
-+           decision_early early_held tick] from_logic
++           decision_early early_held seld_held tick] from_logic

@@ -3,9 +3,9 @@
 // ----------------------------------------------------------------------------
 // The d_cosim vectors are most significant bit first and follow the port
 // order below, so the instance lists its nodes as
-//   inputs  [rst_n early clk]
+//   inputs  [rst_n early seld clk]
 //   outputs [lock loss_of_lock ctb31 .. ctb0 decision decision_early
-//            early_held tick], ctb active low
+//            early_held seld_held tick], ctb active low
 // The outputs are three ports because the Icarus shim of d_cosim carries at
 // most 32 bits a port (a 34-bit port hangs ngspice). Icarus keeps the
 // declared port order, so the ports form one output vector in SPICE.
@@ -19,10 +19,10 @@
 `timescale 1ps / 1ps
 
 module loop_logic (
-    input  logic [2:0]  pins_in,
+    input  logic [3:0]  pins_in,
     output logic [1:0]  pins_flag,
     output logic [31:0] pins_ct,
-    output logic [3:0]  pins_track
+    output logic [4:0]  pins_track
 );
 
 `include "loop_logic_params.svh"
@@ -31,6 +31,8 @@ module loop_logic (
     logic        rst_n;
     logic        early;
     logic        early_held;
+    logic        seld;
+    logic        seld_held;
     logic        tick;
     logic [5:0]  ct_count;
     logic [31:0] ct;
@@ -56,24 +58,28 @@ module loop_logic (
     // Pins
     // ------------------------------------------------------------------------
 
-    assign {rst_n, early, clk} = pins_in;
-    assign pins_flag           = {lock, loss_of_lock};
+    assign {rst_n, early, seld, clk} = pins_in;
+    assign pins_flag                 = {lock, loss_of_lock};
     // The array's finer inputs are active low
-    assign pins_ct             = ~ct;
-    assign pins_track          = {decision, decision_early, early_held, tick};
+    assign pins_ct                   = ~ct;
+    assign pins_track                = {decision, decision_early, early_held, seld_held, tick};
 
     // ------------------------------------------------------------------------
-    // EARLY sampled half a REF period after the phase detector writes it
+    // EARLY and SELD sampled half a REF period after the phase detector
     // ------------------------------------------------------------------------
-    // The phase detector writes EARLY just after the REF rising edge, so the
-    // tracker reads it through a flop on the falling edge. At rise k+1 the
-    // tracker still sees the result written at rise k.
+    // The phase detector writes EARLY and SELD just after the REF rising edge,
+    // so the tracker reads them through flops on the falling edge. At rise k+1
+    // the tracker still sees the result written at rise k. This logic has no
+    // sequencer and no relock, so SELD is only passed out for the run to read.
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             early_held <= 1'b0;
-        else
+            seld_held  <= 1'b0;
+        end else begin
             early_held <= early;
+            seld_held  <= seld;
+        end
     end
 
     // Toggles once a tracker clock, so a bench can count clocks

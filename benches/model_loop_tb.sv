@@ -36,6 +36,7 @@ module model_loop_tb #(
     logic        standby = 1'b0;
     logic        early;
     logic        nth;
+    logic        seld;
     logic        ckout;
     real         vreg;
     real         drift = 0.0;
@@ -62,6 +63,7 @@ module model_loop_tb #(
         .standby      (standby),
         .early        (early),
         .nth          (nth),
+        .seld         (seld),
         .addr         (4'h0),
         .wdata        (16'h0),
         .write        (1'b0),
@@ -102,6 +104,7 @@ module model_loop_tb #(
         .ckout         (ckout),
         .early         (early),
         .nth           (nth),
+        .seld          (seld),
         .vreg          (vreg)
     );
 

@@ -70,7 +70,7 @@ Xdut vdd 0 vrefin en_reg ref en_osc trial inj_en arm band n0 n1 n2 n3
 + ctb0 ctb1 ctb2 ctb3 ctb4 ctb5 ctb6 ctb7 ctb8 ctb9 ctb10 ctb11 ctb12 ctb13 ctb14 ctb15
 + ctb16 ctb17 ctb18 ctb19 ctb20 ctb21 ctb22 ctb23 ctb24 ctb25 ctb26 ctb27 ctb28 ctb29
 + ctb30 ctb31
-+ ckout early nth daplo_analog
++ ckout early nth seld daplo_analog
 Cload    ckout    0 {10.5f*cscale}
 
 * ----------------------------------------------------------------------------

@@ -37,8 +37,8 @@ below, one leaf subcircuit a file under circuits/.
     REF-->[ref_in]--REFL------------------------------^ SEL               | PGB
                |                                      |                   v
                +----------->[bbpd]<---CMP, SEL-----[divider]<-- N TRIAL INJ_EN ARM EN_OSC
-                              | EARLY                 | NTH (holds X), PARK (grounds sources)
-                   [level_up] x3 (EARLY, NTH, clock) --> logic      [out_buffer] --> CKOUT
+                              | EARLY, SELD           | NTH (holds X), PARK (grounds sources)
+                   [level_up] x4 (EARLY, SELD, NTH, clock) --> logic   [out_buffer] --> CKOUT
 
 3. Pins
 =======
@@ -65,6 +65,7 @@ CTB0..CTB31     input      finer code, thermometer, active low
 CKOUT           output     output clock, 0.7 V, rising at the end of each reset
 EARLY           output     phase detector result, 1 when the oscillator is fast
 NTH             output     a trial has ended and the oscillator is parked
+SELD            output     SEL at the last REF edge, 1 when that edge ended cycle N
 ==============  =========  ===================================================
 
 4. Operation
@@ -78,13 +79,17 @@ trailing edge of each reset. On count N-1 it raises SEL, the mux hands the
 pulse generator REFL in place of CMP, and cycle N ends on the REF edge. When
 the oscillator is fast, X crosses V_trip before REF and waits there. The
 phase detector samples CMP AND SEL on the rising edge of REFL, so EARLY is 1
-exactly when the Nth trip came before the reference edge.
+exactly when the Nth trip came before the reference edge. A second flop on
+the same edge samples SEL alone (SELD). SELD is 0 when the edge came before
+the divider reached cycle N, which needs an oscillator more than 1/(N-1)
+slow, for example one at half the frequency. The mux ignores such an edge,
+and the next edge ends a group of two REF periods.
 
 The logic reads EARLY one REF edge after the phase detector and moves the
 finer code once every two REF cycles. Each decision therefore judges a code
 that was in force for a whole cycle group. Lock is declared after two sign
-changes in the last four decisions and is lost after eight decisions of one
-sign.
+changes in the last four decisions. It is lost after a run of decisions of
+one sign (register LOSS), or at the first REF edge with SELD = 0.
 
 4.2 Trials
 ----------

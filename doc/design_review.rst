@@ -183,13 +183,14 @@ covers it.
      - The first relock decisions are trials, and a REF edge with SEL low
        counts as loss of lock.
      - The relock decisions and probes are trials, and case
-       relock_half_frequency (a wake at half the frequency) passes. The
-       SEL-low rule is not built, because SEL does not reach the logic and
-       NTH, the divider's park flag, stays low through injection. Case
-       half_frequency_in_lock holds lock at 1.6 MHz and is a listed miss.
-       The rule needs a flop in bbpd that samples SEL on REFL and a fourth
-       level shifter. The lock run requires N resets in every REF cycle of
-       its judged window. Pending.
+       relock_half_frequency (a wake at half the frequency) passes. A second
+       flop in bbpd samples SEL on REFL (SELD), a fourth level shifter takes
+       it to daplo_ctrl, and an edge with SELD low ends lock in tracking.
+       Case half_frequency_in_lock passes, with lock falling two REF cycles
+       after the step in both tracker phases. Bench ``blocks`` checks SELD
+       at tt (row bbpd_function). The lock run requires N resets in every
+       REF cycle of its judged window and records SELD, and was not rerun
+       with the new flop.
 
 4.3 Review of the first cut
 ===========================

@@ -13,9 +13,9 @@ the coarse and fine SARs in trials, then turns injection on and hands CT to
 the tracker. It also moves CF and CC with injection on at the end of the
 finer range, recentres CT before standby and runs the relock probes.
 
-EARLY and NTH are sampled on the falling edge of REF, half a period away from
-the rising edge at which the phase detector writes EARLY and the divider
-parks the oscillator. The tracker reads the sampled EARLY on its own rising
+EARLY, NTH and SELD are sampled on the falling edge of REF, half a period
+away from the rising edge at which the phase detector writes EARLY and SELD
+and the divider parks the oscillator. The tracker reads the sampled EARLY on its own rising
 edges, so its ports and clocking are those of the transistor lock run.
 standby passes through a two-flop synchroniser. The register port is
 synchronous to REF.
@@ -34,6 +34,7 @@ rst_n         in     1     Asynchronous reset, active low
 standby       in     1     Standby request
 early         in     1     Phase detector result, high when the oscillator is fast
 nth           in     1     Divider park flag (NTH), high while the oscillator is parked
+seld          in     1     SEL at the last REF edge (SELD), high when that edge ended cycle N
 addr          in     4     Register address
 wdata         in     16    Register write data
 write         in     1     Write strobe, taken at a rising REF edge
@@ -163,6 +164,15 @@ sign, which starts the relock probes without a regulator wait. lock_detect
 drops its own lock after eight decisions of one sign, so the sequencer holds
 the declared lock until the LOSS run is reached.
 
+Lock is also lost at the first REF edge that finds SEL low (SELD = 0), read
+one edge after the phase detector like EARLY. Such an edge came before the
+divider reached cycle N, which needs an oscillator more than 1/(N-1) slow.
+At half the frequency every other edge finds SEL low, while the edges in
+between end groups of two REF periods whose signs alternate, so the decision
+run alone would hold lock at 1.6 MHz (review R2-6). The rule applies only in
+tracking with lock declared, and it takes the same path as a run of LOSS
+decisions: a loss_of_lock pulse, injection off and the relock probes.
+
 At the end of the finer range (CT at 0 wanting lower, or at 32 wanting
 higher) CF moves one LSB toward the drift and CT moves back by R, with
 injection kept on. When the new CF lies within 8 of 0 or 63, CC takes one LSB
@@ -258,7 +268,7 @@ loss_of_lock_and_relock         tt   3 % step gives loss_of_lock within 100 REF 
 lock_from_ct_plus_4             tt   Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)     pass (12)
 cal_fail_out_of_reach           tt   cal_fail, no trial, EN_OSC low, a write of N recalibrates          pass
 relock_half_frequency           tt   Wake at half the frequency, no lock at the wrong one (R2-6)        pass
-half_frequency_in_lock          tt   Half the frequency in lock, lock falls within 4 REF cycles (R2-6)  miss
+half_frequency_in_lock          tt   Half the frequency in lock, lock falls within 4 REF cycles (R2-6)  pass (2)
 standby_during_coarse_sar       tt   Oscillator off in standby, full calibration after the wake         pass
 register_map                    tt   Reset values, read back, N = 13 refused, STATUS, CC and CF         pass
 cold_start (jitter)             tt   Lock, no loss of lock, frequency within 0.2 %                      pass
@@ -272,7 +282,7 @@ warming_2k                      ss   As at tt                                   
 cold_start_from_cc_4096         ff   First coarse trial at CC = 4096 reads fast, lock (DR-1)            pass
 cooled_part_other_band          ff   Locked hot in the large band, cooled, relocks in the small band    pass
 drift_ramp_fine_range (jitter)  ff   As at tt                                                           miss
-warming_2k                      ff   As at tt                                                           pass
+warming_2k                      ff   As at tt                                                           miss
 ==============================  ===  =================================================================  =========
 
 The DR-8 case counts REF cycles from the edge at which the tracker loads CT,
@@ -294,7 +304,7 @@ Fit     CC            CF        Trials  Longest CKOUT gap  Worst frequency error
 ======  ============  ========  ======  =================  =====================
 tt      345 to 327    8 to 37   0       333 ns             0.143 %
 ss      5487 to 5183  0 to 55   52      3125 ns            56.1 %
-ff      38 to 38      25 to 32  0       335 ns             0.443 %
+ff      37 to 37      28 to 34  0       335 ns             0.427 %
 ======  ============  ========  ======  =================  =====================
 
 At the ss fit one finer step is 2 ppm, and the tracker must lag the ramp
@@ -306,15 +316,21 @@ The same case with a ramp of 2 K/s (320000 REF cycles, run outside the
 bench) passes at ss, with no trial, a longest CKOUT gap of 332 ns and a
 worst frequency error of 0.082 %.
 
+At the ff fit the ramp runs without a trial or a loss of lock, but the case
+ends with a frequency error of -0.247 % at CT 4, against the case's 0.2 %.
+One finer step is about 0.12 % there, and the bang-bang code can sit two
+steps from the flip at the instant of the check. The case passes with seeds
+8 and 9 (failure note "Warming case ends 0.247 % off at the ff fit").
+
 Three cases are listed misses in tests/logic/misses: ss.warming_2k,
 ff.drift_ramp_fine_range (84 trials and injection dropped at the ff fit made
-by bench model) and tt_noiseless.half_frequency_in_lock (section 10).
+by bench model) and ff.warming_2k.
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
 (benches/logic.py). ``signoff sim signoff/daplo.toml logic`` gave
 logic.cases = 49, logic.failures = 3 (the three listed misses) and
-logic.reset_unknown_outputs = 0. The warming cases take most of its run time
-of about seven minutes.
+logic.reset_unknown_outputs = 0, in 6 min 41 s of CPU. The warming cases take
+most of that time.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,24 +376,16 @@ changes of the relock probes were tried and none was kept (failure note
 ~~~~~~~~~~~~~
 
 ``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl"`` maps daplo_ctrl to
-1615 generic cells, of which 171 are flip-flops (two on the falling edge of
-REF).
+1647 generic cells, of which 172 are flip-flops (three on the falling edge
+of REF).
 
 10. Open points
 ---------------
 
-The R2-6 rule that a REF edge with SEL low counts as loss of lock is not
-built, because SEL does not reach the logic. NTH cannot stand in for it. In
-the divider NTH is the park flop, whose input is the last-cycle flag AND
-TRIAL AND NOT ARM, so it stays low through the whole of injection. EARLY
-reads slow at an edge with SEL low, which a slow oscillator also gives. The
-relock decisions are trials, which covers the half-frequency case after
-standby (case relock_half_frequency), but a part that falls to half the
-frequency while it tracks keeps lock at 1.6 MHz in both phases of the
-tracker (case half_frequency_in_lock, a listed miss). The rule needs a
-second flop in bbpd that samples SEL on REFL, a fourth level_up and an input
-of daplo_ctrl that is sampled on the falling REF edge like EARLY (failure
-note "Lock held at half the frequency with injection on").
+The SEL rule of section 6 is checked on the model only. The transistor
+lock run records SELD but has not been rerun since the flop was added, and
+its logic (tracker and lock_detect in d_cosim) has no sequencer, so the rule
+does not act there.
 
 Dropping EN_OSC to end a very slow trial can cut an oscillator reset short,
 which the model flags as a reset below its width. EN_OSC is therefore dropped

@@ -42,6 +42,7 @@ leakage_drift  input      real    relative change of every unit current (tempera
 ckout          output     logic   output clock, rising at the end of each reset
 early          output     logic   phase detector result, 1 when the oscillator is fast
 nth            output     logic   a trial has ended and the oscillator is parked
+seld           output     logic   SEL at the last REF edge, 1 when that edge found cycle N
 vreg           output     real    regulated rail (V)
 =============  =========  ======  ====================================================
 
@@ -109,7 +110,9 @@ low, the trailing edge parks the oscillator: NTH rises, X is held, and the
 unit sources are grounded until ARM is latched high. The next REF edge then
 fires the reset, and its trailing edge restarts the count and releases X.
 The phase detector takes CMP AND SEL on the rising REF edge, so EARLY is 1
-when the Nth trip came before REF, in injection and in trials alike.
+when the Nth trip came before REF, in injection and in trials alike. It also
+takes SEL alone on the same edge as SELD, which is 0 when the edge came
+before the divider reached its last cycle.
 
 3.3 Regulator
 -------------

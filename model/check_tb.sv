@@ -31,6 +31,7 @@ module check_tb #(
     logic        ckout;
     logic        early;
     logic        nth;
+    logic        seld;
     real         vreg;
     int          edges   = 0;
     int          failures = 0;

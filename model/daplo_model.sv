@@ -35,6 +35,7 @@ module daplo_model #(
     output logic        ckout,
     output logic        early,
     output logic        nth,
+    output logic        seld,
     output real         vreg
 );
 
@@ -134,16 +135,22 @@ module daplo_model #(
     // ------------------------------------------------------------------------
     // Phase detector
     // ------------------------------------------------------------------------
-    // EARLY changes EARLY_NS after the REF edge, so logic clocked on that
-    // same edge still reads the previous result.
+    // EARLY and SELD change EARLY_NS after the REF edge, so logic clocked on
+    // that same edge still reads the previous result.
 
     logic seen;
+    logic selected;
 
-    initial early = 1'b0;
+    initial begin
+        early = 1'b0;
+        seld  = 1'b0;
+    end
 
     always @(posedge refl) begin
-        seen = cmp && sel;
+        seen     = cmp && sel;
+        selected = sel;
         early <= #(EARLY_NS) seen;
+        seld  <= #(EARLY_NS) selected;
     end
 
     // ------------------------------------------------------------------------

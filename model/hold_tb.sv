@@ -67,6 +67,7 @@ module hold_tb #(
         .ckout         (ckout),
         .early         (early),
         .nth           (nth),
+        .seld          (),
         .vreg          (vreg)
     );
 

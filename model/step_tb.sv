@@ -64,6 +64,7 @@ module step_tb #(
         .ckout         (ckout),
         .early         (early),
         .nth           (nth),
+        .seld          (),
         .vreg          (vreg)
     );
 

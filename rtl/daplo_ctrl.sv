@@ -8,6 +8,7 @@ module daplo_ctrl (
     input  logic        standby,
     input  logic        early,
     input  logic        nth,
+    input  logic        seld,
 
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
@@ -52,12 +53,13 @@ module daplo_ctrl (
     // ------------------------------------------------------------------------
     // Input sampling
     // ------------------------------------------------------------------------
-    // EARLY and NTH are taken on the falling edge of REF, half a period away
-    // from the rising edge at which the phase detector writes EARLY and the
-    // divider parks the oscillator.
+    // EARLY, NTH and SELD are taken on the falling edge of REF, half a period
+    // away from the rising edge at which the phase detector writes EARLY and
+    // SELD and the divider parks the oscillator.
 
     logic early_sampled;
     logic nth_sampled;
+    logic seld_sampled;
     logic standby_meta;
     logic standby_sync;
 
@@ -65,9 +67,11 @@ module daplo_ctrl (
         if (!rst_n) begin
             early_sampled <= 1'b0;
             nth_sampled   <= 1'b0;
+            seld_sampled  <= 1'b0;
         end else begin
             early_sampled <= early;
             nth_sampled   <= nth;
+            seld_sampled  <= seld;
         end
     end
 
@@ -121,6 +125,7 @@ module daplo_ctrl (
         .early          (early_sampled),
         .parked         (nth_sampled),
         .parked_now     (nth),
+        .last_cycle     (seld_sampled),
         .n_written      (n_written),
         .wait_cycles    (wait_cycles),
         .r_units        (r_units),

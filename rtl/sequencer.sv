@@ -10,6 +10,7 @@ module sequencer (
     input  logic        early,
     input  logic        parked,
     input  logic        parked_now,
+    input  logic        last_cycle,
     input  logic        n_written,
 
     input  logic [7:0]  wait_cycles,
@@ -220,7 +221,11 @@ module sequencer (
     assign run_next = !(have_sign && last_sign == decision_early) ? 5'd1
                     : (run == 5'd31) ? run : run + 5'd1;
 
-    assign lost = use_tracker && lock && decision && run_next >= loss_run;
+    // A REF edge that finds the divider short of its last cycle ends lock at
+    // once. At half the frequency every other edge does, while the edges in
+    // between judge groups of two REF periods and keep the signs alternating.
+    assign lost = use_tracker && lock
+               && ((decision && run_next >= loss_run) || !last_cycle);
 
     // lock_detect may drop its own lock after eight decisions of one sign,
     // so lock_held keeps the declared lock until the LOSS run is reached.

@@ -187,54 +187,75 @@ def test_missing_or_garbled_divider_input_raises():
 # ----------------------------------------------------------------------------
 
 def bbpd_table(edge="rise"):
+    """Phase detector waves with (CMP, SEL) at each REF edge as given, SEL low
+    at two edges, and both inputs moving in the high half of REF."""
     period = 400e-9
     time = np.arange(0, 8 * period, STEP)
-    refl, cmp_changes, sel_changes, early = [], [], [], []
-    decisions = [True, False, True, False, False, True]
-    for k, seen in enumerate(decisions):
+    refl, cmp_changes, sel_changes, early, seld = [], [], [], [], []
+    decisions = [(True, True), (False, True), (True, False), (False, True), (False, False),
+                 (True, True)]
+    for k, (cmp_high, sel_high) in enumerate(decisions):
         rise = 50e-9 + k * period
         refl += [(rise, True), (rise + period / 2, False)]
-        cmp_changes += [(rise - 60e-9, seen), (rise + 0.5e-9, False), (rise + 40e-9, True),
+        cmp_changes += [(rise - 60e-9, cmp_high), (rise + 0.5e-9, False), (rise + 40e-9, True),
                         (rise + 150e-9, False)]
-        sel_changes += [(rise - 100e-9, True), (rise + 20e-9, True)]
-    level = False
-    for k, seen in enumerate(decisions):
-        rise = 50e-9 + k * period
-        if edge == "rise":
-            early.append((rise + 0.1e-9, seen))
-        else:
-            early.append((rise + period / 2 + 0.1e-9, False))
+        sel_changes += [(rise - 100e-9, sel_high), (rise + 20e-9, True)]
+        when = rise + 0.1e-9 if edge == "rise" else rise + period / 2 + 0.1e-9
+        # a flop on the falling edge sees CMP low and SEL high
+        early.append((when, cmp_high and sel_high if edge == "rise" else False))
+        seld.append((when, sel_high if edge == "rise" else True))
     table = {"time": time,
              "REFL": wave(time, refl, False, VREG),
              "CMP": wave(time, cmp_changes, False, VREG),
              "SEL": wave(time, sel_changes, False, VREG),
-             "EARLY": wave(time, early, level, VREG)}
+             "EARLY": wave(time, early, False, VREG),
+             "SELD": wave(time, seld, False, VREG)}
     return table, decisions
 
 
 def test_bbpd_known_answer_and_falling_edge_caught():
     table, decisions = bbpd_table()
-    errors, checked, _ = check.bbpd_errors(table, VREG / 2)
-    assert errors == 0 and checked == 2 * len(decisions)
+    errors, checked, mismatches = check.bbpd_errors(table, VREG / 2)
+    assert errors == 0 and checked == 4 * len(decisions), mismatches
 
     table, _ = bbpd_table(edge="fall")
-    errors, _, _ = check.bbpd_errors(table, VREG / 2)
-    assert errors > 0
+    errors, _, mismatches = check.bbpd_errors(table, VREG / 2)
+    assert {name for _, name, _, _ in mismatches} == {"EARLY", "SELD"}
 
-    inverted = dict(table)
-    good, _ = bbpd_table()
+
+def test_bbpd_inverted_or_swapped_outputs_caught():
+    good, decisions = bbpd_table()
+    inverted = dict(good)
     inverted["EARLY"] = VREG - good["EARLY"]
     errors, _, _ = check.bbpd_errors(inverted, VREG / 2)
     assert errors >= len(decisions)
 
+    inverted = dict(good)
+    inverted["SELD"] = VREG - good["SELD"]
+    errors, _, mismatches = check.bbpd_errors(inverted, VREG / 2)
+    assert errors == 2 * len(decisions)
+    assert {name for _, name, _, _ in mismatches} == {"SELD"}
+
+    # EARLY and SELD differ at two of the six edges (CMP low, SEL high)
+    swapped = dict(good)
+    swapped["EARLY"], swapped["SELD"] = good["SELD"], good["EARLY"]
+    errors, _, mismatches = check.bbpd_errors(swapped, VREG / 2)
+    assert errors == 2 * 2 * 2
+    assert {name for _, name, _, _ in mismatches} == {"EARLY", "SELD"}
+
 
 def test_bbpd_missing_input_raises():
+    for name in ["CMP", "SELD"]:
+        table, _ = bbpd_table()
+        del table[name]
+        with pytest.raises(check.CheckError):
+            check.bbpd_errors(table, VREG / 2)
     table, _ = bbpd_table()
-    del table["CMP"]
+    table["REFL"] = np.zeros_like(table["REFL"])
     with pytest.raises(check.CheckError):
         check.bbpd_errors(table, VREG / 2)
     table, _ = bbpd_table()
-    table["REFL"] = np.zeros_like(table["REFL"])
+    table["SELD"] = table["SELD"][:-1]
     with pytest.raises(check.CheckError):
         check.bbpd_errors(table, VREG / 2)
 

@@ -20,7 +20,7 @@ T_REF   = 3.125e-6
 RELEASE = 2.0e-6
 STOP    = 32e-6
 COLUMNS = ["v(ref)", "v(rst_n)", "v(tick)", "ctn", "v(early_held)", "v(decision)",
-           "v(decision_early)"]
+           "v(decision_early)", "v(seld_held)"]
 
 
 @pytest.fixture(scope="module")
@@ -75,6 +75,18 @@ def test_early_is_sampled_on_the_falling_edge(run):
     changes = lm.crossings(time, held, 0.35, rising=False)
     assert changes.size == 1
     assert changes[0] == pytest.approx(17.1875e-6 + T_REF / 2, abs=5e-9)
+
+
+def test_seld_is_sampled_on_the_falling_edge(run):
+    time, held = run["time"], run["v(seld_held)"]
+    # SELD is low for the REF edge at 23.44 us only, so the logic's copy is
+    # low from the falling edge after it to the falling edge one period later
+    falls = lm.crossings(time, held, 0.35, rising=False)
+    rises = lm.crossings(time, held, 0.35, rising=True)
+    rises = rises[rises > RELEASE]
+    assert falls.size == 1 and rises.size == 2
+    assert falls[0] == pytest.approx(23.4375e-6 + T_REF / 2, abs=5e-9)
+    assert rises[1] == pytest.approx(26.5625e-6 + T_REF / 2, abs=5e-9)
 
 
 def test_decisions_carry_the_sign_of_early(run):

@@ -36,6 +36,7 @@ module daplo_ctrl_tb #(
     logic        standby = 1'b0;
     logic        early;
     logic        nth;
+    logic        seld;
     logic        ckout;
     real         vreg;
     real         drift = 0.0;
@@ -69,6 +70,7 @@ module daplo_ctrl_tb #(
         .standby      (standby),
         .early        (early),
         .nth          (nth),
+        .seld         (seld),
         .addr         (addr),
         .wdata        (wdata),
         .write        (write),
@@ -109,6 +111,7 @@ module daplo_ctrl_tb #(
         .ckout         (ckout),
         .early         (early),
         .nth           (nth),
+        .seld          (seld),
         .vreg          (vreg)
     );
 

@@ -17,8 +17,8 @@ pre-layout on the ASAP7 predictive FinFET kit, simulated in ngspice.
  REF-->[ref_in]--REFL-------------------------------^ SEL               | PGB
             |                                       |                   v
             +------------>[bbpd]<---CMP, SEL----[divider]<-- N TRIAL INJ_EN ARM EN_OSC
-                            | EARLY                 | NTH, PARK
-                 [level_up] x3 (EARLY, NTH, clock) --> logic daplo_ctrl (sequencer,
+                            | EARLY, SELD           | NTH, PARK
+                 [level_up] x4 (EARLY, SELD, NTH, clock) --> logic daplo_ctrl (sequencer,
                                                     [out_buffer] --> CKOUT   SARs, tracker,
                                                                              lock detect, registers)
 ```

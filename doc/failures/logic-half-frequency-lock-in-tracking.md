@@ -20,10 +20,12 @@ A wake at half the frequency after standby is covered, because the relock
 decisions are trials and read slow there (case relock_half_frequency: 27
 trials, lock at CC 706).
 
-Not fixed in the logic. The rule needs the circuit to report SEL at each
-REF edge: a second static flop in bbpd on REFL with D = SEL (output SEEN,
-high when SEL was high at the edge), a fourth level_up from SEEN to the
-logic, and an input of daplo_ctrl sampled on the falling REF edge like
-EARLY. With injection on, SEEN low at any edge after the first injected
-group would end lock and start the relock trials, and the model's phase
-detector would give the same flag. Until then the case is a listed miss.
+Fixed. A second static flop in bbpd samples SEL on the rising edge of REFL
+(output SELD), a fourth level_up carries it to the logic, and daplo_ctrl
+samples it on the falling REF edge like EARLY. With lock declared and the
+tracker running, an edge with SELD low takes the sequencer's loss path at
+once: loss_of_lock, injection off and the relock trials. The model's phase
+detector gives the same flag from its divider. The case now passes, with
+lock falling two REF cycles after the step in both tracker phases and
+relock at N times REF (`signoff sim signoff/daplo.toml logic`). Bench
+blocks checks SELD against SEL at every REF edge at tt.
