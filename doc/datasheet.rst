@@ -155,17 +155,27 @@ the truncation bound of 3 (a flip-code probe of 31 cycles took about 1260 CPU
 s, bench loop at tt, schematic). A cycle has about 925 time points, some 420
 of them within 1 ns of the edges of the reset pulse, and 89 % of the time is
 device evaluation of about 650 BSIM-CMG instances. The full lock run at tt
-(26 REF cycles, 260 oscillator cycles) therefore needs about 160 CPU minutes
-after its code and flip searches, and it does not fit CI beside the other
-benches. CI runs bench loop in its short mode at tt only (six REF cycles
+(26 REF cycles, 260 oscillator cycles) took about 195 CPU minutes from 4
+below at the 1 ns step, after its code and flip searches, and it does not
+fit CI beside the other benches. The run from 4 above, repeated at the
+0.7 ns step after a time-step stop at 2.4 ns, did not end within the
+bench's 240 minutes. CI runs bench loop in its short mode at tt only (six REF cycles
 started 4 finer units above the flip code, lock not judged). `make loop`
 runs the full run at tt and `make loop_corners` the short mode at ss and
 ff.
 
-The settling of the period after the start is still open. The inner nodes of
-the stacked units charge through leakage alone, and the flip-code probes,
-which judge their third REF cycle, see the groups of successive REF cycles
-alternate by about 1.2 ns at the Nth trip (schematic, bench loop at tt).
+The settling of the period after the start is still open, and it keeps the
+loop from locking at tt. The period lengthens by about 0.65 ns (20 finer
+units) in the first 20 us after the transient operating point, because the
+inner nodes of the stacked units settle to the oscillating X through
+leakage alone. The flip-code probes judge their third REF cycle, about
+10 us after the start, so their flip code lies about 20 finer units below
+the settled one. A finer unit that is switched on also reaches its current
+in about 5 us, near the tracker's update interval. In the full run from 4
+below (`make loop`, schematic, tt) CT climbed to the top of the finer range
+with every decision late (doc/failures/loop-period-drift-after-start.md).
+The probes also see the groups of successive REF cycles alternate by about
+1.2 ns at the Nth trip.
 
 6. Control logic and model
 ==========================

@@ -246,11 +246,12 @@ or run that covers it.
        and at least two sign changes.
      - Bench ``loop`` prints the start offset, every decision, the CT
        trajectory and the period of every REF cycle. The full run (``make
-       loop``) starts from 4 above and 4 below. It needs about 160 CPU
-       minutes at tt, more than CI can hold, so CI runs ten REF cycles from
-       4 above. The Nth trip alternates by about 1.2 ns between REF cycles,
-       so a probe of one group sees one phase of the swing. No full run has
-       finished: pending (lock_tt).
+       loop``) starts from 4 above and 4 below. It needs about 195 CPU
+       minutes at tt, more than CI can hold, so CI runs six REF cycles from
+       4 above. The run from 4 below ended unlocked, with CT at the top of
+       the finer range, because the period drifts by about 20 finer units
+       in the first 20 us and the probes judge at about 10 us. Pending
+       (lock_tt).
    * - FC-4
      - About 95 % of C_X returns to VREG at every reset, so the regulator's
        recovery shortens each injected cycle by about 1.4 %, and a trial

@@ -30,9 +30,9 @@ and corner that made it, and whether it comes from the schematic
 (transistors) or from the model. Unless the table says otherwise, a figure
 comes from the whole CI run (`.ci/run` in a clean clone of commit 489ab42,
 `signoff run` on 8 cores). The closed loop has not yet been shown to lock
-on transistors: the full lock run needs about 160 CPU minutes at tt, CI runs
-six REF cycles at tt only, and the one full run started so far was stopped
-unfinished (see below). Everything not met or not built is listed in
+on transistors. The full lock run at tt from 4 below ran to its end in
+about 195 CPU minutes and did not lock (see below), and CI runs six REF
+cycles at tt only. Everything not met or not built is listed in
 `signoff/pending`, which CI prints.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
@@ -55,20 +55,24 @@ unfinished (see below). Everything not met or not built is listed in
 | Divider and phase detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks | schematic |
 | Supply step, 5 % of the rail | <= 0.5 % | 0.437 % | 0.068 % | 0.548 % | supply (tt and ss in single-bench runs; in CI they passed the bench's 30 minutes) | schematic, against a held run |
 | Trial bias | <= 16 finer units | 17.8 | 9157 (single-bench run) | 3.05 (single-bench run, commit d5462b4) | trial | schematic |
-| Flip code of the third probe group (CC 325, CF 32) | | 26 or above | | | loop, full mode, stopped run | schematic |
-| Lock at N = 10 | reached and held | not shown | not shown | not shown | loop | schematic |
+| Flip code of the third probe group (CC 325, CF 32) | | 26 | | | loop, full mode (`make loop`) | schematic, about 10 us after start |
+| Lock at N = 10 | reached and held | not locked (from 4 below, CT ran to 32) | not shown | not shown | loop, full mode (`make loop`) | schematic |
 | Relock within the finer range | <= 10 update cycles | 24 | 17 | 10 | model | model |
 | Relock from the coarse step | <= 32 update cycles | 35 | 97 | 24 | model | model |
 | Tracking bandwidth | <= 32 kHz | 1.44 kHz | 0.058 kHz | 13.0 kHz | model | model |
 | Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 49, 3, 0 | | | logic | Icarus around the model |
 
-The lock run of bench loop in its full mode was started at tt from the
-code search's CC = 325, CF = 32 and the flip code 25 that the margins of
-the probes at CT = 8, 16 and 24 gave by a straight line. The probes at 25
-and 26 then both read late, because the Nth trip alternates by about 1.2 ns
-from one REF cycle to the next and a probe judges one group
-(doc/failures/loop-group-alternation.md). The lock run from CT = 29 was
-stopped unfinished so that CI could run in the time left.
+The full lock run (`make loop`, commit ece4d21) found the flip code 26 at
+CC = 325, CF = 32 with probes of three REF cycles, at CT = 8, 16, 24, 25,
+26 and 27. From 4 below (CT = 22) every REF cycle held the right count, but
+every decision read late and the tracker stepped CT up once every two REF
+cycles to the top of the finer range. The oscillator's period lengthens by
+about 0.65 ns (20 finer units) in the first 20 us after the transient
+operating point, and a switched finer unit reaches its current in about
+5 us, so the settled flip code lies about 20 units above the probes' one
+(doc/failures/loop-period-drift-after-start.md). The run from 4 above,
+at the 0.7 ns step after a time-step stop at 2.4 ns, did not end within the
+bench's 240 minutes.
 
 The relock figures are far from the specification's 10 update cycles at the
 estimated decision noise (doc/failures/logic-relock-budget-at-decision-noise.md,
@@ -87,6 +91,7 @@ The CPU time of each bench at each corner in the CI run is given below.
 | trial | 1642 s | 1759 s | |
 | model | 2508 s | 3423 s | 2563 s |
 | loop, full mode, probes of three REF cycles | about 1260 s each (single-bench run) | | |
+| loop, full mode, lock run of 26 REF cycles from 4 below | about 11700 s (`make loop`, 1 ns step) | | |
 
 ## Set-up and use
 
@@ -98,7 +103,7 @@ make loop     # main job: closed-loop lock run at typical, from 4 finer units ab
 make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml
 ```
 
-A full lock run needs about 160 CPU minutes at tt after its code and flip
+A full lock run needs about 195 CPU minutes at tt after its code and flip
 searches, so CI runs bench loop in a short mode at tt only (six REF cycles
 from 4 above the flip code, lock not judged), and `make loop_corners` runs
 the short mode at ss and ff.
