@@ -208,6 +208,10 @@ class Run:
         self.processes = processes
         self.cpu = []
 
+    @property
+    def retried(self):
+        return bool(self.notes)
+
     def go(self):
         folder, setup = self.folder, self.setup
         (folder / "loop_corner.inc").write_text(
@@ -217,7 +221,7 @@ class Run:
         stop = self.edges[-1] + STOP_AFTER
         shutil.copy(COSIM, folder / COSIM.name)
         compile_logic(folder, self.ct_start)
-        self.retried, self.notes = False, []
+        self.notes = []
         max_step, ramp = spice.MAX_STEP, 0.0
         while True:
             (folder / "loop_stimulus.inc").write_text(
@@ -232,7 +236,6 @@ class Run:
                     raise
                 max_step, ramp, note = settings
                 (folder / "loop.log").rename(folder / ("loop_try%d.log" % (len(self.notes) + 1)))
-                self.retried = True
                 self.notes.append(note)
         table = lm.read_named_table(folder / "loop.txt", COLUMNS)
         self.table = {name: table[column] for name, column in zip(NAMES, COLUMNS)}
