@@ -9,6 +9,7 @@
 // It prints, besides INFO lines,
 //   relock_finer_cycles  = worst update cycles to relock after standby, drift within the finer range
 //   relock_coarse_cycles = worst update cycles to relock after standby, drift beyond the fine range
+//   relock_finer_noiseless_cycles, relock_coarse_noiseless_cycles = the same without noise
 //   tracking_bw_khz      = linearised bandwidth of the finer tracking loop
 // and ends with $finish. A run that cannot make a figure stops with $fatal.
 // -P model_loop_tb.JITTER_S=0 gives the noiseless oscillator, SEED the seed of
@@ -22,6 +23,7 @@ module model_loop_tb #(
     parameter int  SEED       = 1,
     parameter real JITTER_S   = `DAPLO_FIT_JITTER_S,
     parameter int  FINER_RUNS = 5,
+    parameter int  FLIPS      = 32,
     parameter int  DECISIONS  = 12000
 );
 
@@ -158,15 +160,14 @@ module model_loop_tb #(
     // Counters
     // ------------------------------------------------------------------------
 
+    int   ref_edges = 0;
     int   trials = 0;
-    int   injected_cycles = 0;
     logic last_arm = 1'b0;
 
     always @(posedge ref_clk) begin
+        ref_edges++;
         if (arm === 1'b1 && last_arm !== 1'b1)
             trials++;
-        if (inj_en === 1'b1)
-            injected_cycles++;
         last_arm = arm;
     end
 
@@ -186,16 +187,25 @@ module model_loop_tb #(
         end
     endtask
 
+    // Update cycles from the REF edge that ends the regulator wait to the
+    // edge at which lock is seen. A trial takes three REF cycles and counts as
+    // one. Every other two REF cycles count as one, flushes included.
+    function automatic int update_cycles(input int ref_cycles, input int trial_count);
+        int rest;
+        rest = ref_cycles - 3 * trial_count;
+        return trial_count + ((rest > 0) ? (rest + 1) / 2 : 0);
+    endfunction
+
     // Standby with the recentring steps, a new drift, then wake. The new
     // drift puts the flip at the finer code target when target is positive,
-    // and adds offset to the drift otherwise. Returns the update cycles from
-    // the end of the regulator wait to lock: one for each trial and one for
-    // every two REF cycles with injection.
-    task automatic relock(input real target, input real offset, output int updates);
+    // and adds offset to the drift otherwise. Returns the update cycles to
+    // lock, or -1.
+    task automatic relock(input real target, input real offset, input int limit,
+                          output int updates);
         real flip_before;
         real flip_after;
+        int start_edge;
         int start_trials;
-        int start_injected;
         int taken;
         int guard = 0;
         standby = 1'b1;
@@ -210,17 +220,29 @@ module model_loop_tb #(
         drift       = (target > 0.0) ? drift_for(target) : drift + offset;
         flip_after  = target_ct();
         standby     = 1'b0;
-        while (dut.sequencer.state == 4'd0 || dut.sequencer.state == 4'd1)
+        do begin
             @(posedge ref_clk);
-        start_trials   = trials;
-        start_injected = injected_cycles;
-        wait_lock(2000, taken);
-        if (taken < 0)
-            $fatal(1, "model_loop_tb: no relock within 2000 REF cycles");
-        updates = (trials - start_trials) + (injected_cycles - start_injected + 1) / 2;
-        $display("INFO relock with the flip moved from CT %0.1f to %0.1f at the stored codes: %0d update cycles, now CC %0d CF %0d CT %0d",
+            #1;
+        end while (dut.sequencer.state == 4'd0 || dut.sequencer.state == 4'd1);
+        start_edge   = ref_edges;
+        start_trials = trials;
+        wait_lock(limit, taken);
+        if (taken < 0) begin
+            updates = -1;
+        end else begin
+            updates = update_cycles(ref_edges - start_edge, trials - start_trials);
+        end
+        $display("INFO %s relock with the flip moved from CT %0.1f to %0.1f at the stored codes: %0d update cycles, now CC %0d CF %0d CT %0d",
+                 model.dclo.noise_scale > 0.0 ? "noisy" : "noiseless",
                  flip_before, flip_after, updates, cc, cf, $countones(ct));
     endtask
+
+    // A relock that never ended counts as 999
+    function automatic int worse(input int so_far, input int updates);
+        int value;
+        value = (updates < 0) ? 999 : updates;
+        return (value > so_far) ? value : so_far;
+    endfunction
 
     // ------------------------------------------------------------------------
     // Tracking gain
@@ -263,19 +285,9 @@ module model_loop_tb #(
     // Run
     // ------------------------------------------------------------------------
 
-    initial begin
-        int    taken;
-        int    updates;
-        int    worst_finer;
-        int    worst_coarse;
-        int    seed;
-        real   gain;
-        real   bandwidth_khz;
-        real   coarse_offsets [2];
-
-        seed = SEED;
-
-        // Cold start
+    // Reset, lock and the calibration that follows it
+    task automatic cold_start(input string label);
+        int taken;
         @(posedge ref_clk);
         rst_n = 1'b0;
         #1;
@@ -285,31 +297,53 @@ module model_loop_tb #(
         wait_lock(2000, taken);
         if (taken < 0)
             $fatal(1, "model_loop_tb: no lock within 2000 REF cycles of reset");
-        $display("INFO corner %s, seed %0d: lock %0d REF cycles after reset at band %0d CC %0d CF %0d CT %0d",
-                 `DAPLO_FIT_CORNER, SEED, taken, band, cc, cf, $countones(ct));
+        $display("INFO %s cold start, corner %s, seed %0d: lock %0d REF cycles after reset at band %0d CC %0d CF %0d CT %0d",
+                 label, `DAPLO_FIT_CORNER, SEED, taken, band, cc, cf, $countones(ct));
+        for (int i = 0; i < 2000 && dut.cal_busy === 1'b1; i++)
+            @(posedge ref_clk);
+        if (dut.cal_busy === 1'b1)
+            $fatal(1, "model_loop_tb: calibration still running 2000 REF cycles after lock");
+        $display("INFO %s calibration: Q %0d R %0d against the fit's %.2f and %.2f, trial offset %0d fine LSBs against %.1f",
+                 label, dut.q_units, dut.r_units, `DAPLO_FIT_Q_RATIO, `DAPLO_FIT_R_RATIO,
+                 dut.trial_offset, -`DAPLO_FIT_TRIAL_BIAS_FINER / `DAPLO_FIT_R_RATIO);
         repeat (100) @(posedge ref_clk);
+    endtask
 
-        // Relock within the finer range: the flip lands within the half
-        // range that the first probe covers, CT = 8 to 24
+    // Relock from the coarse step: twice the span of the fine array either
+    // way, beyond the reach of the fine probe
+    task automatic coarse_relocks(output int worst);
+        int  updates;
+        real offset;
+        worst  = 0;
+        offset = 2.0 * 63.0 * `DAPLO_FIT_I_CF_A / (base_current() + 16.0 * `DAPLO_FIT_I_CT_A);
+        for (int i = 0; i < 2; i++) begin
+            relock(0.0, (i == 0) ? offset : -offset, 2000, updates);
+            worst = worse(worst, updates);
+            repeat (100) @(posedge ref_clk);
+        end
+    endtask
+
+    initial begin
+        int    updates;
+        int    worst_finer;
+        int    worst_coarse;
+        int    quiet_finer;
+        int    quiet_coarse;
+        int    seed;
+        real   gain;
+        real   bandwidth_khz;
+
+        seed = SEED;
+
+        // With the fit's noise: flips drawn over the whole finer range
+        cold_start("noisy");
         worst_finer = 0;
         for (int i = 0; i < FINER_RUNS; i++) begin
-            relock($dist_uniform(seed, 850, 2350) / 100.0, 0.0, updates);
-            if (updates > worst_finer)
-                worst_finer = updates;
+            relock($dist_uniform(seed, 50, 3150) / 100.0, 0.0, 2000, updates);
+            worst_finer = worse(worst_finer, updates);
             repeat (100) @(posedge ref_clk);
         end
-
-        // Relock from the coarse step: twice the span of the fine array either
-        // way, beyond the reach of the fine probe
-        worst_coarse = 0;
-        coarse_offsets[0] = 2.0 * 63.0 * `DAPLO_FIT_I_CF_A / (base_current() + 16.0 * `DAPLO_FIT_I_CT_A);
-        coarse_offsets[1] = -coarse_offsets[0];
-        foreach (coarse_offsets[i]) begin
-            relock(0.0, coarse_offsets[i], updates);
-            if (updates > worst_coarse)
-                worst_coarse = updates;
-            repeat (100) @(posedge ref_clk);
-        end
+        coarse_relocks(worst_coarse);
 
         // Tracking gain in lock
         gathering = 1'b1;
@@ -326,8 +360,21 @@ module model_loop_tb #(
                  reached[8], reached[10], reached[12], reached[14], reached[16], reached[18],
                  reached[20], reached[22], reached[24], dut.loss_run);
 
+        // Without noise from a new cold start: a flip at every half unit
+        model.dclo.noise_scale = 0.0;
+        cold_start("noiseless");
+        quiet_finer = 0;
+        for (int k = 0; k < FLIPS; k++) begin
+            relock(0.5 + k * (32 / FLIPS), 0.0, 2000, updates);
+            quiet_finer = worse(quiet_finer, updates);
+            repeat (100) @(posedge ref_clk);
+        end
+        coarse_relocks(quiet_coarse);
+
         $display("relock_finer_cycles = %0d", worst_finer);
         $display("relock_coarse_cycles = %0d", worst_coarse);
+        $display("relock_finer_noiseless_cycles = %0d", quiet_finer);
+        $display("relock_coarse_noiseless_cycles = %0d", quiet_coarse);
         $display("tracking_bw_khz = %g", bandwidth_khz);
         $finish;
     end

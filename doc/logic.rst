@@ -7,11 +7,13 @@ Control logic
 The control logic daplo_ctrl runs on REF (320 kHz) at 0.7 V and is
 synthesisable SystemVerilog under rtl/. It contains the register block
 (regs), the sequencer with its successive approximation steps (sequencer,
-sar), the finer bang-bang tracker (tracker) and the lock detector
-(lock_detect). The sequencer waits for the regulator, chooses the band, runs
-the coarse and fine SARs in trials, then turns injection on and hands CT to
-the tracker. It also moves CF and CC with injection on at the end of the
-finer range, recentres CT before standby and runs the relock probes.
+sar), the finer bang-bang tracker (tracker), the lock detector
+(lock_detect) and the ratio calibration (calibrate). The sequencer waits for
+the regulator, chooses the band, runs the coarse and fine SARs in trials,
+then turns injection on and hands CT to the tracker. The calibration then
+forms Q, R and the trial offset from tracked mean codes. The sequencer also
+moves CF and CC with injection on at the end of the finer range, recentres
+CT before standby and runs the relock probes with injection on.
 
 EARLY, NTH and SELD are sampled on the falling edge of REF, half a period
 away from the rising edge at which the phase detector writes EARLY and SELD
@@ -68,10 +70,11 @@ Address  Name    Bits    Reset  Access  Function
 0x0      N       3:0     10     RW      Division ratio
 0x1      WAIT    7:0     64     RW      Regulator wait in REF cycles
 0x2      D       3:0     1      RW      Tracker decisions: one CT step every D update cycles
-0x3      R       3:0     7      RW      Finer units per fine LSB, the CT move of a CF step
-0x4      Q       4:0     13     RW      Fine LSBs per coarse LSB, the CF move of a CC step
+0x3      R       3:0     6      RW      Finer units per fine LSB, the CT move of a CF step
+0x4      Q       4:0     5      RW      Fine LSBs per coarse LSB, the CF move of a CC step
 0x5      LOSS    4:0     31     RW      Decisions of one sign that end lock
-0x8      STATUS  7:0     0      R       inj_en, band, cal_fail, lock, sequencer state (3:0)
+0x6      OFFSET  6:0     0      RW      Trial offset in fine LSBs, two's complement
+0x8      STATUS  8:0     0      R       OFFSET valid (8), inj_en, band, cal_fail, lock, state (3:0)
 0x9      CC      12:0    4096   R       Coarse code
 0xA      CODES   13:0    --     R       CT count (13:8), CF (5:0)
 =======  ======  ======  =====  ======  ======================================================
@@ -93,14 +96,18 @@ Code   State   Activity
 9      FAIL    Calibration failure, sequencer stopped
 =====  ======  =============================================
 
-R and Q follow the unit ratios of the model's tt fit (7.0 and 13.0). LOSS
-resets to 31, its largest value, and not to the eight decisions of the plan.
-At the model's period jitter a decision near lock at tt and ss is close to a
-coin toss, and with 160000 decisions a second a run of L comes about
-160000 / 2^L times a second. A LOSS of 31 makes a false loss of lock about
-once in 3.7 hours (an estimate, DAPLO real-number model, section 7), and a
-real loss is reported 62 REF cycles or more after it starts. D and LOSS can
-be set per corner.
+The cold-start calibration of section 5.1 writes R, Q and OFFSET, and a
+write through the register port overrides them at any time. A write of
+OFFSET, or a finished calibration, marks OFFSET valid. The reset values of R
+and Q lie in the middle of the span that the corners give (R of 5.84 to 5.93
+and Q of 3.14 to 7.08 from bench osc), because they serve only until the
+first calibration ends. LOSS resets to 31, its largest value, and not to the
+eight decisions of the plan. At the model's period jitter a decision near
+lock at tt and ss is close to a coin toss, and with 160000 decisions a
+second a run of L comes about 160000 / 2^L times a second. A LOSS of 31
+makes a false loss of lock about once in 3.7 hours (an estimate, DAPLO
+real-number model, section 7), and a real loss is reported 62 REF cycles or
+more after it starts. D and LOSS can be set per corner.
 
 4. Trials
 ---------
@@ -143,7 +150,8 @@ fine SAR takes 6 trials. It leaves the flip between CF and CF + 1 at CT = 16,
 so the flip in CT lies between 16 and 16 + R, and three trials search CT from
 16 to 23. Injection is then turned on with TRIAL low. The tracker takes over
 one REF cycle later, so that its first decision does not judge the group that
-starts from park.
+starts from park. The trials carry the trial bias, so the tracker first walks
+from the trial result to the injected flip (about 18 finer units at tt).
 
 A coarse SAR that ends at 0 or 8191 cannot reach the target in its band, and
 the coarse SAR runs again in the other band. cal_fail is raised, EN_OSC is
@@ -152,7 +160,45 @@ that ends at 0 or 63 right after a coarse SAR sends the sequencer back to
 the band choice, up to three times, before that band counts as failed. At ss
 one trial carries more jitter than the fine range, so a single fine SAR can
 end at a limit by chance. A new write of N or a standby cycle restarts a
-stopped sequencer.
+stopped sequencer. cal_fail stays high through standby, so a stopped
+sequencer restarts only on a write of N or a reset.
+
+5.1 Ratio and offset calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single search cannot measure Q, R or the trial offset, because one
+decision at tt carries about 14 finer units of noise and one at ss more
+than the whole finer range. The calibrate block therefore forms each from
+mean codes of the tracker with injection on, starting at the hand-over of
+every cold start. It takes three means of 48 tracker decisions, each after a
+settling wait.
+
+=====  ======  ======  ======================================================
+Phase  Wait    Mean    Codes
+=====  ======  ======  ======================================================
+A      32      48      As found by the SARs, with the tracker's own CF and CC steps
+B      12      48      CF moved by 2 toward the middle of CT, CT moved by 2 R
+C      12      48      CC moved by 1 and CF back by a guess k, CT moved to the expected flip
+=====  ======  ======  ======================================================
+
+The calibration takes 200 tracker decisions, about 400 REF cycles. R is half
+the difference of the means of A and B. The guess k is 5 less the number of
+R steps that separate the mean of B from 16, so that the flip of C is
+expected near the middle of the range, and Q is k plus the difference of the
+means of B and C over R. Both are rounded and clamped to 3 to 8. The trial
+offset is the mean of A less the trial result of the CT search, over R, plus
+the CF and CC steps that the tracker made in between, clamped to -64 to
+63 fine LSBs. A positive trial bias makes the offset negative. The
+tracker's own CF and CC steps are held during the three means and the last
+two waits, so a flip outside the finer range clamps the mean at the end of
+the range. Each code step moves CT by the shift of the flip that it expects,
+so the waits only have to cover the error of that guess.
+
+The steps of B and C move the frequency on purpose, by up to about 12 finer
+units while the tracker follows. Lock can be declared during the
+calibration, and the frequency is judged by the testbenches only once it has
+ended. Standby, a loss of lock or a write of N stops a calibration, and the
+registers keep their values.
 
 6. Tracking
 -----------
@@ -178,7 +224,9 @@ higher) CF moves one LSB toward the drift and CT moves back by R, with
 injection kept on. When the new CF lies within 8 of 0 or 63, CC takes one LSB
 in the same direction and CF moves back by Q. The codes change together at
 one REF edge, and the tracker reloads CT from the new value two edges later.
-When CF and CC are both at a limit, the fine SAR runs again in trials.
+Its first decision after the reload is read at the next edge, because the
+new codes have then been in force for a whole group. When CF and CC are
+both at a limit, the fine SAR runs again in trials.
 
 7. Standby and relock
 ---------------------
@@ -189,30 +237,49 @@ cycle later, and BAND, CC and CF are kept. A standby request in any other
 state turns the oscillator off at once.
 
 When standby is released, the sequencer waits WAIT REF cycles and runs the
-relock probes as trials. The stored codes with CT = 16 give the first sign.
-The second trial probes CT = 8 after a fast sign or CT = 24 after a slow one.
-When the sign flips, CT is found by a three-trial search of the half range
-that the probe spanned. When it does not, a third trial probes CF - 32 or
+relock probes with injection on. INJ_EN rises two REF cycles before the wait
+ends and EN_OSC one cycle before, so that the divider has latched injection
+when the oscillator starts and the first judged group begins at the REF edge
+that ends the wait. A decision is then taken every two REF cycles on a
+group that ran wholly on the codes of the decision before.
+
+The stored codes with CT = 16 give the first sign. The second decision
+probes CT = 0 after a fast sign or CT = 32 after a slow one. When the sign
+flips, CT is found by a 4-bit binary search of that half (base 0 or 16), and
+the tracker takes the result at the next REF edge with its first decision
+one edge later. When it does not flip, the third decision probes CF - 32 or
 CF + 32 with CT = 16. A flip there restarts from the fine SAR, and no flip
-restarts from the band choice and the coarse SAR. Every relock decision is a
-trial, so an oscillator at half the frequency after standby reads slow
-instead of locking to every other REF edge (review R2-6).
+restarts from the coarse SAR with the band kept (review LA-4). Both SAR
+paths run in trials and clear the calibrated flag, so a standby during them
+leads to a full cold start.
 
-The update cycles from the end of the regulator wait to lock are counted as
-one for each trial and one for every two REF cycles with injection. Without
-decision noise they are as follows.
+Injection removes the trial bias from the probes and the search, and the
+group from park that a trial path must skip. The trial paths use the offset
+instead. After the fine SAR of a relock the result is moved by OFFSET (CC
+takes the overflow, Q fine LSBs each), injection is turned on, and CT is
+searched from 12 to 27 with injection on after the first group, which
+starts from park. Without a valid OFFSET the trial path ends as a cold start
+does and calibrates again. Injection on throughout the relock also means
+that an oscillator at half the frequency reads slow at every probe, because
+most of its REF edges find SEL low (review R2-6).
 
-===================================  ================================  =====
-Path                                 Update cycles                     Total
-===================================  ================================  =====
-Flip within the finer half range     1 + 1 + 3 + 4                     9
-Flip within the fine half range      1 + 1 + 1 + 6 + 3 + 4             16
-Coarse step                          1 + 1 + 1 + 2 + 13 + 6 + 3 + 4    31
-===================================  ================================  =====
+Update cycles are counted from the REF edge that ends the regulator wait to
+the edge at which lock is seen. A trial takes three REF cycles and counts as
+one. Every other two REF cycles count as one, including set-up and park
+waits. Without decision noise the paths take the update cycles below.
 
-The terms are the first sign, the finer probe, the fine probe, the band
-choice, the coarse SAR, the fine SAR, the CT search and the decisions that
-lock_detect needs.
+===================================  =========================================  =====
+Path                                 Update cycles                              Total
+===================================  =========================================  =====
+Flip within the finer half range     1 + 1 + 4 + 3                              9
+Coarse step                          1 + 1 + 1 + 1 + 13 + 6 + 1 + 4 + 3         31
+===================================  =========================================  =====
+
+The terms are the first sign, the finer probe, the fine probe, the park wait
+before the first trial, the coarse SAR, the fine SAR, the skipped group from
+park, the CT search and the decisions that lock_detect needs. Lock is
+declared at the third tracker decision when the search ends next to the
+flip, because two sign changes are then already in the history.
 
 8. Tracking bandwidth
 ---------------------

@@ -157,14 +157,15 @@ module daplo_model #(
     // Decision check
     // ------------------------------------------------------------------------
     // A group starts on a REF edge that fires the reset and is judged on the
-    // next REF edge. Its expected EARLY is the sign of T_REF - N T (1 + bias),
-    // with the bias for a trial from park only. The check is skipped when the
-    // period moved during the group or the margin is within six sigma of the
-    // group's jitter. A group whose (N-1)th trip comes before REF falls is
-    // counted and not judged, because SEL then rises while REFL is high and the
-    // mux fires the last cycle at once, in the circuit as here.
+    // next REF edge. Its expected EARLY is the sign of T_REF - N T (1 + bias)
+    // less the period noise drawn in the group, with the bias for a trial from
+    // park only. The check is skipped when the period moved during the group
+    // or the margin is within 1 ps. A group whose (N-1)th trip comes before REF
+    // falls is counted and not judged, because SEL then rises while REFL is
+    // high and the mux fires the last cycle at once, in the circuit as here.
 
     real    group_start_ns;
+    real    group_drawn_ns;
     real    group_period;
     logic   group_trial;
     logic   group_open;
@@ -175,6 +176,10 @@ module daplo_model #(
     int     decisions_wrong;
     int     groups_cut;
     real    ref_fall_ns;
+    logic   expect_due;
+    logic   expect_early;
+    logic   expect_trial;
+    real    expect_margin;
 
     initial begin
         group_open        = 1'b0;
@@ -183,6 +188,7 @@ module daplo_model #(
         decisions_checked = 0;
         decisions_wrong   = 0;
         groups_cut        = 0;
+        expect_due        = 1'b0;
         ref_fall_ns       = 0.0;
     end
 
@@ -205,8 +211,9 @@ module daplo_model #(
         if (group_open && group_timed && en_osc === 1'b1 && sel === 1'b1
             && period_changes == group_changes && group_period > 0.0) begin
             bias      = group_trial ? TRIAL_BIAS : 0.0;
-            margin_ns = ($realtime - group_start_ns) - n * group_period * 1e9 * (1.0 + bias);
-            sigma_ns  = $sqrt(n) * JITTER_S * 1e9;
+            margin_ns = ($realtime - group_start_ns) - n * group_period * 1e9 * (1.0 + bias)
+                      - (dclo.drawn_ns - group_drawn_ns);
+            sigma_ns  = $sqrt(n) * JITTER_S * 1e9 * dclo.noise_scale;
             if (ref_fall_ns > group_start_ns
                 && group_start_ns + (n - 1) * group_period * 1e9 * (1.0 + bias)
                    < ref_fall_ns + 6.0 * sigma_ns) begin
@@ -214,13 +221,11 @@ module daplo_model #(
                 if (groups_cut == 1)
                     $warning("daplo_model: SEL rose while REF was high, the last cycle fired at once (%s group) at %t",
                              group_trial ? "trial" : "injected", $realtime);
-            end else if ($abs(margin_ns) > 6.0 * sigma_ns + 1e-3) begin
-                decisions_checked = decisions_checked + 1;
-                if ((cmp && sel) != (margin_ns > 0.0)) begin
-                    decisions_wrong = decisions_wrong + 1;
-                    $error("daplo_model: EARLY = %b against a margin of %g ns (%s group) at %t",
-                           cmp && sel, margin_ns, group_trial ? "trial" : "injected", $realtime);
-                end
+            end else if ($abs(margin_ns) > 1e-3) begin
+                expect_due     = 1'b1;
+                expect_early   = (margin_ns > 0.0);
+                expect_margin  = margin_ns;
+                expect_trial   = group_trial;
             end
         end
         group_open = 1'b0;
@@ -229,7 +234,22 @@ module daplo_model #(
             group_timed    = 1'b0;
             group_trial    = nth_l;
             group_start_ns = $realtime;
+            group_drawn_ns = dclo.drawn_ns;
         end
+    end
+
+    // EARLY itself is compared, once the phase detector has written it
+    always @(posedge refl) begin
+        #(EARLY_NS + 0.01);
+        if (expect_due) begin
+            decisions_checked = decisions_checked + 1;
+            if (early !== expect_early) begin
+                decisions_wrong = decisions_wrong + 1;
+                $error("daplo_model: EARLY = %b against a margin of %g ns (%s group) at %t",
+                       early, expect_margin, expect_trial ? "trial" : "injected", $realtime);
+            end
+        end
+        expect_due = 1'b0;
     end
 
     // ------------------------------------------------------------------------

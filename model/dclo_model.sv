@@ -73,6 +73,12 @@ module dclo_model #(
     real    fired_ns;
     logic   p;
 
+    // Scale of the drawn period noise, which a testbench may set to zero to
+    // run noiseless cases in the same run. drawn_ns adds up every drawn
+    // ramp stretch in ns, so a group's end can be predicted exactly.
+    real    noise_scale;
+    real    drawn_ns;
+
     // ------------------------------------------------------------------------
     // Period of the code in force
     // ------------------------------------------------------------------------
@@ -142,10 +148,11 @@ module dclo_model #(
         nominal   = ramp_ns();
         // Period noise is drawn once a cycle as a stretch of its ramp
         stretch   = 1.0;
-        if (nominal > 0.0 && JITTER_S > 0.0) begin
-            stretch = 1.0 + JITTER_S * 1e9 * gaussian() / nominal;
+        if (nominal > 0.0 && JITTER_S > 0.0 && noise_scale > 0.0) begin
+            stretch = 1.0 + noise_scale * JITTER_S * 1e9 * gaussian() / nominal;
             if (stretch < 0.1)
                 stretch = 0.1;
+            drawn_ns = drawn_ns + (stretch - 1.0) * nominal;
         end
         // A trial's first ramp carries the whole trial bias of its group
         if (from_park && nominal > 0.0)
@@ -175,6 +182,8 @@ module dclo_model #(
         end_token  = 0;
         progress   = 0.0;
         stretch    = 1.0;
+        noise_scale = 1.0;
+        drawn_ns   = 0.0;
         state      = HELD;
         x          = 0.0;
         cmp        = 1'b0;

@@ -87,6 +87,14 @@ def check(measured):
         raise FitError("VREG must lie below VDD")
     bias = measured.get("trial_bias")
     record["trial_bias"] = None if bias is None else _number(bias, "trial_bias")
+    units = measured.get("trial_bias_finer")
+    record["trial_bias_finer"] = None if units is None else _number(units, "trial_bias_finer")
+    if record["trial_bias"] is not None and record["trial_bias_finer"] is not None:
+        raise FitError("give the trial bias either relative or in finer units, not both")
+    estimate = measured.get("trial_bias_estimate", False)
+    if not isinstance(estimate, bool):
+        raise FitError("trial_bias_estimate must be true or false: %r" % (estimate,))
+    record["trial_bias_estimate"] = estimate
     codes = measured["lock_codes"]
     for field, top in (("band", 1), ("cc", 2 ** COARSE_BITS - 1), ("cf", 2 ** FINE_BITS - 1),
                        ("ct", FINER_UNITS)):
@@ -155,12 +163,20 @@ def parameters(measured):
     lock = period(fit, codes)
     finer_step = (period(fit, dict(codes, ct=max(codes["ct"] - 1, 0)))
                   / period(fit, dict(codes, ct=max(codes["ct"] - 1, 0) + 1)) - 1)
+    # A bias in finer units is a group's slowing by that many finer steps
+    if fit["trial_bias_finer"] is not None:
+        bias = fit["trial_bias_finer"] * finer_step
+    else:
+        bias = fit["trial_bias"] if fit["trial_bias"] is not None else 0.0
     fit.update({
         "jitter_s": jitter,
         "shot_jitter_s": shot,
         "lock_hz": 1 / lock,
         "finer_step": finer_step,
-        "trial_bias_used": fit["trial_bias"] if fit["trial_bias"] is not None else 0.0,
+        "trial_bias_used": bias,
+        "trial_bias_used_finer": bias / finer_step,
+        "fine_per_coarse": fit["coarse_bit_a"][0] / fit["fine_lsb_a"],
+        "finer_per_fine": fit["fine_lsb_a"] / fit["finer_unit_a"],
         "flip_ct": flip_code(fit, codes),
     })
     return fit
@@ -246,8 +262,10 @@ def svh_text(fit, script="model/fit.py"):
              "// JITTER_S is an estimate: leakage shot noise with the comparator and",
              "// pulse generator budgets.",
              ""]
-    if fit["trial_bias"] is None:
+    if fit["trial_bias"] is None and fit["trial_bias_finer"] is None:
         lines += ["// The trial bias was not measured in this run and is set to zero.", ""]
+    elif fit["trial_bias_estimate"]:
+        lines += ["// The trial bias is an estimate, not a measurement.", ""]
     values = [("CORNER", '"%s"' % fit["corner"])]
     values += [("I_CC%d_A" % k, "%.6e" % v) for k, v in enumerate(fit["coarse_bit_a"])]
     values += [("I_CF_A", "%.6e" % fit["fine_lsb_a"]),
@@ -265,6 +283,9 @@ def svh_text(fit, script="model/fit.py"):
                ("LINE_SENS", "%.6f" % fit["line_sensitivity"]),
                ("SETTLE_S", "%.6e" % fit["settle_s"]),
                ("TRIAL_BIAS", "%.6e" % fit["trial_bias_used"]),
+               ("TRIAL_BIAS_FINER", "%.3f" % fit["trial_bias_used_finer"]),
+               ("Q_RATIO", "%.4f" % fit["fine_per_coarse"]),
+               ("R_RATIO", "%.4f" % fit["finer_per_fine"]),
                ("JITTER_S", "%.6e" % fit["jitter_s"]),
                ("LOCK_BAND", "%d" % fit["lock_codes"]["band"]),
                ("LOCK_CC", "%d" % fit["lock_codes"]["cc"]),

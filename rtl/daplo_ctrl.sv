@@ -36,6 +36,8 @@ module daplo_ctrl (
     logic [3:0] r_units;
     logic [4:0] q_units;
     logic [4:0] loss_run;
+    logic signed [6:0] trial_offset;
+    logic       offset_valid;
     logic       n_written;
     logic [3:0] state_code;
 
@@ -43,12 +45,27 @@ module daplo_ctrl (
     logic [5:0] ct_value;
     logic [5:0] ct_start;
     logic       track_enable;
+    logic       track_primed;
     logic       lock_enable;
     logic       decision;
     logic       decision_early;
     logic       at_low;
     logic       at_high;
     logic       lock_found;
+
+    logic       cal_start;
+    logic       cal_abort;
+    logic       cal_busy;
+    logic       cal_hold;
+    logic       cal_step_request;
+    logic [5:0] cal_step_cf;
+    logic [12:0] cal_step_cc;
+    logic [5:0] cal_step_ct;
+    logic       cal_step_taken;
+    logic       cal_done;
+    logic [3:0] r_found;
+    logic [4:0] q_found;
+    logic signed [6:0] offset_found;
 
     // ------------------------------------------------------------------------
     // Input sampling
@@ -105,12 +122,18 @@ module daplo_ctrl (
         .cc          (cc),
         .cf          (cf),
         .ct_count    (ct_value),
+        .cal_done    (cal_done),
+        .r_found     (r_found),
+        .q_found     (q_found),
+        .offset_found (offset_found),
         .n           (n),
         .wait_cycles (wait_cycles),
         .d           (d),
         .r_units     (r_units),
         .q_units     (q_units),
         .loss_run    (loss_run),
+        .trial_offset (trial_offset),
+        .offset_valid (offset_valid),
         .n_written   (n_written)
     );
 
@@ -131,6 +154,15 @@ module daplo_ctrl (
         .r_units        (r_units),
         .q_units        (q_units),
         .loss_run       (loss_run),
+        .trial_offset   (trial_offset),
+        .offset_valid   (offset_valid),
+        .cal_hold       (cal_hold),
+        .cal_step_request (cal_step_request),
+        .cal_step_cf    (cal_step_cf),
+        .cal_step_cc    (cal_step_cc),
+        .cal_step_ct    (cal_step_ct),
+        .cal_start      (cal_start),
+        .cal_step_taken (cal_step_taken),
         .ct_count       (ct_count),
         .decision       (decision),
         .decision_early (decision_early),
@@ -147,6 +179,7 @@ module daplo_ctrl (
         .cf             (cf),
         .ct_value       (ct_value),
         .track_enable   (track_enable),
+        .track_primed   (track_primed),
         .ct_start       (ct_start),
         .lock_enable    (lock_enable),
         .lock           (lock),
@@ -163,6 +196,7 @@ module daplo_ctrl (
         .clk            (ref_clk),
         .rst_n          (rst_n),
         .enable         (track_enable),
+        .primed         (track_primed),
         .early          (early_sampled),
         .ct_start       (ct_start),
         .d              (d),
@@ -184,6 +218,39 @@ module daplo_ctrl (
         .decision_early (decision_early),
         .lock           (lock_found),
         .loss_of_lock   ()
+    );
+
+    // ------------------------------------------------------------------------
+    // Ratios and trial offset at cold start
+    // ------------------------------------------------------------------------
+    // Standby or the end of tracking stops a calibration, and the registers
+    // keep their values.
+
+    assign cal_abort = !lock_enable || standby_sync;
+
+    calibrate calibrate (
+        .clk          (ref_clk),
+        .rst_n        (rst_n),
+        .start        (cal_start),
+        .abort        (cal_abort),
+        .search_ct    (ct_value),
+        .decision     (decision),
+        .locked       (lock),
+        .ct_count     (ct_count),
+        .cf           (cf),
+        .cc           (cc),
+        .r_units      (r_units),
+        .busy         (cal_busy),
+        .hold_steps   (cal_hold),
+        .step_request (cal_step_request),
+        .step_cf      (cal_step_cf),
+        .step_cc      (cal_step_cc),
+        .step_ct      (cal_step_ct),
+        .step_taken   (cal_step_taken),
+        .done         (cal_done),
+        .r_found      (r_found),
+        .q_found      (q_found),
+        .offset_found (offset_found)
     );
 
     // ------------------------------------------------------------------------

@@ -21,12 +21,19 @@ module regs (
     input  logic [5:0]  cf,
     input  logic [5:0]  ct_count,
 
+    input  logic        cal_done,
+    input  logic [3:0]  r_found,
+    input  logic [4:0]  q_found,
+    input  logic signed [6:0] offset_found,
+
     output logic [3:0]  n,
     output logic [7:0]  wait_cycles,
     output logic [3:0]  d,
     output logic [3:0]  r_units,
     output logic [4:0]  q_units,
     output logic [4:0]  loss_run,
+    output logic signed [6:0] trial_offset,
+    output logic        offset_valid,
     output logic        n_written
 );
 
@@ -40,6 +47,7 @@ module regs (
     localparam logic [3:0] ADDR_R      = 4'h3;
     localparam logic [3:0] ADDR_Q      = 4'h4;
     localparam logic [3:0] ADDR_LOSS   = 4'h5;
+    localparam logic [3:0] ADDR_OFFSET = 4'h6;
     localparam logic [3:0] ADDR_STATUS = 4'h8;
     localparam logic [3:0] ADDR_CC     = 4'h9;
     localparam logic [3:0] ADDR_FINE   = 4'hA;
@@ -47,8 +55,8 @@ module regs (
     localparam logic [3:0] RESET_N     = 4'd10;
     localparam logic [7:0] RESET_WAIT  = 8'd64;
     localparam logic [3:0] RESET_D     = 4'd1;
-    localparam logic [3:0] RESET_R     = 4'd7;
-    localparam logic [4:0] RESET_Q     = 5'd13;
+    localparam logic [3:0] RESET_R     = 4'd6;
+    localparam logic [4:0] RESET_Q     = 5'd5;
     localparam logic [4:0] RESET_LOSS  = 5'd31;
 
     // ------------------------------------------------------------------------
@@ -69,9 +77,20 @@ module regs (
             r_units     <= RESET_R;
             q_units     <= RESET_Q;
             loss_run    <= RESET_LOSS;
+            trial_offset <= '0;
+            offset_valid <= 1'b0;
             n_written   <= 1'b0;
         end else begin
             n_written <= 1'b0;
+
+            // A write at the same edge as a calibration result wins
+            if (cal_done) begin
+                r_units      <= r_found;
+                q_units      <= q_found;
+                trial_offset <= offset_found;
+                offset_valid <= 1'b1;
+            end
+
             if (write) begin
                 case (addr)
                     ADDR_N: begin
@@ -85,6 +104,10 @@ module regs (
                     ADDR_R:    r_units     <= wdata[3:0];
                     ADDR_Q:    q_units     <= wdata[4:0];
                     ADDR_LOSS: loss_run    <= wdata[4:0];
+                    ADDR_OFFSET: begin
+                        trial_offset <= wdata[6:0];
+                        offset_valid <= 1'b1;
+                    end
                     default: ;
                 endcase
             end
@@ -105,7 +128,8 @@ module regs (
             ADDR_R:      selected = {12'd0, r_units};
             ADDR_Q:      selected = {11'd0, q_units};
             ADDR_LOSS:   selected = {11'd0, loss_run};
-            ADDR_STATUS: selected = {8'd0, inj_en, band, cal_fail, lock, state};
+            ADDR_OFFSET: selected = {9'd0, trial_offset};
+            ADDR_STATUS: selected = {7'd0, offset_valid, inj_en, band, cal_fail, lock, state};
             ADDR_CC:     selected = {3'd0, cc};
             ADDR_FINE:   selected = {2'd0, ct_count, 2'd0, cf};
             default:     selected = 16'd0;

@@ -17,6 +17,16 @@ module sequencer (
     input  logic [3:0]  r_units,
     input  logic [4:0]  q_units,
     input  logic [4:0]  loss_run,
+    input  logic signed [6:0] trial_offset,
+    input  logic        offset_valid,
+
+    input  logic        cal_hold,
+    input  logic        cal_step_request,
+    input  logic [5:0]  cal_step_cf,
+    input  logic [12:0] cal_step_cc,
+    input  logic [5:0]  cal_step_ct,
+    output logic        cal_start,
+    output logic        cal_step_taken,
 
     input  logic [5:0]  ct_count,
     input  logic        decision,
@@ -36,6 +46,7 @@ module sequencer (
     output logic [5:0]  ct_value,
 
     output logic        track_enable,
+    output logic        track_primed,
     output logic [5:0]  ct_start,
     output logic        lock_enable,
 
@@ -69,10 +80,11 @@ module sequencer (
     localparam logic [5:0]  CF_HALF      = 6'd32;
     localparam logic [5:0]  CF_EDGE      = 6'd8;
     localparam logic [5:0]  CT_MID       = 6'd16;
-    localparam logic [5:0]  CT_HALF      = 6'd8;
+    localparam logic [5:0]  CT_HALF      = 6'd16;
     localparam logic [5:0]  CT_LOW       = 6'd12;
     localparam logic [5:0]  CT_HIGH      = 6'd20;
     localparam logic [5:0]  CT_TOP       = 6'd32;
+    localparam logic [5:0]  CT_AFTER_SAR = 6'd12;
 
     // Band trial codes. The large band (BAND high) is kept when it is still
     // fast at three quarters of the coarse range, and the small band when it
@@ -100,7 +112,8 @@ module sequencer (
     logic [12:0] bit_mask;
     logic [5:0]  probe_ct;
     logic [5:0]  search_base;
-    logic [2:0]  search_code;
+    logic [3:0]  search_code;
+    logic        search_wide;
     logic        use_tracker;
     logic        lock_held;
     logic        calibrated;
@@ -108,6 +121,8 @@ module sequencer (
     logic [1:0]  bands_tried;
     logic [1:0]  retries;
     logic        first_early;
+    logic [1:0]  skip;
+    logic        relocking;
     logic        quick;
     logic        fast;
     logic [4:0]  run;
@@ -134,8 +149,48 @@ module sequencer (
     logic        coarse_last, coarse_floor, coarse_ceiling;
     logic [5:0]  fine_first, fine_next, fine_mask;
     logic        fine_last, fine_floor, fine_ceiling;
-    logic [2:0]  search_first, search_next, search_mask;
+    logic [3:0]  search_first, search_next, search_mask;
     logic        search_last;
+    logic [3:0]  search_start;
+    logic signed [8:0] cf_shifted;
+    logic signed [8:0] cf_moved;
+    logic [5:0]  cf_offset;
+    logic [12:0] cc_offset;
+    logic        spilled;
+
+    // ------------------------------------------------------------------------
+    // Trial offset on the fine SAR result
+    // ------------------------------------------------------------------------
+    // An offset that takes CF past a limit moves CC by as many LSBs as bring
+    // CF back into range, Q fine LSBs each.
+
+    assign cf_shifted = $signed({3'b000, fine_next}) + 9'(trial_offset);
+
+    always_comb begin
+        cf_moved  = cf_shifted;
+        cc_offset = cc;
+        spilled   = 1'b0;
+        for (int j = 1; j <= 21; j++) begin
+            if (!spilled && cf_shifted < 0 && cc >= 13'(j)
+                && cf_shifted + 9'(j * int'(q_units)) >= 0) begin
+                cf_moved  = cf_shifted + 9'(j * int'(q_units));
+                cc_offset = cc - 13'(j);
+                spilled   = 1'b1;
+            end
+            if (!spilled && cf_shifted > 9'sd63 && cc <= CC_MAX - 13'(j)
+                && cf_shifted - 9'(j * int'(q_units)) <= 9'sd63) begin
+                cf_moved  = cf_shifted - 9'(j * int'(q_units));
+                cc_offset = cc + 13'(j);
+                spilled   = 1'b1;
+            end
+        end
+    end
+
+    assign cf_offset = (cf_moved < 0) ? 6'd0 : (cf_moved > 9'sd63) ? CF_MAX : cf_moved[5:0];
+
+    // The cold start searches CT from 16 to 23, because the fine SAR leaves
+    // the flip within R of 16. Relock searches a whole half of the range.
+    assign search_start = search_wide ? 4'b1000 : 4'b0100;
 
     sar #(.WIDTH(13)) coarse_sar (
         .code       (cc),
@@ -161,10 +216,10 @@ module sequencer (
         .at_ceiling (fine_ceiling)
     );
 
-    sar #(.WIDTH(3)) search_sar (
+    sar #(.WIDTH(4)) search_sar (
         .code       (search_code),
-        .bit_mask   (bit_mask[2:0]),
-        .early      (fast),
+        .bit_mask   (bit_mask[3:0]),
+        .early      (state == PROBE ? early : fast),
         .first_code (search_first),
         .next_code  (search_next),
         .next_mask  (search_mask),
@@ -246,9 +301,11 @@ module sequencer (
     always_ff @(posedge clk or negedge rst_n) begin : sequence_flow
         logic launch;
         logic leave_tracking;
+        logic hand_over;
 
         launch         = 1'b0;
         leave_tracking = 1'b0;
+        hand_over      = 1'b0;
 
         if (!rst_n) begin
             state        <= OFF;
@@ -258,7 +315,8 @@ module sequencer (
             bit_mask     <= 13'd0;
             probe_ct     <= CT_MID;
             search_base  <= CT_MID;
-            search_code  <= 3'd0;
+            search_code  <= 4'd0;
+            search_wide  <= 1'b0;
             use_tracker  <= 1'b0;
             lock_held    <= 1'b0;
             calibrated   <= 1'b0;
@@ -266,6 +324,11 @@ module sequencer (
             bands_tried  <= 2'b00;
             retries      <= 2'd0;
             first_early  <= 1'b0;
+            skip         <= 2'd0;
+            relocking    <= 1'b0;
+            cal_start    <= 1'b0;
+            cal_step_taken <= 1'b0;
+            track_primed <= 1'b0;
             quick        <= 1'b0;
             run          <= 5'd0;
             last_sign    <= 1'b0;
@@ -283,7 +346,9 @@ module sequencer (
             loss_of_lock <= 1'b0;
             cal_fail     <= 1'b0;
         end else begin
-            loss_of_lock <= 1'b0;
+            loss_of_lock   <= 1'b0;
+            cal_start      <= 1'b0;
+            cal_step_taken <= 1'b0;
 
             // Trial phases between launch and decision
             if (trial) begin
@@ -339,14 +404,32 @@ module sequencer (
                     if (n_written)
                         calibrated <= 1'b0;
                     if (standby) begin
-                        state <= OFF;
+                        en_osc <= 1'b0;
+                        inj_en <= 1'b0;
+                        state  <= OFF;
+                    end else if (calibrated && !n_written) begin
+                        // Relock runs with injection on. INJ_EN rises two REF
+                        // cycles before the wait ends and EN_OSC one, so the
+                        // divider has latched injection when the oscillator
+                        // starts and the first judged group begins with the
+                        // last REF edge of the wait.
+                        if (wait_count + 8'd2 >= wait_cycles)
+                            inj_en <= 1'b1;
+                        if (inj_en && wait_count + 8'd1 >= wait_cycles)
+                            en_osc <= 1'b1;
+                        if (en_osc && wait_count >= wait_cycles) begin
+                            probe_ct <= CT_MID;
+                            substep  <= 2'd0;
+                            skip     <= 2'd1;
+                            state    <= PROBE;
+                        end else begin
+                            wait_count <= wait_count + 8'd1;
+                        end
                     end else if (wait_count >= wait_cycles) begin
-                        trial <= 1'b1;
-                        phase <= SETUP;
-                        if (calibrated && !n_written)
-                            state <= PROBE;
-                        else
-                            state <= BAND;
+                        trial  <= 1'b1;
+                        inj_en <= 1'b0;
+                        phase  <= SETUP;
+                        state  <= BAND;
                     end else begin
                         wait_count <= wait_count + 8'd1;
                     end
@@ -358,6 +441,7 @@ module sequencer (
 
                 BAND: begin
                     if (phase == SETUP) begin
+                        relocking   <= 1'b0;
                         band        <= 1'b1;
                         cc          <= BAND_LARGE_CC;
                         cf          <= CF_MID;
@@ -410,8 +494,12 @@ module sequencer (
                                 state <= COARSE;
                             end
                         end else begin
+                            // The first fine trial is launched at once
                             after_coarse <= 1'b1;
-                            phase        <= SETUP;
+                            cf           <= fine_first;
+                            probe_ct     <= CT_MID;
+                            bit_mask     <= 13'(fine_first);
+                            launch        = 1'b1;
                             state        <= FINE;
                         end
                     end
@@ -455,8 +543,28 @@ module sequencer (
                                 retries <= retries + 2'd1;
                             phase <= SETUP;
                             state <= BAND;
+                        end else if (relocking && offset_valid) begin
+                            // The trial result is moved by the offset measured
+                            // at cold start. That leaves the injected flip
+                            // within R and the rounding of the offset around
+                            // 16 to 16 + R, and CT is searched from 12 to 27
+                            // with injection on. The first injected group
+                            // starts from park and is not judged.
+                            cf          <= cf_offset;
+                            cc          <= cc_offset;
+                            trial       <= 1'b0;
+                            inj_en      <= 1'b1;
+                            search_base <= CT_AFTER_SAR;
+                            search_code <= 4'b1000;
+                            bit_mask    <= 13'd8;
+                            probe_ct    <= CT_AFTER_SAR + 6'd8;
+                            substep     <= 2'd2;
+                            skip        <= 2'd3;
+                            phase       <= SETUP;
+                            state       <= PROBE;
                         end else begin
                             search_base <= CT_MID;
+                            search_wide <= 1'b0;
                             phase       <= SETUP;
                             state       <= SEARCH;
                         end
@@ -469,9 +577,9 @@ module sequencer (
 
                 SEARCH: begin
                     if (phase == SETUP) begin
-                        search_code <= search_first;
-                        probe_ct    <= search_base + 6'(search_first);
-                        bit_mask    <= 13'(search_first);
+                        search_code <= search_start;
+                        probe_ct    <= search_base + 6'(search_start);
+                        bit_mask    <= 13'(search_start);
                         launch       = 1'b1;
                     end else if (phase == DECIDE) begin
                         search_code <= search_next;
@@ -487,6 +595,9 @@ module sequencer (
                             inj_en       <= 1'b1;
                             lock_enable  <= 1'b1;
                             lock_held    <= 1'b0;
+                            track_primed <= 1'b0;
+                            cal_start    <= 1'b1;
+                            relocking    <= 1'b0;
                             calibrated   <= 1'b1;
                             after_coarse <= 1'b0;
                             retries      <= 2'd0;
@@ -499,49 +610,77 @@ module sequencer (
                 end
 
                 // ------------------------------------------------------------
-                // Relock probes
+                // Relock probes with injection on
                 // ------------------------------------------------------------
-                // The stored codes at CT = 16 give the first sign, then half
-                // the finer range and half the fine range are probed toward
-                // it. A flipped sign says which search is enough.
+                // A decision is taken every second REF edge, on the group that
+                // ran wholly on the codes set at the decision before. The
+                // stored codes at CT = 16 give the first sign, then CT = 0 or
+                // 32 is probed toward it. A flip starts a 4-bit search in
+                // that half, and no flip a probe of half the fine range, which
+                // leads to the fine SAR or, with the band kept, the coarse SAR.
 
                 PROBE: begin
-                    if (phase == SETUP) begin
-                        probe_ct <= CT_MID;
-                        substep  <= 2'd0;
-                        launch    = 1'b1;
-                    end else if (phase == DECIDE) begin
+                    if (skip != 2'd0) begin
+                        skip <= skip - 2'd1;
+                    end else begin
+                        skip <= 2'd1;
                         case (substep)
                             2'd0: begin
-                                first_early <= fast;
-                                probe_ct    <= fast ? CT_MID - CT_HALF : CT_MID + CT_HALF;
+                                first_early <= early;
+                                probe_ct    <= early ? CT_MID - CT_HALF : CT_MID + CT_HALF;
                                 substep     <= 2'd1;
-                                launch       = 1'b1;
                             end
                             2'd1: begin
-                                if (fast != first_early) begin
+                                if (early != first_early) begin
                                     search_base <= first_early ? CT_MID - CT_HALF : CT_MID;
-                                    phase       <= SETUP;
-                                    state       <= SEARCH;
+                                    search_code <= 4'b1000;
+                                    bit_mask    <= 13'd8;
+                                    probe_ct    <= (first_early ? CT_MID - CT_HALF : CT_MID) + 6'd8;
+                                    substep     <= 2'd2;
                                 end else begin
-                                    probe_ct <= CT_MID;
+                                    probe_ct   <= CT_MID;
+                                    calibrated <= 1'b0;
                                     if (first_early)
                                         cf <= (cf < CF_HALF) ? 6'd0 : cf - CF_HALF;
                                     else
                                         cf <= (cf > CF_MAX - CF_HALF) ? CF_MAX : cf + CF_HALF;
-                                    substep <= 2'd2;
-                                    launch   = 1'b1;
+                                    substep <= 2'd3;
                                 end
                             end
+                            2'd2: begin
+                                search_code <= search_next;
+                                probe_ct    <= search_base + 6'(search_next);
+                                bit_mask    <= 13'(search_mask);
+                                if (search_last)
+                                    hand_over = 1'b1;
+                            end
                             default: begin
+                                inj_en       <= 1'b0;
+                                trial        <= 1'b1;
                                 after_coarse <= 1'b0;
+                                relocking    <= 1'b1;
                                 phase        <= SETUP;
-                                if (fast != first_early)
+                                if (early != first_early)
                                     state <= FINE;
                                 else
-                                    state <= BAND;
+                                    state <= COARSE;
                             end
                         endcase
+                    end
+
+                    // The tracker loads the searched code at the next edge and
+                    // reads EARLY at the edge after, because that code is
+                    // already in force for a whole group.
+                    if (hand_over) begin
+                        lock_enable  <= 1'b1;
+                        lock_held    <= 1'b0;
+                        track_enable <= 1'b1;
+                        track_primed <= 1'b1;
+                        relocking    <= 1'b0;
+                        calibrated   <= 1'b1;
+                        have_sign    <= 1'b0;
+                        run          <= 5'd0;
+                        state        <= TRACK;
                     end
                 end
 
@@ -562,9 +701,8 @@ module sequencer (
 
                     if (lost) begin
                         loss_of_lock <= 1'b1;
-                        inj_en       <= 1'b0;
-                        trial        <= 1'b1;
-                        phase        <= SETUP;
+                        substep      <= 2'd0;
+                        skip         <= 2'd1;
                         state        <= PROBE;
                         leave_tracking = 1'b1;
                     end else if (use_tracker && standby && centred) begin
@@ -572,7 +710,7 @@ module sequencer (
                         inj_en <= 1'b0;
                         state  <= OFF;
                         leave_tracking = 1'b1;
-                    end else if (use_tracker && (want_step || standby)) begin
+                    end else if (use_tracker && ((want_step && !cal_hold) || standby)) begin
                         if (step_possible) begin
                             // CF, CC and CT change together at this edge, and
                             // the tracker reloads CT two edges later
@@ -597,11 +735,20 @@ module sequencer (
                             state        <= FINE;
                             leave_tracking = 1'b1;
                         end
+                    end else if (use_tracker && cal_step_request) begin
+                        cc             <= cal_step_cc;
+                        cf             <= cal_step_cf;
+                        probe_ct       <= cal_step_ct;
+                        track_enable   <= 1'b0;
+                        use_tracker    <= 1'b0;
+                        cal_step_taken <= 1'b1;
+                        state          <= STEP;
                     end
                 end
 
                 STEP: begin
                     track_enable <= 1'b1;
+                    track_primed <= 1'b1;
                     state        <= TRACK;
                 end
 
@@ -609,7 +756,9 @@ module sequencer (
                 // Calibration failure
                 // ------------------------------------------------------------
 
-                FAIL: ;
+                FAIL: begin
+                    en_reg <= !standby;
+                end
 
                 default: state <= OFF;
 
@@ -651,7 +800,7 @@ module sequencer (
                 phase        <= SETUP;
                 state        <= BAND;
                 leave_tracking = 1'b1;
-            end else if (standby && state != OFF && state != WAIT
+            end else if (standby && state != OFF && state != WAIT && state != FAIL
                          && state != TRACK && state != STEP) begin
                 en_osc       <= 1'b0;
                 trial        <= 1'b0;

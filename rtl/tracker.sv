@@ -8,6 +8,7 @@ module tracker #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
+    input  logic        primed = 1'b0,
     input  logic        early,
     input  logic [5:0]  ct_start,
     input  logic [3:0]  d,
@@ -33,7 +34,9 @@ module tracker #(
     // EARLY is read on every second REF edge after a load. The BBPD result
     // read at that edge was taken one edge earlier, on an oscillator group
     // that ran wholly on the present code, so no decision rests on a code
-    // that has already been replaced.
+    // that has already been replaced. A primed load brings a code that has
+    // been in force with injection for a REF cycle already, and EARLY is
+    // read at the first edge after it.
 
     logic              load;
     logic              sample;
@@ -74,7 +77,7 @@ module tracker #(
             enabled <= enable;
             reload  <= 1'b0;
             if (!enable || load) begin
-                read_phase <= 1'b0;
+                read_phase <= enable && primed;
                 tally      <= 4'd0;
                 balance    <= 5'sd0;
             end else begin

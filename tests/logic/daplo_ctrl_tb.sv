@@ -23,6 +23,7 @@ module daplo_ctrl_tb #(
     localparam logic [3:0] ADDR_R      = 4'h3;
     localparam logic [3:0] ADDR_Q      = 4'h4;
     localparam logic [3:0] ADDR_LOSS   = 4'h5;
+    localparam logic [3:0] ADDR_OFFSET = 4'h6;
     localparam logic [3:0] ADDR_STATUS = 4'h8;
     localparam logic [3:0] ADDR_CC     = 4'h9;
     localparam logic [3:0] ADDR_CODES  = 4'hA;
@@ -371,22 +372,31 @@ module daplo_ctrl_tb #(
         end
     endtask
 
-    // Update cycles from the end of the regulator wait to lock: every trial
-    // is one, and every two REF cycles with injection are one.
+    // Update cycles from the REF edge that ends the regulator wait to the
+    // edge at which lock is seen. A trial takes three REF cycles and counts as
+    // one. Every other two REF cycles count as one, flushes included.
+    function automatic int update_cycles(input int ref_count, input int trial_count);
+        int rest;
+        rest = ref_count - 3 * trial_count;
+        return trial_count + ((rest > 0) ? (rest + 1) / 2 : 0);
+    endfunction
+
     task automatic relock_updates(input int limit, output int updates);
         int start_trials;
-        int start_injected;
+        int start_edge;
         int taken;
-        while (dut.sequencer.state == 4'd1 || dut.sequencer.state == 4'd0)
+        do begin
             @(posedge ref_clk);
-        start_trials   = trials;
-        start_injected = injected_cycles;
+            #1;
+        end while (dut.sequencer.state == 4'd1 || dut.sequencer.state == 4'd0);
+        start_trials = trials;
+        start_edge   = ref_cycles;
         wait_lock(limit, taken);
         if (taken < 0) begin
             updates = -1;
             return;
         end
-        updates = (trials - start_trials) + (injected_cycles - start_injected + 2) / 2;
+        updates = update_cycles(ref_cycles - start_edge, trials - start_trials);
     endtask
 
     task automatic cold_start(input int limit, output int taken);
@@ -395,8 +405,22 @@ module daplo_ctrl_tb #(
             error($sformatf("no lock within %0d REF cycles", limit));
     endtask
 
+    // The ratio calibration after a cold start steps CF and CC on purpose,
+    // so the frequency is judged once it has ended
+    task automatic wait_calibration();
+        int guard = 0;
+        while (dut.cal_busy === 1'b1 && guard < 2000) begin
+            @(posedge ref_clk);
+            #1;
+            guard++;
+        end
+        if (dut.cal_busy === 1'b1)
+            error("calibration still running 2000 REF cycles on");
+    endtask
+
     task automatic check_frequency(input real limit);
         real error_now;
+        wait_calibration();
         error_now = frequency_error();
         if (error_now > limit || error_now < -limit)
             error($sformatf("frequency error %g at CC %0d CF %0d CT %0d", error_now, cc, cf, ct_count()));
@@ -510,6 +534,7 @@ module daplo_ctrl_tb #(
         apply_reset(0.0);
         clear_counters();
         cold_start(600, taken);
+        wait_calibration();
         cycles(40);
         if (ct_before >= 0)
             steer_ct(ct_before, 400);
@@ -834,7 +859,7 @@ module daplo_ctrl_tb #(
         logic [15:0] expected [6];
         start_case("register_map");
         apply_reset(0.0);
-        expected = '{16'd10, 16'd64, 16'd1, 16'd7, 16'd13, 16'd31};
+        expected = '{16'd10, 16'd64, 16'd1, 16'd6, 16'd5, 16'd31};
         for (int i = 0; i < 6; i++) begin
             read_register(4'(i), value);
             if (value !== expected[i])
@@ -854,7 +879,7 @@ module daplo_ctrl_tb #(
         apply_reset(0.0);
         cold_start(600, taken);
         read_register(ADDR_STATUS, value);
-        if (value !== {8'd0, inj_en, band, cal_fail, lock, 4'd7})
+        if (value !== {7'd0, dut.offset_valid, inj_en, band, cal_fail, lock, 4'd7})
             error($sformatf("STATUS reads %h in lock", value));
         read_register(ADDR_CC, value);
         if (value !== {3'd0, cc})
@@ -889,24 +914,157 @@ module daplo_ctrl_tb #(
         end_case();
     endtask
 
-    // FC-7: at the fit's decision noise the reset value of LOSS must hold lock
+    // LA-6 and RP-3: the cold start forms Q, R and the trial offset from
+    // tracked mean codes, each within one unit of the fit. The offset is in
+    // fine LSBs, the trial bias in finer units over R, with the opposite sign.
+    task automatic case_ratios();
+        int   taken;
+        int   q_found;
+        int   r_found;
+        int   offset_found;
+        real  offset_expected;
+        start_case("ratios_at_cold_start");
+        apply_reset(0.0);
+        clear_counters();
+        cold_start(600, taken);
+        wait_calibration();
+        q_found         = dut.q_units;
+        r_found         = dut.r_units;
+        offset_found    = dut.trial_offset;
+        offset_expected = -`DAPLO_FIT_TRIAL_BIAS_FINER / `DAPLO_FIT_R_RATIO;
+        if (offset_expected < -31.0)
+            offset_expected = -31.0;
+        info($sformatf("Q %0d R %0d against the fit's %.2f and %.2f, trial offset %0d fine LSBs against %.1f, %0d REF cycles from lock to the end of calibration",
+                       q_found, r_found, `DAPLO_FIT_Q_RATIO, `DAPLO_FIT_R_RATIO,
+                       offset_found, offset_expected, ref_cycles - taken));
+        if ($abs(q_found - `DAPLO_FIT_Q_RATIO) > 1.0)
+            error($sformatf("Q %0d is more than one from %.2f", q_found, `DAPLO_FIT_Q_RATIO));
+        if ($abs(r_found - `DAPLO_FIT_R_RATIO) > 1.0)
+            error($sformatf("R %0d is more than one from %.2f", r_found, `DAPLO_FIT_R_RATIO));
+        if ($abs(offset_found - offset_expected) > 1.0)
+            error($sformatf("trial offset %0d is more than one from %.1f", offset_found, offset_expected));
+        if (dut.offset_valid !== 1'b1)
+            error("no valid offset after the calibration");
+        end_case();
+    endtask
+
+    // FC-7: at the fit's decision noise the LOSS rule must hold lock, and
+    // must still catch a real loss. A loss rule of L passes a run of signs
+    // with repeat probability q about once in 1 / ((1 - q) q^(L-1))
+    // decisions, and that interval must exceed an hour at 160000 decisions a
+    // second. A LOSS register value can be given with +loss=VALUE.
     task automatic case_no_false_loss(input int decisions);
-        int taken;
+        int  taken;
+        int  guard;
+        int  counted;
+        int  repeats;
+        int  loss_rule;
+        real repeat_rate;
+        real hours;
+        logic previous;
         start_case($sformatf("no_false_loss_%0d_decisions", decisions));
         apply_reset(0.0);
+        if ($value$plusargs("loss=%d", loss_rule))
+            write_register(ADDR_LOSS, 16'(loss_rule));
         cold_start(600, taken);
+        wait_calibration();
         clear_counters();
-        cycles(2 * decisions);
-        info($sformatf("LOSS = %0d: %0d losses in %0d decisions", dut.loss_run, losses, decisions));
+        counted = 0;
+        repeats = 0;
+        while (counted < decisions) begin
+            @(posedge ref_clk);
+            if (dut.decision === 1'b1 && dut.lock_enable === 1'b1) begin
+                if (counted > 0 && dut.decision_early === previous)
+                    repeats++;
+                previous = dut.decision_early;
+                counted++;
+            end
+        end
+        repeat_rate = (repeats + 0.5) / decisions;
+        hours = 1.0 / ((1.0 - repeat_rate) * $pow(repeat_rate, dut.loss_run - 1))
+              / 160000.0 / 3600.0;
+        info($sformatf("LOSS = %0d: %0d losses in %0d decisions, repeat rate %.3f, a false loss about every %.3g hours (estimate)",
+                       dut.loss_run, losses, decisions, repeat_rate, hours));
         if (losses != 0)
             error($sformatf("%0d false losses of lock", losses));
+        if (hours < 1.0)
+            error($sformatf("a false loss about every %.3g hours", hours));
         check_frequency(0.002);
+
+        // A real loss: 3 % slow at once
+        drift = drift - 0.03;
+        guard = 0;
+        while (loss_of_lock !== 1'b1 && guard < 2 * dut.loss_run + 8) begin
+            @(posedge ref_clk);
+            #1;
+            guard++;
+        end
+        if (loss_of_lock !== 1'b1)
+            error($sformatf("a 3 %% step not reported within %0d REF cycles", 2 * dut.loss_run + 8));
+        end_case();
+    endtask
+
+    // Standby in FAIL keeps cal_fail, and only a write of N restarts
+    task automatic case_standby_in_fail();
+        int guard;
+        start_case("standby_in_fail");
+        apply_reset(-0.9999);
+        guard = 0;
+        while (cal_fail !== 1'b1 && guard < 400) begin
+            @(posedge ref_clk);
+            #1;
+            guard++;
+        end
+        standby = 1'b1;
+        cycles(6);
+        if (en_reg !== 1'b0)
+            error("EN_REG high in standby after cal_fail");
+        if (cal_fail !== 1'b1)
+            error("standby cleared cal_fail");
+        standby = 1'b0;
+        clear_counters();
+        cycles(100);
+        if (cal_fail !== 1'b1 || trials != 0)
+            error($sformatf("cal_fail %b and %0d trials after the wake", cal_fail, trials));
+        end_case();
+    endtask
+
+    // Standby while a relock runs the coarse SAR leaves CC half found, so the
+    // wake must calibrate from the band choice
+    task automatic case_standby_in_relock_sar();
+        int taken;
+        real step_rel;
+        start_case("standby_during_relock_coarse_sar");
+        apply_reset(0.0);
+        cold_start(600, taken);
+        wait_calibration();
+        cycles(40);
+        step_rel = `DAPLO_FIT_I_CT_A / net_current(band, cc, cf, 16.0);
+        standby_cycle(100, drift - 1000.0 * step_rel);
+        while (dut.sequencer.state != 4'd3)
+            @(posedge ref_clk);
+        cycles(10);
+        standby = 1'b1;
+        cycles(6);
+        if (en_osc !== 1'b0 || en_reg !== 1'b0)
+            error("the oscillator or regulator stayed on in standby");
+        if (dut.sequencer.calibrated !== 1'b0)
+            error("calibrated kept with a half-found CC");
+        cycles(50);
+        standby = 1'b0;
+        clear_counters();
+        cold_start(600, taken);
+        if (trials < 20)
+            error($sformatf("only %0d trials after a standby that cut the relock", trials));
+        check_frequency(0.0005);
         end_case();
     endtask
 
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
+
+    string only;
 
     initial begin
         cases         = 0;
@@ -915,8 +1073,21 @@ module daplo_ctrl_tb #(
         reset_unknown = 0;
         $display("INFO run %s, seed %0d, period jitter %g s", run_name, SEED, JITTER_S);
 
-        if (NOISELESS) begin
+        // +case=NAME runs one case of the corner's list alone
+        if ($value$plusargs("case=%s", only)) begin
+            if (only == "cold_start")
+                case_cold_start("cold_start");
+            else if (only == "ratios_at_cold_start")
+                case_ratios();
+            else if (only == "no_false_loss_1000_decisions")
+                case_no_false_loss(1000);
+            else if (only == "drift_ramp_fine_range")
+                case_drift_ramp();
+            else
+                $fatal(1, "daplo_ctrl_tb: no case %s", only);
+        end else if (NOISELESS) begin
             case_cold_start("cold_start");
+            case_ratios();
             case_standby_relock("standby_relock", -1, 0.0, 10);
             case_standby_relock("relock_finer_range", -1, 6.0, 10);
             case_standby_relock("relock_coarse_step", -1, -1000.0, 32);
@@ -930,14 +1101,18 @@ module daplo_ctrl_tb #(
             case_relock_half_frequency();
             case_half_frequency_in_lock();
             case_standby_in_calibration();
+            case_standby_in_relock_sar();
+            case_standby_in_fail();
             case_register_map();
         end else if (CORNER == "ff") begin
             case_first_trial_fast();
+            case_ratios();
             case_cooled_band(-0.977);
             case_drift_ramp();
             case_warming(2.0, 5.0);
         end else begin
             case_cold_start("cold_start");
+            case_ratios();
             case_no_false_loss(1000);
             case_drift_ramp();
             case_warming(2.0, 5.0);
