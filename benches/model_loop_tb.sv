@@ -200,14 +200,24 @@ module model_loop_tb #(
     // drift puts the flip at the finer code target when target is positive,
     // and adds offset to the drift otherwise. Returns the update cycles to
     // lock, or -1.
+    // Lock band in finer units, the 95 % point of the code error in a long
+    // locked run, or negative before it is known. With a band, a relock also
+    // gives band_updates: the update cycles to the first declaration of lock
+    // after the code first entered the band, -1 when that never came and -2
+    // when the code started inside the band.
+    real band_units = -1.0;
+
     task automatic relock(input real target, input real offset, input int limit,
-                          output int updates);
+                          output int updates, output int band_updates);
         real flip_before;
         real flip_after;
+        real error_units;
         int start_edge;
         int start_trials;
         int taken;
         int guard = 0;
+        logic outside;
+        logic entered;
         standby = 1'b1;
         while (en_reg === 1'b1 && guard < 200) begin
             @(posedge ref_clk);
@@ -226,15 +236,28 @@ module model_loop_tb #(
         end while (dut.sequencer.state == 4'd0 || dut.sequencer.state == 4'd1);
         start_edge   = ref_edges;
         start_trials = trials;
-        wait_lock(limit, taken);
-        if (taken < 0) begin
-            updates = -1;
-        end else begin
-            updates = update_cycles(ref_edges - start_edge, trials - start_trials);
+        updates      = -1;
+        outside      = (band_units >= 0.0) && ($abs($countones(ct) - target_ct()) > band_units);
+        band_updates = outside ? -1 : -2;
+        entered      = 1'b0;
+        for (int i = 0; i < limit; i++) begin
+            error_units = $countones(ct) - target_ct();
+            if (!entered && $abs(error_units) <= band_units)
+                entered = 1'b1;
+            if (lock === 1'b1 && updates < 0)
+                updates = update_cycles(ref_edges - start_edge, trials - start_trials);
+            if (lock === 1'b1 && outside && entered) begin
+                band_updates = update_cycles(ref_edges - start_edge, trials - start_trials);
+                break;
+            end
+            if (updates >= 0 && !outside)
+                break;
+            @(posedge ref_clk);
+            #1;
         end
-        $display("INFO %s relock with the flip moved from CT %0.1f to %0.1f at the stored codes: %0d update cycles, now CC %0d CF %0d CT %0d",
+        $display("INFO %s relock with the flip moved from CT %0.1f to %0.1f at the stored codes: %0d update cycles, %0d to lock after entering the band, now CC %0d CF %0d CT %0d",
                  model.dclo.noise_scale > 0.0 ? "noisy" : "noiseless",
-                 flip_before, flip_after, updates, cc, cf, $countones(ct));
+                 flip_before, flip_after, updates, band_updates, cc, cf, $countones(ct));
     endtask
 
     // A relock that never ended counts as 999
@@ -265,10 +288,29 @@ module model_loop_tb #(
 
     initial for (int k = 1; k <= 32; k++) reached[k] = 0;
 
+    int  band_bins [0:4095];
+
+    initial for (int k = 0; k < 4096; k++) band_bins[k] = 0;
+
+    // 95 % point of the code error, in quarter units
+    function automatic real band_point();
+        int total = 0;
+        int below = 0;
+        for (int k = 0; k < 4096; k++)
+            total += band_bins[k];
+        for (int k = 0; k < 4096; k++) begin
+            below += band_bins[k];
+            if (below >= 0.95 * total)
+                return (k + 1) / 4.0;
+        end
+        return 1024.0;
+    endfunction
+
     always @(posedge ref_clk) begin
         real x;
         if (gathering && dut.decision === 1'b1 && lock === 1'b1) begin
             x = dut.ct_count - target_ct();
+            band_bins[($abs(x) * 4.0 >= 4095.0) ? 4095 : $rtoi($abs(x) * 4.0)]++;
             sum_xs += x * (dut.decision_early ? 1.0 : -1.0);
             sum_xx += x * x;
             taken_decisions++;
@@ -311,41 +353,42 @@ module model_loop_tb #(
 
     // Relock from the coarse step: twice the span of the fine array either
     // way, beyond the reach of the fine probe
-    task automatic coarse_relocks(output int worst);
+    task automatic coarse_relocks(output int worst, output int worst_band);
         int  updates;
+        int  band_updates;
         real offset;
-        worst  = 0;
+        worst      = 0;
+        worst_band = 0;
         offset = 2.0 * 63.0 * `DAPLO_FIT_I_CF_A / (base_current() + 16.0 * `DAPLO_FIT_I_CT_A);
         for (int i = 0; i < 2; i++) begin
-            relock(0.0, (i == 0) ? offset : -offset, 2000, updates);
+            relock(0.0, (i == 0) ? offset : -offset, 2000, updates, band_updates);
             worst = worse(worst, updates);
+            if (band_updates != -2)
+                worst_band = worse(worst_band, band_updates);
             repeat (100) @(posedge ref_clk);
         end
     endtask
 
     initial begin
         int    updates;
+        int    band_updates;
         int    worst_finer;
         int    worst_coarse;
+        int    band_finer;
+        int    band_coarse;
+        int    outside_cases;
         int    quiet_finer;
         int    quiet_coarse;
+        int    unused;
         int    seed;
         real   gain;
         real   bandwidth_khz;
+        real   band_noisy;
 
         seed = SEED;
 
-        // With the fit's noise: flips drawn over the whole finer range
+        // With the fit's noise: the tracking gain and the lock band first
         cold_start("noisy");
-        worst_finer = 0;
-        for (int i = 0; i < FINER_RUNS; i++) begin
-            relock($dist_uniform(seed, 50, 3150) / 100.0, 0.0, 2000, updates);
-            worst_finer = worse(worst_finer, updates);
-            repeat (100) @(posedge ref_clk);
-        end
-        coarse_relocks(worst_coarse);
-
-        // Tracking gain in lock
         gathering = 1'b1;
         while (taken_decisions < DECISIONS)
             @(posedge ref_clk);
@@ -354,27 +397,51 @@ module model_loop_tb #(
             $fatal(1, "model_loop_tb: no spread of the code in lock");
         gain          = sum_xs / sum_xx;
         bandwidth_khz = gain * (1.0e9 / T_REF) / (2.0 * dut.d) / (2.0 * 3.14159265358979) / 1.0e3;
+        band_units    = band_point();
         $display("INFO tracking over %0d decisions: gain %g per update, code spread %g finer units rms, D = %0d",
                  taken_decisions, gain, $sqrt(sum_xx / taken_decisions), dut.d);
         $display("INFO runs of one sign reaching 8, 10 .. 24 decisions: %0d %0d %0d %0d %0d %0d %0d %0d %0d, LOSS = %0d",
                  reached[8], reached[10], reached[12], reached[14], reached[16], reached[18],
                  reached[20], reached[22], reached[24], dut.loss_run);
+        $display("INFO lock band %.2f finer units, %.1f ppm", band_units, 1e6 * band_units * finer_unit());
+
+        // Relocks with flips drawn over the whole finer range, then from
+        // the coarse step
+        worst_finer   = 0;
+        band_finer    = 0;
+        outside_cases = 0;
+        for (int i = 0; i < FINER_RUNS; i++) begin
+            relock($dist_uniform(seed, 50, 3150) / 100.0, 0.0, 2000, updates, band_updates);
+            worst_finer = worse(worst_finer, updates);
+            if (band_updates != -2) begin
+                outside_cases++;
+                band_finer = worse(band_finer, band_updates);
+            end
+            repeat (100) @(posedge ref_clk);
+        end
+        coarse_relocks(worst_coarse, band_coarse);
 
         // Without noise from a new cold start: a flip at every half unit
         model.dclo.noise_scale = 0.0;
+        band_noisy = band_units;
+        band_units = -1.0;
         cold_start("noiseless");
         quiet_finer = 0;
         for (int k = 0; k < FLIPS; k++) begin
-            relock(0.5 + k * (32 / FLIPS), 0.0, 2000, updates);
+            relock(0.5 + k * (32 / FLIPS), 0.0, 2000, updates, unused);
             quiet_finer = worse(quiet_finer, updates);
             repeat (100) @(posedge ref_clk);
         end
-        coarse_relocks(quiet_coarse);
+        coarse_relocks(quiet_coarse, unused);
 
         $display("relock_finer_cycles = %0d", worst_finer);
         $display("relock_coarse_cycles = %0d", worst_coarse);
         $display("relock_finer_noiseless_cycles = %0d", quiet_finer);
         $display("relock_coarse_noiseless_cycles = %0d", quiet_coarse);
+        $display("lock_band_finer_units = %g", band_noisy);
+        $display("relock_finer_band_cycles = %0d", band_finer);
+        $display("relock_finer_band_cases = %0d", outside_cases);
+        $display("relock_coarse_band_cycles = %0d", band_coarse);
         $display("tracking_bw_khz = %g", bandwidth_khz);
         $finish;
     end

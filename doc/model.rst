@@ -55,11 +55,15 @@ The parameters below can be set on the instance.
 Parameter   Default      Meaning
 ==========  ===========  =====================================================
 SEED        1            seed of the period noise
-JITTER_S    from fit     period jitter (rms, s), an estimate; 0 gives a noiseless oscillator
+JITTER_S    from fit     period jitter (rms, s), an estimate, 0 gives a noiseless oscillator
 TRIAL_BIAS  from fit     relative slowing of a trial group against an injected group
 VDD_V       from fit     chip rail seen by the regulator (V)
 EARLY_NS    0.5          delay of EARLY after the REF edge (ns)
 ==========  ===========  =====================================================
+
+A testbench can also set the variable dclo.noise_scale (1.0 after start-up)
+during a run, so that noisy and noiseless cases share one run. A value of 0
+draws no noise at all.
 
 3. Operation
 ============
@@ -129,8 +133,20 @@ than the first cycle of a trial, which starts from a parked X. The model
 lengthens the first ramp after park by N T TRIAL_BIAS, so a trial group reads
 slow by TRIAL_BIAS. Bench trial measures the bias in finer units on
 transistors, and bench model converts it into a fraction of the REF period.
+A measurement record may instead give the bias in finer units
+(trial_bias_finer), which model/fit.py turns into TRIAL_BIAS with the fit's
+own finer step at the lock codes, and may mark it as an estimate
+(trial_bias_estimate). The fit then carries both forms (DAPLO_FIT_TRIAL_BIAS
+and DAPLO_FIT_TRIAL_BIAS_FINER) and the unit ratios DAPLO_FIT_Q_RATIO and
+DAPLO_FIT_R_RATIO, which the testbenches print beside the logic's own Q and
+R.
 
-Each ramp is stretched by a normal draw of sigma JITTER_S. The value is an
+The first ramp after EN_OSC also starts from a held X and carries the bias.
+With injection on, that ramp ends on the next REF edge and the groups after
+it are injected groups, so it moves no judged decision.
+
+Each ramp is stretched by a normal draw of sigma JITTER_S, and the model adds
+up every drawn stretch in ns (dclo.drawn_ns) for its decision check. The value is an
 estimate: the leakage shot noise of one ramp, ramp times sqrt(q / Q_band),
 added in quadrature to the comparator budget of 1.2 ns and the pulse
 generator and reset budget of 0.5 ns. The noise bench will replace it.
@@ -143,10 +159,10 @@ The model stops or reports an error in the cases below.
 =====================================================  ==========================
 Assertion                                              Module
 =====================================================  ==========================
-EARLY equals the sign of T_REF - N T (1 + bias), the   daplo_model
-bias for a trial only, wherever the period did not
-change during the group and the margin exceeds six
-sigma of the group's jitter
+EARLY equals the sign of T_REF - N T (1 + bias) less   daplo_model
+the noise drawn in the group, the bias for a trial
+only, wherever the period did not change during the
+group and that margin exceeds 1 ps
 EN_OSC rises with EN_REG high, EN_REG does not fall    daplo_model
 while EN_OSC is high
 Every reset lasts at least 0.99 of the reset width     dclo_model
@@ -177,6 +193,15 @@ The tt fit is still the first one, made by model/fit.py from the tt figures
 of bench osc and bench ldo in README.md on the earlier array, because bench
 model at tt ran past its time limit in the trial run.
 
+In all three fits the fine LSB and the finer unit were then set from the
+unit ratios that bench osc measured on the present array (Q and R below),
+with the coarse LSB kept, and the 3.2 MHz code was searched again with
+fit.search_codes. Each fit also carries the trial bias of bench trial in
+finer units: 17.8 at tt and 3.05 at ff. At ss bench trial gave 9157 finer
+units from a start at which the finer unit still carried tens of fA, about
+35 times too high, and the fit carries 270 instead, marked as an estimate.
+The three records say so in their run field.
+
 =========================  ==========  ==========  ==========
 Parameter                  tt          ss          ff
 =========================  ==========  ==========  ==========
@@ -185,21 +210,22 @@ t_d (ns)                   5.60        5.60        4.36
 Reset width (ns)           4.20        4.20        2.05
 V_trip (V)                 0.162       0.162       0.162
 Coarse LSB (nA)            0.469       0.0357      5.49
-Fine LSB (pA)              36.1        2.75        1781
-Finer unit (pA)            5.15        0.392       297
+Fine LSB (pA)              100.0       5.04        1749
+Finer unit (pA)            16.9        0.851       300
+Q, fine LSBs per coarse    4.69        7.08        3.14
+R, finer units per fine    5.93        5.92        5.84
 I_OFF (pA)                 0           0           -2951
 S_vreg (1/V)               -2.22       -2.22       -1.71
 Line sensitivity           0.0036      0.0045      0.0102
 Regulator settling (ns)    28          190         9.2
-Trial bias                 0           0           not measured, 0
-Finer step (ppm)           31.0        2.0         1095
+Trial bias (finer units)   17.8        270, est.   3.05
+Trial bias (ppm)           1806        1151        3372
+Finer step (ppm)           101         4.3         1106
 Period jitter (ns rms)     1.41        1.39        1.37
-3.2 MHz code (band CC CF)  0 345 38    0 5491 40   1 37 34
+3.2 MHz code (band CC CF)  0 340 35    0 5489 34   1 38 32
 =========================  ==========  ==========  ==========
 
-The period jitter is an estimate, as described in section 3.4. At ff bench
-trial's measurement gave no bias (too few points of X in the fitted window),
-so the fit carries none.
+The period jitter is an estimate, as described in section 3.4.
 
 6. Runs of the model
 ====================
@@ -231,6 +257,25 @@ that reached L decisions, which is the number of losses a rule of L would
 declare. ``python3 model/sim.py FIT_DIR --d 1 3 7 15 --seeds 1 2 3`` prints
 these figures for several D and seeds.
 
+6.3 Relock and tracking
+-----------------------
+
+benches/model_loop_tb.sv closes the whole logic around the model and prints
+the relock and tracking figures of bench model. After a cold start with the
+fit's noise and the calibration that follows it, the part is put in standby
+and woken five times with the flip moved to a seeded point between CT = 0.5
+and 31.5 at the stored codes, and twice with a drift of twice the fine span
+either way. The tracking gain is then taken over 12000 decisions in lock.
+A second cold start follows with the noise turned off (dclo.noise_scale =
+0), and the relocks are repeated without noise for a flip at every half unit
+from 0.5 to 31.5 and for the two drifts. Update cycles are counted from the
+REF edge that ends the regulator wait to the edge at which lock is seen, a
+trial as one and every other two REF cycles as one, as in the logic
+testbench. The bench prints relock_finer_cycles, relock_coarse_cycles,
+relock_finer_noiseless_cycles, relock_coarse_noiseless_cycles and
+tracking_bw_khz. A relock that does not end within 2000 REF cycles counts
+as 999.
+
 7. Decision noise and loss of lock
 ==================================
 
@@ -243,9 +288,9 @@ rule of eight decisions) at each corner's committed fit.
 ======  ===========  ======  ===========  ========  ===========  =========
 Corner  Edge step    Losses  Longest run  CT range  Range ends   Runs >= 16
 ======  ===========  ======  ===========  ========  ===========  =========
-tt      97 ps        3       9            4 to 31   0            0
-ss      6 ps         3       9            0 to 28   12           0
-ff      3.4 ns       0       4            13 to 19  0            0
+tt      317 ps       2       8            10 to 28  0            0
+ss      13 ps        2       8            0 to 30   11           0
+ff      3.5 ns       0       4            16 to 21  0            0
 ======  ===========  ======  ===========  ========  ===========  =========
 
 At tt and ss the decisions near lock are close to coin tosses, and a run of
@@ -260,7 +305,8 @@ The hold case has no CF steps, so its code stops at the ends of the finer
 range. The whole logic was therefore run in lock as well, in
 benches/model_loop_tb.sv with DECISIONS = 100000 (seed 1, D = 1, LOSS at 31
 so that no run shorter than 31 ends lock). The table below counts the runs
-of one sign that reached each length.
+of one sign that reached each length. It was run at the fits before their
+unit ratios were set from bench osc, and has not been run again.
 
 ======  ======  ======  ======  ======  ======  ======
 Fit     8       10      12      14      16      18

@@ -932,8 +932,8 @@ module daplo_ctrl_tb #(
         r_found         = dut.r_units;
         offset_found    = dut.trial_offset;
         offset_expected = -`DAPLO_FIT_TRIAL_BIAS_FINER / `DAPLO_FIT_R_RATIO;
-        if (offset_expected < -31.0)
-            offset_expected = -31.0;
+        if (offset_expected < -64.0)
+            offset_expected = -64.0;
         info($sformatf("Q %0d R %0d against the fit's %.2f and %.2f, trial offset %0d fine LSBs against %.1f, %0d REF cycles from lock to the end of calibration",
                        q_found, r_found, `DAPLO_FIT_Q_RATIO, `DAPLO_FIT_R_RATIO,
                        offset_found, offset_expected, ref_cycles - taken));
