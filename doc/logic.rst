@@ -320,45 +320,77 @@ that are unknown while reset is held and at the first REF edge after it.
 Every model assertion counts as a failed case. The cases and their results
 are listed below (all from one run of tests/logic/run.sh).
 
-==============================  ===  =================================================================  =========
-Case                            Fit  Check                                                              Result
-==============================  ===  =================================================================  =========
-cold_start                      tt   Lock, at most 26 trials, frequency within 0.05 %                   pass
-standby_relock                  tt   Relock within 10 update cycles                                     pass (9)
-relock_finer_range              tt   Drift of 6 finer units, relock within 10 update cycles             pass (9)
-relock_coarse_step              tt   Drift of 1000 finer units, relock within 32 update cycles          pass (31)
-standby_from_ct_2               tt   CT 2 recentred into 16 +- 4, relock within 10 (DR-10)              pass (9)
-standby_from_ct_30              tt   CT 30 recentred into 16 +- 4, relock within 10 (DR-10)             pass (9)
-drift_ramp_fine_range           tt   1.3 fine spans of drift, no trial, N CKOUT edges a REF cycle       pass
-n_written_10_to_12              tt   Writing N = 12 recalibrates and locks at N = 12                    pass
-loss_of_lock_and_relock         tt   3 % step gives loss_of_lock within 100 REF cycles, then relock     pass (68)
-lock_from_ct_plus_4             tt   Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)     pass (12)
-cal_fail_out_of_reach           tt   cal_fail, no trial, EN_OSC low, a write of N recalibrates          pass
-relock_half_frequency           tt   Wake at half the frequency, no lock at the wrong one (R2-6)        pass
-half_frequency_in_lock          tt   Half the frequency in lock, lock falls within 4 REF cycles (R2-6)  pass (2)
-standby_during_coarse_sar       tt   Oscillator off in standby, full calibration after the wake         pass
-register_map                    tt   Reset values, read back, N = 13 refused, STATUS, CC and CF         pass
-cold_start (jitter)             tt   Lock, no loss of lock, frequency within 0.2 %                      pass
-no_false_loss_1000_decisions    tt   No loss of lock in 1000 decisions at the LOSS reset value (FC-7)   pass
-drift_ramp_fine_range (jitter)  tt   As without jitter                                                  pass
-warming_2k                      tt   2 K at 5 K/s, CKOUT gap at most two periods, no trial (DR-3)       pass
-cold_start (jitter)             ss   As at tt                                                           pass
-no_false_loss_1000_decisions    ss   As at tt                                                           pass
-drift_ramp_fine_range (jitter)  ss   As at tt                                                           pass
-warming_2k                      ss   As at tt                                                           miss
-cold_start_from_cc_4096         ff   First coarse trial at CC = 4096 reads fast, lock (DR-1)            pass
-cooled_part_other_band          ff   Locked hot in the large band, cooled, relocks in the small band    pass
-drift_ramp_fine_range (jitter)  ff   As at tt                                                           miss
-warming_2k                      ff   As at tt                                                           miss
-==============================  ===  =================================================================  =========
+================================  ===  =================================================================  =========
+Case                              Fit  Check                                                              Result
+================================  ===  =================================================================  =========
+cold_start                        tt   Lock, at most 26 trials, frequency within 0.05 %                   pass
+ratios_at_cold_start              tt   Q, R and OFFSET each within one of the fit (RP-3)                  pass
+standby_relock                    tt   Relock within 10 update cycles                                     pass (9)
+relock_finer_range                tt   Drift of 6 finer units, relock within 10 update cycles             pass (9)
+relock_coarse_step                tt   Drift of 1000 finer units, relock within 32 update cycles          pass (31)
+standby_from_ct_2                 tt   CT 2 recentred into 16 +- 4, relock within 10 (DR-10)              pass (9)
+standby_from_ct_30                tt   CT 30 recentred into 16 +- 4, relock within 10 (DR-10)             pass (9)
+drift_ramp_fine_range             tt   1.3 fine spans of drift, no trial, N CKOUT edges a REF cycle       pass
+n_written_10_to_12                tt   Writing N = 12 recalibrates and locks at N = 12                    pass
+loss_of_lock_and_relock           tt   3 % step gives loss_of_lock within 100 REF cycles, then relock     pass (68)
+lock_from_ct_plus_4               tt   Lock within 12 REF cycles of the tracker start at D = 1 (DR-8)     pass (12)
+cal_fail_out_of_reach             tt   cal_fail, no trial, EN_OSC low, a write of N recalibrates          pass
+relock_half_frequency             tt   Wake at half the frequency, no lock at the wrong one (R2-6)        pass
+half_frequency_in_lock            tt   Half the frequency in lock, lock falls within 4 REF cycles (R2-6)  pass (2)
+standby_during_coarse_sar         tt   Oscillator off in standby, full calibration after the wake         pass
+standby_during_relock_coarse_sar  tt   Standby in a relock's coarse SAR clears calibrated                 pass
+standby_in_fail                   tt   Standby in FAIL drops EN_REG and keeps cal_fail                    pass
+register_map                      tt   Reset values, read back, N = 13 refused, STATUS, CC and CF         pass
+cold_start (jitter)               tt   Lock, no loss of lock, frequency within 0.2 %                      pass
+ratios_at_cold_start (jitter)     tt   As without jitter                                                  miss
+no_false_loss_1000_decisions      tt   No loss in 1000 decisions, a false loss rarer than hourly (FC-7)   pass
+drift_ramp_fine_range (jitter)    tt   As without jitter                                                  pass
+warming_2k                        tt   2 K at 5 K/s, CKOUT gap at most two periods, no trial (DR-3)       pass
+cold_start (jitter)               ss   As at tt                                                           pass
+ratios_at_cold_start (jitter)     ss   As at tt                                                           miss
+no_false_loss_1000_decisions      ss   As at tt                                                           miss
+drift_ramp_fine_range (jitter)    ss   As at tt                                                           pass
+warming_2k                        ss   As at tt                                                           pass
+cold_start_from_cc_4096           ff   First coarse trial at CC = 4096 reads fast, lock (DR-1)            pass
+ratios_at_cold_start (jitter)     ff   As at tt                                                           pass
+cooled_part_other_band            ff   Locked hot in the large band, cooled, relocks in the small band    miss
+drift_ramp_fine_range (jitter)    ff   As at tt                                                           miss
+warming_2k                        ff   As at tt                                                           pass
+================================  ===  =================================================================  =========
 
 The DR-8 case counts REF cycles from the edge at which the tracker loads CT,
 with the flip placed between CT* = start - 4 and start - 3. The model's drift
 input scales the whole period, delay included, so the cooled part of the R2-1
 case uses a drift of -0.977, inside the narrow window at ff in which only
-the small band still reaches 3.2 MHz. The same run also contains the 19
-tracker and lock_detect cases, the two d_cosim wrapper checks and a Yosys
-synthesis of daplo_ctrl.
+the small band would be chosen at a cold start. The same run also contains
+the 19 tracker and lock_detect cases, the two d_cosim wrapper checks and a
+Yosys synthesis of daplo_ctrl, 55 cases in all. Every case that checks the
+frequency waits for the end of the ratio calibration first.
+
+The calibration figures of the ratios case at each fit (seed 7) are listed
+below beside the fit's own ratios and the offset that its trial bias gives.
+
+=============  =======  =========  =======  =========  ======  ========
+Fit            Q        Q of fit   R        R of fit   OFFSET  Expected
+=============  =======  =========  =======  =========  ======  ========
+tt, noiseless  5        4.69       6        5.93       -3      -3.0
+tt             5        4.69       4        5.93       -4      -3.0
+ss             8        7.08       3        5.92       -12     -45.6
+ff             3        3.14       6        5.84       -1      -0.5
+=============  =======  =========  =======  =========  ======  ========
+
+With the fit's noise the calibration is good to about a unit at tt and
+holds at ff, where a finer step is large against the noise. At ss one
+decision carries about 330 finer units of noise, and Q, R and the offset
+are noise. Without noise the ss fit gives Q = 7, R = 6 and an offset of -45
+in the model bench (section 9.2).
+
+The false-loss case also steps the frequency by 3 % at its end and needs
+loss_of_lock within 2 LOSS + 8 REF cycles. It now estimates how often the
+LOSS rule would end lock by chance, from the rate at which a decision repeats the sign of the one
+before. At tt that rate was 0.493, a false loss about every 5.5 hours. At
+ss it was 0.526, about every 0.84 hours, which misses the case's hour. A
+LOSS of 6 makes the same case fail at ss (tests/test_logic_loss_rule.py).
 
 The warming case (DR-3) starts from lock and raises every unit current by
 3 % a kelvin, the leakage figure of the design review, through the model's
@@ -369,35 +401,34 @@ below.
 ======  ============  ========  ======  =================  =====================
 Fit     CC            CF        Trials  Longest CKOUT gap  Worst frequency error
 ======  ============  ========  ======  =================  =====================
-tt      345 to 327    8 to 37   0       333 ns             0.143 %
-ss      5487 to 5183  0 to 55   52      3125 ns            56.1 %
-ff      37 to 37      28 to 34  0       335 ns             0.427 %
+tt      342 to 326    8 to 28   0       331 ns             0.128 %
+ss      5487 to 5179  8 to 57   0       333 ns             0.068 %
+ff      38 to 39      22 to 33  0       336 ns             1.26 %
 ======  ============  ========  ======  =================  =====================
 
-At the ss fit one finer step is 2 ppm, and the tracker must lag the ramp
-until most of its decisions have one sign. Two runs of 31 then ended lock by
-chance, and each loss started the relock trials, which stop CKOUT for a REF
-period and give the worst frequency error of that row (failure note "Warming
-of 5 K/s ends lock by chance at the ss fit").
-The same case with a ramp of 2 K/s (320000 REF cycles, run outside the
-bench) passes at ss, with no trial, a longest CKOUT gap of 332 ns and a
-worst frequency error of 0.082 %.
+Both warming cases that were listed misses now pass. At ss a relock after a
+loss of lock no longer stops CKOUT, because its probes run with injection
+on, and no loss of lock came in this run. At ff the case ended within its
+0.2 % at seed 7.
 
-At the ff fit the ramp runs without a trial or a loss of lock, but the case
-ends with a frequency error of -0.247 % at CT 4, against the case's 0.2 %.
-One finer step is about 0.12 % there, and the bang-bang code can sit two
-steps from the flip at the instant of the check. The case passes with seeds
-8 and 9 (failure note "Warming case ends 0.247 % off at the ff fit").
+The drift ramp at ff no longer needs a trial. With Q = 13, the reset value
+of the register before the calibration, each CC step moved CF by 13 instead
+of about 3, and the ramp fell into 84 trials. The calibration now sets Q to
+3 at ff, and the ramp ran with no trial and no drop of injection. The case
+is kept as it was and still fails, now on its final frequency check
+(-0.248 % against 0.2 %), because one finer step is 0.11 % at the ff fit.
 
-Three cases are listed misses in tests/logic/misses: ss.warming_2k,
-ff.drift_ramp_fine_range (84 trials and injection dropped at the ff fit made
-by bench model) and ff.warming_2k.
+Five cases are listed misses in tests/logic/misses: tt.ratios_at_cold_start,
+ss.ratios_at_cold_start, ss.no_false_loss_1000_decisions,
+ff.cooled_part_other_band and ff.drift_ramp_fine_range. Failure notes: "Coarse
+relock over its budget once the fits carry the trial bias", "Ratio
+calibration on a mean taken away from the flip", "Relock after a loss of
+lock ran the probes as trials" and "Cooled part relocks in the band it had".
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
-(benches/logic.py). ``signoff sim signoff/daplo.toml logic`` gave
-logic.cases = 49, logic.failures = 3 (the three listed misses) and
-logic.reset_unknown_outputs = 0, in 6 min 41 s of CPU. The warming cases take
-most of that time.
+(benches/logic.py). ``bash tests/logic/run.sh`` gave 55 cases, 50 passed and
+5 failed (the five listed misses), with no unknown output after reset.
+``signoff sim`` was not run for this revision.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

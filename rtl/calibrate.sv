@@ -35,20 +35,29 @@ module calibrate (
     // Constants
     // ------------------------------------------------------------------------
 
-    typedef enum logic [2:0] {
-        IDLE     = 3'd0,
-        SETTLE_A = 3'd1,
-        SUM_A    = 3'd2,
-        SETTLE_B = 3'd3,
-        SUM_B    = 3'd4,
-        SETTLE_C = 3'd5,
-        SUM_C    = 3'd6,
-        STEPPING = 3'd7
+    typedef enum logic [3:0] {
+        IDLE     = 4'd0,
+        SETTLE_A = 4'd1,
+        SUM_A    = 4'd2,
+        SETTLE_B = 4'd3,
+        SUM_B    = 4'd4,
+        SETTLE_C = 4'd5,
+        SUM_C    = 4'd6,
+        STEPPING = 4'd7,
+        DIVIDE   = 4'd8,
+        FINISH   = 4'd9
     } phase_t;
 
+    typedef enum logic [1:0] {
+        JOB_R      = 2'd0,
+        JOB_CENTRE = 2'd1,
+        JOB_Q      = 2'd2,
+        JOB_OFFSET = 2'd3
+    } job_t;
+
     // Decisions let pass before a mean is taken, and decisions in a mean.
-    // The first wait also covers the walk of the tracker from the trial
-    // result to the injected flip, which is the trial bias itself.
+    // The first wait starts only once lock is declared, because the tracker
+    // first walks the whole trial bias.
     localparam logic [5:0] SETTLE_FIRST = 6'd32;
     localparam logic [5:0] SETTLE_NEXT  = 6'd12;
     localparam logic [5:0] SUM_COUNT    = 6'd48;
@@ -61,6 +70,7 @@ module calibrate (
 
     phase_t             phase;
     phase_t             after_step;
+    job_t               job;
     logic [5:0]         count;
     logic [10:0]        sum;
     logic [10:0]        sum_a;
@@ -74,41 +84,11 @@ module calibrate (
     logic               c_up;
     logic [3:0]         c_fine;
     logic [3:0]         ratio_r;
-    logic               finishing;
+    logic signed [4:0]  centre_steps;
     logic [1:0]         restarts;
 
-    assign busy       = (phase != IDLE) || finishing || done;
-    assign hold_steps = (phase == SUM_B) || (phase == SUM_C)
-                     || (phase == SETTLE_B) || (phase == SETTLE_C);
-
-    // ------------------------------------------------------------------------
-    // Arithmetic on the sums
-    // ------------------------------------------------------------------------
-    // Each quotient is the integer j that brings j times the unit times
-    // SUM_COUNT nearest the difference of two sums, found by trying every j
-    // in range.
-
-    function automatic logic signed [5:0] nearest_multiple(input logic signed [13:0] value,
-                                                          input logic [3:0] unit,
-                                                          input int limit);
-        logic signed [5:0]  best;
-        logic signed [14:0] best_error;
-        logic signed [14:0] error;
-        best       = '0;
-        best_error = 15'sh3FFF;
-        for (int j = -15; j <= 15; j++) begin
-            if (j >= -limit && j <= limit) begin
-                error = 15'(value) - 15'(j * $signed({1'b0, unit}) * int'(SUM_COUNT));
-                if (error < 0)
-                    error = -error;
-                if (error < best_error) begin
-                    best_error = error;
-                    best       = 6'(j);
-                end
-            end
-        end
-        return best;
-    endfunction
+    assign busy       = (phase != IDLE) || done;
+    assign hold_steps = (phase != IDLE) && (phase != SETTLE_A) && (phase != SUM_A);
 
     function automatic logic [4:0] clamp_ratio(input int value);
         if (value < RATIO_LOW)
@@ -118,72 +98,92 @@ module calibrate (
         return 5'(value);
     endfunction
 
-    logic signed [13:0] r_sums;
-    logic [4:0]         r_clamped;
-    logic [3:0]         r_value;
-    logic signed [5:0]  r_steps;
-    logic signed [13:0] centre_sums;
-    logic signed [5:0]  centre_steps;
-    logic signed [13:0] c_sums;
-    logic signed [5:0]  q_steps;
-    logic signed [13:0] offset_sums;
-    logic signed [5:0]  offset_steps;
-    logic signed [13:0] code_offset;
-    logic signed [13:0] cc_moved;
+    // ------------------------------------------------------------------------
+    // Divider
+    // ------------------------------------------------------------------------
+    // One subtraction a REF cycle gives the integer nearest a difference of
+    // sums over a divisor, at most 31 cycles a quotient.
 
-    assign r_sums    = b_up ? 14'(sum_a) - 14'(sum) : 14'(sum) - 14'(sum_a);
-    assign r_steps   = nearest_multiple(r_sums, 4'(B_STEP), 15);
-    assign r_clamped = clamp_ratio(int'(r_steps));
-    assign r_value   = r_clamped[3:0];
+    logic [13:0]        remainder;
+    logic [9:0]         divisor;
+    logic [4:0]         quotient;
+    logic               negative;
+    logic signed [5:0]  result;
 
+    assign result = negative ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
+
+    logic signed [13:0] job_value;
+    logic [9:0]         job_divisor;
+    logic [9:0]         r_times_count;
+
+    assign r_times_count = 10'(ratio_r) * 10'(SUM_COUNT);
+
+    always_comb begin
+        case (job)
+            JOB_R:      job_value = b_up ? 14'(sum_a) - 14'(sum_b) : 14'(sum_b) - 14'(sum_a);
+            JOB_CENTRE: job_value = 14'(sum_b) - 14'(CT_CENTRE * int'(SUM_COUNT));
+            JOB_Q:      job_value = c_up ? 14'(sum_b) - 14'(sum) : 14'(sum) - 14'(sum_b);
+            default:    job_value = 14'(sum_a) - 14'(start_ct) * 14'(SUM_COUNT);
+        endcase
+        job_divisor = (job == JOB_R) ? 10'(B_STEP * int'(SUM_COUNT)) : r_times_count;
+    end
+
+    // ------------------------------------------------------------------------
+    // Code steps
+    // ------------------------------------------------------------------------
     // CF steps toward the side that keeps the flip inside the finer range.
     // CT moves with each step by the expected shift of the flip, with R from
     // its register for B and the new R for C, so the tracker only has the
     // error of that guess left to cover before the next mean.
-    logic b_up_next;
+
+    logic              b_up_next;
     logic signed [7:0] b_ct_moved;
     logic signed [7:0] c_ct_moved;
-    logic [5:0] b_ct;
-    logic [5:0] c_ct;
+    logic              c_up_next;
+    logic signed [4:0] c_fine_next;
 
+    assign b_up_next  = (sum >= 11'(CT_CENTRE * int'(SUM_COUNT))) ? (cf <= 6'(63 - B_STEP))
+                                                                : (cf < 6'(B_STEP));
     assign b_ct_moved = b_up_next ? 8'(ct_count) - 8'(B_STEP * int'(r_units))
                                   : 8'(ct_count) + 8'(B_STEP * int'(r_units));
-    assign c_ct_moved = 8'(ct_count) - 8'(int'(centre_steps) * int'(r_value));
-    assign b_ct = (b_ct_moved < 0) ? 6'd0 : (b_ct_moved > 8'sd32) ? 6'd32 : b_ct_moved[5:0];
-    assign c_ct = (c_ct_moved < 0) ? 6'd0 : (c_ct_moved > 8'sd32) ? 6'd32 : c_ct_moved[5:0];
+    assign c_ct_moved = 8'(ct_count) - 8'(centre_steps) * 8'(ratio_r);
+    assign c_up_next  = (cf >= 6'd16) && (cc != 13'h1FFF);
+    assign c_fine_next = c_up_next ? 5'(Q_GUESS) - centre_steps : 5'(Q_GUESS) + centre_steps;
 
-    assign b_up_next = (sum >= 11'(CT_CENTRE * int'(SUM_COUNT))) ? (cf <= 6'(63 - B_STEP))
-                                                               : (cf < 6'(B_STEP));
+    function automatic logic [5:0] clamp_ct(input logic signed [7:0] value);
+        if (value < 0)
+            return 6'd0;
+        if (value > 8'sd32)
+            return 6'd32;
+        return value[5:0];
+    endfunction
 
-    always_comb begin
-        centre_sums  = 14'(sum) - 14'(CT_CENTRE * int'(SUM_COUNT));
-        centre_steps = nearest_multiple(centre_sums, r_value, 3);
+    // ------------------------------------------------------------------------
+    // Trial offset in fine LSBs
+    // ------------------------------------------------------------------------
 
-        c_sums       = c_up ? 14'(sum_b) - 14'(sum) : 14'(sum) - 14'(sum_b);
-        q_steps      = nearest_multiple(c_sums, ratio_r, 8);
+    logic signed [13:0] cc_step;
+    logic signed [4:0]  cc_moved;
+    logic signed [9:0]  code_offset;
 
-        offset_sums  = 14'(sum_a) - 14'(int'(start_ct) * int'(SUM_COUNT));
-        offset_steps = nearest_multiple(offset_sums, ratio_r, 15);
-        cc_moved     = $signed({1'b0, cc_a}) - $signed({1'b0, start_cc});
-        if (cc_moved > 14'sd15)
-            cc_moved = 14'sd15;
-        else if (cc_moved < -14'sd15)
-            cc_moved = -14'sd15;
-        code_offset  = 14'(offset_steps) + 14'($signed({1'b0, cf_a}) - $signed({1'b0, start_cf}))
-                     + 14'(cc_moved * $signed({1'b0, q_found}));
-    end
+    assign cc_step  = $signed({1'b0, cc_a}) - $signed({1'b0, start_cc});
+    assign cc_moved = (cc_step > 14'sd15) ? 5'sd15 : (cc_step < -14'sd15) ? -5'sd15 : 5'(cc_step);
+
+    assign code_offset = 10'(result) + 10'($signed({1'b0, cf_a}) - $signed({1'b0, start_cf}))
+                       + 10'(cc_moved) * $signed({5'd0, q_found});
 
     // ------------------------------------------------------------------------
     // Phases
     // ------------------------------------------------------------------------
     // A: mean CT at the codes that the tracker reaches from the trial result.
-    // B: CF one LSB toward the middle of CT, whose mean gives R.
+    // B: CF two LSBs toward the middle of CT, whose mean gives R.
     // C: CC one LSB and CF back by a guess, whose mean gives Q.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase        <= IDLE;
             after_step   <= IDLE;
+            job          <= JOB_R;
             count        <= '0;
             sum          <= '0;
             sum_a        <= '0;
@@ -197,8 +197,12 @@ module calibrate (
             c_up         <= 1'b0;
             c_fine       <= '0;
             ratio_r      <= '0;
-            finishing    <= 1'b0;
+            centre_steps <= '0;
             restarts     <= '0;
+            remainder    <= '0;
+            divisor      <= '0;
+            quotient     <= 5'd31;
+            negative     <= 1'b0;
             step_request <= 1'b0;
             step_cf      <= '0;
             step_cc      <= '0;
@@ -208,12 +212,13 @@ module calibrate (
             q_found      <= '0;
             offset_found <= '0;
         end else begin
-            done      <= 1'b0;
-            finishing <= 1'b0;
+            done <= 1'b0;
 
             if (abort) begin
                 phase        <= IDLE;
                 step_request <= 1'b0;
+                quotient     <= 5'd31;
+                divisor      <= '0;
             end else begin
                 case (phase)
                     IDLE: begin
@@ -228,17 +233,17 @@ module calibrate (
                     end
 
                     SETTLE_A, SETTLE_B, SETTLE_C: begin
-                        // A counts only once lock is declared, because the
-                        // tracker first walks the whole trial bias
                         if (phase == SETTLE_A && !locked) begin
                             count <= '0;
                         end else if (decision) begin
                             if (count == ((phase == SETTLE_A) ? SETTLE_FIRST : SETTLE_NEXT) - 6'd1) begin
                                 count <= '0;
                                 sum   <= '0;
-                                cf_a  <= (phase == SETTLE_A) ? cf : cf_a;
-                                cc_a  <= (phase == SETTLE_A) ? cc : cc_a;
-                                phase <= phase_t'(phase + 3'd1);
+                                if (phase == SETTLE_A) begin
+                                    cf_a <= cf;
+                                    cc_a <= cc;
+                                end
+                                phase <= phase_t'(phase + 4'd1);
                             end else begin
                                 count <= count + 6'd1;
                             end
@@ -262,38 +267,23 @@ module calibrate (
                             count <= '0;
                             case (phase)
                                 SUM_A: begin
-                                    // The flip moves down by 2 R when CF rises by 2
                                     sum_a        <= sum;
                                     b_up         <= b_up_next;
                                     step_cf      <= b_up_next ? cf + 6'(B_STEP) : cf - 6'(B_STEP);
-                                    step_ct      <= b_ct;
                                     step_cc      <= cc;
+                                    step_ct      <= clamp_ct(b_ct_moved);
                                     step_request <= 1'b1;
                                     after_step   <= SETTLE_B;
                                     phase        <= STEPPING;
                                 end
                                 SUM_B: begin
-                                    // CC moves one LSB and CF back by a guess of Q
-                                    // chosen to bring the flip near the middle
-                                    sum_b        <= sum;
-                                    ratio_r      <= r_value;
-                                    c_up         <= (cf >= 6'd16) && (cc != 13'h1FFF);
-                                    c_fine       <= 4'(Q_GUESS - ((cf >= 6'd16) && (cc != 13'h1FFF)
-                                                                  ? centre_steps : -centre_steps));
-                                    step_cc      <= ((cf >= 6'd16) && (cc != 13'h1FFF)) ? cc + 13'd1 : cc - 13'd1;
-                                    step_cf      <= ((cf >= 6'd16) && (cc != 13'h1FFF))
-                                                  ? cf - 6'(Q_GUESS - centre_steps)
-                                                  : cf + 6'(Q_GUESS + centre_steps);
-                                    step_ct      <= c_ct;
-                                    step_request <= 1'b1;
-                                    after_step   <= SETTLE_C;
-                                    phase        <= STEPPING;
+                                    sum_b <= sum;
+                                    job   <= JOB_R;
+                                    phase <= DIVIDE;
                                 end
                                 default: begin
-                                    r_found   <= ratio_r;
-                                    q_found   <= clamp_ratio(int'(c_fine) + int'(q_steps));
-                                    phase     <= IDLE;
-                                    finishing <= 1'b1;
+                                    job   <= JOB_Q;
+                                    phase <= DIVIDE;
                                 end
                             endcase
                         end
@@ -307,15 +297,63 @@ module calibrate (
                         end
                     end
 
+                    // Each job loads the divider on entry, with quotient at 31
+                    // as the mark of a fresh job
+                    DIVIDE: begin
+                        if (quotient == 5'd31 && divisor == '0) begin
+                            negative  <= job_value[13];
+                            remainder <= (job_value[13] ? 14'(-job_value) : 14'(job_value))
+                                       + 14'(job_divisor >> 1);
+                            divisor   <= job_divisor;
+                            quotient  <= '0;
+                        end else if (remainder >= 14'(divisor) && quotient != 5'd30) begin
+                            remainder <= remainder - 14'(divisor);
+                            quotient  <= quotient + 5'd1;
+                        end else begin
+                            quotient <= 5'd31;
+                            divisor  <= '0;
+                            case (job)
+                                JOB_R: begin
+                                    ratio_r <= 4'(clamp_ratio(int'(result)));
+                                    job     <= JOB_CENTRE;
+                                end
+                                JOB_CENTRE: begin
+                                    // CC moves one LSB and CF back by a guess
+                                    // of Q chosen to bring the flip near the
+                                    // middle
+                                    centre_steps <= (result > 6'sd3) ? 5'sd3
+                                                  : (result < -6'sd3) ? -5'sd3 : 5'(result);
+                                    phase        <= FINISH;
+                                    after_step   <= SETTLE_C;
+                                end
+                                JOB_Q: begin
+                                    q_found <= clamp_ratio(int'(c_fine) + int'(result));
+                                    job     <= JOB_OFFSET;
+                                end
+                                default: begin
+                                    offset_found <= (code_offset > 10'sd63) ? 7'sd63
+                                                  : (code_offset < -10'sd64) ? -7'sd64 : 7'(code_offset);
+                                    r_found      <= ratio_r;
+                                    done         <= 1'b1;
+                                    phase        <= IDLE;
+                                end
+                            endcase
+                        end
+                    end
+
+                    // The step of C, one edge after its guess is known
+                    FINISH: begin
+                        c_up         <= c_up_next;
+                        c_fine       <= 4'(c_fine_next);
+                        step_cc      <= c_up_next ? cc + 13'd1 : cc - 13'd1;
+                        step_cf      <= c_up_next ? cf - 6'(c_fine_next) : cf + 6'(c_fine_next);
+                        step_ct      <= clamp_ct(c_ct_moved);
+                        step_request <= 1'b1;
+                        phase        <= STEPPING;
+                    end
+
                     default: phase <= IDLE;
                 endcase
-            end
-
-            // The offset is formed with the new Q one edge after it
-            if (finishing && !abort) begin
-                offset_found <= (code_offset > 14'sd63) ? 7'sd63
-                              : (code_offset < -14'sd64) ? -7'sd64 : 7'(code_offset);
-                done         <= 1'b1;
             end
         end
     end

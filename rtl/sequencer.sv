@@ -156,7 +156,6 @@ module sequencer (
     logic signed [8:0] cf_moved;
     logic [5:0]  cf_offset;
     logic [12:0] cc_offset;
-    logic        spilled;
 
     // ------------------------------------------------------------------------
     // Trial offset on the fine SAR result
@@ -166,23 +165,29 @@ module sequencer (
 
     assign cf_shifted = $signed({3'b000, fine_next}) + 9'(trial_offset);
 
+    logic [6:0]  below;
+    logic [6:0]  above;
+    logic [6:0]  spill;
+
+    assign below = (cf_shifted < 0) ? 7'(-cf_shifted) : 7'd0;
+    assign above = (cf_shifted > 9'sd63) ? 7'(cf_shifted - 9'sd63) : 7'd0;
+
     always_comb begin
+        spill     = '0;
         cf_moved  = cf_shifted;
         cc_offset = cc;
-        spilled   = 1'b0;
-        for (int j = 1; j <= 21; j++) begin
-            if (!spilled && cf_shifted < 0 && cc >= 13'(j)
-                && cf_shifted + 9'(j * int'(q_units)) >= 0) begin
-                cf_moved  = cf_shifted + 9'(j * int'(q_units));
-                cc_offset = cc - 13'(j);
-                spilled   = 1'b1;
-            end
-            if (!spilled && cf_shifted > 9'sd63 && cc <= CC_MAX - 13'(j)
-                && cf_shifted - 9'(j * int'(q_units)) <= 9'sd63) begin
-                cf_moved  = cf_shifted - 9'(j * int'(q_units));
-                cc_offset = cc + 13'(j);
-                spilled   = 1'b1;
-            end
+        if (q_units != 5'd0 && below != 7'd0) begin
+            spill = (below + 7'(q_units) - 7'd1) / 7'(q_units);
+            if (cc < 13'(spill))
+                spill = 7'(cc);
+            cf_moved  = cf_shifted + 9'(spill) * 9'(q_units);
+            cc_offset = cc - 13'(spill);
+        end else if (q_units != 5'd0 && above != 7'd0) begin
+            spill = (above + 7'(q_units) - 7'd1) / 7'(q_units);
+            if (CC_MAX - cc < 13'(spill))
+                spill = 7'(CC_MAX - cc);
+            cf_moved  = cf_shifted - 9'(spill) * 9'(q_units);
+            cc_offset = cc + 13'(spill);
         end
     end
 
