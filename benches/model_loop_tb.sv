@@ -10,6 +10,9 @@
 //   relock_finer_cycles  = worst update cycles to relock after standby, drift within the finer range
 //   relock_coarse_cycles = worst update cycles to relock after standby, drift beyond the fine range
 //   relock_finer_noiseless_cycles, relock_coarse_noiseless_cycles = the same without noise
+//   lock_band_finer_units = 95 % point of the code error in lock
+//   relock_finer_band_cycles, relock_coarse_band_cycles = update cycles to the first
+//       declaration of lock after the code entered the lock band
 //   tracking_bw_khz      = linearised bandwidth of the finer tracking loop
 // and ends with $finish. A run that cannot make a figure stops with $fatal.
 // -P model_loop_tb.JITTER_S=0 gives the noiseless oscillator, SEED the seed of

@@ -300,9 +300,9 @@ while g is well below 1. A noiseless model gives a g above 1, which only
 says that the loop limit-cycles around the flip.
 
 As a check, the formula with sigma from the fit's period jitter (sqrt(N)
-times JITTER_S over the Nth-edge shift of one finer step) gives g = 0.017 at
-tt, 0.0011 at ss and 0.096 at ff. The measured slopes are 0.021, 0.0010 and
-0.097.
+times JITTER_S over the Nth-edge shift of one finer step) gives g = 0.057 at
+tt, 0.0024 at ss and 0.64 at ff, with the ratios of bench osc in the fits.
+The measured slopes are in section 9.2.
 
 9. Verification
 ---------------
@@ -348,13 +348,13 @@ drift_ramp_fine_range (jitter)    tt   As without jitter                        
 warming_2k                        tt   2 K at 5 K/s, CKOUT gap at most two periods, no trial (DR-3)       pass
 cold_start (jitter)               ss   As at tt                                                           pass
 ratios_at_cold_start (jitter)     ss   As at tt                                                           miss
-no_false_loss_1000_decisions      ss   As at tt                                                           miss
+no_false_loss_1000_decisions      ss   As at tt                                                           pass
 drift_ramp_fine_range (jitter)    ss   As at tt                                                           pass
 warming_2k                        ss   As at tt                                                           pass
 cold_start_from_cc_4096           ff   First coarse trial at CC = 4096 reads fast, lock (DR-1)            pass
 ratios_at_cold_start (jitter)     ff   As at tt                                                           pass
 cooled_part_other_band            ff   Locked hot in the large band, cooled, relocks in the small band    miss
-drift_ramp_fine_range (jitter)    ff   As at tt                                                           miss
+drift_ramp_fine_range (jitter)    ff   As at tt                                                           pass
 warming_2k                        ff   As at tt                                                           pass
 ================================  ===  =================================================================  =========
 
@@ -374,23 +374,27 @@ below beside the fit's own ratios and the offset that its trial bias gives.
 Fit            Q        Q of fit   R        R of fit   OFFSET  Expected
 =============  =======  =========  =======  =========  ======  ========
 tt, noiseless  5        4.69       6        5.93       -3      -3.0
-tt             5        4.69       4        5.93       -4      -3.0
-ss             8        7.08       3        5.92       -12     -45.6
-ff             3        3.14       6        5.84       -1      -0.5
+tt             5        4.69       8        5.93       0       -3.0
+ss             3        7.08       3        5.92       -13     -45.6
+ff             3        3.14       6        5.84       0       -0.5
 =============  =======  =========  =======  =========  ======  ========
 
-With the fit's noise the calibration is good to about a unit at tt and
-holds at ff, where a finer step is large against the noise. At ss one
+With the fit's noise the calibration holds at ff, where a finer step is
+large against the noise, and misses at tt, where one decision carries about
+14 finer units of noise. At tt the earlier runs of the same logic gave R = 4,
+6 and 8 for different noise sequences. At ss one
 decision carries about 330 finer units of noise, and Q, R and the offset
 are noise. Without noise the ss fit gives Q = 7, R = 6 and an offset of -45
 in the model bench (section 9.2).
 
 The false-loss case also steps the frequency by 3 % at its end and needs
 loss_of_lock within 2 LOSS + 8 REF cycles. It now estimates how often the
-LOSS rule would end lock by chance, from the rate at which a decision repeats the sign of the one
-before. At tt that rate was 0.493, a false loss about every 5.5 hours. At
-ss it was 0.526, about every 0.84 hours, which misses the case's hour. A
-LOSS of 6 makes the same case fail at ss (tests/test_logic_loss_rule.py).
+LOSS rule would end lock by chance, from the rate at which a decision
+repeats the sign of the one before. At tt that rate was 0.478, a false loss
+about every 13 hours, and at ss 0.481, about every 11 hours. In a run of the
+previous revision the ss rate was 0.526, about every 0.84 hours, and the case
+failed there. A LOSS of 6 makes the same case fail at ss
+(tests/test_logic_loss_rule.py).
 
 The warming case (DR-3) starts from lock and raises every unit current by
 3 % a kelvin, the leakage figure of the design review, through the model's
@@ -401,9 +405,9 @@ below.
 ======  ============  ========  ======  =================  =====================
 Fit     CC            CF        Trials  Longest CKOUT gap  Worst frequency error
 ======  ============  ========  ======  =================  =====================
-tt      342 to 326    8 to 28   0       331 ns             0.128 %
-ss      5487 to 5179  8 to 57   0       333 ns             0.068 %
-ff      38 to 39      22 to 33  0       336 ns             1.26 %
+tt      342 to 326    8 to 29   0       331 ns             0.119 %
+ss      5491 to 5178  8 to 57   0       333 ns             0.092 %
+ff      38 to 39      22 to 33  0       336 ns             1.48 %
 ======  ============  ========  ======  =================  =====================
 
 Both warming cases that were listed misses now pass. At ss a relock after a
@@ -415,75 +419,104 @@ The drift ramp at ff no longer needs a trial. With Q = 13, the reset value
 of the register before the calibration, each CC step moved CF by 13 instead
 of about 3, and the ramp fell into 84 trials. The calibration now sets Q to
 3 at ff, and the ramp ran with no trial and no drop of injection. The case
-is kept as it was and still fails, now on its final frequency check
-(-0.248 % against 0.2 %), because one finer step is 0.11 % at the ff fit.
+is kept as it was. It passed in this run. In a run of the previous revision
+it failed on its final frequency check (-0.248 % against 0.2 %), because one
+finer step is 0.11 % at the ff fit and the code can sit two steps from the
+flip at the instant of the check.
 
-Five cases are listed misses in tests/logic/misses: tt.ratios_at_cold_start,
-ss.ratios_at_cold_start, ss.no_false_loss_1000_decisions,
-ff.cooled_part_other_band and ff.drift_ramp_fine_range. Failure notes: "Coarse
+Three cases are listed misses in tests/logic/misses: tt.ratios_at_cold_start,
+ss.ratios_at_cold_start and ff.cooled_part_other_band. Failure notes: "Coarse
 relock over its budget once the fits carry the trial bias", "Ratio
 calibration on a mean taken away from the flip", "Relock after a loss of
 lock ran the probes as trials" and "Cooled part relocks in the band it had".
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
-(benches/logic.py). ``bash tests/logic/run.sh`` gave 55 cases, 50 passed and
-5 failed (the five listed misses), with no unknown output after reset.
+(benches/logic.py). ``bash tests/logic/run.sh`` gave 55 cases, 52 passed and
+3 failed (the three listed misses), with no unknown output after reset.
 ``signoff sim`` was not run for this revision.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/model_loop_tb.sv gives the figures of the model bench. It locks from
-reset, then relocks five times after standby with the flip moved to a seeded
-point between CT = 8.5 and 23.5 at the stored codes, and twice with a drift
-of twice the fine span either way. It prints the worst update cycles of each
-kind and the tracking bandwidth at the register defaults (D = 1, LOSS =
-31). The figures with the fitted period jitter are listed below for seeds 1
-to 3 (seed 1 is the one that bench model runs), with a noiseless tt run for
-comparison. They come from the model at the committed fits.
+benches/model_loop_tb.sv gives the figures of the model bench (DAPLO
+real-number model, section 6.3). With the fit's noise it locks from reset,
+waits for the calibration, takes the tracking gain and the lock band over
+12000 decisions, then relocks five times after standby with the flip moved
+to a seeded point between CT = 0.5 and 31.5 at the stored codes, and twice
+with a drift of twice the fine span either way. Without noise it locks and
+calibrates again and relocks with the flip at every half unit from 0.5 to
+31.5 and from the two drifts. The registers are at their defaults (D = 1,
+LOSS = 31). The figures below are from one run at each committed fit, seed
+1, model.
 
-==============  ====  ====================  =====================  ==================
-Fit             Seed  relock_finer_cycles   relock_coarse_cycles   tracking_bw_khz
-==============  ====  ====================  =====================  ==================
-tt              1     21                    31                     0.532
-tt              2     18                    69
-tt              3     50                    42
-ss              1     51                    26                     0.0332
-ss              2     22                    30
-ss              3     31                    32
-ff              1     15                    18                     12.7
-ff              2     12                    19
-ff              3     12                    17
-tt, noiseless   1     9                     31                     28.1 (g above 1)
-==============  ====  ====================  =====================  ==================
+=========================================  =======  =======  =======
+Figure                                     tt       ss       ff
+=========================================  =======  =======  =======
+relock_finer_noiseless_cycles              9        9        9
+relock_coarse_noiseless_cycles             31       31       18
+relock_finer_cycles (noise)                33       24       12
+relock_coarse_cycles (noise)               37       41       20
+Lock band (finer units)                    5.75     31.0     1.75
+Lock band (ppm)                            594      135      1978
+Relocks started outside the band           5 of 5   0 of 5   5 of 5
+To lock after entering the band, finer     33       none     12
+To lock after entering the band, coarse    37       615      999
+Calibration with noise (Q, R, OFFSET)      5 6 -3   8 3 -13  3 6 -1
+Calibration without noise (Q, R, OFFSET)   5 6 -3   7 6 -45  3 6 0
+Code spread in lock (finer units rms)      2.85     25.4     0.98
+Gain per update                            0.062    0.0031   0.52
+tracking_bw_khz                            1.57     0.079    13.2
+=========================================  =======  =======  =======
 
-With the fitted jitter relock_finer_cycles misses the specification's 10
-update cycles at every fit and seed. relock_coarse_cycles meets 32 at seed 1
-at every fit but misses it at tt for seeds 2 and 3. One decision carries
-about 45 finer units of noise at tt (4.4 ns of group jitter against 97 ps
-for a finer step), about 700 at ss, where it exceeds the whole finer range,
-and about 1.3 at ff. At tt and ss the first sign and the probe at CT = 8 or
-24 are then close to coin tosses, about half of the relocks take the fine or
-coarse path, and the SARs end with random low bits (review R2-4). At ff the
-probes hold, and the time goes to lock detection after a search that ends a
-unit or two off the flip. The noiseless run meets both budgets. Three
-changes of the relock probes were tried and none was kept (failure note
-"Relock misses its budget at the model's decision noise").
+Without noise every flip over the whole finer range relocks in 9 update
+cycles and every coarse step in 31 or fewer, with the measured trial bias in
+the fits and the offset that the noiseless calibration measured. The ff
+coarse step falls within the fine probe's reach and takes the fine path. An
+inverted CT search (tests/faults/relock_search_inverted.patch, applied to a
+copy by tests/test_relock_fault.py) makes the noiseless finer relock take 23
+update cycles at tt.
+
+With the fit's noise the relocks miss the specification's 10 and 32 at tt
+and ss and meet them at ff. One decision carries about 14 finer units of
+noise at tt (4.4 ns of group jitter against 317 ps for a finer step), about
+330 at ss and about 1.3 at ff. The lock band is the 95 % point of the code
+error over the 12000 decisions in lock. At ss it covers the whole finer
+range, so no finer-range relock can start outside it, and those relocks are
+noise-limited. The count to the first declaration of lock after the code has
+entered the band is the relock figure that review RP-1 asks for. A count of
+999 means that no such declaration came within 2000 REF cycles.
 
 9.3 Synthesis
 ~~~~~~~~~~~~~
 
-``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl"`` maps daplo_ctrl to
-1647 generic cells, of which 172 are flip-flops (three on the falling edge
-of REF).
+``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl; stat"`` maps
+daplo_ctrl to 4650 generic cells, of which 360 are flip-flops (three on the
+falling edge of REF). The calibration block takes 1791 of them. Its
+quotients come from one divider that subtracts once a REF cycle, because
+trying every quotient at once made the whole logic 13732 cells.
 
 10. Open points
 ---------------
 
+The lock detector keeps its rule of two sign changes in four decisions at
+every corner. A window set per corner from the measured noise (review RP-1)
+is not built. Section 9.2 shows why it is needed: at tt, lock is declared
+before the code has entered the lock band in some relocks, and at ss the
+lock band is wider than the finer range.
+
+OFFSET is held in fine LSBs at the code where it was measured, while the
+trial bias is a fraction of the period. A relock that ends far from that
+code (the cooled part of case cooled_part_other_band) applies too small an
+offset. Scaling it by the code at which it is applied is not built.
+
+The ratio calibration moves the frequency on purpose by up to about 12
+finer units after lock is first declared at a cold start, for about 400 REF
+cycles. Whether lock should wait for it is open.
+
 The SEL rule of section 6 is checked on the model only. The transistor
 lock run records SELD but has not been rerun since the flop was added, and
-its logic (tracker and lock_detect in d_cosim) has no sequencer, so the rule
-does not act there.
+its logic (tracker and lock_detect in d_cosim) has no sequencer, so neither
+the rule nor the calibration acts there.
 
 Dropping EN_OSC to end a very slow trial can cut an oscillator reset short,
 which the model flags as a reset below its width. EN_OSC is therefore dropped

@@ -262,11 +262,11 @@ these figures for several D and seeds.
 
 benches/model_loop_tb.sv closes the whole logic around the model and prints
 the relock and tracking figures of bench model. After a cold start with the
-fit's noise and the calibration that follows it, the part is put in standby
-and woken five times with the flip moved to a seeded point between CT = 0.5
-and 31.5 at the stored codes, and twice with a drift of twice the fine span
-either way. The tracking gain is then taken over 12000 decisions in lock.
-A second cold start follows with the noise turned off (dclo.noise_scale =
+fit's noise and the calibration that follows it, the tracking gain and the
+lock band are taken over 12000 decisions in lock. The part is then put in
+standby and woken five times with the flip moved to a seeded point between
+CT = 0.5 and 31.5 at the stored codes, and twice with a drift of twice the
+fine span either way. A second cold start follows with the noise turned off (dclo.noise_scale =
 0), and the relocks are repeated without noise for a flip at every half unit
 from 0.5 to 31.5 and for the two drifts. Update cycles are counted from the
 REF edge that ends the regulator wait to the edge at which lock is seen, a
@@ -275,6 +275,14 @@ testbench. The bench prints relock_finer_cycles, relock_coarse_cycles,
 relock_finer_noiseless_cycles, relock_coarse_noiseless_cycles and
 tracking_bw_khz. A relock that does not end within 2000 REF cycles counts
 as 999.
+
+The lock band is the 95 % point of the code error over the decisions in
+lock, in finer units (lock_band_finer_units). A noisy relock that starts
+outside the band is also counted to the first declaration of lock after the
+code has entered the band (relock_finer_band_cycles and
+relock_coarse_band_cycles, with relock_finer_band_cases the number of
+finer-range relocks that started outside). Bench model itself prints only
+the first three relock figures and the bandwidth.
 
 7. Decision noise and loss of lock
 ==================================
