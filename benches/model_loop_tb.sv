@@ -393,9 +393,11 @@ module model_loop_tb #(
         // With the fit's noise: the tracking gain and the lock band first
         cold_start("noisy");
         gathering = 1'b1;
-        while (taken_decisions < DECISIONS)
+        for (int i = 0; i < 4 * DECISIONS && taken_decisions < DECISIONS; i++)
             @(posedge ref_clk);
         gathering = 1'b0;
+        if (taken_decisions < DECISIONS)
+            $fatal(1, "model_loop_tb: %0d of %0d decisions in lock", taken_decisions, DECISIONS);
         if (!(sum_xx > 0.0))
             $fatal(1, "model_loop_tb: no spread of the code in lock");
         gain          = sum_xs / sum_xx;

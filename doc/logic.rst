@@ -74,7 +74,7 @@ Address  Name    Bits    Reset  Access  Function
 0x4      Q       4:0     5      RW      Fine LSBs per coarse LSB, the CF move of a CC step
 0x5      LOSS    4:0     31     RW      Decisions of one sign that end lock
 0x6      OFFSET  6:0     0      RW      Trial offset in fine LSBs, two's complement
-0x8      STATUS  8:0     0      R       OFFSET valid (8), inj_en, band, cal_fail, lock, state (3:0)
+0x8      STATUS  9:0     0      R       Calibrating (9), OFFSET valid (8), inj_en, band, cal_fail, lock, state
 0x9      CC      12:0    4096   R       Coarse code
 0xA      CODES   13:0    --     R       CT count (13:8), CF (5:0)
 =======  ======  ======  =====  ======  ======================================================
@@ -98,7 +98,8 @@ Code   State   Activity
 
 The cold-start calibration of section 5.1 writes R, Q and OFFSET, and a
 write through the register port overrides them at any time. A write of
-OFFSET, or a finished calibration, marks OFFSET valid. The reset values of R
+OFFSET, or a finished calibration, marks OFFSET valid, and STATUS bit 9 is
+high while a calibration runs. The reset values of R
 and Q lie in the middle of the span that the corners give (R of 5.84 to 5.93
 and Q of 3.14 to 7.08 from bench osc), because they serve only until the
 first calibration ends. LOSS resets to 31, its largest value, and not to the
@@ -253,9 +254,11 @@ restarts from the coarse SAR with the band kept (review LA-4). Both SAR
 paths run in trials and clear the calibrated flag, so a standby during them
 leads to a full cold start.
 
-Injection removes the trial bias from the probes and the search, and the
-group from park that a trial path must skip. The trial paths use the offset
-instead. After the fine SAR of a relock the result is moved by OFFSET (CC
+The probes and the search run with injection on rather than as trials with
+the offset applied. With injection they carry no trial bias, they need no
+skipped group from park, and CKOUT keeps running through the relock. An
+offset on trial probes would also have to span CF and CC at ss, where the
+bias is about 270 finer units. The trial paths use the offset. After the fine SAR of a relock the result is moved by OFFSET (CC
 takes the overflow, Q fine LSBs each), injection is turned on, and CT is
 searched from 12 to 27 with injection on after the first group, which
 starts from park. Without a valid OFFSET the trial path ends as a cold start

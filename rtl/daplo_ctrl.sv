@@ -122,6 +122,7 @@ module daplo_ctrl (
         .cc          (cc),
         .cf          (cf),
         .ct_count    (ct_value),
+        .cal_busy    (cal_busy),
         .cal_done    (cal_done),
         .r_found     (r_found),
         .q_found     (q_found),

@@ -21,6 +21,7 @@ module regs (
     input  logic [5:0]  cf,
     input  logic [5:0]  ct_count,
 
+    input  logic        cal_busy,
     input  logic        cal_done,
     input  logic [3:0]  r_found,
     input  logic [4:0]  q_found,
@@ -129,7 +130,7 @@ module regs (
             ADDR_Q:      selected = {11'd0, q_units};
             ADDR_LOSS:   selected = {11'd0, loss_run};
             ADDR_OFFSET: selected = {9'd0, trial_offset};
-            ADDR_STATUS: selected = {7'd0, offset_valid, inj_en, band, cal_fail, lock, state};
+            ADDR_STATUS: selected = {6'd0, cal_busy, offset_valid, inj_en, band, cal_fail, lock, state};
             ADDR_CC:     selected = {3'd0, cc};
             ADDR_FINE:   selected = {2'd0, ct_count, 2'd0, cf};
             default:     selected = 16'd0;

@@ -149,7 +149,7 @@ module sequencer (
     logic        coarse_last, coarse_floor, coarse_ceiling;
     logic [5:0]  fine_first, fine_next, fine_mask;
     logic        fine_last, fine_floor, fine_ceiling;
-    logic [3:0]  search_first, search_next, search_mask;
+    logic [3:0]  search_next, search_mask;
     logic        search_last;
     logic [3:0]  search_start;
     logic signed [8:0] cf_shifted;
@@ -225,7 +225,7 @@ module sequencer (
         .code       (search_code),
         .bit_mask   (bit_mask[3:0]),
         .early      (state == PROBE ? early : fast),
-        .first_code (search_first),
+        .first_code (),
         .next_code  (search_next),
         .next_mask  (search_mask),
         .last       (search_last),

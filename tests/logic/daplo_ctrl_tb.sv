@@ -879,7 +879,9 @@ module daplo_ctrl_tb #(
         apply_reset(0.0);
         cold_start(600, taken);
         read_register(ADDR_STATUS, value);
-        if (value !== {7'd0, dut.offset_valid, inj_en, band, cal_fail, lock, 4'd7})
+        // The calibration runs for some 400 REF cycles after the first lock
+        if (value[8:0] !== {dut.offset_valid, inj_en, band, cal_fail, lock, 4'd7}
+            || value[15:10] !== 6'd0 || value[9] !== 1'b1)
             error($sformatf("STATUS reads %h in lock", value));
         read_register(ADDR_CC, value);
         if (value !== {3'd0, cc})
