@@ -110,12 +110,16 @@ module dclo_model #(
     endfunction
 
     // Ramp time in ns, or -1 when X never reaches the trip point
+    // drift scales the delay as well, while the pulse path runs at its fitted
+    // delay, so a large positive drift at a high code asks for a period
+    // below t_d. The ramp is then held at 1 ps, the fastest the loop can
+    // run, instead of never reaching the trip point.
     function automatic real ramp_ns();
         real whole;
         whole = code_period();
         if (whole < 0.0)
             return -1.0;
-        return (whole - T_D_S) * 1e9;
+        return ((whole - T_D_S) * 1e9 > 1e-3) ? (whole - T_D_S) * 1e9 : 1e-3;
     endfunction
 
     function automatic real gaussian();

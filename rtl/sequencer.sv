@@ -627,6 +627,19 @@ module sequencer (
                 PROBE: begin
                     if (skip != 2'd0) begin
                         skip <= skip - 2'd1;
+                    end else if (!last_cycle) begin
+                        // The judging edge found SEL low, so the group was
+                        // not aligned to REF. The oscillator is then more than
+                        // 1/(N-1) slow, or so fast that SEL rose while REF was
+                        // high and the last cycle fired at once. EARLY cannot
+                        // tell the two apart, and the coarse SAR in trials can.
+                        inj_en       <= 1'b0;
+                        trial        <= 1'b1;
+                        after_coarse <= 1'b0;
+                        relocking    <= 1'b1;
+                        calibrated   <= 1'b0;
+                        phase        <= SETUP;
+                        state        <= COARSE;
                     end else begin
                         skip <= 2'd1;
                         case (substep)
