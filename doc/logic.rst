@@ -250,9 +250,13 @@ flips, CT is found by a 4-bit binary search of that half (base 0 or 16), and
 the tracker takes the result at the next REF edge with its first decision
 one edge later. When it does not flip, the third decision probes CF - 32 or
 CF + 32 with CT = 16. A flip there restarts from the fine SAR, and no flip
-restarts from the coarse SAR with the band kept (review LA-4). Both SAR
-paths run in trials and clear the calibrated flag, so a standby during them
-leads to a full cold start.
+restarts from the coarse SAR with the band kept (review LA-4). A decision
+whose judging edge finds SEL low (SELD = 0) goes to the coarse SAR as well,
+because the group was then not aligned to REF: the oscillator is more than
+1/(N-1) slow, or so fast that SEL rose while REF was high and the last
+cycle fired at once, and EARLY reads slow in both cases. Both SAR paths run
+in trials and clear the calibrated flag, so a standby during them leads to
+a full cold start.
 
 The probes and the search run with injection on rather than as trials with
 the offset applied. With injection they carry no trial bias, they need no
@@ -275,7 +279,8 @@ waits. Without decision noise the paths take the update cycles below.
 Path                                 Update cycles                              Total
 ===================================  =========================================  =====
 Flip within the finer half range     1 + 1 + 4 + 3                              9
-Coarse step                          1 + 1 + 1 + 1 + 13 + 6 + 1 + 4 + 3         31
+Coarse step found by the probes      1 + 1 + 1 + 1 + 13 + 6 + 1 + 4 + 3         31
+Coarse step with SEL low             1 + 1 + 13 + 6 + 1 + 4 + 3                 29
 ===================================  =========================================  =====
 
 The terms are the first sign, the finer probe, the fine probe, the park wait
@@ -330,7 +335,7 @@ cold_start                        tt   Lock, at most 26 trials, frequency within
 ratios_at_cold_start              tt   Q, R and OFFSET each within one of the fit (RP-3)                  pass
 standby_relock                    tt   Relock within 10 update cycles                                     pass (9)
 relock_finer_range                tt   Drift of 6 finer units, relock within 10 update cycles             pass (9)
-relock_coarse_step                tt   Drift of 1000 finer units, relock within 32 update cycles          pass (31)
+relock_coarse_step                tt   Drift of 1000 finer units, relock within 32 update cycles          pass (29)
 standby_from_ct_2                 tt   CT 2 recentred into 16 +- 4, relock within 10 (DR-10)              pass (9)
 standby_from_ct_30                tt   CT 30 recentred into 16 +- 4, relock within 10 (DR-10)             pass (9)
 drift_ramp_fine_range             tt   1.3 fine spans of drift, no trial, N CKOUT edges a REF cycle       pass
@@ -431,7 +436,8 @@ Three cases are listed misses in tests/logic/misses: tt.ratios_at_cold_start,
 ss.ratios_at_cold_start and ff.cooled_part_other_band. Failure notes: "Coarse
 relock over its budget once the fits carry the trial bias", "Ratio
 calibration on a mean taken away from the flip", "Relock after a loss of
-lock ran the probes as trials" and "Cooled part relocks in the band it had".
+lock ran the probes as trials", "Cooled part relocks in the band it had" and
+"Coarse relock at ff ends in cal_fail with noise".
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
 (benches/logic.py). ``bash tests/logic/run.sh`` gave 55 cases, 52 passed and
@@ -456,9 +462,9 @@ LOSS = 31). The figures below are from one run at each committed fit, seed
 Figure                                     tt       ss       ff
 =========================================  =======  =======  =======
 relock_finer_noiseless_cycles              9        9        9
-relock_coarse_noiseless_cycles             31       31       18
+relock_coarse_noiseless_cycles             31       31       31
 relock_finer_cycles (noise)                33       24       12
-relock_coarse_cycles (noise)               37       41       20
+relock_coarse_cycles (noise)               37       41       32
 Lock band (finer units)                    5.75     31.0     1.75
 Lock band (ppm)                            594      135      1978
 Relocks started outside the band           5 of 5   0 of 5   5 of 5
@@ -472,15 +478,20 @@ tracking_bw_khz                            1.57     0.079    13.2
 =========================================  =======  =======  =======
 
 Without noise every flip over the whole finer range relocks in 9 update
-cycles and every coarse step in 31 or fewer, with the measured trial bias in
-the fits and the offset that the noiseless calibration measured. The ff
-coarse step falls within the fine probe's reach and takes the fine path. An
+cycles and every coarse step in 31, with the measured trial bias in the
+fits and the offset that the noiseless calibration measured. The tt case
+relock_coarse_step of the logic testbench finds SEL low at its first probe
+and takes 29. An
 inverted CT search (tests/faults/relock_search_inverted.patch, applied to a
 copy by tests/test_relock_fault.py) makes the noiseless finer relock take 23
 update cycles at tt.
 
 With the fit's noise the relocks miss the specification's 10 and 32 at tt
-and ss and meet them at ff. One decision carries about 14 finer units of
+and ss, and at ff they meet them at seed 1. At ff with seed 3 a coarse
+relock took 41 update cycles (failure note "Coarse relock at ff ends in
+cal_fail with noise"), and at tt seeds 2 and 3 gave 25 and 20 for the
+finer range and 33 and 32 from the coarse step, in runs of the revision
+before the SEL rule of section 7. One decision carries about 14 finer units of
 noise at tt (4.4 ns of group jitter against 317 ps for a finer step), about
 330 at ss and about 1.3 at ff. The lock band is the 95 % point of the code
 error over the 12000 decisions in lock. At ss it covers the whole finer

@@ -95,7 +95,9 @@ from two free runs of the oscillator on its regulator with VREFIN moved by
 +-2 %, taken against the mean VREG of each run. The input drift scales the
 whole period, delay included. leakage_drift scales the charging current
 alone, as a change of temperature does, and the model has no temperature
-term of its own.
+term of its own. The pulse path keeps its fitted delay, so where a large
+positive drift asks for a period below t_d the ramp is held at 1 ps and the
+cycle lasts t_d.
 
 A code change during a ramp keeps the charge already on X and reschedules
 the trip. After a trip, P rises (the comparator, or REF while SEL is high),
