@@ -504,7 +504,7 @@ entered the band is the relock figure that review RP-1 asks for. A count of
 ~~~~~~~~~~~~~
 
 ``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl; stat"`` maps
-daplo_ctrl to 4650 generic cells, of which 360 are flip-flops (three on the
+daplo_ctrl to 4717 generic cells, of which 360 are flip-flops (three on the
 falling edge of REF). The calibration block takes 1791 of them. Its
 quotients come from one divider that subtracts once a REF cycle, because
 trying every quotient at once made the whole logic 13732 cells.
