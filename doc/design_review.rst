@@ -296,3 +296,146 @@ or run that covers it.
        the reset default of LOSS is 31, about one false loss in 3.7 hours
        (estimate). The tt and ss fits are not yet made on the stacked
        array. Row tracking_bandwidth. Pending.
+
+4.4 Review of the lock attempt
+==============================
+
+The full transistor lock run at tt (26 REF cycles, 195 CPU minutes) did not
+lock, so the blocks, the logic and the model were read again with the
+project's own recorded runs, and the lock deck's cost and start-up drift were
+measured. The table keeps each finding, the fix taken into the design and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LA-1
+     - A source-switched finer 5-stack floats its inner nodes at pA and
+       reaches its current in about 20 us at tt and 400 us at ss, against a
+       tracker update every 6.25 us, so the bang-bang loop swings several
+       codes.
+     - high
+     - @LA1FIX@
+     - @LA1RUN@
+   * - LA-2
+     - After the transient operating point the period rises by about 20
+       finer units over 20 us, so the flip probes were stale. The lock deck
+       held CF, so the tracker's escalation never acted.
+     - high
+     - @LA2FIX@
+     - @LA2RUN@
+   * - LA-3
+     - The 3.2 MHz code is set by the unit against its own drains, so the
+       finer step runs from 0.0006 % (ss) to 0.141 % (ff), and one finer
+       unit is far below the decision noise at tt and ss.
+     - high
+     - @LA3FIX@
+     - @LA3RUN@
+   * - LA-4
+     - Relock probed a quarter of the finer range with a 3-bit search, so
+       flips near the ends took 16 update cycles, and a failed fine probe
+       returned to the band choice.
+     - high
+     - The probe goes to CT 0 or 32 toward the first decision and a 4-bit
+       search runs in that half. A fine probe that does not flip, or a
+       probe whose judging edge finds SEL low, goes to the coarse SAR and
+       keeps the band.
+     - Bench ``model`` draws flips over CT 0.5 to 31.5: 9 update cycles
+       within the finer range and 31 from the coarse step, noiseless, at
+       every committed fit. tests/test_relock_fault.py applies an inverted
+       search to a copy, and the noiseless relock then takes 23.
+   * - LA-5
+     - Every relock decision was a trial, every fit had a trial bias of 0,
+       and at ff the reset left about 30 mV on X and the band capacitor.
+     - high
+     - @LA5FIX@
+     - @LA5RUN@
+   * - LA-6
+     - Q and R reset to 13 and 7, far from the transistors' ratios, so a
+       coarse step at ff moved CF by 13 instead of 3.
+     - high
+     - The logic forms Q, R and the trial offset at every cold start from
+       three means of 48 tracker decisions with injection on, clamps Q and R
+       to 3 to 8, and keeps them writable.
+     - Logic-bench case ratios_at_cold_start at each fit. At ff it passes
+       and ff.drift_ramp_fine_range now runs with no trial. At tt and ss the
+       means are noise (listed misses).
+   * - LA-7
+     - The model's decision noise was assumed, and the tracking-bandwidth
+       row was met only through that noise.
+     - high
+     - Decision noise from the comparator's .noise and the charging shot
+       noise, and the bandwidth judged at both noise levels.
+     - Not built. The noise bench belongs to the jitter budget, and the
+       committed fits still carry the estimated noise (pending).
+   * - LA-8
+     - The 5 % rail step moves the frequency 0.548 % at ff, because VREG
+       moves 2.82 mV under the oscillator's pulsed load.
+     - medium
+     - @LA8FIX@
+     - @LA8RUN@
+
+The lesser points were taken as follows. Both benches count update cycles
+alike (a trial is one update, and every other two REF cycles are one,
+flushes included). Standby in FAIL keeps cal_fail, and a relock that runs a
+SAR clears ``calibrated``. The three checks that could not fail were made
+able to: the false-loss case estimates the false-loss rate from the
+sign-repeat rate and also needs a real 3 % step to be reported
+(tests/test_logic_loss_rule.py fails it at ss with LOSS = 6), relock flips
+are drawn over the whole finer range, and the model's decision check compares
+EARLY with the noise actually drawn (tests/test_model_check_fault.py).
+
+4.5 Review of the revised plan
+==============================
+
+One more reading of the revised plan, by arithmetic and small Monte Carlo
+runs, gave the five cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RP-1
+     - A relock judged by staying in the lock band fails a working loop at
+       tt and passes a broken one at ss, where the band covers half the
+       finer range.
+     - high
+     - Relock counts to the first entry into the band followed by the lock
+       detector's declaration, every case starts outside the band, and the
+       detector's window is set per corner.
+     - Bench ``model`` prints the lock band (5.75, 31 and 1.75 finer units
+       at tt, ss and ff) and the count to the first lock after entering it.
+       The per-corner detector window is not built (pending).
+   * - RP-2
+     - A drift limit of one finer unit a REF cycle lets the deck outrun the
+       tracker.
+     - high
+     - At most 0.05 finer units a REF cycle over the judged window.
+     - @RP2RUN@
+   * - RP-3
+     - Q, R and the trial offset from single searches are noise.
+     - high
+     - Formed from tracked mean codes with injection on and clamped.
+     - As LA-6.
+   * - RP-4
+     - A single-device finer unit exceeds 0.15 % at ff under mismatch with
+       probability 0.28 to 0.41.
+     - high
+     - @RP4FIX@
+     - @RP4RUN@
+   * - RP-5
+     - The loop bench as planned costs 10 to 16 CPU hours.
+     - high
+     - @RP5FIX@
+     - @RP5RUN@
