@@ -5,8 +5,9 @@
 
 The charging current of a code is counted in coarse LSBs. The fine and finer
 units and the reverse leakage of deselected units are measured at the corner
-on the three unit stacks of the leak_array (a DC deck of the unit bench with
-10^6 fins, because the whole array has no DC solution that Newton reaches),
+on the coarse and fine unit stacks and the steered finer cell of the
+leak_array (a DC deck of the unit bench with 10^6 fins, because the whole
+array has no DC solution that Newton reaches),
 and the coarse bits are binary by their drawn fins. The period model is
 T = Q / units + t_d, with Q and t_d of each band fitted to two transient runs
 of the dclo on its regulator at codes near the low and high targets.
@@ -50,10 +51,11 @@ FINER_UNITS    = 32
 BAND_MIN_LSB   = 64
 START_CODES    = {"band": 0, "cc": 0, "cf": 32, "ct": 16}
 
-# Units of the leak_array as drawn (flavour, stack depth, gate length in nm)
+# Units of the leak_array as drawn (flavour, stack depth, gate length in nm).
+# The finer unit is the whole steered cell from the array generator.
 COARSE_UNIT    = ("slvt", 2, 21)
 FINE_UNIT      = ("lvt", 1, 21)
-FINER_UNIT     = ("lvt", 5, 21)
+FINER_UNIT     = unit_leakage.FINER_CELL
 UNIT_TRIPS     = (0.15, 0.18)
 
 # Comparator transfer sweep
@@ -221,7 +223,7 @@ def unit_charge(codes, results, trip):
     for unit, (selected, drawn) in counts.items():
         if (unit, label) not in results:
             raise measure.MeasureError("no unit result for %s at %s V"
-                                       % (unit_leakage.unit_name(*unit), label))
+                                       % (unit_leakage.name_of(unit), label))
         entry = results[(unit, label)]
         total += selected * entry["fwd_a"] - (drawn - selected) * entry["rev_a"]
     return total

@@ -9,7 +9,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "circuits"))
+import spice             # noqa: E402
+import make_leak_array   # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Sweep
@@ -54,12 +56,23 @@ FINE   = ("lvt", 1, 21)
 FINER  = ("lvt", 5, 21)
 NOMINAL_TRIP = 0.18
 
+# The drawn finer unit is a steered cell, built by the array generator
+# itself: a selected cell (CTB low) is the forward case and a deselected one
+# the reverse case. The bare lvt 5-stack stays among the candidates.
+FINER_CELL  = "finer_cell"
+CELL_SUBCKT = "finer_probe"
+LOGIC_HIGH  = 0.7
+
 CSV_COLUMNS = ["corner", "flavour", "stack", "length_nm", "vtrip_v", "fwd_a", "rev_a",
                "rev_ratio", "cdrain_sel_f", "cdrain_desel_f"]
 
 
 def unit_name(flavour, stack, length):
     return "%s_s%d_l%d" % (flavour, stack, length)
+
+
+def name_of(unit):
+    return unit if unit == FINER_CELL else unit_name(*unit)
 
 
 def units():
@@ -105,6 +118,34 @@ def unit_lines(unit, mode, fins=FINS):
     return lines
 
 
+def cell_subckt(fins=FINS):
+    """The generator's finer unit wrapped as a subcircuit, every device at `fins` fins."""
+    body = [line for line in make_leak_array.finer_unit("t0", "CTB0", fins)
+            if line and not line.startswith("*")]
+    return [".subckt %s VREG VSS rail CTB0 X" % CELL_SUBCKT] + body + [".ends %s" % CELL_SUBCKT]
+
+
+def cell_nodes(tag):
+    return ["x%s.t0m%d" % (tag, index) for index in range(1, make_leak_array.FINER_UNIT[1])]
+
+
+def cell_lines(mode):
+    """A steered finer cell with X through an ammeter and VREG through another."""
+    if mode not in MODES:
+        raise ValueError("unknown mode %r" % mode)
+    tag = "%s_%s" % (FINER_CELL, mode)
+    selected = mode == "fwd"
+    lines = ["Vam_%s x d_%s_0 0" % (tag, tag),
+             "Vsup_%s vreg s_%s 0" % (tag, tag),
+             "Vctb_%s ctb_%s 0 %g" % (tag, tag, 0.0 if selected else LOGIC_HIGH),
+             "X%s s_%s 0 s_%s ctb_%s d_%s_0 %s" % (tag, tag, tag, tag, tag, CELL_SUBCKT)]
+    bottom = NOMINAL_TRIP if selected else 0.0
+    depth = make_leak_array.FINER_UNIT[1]
+    for index, node in enumerate(cell_nodes(tag), start=1):
+        lines.append(".nodeset v(%s)=%.4f" % (node, bottom + (VREG - bottom) * index / depth))
+    return lines
+
+
 def include_line(path):
     if not Path(path).is_file():
         raise spice.SimulationError("no file to include at %s" % path)
@@ -118,17 +159,19 @@ def build_deck(header, netlist, chosen, trips=TRIPS, fins=FINS):
              ".option noopiter gminsteps=100 reltol=1e-4", "",
              "Vreg vreg 0 %g" % VREG,
              "Vx x 0 dc %g ac 1" % trips[0], ""]
+    if FINER_CELL in chosen:
+        lines += cell_subckt(fins)
     for unit in chosen:
         for mode in MODES:
-            lines.extend(unit_lines(unit, mode, fins))
+            lines.extend(cell_lines(mode) if unit == FINER_CELL else unit_lines(unit, mode, fins))
 
     def report(kind, vector):
         for unit in chosen:
             for mode in MODES:
-                tag = "%s_%s" % (unit_name(*unit), mode)
+                tag = "%s_%s" % (name_of(unit), mode)
                 lines.append("let %s_%s = %s" % (kind, tag, vector % tag))
                 lines.append("echo leak%s %s %s $vtrip $&%s_%s >> %s"
-                             % (kind, unit_name(*unit), mode, kind, tag, RESULTS))
+                             % (kind, name_of(unit), mode, kind, tag, RESULTS))
 
     lines += ["", ".control", "foreach vtrip %s" % " ".join(trip_label(t) for t in trips),
               "alter vx dc = $vtrip", ""]
@@ -145,12 +188,19 @@ def build_deck(header, netlist, chosen, trips=TRIPS, fins=FINS):
     report("op", "i(vam_%s)")
     for unit in chosen:
         for mode in MODES:
-            tag = "%s_%s" % (unit_name(*unit), mode)
-            for index in range(1, unit[1]):
-                node = "d_%s_%d" % (tag, index)
-                lines.append("let %s_v = v(%s)" % (node, node))
+            tag = "%s_%s" % (name_of(unit), mode)
+            if unit == FINER_CELL:
+                lines.append("let supply_%s = i(vsup_%s)" % (tag, tag))
+                lines.append("echo leaksupply %s %s $vtrip $&supply_%s >> %s"
+                             % (FINER_CELL, mode, tag, RESULTS))
+                nodes = cell_nodes(tag)
+            else:
+                nodes = ["d_%s_%d" % (tag, index) for index in range(1, unit[1])]
+            for node in nodes:
+                name = node.replace(".", "_")
+                lines.append("let %s_v = v(%s)" % (name, node))
                 lines.append("echo leaknode %s %s $vtrip $&%s_v >> %s"
-                             % (unit_name(*unit), mode, node, RESULTS))
+                             % (name_of(unit), mode, name, RESULTS))
     lines.append("")
 
     # drain capacitance
@@ -164,7 +214,7 @@ def build_deck(header, netlist, chosen, trips=TRIPS, fins=FINS):
 # Log parsing
 # ----------------------------------------------------------------------------
 
-LINE = re.compile(r"^leak(sweep|op|ac|node|end)\s+(\S+)\s+(fwd|rev|rail)\s+(\S+)\s+(\S+)\s*$",
+LINE = re.compile(r"^leak(sweep|op|ac|node|end|supply)\s+(\S+)\s+(fwd|rev|rail)\s+(\S+)\s+(\S+)\s*$",
                   re.MULTILINE)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -212,7 +262,7 @@ def parse_log(text, chosen, trips=TRIPS, fins=FINS, frequency=AC_FREQUENCY):
 
     results = {}
     for unit in chosen:
-        name = unit_name(*unit)
+        name = name_of(unit)
         for trip in trips:
             label = trip_label(trip)
             if ("end", label) not in raw:
@@ -250,6 +300,16 @@ def parse_log(text, chosen, trips=TRIPS, fins=FINS, frequency=AC_FREQUENCY):
                                                 % (name, mode, label, point, ramp))
 
             entry["rev_ratio"] = entry["rev_a"] / entry["fwd_a"]
+            if unit == FINER_CELL:
+                for mode in MODES:
+                    if ("supply", name, mode, label) not in raw:
+                        raise spice.SimulationError("no supply result for %s %s at %s V"
+                                                    % (name, mode, label))
+                entry["supply_sel_a"] = raw[("supply", name, "fwd", label)] / fins
+                entry["supply_desel_a"] = raw[("supply", name, "rev", label)] / fins
+                if not 0 < entry["supply_desel_a"] < LARGEST_LEAKAGE:
+                    raise spice.SimulationError("false operating point: deselected %s at %s V draws %g A"
+                                                % (name, label, entry["supply_desel_a"]))
             results[(unit, label)] = entry
     return results
 
@@ -261,6 +321,8 @@ def parse_log(text, chosen, trips=TRIPS, fins=FINS, frequency=AC_FREQUENCY):
 def table_rows(results, corner):
     rows = []
     for (unit, label), entry in results.items():
+        if unit == FINER_CELL:
+            continue
         flavour, stack, length = unit
         row = {"corner": corner, "flavour": flavour, "stack": stack, "length_nm": length,
                "vtrip_v": label}
@@ -283,15 +345,18 @@ def key_figures(results):
     """A handful of figures for the log, in pA, aF and plain ratios.
 
     ratio_fine is the coarse LSB over the fine LSB and ratio_finer the fine
-    LSB over the finer unit, as forward currents at the nominal trip point.
+    LSB over the steered finer cell, as forward currents at the nominal trip
+    point. finer_cdelta_af is the capacitance that selecting one cell adds
+    to X, and finer_supply_pa what a deselected cell draws from VREG.
     """
     nominal = trip_label(NOMINAL_TRIP)
     entries = {}
-    for name, unit in (("coarse", CHOSEN), ("fine", FINE), ("finer", FINER)):
+    for name, unit in (("coarse", CHOSEN), ("fine", FINE), ("stack", FINER), ("finer", FINER_CELL)):
         if (unit, nominal) not in results:
-            raise spice.SimulationError("no result for the %s unit %s" % (name, unit_name(*unit)))
+            raise spice.SimulationError("no result for the %s unit %s" % (name, name_of(unit)))
         entries[name] = results[(unit, nominal)]
     coarse = entries["coarse"]
+    finer = entries["finer"]
     return [
         ("fwd_slvt_s2_l21_pa", coarse["fwd_a"] * 1e12),
         ("rev_ratio_slvt_s2_l21", coarse["rev_ratio"]),
@@ -299,9 +364,13 @@ def key_figures(results):
         ("rev_ratio_slvt_s2_l21_v225", results[(CHOSEN, trip_label(0.225))]["rev_ratio"]),
         ("cdrain_slvt_s2_l21_af", coarse["cdrain_desel_f"] * 1e18),
         ("ratio_fine", coarse["fwd_a"] / entries["fine"]["fwd_a"]),
-        ("ratio_finer", entries["fine"]["fwd_a"] / entries["finer"]["fwd_a"]),
+        ("ratio_finer", entries["fine"]["fwd_a"] / finer["fwd_a"]),
+        ("ratio_finer_stack", entries["fine"]["fwd_a"] / entries["stack"]["fwd_a"]),
         ("rev_ratio_fine", entries["fine"]["rev_ratio"]),
-        ("rev_ratio_finer", entries["finer"]["rev_ratio"]),
+        ("rev_ratio_finer", finer["rev_ratio"]),
+        ("fwd_finer_pa", finer["fwd_a"] * 1e12),
+        ("finer_cdelta_af", (finer["cdrain_sel_f"] - finer["cdrain_desel_f"]) * 1e18),
+        ("finer_supply_pa", finer["supply_desel_a"] * 1e12),
     ]
 
 
@@ -311,7 +380,7 @@ def key_figures(results):
 
 def main():
     env = spice.environment()
-    chosen = units()
+    chosen = units() + [FINER_CELL]
     deck = build_deck(env["header"], env["netlist"], chosen)
     output = env["dir"] / RESULTS
     if output.exists():

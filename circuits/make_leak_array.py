@@ -48,6 +48,27 @@ def bit(tag, code, fins, unit, pulldown, note):
     return lines + [""]
 
 
+def finer_unit(tag, code, fins=1):
+    """One steered finer unit: lvt 5-stack from VREG, switch pair and capacitance twin."""
+    model, depth = FINER_UNIT
+    drain, twin, steer = tag + "d", tag + "e", tag + "g"
+    lines = [
+        "* %s" % code,
+        device("Nd%sp" % tag, steer, code, "rail", "VREG", "pmos_sram", fins),
+        device("Nd%sn" % tag, steer, code, "VSS", "VSS", "nmos_sram", fins),
+        device("Ns%sx" % tag, "X", code, drain, "VREG", "pmos_lvt", fins),
+        device("Ns%sg" % tag, "VSS", steer, drain, "VREG", "pmos_lvt", fins),
+        device("Ns%sy" % tag, "X", steer, twin, "VREG", "pmos_lvt", fins),
+        device("Ns%sc" % tag, twin, "VREG", twin, "VREG", "pmos_lvt", fins),
+    ]
+    nets = [drain] + ["%sm%d" % (tag, index) for index in range(1, depth)] + ["VREG"]
+    for index in range(depth):
+        lines.append(device("Nu%s_%d" % (tag, index), nets[index], "VREG", nets[index + 1],
+                            "VREG", model, fins))
+    lines += [wire(net) for net in [steer, drain, twin] + nets[1:-1]]
+    return lines + [""]
+
+
 def ports():
     names = (["CCB%d" % k for k in range(COARSE_BITS)] + ["CFB%d" % k for k in range(FINE_BITS)]
              + ["CTB%d" % k for k in range(FINER_UNITS)])
@@ -73,6 +94,8 @@ def netlist():
               rule, "* Driver rail", rule,
               "* Every selected source is fed through the header, so its drop is common to all",
               "* bits and cannot upset the binary weights. PARK high opens it and grounds the rail.",
+              "* The finer drivers sit on the same rail, which is how PARK steers the finer",
+              "* drains to ground.",
               "* header: 64 fins, 360 Ohm at tt, 0.07 mV at the 3.2 MHz code",
               device("Nhead", "rail", "PARK", "VREG", "VREG", "pmos_sram", 64),
               "* rail pull-down: 2 fins empty the rail well within a REF period",
@@ -107,14 +130,34 @@ def netlist():
         lines += bit("f%d" % k, "CFB%d" % k, fins, FINE_UNIT, 1,
                      "%d fins, pull-up %d for equal drop, pull-down 1" % (fins, fins))
     lines += [rule, "* Finer array, 32 thermometer units", rule,
-              "* A unit is a 1-fin pmos_lvt 5-stack, 1/5.9 of a fine LSB at tt, ss and ff",
-              "* (1.5 % apart, bench unit), a span of 5.4 fine steps at every corner. The",
-              "* depth ratio of one flavour hardly moves with corner, so the finer overlap",
-              "* holds where a flavour step would not. Each unit has its own 1-fin sram",
-              "* driver.",
+              "* Unlike the coarse and fine arrays, the finer array steers current instead",
+              "* of switching sources. A switched 5-stack floats its inner nodes at pA and",
+              "* took about 20 us (tt) to 400 us (ss) to reach its current, against a tracker",
+              "* update every 6.25 us. Here every stack runs from VREG all the time and only",
+              "* its drain node d moves, to X (CTBk low) or to ground (CTBk high or PARK).",
+              "*",
+              "* stack   1-fin pmos_lvt 5-stack, 1/5.9 of a fine LSB at every corner, so the",
+              "*         finer overlap holds where a flavour step would not",
+              "* driver  1-fin sram inverter on the rail, so PARK forces g low in every unit;",
+              "*         it drives two 1-fin gates only",
+              "* x       1-fin pmos_lvt, X to d, gate on CTBk itself: off at 0.7 V it sees",
+              "*         0.5 V of reverse gate drive, so a deselected unit leaks fA from X",
+              "* g       1-fin pmos_lvt, d to ground, gate on g: on, it holds d a few mV",
+              "*         above ground with the unit current; off (g at VREG) it loses about",
+              "*         1 % of the unit, and being lvt that share holds over corners",
+              "* y, c    twin of d on node e, joined to X while the unit is deselected",
+              "*",
+              "* Node d carries about 0.25 fF with its wire, 0.08 % of C_X, while one finer",
+              "* unit is 0.0006 % (ss) to 0.1 % (ff) of the charging current. Without the twin",
+              "* every selected unit would slow the oscillator, the wrong sign at tt and ss.",
+              "* The twin puts the same switch, two lvt 1-fin diffusions and one wire on X in",
+              "* place of d, so X carries one such node whatever the code. Device c has its",
+              "* source tied to its drain, so it adds diffusion without a leakage path.",
+              "* Deselected units still draw their current from VREG (32 units: 0.5 nA at",
+              "* tt, 10 nA at ff), about 0.4 nW at tt through the regulator.",
               ""]
     for k in range(FINER_UNITS):
-        lines += bit("t%d" % k, "CTB%d" % k, 1, FINER_UNIT, 1, "unit and driver at 1 fin")
+        lines += finer_unit("t%d" % k, "CTB%d" % k)
     lines.append(".ends leak_array")
     return "\n".join(lines) + "\n"
 
