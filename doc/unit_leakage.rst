@@ -5,11 +5,13 @@ Unit leakage and code range
 --------------
 
 Every unit of the leakage array is an off-state PMOS stack with its gates at
-VREG (0.45 V), drawn at l=21n (design rule GATE.W.1). A selected unit has its
-source at VREG and charges X. A deselected unit has its source at ground and
-leaks back from X when X is above ground. The oscillator trips near
-V_trip = 0.16 V. The units of the three arrays are given below. Bit k of a
-binary array places 2^k fins in every position of its stack.
+VREG (0.45 V), drawn at l=21n (design rule GATE.W.1). In the coarse and fine
+arrays a selected unit has its source at VREG and charges X, and a
+deselected unit has its source at ground and leaks back from X when X is
+above ground. The finer array steers current instead (section 5.1). The
+oscillator trips near V_trip = 0.16 V. The units of the three arrays are
+given below. Bit k of a binary array places 2^k fins in every position of
+its stack.
 
 ======  ==========  ======  =====================  =======  =======
 Array   Flavour     Stack   Fins                   Bits     Devices
@@ -19,10 +21,10 @@ Fine    pmos_lvt    1       2^k, k = 0 to 5        6        6
 Finer   pmos_lvt    5       1                      32       160
 ======  ==========  ======  =====================  =======  =======
 
-Each bit has its own sram inverter as source driver (102 devices), and a
-header and a pull-down form the shared driver rail (2 devices), so the
-leak_array holds 296 devices. One band capacitor of 500 fF*cscale can be
-switched onto X.
+Each bit has its own sram inverter (102 devices), a header and a pull-down
+form the shared driver rail (2 devices), and each finer unit has four
+steering devices (128 devices), so the leak_array holds 424 devices. One band
+capacitor of 500 fF*cscale can be switched onto X.
 
 2. Measurement
 --------------
@@ -138,8 +140,68 @@ ff      3.142    5.836     4.33 bits     2.46 bits      18.3
 Condition 3 then needs K >= 24 at tt, 16 at ss and 36 at ff. The codes at tt
 and ss lie in the hundreds and thousands. At ff the 2.56 MHz code without the
 band capacitor is about 24, so the band capacitor of section 8 is sized for
-ff. The reverse leakage of the deselected finer units, the largest relative
-to their forward current (-3.1e-2 at ss), adds at most 0.02 coarse LSB.
+ff.
+
+5.1 Steered finer cell
+~~~~~~~~~~~~~~~~~~~~~~
+
+A source-switched 5-stack holds four inner nodes of about 0.22 fF that
+charge only through the unit's own current when the unit is switched on,
+about 20 us at tt and 400 us at ss against a tracker update every 6.25 us.
+Each finer stack therefore runs from VREG at all times, and its drain node d
+is steered instead. The cell contains the devices below, all 1-fin and
+l=21n.
+
+==========  ==========  ======================  ===========================
+Device      Model       Connection              Role
+==========  ==========  ======================  ===========================
+Nut*_0..4   pmos_lvt    VREG to d, gates VREG   the unit current
+Ndt*p/n     sram        inverter on the rail    steering gate g = not CTBk
+Nst*x       pmos_lvt    X to d, gate CTBk       d to X when selected
+Nst*g       pmos_lvt    d to ground, gate g     d to ground when deselected
+Nst*y       pmos_lvt    X to e, gate g          twin node e to X when
+                                                deselected
+Nst*c       pmos_lvt    e, source tied to       diffusion of the twin
+                        drain, gate VREG
+==========  ==========  ======================  ===========================
+
+The inverter runs on the driver rail, which PARK grounds, so PARK forces g
+low and steers every finer drain to ground. The X switch takes its gate from
+CTBk itself, so when it is off its gate is 0.5 V above X and a deselected
+cell leaks only fA through it. The ground switch is lvt like the stack, so
+the share of the unit current that it takes when off follows the unit over
+the corners.
+
+Node d and its wire load add about 0.27 fF to X when the unit is selected,
+which would change the period by 0.08 % against a finer step of 0.013 % at
+tt, with the wrong sign (failure note leak_array-finer-steering-capacitance).
+The twin node e has the same switch, the same two lvt diffusions and the
+same wire load, and is joined to X exactly when d is not. Deselected units
+draw their current from VREG to ground, 0.55 nA for 32 units at tt and
+9.7 nA at ff, which costs about 0.4 nW at tt through the regulator.
+
+The cell was measured at X = 0.18 V on the kit cards by
+``signoff sim signoff/daplo.toml unit --corner tt`` (then ``ss`` and ``ff``).
+The table below gives the results. The forward current is that of a
+selected cell into X, the reverse ratio is the current that a deselected
+cell draws out of X over the forward current, and the capacitance step is
+that of X between a selected and a deselected cell.
+
+======  ===========  =========  ==============  =============  ===============
+Corner  Forward      r_finer    r_finer of the  Reverse ratio  Capacitance
+        (pA)                    bare stack                     step (aF)
+======  ===========  =========  ==============  =============  ===============
+tt      16.45        5.943      5.931           +2.9e-3        1.16
+ss      0.816        6.032      5.916           +2.8e-2        0.006
+ff      294.5        5.843      5.836           +4.1e-4        2.52
+======  ===========  =========  ==============  =============  ===============
+
+The cell's ratio stays within 2 % of the bare stack. The larger ss figures
+come from gate tunnelling of the on switches (the X switch of a selected
+cell and the twin switch of a deselected one, with their gates at 0 V),
+which the transient cards leave out. The finer overlap log2(32 / r_finer) is
+at least 2.41 bits at every corner. The reverse leakage of 32 deselected
+cells is at most 0.9 finer units, far below the coarse reverse leakage.
 
 6. Code range
 -------------
@@ -198,8 +260,9 @@ V_trip is near 0.16 V (0.162 to 0.164 V in the comparator's DC sweep). At
 reverse leakage needs K >= 62.5 while 2.56 MHz falls at K = 33. Near 0.15 V
 all rules hold, but the period is set by C_X V_trip / I, so the same
 comparator noise voltage gives more jitter relative to the period. The
-charging power at tt is about C_X V_trip VREG f = 75 nW at 325 fF and
-3.2 MHz (arithmetic).
+charging power at tt is about C_X V_trip f times 0.7 V, because the charge
+is drawn through the regulator from the chip rail: 118 nW at 325 fF, 0.162 V
+and 3.2 MHz (arithmetic).
 
 8. Band capacitor
 -----------------
