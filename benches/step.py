@@ -32,6 +32,7 @@ ENABLE_AT      = 2e-9
 SETTLE_REF     = 1             # REF cycles left out after EN_OSC
 BEFORE_REF     = 1             # judged window before the step (drift)
 AFTER_REF      = 2             # after the step, the last one gives the final change
+END_MARGIN     = 0.2           # REF cycles past AFTER_REF, so that two whole REF cycles end
 T_LOGIC_EDGE   = 100e-12
 R_LOGIC        = 5e3           # 0.7 V logic output
 C_DRIVE        = 0.5e-15       # drain of the driving gate
@@ -211,7 +212,7 @@ def main():
 
     # held and stepped runs side by side
     step_at = ENABLE_AT + (SETTLE_REF + BEFORE_REF) * T_REF
-    stop = step_at + AFTER_REF * T_REF
+    stop = step_at + (AFTER_REF + END_MARGIN) * T_REF
     common = {"step_corner.inc": osc.corner_include(bench.header, env["netlist"], env["root"]),
               "step_rail.inc": osc.rail_include(True)}
     jobs = [("held", dict(common, **{"step_codes.inc": code_include(codes, supply)})),

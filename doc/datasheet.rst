@@ -96,7 +96,8 @@ one sign (register LOSS), or at the first REF edge with SELD = 0.
 
 With TRIAL high and INJ_EN low, a REF-fired reset whose trailing edge finds
 ARM low parks the oscillator: NTH rises, X is held at ground and, through
-PARK, every unit source is grounded so that a fast code draws no current.
+PARK, every coarse and fine unit source is grounded and every finer drain is
+steered to ground, so that a fast code draws no current.
 ARM, raised by the logic after a REF edge, is sampled by the divider on the
 falling edge of REFL, restores the sources half a REF period ahead, and lets
 the next REF edge restart the oscillator from the same reset path as an
@@ -113,12 +114,28 @@ comparator alone. The code-space and supply benches use this mode.
 4.4 Code inputs
 ---------------
 
-Each unit source of the leakage array is driven by one sram inverter fed
-straight from the 0.7 V logic, so the code inputs are active low: a low CCBk
-selects coarse bit k. A second inverter per bit would double the driver count
+Each coarse and fine unit source of the leakage array is driven by one sram
+inverter fed straight from the 0.7 V logic, so the code inputs are active
+low: a low CCBk selects coarse bit k. A second inverter per bit would double the driver count
 of the array for no gain, and the logic drives either polarity at no cost.
 The pull-up of bit k has 2^k fins, so every bit sees the same relative drop
 and the binary weights hold to the carry of bit 12.
+
+The finer array departs from the source switching of the other two arrays.
+A source-switched finer unit (an lvt 5-stack) charges its four inner nodes
+through its own current when it is selected, which takes about 20 us at tt
+and 400 us at ss against a tracker update every 6.25 us. Each finer stack
+therefore runs from VREG at all times, and a switch pair steers its drain to
+X (CTBk low) or to ground (CTBk high or PARK high). A twin node is joined to
+X whenever the drain is not, so the capacitance of X does not depend on CT.
+The cell is described in the unit leakage study (section 5.1).
+
+Bench ``step`` measures the settling on the schematic. The oscillator runs
+free on its regulator at a code near 3.2 MHz, CTB16 falls through a 5 kOhm
+logic output 6.25 us after EN_OSC, and every period is compared with that of
+a held run of the same deck. The results are given below.
+
+STEP_TABLE
 
 5. Simulation
 =============
@@ -170,8 +187,8 @@ units) in the first 20 us after the transient operating point, because the
 inner nodes of the stacked units settle to the oscillating X through
 leakage alone. The flip-code probes judge their third REF cycle, about
 10 us after the start, so their flip code lies about 20 finer units below
-the settled one. A finer unit that is switched on also reaches its current
-in about 5 us, near the tracker's update interval. In the full run from 4
+the settled one. The finer units of that run were still source-switched and
+reached their current only after about 20 us at tt (section 4.4). In the full run from 4
 below (`make loop`, schematic, tt) CT climbed to the top of the finer range
 with every decision late (doc/failures/loop-period-drift-after-start.md).
 The probes also see the groups of successive REF cycles alternate by about
