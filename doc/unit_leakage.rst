@@ -279,40 +279,43 @@ first cut raised that code only to about 36, at the limit of condition 3.
 9. As built
 -----------
 
-Bench ``osc`` measured the rebuilt array on its regulator, on the schematic
-with the igcmod = 0 copies of the kit cards (section 10), with
-``signoff sim signoff/daplo.toml osc --corner tt`` and likewise at ss and ff.
-The fine and finer ratios come from the unit stacks solved in DC at the
-corner, at the trip voltage of the unit deck nearest V_trip (0.15 V), so
-they differ slightly from section 5, which used the kit cards at 0.18 V.
-Every other figure in the table below comes from the period model fitted to
-transient runs on the regulator, and every found code was run as a
-transient. The rows' figures are the worst of the 2.56, 3.2 and 3.84 MHz
-codes.
+Bench ``osc`` measured the array with the steered finer cells on its
+regulator, on the schematic with the igcmod = 0 copies of the kit cards
+(section 10), with ``signoff sim signoff/daplo.toml osc --corner tt`` and
+likewise at ff and ss. The fine and finer ratios come from the coarse and
+fine stacks and the steered finer cell solved in DC at the corner, at the
+trip voltage of the unit deck nearest V_trip (0.15 V), so they differ
+slightly from section 5, which used the kit cards at 0.18 V. Every other
+figure in the table below comes from the period model fitted to transient
+runs on the regulator, and every found code was run as a transient. The
+rows' figures are the worst of the 2.56, 3.2 and 3.84 MHz codes.
 
 =========================  ============  ======  ============
 Figure                     tt            ss      ff
 =========================  ============  ======  ============
 V_trip (V)                 0.1623        --      0.1622
 r_fine                     4.592         --      3.083
-r_finer                    6.120         --      6.004
-Charge to trip, band 0     47.2 fC       --      45.2 fC
-Charge to trip, band 1     not used      --      82.4 fC
-t_d (ns), band in use      7.10          --      4.36
+r_finer                    6.121         --      6.006
+Charge to trip, band 0     48.1 fC       --      46.1 fC
+Charge to trip, band 1     not used      --      82.8 fC
+t_d (ns), band in use      6.90          --      4.51
 BAND                       0             --      1
-2.56 MHz (CC, CF, CT)      257, 32, 21   --      28, 32, 17
-3.2 MHz (CC, CF, CT)       324, 36, 16   --      37, 34, 22
-3.84 MHz (CC, CF, CT)      393, 32, 22   --      47, 34, 20
-reach_error_pct            0.0176        --      0.0480
-reach_n9_n11_error_pct     0.0166        --      0.0237
+2.56 MHz (CC, CF, CT)      261, 35, 22   --      28, 32, 21
+3.2 MHz (CC, CF, CT)       330, 35, 17   --      38, 32, 21
+3.84 MHz (CC, CF, CT)      400, 32, 21   --      48, 32, 21
+reach_error_pct            0.0209        --      0.0700
+reach_n9_n11_error_pct     0.0180        --      0.0251
 fine_overlap_bits          3.78          --      4.35
 finer_overlap_bits         2.39          --      2.41
-finer_step_pct             0.0132        --      0.1412
-carry_overlap_bits         3.78 (34)     --      4.34 (4)
-f_top_mhz (model)          51.4          --      70.6
-Transient runs             8             --      12
-CPU time                   782 s         --      1005 s
+finer_step_pct             0.0130        --      0.1411
+carry_overlap_bits         3.78 (35)     --      4.34 (5)
+f_top_mhz (model)          51.3          --      69.0
+Transient runs             8             --      15
+CPU time                   2352 s        --      3190 s
 =========================  ============  ======  ============
+
+The steering devices raise the array from 296 to 424 devices, which every
+transient deck that contains the dclo now evaluates.
 
 The finer step at ff (0.141 % against 0.15 %) has less margin than section 8
 intended, because the reset leaves about 30 mV on X while the band capacitor
@@ -320,8 +323,8 @@ is switched in, and the capacitor then adds only about 57 % of its value
 (failure note osc-band-reset-residual).
 
 Every transient's extremes of X and VREG are checked against the rails. Over
-all runs at tt X stayed within -0.1 to 163.3 mV and VREG within 445.8 to
-450.0 mV, at ff within -0.2 to 162.5 mV and 445.9 to 453.4 mV.
+all runs at tt X stayed within -0.1 to 163.3 mV and VREG within 445.9 to
+450.0 mV, at ff within -0.2 to 162.5 mV and 445.7 to 453.4 mV.
 
 10. Model cards and the regulator
 ---------------------------------
@@ -337,7 +340,7 @@ cards would sit lower by.
 ======  ====================  ==================
 Corner  Offset (finer units)  Offset (frequency)
 ======  ====================  ==================
-tt      23.8                  0.26 %
+tt      23.8                  0.25 %
 ff      2.4                   0.27 %
 ======  ====================  ==================
 
@@ -350,8 +353,8 @@ loop-rail-frequency-offset). The table below gives the measurement at the
 ======  ===============  ==========================  =================
 Corner  VREG dip (mV)    VREG rise over ramp (mV)    Faster by
 ======  ===============  ==========================  =================
-tt      2.57             2.51                        1.63 %
-ff      2.45             2.44                        0.64 %
+tt      2.55             2.51                        1.62 %
+ff      2.47             2.46                        0.65 %
 ======  ===============  ==========================  =================
 
 At ff the band capacitor on X takes a larger share of the dump to ground, so
