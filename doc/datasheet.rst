@@ -131,11 +131,38 @@ X whenever the drain is not, so the capacitance of X does not depend on CT.
 The cell is described in the unit leakage study (section 5.1).
 
 Bench ``step`` measures the settling on the schematic. The oscillator runs
-free on its regulator at a code near 3.2 MHz, CTB16 falls through a 5 kOhm
-logic output 6.25 us after EN_OSC, and every period is compared with that of
-a held run of the same deck. The results are given below.
+free on its regulator at a code from the unit currents and a guessed C_X,
+CTB16 falls through a 5 kOhm logic output 6.25 us after EN_OSC (CT from 16
+to 17), and every period is compared with the same period of a held run of
+the same deck. The project's row finer_settle requires 90 % of the period
+change within one REF cycle. The table below gives the results of
+``signoff sim signoff/daplo.toml step --corner tt`` and likewise at ss and
+ff.
 
-STEP_TABLE
+======================================  ==============  ==============  ==============
+Figure                                  tt              ss              ff
+======================================  ==============  ==============  ==============
+Code (BAND, CC, CF)                     0, 360, 34      0, 5858, 36     FF_CODE
+Frequency (MHz)                         3.473           4.10            FF_F
+Period change per finer unit            -27.0 ps        not resolved    FF_CHANGE
+Same, relative (ppm)                    -93.8           --              FF_PPM
+Unit model of bench osc (ppm)           -96.7           --              FF_MODEL
+90 % of the change arrived (REF cycles)  0.163           not measured    FF_ARRIVAL
+Rms spread of one period's change (ps)  0.64            0.68            FF_SPREAD
+Drift before the step (finer units a    5.7             --              FF_DRIFT
+REF cycle)
+CPU time, both runs                     971 s           SS_CPU          FF_CPU
+======================================  ==============  ==============  ==============
+
+The period in which the edge falls is longer (by 177 ps at tt), because the
+gate edge and the drain node that joins X take charge from it. The next
+period already carries 86 % of the change at tt. At ss one finer unit moves
+the period by about 1 ps (the unit model gives 4 ppm at this code), and the
+mean change over the last REF cycle was -0.16 ps against a spread of 0.68 ps
+a period, so the bench fails with the step unresolved. The free run is not
+settled in its judged window (drift before the step), which is why the
+bench compares each period with a held run (failure note
+step-free-run-drift).
 
 5. Simulation
 =============
