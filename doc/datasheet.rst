@@ -139,30 +139,30 @@ change within one REF cycle. The table below gives the results of
 ``signoff sim signoff/daplo.toml step --corner tt`` and likewise at ss and
 ff.
 
-======================================  ==============  ==============  ==============
-Figure                                  tt              ss              ff
-======================================  ==============  ==============  ==============
-Code (BAND, CC, CF)                     0, 360, 34      0, 5858, 36     FF_CODE
-Frequency (MHz)                         3.473           4.10            FF_F
-Period change per finer unit            -27.0 ps        not resolved    FF_CHANGE
-Same, relative (ppm)                    -93.8           --              FF_PPM
-Unit model of bench osc (ppm)           -96.7           --              FF_MODEL
-90 % of the change arrived (REF cycles)  0.163           not measured    FF_ARRIVAL
-Rms spread of one period's change (ps)  0.64            0.68            FF_SPREAD
-Drift before the step (finer units a    5.7             --              FF_DRIFT
-REF cycle)
-CPU time, both runs                     971 s           SS_CPU          FF_CPU
-======================================  ==============  ==============  ==============
+=========================================  ==========  ============  =========
+Figure                                     tt          ss            ff
+=========================================  ==========  ============  =========
+Code (BAND, CC, CF)                        0, 360, 34  0, 5858, 36   1, 52, 32
+Frequency (MHz)                            3.473       4.098         4.079
+Period change per finer unit (ps)          -27.0       not resolved  -205.7
+Same, relative (ppm)                       -93.8       --            -839
+Unit model of bench osc (ppm)              -96.7       --            -861
+90 % of the change arrived (REF cycles)    0.163       not measured  0.090
+Rms spread of one period's change (ps)     0.64        0.68          0.92
+Drift before the step (units a REF cycle)  +5.7        --            -0.15
+CPU time of both runs                      971 s       --            1361 s
+=========================================  ==========  ============  =========
 
-The period in which the edge falls is longer (by 177 ps at tt), because the
-gate edge and the drain node that joins X take charge from it. The next
-period already carries 86 % of the change at tt. At ss one finer unit moves
-the period by about 1 ps (the unit model gives 4 ppm at this code), and the
-mean change over the last REF cycle was -0.16 ps against a spread of 0.68 ps
-a period, so the bench fails with the step unresolved. The free run is not
-settled in its judged window (drift before the step), which is why the
-bench compares each period with a held run (failure note
-step-free-run-drift).
+The period in which the edge falls is longer (by 177 ps at tt and 28 ps at
+ff), because the gate edge and the drain node that joins X take charge from
+it. The next period already carries 86 % of the change at tt. At ss one
+finer unit is about 4 ppm of the period at this code (arithmetic on the unit
+ratios of bench unit), or 1 ps. The mean change over the last REF cycle was
+-0.16 ps against a spread of 0.68 ps a period, so the bench failed with the
+step unresolved and the row is not measured at ss. The ss frequency was read
+from the waveforms of that run. The free run is not settled in its judged
+window (drift before the step), which is why the bench compares each period
+with a held run (failure note step-free-run-drift).
 
 5. Simulation
 =============
