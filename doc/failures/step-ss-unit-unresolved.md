@@ -11,7 +11,7 @@ periods in the last REF cycle cannot carry a 1 ps step at four standard errors. 
 
 Nothing in the waveforms points to a slow arrival (the first REF cycle after the step
 is no smaller than the second), and the unit bench gives a 4 mV shift of the stack node
-next to the drain between the two steering states at ss, about a tenth of the unit
-current at the first cycle. The row stays unmeasured at ss. A longer final window (about
+next to the drain between the two steering states at ss, which would leave about a
+tenth of the unit current missing in the first cycle (estimate). The row stays unmeasured at ss. A longer final window (about
 four REF cycles) or a tighter time step at ss would resolve it, at two to three times
 the CPU time.
