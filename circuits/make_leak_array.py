@@ -31,7 +31,7 @@ def wire(net):
     return "Cw_%-7s %-7s VSS {cwire*cscale}" % (net, net)
 
 
-def bit(tag, code, fins, unit, pulldown, note):
+def bit(tag, code, fins, unit, pulldown, note, tie=False):
     """Source driver and one unit stack from X down to the driven source."""
     model, depth = unit
     source = tag + "s"
@@ -44,6 +44,10 @@ def bit(tag, code, fins, unit, pulldown, note):
     for index in range(depth):
         lines.append(device("Nu%s_%d" % (tag, index), nets[index], "VREG", nets[index + 1],
                             "VREG", model, fins))
+    if tie:
+        for index, net in enumerate(nets[1:-1], 1):
+            lines.append(device("Nt%s_%d" % (tag, index), net, code, source, "VSS",
+                                "nmos_sram", 1))
     lines += [wire(net) for net in nets[1:]]
     return lines + [""]
 
@@ -89,12 +93,19 @@ def netlist():
               "* weights stay binary to the carry of bit 12. The pull-down grows as 2^k/64",
               "* to hold a deselected source within 0.1 mV of ground against pull-up",
               "* leakage at ff.",
+              "* A deselected stack has its middle node tied to the grounded source by a",
+              "* 1-fin nmos_sram on CCBk. Left floating, that node is held only by fA and",
+              "* drifts for tens of microseconds, and the reverse leakage of every",
+              "* deselected fin follows it. The tie conducts uA against pA of leakage at",
+              "* bit 12. When the bit is selected its gate is at 0 V with the source near",
+              "* VREG, so it leaks fA with a few mV across it, against 0.5 nA of the",
+              "* coarse LSB at tt.",
               ""]
     for k in range(COARSE_BITS):
         fins = 2 ** k
         lines += bit("c%d" % k, "CCB%d" % k, fins, COARSE_UNIT, max(1, fins // 64),
-                     "%d fins, pull-up %d for equal drop, pull-down %d"
-                     % (fins, fins, max(1, fins // 64)))
+                     "%d fins, pull-up %d for equal drop, pull-down %d, tie 1"
+                     % (fins, fins, max(1, fins // 64)), tie=True)
     lines += [rule, "* Fine array, 6 binary bits", rule,
               "* A bit is one pmos_lvt with 2^k fins. The LSB is 1/4.7, 1/7.1 and 1/3.1 of a",
               "* coarse LSB at tt, ss and ff (bench unit). The flavour ratio moves 2.3 times",
