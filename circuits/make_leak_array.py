@@ -96,10 +96,10 @@ def netlist():
               "* A deselected stack has its middle node tied to the grounded source by a",
               "* 1-fin nmos_sram on CCBk. Left floating, that node is held only by fA and",
               "* drifts for tens of microseconds, and the reverse leakage of every",
-              "* deselected fin follows it. The tie conducts uA against pA of leakage at",
-              "* bit 12. When the bit is selected its gate is at 0 V with the source near",
-              "* VREG, so it leaks fA with a few mV across it, against 0.5 nA of the",
-              "* coarse LSB at tt.",
+              "* deselected fin follows it. One fin grounds the node of bit 12 within",
+              "* 19 ns. A selected bit loses 0.3 to 1.1 pA through the off tie, 0.1 % of",
+              "* the LSB at tt and 1.4 % at ss, and a newly selected LSB takes 2.2 us at",
+              "* ss to charge its middle node from ground.",
               ""]
     for k in range(COARSE_BITS):
         fins = 2 ** k
