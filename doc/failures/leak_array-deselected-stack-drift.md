@@ -149,5 +149,7 @@ period no longer depends on the operating point. The remaining drift at tt
 (0.43 units per REF cycle) and ss (12.5) follows the regulator after X is
 released and is not fixed here. The slower selection of the coarse LSB at ss
 is a cost of the tie and must be checked against the logic's waits. Bench
-osc, bench loop and bench unit were not run on the tied array. Bench osc
+unit ran at tt on the tied array (`signoff sim signoff/daplo.toml unit
+--corner tt`), but it draws its units on their own and does not see the tie.
+Bench osc and bench loop were not run on the tied array, because bench osc
 starts two transient runs at once.
