@@ -29,7 +29,7 @@ arrays are unchanged. The states of the tie are given in the table below.
 | Bit state | CCBk | cKs | Tie |
 |---|---|---|---|
 | Deselected | 0.7 V | ground | on, cKm1 held at ground |
-| Selected | 0 V | rail, near VREG | off, a few mV across it |
+| Selected | 0 V | rail, near VREG | off, up to 25 mV across it |
 | Selected, PARK high | 0 V | ground | off, cKm1 decays through the stack |
 
 One fin is enough for every bit. It pulls the middle node of bit 12 to
