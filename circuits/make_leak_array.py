@@ -31,7 +31,7 @@ def wire(net):
     return "Cw_%-7s %-7s VSS {cwire*cscale}" % (net, net)
 
 
-def bit(tag, code, fins, unit, pulldown, note):
+def bit(tag, code, fins, unit, pulldown, note, tie=False):
     """Source driver and one unit stack from X down to the driven source."""
     model, depth = unit
     source = tag + "s"
@@ -44,7 +44,32 @@ def bit(tag, code, fins, unit, pulldown, note):
     for index in range(depth):
         lines.append(device("Nu%s_%d" % (tag, index), nets[index], "VREG", nets[index + 1],
                             "VREG", model, fins))
+    if tie:
+        for index, net in enumerate(nets[1:-1], 1):
+            lines.append(device("Nt%s_%d" % (tag, index), net, code, source, "VSS",
+                                "nmos_sram", 1))
     lines += [wire(net) for net in nets[1:]]
+    return lines + [""]
+
+
+def finer_unit(tag, code, fins=1):
+    """One steered finer unit: lvt 5-stack from VREG, switch pair and capacitance twin."""
+    model, depth = FINER_UNIT
+    drain, twin, steer = tag + "d", tag + "e", tag + "g"
+    lines = [
+        "* %s" % code,
+        device("Nd%sp" % tag, steer, code, "rail", "VREG", "pmos_sram", fins),
+        device("Nd%sn" % tag, steer, code, "VSS", "VSS", "nmos_sram", fins),
+        device("Ns%sx" % tag, "X", code, drain, "VREG", "pmos_lvt", fins),
+        device("Ns%sg" % tag, "VSS", steer, drain, "VREG", "pmos_lvt", fins),
+        device("Ns%sy" % tag, "X", steer, twin, "VREG", "pmos_lvt", fins),
+        device("Ns%sc" % tag, twin, "VREG", twin, "VREG", "pmos_lvt", fins),
+    ]
+    nets = [drain] + ["%sm%d" % (tag, index) for index in range(1, depth)] + ["VREG"]
+    for index in range(depth):
+        lines.append(device("Nu%s_%d" % (tag, index), nets[index], "VREG", nets[index + 1],
+                            "VREG", model, fins))
+    lines += [wire(net) for net in [steer, drain, twin] + nets[1:-1]]
     return lines + [""]
 
 
@@ -73,6 +98,8 @@ def netlist():
               rule, "* Driver rail", rule,
               "* Every selected source is fed through the header, so its drop is common to all",
               "* bits and cannot upset the binary weights. PARK high opens it and grounds the rail.",
+              "* The finer drivers sit on the same rail, which is how PARK steers the finer",
+              "* drains to ground.",
               "* header: 64 fins, 360 Ohm at tt, 0.07 mV at the 3.2 MHz code",
               device("Nhead", "rail", "PARK", "VREG", "VREG", "pmos_sram", 64),
               "* rail pull-down: 2 fins empty the rail well within a REF period",
@@ -89,12 +116,19 @@ def netlist():
               "* weights stay binary to the carry of bit 12. The pull-down grows as 2^k/64",
               "* to hold a deselected source within 0.1 mV of ground against pull-up",
               "* leakage at ff.",
+              "* A deselected stack has its middle node tied to the grounded source by a",
+              "* 1-fin nmos_sram on CCBk. Left floating, that node is held only by fA and",
+              "* drifts for tens of microseconds, and the reverse leakage of every",
+              "* deselected fin follows it. One fin grounds the node of bit 12 within",
+              "* 19 ns. A selected bit loses 0.3 to 1.1 pA through the off tie, 0.1 % of",
+              "* the LSB at tt and 1.4 % at ss, and a newly selected LSB takes 2.2 us at",
+              "* ss to charge its middle node from ground.",
               ""]
     for k in range(COARSE_BITS):
         fins = 2 ** k
         lines += bit("c%d" % k, "CCB%d" % k, fins, COARSE_UNIT, max(1, fins // 64),
-                     "%d fins, pull-up %d for equal drop, pull-down %d"
-                     % (fins, fins, max(1, fins // 64)))
+                     "%d fins, pull-up %d for equal drop, pull-down %d, tie 1"
+                     % (fins, fins, max(1, fins // 64)), tie=True)
     lines += [rule, "* Fine array, 6 binary bits", rule,
               "* A bit is one pmos_lvt with 2^k fins. The LSB is 1/4.7, 1/7.1 and 1/3.1 of a",
               "* coarse LSB at tt, ss and ff (bench unit). The flavour ratio moves 2.3 times",
@@ -107,14 +141,34 @@ def netlist():
         lines += bit("f%d" % k, "CFB%d" % k, fins, FINE_UNIT, 1,
                      "%d fins, pull-up %d for equal drop, pull-down 1" % (fins, fins))
     lines += [rule, "* Finer array, 32 thermometer units", rule,
-              "* A unit is a 1-fin pmos_lvt 5-stack, 1/5.9 of a fine LSB at tt, ss and ff",
-              "* (1.5 % apart, bench unit), a span of 5.4 fine steps at every corner. The",
-              "* depth ratio of one flavour hardly moves with corner, so the finer overlap",
-              "* holds where a flavour step would not. Each unit has its own 1-fin sram",
-              "* driver.",
+              "* Unlike the coarse and fine arrays, the finer array steers current instead",
+              "* of switching sources. A switched 5-stack floats its inner nodes at pA and",
+              "* took about 20 us (tt) to 400 us (ss) to reach its current, against a tracker",
+              "* update every 6.25 us. Here every stack runs from VREG all the time and only",
+              "* its drain node d moves, to X (CTBk low) or to ground (CTBk high or PARK).",
+              "*",
+              "* stack   1-fin pmos_lvt 5-stack, 1/5.9 of a fine LSB at every corner, so the",
+              "*         finer overlap holds where a flavour step would not",
+              "* driver  1-fin sram inverter on the rail, which PARK grounds, so g is low in",
+              "*         every unit while parked. It drives two 1-fin gates only.",
+              "* x       1-fin pmos_lvt, X to d, gate on CTBk itself: off at 0.7 V it sees",
+              "*         0.5 V of reverse gate drive, so a deselected unit leaks fA from X",
+              "* g       1-fin pmos_lvt, d to ground, gate on g. On, it holds d a few mV",
+              "*         above ground with the unit current. Off (g at VREG), its leakage",
+              "*         is lvt like the unit and stays the same share of it at every corner.",
+              "* y, c    twin of d on node e, joined to X while the unit is deselected",
+              "*",
+              "* Node d carries about 0.27 fF with its wire, 0.08 % of C_X, while one finer",
+              "* unit is 0.0006 % (ss) to 0.14 % (ff) of the charging current. Without the twin",
+              "* every selected unit would slow the oscillator, the wrong sign at tt and ss.",
+              "* The twin puts the same switch, two lvt 1-fin diffusions and one wire on X in",
+              "* place of d, so X carries one such node whatever the code. Device c has its",
+              "* source tied to its drain, so it adds diffusion without a leakage path.",
+              "* Deselected units still draw their current from VREG (32 units: 0.5 nA at",
+              "* tt, 10 nA at ff), about 0.4 nW at tt through the regulator.",
               ""]
     for k in range(FINER_UNITS):
-        lines += bit("t%d" % k, "CTB%d" % k, 1, FINER_UNIT, 1, "unit and driver at 1 fin")
+        lines += finer_unit("t%d" % k, "CTB%d" % k)
     lines.append(".ends leak_array")
     return "\n".join(lines) + "\n"
 
