@@ -54,6 +54,9 @@ START_CODES    = {"band": 0, "cc": 0, "cf": 32, "ct": 16}
 # Units of the leak_array as drawn (flavour, stack depth, gate length in nm).
 # The finer unit is the whole steered cell from the array generator.
 COARSE_UNIT    = ("slvt", 2, 21)
+# A deselected coarse bit ties its middle node to its grounded source, so only
+# the device next to X leaks back out of X
+COARSE_TIED    = ("slvt", 1, 21)
 FINE_UNIT      = ("lvt", 1, 21)
 FINER_UNIT     = unit_leakage.FINER_CELL
 UNIT_TRIPS     = (0.15, 0.18)
@@ -200,14 +203,15 @@ def array_units(results, trip):
     """
     label = unit_leakage.trip_label(trip)
     entries = {}
-    for name, unit in (("coarse", COARSE_UNIT), ("fine", FINE_UNIT), ("finer", FINER_UNIT)):
+    for name, unit in (("coarse", COARSE_UNIT), ("tied", COARSE_TIED), ("fine", FINE_UNIT),
+                       ("finer", FINER_UNIT)):
         if (unit, label) not in results:
             raise measure.MeasureError("no unit result for %s at %s V" % (name, label))
         entries[name] = results[(unit, label)]
     return {"i_lsb": entries["coarse"]["fwd_a"],
             "r_fine": entries["coarse"]["fwd_a"] / entries["fine"]["fwd_a"],
             "r_finer": entries["fine"]["fwd_a"] / entries["finer"]["fwd_a"],
-            "rho_coarse": entries["coarse"]["rev_ratio"],
+            "rho_coarse": entries["tied"]["rev_a"] / entries["coarse"]["fwd_a"],
             "rho_fine": entries["fine"]["rev_ratio"],
             "rho_finer": entries["finer"]["rev_ratio"]}
 
@@ -219,13 +223,16 @@ def unit_charge(codes, results, trip):
     counts = {COARSE_UNIT: (codes["cc"], 2 ** COARSE_BITS - 1),
               FINE_UNIT:   (codes["cf"], 2 ** FINE_BITS - 1),
               FINER_UNIT:  (codes["ct"], FINER_UNITS)}
+    reverse = {COARSE_UNIT: COARSE_TIED}
     total = 0.0
     for unit, (selected, drawn) in counts.items():
-        if (unit, label) not in results:
-            raise measure.MeasureError("no unit result for %s at %s V"
-                                       % (unit_leakage.name_of(unit), label))
-        entry = results[(unit, label)]
-        total += selected * entry["fwd_a"] - (drawn - selected) * entry["rev_a"]
+        for needed in (unit, reverse.get(unit, unit)):
+            if (needed, label) not in results:
+                raise measure.MeasureError("no unit result for %s at %s V"
+                                           % (unit_leakage.name_of(needed), label))
+        forward = results[(unit, label)]["fwd_a"]
+        back = results[(reverse.get(unit, unit), label)]["rev_a"]
+        total += selected * forward - (drawn - selected) * back
     return total
 
 
@@ -300,7 +307,7 @@ class Bench:
         self.unit_currents = {"own": own, "kit": kit, "trip": nearest}
 
     def _unit_results(self, folder, header):
-        chosen = [COARSE_UNIT, FINE_UNIT, FINER_UNIT]
+        chosen = [COARSE_UNIT, COARSE_TIED, FINE_UNIT, FINER_UNIT]
         output = folder / unit_leakage.RESULTS
         if output.exists():
             output.unlink()

@@ -435,8 +435,9 @@ def test_code_units_reject_bad_codes():
 
 def unit_results(coarse, fine, finer, label="0.180"):
     import osc
-    entry = lambda fwd, ratio: {"fwd_a": fwd, "rev_ratio": ratio}  # noqa: E731
+    entry = lambda fwd, ratio: {"fwd_a": fwd, "rev_ratio": ratio, "rev_a": fwd * ratio}  # noqa: E731
     return {(osc.COARSE_UNIT, label): entry(coarse, -7.4e-5),
+            (osc.COARSE_TIED, label): {"fwd_a": 2.3 * coarse, "rev_a": 3.0e-14},
             (osc.FINE_UNIT, label): entry(fine, -9.0e-5),
             (osc.FINER_UNIT, label): entry(finer, -3.1e-3)}
 
@@ -447,6 +448,8 @@ def test_array_units_known_answer_and_order():
     assert units["r_fine"] == pytest.approx(4.683, rel=1e-3)
     assert units["r_finer"] == pytest.approx(5.927, rel=1e-3)
     assert units["rho_finer"] == pytest.approx(-3.1e-3)
+    # coarse reverse leakage from the tied unit, over the stack's forward current
+    assert units["rho_coarse"] == pytest.approx(3.0e-14 / 4.58e-10)
     units = osc.array_units(unit_results(4.58e-10, 1.65e-11, 9.78e-11), 0.18)
     assert units["r_fine"] == pytest.approx(27.76, rel=1e-3)
     assert units["r_finer"] == pytest.approx(0.1687, rel=1e-3)
@@ -458,6 +461,10 @@ def test_array_units_need_every_unit_at_the_trip():
     with pytest.raises(measure.MeasureError):
         osc.array_units(results, 0.15)
     del results[(osc.FINER_UNIT, "0.180")]
+    with pytest.raises(measure.MeasureError):
+        osc.array_units(results, 0.18)
+    results = unit_results(4.58e-10, 9.78e-11, 1.65e-11)
+    del results[(osc.COARSE_TIED, "0.180")]
     with pytest.raises(measure.MeasureError):
         osc.array_units(results, 0.18)
 
@@ -501,9 +508,11 @@ def test_reach_all_matches_reach_for_each_target():
         assert measure.error_pct(together[label]["f"], target) < 1e-3
 
 
-def per_fin(coarse, fine, finer, label="0.180"):
+def per_fin(coarse, fine, finer, label="0.180", tied=None):
     import osc
-    return {(osc.COARSE_UNIT, label): {"fwd_a": coarse[0], "rev_a": coarse[1]},
+    tied = coarse if tied is None else tied
+    return {(osc.COARSE_UNIT, label): {"fwd_a": coarse[0], "rev_a": 0.0},
+            (osc.COARSE_TIED, label): {"fwd_a": 2.3 * coarse[0], "rev_a": tied[1]},
             (osc.FINE_UNIT, label): {"fwd_a": fine[0], "rev_a": fine[1]},
             (osc.FINER_UNIT, label): {"fwd_a": finer[0], "rev_a": finer[1]}}
 
@@ -514,6 +523,10 @@ def test_unit_charge_known_answer():
     codes = {"band": 0, "cc": 345, "cf": 40, "ct": 20}
     expected = 345 * 4.58e-10 - (8191 - 345) * 3.4e-14 + 40 * 9.78e-11 + 20 * 1.65e-11
     assert osc.unit_charge(codes, results, 0.18) == pytest.approx(expected)
+    # deselected coarse bits leak through the tied unit, not the 2-stack
+    tied = per_fin((4.58e-10, 0.0), (9.78e-11, 0.0), (1.65e-11, 0.0), tied=(0.0, 6.8e-14))
+    expected = 345 * 4.58e-10 - (8191 - 345) * 6.8e-14 + 40 * 9.78e-11 + 20 * 1.65e-11
+    assert osc.unit_charge(codes, tied, 0.18) == pytest.approx(expected)
 
 
 def test_card_offset_in_finer_units_with_sign():
