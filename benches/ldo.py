@@ -19,6 +19,20 @@ LOAD_NOMINAL = 200e-9
 STEP_AT      = 50e-9
 ENABLE_AT    = 50e-9
 
+# Pulse-train load of a 3.2 MHz oscillator. Each pulse carries 45 fC, about
+# what the comparator and the reset draw at a trip at ff (a 3 mV dip of
+# VREG), on top of the steady load.
+PULSE_PERIOD = 312.5e-9
+PULSE_PEAK   = 3e-6
+PULSE_WIDTH  = 14e-9
+PULSE_EDGE   = 1e-9
+PULSE_DELAY  = 0.5e-6
+LINE_STEP    = 0.05
+LINE_AT      = 6e-6
+LINE_EDGE    = 1e-6
+LINE_SETTLE  = 8e-6
+LINE_CYCLES  = 10
+
 DECKS = Path(__file__).resolve().parent
 
 
@@ -63,6 +77,37 @@ def check_rails(table, name, supply):
         print("%s: %s from %.4f V to %.4f V" % (name, node.upper(), lowest, highest))
 
 
+def pulsed_line(env, supply):
+    """Worst |dVREG/dVDD| for rail steps of +-5 % under the pulse-train load.
+
+    Every level is a mean over LINE_CYCLES whole load cycles, before the
+    step and at the end of the run, which follows the step by LINE_SETTLE.
+    """
+    stop = LINE_AT + LINE_EDGE + LINE_SETTLE + LINE_CYCLES * PULSE_PERIOD
+    sensitivities = []
+    for sign, name in ((1, "ldo_pulse_up"), (-1, "ldo_pulse_down")):
+        run_deck(env, "ldo_pulse.sp", name,
+                 {"load": LOAD_NOMINAL, "pulse_peak": PULSE_PEAK, "pulse_width": PULSE_WIDTH,
+                  "pulse_edge": PULSE_EDGE, "pulse_delay": PULSE_DELAY,
+                  "pulse_period": PULSE_PERIOD, "step_at": LINE_AT, "step_edge": LINE_EDGE,
+                  "step_frac": sign * LINE_STEP, "t_stop": stop})
+        table = spice.read_table(env["dir"] / "ldo_pulse.txt", ["vreg", "gate", "vdd"])
+        check_rails(table, name, supply * (1 + LINE_STEP))
+        last = table["time"][-1]
+        if last < stop * (1 - 1e-6):
+            raise measure.MeasureError("%s ended at %g s, before %g s" % (name, last, stop))
+        before = measure.cycle_mean(table["time"], table["vreg"], LINE_AT, PULSE_PERIOD,
+                                    LINE_CYCLES, name)
+        after = measure.cycle_mean(table["time"], table["vreg"], last, PULSE_PERIOD,
+                                   LINE_CYCLES, name)
+        settled = measure.cycle_mean(table["time"], table["vreg"],
+                                     last - LINE_CYCLES * PULSE_PERIOD, PULSE_PERIOD,
+                                     LINE_CYCLES, name)
+        sensitivities.append(measure.step_sensitivity(before, after, settled,
+                                                      LINE_STEP * supply))
+    return max(sensitivities)
+
+
 def main():
     env = spice.environment()
     supply = spice.param("vdd")
@@ -85,6 +130,7 @@ def main():
         *[measure.at_load(10.0 ** sweep["time"], sweep["vreg"], LOAD_NOMINAL)
           for sweep in sweeps], supply)
     figures["load_error_pct"] = measure.load_error_pct(nominal["vreg"], target)
+    figures["line_sensitivity_pulsed"] = pulsed_line(env, supply)
 
     droops = []
     for first, second, name in ((LOAD_LOW, LOAD_HIGH, "ldo_step_up"),

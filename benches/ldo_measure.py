@@ -11,6 +11,11 @@ class MeasureError(ValueError):
     pass
 
 
+# A stepped run counts as settled when its last two windows agree within
+# this share of the rail step (0.01 V/V against the line limit of 0.1)
+SETTLED_SHARE = 0.01
+
+
 def _checked(abscissa, value, name):
     abscissa = np.asarray(abscissa, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -126,6 +131,38 @@ def crossing(time, value, threshold, name="signal"):
     i = index[0]
     return float(time[i] + (threshold - value[i]) / (value[i + 1] - value[i])
                  * (time[i + 1] - time[i]))
+
+
+def cycle_mean(time, value, end, period, cycles, name="cycle mean"):
+    """Time-weighted mean of value over whole load cycles that end at end."""
+    time, value = _checked(time, value, name)
+    period = _positive(period, "period")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise MeasureError("%s: cycles must be a positive integer, got %r" % (name, cycles))
+    start = end - cycles * period
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("%s: window %g to %g s is outside the run" % (name, start, end))
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(points, time, value)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (end - start))
+
+
+def step_sensitivity(before, after, settled, step):
+    """|dVREG / dVDD| of a rail step from cycle means before and after it.
+
+    settled is the mean of the window before the last one. The two must
+    agree within SETTLED_SHARE of the step, or the regulator has not settled
+    and the figure fails.
+    """
+    step = _positive(abs(step), "step")
+    values = np.array([before, after, settled], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("step sensitivity: not a number among %r" % (values,))
+    if abs(after - settled) > SETTLED_SHARE * step:
+        raise MeasureError("step sensitivity: VREG still moves by %.3g mV between the last two "
+                           "windows" % ((after - settled) * 1e3))
+    return float(abs(after - before) / step)
 
 
 # ----------------------------------------------------------------------------

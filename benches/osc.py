@@ -47,7 +47,9 @@ MIDDLE_HZ      = {"2p88": 2.88e6, "3p52": 3.52e6}
 COARSE_BITS    = 13
 FINE_BITS      = 6
 FINER_UNITS    = 32
-BAND_MIN_LSB   = 64
+# Band 1 is taken when band 0 is already fast at CC = BAND_MIN_LSB (CF and
+# CT at mid-range), the rule and code of the sequencer's band trial
+BAND_MIN_LSB   = 128
 START_CODES    = {"band": 0, "cc": 0, "cf": 32, "ct": 16}
 
 # Units of the leak_array as drawn (flavour, stack depth, gate length in nm)
@@ -86,7 +88,7 @@ RETRY_STEP     = 0.5e-9
 
 # Model and search
 GUESS_CX       = 330e-15
-BAND_CAP       = 500e-15
+BAND_CAP       = 1.4e-12
 MODEL_TOL_PCT  = 0.05
 CORRECTIONS    = 2
 TUNING_POINTS  = 40
@@ -356,7 +358,7 @@ class Bench:
                                                  self.vreg / 2, skip=SETTLE_CYCLES)
         return {"codes": dict(codes), "f": 1 / float(np.mean(cycle)), "spread_ppm": spread,
                 "cycles": float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle)),
-                "reset_width": float(np.min(widths)), "residual": float(np.max(residuals)),
+                "reset_width": float(np.min(widths)), "residual": float(residuals[np.argmax(np.abs(residuals))]),
                 "steps": int(table["time"].size), "rails": rails, "regulated": regulated,
                 "max_step": max_step,
                 "vreg_dip": measure.reset_dip(table["time"], table["vreg"], table["rst"],
@@ -422,7 +424,7 @@ def search_codes(frequency, target_hz, bands=(0, 1)):
     """Band, coarse SAR, fine SAR and finer binary search against a frequency function.
 
     Each SAR keeps a bit while the oscillator is not fast. The band capacitor
-    is taken when band 0 would need fewer than BAND_MIN_LSB coarse LSBs.
+    is taken when band 0 is already fast at CC = BAND_MIN_LSB.
     """
     if not (math.isfinite(target_hz) and target_hz > 0):
         raise measure.MeasureError("target must be a positive frequency: %r" % target_hz)
@@ -432,10 +434,10 @@ def search_codes(frequency, target_hz, bands=(0, 1)):
         return frequency(dict(codes, **change))
 
     if len(bands) > 1:
-        probe = at(cc=64)
+        probe = at(cc=BAND_MIN_LSB)
         if not (math.isfinite(probe) and probe > 0):
             raise measure.MeasureError("probe code gave no frequency")
-        if target_hz / probe * 64 < BAND_MIN_LSB:
+        if probe > target_hz:
             codes["band"] = bands[1]
 
     for field, bits in (("cc", COARSE_BITS), ("cf", FINE_BITS)):
@@ -530,11 +532,11 @@ def band_ranges(model, low, high):
     """(band, first CC, last CC) of each band that the search uses between two codes.
 
     When the two codes lie in different bands, each band runs to the switch
-    frequency, where band 0 needs BAND_MIN_LSB coarse LSBs.
+    frequency, that of band 0 at CC = BAND_MIN_LSB.
     """
     if low["band"] == high["band"]:
         return [(low["band"], low["cc"], high["cc"])]
-    switch = model(dict(START_CODES, band=0, cc=64)) * BAND_MIN_LSB / 64
+    switch = model(dict(START_CODES, band=0, cc=BAND_MIN_LSB))
     if not (math.isfinite(switch) and switch > 0):
         raise measure.MeasureError("probe code gave no frequency")
     return [(low["band"], low["cc"], search_codes(model, switch, bands=(low["band"],))["cc"]),
@@ -557,6 +559,18 @@ def carry_overlap(model, low, high):
             step = model(dict(below, cc=upper)) - model(below)
             overlaps[(band, upper)] = measure.overlap_bits(span, [step])
     return measure.worst(overlaps, largest=False)[1], len(overlaps)
+
+
+def residual_pct(runs, v_trip):
+    """Largest reset residual on X of any run, either sign, in % of V_trip."""
+    if not (isinstance(v_trip, float) and math.isfinite(v_trip) and v_trip > 0):
+        raise measure.MeasureError("trip voltage must be positive: %r" % (v_trip,))
+    if not runs:
+        raise measure.MeasureError("no transient runs")
+    residuals = [run["residual"] for run in runs]
+    if not all(isinstance(value, float) and math.isfinite(value) for value in residuals):
+        raise measure.MeasureError("reset residual is not a finite number: %r" % residuals)
+    return 100 * max(abs(value) for value in residuals) / v_trip
 
 
 def write_tuning(bench, path):
@@ -645,6 +659,7 @@ def main():
                                       / bench.code_units(nominal)))
     print("vreg_dip_mv = %.4f" % (dip * 1e3))
     print("vreg_ramp_rise_mv = %.4f" % (rise * 1e3))
+    print("reset_residual_pct = %.4f" % residual_pct(bench.runs, bench.v_trip))
     print("x_min_v = %.4f" % min(run["rails"]["x"][0] for run in bench.runs))
     print("x_max_v = %.4f" % max(run["rails"]["x"][1] for run in bench.runs))
     print("vreg_min_v = %.4f" % min(run["rails"]["vreg"][0] for run in bench.runs))

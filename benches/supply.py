@@ -60,10 +60,10 @@ PROBE_TOL_PCT  = 0.5
 PROBES         = 3
 CT_HELD        = 16
 # The band capacitor is taken below BAND_MIN_LSB coarse LSBs, as in the osc
-# search. BAND_GUESS is a first guess of the weight ratio, which the probes
-# correct.
-BAND_MIN_LSB   = 20
-BAND_GUESS     = 2.5
+# search and the sequencer's band trial. BAND_GUESS is a first guess of the
+# weight ratio, which the probes correct.
+BAND_MIN_LSB   = 128
+BAND_GUESS     = 5.0
 COARSE_BITS    = 13
 FINE_BITS      = 6
 FINER_UNITS    = 32

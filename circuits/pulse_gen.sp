@@ -61,7 +61,7 @@ Nhb2  holdb HOLD VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-1
 * ----------------------------------------------------------------------------
 * rst is high while PGB is low, HOLD is high or EN_OSC is low. EN_OSC comes at
 * 0.7 V and turns its pull-up hard off when high.
-* lvt, 2 fins: raises the 16-fin reset gate within 0.1 ns
+* lvt, 2 fins: raises the 128-fin reset gate in 0.07 ns (10 to 90 %, ff)
 Nr1   rst  PGB   VREG VREG pmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nr2   rst  holdb VREG VREG pmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nr3   rst  EN_OSC VREG VREG pmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
@@ -69,9 +69,10 @@ Nr3   rst  EN_OSC VREG VREG pmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-
 Nr4   rst  PGB   rs1  VSS  nmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nr5   rs1  holdb rs2  VSS  nmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
 Nr6   rs2  EN_OSC VSS VSS  nmos_lvt l=21n nfin=2 asej={2*8.9e-16} adej={2*8.9e-16} psej={2*5.4e-8} pdej={2*5.4e-8}
-* sram, 16 fins: 2.3 kOhm at ss clears 0.4 pF to 1 % of V_trip in 4 ns, and
-* leaks 4 pA from X at tt (0.15 nA at ff)
-Nrst  X    rst   VSS  VSS  nmos_sram l=21n nfin=16 asej={16*8.9e-16} adej={16*8.9e-16} psej={16*5.4e-8} pdej={16*5.4e-8}
+* sram, 128 fins: 134 Ohm at ff, so X and the band capacitor (1.1 pF at ff)
+* fall below 1 % of V_trip within the 2 ns pulse. sram leaks least for its
+* on-resistance, 36 pA from X at tt and 1.2 nA at ff (0.2 coarse LSB).
+Nrst  X    rst   VSS  VSS  nmos_sram l=21n nfin=128 asej={128*8.9e-16} adej={128*8.9e-16} psej={128*5.4e-8} pdej={128*5.4e-8}
 
 * local wiring
 Cw_arm   arm   VSS {cwire*cscale}

@@ -125,6 +125,55 @@ def test_settle_not_reached_raises():
         lm.settle_us(time, vreg[:-1], 1e-6, 0.45)
 
 
+# Pulsed line step
+
+def pulsed_rail(level=0.45, dip=3e-3, period=312.5e-9, cycles=20, points=500):
+    """VREG with a triangular dip at the start of every load cycle, on an uneven time grid."""
+    time = np.sort(np.concatenate([np.linspace(0, cycles * period, cycles * points + 1),
+                                   np.arange(cycles) * period + 1e-9]))
+    phase = (time % period) / period
+    return time, level - dip * np.clip(1 - phase / 0.1, 0, None)
+
+
+def test_cycle_mean_of_a_pulsed_rail():
+    time, vreg = pulsed_rail()
+    mean = lm.cycle_mean(time, vreg, 20 * 312.5e-9, 312.5e-9, 10)
+    assert mean == pytest.approx(0.45 - 3e-3 * 0.05, abs=2e-6)
+    # a window that starts half a cycle late still holds whole cycles
+    assert lm.cycle_mean(time, vreg, 19.5 * 312.5e-9, 312.5e-9, 10) == pytest.approx(mean, abs=2e-6)
+
+
+def test_cycle_mean_outside_run_or_garbled_raises():
+    time, vreg = pulsed_rail()
+    with pytest.raises(lm.MeasureError):
+        lm.cycle_mean(time, vreg, 21 * 312.5e-9, 312.5e-9, 10)
+    with pytest.raises(lm.MeasureError):
+        lm.cycle_mean(time, vreg, 5 * 312.5e-9, 312.5e-9, 10)
+    with pytest.raises(lm.MeasureError):
+        lm.cycle_mean(time, vreg, 20 * 312.5e-9, 312.5e-9, 0)
+    with pytest.raises(lm.MeasureError):
+        lm.cycle_mean(time, vreg, 20 * 312.5e-9, 0.0, 10)
+    broken = vreg.copy()
+    broken[40] = np.nan
+    with pytest.raises(lm.MeasureError):
+        lm.cycle_mean(time, broken, 20 * 312.5e-9, 312.5e-9, 10)
+
+
+def test_step_sensitivity_known_slope_either_sign():
+    # VREG falls 2.8 mV for a 36.75 mV step: 0.0762 V/V
+    assert lm.step_sensitivity(0.4490, 0.4462, 0.4462, 0.03675) == pytest.approx(0.07619, rel=1e-3)
+    assert lm.step_sensitivity(0.4462, 0.4490, 0.4490, -0.03675) == pytest.approx(0.07619, rel=1e-3)
+
+
+def test_step_sensitivity_unsettled_or_garbled_raises():
+    with pytest.raises(lm.MeasureError):
+        lm.step_sensitivity(0.4490, 0.4462, 0.4470, 0.03675)
+    with pytest.raises(lm.MeasureError):
+        lm.step_sensitivity(0.4490, float("nan"), 0.4462, 0.03675)
+    with pytest.raises(lm.MeasureError):
+        lm.step_sensitivity(0.4490, 0.4462, 0.4462, 0.0)
+
+
 def test_crossing_finds_the_rising_edge():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.7, 0.0, 0.7, 0.7])
@@ -185,5 +234,5 @@ def test_tran_max_step_missing_or_garbled_fails():
 
 def test_plain_decks_keep_the_shared_step():
     decks = Path(__file__).resolve().parents[1] / "benches"
-    for name in ["ldo_step.sp", "ldo_enable_start.sp", "ldo_enable_rest.sp"]:
+    for name in ["ldo_step.sp", "ldo_enable_start.sp", "ldo_enable_rest.sp", "ldo_pulse.sp"]:
         assert lm.tran_max_step((decks / name).read_text()) <= spice.MAX_STEP

@@ -257,6 +257,45 @@ def test_search_takes_the_band_when_the_code_is_small():
     assert measure.error_pct(codes["f"], 2.56e6) < 0.05
 
 
+def test_band_follows_the_probe_at_the_switch_code():
+    import osc
+    # Band 0 at CC = 128, CF = 32, CT = 16 carries 130.449 LSBs
+    switch = 130.449 * 25e3
+    assert osc.search_codes(linear_oscillator(25e3), switch * 0.999)["band"] == 1
+    assert osc.search_codes(linear_oscillator(25e3), switch * 1.001)["band"] == 0
+    assert osc.search_codes(linear_oscillator(25e3), switch * 0.999, bands=(0,))["band"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Reset residual
+# ----------------------------------------------------------------------------
+
+def test_residual_in_percent_of_the_trip():
+    import osc
+    runs = [{"residual": 0.8e-3}, {"residual": 30.4e-3}, {"residual": 1.2e-3}]
+    assert osc.residual_pct(runs, 0.16) == pytest.approx(19.0)
+    assert osc.residual_pct(runs[::-1], 0.16) == pytest.approx(19.0)
+
+
+def test_residual_below_ground_counts_by_size():
+    import osc
+    runs = [{"residual": 0.5e-3}, {"residual": -2.4e-3}]
+    assert osc.residual_pct(runs, 0.16) == pytest.approx(1.5)
+    assert osc.residual_pct(runs[::-1], 0.16) == pytest.approx(1.5)
+
+
+def test_residual_rejects_missing_or_garbled_input():
+    import osc
+    with pytest.raises(measure.MeasureError):
+        osc.residual_pct([], 0.16)
+    with pytest.raises(measure.MeasureError):
+        osc.residual_pct([{"residual": float("nan")}], 0.16)
+    with pytest.raises(measure.MeasureError):
+        osc.residual_pct([{"residual": "0.001"}], 0.16)
+    with pytest.raises(measure.MeasureError):
+        osc.residual_pct([{"residual": 0.001}], 0.0)
+
+
 # ----------------------------------------------------------------------------
 # Coarse carries
 # ----------------------------------------------------------------------------
@@ -303,13 +342,13 @@ def test_carry_overlap_picks_the_weak_carry_in_both_orders():
 
 def test_carry_overlap_spans_both_bands():
     import osc
-    # Band switch near 2.99 MHz (64.4 LSBs in band 0): band 1 holds CC 88 to
-    # 103, band 0 CC 64 to 82
-    model = linear_oscillator(45e3)
+    # Band 0 at CC = 128 runs at 3.261 MHz: band 1 holds CC 161 to 206,
+    # band 0 CC 128 to 151
+    model = linear_oscillator(25e3)
     low, high = osc.search_codes(model, 2.56e6), osc.search_codes(model, 3.84e6)
-    assert (low["band"], low["cc"], high["band"], high["cc"]) == (1, 88, 0, 82)
-    assert osc.band_ranges(model, low, high) == [(1, 88, 103), (0, 64, 82)]
-    assert osc.carry_overlap(model, low, high) == (pytest.approx(math.log2(63 / 14)), 7)
+    assert (low["band"], low["cc"], high["band"], high["cc"]) == (1, 161, 0, 151)
+    assert osc.band_ranges(model, low, high) == [(1, 161, 206), (0, 128, 151)]
+    assert osc.carry_overlap(model, low, high) == (pytest.approx(math.log2(63 / 14)), 16)
 
 
 def test_carry_overlap_rejects_missing_or_garbled_input():
