@@ -31,8 +31,31 @@ gates and sources at VREG, hardly do. A frequency row of 0.5 % therefore
 needs the loaded line shift within about 0.06 V/V at ff, with margin for the
 transient.
 
-Not fixed. The fix belongs to the regulator (a loaded line shift within
-about 0.05 V/V at every corner, checked with the oscillator's pulsed load
-rather than a steady one) or to the oscillator (a trip level that tracks the
-unit currents). Bench ldo's line row probably misses it because its load is
-steady.
+## Cause found
+
+Two free runs at ff (band 0, CC=28, CF=1, CT=16, schematic, scratch decks
+of the bench osc deck) started with VDD at 1.05 times its corner value
+separate the two explanations. With EN, EN_OSC and the code inputs raised
+with VDD, the frequency moved by -0.05 % and VREG by +0.25 mV (mean of the
+saved points after 2 us).
+With only VDD raised and EN held at the corner's 0.735 V, as in the supply
+deck, the frequency moved by +0.54 % and VREG by -2.74 mV. The pulsed load
+is therefore not the cause.
+
+The regulator's enable pull-up on the pass gate was a 1-fin slvt PMOS. With
+EN 37 mV below VDD its gate-source voltage turns slightly on, and at 85 C
+its leakage into the gate is tens of nA, comparable with the OTA's output
+current, so VREG fell until the OTA could sink it.
+
+## Fix
+
+The pull-up is now a 1-fin sram PMOS, which leaks about 1000 times less and
+still pulls the gate to VDD within microseconds when the regulator is
+disabled. The same pair of free runs with only VDD raised then gave -0.04 %
+and +0.19 mV. At the nominal rail VREG rose by 1.5 mV (0.4490 to
+0.4505 V), which the leakage had been pulling down.
+
+Bench ldo now also prints line_sensitivity_pulsed, the cycle-mean shift of
+VREG for rail steps of +-5 % under a 3.2 MHz pulse-train load with EN held
+at the nominal rail, so that this case is covered by the regulator's own
+bench.
