@@ -13,10 +13,11 @@
 Ninvp ENB EN VDD VDD pmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Ninvn ENB EN VSS VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 
-* sram, 1 fin: holds the pass gate at VDD while disabled. When VDD steps
+* rvt, 1 fin: holds the pass gate at VDD while disabled. When VDD steps
 * above EN an slvt device here leaked tens of nA into the gate at ff and
-* moved VREG by 2.7 mV, while sram leaks about 1000 times less.
-Npullup GATE EN VDD VDD pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* moved VREG by 2.7 mV, and rvt leaks about 60 times less. An sram device
+* left the disabled operating point at ss without a solution.
+Npullup GATE EN VDD VDD pmos_rvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 * 1 fin: grounds the tail mirror while disabled
 Nbiasoff NBIAS ENB VSS VSS nmos_slvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 
