@@ -49,11 +49,14 @@ current, so VREG fell until the OTA could sink it.
 
 ## Fix
 
-The pull-up is now a 1-fin sram PMOS, which leaks about 1000 times less and
-still pulls the gate to VDD within microseconds when the regulator is
-disabled. The same pair of free runs with only VDD raised then gave -0.04 %
-and +0.19 mV. At the nominal rail VREG rose by 1.5 mV (0.4490 to
-0.4505 V), which the leakage had been pulling down.
+The pull-up was first made a 1-fin sram PMOS, which leaks about 1000 times
+less. The same pair of free runs with only VDD raised then gave -0.04 % and
++0.19 mV, and at the nominal rail VREG rose by 1.5 mV (0.4490 to 0.4505 V),
+which the leakage had been pulling down. Bench supply at ff with that
+pull-up gave f_shift_pct = 0.026 (band 1, CC=146, CF=0, CT=16, 3.506 MHz).
+The sram device left the regulator's disabled operating point at ss without
+a solution (failure note ldo-sram-pullup-ss-operating-point), so the
+pull-up is now a 1-fin rvt PMOS, which leaks about 60 times less than slvt.
 
 Bench ldo now also prints line_sensitivity_pulsed, the cycle-mean shift of
 VREG for rail steps of +-5 % under a 3.2 MHz pulse-train load with EN held
