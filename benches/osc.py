@@ -358,7 +358,8 @@ class Bench:
                                                  self.vreg / 2, skip=SETTLE_CYCLES)
         return {"codes": dict(codes), "f": 1 / float(np.mean(cycle)), "spread_ppm": spread,
                 "cycles": float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle)),
-                "reset_width": float(np.min(widths)), "residual": float(residuals[np.argmax(np.abs(residuals))]),
+                "reset_width": float(np.min(widths)),
+                "residual": float(residuals[np.argmax(np.abs(residuals))]),
                 "steps": int(table["time"].size), "rails": rails, "regulated": regulated,
                 "max_step": max_step,
                 "vreg_dip": measure.reset_dip(table["time"], table["vreg"], table["rst"],
