@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/daplo.toml
-JOBS    ?= $(shell nproc)
+# Benches run up to two ngspice processes each, so four at once fill 8 cores
+JOBS    ?= 4
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
 .PHONY: all setup build loop loop_corners test pytest logic signoff plots clean

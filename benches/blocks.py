@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import models
+import run_cost
 import spice
 import blocks_check as check
 
@@ -196,6 +197,7 @@ def injection_deck(env, n):
               "run",
               "wrdata div_%s.txt %s" % (tag, divider_vectors(tag)),
               "wrdata div_power_%s.txt i(VREG%s)" % (tag, tag),
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", tag, (start, start + 2 * T_REF)
 
@@ -219,6 +221,7 @@ def trial_deck(env):
               ".control",
               "run",
               "wrdata div_t.txt %s" % divider_vectors("t"),
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -267,6 +270,7 @@ def bbpd_deck(env):
               ".control",
               "run",
               "wrdata bbpd.txt v(reflb) v(cmp) v(sel) v(early) v(seld)",
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", len(cases)
 
@@ -294,6 +298,7 @@ def interface_deck(env):
               ".control",
               "run",
               "wrdata interface.txt v(clk) v(ck) v(ckout)",
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -350,6 +355,7 @@ def static_deck(env):
               "let ob_high = -i(VDDOh)",
               "wrdata static.txt lu_low lu_high ob_low ob_high v(yl) v(yh) v(ckl) v(ckh) "
               "v(xlul.lo) v(xlul.hi) v(xluh.lo) v(xluh.hi)",
+              "rusage all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -375,10 +381,11 @@ def main():
     vreg_half, logic_half = VREG / 2, vdd / 2
 
     # divider, injection
+    logs = []
     errors = 0
     for n in (8, 10, 12):
         deck, tag, window = injection_deck(env, n)
-        spice.run(deck, work, "divider_injection_%s" % tag)
+        logs.append(spice.run(deck, work, "divider_injection_%s" % tag))
         table = spice.read_table(work / ("div_%s.txt" % tag), DIVIDER_COLUMNS)
         check_rails(table, "divider N=%d" % n, ["VREG", "SEL", "NTH", "PARK"], VREG)
         found, checked, mismatches = check.divider_errors(table, n, vreg_half, logic_half)
@@ -393,7 +400,7 @@ def main():
 
     # divider, trial, with the CPU time it takes per oscillator cycle
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(trial_deck(env), work, "divider_trial")
+    logs.append(spice.run(trial_deck(env), work, "divider_trial"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     trial_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     table = spice.read_table(work / "div_t.txt", DIVIDER_COLUMNS)
@@ -408,7 +415,7 @@ def main():
 
     # bbpd
     deck, cases = bbpd_deck(env)
-    spice.run(deck, work, "bbpd")
+    logs.append(spice.run(deck, work, "bbpd"))
     table = spice.read_table(work / "bbpd.txt", ["REFL", "CMP", "SEL", "EARLY", "SELD"])
     check_rails(table, "bbpd", ["REFL", "EARLY", "SELD"], VREG)
     bbpd_found, checked, mismatches = check.bbpd_errors(table, vreg_half)
@@ -418,14 +425,14 @@ def main():
         print("bbpd mismatch at %.4e s: %s expected %s" % miss[:3], file=sys.stderr)
 
     # level_up and out_buffer
-    spice.run(interface_deck(env), work, "interface")
+    logs.append(spice.run(interface_deck(env), work, "interface"))
     table = spice.read_table(work / "interface.txt", ["A", "Y", "CKOUT"])
     check_rails(table, "interface", ["Y", "CKOUT"], vdd)
     level_delay = check.worst_delay(table, "A", "Y", vreg_half, logic_half, start=20e-9)
     buffer_delay = check.worst_delay(table, "Y", "CKOUT", logic_half, logic_half, start=20e-9)
 
     # static current
-    spice.run(static_deck(env), work, "static")
+    logs.append(spice.run(static_deck(env), work, "static"))
     table = spice.read_table(work / "static.txt", STATIC_COLUMNS)
     check_rails(table, "static", ["YL", "YH", "CKL", "CKH", "LOL", "HIL", "LOH", "HIH"], vdd)
     last = {name: table[name][-1] for name in ["YL", "YH", "CKL", "CKH"]}
@@ -445,12 +452,13 @@ def main():
     print("out_buffer_static_na = %.4f" % (buffer_static * 1e9))
     print("divider_power_nw = %.3f" % power_nw)
     print("divider_cpu_ms_per_cycle = %.1f" % (1e3 * trial_cpu / trial_cycles))
+    run_cost.print_steps([run_cost.parse_rusage(log) for log in logs])
     print("cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, check.CheckError, models.ModelError) as error:
+    except (spice.SimulationError, check.CheckError, models.ModelError, run_cost.CostError) as error:
         print("blocks: %s" % error, file=sys.stderr)
         sys.exit(1)

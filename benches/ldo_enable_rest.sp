@@ -35,6 +35,7 @@ Vlog       LOG    0      0
 .control
 tran 10n 398u 0 1n
 wrdata ldo_enable_rest.txt v(vreg) v(en) v(xldo.gate)
+rusage all
 .endc
 
 .end

@@ -37,6 +37,7 @@ Vlog       LOG    0      0
 .control
 tran 20p 2u 0 20p
 wrdata ldo_enable_start.txt v(vreg) v(en) v(xldo.gate)
+rusage all
 set filetype=ascii
 write ldo_enable_start.raw
 .endc

@@ -34,6 +34,7 @@ Vlog       LOG    0      0
 .control
 tran 20p 1.5u 0 20p
 wrdata ldo_step.txt v(vreg) v(xldo.gate)
+rusage all
 .endc
 
 .end

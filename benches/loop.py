@@ -9,6 +9,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agree  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import models  # noqa: E402
+import run_cost  # noqa: E402
 import spice  # noqa: E402
 from osc import Bench, reach  # noqa: E402
 
@@ -227,7 +229,9 @@ class Run:
             (folder / "loop_stimulus.inc").write_text(
                 stimulus_include(self.edges, self.release, stop, setup["supply"], max_step, ramp))
             try:
-                spice.run(deck_text(), folder, "loop", processes=self.processes, cpu=self.cpu)
+                with setup["slots"]:
+                    text = spice.run(deck_text(), folder, "loop", processes=self.processes,
+                                     cpu=self.cpu)
                 break
             except spice.SimulationError:
                 log = (folder / "loop.log").read_text(errors="replace")
@@ -237,6 +241,7 @@ class Run:
                 max_step, ramp, note = settings
                 (folder / "loop.log").rename(folder / ("loop_try%d.log" % (len(self.notes) + 1)))
                 self.notes.append(note)
+        self.rusage = run_cost.parse_rusage(text)
         table = lm.read_named_table(folder / "loop.txt", COLUMNS)
         self.table = {name: table[column] for name, column in zip(NAMES, COLUMNS)}
         self.table["time"] = table["time"]
@@ -277,8 +282,10 @@ def probe(setup, codes, ct):
     margin = lm.nth_trip_margin(table["time"], table["x"], table["cmp"], table["sel"],
                                 half, level, clocks[0])
     early = lm.sample(table["time"], table["early"], edges[-1] + 30e-9) > setup["supply"] / 2
+    cycles = (table["time"][-1] - edges[0]) / T_OSC
     return {"ct": ct, "margin": margin, "early": bool(early), "extremes": run.extremes,
-            "retried": run.retried, "failure": "; ".join(run.notes)}
+            "retried": run.retried, "failure": "; ".join(run.notes),
+            "cost": (run.rusage, cycles, float(sum(run.cpu)))}
 
 
 def retry_note(p):
@@ -537,6 +544,21 @@ def arguments():
     return options
 
 
+def free_periods(table, edges, vreg, first):
+    """Middle times, lengths and CT of the free cycles after REF edge `first`.
+
+    A cycle is taken between rising crossings of X at a quarter of VREG. A
+    cycle that holds a REF edge ends on the injected reset and is left out.
+    """
+    rises = lm.crossings(table["time"], table["x"], vreg / 4, name="x")
+    starts, ends = rises[:-1], rises[1:]
+    cut = np.searchsorted(edges, starts) != np.searchsorted(edges, ends)
+    chosen = (starts >= edges[first]) & ~cut
+    middles = 0.5 * (starts + ends)[chosen]
+    codes = np.interp(middles, table["time"], table["ctn"])
+    return middles, (ends - starts)[chosen], np.round(codes)
+
+
 def lock_run(setup, codes, ct_flip, offset, cycles, judge, processes=None):
     ct_start = ct_flip + offset
     if not 0 <= ct_start <= 32:
@@ -552,6 +574,8 @@ def lock_run(setup, codes, ct_flip, offset, cycles, judge, processes=None):
     result.update({"ct_start": ct_start, "start_offset": offset, "step_retried": int(run.retried),
                    "phase_step_pct": PHASE_STEP * 100.0, "ref_cycles": cycles,
                    "run_cpu_s": float(sum(run.cpu))})
+    result["cost"] = (run.rusage, (edges[-1] - edges[0]) / T_OSC, float(sum(run.cpu)))
+    result["periods"] = free_periods(run.table, edges, setup["vreg"], 1 + PHASE_EDGES)
     for node, (low, high) in run.extremes.items():
         result["%s_min_v" % node] = low
         result["%s_max_v" % node] = high
@@ -641,6 +665,9 @@ def main():
     setup = {"env": env, "dir": folder, "header": header, "netlist": env["netlist"],
              "supply": spice.param("vdd"), "vreg": spice.param("vref"), "corner": env["corner"],
              "parallel": max(1, options.parallel)}
+    # Probes and early lock runs share one count of ngspice processes, so
+    # that the bench never runs more than --parallel at once.
+    setup["slots"] = threading.BoundedSemaphore(setup["parallel"])
     log = []
 
     # Flip code on the whole deck with injection on. The full run judges lock
@@ -699,6 +726,20 @@ def main():
                "full_run": int(full),
                "ct_flip": ct_flip, "ct_flip_fit": crossing, "margin_per_ct_ps": slope * 1e12,
                "kit_cards": int(KIT_CARDS)}
+    # Cost of the lock runs, and their drift with the tracker's codes taken
+    # out. A finer unit shortens one cycle by the margin per unit over the
+    # N cycles of a group, from the flip search's fit.
+    costs = [result.pop("cost") for result, _, _, _ in runs if "cost" in result]
+    periods = [result.pop("periods") for result, _, _, _ in runs if "periods" in result]
+    if costs:
+        figures.update(run_cost.combine(costs))
+        unit = abs(slope) / N_DIVIDE
+        figures["drift_finer_per_ref"] = run_cost.worst_drift(
+            [run_cost.drift_of_periods(*chosen[:2], unit, T_REF, chosen[2]) for chosen in periods])
+    probe_costs = [p["cost"] for p in setup.get("probes", {}).values()]
+    if probe_costs:
+        figures.update({"probe_" + name: value
+                        for name, value in run_cost.combine(probe_costs).items()})
     for index, (offset, (result, _, _, _)) in enumerate(zip(options.offsets, runs)):
         prefix = "" if index == 0 else "start_%s%d_" % ("m" if offset < 0 else "p", abs(offset))
         figures.update({prefix + name: value for name, value in result.items()})
@@ -716,6 +757,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, lm.MeasureError, models.ModelError) as error:
+    except (spice.SimulationError, lm.MeasureError, models.ModelError, run_cost.CostError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

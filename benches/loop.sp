@@ -110,6 +110,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg)
 +    v(early) v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd) ctn v(seld)
+rusage all
 .endc
 
 .end

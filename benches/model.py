@@ -22,6 +22,7 @@ import ldo_measure             # noqa: E402
 import models                  # noqa: E402
 import osc                     # noqa: E402
 import osc_measure             # noqa: E402
+import run_cost                # noqa: E402
 import sim                     # noqa: E402
 import spice                   # noqa: E402
 
@@ -126,12 +127,13 @@ def vreg_sensitivity(env, bench, codes):
             "* corner header, cells and the dclo level", bench.header.rstrip(),
             ".include %s" % env["netlist"], ".include %s" % (ROOT / "circuits" / "dclo.sp"), ""]))
         (folder / "model_codes.inc").write_text(code_include(codes, supply))
+        cpu = []
         for max_step, name in ((spice.MAX_STEP, "model_vreg"), (VREG_RETRY_STEP, "model_vreg_retry")):
             (folder / "model_run.inc").write_text(
                 "* reference level, stop time and maximum step\n.param vref_level = %.6g\n"
                 ".csparam tstop = %.9e\n.csparam tmax = %.3e\n" % (level, stop, max_step))
             try:
-                spice.run(deck, folder, name)
+                log = spice.run(deck, folder, name, cpu=cpu)
                 break
             except spice.SimulationError:
                 log = (folder / (name + ".log")).read_text(errors="replace").lower()
@@ -146,15 +148,18 @@ def vreg_sensitivity(env, bench, codes):
             raise osc_measure.MeasureError("run at VREFIN %g V has %d counted edges" % (level, edges.size))
         counted = (table["time"] >= edges[0]) & (table["time"] <= edges[-1])
         rail = float(np.trapezoid(table["vreg"][counted], table["time"][counted]) / (edges[-1] - edges[0]))
+        cycles = (table["time"][-1] - VREG_ENABLE) / float(np.mean(np.diff(edges)))
+        runs.append({"cost": (run_cost.parse_rusage(log), cycles, sum(cpu)), "edges": edges})
         return 1 / float(np.mean(np.diff(edges))), rail, rails
 
+    runs = []
     with ThreadPoolExecutor(max_workers=2) as pool:
         (low, low_rail, low_rails), (high, high_rail, high_rails) = list(pool.map(run, levels))
     if not high_rail > low_rail:
         raise osc_measure.MeasureError("VREG did not rise with VREFIN (%g, %g V)" % (low_rail, high_rail))
     rails = {"x_vreg_low": low_rails["x"], "x_vreg_high": high_rails["x"],
              "vreg_vreg_low": low_rails["vreg"], "vreg_vreg_high": high_rails["vreg"]}
-    return (np.log(high) - np.log(low)) / (high_rail - low_rail), rails
+    return (np.log(high) - np.log(low)) / (high_rail - low_rail), rails, runs
 
 
 def code_include(codes, high):
@@ -209,8 +214,13 @@ def regulator(env):
 # Trial bias
 # ----------------------------------------------------------------------------
 
-def trial_bias(env, codes):
-    """Trial bias of the corner from bench trial's measurement.
+def trial_bias(env, bench, codes):
+    """Trial bias of the corner, measured on the whole analog top.
+
+    The finer unit is the period step of the fitted model at the lock code,
+    which rests on the unit ratios that bench osc measures in DC. A free-run
+    step at the start of a transient would read units whose stack nodes
+    still settle (at ss about 35 times too small).
 
     A run that ends but gives no bias (a margin that does not move with the
     code) is returned with its reason and leaves TRIAL_BIAS at zero, because
@@ -222,8 +232,9 @@ def trial_bias(env, codes):
     import trip_measure  # noqa: E402
     folder = env["dir"] / "trial"
     header = supply.write_header(env, folder)
+    per_unit = trial.N_DIVIDE * osc.finer_period_step(bench.model, codes)
     try:
-        result = trial.trial_bias(env, header, codes, folder / "run")
+        result = trial.trial_bias(env, header, codes, folder / "run", per_unit=per_unit)
     except trip_measure.MeasureError as error:
         return {"trial_bias": None, "reason": str(error)}
     # A group's relative slowing: finer units times the margin of one unit
@@ -242,9 +253,20 @@ def measure_corner(env):
     if not runs:
         raise osc_measure.MeasureError("the code search ran no transient")
     reset_width = min(run["reset_width"] for run in runs)
-    sensitivity, vreg_rails = vreg_sensitivity(env, bench, dict(tune["codes"]))
+    sensitivity, vreg_rails, vreg_runs = vreg_sensitivity(env, bench, dict(tune["codes"]))
     rail = regulator(env)
-    bias = trial_bias(env, tune["codes"])
+    bias = trial_bias(env, bench, tune["codes"])
+
+    # Cost and drift of every transient of the oscillator
+    costs = [run["cost"] for run in runs] + [run["cost"] for run in vreg_runs]
+    drifts = osc.run_drifts(bench, T_REF)
+    step = osc.finer_period_step(bench.model, tune["codes"])
+    drifts += [run_cost.drift_units_per_ref(run["edges"], step, T_REF) for run in vreg_runs]
+    if bias["trial_bias"] is not None:
+        costs.append(bias["cost"])
+        drifts.append(bias["settling_finer"])
+    bias["run_cost"] = run_cost.combine(costs)
+    bias["drift_finer_per_ref"] = run_cost.worst_drift(drifts)
 
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     measured = {
@@ -304,7 +326,14 @@ def print_fit(fit, bias, extremes):
         ("trial_bias_ppm", fit["trial_bias_used"] * 1e6),
     ]
     if bias["trial_bias"] is not None:
-        values.append(("trial_bias_finer", bias["bias_finer_signed"]))
+        values += [("trial_bias_finer", bias["bias_finer"]),
+                   ("trial_bias_finer_signed", bias["bias_finer_signed"]),
+                   ("trial_settling_finer", bias["settling_finer"]),
+                   ("trial_finer_step_ps", bias["finer_step_ps"]),
+                   ("trial_margin_inject_ns", bias["margin_inject%d_ns" % (bias["groups"] - 1)]),
+                   ("trial_margin_trial_ns", bias["margin_trial_ns"])]
+    values += sorted(bias["run_cost"].items())
+    values.append(("drift_finer_per_ref", bias["drift_finer_per_ref"]))
     for node, (low, high) in sorted(extremes.items()):
         values += [("%s_min_v" % node, low), ("%s_max_v" % node, high)]
     for name, value in values:
@@ -345,6 +374,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, osc_measure.MeasureError, models.ModelError,
-            ldo_measure.MeasureError, fitting.FitError, sim.SimError) as error:
+            ldo_measure.MeasureError, fitting.FitError, sim.SimError, run_cost.CostError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

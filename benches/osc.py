@@ -37,6 +37,7 @@ import models                  # noqa: E402
 import spice                   # noqa: E402
 import unit_leakage            # noqa: E402
 import osc_measure as measure  # noqa: E402
+import run_cost                # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -333,15 +334,17 @@ class Bench:
         (folder / "osc_codes.inc").write_text(code_include(codes, self.supply))
         max_step = spice.MAX_STEP
         (folder / "osc_stop.inc").write_text(stop_include(stop, max_step))
+        cpu = []
         try:
-            spice.run(deck_text(), folder, "osc_tran")
+            log = spice.run(deck_text(), folder, "osc_tran", cpu=cpu)
         except spice.SimulationError:
             log = (folder / "osc_tran.log").read_text(errors="replace").lower()
             if "timestep too small" not in log:
                 raise
             max_step = RETRY_STEP
             (folder / "osc_stop.inc").write_text(stop_include(stop, max_step))
-            spice.run(deck_text(), folder, "osc_tran_retry")
+            log = spice.run(deck_text(), folder, "osc_tran_retry", cpu=cpu)
+        rusage = run_cost.parse_rusage(log)
 
         table = spice.read_table(folder / "osc.txt", ["x", "rst", "vreg"])
         rails = spice.check_rails(table, ["x", "rst"], 0.0, self.vreg)
@@ -354,8 +357,10 @@ class Bench:
                                        % (name, spread, SETTLED_PPM))
         widths, residuals = measure.reset_pulses(table["time"], table["rst"], table["x"],
                                                  self.vreg / 2, skip=SETTLE_CYCLES)
+        cycles = float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle))
         return {"codes": dict(codes), "f": 1 / float(np.mean(cycle)), "spread_ppm": spread,
-                "cycles": float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle)),
+                "cycles": cycles, "cost": (rusage, cycles, sum(cpu)),
+                "judged_edges": measure.crossings(table["time"], table["x"], level)[SETTLE_CYCLES:],
                 "reset_width": float(np.min(widths)), "residual": float(np.max(residuals)),
                 "steps": int(table["time"].size), "rails": rails, "regulated": regulated,
                 "max_step": max_step,
@@ -559,6 +564,19 @@ def carry_overlap(model, low, high):
     return measure.worst(overlaps, largest=False)[1], len(overlaps)
 
 
+def finer_period_step(model, codes):
+    """Period change of one finer unit at a code, from the fitted period model."""
+    other = dict(codes, ct=codes["ct"] + 1 if codes["ct"] < FINER_UNITS else codes["ct"] - 1)
+    return abs(1 / model(codes) - 1 / model(other))
+
+
+def run_drifts(bench, t_ref=1 / 320e3):
+    """Period drift of every transient over its judged cycles, finer units per REF cycle."""
+    return [run_cost.drift_units_per_ref(run["judged_edges"], finer_period_step(bench.model, run["codes"]),
+                                         t_ref)
+            for run in bench.runs]
+
+
 def write_tuning(bench, path):
     rows = [["source", "band", "cc", "cf", "ct", "f_hz"]]
     for cc in np.unique(np.round(np.geomspace(1, 2 ** COARSE_BITS - 1, TUNING_POINTS)).astype(int)):
@@ -650,12 +668,14 @@ def main():
     print("vreg_min_v = %.4f" % min(run["rails"]["vreg"][0] for run in bench.runs))
     print("vreg_max_v = %.4f" % max(run["rails"]["vreg"][1] for run in bench.runs))
     print("transient_runs = %d" % len(bench.runs))
+    run_cost.print_cost([run["cost"] for run in bench.runs])
+    print("drift_finer_per_ref = %.4f" % run_cost.worst_drift(run_drifts(bench)))
     print("cpu_s = %.1f" % cpu_seconds())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, models.ModelError) as error:
+    except (spice.SimulationError, measure.MeasureError, models.ModelError, run_cost.CostError) as error:
         print("osc: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -57,6 +57,7 @@ optran 0 0 0 10n 10u 0
 save v(x) v(xdut.xpulse.rst) v(vreg)
 tran 1n $&tstop 0 $&tmax
 wrdata osc.txt v(x) v(xdut.xpulse.rst) v(vreg)
+rusage all
 .endc
 
 .end

@@ -21,7 +21,7 @@ RUSAGE_FIELDS = {
     "iterations": r"Transient iterations",
     "accepted":   r"Accepted timepoints",
     "rejected":   r"Rejected timepoints",
-    "tran_s":     r"Transient analysis time \(seconds\)",
+    "tran_s":     r"Transient analysis time(?: \(seconds\))?",
 }
 
 
@@ -31,11 +31,11 @@ def parse_rusage(log):
     for name, label in RUSAGE_FIELDS.items():
         found = re.findall(r"^\s*%s\s*=\s*([-+0-9.eE]+)\s*$" % label, log, re.MULTILINE)
         if not found:
-            raise CostError("rusage line '%s' is missing from the log" % label.replace("\\", ""))
+            raise CostError("rusage line '%s' is missing from the log" % name)
         try:
             figures[name] = float(found[-1])
         except ValueError:
-            raise CostError("rusage line '%s' is garbled: %r" % (label.replace("\\", ""), found[-1]))
+            raise CostError("rusage line '%s' is garbled: %r" % (name, found[-1]))
     if figures["accepted"] <= 0:
         raise CostError("the transient accepted no time point")
     if min(figures.values()) < 0:
@@ -73,6 +73,21 @@ def print_cost(costs, prefix=""):
         print("%s%s = %.4g" % (prefix, name, value))
 
 
+def steps(figures_list):
+    """Accepted and rejected steps and iterations a step over several runs
+    of a bench with no oscillator."""
+    if not figures_list:
+        raise CostError("no run to count")
+    total = {name: sum(figures[name] for figures in figures_list) for name in RUSAGE_FIELDS}
+    return {"accepted_steps": total["accepted"], "rejected_steps": total["rejected"],
+            "iterations_per_step": total["iterations"] / (total["accepted"] + total["rejected"])}
+
+
+def print_steps(figures_list, prefix=""):
+    for name, value in steps(figures_list).items():
+        print("%s%s = %.6g" % (prefix, name, value))
+
+
 # ----------------------------------------------------------------------------
 # Drift
 # ----------------------------------------------------------------------------
@@ -99,3 +114,38 @@ def drift_units_per_ref(edges, unit_s, t_ref, cycles_per_group=1):
     middle = 0.5 * (edges[1:] + edges[:-1])
     slope = np.polyfit(middle, period, 1)[0]
     return float(slope * t_ref / abs(unit_s))
+
+
+def drift_of_periods(middles, periods, unit_s, t_ref, codes=None):
+    """Slope of chosen periods in finer units per REF cycle, codes taken out.
+
+    middles and periods need not be consecutive, so cycles cut by an
+    injected edge can be left out. codes holds the finer code in force
+    during each period. One finer unit more shortens a period by unit_s, so
+    each period is moved back to code 0 before the line is fitted.
+    """
+    middles = np.asarray(middles, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if middles.ndim != 1 or middles.size < 3 or middles.shape != periods.shape:
+        raise CostError("drift needs at least three periods with their times")
+    if not (np.all(np.isfinite(middles)) and np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise CostError("periods must be finite and positive")
+    if not (np.isfinite(unit_s) and unit_s != 0 and np.isfinite(t_ref) and t_ref > 0):
+        raise CostError("finer unit and REF period must be finite and non-zero")
+    if np.ptp(middles) <= 0:
+        raise CostError("periods must span some time")
+    if codes is not None:
+        codes = np.asarray(codes, dtype=float)
+        if codes.shape != periods.shape or not np.all(np.isfinite(codes)):
+            raise CostError("one finite code is needed for every period")
+        periods = periods + codes * abs(unit_s)
+    slope = np.polyfit(middles, periods, 1)[0]
+    return float(slope * t_ref / abs(unit_s))
+
+
+def worst_drift(drifts):
+    """The drift furthest from zero, with its sign."""
+    values = [float(value) for value in drifts]
+    if not values or not all(np.isfinite(values)):
+        raise CostError("no finite drift to judge: %r" % (drifts,))
+    return max(values, key=abs)

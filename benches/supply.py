@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import models                    # noqa: E402
+import run_cost                  # noqa: E402
 import spice                     # noqa: E402
 import trip_measure as measure   # noqa: E402
 
@@ -191,17 +192,18 @@ def timing(period, step_frac, hold_periods=HOLD_PERIODS, settle_periods=SETTLE_P
 COLUMNS = ["vdd", "x", "vreg", "pgb"]
 
 
-def run_deck(deck, setup, folder, name):
+def run_deck(deck, setup, folder, name, cpu=None):
     """Run a bench deck beside its include file, repeating a time-step stop once.
 
     setup(max_step) gives the text of the include file. Returns the maximum
-    step of the run that finished.
+    step of the run that finished. The CPU seconds of every try are appended
+    to cpu, when given.
     """
     folder.mkdir(parents=True, exist_ok=True)
     include = folder / (name + "_setup.sp")
     include.write_text(setup(RUN_STEP))
     try:
-        spice.run(deck.read_text(), folder, name)
+        spice.run(deck.read_text(), folder, name, cpu=cpu)
         return RUN_STEP
     except spice.SimulationError:
         log = folder / (name + ".log")
@@ -209,16 +211,19 @@ def run_deck(deck, setup, folder, name):
             raise
         log.rename(folder / (name + "_stopped.log"))
     include.write_text(setup(RETRY_STEP))
-    spice.run(deck.read_text(), folder, name)
+    spice.run(deck.read_text(), folder, name, cpu=cpu)
     return RETRY_STEP
 
 
 def run_supply(env, header_path, codes, folder, params):
     setup = lambda step: setup_text(env, header_path, params, codes,  # noqa: E731
                                     title="supply_setup.sp", max_step=step, top=False)
-    max_step = run_deck(DECK, setup, folder, "supply")
+    cpu = []
+    max_step = run_deck(DECK, setup, folder, "supply", cpu)
     table = spice.read_table(folder / "supply.txt", COLUMNS)
     table["max_step"] = max_step
+    table["rusage"] = run_cost.parse_rusage((folder / "supply.log").read_text(errors="replace"))
+    table["cpu_s"] = sum(cpu)
     if table["time"][-1] < params["t_stop"] * 0.999:
         raise spice.SimulationError("supply run stopped at %.4g s of %.4g s"
                                     % (table["time"][-1], params["t_stop"]))
@@ -395,6 +400,19 @@ def weight_of(codes, fine, finer):
     return codes["cc"] + codes["cf"] * fine + codes["ct"] * finer
 
 
+def finer_period_step(codes, fine, finer, period):
+    """Period change of one finer unit at a code.
+
+    The period is taken as all ramp, inversely proportional to the charging
+    current. The reset delay is left out, which overstates the step by its
+    share of the period (a few percent).
+    """
+    weight = weight_of(codes, fine, finer)
+    if not (weight > 0 and finer > 0 and period > 0):
+        raise measure.MeasureError("code weight, finer unit and period must be positive")
+    return period * finer / weight
+
+
 def free_run(env, header_path, codes, folder):
     """Reset ends of a short free run on the regulator, rail held."""
     guess = 1.0 / F_TARGET
@@ -475,8 +493,10 @@ def main():
     if options.codes:
         band, cc, cf, ct = (int(value) for value in options.codes.split(","))
         codes = {"band": band, "cc": cc, "cf": cf, "ct": ct}
+        lsb = unit_currents(env, header_path, workdir / "units", supply)
+        fine, finer = lsb["cfb"] / lsb["ccb"], lsb["ctb"] / lsb["ccb"]
     else:
-        codes = guess_codes(env, header_path, workdir)[0]
+        codes, fine, finer = guess_codes(env, header_path, workdir)
 
     # Held and step runs
     period = 1.0 / F_TARGET
@@ -502,6 +522,13 @@ def main():
 
     # Settling left in the held run
     before = measure.step_shift(held_ends, params["t_up"], params["t_stop"], BEFORE_PERIODS, WINDOW)
+    judged = held_ends[held_ends >= params["t_up"] - (BEFORE_PERIODS + 0.5) * period]
+    unit = finer_period_step(codes, fine, finer, float(np.mean(np.diff(judged))))
+    drift = run_cost.drift_units_per_ref(judged, unit, T_REF)
+
+    # Cost of both runs
+    cycles = [(run["time"][-1] - T_ENABLE) / period for run in (held, step)]
+    costs = [(run["rusage"], count, run["cpu_s"]) for run, count in zip((held, step), cycles)]
     figures = {
         "f_shift_pct": abs(shift),
         "f_shift_signed_pct": shift,
@@ -522,15 +549,17 @@ def main():
         "pgb_max_v": max(extremes["pgb"][1], held_extremes["pgb"][1]),
         "band": codes["band"], "cc": codes["cc"], "cf": codes["cf"], "ct": codes["ct"],
         "max_step_ns": max(step["max_step"], held["max_step"]) * 1e9,
-        "cpu_s": cpu_seconds(),
+        "drift_finer_per_ref": drift,
     }
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
+    run_cost.print_cost(costs)
+    print("cpu_s = %.1f" % cpu_seconds())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, models.ModelError) as error:
+    except (spice.SimulationError, measure.MeasureError, models.ModelError, run_cost.CostError) as error:
         print("supply bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -57,5 +57,6 @@ optran 0 0 0 10n 10u 0
 save v(vdd) v(x) v(vreg) v(pgb)
 tran 1n $&t_stop 0 $&max_step
 wrdata supply.txt v(vdd) v(x) v(vreg) v(pgb)
+rusage all
 .endc
 .end

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import models                    # noqa: E402
+import run_cost                  # noqa: E402
 import spice                     # noqa: E402
 import supply                    # noqa: E402
 import trip_measure as measure   # noqa: E402
@@ -198,29 +199,39 @@ def bias_finer(margin_inject, margin_trial, per_unit):
 # Trial run
 # ----------------------------------------------------------------------------
 
-def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
+def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None, per_unit=None):
     """Trial bias in finer units at the given codes, on transistors.
 
     header is a transient header file (supply.write_header). The run holds
     `groups` injected groups at the codes and then a trial from park. Each
     margin is the judging REF edge less the Nth trip, from X crossing the
     trip level (or its ramp extended when REF comes first). ends may hold
-    the reset ends of a free run at the codes (supply.free_run). Returns
-    margins in ns, the time of one finer unit in ps, the bias and the
-    settling of the injected groups.
+    the reset ends of a free run at the codes (supply.free_run). per_unit,
+    when given, is the time of one finer unit over a group from the unit's
+    measured ratio, and the free runs are left out. Returns margins in ns,
+    the time of one finer unit in ps, the bias, the settling of the injected
+    groups and the run's cost.
     """
     supply_v = spice.param("vdd")
     vreg = spice.param("vref")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    unit = finer_unit(env, header, codes, workdir, ends)
-    per_unit = unit["per_unit"]
+    if per_unit is None:
+        unit = finer_unit(env, header, codes, workdir, ends)
+        per_unit = unit["per_unit"]
+    elif not (math.isfinite(per_unit) and per_unit > 0):
+        raise measure.MeasureError("the time of one finer unit must be positive, got %r" % per_unit)
+    else:
+        unit = {"per_unit": per_unit, "from_free": False, "later_ct": codes["ct"],
+                "step_ppm": None, "fraction": float("nan")}
 
     run_params = params(groups)
     labels = group_edges(groups)
     setup = lambda step: supply.setup_text(  # noqa: E731
         env, header, run_params, codes, title="trial_setup.sp", max_step=step)
-    max_step = supply.run_deck(DECK, setup, workdir, "trial")
+    cpu = []
+    max_step = supply.run_deck(DECK, setup, workdir, "trial", cpu)
+    rusage = run_cost.parse_rusage((workdir / "trial.log").read_text(errors="replace"))
     table = spice.read_table(workdir / "trial.txt", COLUMNS)
     if table["time"][-1] < run_params["t_stop"] * 0.999:
         raise spice.SimulationError("trial run stopped at %.4g s" % table["time"][-1])
@@ -249,10 +260,13 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
     bias = bias_finer(trips[inject]["margin"], trips["trial"]["margin"], per_unit)
 
     # Settling of the injected groups: the change of the reference margin, and
-    # of the mean period of cycles 2 to N-1, from the group before
+    # of the mean period of cycles 2 to N-1, from the group before. A group is
+    # one REF cycle, so the margin change in finer units is also the drift in
+    # finer units per REF cycle.
     before = "inject%d" % (groups - 2)
     settling = (trips[inject]["margin"] - trips[before]["margin"]) / per_unit
     free_now, free_before = trips[inject]["periods"][1:].mean(), trips[before]["periods"][1:].mean()
+    cycles = (run_params["t_stop"] - T_START) / float(np.mean(trips[inject]["periods"]))
     result = {
         "bias_finer": abs(bias),
         "bias_finer_signed": bias,
@@ -266,6 +280,7 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None):
         "ct_stepped": unit["later_ct"],
         "groups": groups,
         "max_step_ns": max_step * 1e9,
+        "cost": (rusage, cycles, sum(cpu)),
     }
     if unit["step_ppm"] is not None:
         result["ct_step_ppm"] = unit["step_ppm"]
@@ -298,16 +313,19 @@ def main():
     else:
         codes = supply.find_codes(env, header, workdir)
     result = trial_bias(env, header, codes, workdir / "run", options.groups, codes.get("ends"))
+    cost = result.pop("cost")
     result.update({"band": codes["band"], "cc": codes["cc"], "cf": codes["cf"], "ct": codes["ct"],
                    "f_free_mhz": codes["f"] / 1e6, "code_probes": codes["probes"],
-                   "cpu_s": supply.cpu_seconds()})
+                   "drift_finer_per_ref": result["settling_finer"]})
     for name, value in result.items():
         print("%s = %.6g" % (name, value))
+    run_cost.print_cost([cost])
+    print("cpu_s = %.1f" % supply.cpu_seconds())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, models.ModelError) as error:
+    except (spice.SimulationError, measure.MeasureError, models.ModelError, run_cost.CostError) as error:
         print("trial bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -85,5 +85,6 @@ save v(ref) v(xdut.refl) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.p
 tran 1n $&t_stop 0 $&max_step
 wrdata trial.txt v(ref) v(xdut.refl) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park)
 + v(early)
+rusage all
 .endc
 .end

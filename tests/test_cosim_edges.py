@@ -93,3 +93,21 @@ def test_decisions_carry_the_sign_of_early(run):
     taken = lm.decisions(run["time"], run["v(decision)"], run["v(decision_early)"],
                          ref_edges(run), 0.35)
     assert [early for _, early in taken] == [True, True, False, False]
+
+
+def test_free_periods_leave_out_injected_cycles_and_read_codes():
+    # X ramps every 300 ns from 0 to 0.2 V; REF edges at 1.0, 4.0 and 7.0 us
+    # restart a cycle, so the cycles that hold them are left out
+    time = np.arange(0.0, 9e-6, 1e-9)
+    starts = np.concatenate([np.arange(0.1e-6, 1.0e-6, 0.3e-6), np.arange(1.0e-6, 4.0e-6, 0.3e-6),
+                             np.arange(4.0e-6, 7.0e-6, 0.3e-6), np.arange(7.0e-6, 9.0e-6, 0.3e-6)])
+    index = np.searchsorted(starts, time, side="right") - 1
+    phase = np.where(index >= 0, time - starts[np.clip(index, 0, None)], 0.0)
+    table = {"time": time, "x": 0.2 * phase / 0.3e-6, "ctn": np.where(time < 5e-6, 10.0, 11.0)}
+    edges = np.array([1.0e-6, 4.0e-6, 7.0e-6])
+    middles, periods, codes = loop.free_periods(table, edges, 0.45, first=1)
+    assert np.all(middles > 4.0e-6)
+    assert periods == pytest.approx(np.full(periods.size, 0.3e-6), rel=1e-2)
+    assert periods.size == 15
+    assert set(codes) == {10.0, 11.0}
+    assert codes[0] == 10.0 and codes[-1] == 11.0

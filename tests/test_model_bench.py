@@ -79,3 +79,15 @@ def test_code_include_active_low():
     assert [levels["ctb%d" % k] for k in range(4)] == ["0", "0", "0", "0.7"]
     with pytest.raises(osc_measure.MeasureError):
         model.code_include({"band": 0, "cc": 9000, "cf": 0, "ct": 0}, "0.7")
+
+
+def test_finer_period_step_of_the_model():
+    bench = FakeBench(units=dict(UNITS, rho_coarse=0.0, rho_fine=0.0, rho_finer=0.0))
+    codes = {"band": 0, "cc": 300, "cf": 32, "ct": 16}
+    units = 300 + 32 / 16 + 16 / 128
+    # T = Q / units + t_d, so one finer unit (1/128 LSB) moves it by Q / units^2 / 128
+    expected = CHARGE_LSB_S / units ** 2 / 128
+    assert osc.finer_period_step(bench.model, codes) == pytest.approx(expected, rel=1e-3)
+    top = dict(codes, ct=32)
+    assert osc.finer_period_step(bench.model, top) == pytest.approx(
+        CHARGE_LSB_S / (300 + 32 / 16 + 32 / 128) ** 2 / 128, rel=1e-2)

@@ -85,3 +85,64 @@ def test_drift_bad_input_fails():
         run_cost.drift_units_per_ref([0.0, 1.0, 2.0, np.nan], 1e-12, 1e-6)
     with pytest.raises(run_cost.CostError):
         run_cost.drift_units_per_ref(np.arange(6.0), 0.0, 1e-6)
+
+
+NGSPICE_45 = """
+Transient iterations = 10134
+Transient timepoints = 5068
+Accepted timepoints = 5068
+Rejected timepoints = 12
+Total analysis time (seconds) = 0.0391901
+Transient analysis time = 0.0390159
+Transient iterations for the last time point = 0
+"""
+
+
+def test_rusage_as_ngspice_45_prints_it():
+    figures = run_cost.parse_rusage(NGSPICE_45)
+    assert figures == {"iterations": 10134, "accepted": 5068, "rejected": 12, "tran_s": 0.0390159}
+
+
+def test_steps_of_runs_without_oscillator():
+    one = {"iterations": 600, "accepted": 100, "rejected": 20, "tran_s": 1}
+    two = {"iterations": 400, "accepted": 300, "rejected": 80, "tran_s": 1}
+    counted = run_cost.steps([one, two])
+    assert counted == {"accepted_steps": 400, "rejected_steps": 100, "iterations_per_step": 2.0}
+    with pytest.raises(run_cost.CostError):
+        run_cost.steps([])
+
+
+def test_worst_drift_keeps_sign_in_both_orders():
+    assert run_cost.worst_drift([0.01, -0.04]) == pytest.approx(-0.04)
+    assert run_cost.worst_drift([-0.04, 0.01]) == pytest.approx(-0.04)
+    assert run_cost.worst_drift([0.03, -0.02]) == pytest.approx(0.03)
+    with pytest.raises(run_cost.CostError):
+        run_cost.worst_drift([])
+    with pytest.raises(run_cost.CostError):
+        run_cost.worst_drift([0.01, float("nan")])
+
+
+def test_drift_of_chosen_periods_takes_codes_out():
+    # Period 300 ns rising 3 ps a cycle, unit 30 ps, REF of 10 cycles
+    middles = 300e-9 * np.arange(40)
+    periods = 300e-9 + 3e-12 * np.arange(40)
+    drift = run_cost.drift_of_periods(middles, periods, 30e-12, 3e-6)
+    assert drift == pytest.approx(1.0, rel=1e-3)
+    assert run_cost.drift_of_periods(middles, periods[::-1], 30e-12, 3e-6) == pytest.approx(-1.0, rel=1e-3)
+
+    # A code rising one unit every 20 cycles that exactly explains a falling period
+    codes = np.floor(np.arange(40) / 20.0)
+    stepped = 300e-9 - 30e-12 * codes
+    assert abs(run_cost.drift_of_periods(middles, stepped, 30e-12, 3e-6, codes)) < 1e-6
+    assert run_cost.drift_of_periods(middles, stepped, 30e-12, 3e-6) < -0.1
+
+
+def test_drift_of_periods_bad_input_fails():
+    with pytest.raises(run_cost.CostError):
+        run_cost.drift_of_periods([0.0, 1.0], [1.0, 1.0], 1e-12, 1e-6)
+    with pytest.raises(run_cost.CostError):
+        run_cost.drift_of_periods([0.0, 1.0, 2.0], [1.0, -1.0, 1.0], 1e-12, 1e-6)
+    with pytest.raises(run_cost.CostError):
+        run_cost.drift_of_periods([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1e-12, 1e-6, codes=[0, 1])
+    with pytest.raises(run_cost.CostError):
+        run_cost.drift_of_periods([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], float("nan"), 1e-6)

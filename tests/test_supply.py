@@ -247,3 +247,17 @@ def test_garbled_codes_fail():
 def test_run_steps_stay_under_the_shared_maximum():
     assert supply.RUN_STEP <= spice.MAX_STEP
     assert supply.RETRY_STEP < supply.RUN_STEP
+
+
+def test_finer_period_step_known_answer():
+    codes = {"band": 0, "cc": 300, "cf": 32, "ct": 16}
+    # 300 + 32/14 + 16/98 coarse LSBs; one finer unit is 1/98 of them
+    weight = 300 + 32 / 14 + 16 / 98
+    step = supply.finer_period_step(codes, 1 / 14, 1 / 98, 312.5e-9)
+    assert step == pytest.approx(312.5e-9 / 98 / weight)
+    assert supply.finer_period_step(codes, 1 / 14, 2 / 98, 312.5e-9) == pytest.approx(
+        312.5e-9 * 2 / 98 / (300 + 32 / 14 + 32 / 98))
+    with pytest.raises(measure.MeasureError):
+        supply.finer_period_step(codes, 1 / 14, 0.0, 312.5e-9)
+    with pytest.raises(measure.MeasureError):
+        supply.finer_period_step(codes, 1 / 14, 1 / 98, -1.0)
