@@ -1,0 +1,230 @@
+Run cost of the transient benches
+=================================
+
+1. Cost figures
+---------------
+
+Every transient deck ends its control block with ``rusage all`` after its
+last ``tran``, and its bench reads the figures of that analysis with
+benches/run_cost.py. The transient operating point (``optran``) is not
+counted, so the figures describe the judged run alone. A bench with an
+oscillator prints the figures below over all of its transient runs. A bench
+with no oscillator (blocks) prints its accepted and rejected steps and
+iterations a step.
+
+=======================  ==================================================
+Figure                   Meaning
+=======================  ==================================================
+accepted_per_cycle       accepted time points an oscillator cycle
+rejected_per_cycle       rejected time points an oscillator cycle
+iterations_per_step      Newton iterations a time point, accepted or not
+cpu_per_cycle_s          CPU seconds of ngspice an oscillator cycle
+drift_finer_per_ref      period drift over the judged window, finer units
+                         a REF cycle, the worst run with its sign
+=======================  ==================================================
+
+The finer unit of the drift is the period step of one CT code. Bench osc
+and bench model take it from the fitted period model at each run's code,
+which rests on the unit ratios measured in DC. Bench supply takes the
+unit's share of the charging current at its code. Bench loop takes the
+margin per CT code of its flip search over the N cycles of a group, and
+moves every period back to CT = 0 before the drift is fitted, because the
+tracker changes CT during the run. In the trial run of bench model the
+drift is the change of the injected margin from one group to the next.
+
+Note that CPU seconds depend on the load of the machine. Two runs of the
+same ss deck took 164 s and 214 s with equal step and iteration counts, so
+settings are compared by their counts first.
+
+2. Where the steps go
+---------------------
+
+The dclo on its regulator (osc_tran.sp as bench osc runs it, 14.6 cycles
+after a 10 us operating point) was run at the 3.2 MHz code of each corner
+with every node written. The counts per oscillator cycle are given below.
+
+======  ===================  ========  ========  ==========  =========
+Corner  Code (band, CC,      Accepted  Rejected  Iterations  CPU s a
+        CF, CT)                                  a step      cycle
+======  ===================  ========  ========  ==========  =========
+tt      0, 325, 32, 17       734       199       2.79        9.8
+ss      0, 4463, 38, 20      753       200       3.18        11.2
+ff      1, 37, 34, 22        689       162       2.71        10.7
+======  ===================  ========  ========  ==========  =========
+
+At tt the accepted points of a cycle fall as follows.
+
+=====================================  ===============
+Interval                               Points a cycle
+=====================================  ===============
+Ramp of X, more than 30 ns from trip   254
+10 to 30 ns before or after the trip   45
+3 to 10 ns before the trip             7
+1 ns either side of the trip           240
+3 to 10 ns after the trip (reset)      163
+=====================================  ===============
+
+The ramp is set by the 1 ns maximum step. The trip and the reset pulse take
+two thirds of the points. The comparator is a plain inverter chain, so its
+first stage passes slowly through its high-gain region while X crawls
+through V_trip at about 0.5 mV/ns. The reset edge then clears X and the
+array drains within a few ps, with steps down to 0.07 ps.
+
+Bench model ran its trial deck (the whole analog top with injection, three
+injected groups and a trial) at tt. Over all its transient runs it gave 800
+accepted and 212 rejected points a cycle at 2.9 iterations a step, and
+18.7 CPU seconds a cycle. The trial deck alone took 1566 s of its 2349 s.
+
+3. Settings
+-----------
+
+Each setting was changed alone on osc_tran.sp and compared with a reference
+run (reltol = 1e-5, chgtol = 1e-19, 1 ns maximum step) of the same deck
+and corner. A run with reltol = 1e-5 at a 0.5 ns maximum step gave periods
+within 2.8 ppm of that reference at tt. The period figure is the sum of the
+last ten periods (one REF cycle) against the reference. Every node of every
+tt run stayed between -0.043 V and 0.704 V, inside its rails, and no run
+stopped on a time step. The results at tt are given below.
+
+==============================  ========  ========  ==========  =====  ========
+Setting                         Accepted  Rejected  Iterations  CPU s  Period
+                                a cycle   a cycle   a run              (ppm)
+==============================  ========  ========  ==========  =====  ========
+Shared settings                 734       199       37967       144    -24.2
+reltol = 1e-5, 1 ns step        1441      290       74140       363    -2.8
+reltol = 1e-5, 0.5 ns step      1739      285       84115       422    0
+2 ns maximum step               585       199       33280       156    -42.2
+chgtol = 1e-17                  572       141       30057       141    -24.8
+==============================  ========  ========  ==========  =====  ========
+
+The shared settings are 24 ppm short of the reference at tt, which is
+about a quarter of a finer unit. The offset comes from reltol, not from the
+maximum step, and it is common to every code of the corner.
+
+A 2 ns maximum step saves a fifth of the accepted points but no CPU,
+because the iterations a step rise, and it moves the period by another
+18 ppm. It is rejected.
+
+chgtol = 1e-17 removes 22 % of the accepted points, 29 % of the rejected
+points and 21 % of the iterations at tt, and moves the period by 0.6 ppm
+against the shared settings. At ss it removes 22 % of the accepted points
+and 18 % of the iterations and moves the last ten periods by 2 ppm. At ff
+it shortens every period by 24 to 58 ppm against the shared settings. It
+is rejected, so the shared settings stay as they were.
+
+Note that at ff a delay node of the pulse generator (xpulse.d1n1) falls to
+-0.050 V in every run with its waveform written, on the shared settings as
+well, which is at the edge of the 50 mV margin of the rail check. The
+benches check X, the reset and VREG only.
+
+4. Settled start
+----------------
+
+Every deck starts from a transient operating point with X held at ground.
+The length of that operating point was changed alone on osc_tran.sp, and
+the results are given below.
+
+======  ==================  ============  ======  ===================
+Corner  Operating point     Drift (units  CPU s   Judged period
+                            a REF cycle)          against 10 us (ppm)
+======  ==================  ============  ======  ===================
+tt      10 us in 10 ns      6.6           144     0
+tt      100 us in 100 ns    0.60          173     +2816
+tt      300 us in 100 ns    0.50          221     +3070
+tt      1 ms in 1 us        stopped after 8.5 CPU minutes in the operating point
+ss      10 us in 10 ns      51            214     0
+ss      300 us in 100 ns    10.8          262     +1000
+ff      10 us in 10 ns      -0.19         156     0
+ff      300 us in 100 ns    -0.22         458     +3497
+======  ==================  ============  ======  ===================
+
+The slow nodes are the middle nodes of the deselected coarse stacks
+(doc/failures/leak_array-deselected-stack-drift.md). What is left at tt
+after 300 us is the regulator's sense node, which settles within ten
+cycles of the start. At ff the longer operating point costs 300 CPU
+seconds of its own and leaves the drift as it was, and at every corner it
+moves the judged period by 0.1 to 0.35 %, more than the reach limit. The
+settled period itself is therefore not known from these runs, and the
+benches keep the 10 us operating point until a run long enough to settle
+the coarse stacks gives it.
+
+5. Circuit causes
+-----------------
+
+The causes below lie in the circuits. They are recorded with their figures
+and are not changed here.
+
+=========================  ==============================================
+Cause                      Figures
+=========================  ==============================================
+Comparator input stage     240 accepted points a cycle within 1 ns of the
+without hysteresis         trip at tt, a third of the cycle. X crosses
+                           V_trip at about 0.5 mV/ns.
+Deselected coarse stack    Middle nodes near 0.20 V held by fA, each change
+middle nodes (leak_array)  0.98 of the last (about 15 us at tt). Drift of
+                           6.6 units a REF cycle at tt and 51 at ss after
+                           a 10 us operating point.
+Regulator sense node       Settles with each change 0.64 of the last after
+(ldo)                      the start, because X is held and draws no load
+                           during the operating point.
+Reset edge                 163 points a cycle in the 3 to 10 ns after the
+                           trip, steps down to 0.07 ps.
+ldo_enable_rest.sp         398005 accepted points at a 1 ns step for a
+                           398 us settling tail. It took 199 s in bench
+                           model at tt and runs again in bench ldo.
+=========================  ==============================================
+
+6. Duplicate work
+-----------------
+
+The trial bias was measured twice, by bench trial and again inside bench
+model. Bench model now makes the only measurement, and the trial_bias row
+reads its figure (model.trial_bias_finer). Its finer unit is the model's
+period step at the lock code times N, from the unit ratios that bench osc
+measures in DC, so the two free runs and the unit-current deck of bench
+trial are no longer run. At ss the old free-run step was taken while the
+finer stacks still carried tens of fA, which made the bias about 35 times
+too large.
+
+7. Parallel runs
+----------------
+
+signoff runs four benches at once (JOBS in the Makefile), and no bench runs
+more than two ngspice processes at a time, so CI never runs more than eight.
+The ngspice processes that each bench starts at once are given below.
+
+=======  =========================================================
+Bench    ngspice processes at once
+=======  =========================================================
+osc      2 (transient runs of a search round)
+model    2 (fit runs and the two VREG runs), then 1
+loop     2 (probes and early lock runs share the count ``parallel``)
+supply   1
+blocks   1
+ldo      1
+unit     1
+logic    0 (Icarus)
+=======  =========================================================
+
+8. Measured CPU time
+--------------------
+
+The CPU time of each bench at each corner is given below. The figures of
+the last whole CI run (commit 489ab42) are kept where no bench was run
+again. Bench trial is no longer part of CI.
+
+=======  =========================  =========  =========
+Bench    tt                         ss         ff
+=======  =========================  =========  =========
+osc      1581 s                     2138 s     1972 s
+model    2349 s (36 min wall)       3423 s     2563 s
+ldo      271 s                      301 s      360 s
+blocks   1198 s                     1233 s     890 s
+supply   889 s                      over 30 min  958 s
+trial    removed                    removed    removed
+=======  =========================  =========  =========
+
+The model figure at tt was measured with this configuration (``signoff sim
+signoff/daplo.toml model --corner tt``) beside other runs on the machine.
+The ss and ff figures of bench model are from the earlier configuration,
+which also ran the free runs of the trial measurement.
