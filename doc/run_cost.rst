@@ -73,33 +73,53 @@ array drains within a few ps, with steps down to 0.07 ps.
 Bench model ran its trial deck (the whole analog top with injection, three
 injected groups and a trial) at tt. Over all its transient runs it gave 800
 accepted and 212 rejected points a cycle at 2.9 iterations a step, and
-18.7 CPU seconds a cycle. The trial deck alone took 1566 s of its 2349 s.
+18.7 CPU seconds a cycle. The trial deck alone took 1566 s of its 2349 s,
+which is 859 accepted and 220 rejected points and 26 CPU seconds for each
+oscillator period of its 18.8 us (two REF periods of it are parked), so
+the whole analog top costs about twice the 15 s a cycle that the loop
+needs at tt.
 
 3. Settings
 -----------
 
 Each setting was changed alone on osc_tran.sp and compared with a reference
-run (reltol = 1e-5, chgtol = 1e-19, 1 ns maximum step) of the same deck
-and corner. A run with reltol = 1e-5 at a 0.5 ns maximum step gave periods
-within 2.8 ppm of that reference at tt. The period figure is the sum of the
-last ten periods (one REF cycle) against the reference. Every node of every
-tt run stayed between -0.043 V and 0.704 V, inside its rails, and no run
-stopped on a time step. The results at tt are given below.
+run (reltol = 1e-5, chgtol = 1e-19, 0.5 ns maximum step) of the same deck
+and corner. The same reference at a 1 ns maximum step gave periods within
+2.8 ppm of it at tt. The period figure is the sum of the last ten periods
+(one REF cycle) against the reference. Every node of every tt run stayed
+between -0.043 V and 0.704 V, inside its rails, and no run stopped on a
+time step. The results at tt are given below.
 
 ==============================  ========  ========  ==========  =====  ========
 Setting                         Accepted  Rejected  Iterations  CPU s  Period
                                 a cycle   a cycle   a run              (ppm)
 ==============================  ========  ========  ==========  =====  ========
 Shared settings                 734       199       37967       144    -24.2
-reltol = 1e-5, 1 ns step        1441      290       74140       363    -2.8
-reltol = 1e-5, 0.5 ns step      1739      285       84115       422    0
+Reference at a 1 ns step        1441      290       74140       363    -2.8
+Reference                       1739      285       84115       422    0
 2 ns maximum step               585       199       33280       156    -42.2
 chgtol = 1e-17                  572       141       30057       141    -24.8
 ==============================  ========  ========  ==========  =====  ========
 
 The shared settings are 24 ppm short of the reference at tt, which is
 about a quarter of a finer unit. The offset comes from reltol, not from the
-maximum step, and it is common to every code of the corner.
+maximum step, and it is common to every code of the corner. At ff the
+shared settings are 84 ppm short (about 0.08 finer units there), and at ss
+the reference was not run.
+
+The same comparison at ss and ff is given below, against the shared
+settings of the same corner (ss) or against the reference (ff).
+
+======  ==============  ========  ========  ==========  =====  ========
+Corner  Setting         Accepted  Rejected  Iterations  CPU s  Period
+                        a cycle   a cycle   a run              (ppm)
+======  ==============  ========  ========  ==========  =====  ========
+ss      Shared          753       200       44185       164    0
+ss      chgtol = 1e-17  591       158       36094       148    -4.0
+ff      Reference       1649      235       77635       298    0
+ff      Shared          689       162       33667       156    -84
+ff      chgtol = 1e-17  545       120       27179       145    -131
+======  ==============  ========  ========  ==========  =====  ========
 
 A 2 ns maximum step saves a fifth of the accepted points but no CPU,
 because the iterations a step rise, and it moves the period by another
@@ -108,9 +128,10 @@ because the iterations a step rise, and it moves the period by another
 chgtol = 1e-17 removes 22 % of the accepted points, 29 % of the rejected
 points and 21 % of the iterations at tt, and moves the period by 0.6 ppm
 against the shared settings. At ss it removes 22 % of the accepted points
-and 18 % of the iterations and moves the last ten periods by 2 ppm. At ff
-it shortens every period by 24 to 58 ppm against the shared settings. It
-is rejected, so the shared settings stay as they were.
+and 18 % of the iterations and moves the last ten periods by 4 ppm. At ff
+it shortens every period by 24 to 58 ppm against the shared settings, 47 ppm
+over the last nine, and so fails the 10 ppm check. It is rejected, and the
+shared settings stay as they were.
 
 Note that at ff a delay node of the pulse generator (xpulse.d1n1) falls to
 -0.050 V in every run with its waveform written, on the shared settings as
@@ -220,11 +241,13 @@ osc      1581 s                     2138 s     1972 s
 model    2349 s (36 min wall)       3423 s     2563 s
 ldo      271 s                      301 s      360 s
 blocks   1198 s                     1233 s     890 s
-supply   889 s                      over 30 min  958 s
+supply   713 s (12 min wall)        over 30 min  958 s
 trial    removed                    removed    removed
 =======  =========================  =========  =========
 
-The model figure at tt was measured with this configuration (``signoff sim
-signoff/daplo.toml model --corner tt``) beside other runs on the machine.
+The model and supply figures at tt were measured with this configuration
+(``signoff sim signoff/daplo.toml model --corner tt``, and the same for
+supply) beside other runs on the machine. Their limits (``minutes``) are
+150 and 45, three times the wall time or more.
 The ss and ff figures of bench model are from the earlier configuration,
 which also ran the free runs of the trial measurement.
