@@ -152,17 +152,18 @@ Corner  Operating point     Drift (units  CPU s   Judged period
 tt      10 us in 10 ns      6.6           144     0
 tt      100 us in 100 ns    0.60          173     +2816
 tt      300 us in 100 ns    0.50          221     +3070
-tt      1 ms in 1 us        stopped after 8.5 CPU minutes in the operating point
+tt      1 ms in 1 us        none          510     none
 ss      10 us in 10 ns      51            214     0
 ss      300 us in 100 ns    10.8          262     +1000
 ff      10 us in 10 ns      -0.19         156     0
 ff      300 us in 100 ns    -0.22         458     +3497
 ======  ==================  ============  ======  ===================
 
-The slow nodes are the middle nodes of the deselected coarse stacks
-(doc/failures/leak_array-deselected-stack-drift.md). What is left at tt
-after 300 us is the regulator's sense node, which settles within ten
-cycles of the start. At ff the longer operating point costs 300 CPU
+The run with 1 ms in 1 us steps was stopped after 510 CPU seconds, still in
+its operating point. The slow nodes are the middle nodes of the deselected
+coarse stacks (doc/failures/leak_array-deselected-stack-drift.md). What is
+left at tt after 300 us is the regulator's sense node, which settles within
+ten cycles of the start. At ff the longer operating point costs 300 CPU
 seconds of its own and leaves the drift as it was, and at every corner it
 moves the judged period by 0.1 to 0.35 %, more than the reach limit. The
 settled period itself is therefore not known from these runs, and the
@@ -234,20 +235,20 @@ The CPU time of each bench at each corner is given below. The figures of
 the last whole CI run (commit 489ab42) are kept where no bench was run
 again. Bench trial is no longer part of CI.
 
-=======  =========================  =========  =========
-Bench    tt                         ss         ff
-=======  =========================  =========  =========
-osc      1581 s                     2138 s     1972 s
-model    2349 s (36 min wall)       3423 s     2563 s
-ldo      271 s                      301 s      360 s
-blocks   1198 s                     1233 s     890 s
-supply   713 s (12 min wall)        over 30 min  958 s
-trial    removed                    removed    removed
-=======  =========================  =========  =========
+=======  ====================  ===================  =========
+Bench    tt                    ss                   ff
+=======  ====================  ===================  =========
+osc      1581 s                2138 s               1972 s
+model    2349 s (36 min wall)  3423 s               2563 s
+ldo      271 s                 301 s                360 s
+blocks   1198 s                1233 s               890 s
+supply   713 s (12 min wall)   stopped at 30 min    958 s
+trial    removed               removed              removed
+=======  ====================  ===================  =========
 
 The model and supply figures at tt were measured with this configuration
 (``signoff sim signoff/daplo.toml model --corner tt``, and the same for
 supply) beside other runs on the machine. Their limits (``minutes``) are
-150 and 45, three times the wall time or more.
-The ss and ff figures of bench model are from the earlier configuration,
-which also ran the free runs of the trial measurement.
+150 and 45, three times the wall time or more. The ss and ff figures of
+bench model are from the earlier configuration, which also ran the free
+runs of the trial measurement.
