@@ -159,6 +159,21 @@ ff      10 us in 10 ns      -0.19         156     0
 ff      300 us in 100 ns    -0.22         458     +3497
 ======  ==================  ============  ======  ===================
 
+The trial deck of bench model (the whole analog top, three injected groups
+and a trial at CC 325, CF 32, CT 17) was run at tt with both operating
+points, and its results are given below.
+
+================  =================  ================  ============
+Operating point   Injected margin    Trial bias        CPU of the
+                  change a group     (finer units)     run (s)
+================  =================  ================  ============
+10 us in 10 ns    -4.17              16.07             1566
+300 us in 100 ns  +0.25              7.58              about 2000
+================  =================  ================  ============
+
+The trial deck therefore starts from the 300 us operating point. Its ss and
+ff runs have not been made with it.
+
 The run with 1 ms in 1 us steps was stopped after 510 CPU seconds, still in
 its operating point. The slow nodes are the middle nodes of the deselected
 coarse stacks (doc/failures/leak_array-deselected-stack-drift.md). What is
@@ -167,8 +182,8 @@ ten cycles of the start. At ff the longer operating point costs 300 CPU
 seconds of its own and leaves the drift as it was, and at every corner it
 moves the judged period by 0.1 to 0.35 %, more than the reach limit. The
 settled period itself is therefore not known from these runs, and the
-benches keep the 10 us operating point until a run long enough to settle
-the coarse stacks gives it.
+free-running decks keep the 10 us operating point until a run long enough
+to settle the coarse stacks gives it.
 
 5. Circuit causes
 -----------------
@@ -248,7 +263,9 @@ trial    removed               removed              removed
 
 The model and supply figures at tt were measured with this configuration
 (``signoff sim signoff/daplo.toml model --corner tt``, and the same for
-supply) beside other runs on the machine. Their limits (``minutes``) are
-150 and 45, three times the wall time or more. The ss and ff figures of
+supply) beside other runs on the machine. The longer operating point of the
+trial deck adds about 13 minutes to bench model at tt (790 s of ngspice in
+the operating point), so its limit (``minutes``) is 180. The limit of
+bench supply is 45. The ss and ff figures of
 bench model are from the earlier configuration, which also ran the free
 runs of the trial measurement.
