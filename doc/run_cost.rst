@@ -186,8 +186,29 @@ settled period itself is therefore not known from these runs, and the
 free-running decks keep the 10 us operating point until a run long enough
 to settle the coarse stacks gives it.
 
+Bench blocks was run at tt (``signoff sim signoff/daplo.toml blocks
+--corner tt``, 1098 CPU seconds, 18 minutes of wall time). Its decks cost
+as follows, and the four divider decks take 95 % of it.
+
+=====================  ========  ========  ==========
+Deck                   Accepted  Rejected  ngspice s
+=====================  ========  ========  ==========
+divider, N = 8         22071     2739      238
+divider, N = 10        24027     3264      277
+divider, N = 12        25933     3846      311
+divider, trial         19015     1850      213
+bbpd                   12617     1739      41
+interface              5254      515       4
+static                 20066     1         15
+=====================  ========  ========  ==========
+
+Each divider deck runs about 13 us of the divider with its loads at the
+shared 1 ns maximum step, although its stimuli are PWL sources whose
+corners ngspice takes as breakpoints. A longer maximum step there is the
+next candidate and has not been tried.
+
 5. Circuit causes
------------------
+------------------
 
 The causes below lie in the circuits. They are recorded with their figures
 and are not changed here.
@@ -257,16 +278,16 @@ Bench    tt                    ss                   ff
 osc      1581 s                2138 s               1972 s
 model    2349 s (36 min wall)  3423 s               2563 s
 ldo      271 s                 301 s                360 s
-blocks   1198 s                1233 s               890 s
+blocks   1098 s (18 min wall)  1233 s               890 s
 supply   713 s (12 min wall)   stopped at 30 min    958 s
 trial    removed               removed              removed
 =======  ====================  ===================  =========
 
-The model and supply figures at tt were measured with this configuration
+The model, supply and blocks figures at tt were measured with this configuration
 (``signoff sim signoff/daplo.toml model --corner tt``, and the same for
 supply) beside other runs on the machine. The longer operating point of the
 trial deck adds about 13 minutes to bench model at tt (790 s of ngspice in
-the operating point), so its limit (``minutes``) is 180. The limit of
-bench supply is 45. The ss and ff figures of
+the operating point), so its limit (``minutes``) is 180. The limits of
+bench supply and bench blocks are 45 and 60, from their own tt runs. The ss and ff figures of
 bench model are from the earlier configuration, which also ran the free
 runs of the trial measurement.
