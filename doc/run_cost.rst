@@ -79,6 +79,27 @@ oscillator period of its 18.8 us (two REF periods of it are parked), so
 the whole analog top costs about twice the 15 s a cycle that the loop
 needs at tt.
 
+Bench blocks was run at tt (``signoff sim signoff/daplo.toml blocks
+--corner tt``, 1098 CPU seconds, 18 minutes of wall time). Its decks cost
+as follows, and the four divider decks take 95 % of it.
+
+=====================  ========  ========  ==========
+Deck                   Accepted  Rejected  ngspice s
+=====================  ========  ========  ==========
+divider, N = 8         22071     2739      238
+divider, N = 10        24027     3264      277
+divider, N = 12        25933     3846      311
+divider, trial         19015     1850      213
+bbpd                   12617     1739      41
+interface              5254      515       4
+static                 20066     1         15
+=====================  ========  ========  ==========
+
+Each divider deck runs about 13 us of the divider with its loads at the
+shared 1 ns maximum step, although its stimuli are PWL sources whose
+corners ngspice takes as breakpoints. A longer maximum step there is the
+next candidate and has not been tried.
+
 3. Settings
 -----------
 
@@ -86,9 +107,10 @@ Each setting was changed alone on osc_tran.sp and compared with a reference
 run (reltol = 1e-5, chgtol = 1e-19, 0.5 ns maximum step) of the same deck
 and corner. The same reference at a 1 ns maximum step gave periods within
 2.8 ppm of it at tt. The period figure is the sum of the last ten periods
-(one REF cycle) against the reference. Every node of every tt run stayed
-between -0.043 V and 0.704 V, inside its rails, and no run stopped on a
-time step. The results at tt are given below.
+(one REF cycle) against the reference. Every node of the tt runs whose
+whole waveform was written (all but the first two rows) stayed between
+-0.043 V and 0.704 V, inside its rails, and no run stopped on a time step.
+The results at tt are given below.
 
 ==============================  ========  ========  ==========  =====  ========
 Setting                         Accepted  Rejected  Iterations  CPU s  Period
@@ -102,8 +124,9 @@ chgtol = 1e-17                  572       141       30057       141    -24.8
 ==============================  ========  ========  ==========  =====  ========
 
 The shared settings are 24 ppm short of the reference at tt, which is
-about a quarter of a finer unit. The offset comes from reltol, not from the
-maximum step, and it is common to every code of the corner. At ff the
+about a quarter of a finer unit. Most of it comes from reltol, because the
+reference at a 1 ns step is within 2.8 ppm, and it is common to every code
+of the corner. At ff the
 shared settings are 84 ppm short (about 0.08 finer units there), and at ss
 the reference was not run.
 
@@ -121,9 +144,8 @@ ff      Shared          689       162       33667       156    -84
 ff      chgtol = 1e-17  545       120       27179       145    -131
 ======  ==============  ========  ========  ==========  =====  ========
 
-A 2 ns maximum step saves a fifth of the accepted points but no CPU,
-because the iterations a step rise, and it moves the period by another
-18 ppm. It is rejected.
+A 2 ns maximum step saves a fifth of the accepted points and 12 % of the
+iterations, but it moves the period by another 18 ppm. It is rejected.
 
 chgtol = 1e-17 removes 22 % of the accepted points, 29 % of the rejected
 points and 21 % of the iterations at tt, and moves the period by 0.6 ppm
@@ -186,29 +208,8 @@ settled period itself is therefore not known from these runs, and the
 free-running decks keep the 10 us operating point until a run long enough
 to settle the coarse stacks gives it.
 
-Bench blocks was run at tt (``signoff sim signoff/daplo.toml blocks
---corner tt``, 1098 CPU seconds, 18 minutes of wall time). Its decks cost
-as follows, and the four divider decks take 95 % of it.
-
-=====================  ========  ========  ==========
-Deck                   Accepted  Rejected  ngspice s
-=====================  ========  ========  ==========
-divider, N = 8         22071     2739      238
-divider, N = 10        24027     3264      277
-divider, N = 12        25933     3846      311
-divider, trial         19015     1850      213
-bbpd                   12617     1739      41
-interface              5254      515       4
-static                 20066     1         15
-=====================  ========  ========  ==========
-
-Each divider deck runs about 13 us of the divider with its loads at the
-shared 1 ns maximum step, although its stimuli are PWL sources whose
-corners ngspice takes as breakpoints. A longer maximum step there is the
-next candidate and has not been tried.
-
 5. Circuit causes
-------------------
+-----------------
 
 The causes below lie in the circuits. They are recorded with their figures
 and are not changed here.
@@ -283,11 +284,12 @@ supply   713 s (12 min wall)   stopped at 30 min    958 s
 trial    removed               removed              removed
 =======  ====================  ===================  =========
 
-The model, supply and blocks figures at tt were measured with this configuration
-(``signoff sim signoff/daplo.toml model --corner tt``, and the same for
-supply) beside other runs on the machine. The longer operating point of the
-trial deck adds about 13 minutes to bench model at tt (790 s of ngspice in
-the operating point), so its limit (``minutes``) is 180. The limits of
-bench supply and bench blocks are 45 and 60, from their own tt runs. The ss and ff figures of
-bench model are from the earlier configuration, which also ran the free
-runs of the trial measurement.
+The model, supply and blocks figures at tt were measured with this
+configuration (``signoff sim signoff/daplo.toml model --corner tt``, and
+the same for supply and blocks) beside other runs on the machine. The
+longer operating point of the trial deck adds about 13 minutes to bench
+model at tt (790 s of ngspice in the operating point), so its limit
+(``minutes``) is 180. The limits of bench supply and bench blocks are 45
+and 60, from their own tt runs. The ss and ff figures of bench model are
+from the earlier configuration, which also ran the free runs of the trial
+measurement.
