@@ -276,7 +276,7 @@ again. Bench trial is no longer part of CI.
 =======  ====================  ===================  =========
 Bench    tt                    ss                   ff
 =======  ====================  ===================  =========
-osc      1581 s                2138 s               1972 s
+osc      1390 s (15 min wall)  2138 s               1972 s
 model    2349 s (36 min wall)  3423 s               2563 s
 ldo      271 s                 301 s                360 s
 blocks   1098 s (18 min wall)  1233 s               890 s
@@ -284,12 +284,12 @@ supply   713 s (12 min wall)   stopped at 30 min    958 s
 trial    removed               removed              removed
 =======  ====================  ===================  =========
 
-The model, supply and blocks figures at tt were measured with this
+The osc, model, supply and blocks figures at tt were measured with this
 configuration (``signoff sim signoff/daplo.toml model --corner tt``, and
-the same for supply and blocks) beside other runs on the machine. The
-longer operating point of the trial deck adds about 13 minutes to bench
-model at tt (790 s of ngspice in the operating point), so its limit
-(``minutes``) is 180. The limits of bench supply and bench blocks are 45
-and 60, from their own tt runs. The ss and ff figures of bench model are
-from the earlier configuration, which also ran the free runs of the trial
-measurement.
+the same for the others) beside other runs on the machine. The longer
+operating point of the trial deck adds about 13 minutes to bench model at
+tt (790 s of ngspice in the operating point), so its limit (``minutes``) is
+180. The limits of bench supply and bench blocks are 45 and 60, from their
+own tt runs, and bench osc keeps 60. The ss and ff figures of bench model
+are from the earlier configuration, which also ran the free runs of the
+trial measurement.
