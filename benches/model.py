@@ -45,7 +45,10 @@ VREG_RETRY_STEP = 0.5e-9
 HOLD_DECISIONS = 1000
 HOLD_D         = 1
 LOOP_TOP       = "model_loop_tb"
-LOOP_FIGURES   = ("relock_finer_cycles", "relock_coarse_cycles", "tracking_bw_khz")
+LOOP_FIGURES   = ("relock_finer_cycles", "relock_coarse_cycles", "tracking_bw_khz",
+                  "relock_finer_noiseless_cycles", "relock_coarse_noiseless_cycles",
+                  "lock_band_finer_units", "relock_finer_band_cycles", "relock_finer_band_cases",
+                  "relock_coarse_band_cycles")
 
 
 def cpu_seconds():
@@ -235,8 +238,8 @@ def trial_bias(env, bench, codes):
     per_unit = trial.N_DIVIDE * osc.finer_period_step(bench.model, codes)
     try:
         result = trial.trial_bias(env, header, codes, folder / "run", per_unit=per_unit)
-    except trip_measure.MeasureError as error:
-        return {"trial_bias": None, "reason": str(error)}
+    except (trip_measure.MeasureError, spice.SimulationError) as error:
+        return {"trial_bias": None, "reason": str(error).splitlines()[0]}
     # A group's relative slowing: finer units times the margin of one unit
     result["trial_bias"] = result["bias_finer_signed"] * result["finer_step_ps"] * 1e-12 / T_REF
     return result

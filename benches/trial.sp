@@ -77,13 +77,12 @@ Cload    ckout    0 {10.5f*cscale}
 * Transient
 * ----------------------------------------------------------------------------
 * Newton, gmin and source stepping fail on the middle nodes of deselected
-* stacks, so the operating point comes from a transient with X held low by
-* EN_OSC. No uic: the run starts from that point. It lasts 300 us in 100 ns
-* steps, because the middle nodes of the deselected coarse stacks settle
-* over tens of us. After 10 us the injected margin still moved by 4.2 finer
-* units a group at tt, and after 300 us by 0.25.
+* stacks, so the operating point comes from a transient of 10 us in 10 ns
+* steps with X held low by EN_OSC. No uic: the run starts from that point.
+* The deselected coarse stacks have their middle nodes tied, so 10 us
+* settles the array as well as 300 us did before the tie.
 .control
-optran 0 0 0 100n 300u 0
+optran 0 0 0 10n 10u 0
 save v(ref) v(xdut.refl) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park) v(early)
 tran 1n $&t_stop 0 $&max_step
 wrdata trial.txt v(ref) v(xdut.refl) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park)
