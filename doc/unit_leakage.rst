@@ -284,9 +284,8 @@ regulator, on the schematic with the igcmod = 0 copies of the kit cards
 (section 10), with ``signoff sim signoff/daplo.toml osc --corner tt`` and
 likewise at ff. The ss run ended without a result after nine of its
 transient runs, so the ss column is empty. The fine and finer ratios come
-from the coarse and
-fine stacks and the steered finer cell solved in DC at the corner, at the
-trip voltage of the unit deck nearest V_trip (0.15 V), so they differ
+from the coarse and fine stacks and the steered finer cell solved in DC at
+the corner, at the trip voltage of the unit deck nearest V_trip (0.15 V), so they differ
 slightly from section 5, which used the kit cards at 0.18 V. Every other
 figure in the table below comes from the period model fitted to transient
 runs on the regulator, and every found code was run as a transient. The
