@@ -35,7 +35,7 @@ T_REF          = 1 / 320e3
 VREG_STEP      = 0.02          # relative VREFIN change of the sensitivity runs
 VREG_DECK      = ROOT / "benches" / "model_vreg.sp"
 VREG_ENABLE    = 2.1e-9        # EN_OSC edge of model_vreg.sp
-VREG_CYCLES    = 4
+VREG_CYCLES    = 6
 # Each reset kicks the rail network and the first cycles after EN_OSC run
 # short while the array nodes settle, so four are left out as in bench osc.
 VREG_SKIP      = 4

@@ -321,22 +321,41 @@ test or run that covers it.
        tracker update every 6.25 us, so the bang-bang loop swings several
        codes.
      - high
-     - @LA1FIX@
-     - @LA1RUN@
+     - The finer array steers current. Each unit is the lvt 5-stack held
+       at VREG, and a pmos_lvt pair switches its drain to X or to ground. A
+       twin node joins X whenever the unit's drain does not, so X carries
+       one such node at every code.
+     - Bench ``step`` (row finer_settle, at most one REF cycle): 0.163
+       REF cycles at tt and 0.090 at ff. At ss one finer unit (about 1 ps)
+       is below the period spread of the bench, so the row fails there
+       (pending). Bench ``unit`` gives the drawn cell's ratio (5.94, 6.03
+       and 5.84 at tt, ss and ff on the kit cards).
    * - LA-2
      - After the transient operating point the period rises by about 20
        finer units over 20 us, so the flip probes were stale. The lock deck
        held CF, so the tracker's escalation never acted.
      - high
-     - @LA2FIX@
-     - @LA2RUN@
+     - The deselected coarse stacks tie their middle nodes to their
+       grounded sources, which removes the array's part of the drift.
+       Every transient bench prints its drift. The lock deck does not yet
+       drive CF from the logic.
+     - The free-running dclo deck drifts 0.43 finer units a REF cycle at
+       tt, 12.5 at ss and 0.010 at ff with the tie (5.24, 51.1 and -0.13
+       before), and its judged period no longer depends on the operating
+       point. The rest follows the regulator after X is released, above
+       the 0.05 of RP-2 (pending). The lock runs from 4 above and 4 below
+       are not yet made on the present circuits (pending).
    * - LA-3
      - The 3.2 MHz code is set by the unit against its own drains, so the
        finer step runs from 0.0006 % (ss) to 0.141 % (ff), and one finer
        unit is far below the decision noise at tt and ss.
      - high
-     - @LA3FIX@
-     - @LA3RUN@
+     - The band capacitor is 1.4 pF on a 48-fin switch, and band 1 is
+       taken when band 0 is already fast at CC 128. The 2.56 MHz code at ff
+       is CC 95.
+     - Bench ``osc`` at ff: finer step 0.0507 % (0.141 % before). The
+       lock band of each fit is printed by bench ``model``. The mismatch
+       run of the finer step at ff (osc_mm) is not built (pending).
    * - LA-4
      - Relock probed a quarter of the finer range with a 3-bit search, so
        flips near the ends took 16 update cycles, and a failed fine probe
@@ -354,8 +373,16 @@ test or run that covers it.
      - Every relock decision was a trial, every fit had a trial bias of 0,
        and at ff the reset left about 30 mV on X and the band capacitor.
      - high
-     - @LA5FIX@
-     - @LA5RUN@
+     - The reset device has 128 sram fins and the band switch 48, so
+       the reset clears X and the band capacitor. Every fit carries the
+       trial bias, the relock probes and search run with injection on, and
+       the SARs apply the trial offset that the logic measures at cold
+       start.
+     - Bench ``osc`` prints reset_residual_pct: 0.65, 0.55 and 0.74 %
+       of V_trip at tt, ss and ff (30 mV at ff before). Row trial_bias
+       (bench ``model``): pending, because the trial deck finds no
+       operating point at ff. Noiseless model relock with the bias: 9 and
+       31 update cycles.
    * - LA-6
      - Q and R reset to 13 and 7, far from the transistors' ratios, so a
        coarse step at ff moved CF by 13 instead of 3.
@@ -378,8 +405,13 @@ test or run that covers it.
      - The 5 % rail step moves the frequency 0.548 % at ff, because VREG
        moves 2.82 mV under the oscillator's pulsed load.
      - medium
-     - @LA8FIX@
-     - @LA8RUN@
+     - The cause was the regulator's enable pull-up, a slvt device that
+       leaked into the pass gate once VDD stood above EN. It is now rvt.
+       The comparator is unchanged.
+     - Bench ``supply`` at ff: 0.016 % (0.548 % before). Bench ``ldo``
+       row ldo_line_pulsed, the line sensitivity under a 3.2 MHz pulse-train
+       load: 0.0025, 0.0035 and 0.0059 at tt, ss and ff. Supply at tt and
+       ss: see the results table of the README.
 
 The lesser points were taken as follows. Both benches count update cycles
 alike (a trial is one update, and every other two REF cycles are one,
@@ -422,7 +454,8 @@ runs, gave the five cases below.
        tracker.
      - high
      - At most 0.05 finer units a REF cycle over the judged window.
-     - @RP2RUN@
+     - Every transient bench prints drift_finer_per_ref. None meets 0.05
+       yet (pending, see LA-2).
    * - RP-3
      - Q, R and the trial offset from single searches are noise.
      - high
@@ -432,10 +465,18 @@ runs, gave the five cases below.
      - A single-device finer unit exceeds 0.15 % at ff under mismatch with
        probability 0.28 to 0.41.
      - high
-     - @RP4FIX@
-     - @RP4RUN@
+     - The current-steering lvt 5-stack (LA-1), and the band sized on
+       the 2.56 MHz code at ff.
+     - Bench ``step`` and the finer step of bench ``osc`` at ff (as
+       LA-1 and LA-3). osc_mm at ff is not built (pending).
    * - RP-5
      - The loop bench as planned costs 10 to 16 CPU hours.
      - high
-     - @RP5FIX@
-     - @RP5RUN@
+     - Every transient bench prints its accepted and rejected steps and
+       Newton iterations a cycle and its CPU seconds a cycle. The trial
+       bias is measured once (bench ``model``), and CI runs at most eight
+       ngspice processes. No numerical setting passed the accuracy checks
+       (doc/run_cost.rst).
+     - CI wall time and each bench's CPU time in the README. The
+       whole analog top costs about 26 CPU s an oscillator cycle against
+       15 (pending).
