@@ -121,6 +121,18 @@ of the array for no gain, and the logic drives either polarity at no cost.
 The pull-up of bit k has 2^k fins, so every bit sees the same relative drop
 and the binary weights hold to the carry of bit 12.
 
+A deselected coarse bit has its source grounded by its driver, and the
+middle node of its 2-stack would then be held only by the fA of two off
+devices. Such nodes settled with a time constant near 15 us at tt, and the
+reverse leakage of some 7900 deselected LSB fins followed them, so the
+period drifted by about 5 finer units a REF cycle after every start. Each
+coarse bit therefore has a 1-fin nmos_sram from its middle node to its
+source, gated by CCBk, which holds the middle node at ground while the bit is
+deselected and is off with a few mV across it while the bit is selected. It
+takes 0.3 to 1.1 pA from a selected bit. A newly selected coarse LSB reaches
+1 % of its current in 154 ns at tt and 2.2 us at ss, because its middle node
+then charges from ground (failure note leak_array-deselected-stack-drift).
+
 The finer array departs from the source switching of the other two arrays.
 A source-switched finer unit (an lvt 5-stack) charges its four inner nodes
 through its own current when it is selected, which takes about 20 us at tt
