@@ -102,8 +102,9 @@ def drift_units_per_ref(edges, unit_s, t_ref, cycles_per_group=1):
     their mid times. A positive drift means the period lengthens.
     """
     edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 4:
-        raise CostError("drift needs at least four edges, found %d" % edges.size)
+    # Two periods are the fewest that bench osc accepts from a run
+    if edges.ndim != 1 or edges.size < 3:
+        raise CostError("drift needs at least three edges, found %d" % edges.size)
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise CostError("edge times must be finite and increasing")
     if not (np.isfinite(unit_s) and unit_s != 0 and np.isfinite(t_ref) and t_ref > 0):

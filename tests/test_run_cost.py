@@ -71,6 +71,13 @@ def test_drift_known_answer_and_sign():
     assert run_cost.drift_units_per_ref(falling, 30e-12, 3e-6) == pytest.approx(-drift, rel=1e-3)
 
 
+def test_drift_from_two_periods():
+    # 300 ns then 300.003 ns: 3 ps a cycle, ten cycles a REF period, unit 30 ps
+    edges = [0.0, 300e-9, 600.003e-9]
+    assert run_cost.drift_units_per_ref(edges, 30e-12, 3e-6) == pytest.approx(1.0, rel=2e-2)
+    assert run_cost.drift_units_per_ref([0.0, 300.003e-9, 600.003e-9], 30e-12, 3e-6) == pytest.approx(-1.0, rel=2e-2)
+
+
 def test_drift_of_a_steady_run_is_zero():
     edges = np.arange(30) * 312.5e-9
     assert abs(run_cost.drift_units_per_ref(edges, 40e-12, 3.125e-6)) < 1e-6
@@ -78,7 +85,7 @@ def test_drift_of_a_steady_run_is_zero():
 
 def test_drift_bad_input_fails():
     with pytest.raises(run_cost.CostError):
-        run_cost.drift_units_per_ref([0.0, 1.0, 2.0], 1e-12, 1e-6)
+        run_cost.drift_units_per_ref([0.0, 1.0], 1e-12, 1e-6)
     with pytest.raises(run_cost.CostError):
         run_cost.drift_units_per_ref([0.0, 2.0, 1.0, 3.0], 1e-12, 1e-6)
     with pytest.raises(run_cost.CostError):
