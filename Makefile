@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/daplo.toml
-# Benches run up to two ngspice processes each, so four at once fill 8 cores
-JOBS    ?= 4
+# One bench a core. Benches that start two ngspice runs share the cores with
+# the others, and every bench's time limit allows for that.
+JOBS    ?= $(shell nproc)
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
 .PHONY: all setup build loop loop_corners test pytest logic signoff plots clean

@@ -19,9 +19,16 @@ pre-layout on the ASAP7 predictive FinFET kit, simulated in ngspice.
             +------------>[bbpd]<---CMP, SEL----[divider]<-- N TRIAL INJ_EN ARM EN_OSC
                             | EARLY, SELD           | NTH, PARK
                  [level_up] x4 (EARLY, SELD, NTH, clock) --> logic daplo_ctrl (sequencer,
-                                                    [out_buffer] --> CKOUT   SARs, tracker,
-                                                                             lock detect, registers)
+                                                    [out_buffer] --> CKOUT   SARs, calibration,
+                                                                             tracker, lock detect,
+                                                                             registers)
 ```
+
+The coarse (13 binary bits) and fine (6 binary bits) arrays switch the
+sources of their units, and each deselected coarse stack has its middle node
+tied to its grounded source. The finer array (32 thermometer units) steers
+the drains of lvt 5-stacks that run from VREG at all times, so a finer step
+arrives within one REF cycle.
 
 ## Results
 
