@@ -408,10 +408,11 @@ test or run that covers it.
      - The cause was the regulator's enable pull-up, a slvt device that
        leaked into the pass gate once VDD stood above EN. It is now rvt.
        The comparator is unchanged.
-     - Bench ``supply`` at ff: 0.016 % (0.548 % before). Bench ``ldo``
-       row ldo_line_pulsed, the line sensitivity under a 3.2 MHz pulse-train
-       load: 0.0025, 0.0035 and 0.0059 at tt, ss and ff. Supply at tt and
-       ss: see the results table of the README.
+     - Bench ``supply`` (row supply_step) in the CI run of commit 6ff8576:
+       0.0134, 0.0121 and 0.0162 % at tt, ss and ff (0.548 % at ff before).
+       Bench ``ldo`` row ldo_line_pulsed, the line sensitivity under a
+       3.2 MHz pulse-train load: 0.0025, 0.0035 and 0.0059 at tt, ss and ff
+       (single-bench runs).
 
 The lesser points were taken as follows. Both benches count update cycles
 alike (a trial is one update, and every other two REF cycles are one,

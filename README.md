@@ -34,71 +34,60 @@ arrives within one REF cycle.
 
 Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
 and corner that made it, and whether it comes from the schematic
-(transistors) or from the model. Unless the table says otherwise, a figure
-comes from the whole CI run (`.ci/run` in a clean clone of commit 489ab42,
-`signoff run` on 8 cores). The closed loop has not yet been shown to lock
-on transistors. The full lock run at tt from 4 below ran to its end in
-about 195 CPU minutes and did not lock (see below), and CI runs six REF
-cycles at tt only. Everything not met or not built is listed in
+(transistors) or from the model. "CI" is the whole CI run of commit 6ff8576
+(`.ci/run` in a clean clone, empty HOME), "single" a `signoff sim` run of one
+bench at one corner on the commit given. The closed loop has not yet been
+locked on the present circuits. Everything not met or not built is listed in
 `signoff/pending`, which CI prints.
+
+The oscillator and supply rows are given below.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Reach error at 2.56, 3.2, 3.84 MHz | <= 0.15 % | 0.0174 % | 0.0100 % | 0.0493 % | osc | schematic, transient on the regulator |
-| Reach error at 2.88, 3.52 MHz | <= 0.15 % | 0.0196 % | 0.0302 % | 0.0126 % | osc | schematic |
-| Fine overlap | >= 2 bits | 3.78 | 3.18 | 4.35 | osc | measured unit ratios, coarse bits as drawn |
-| Finer overlap | >= 2 bits | 2.39 | 2.37 | 2.41 | osc | measured unit ratios |
-| Carry overlap | >= 2 bits | 3.78 | 3.18 | 4.34 | osc | coarse bits as drawn |
-| Largest finer step | <= 0.15 % | 0.0132 % | 0.00064 % | 0.141 % | osc | period model on measured currents |
-| Frequency with every unit on | stretch | 51.9 MHz | 5.69 MHz | 69.9 MHz | osc | period model |
-| 3.2 MHz code (band, CC, CF, CT) | | 0, 325, 32, 17 | 0, 4463, 38, 20 | 1, 37, 34, 22 | osc | schematic |
-| Oscillator on the regulator against the ideal rail | | +1.63 % | | +0.63 % | osc | schematic |
-| Code offset, kit cards against igcmod = 0 | | 23.8 finer units | | 2.43 | osc | schematic |
-| Unit ratios coarse/fine, fine/finer | | 4.69, 5.93 | 7.08, 5.92 | 3.14, 5.84 | unit, single-bench runs | schematic, DC |
-| VREG error, 10 nA to 100 uA | <= 5 % | 0.53 % | 0.70 % | 1.62 % | ldo | schematic |
-| Line sensitivity dVREG/dVDD | <= 0.1 | 0.0031 | 0.0029 | 0.0102 | ldo | schematic |
-| Regulator quiescent power | <= 100 nW at tt | 53.4 nW | 5.0 nW | 609 nW | ldo | schematic |
-| Regulator settling after EN | <= 200 us | 3.58 us | 6.41 us | 0.61 us | ldo | schematic |
-| Divider and phase detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks | schematic |
-| Supply step, 5 % of the rail | <= 0.5 % | 0.437 % | 0.068 % | 0.548 % | supply (tt and ss in single-bench runs; in CI they passed the bench's 30 minutes) | schematic, against a held run |
-| Trial bias | <= 16 finer units | 17.8 | 9157 (single-bench run) | 3.05 (single-bench run, commit d5462b4) | trial | schematic |
-| Flip code of the third probe group (CC 325, CF 32) | | 26 | | | loop, full mode (`make loop`) | schematic, about 10 us after start |
-| Lock at N = 10 | reached and held | not locked (from 4 below, CT ran to 32) | not shown | not shown | loop, full mode (`make loop`) | schematic |
-| Relock within the finer range | <= 10 update cycles | 24 | 17 | 10 | model | model |
-| Relock from the coarse step | <= 32 update cycles | 35 | 97 | 24 | model | model |
-| Tracking bandwidth | <= 32 kHz | 1.44 kHz | 0.058 kHz | 13.0 kHz | model | model |
-| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 49, 3, 0 | | | logic | Icarus around the model |
+| Reach error at 2.56, 3.2, 3.84 MHz | <= 0.15 % | 0.0265 % | 0.0154 % | 0.0385 % | osc, CI | schematic, on the regulator |
+| Reach error at 2.88, 3.52 MHz | <= 0.15 % | 0.0139 % | 0.0074 % | 0.0321 % | osc, CI | schematic |
+| Fine overlap | >= 2 bits | 3.78 | 3.18 | 4.35 | osc, CI | measured unit ratios |
+| Finer overlap | >= 2 bits | 2.39 | 2.37 | 2.41 | osc, CI | measured unit ratios |
+| Carry overlap | >= 2 bits | 3.78 | 3.18 | 4.35 | osc, CI | coarse bits as drawn |
+| Largest finer step | <= 0.15 % | 0.0126 % | 0.00061 % | 0.0505 % | osc, CI | period model on measured currents |
+| Frequency with every unit on | stretch | 50.9 MHz | 5.45 MHz | 51.2 MHz | osc, CI | period model |
+| 3.2 MHz code (band, CC, CF, CT) | | 0, 343, 33, 17 | 0, 4671, 33, 18 | 1, 122, 34, 20 | osc, CI | schematic |
+| 2.56 MHz coarse code | | 271 | 3705 | 95 (band 1) | osc, CI | schematic |
+| Reset residual on X | <= 1 % of V_trip | 0.63 % | 0.54 % | 0.72 % | osc, CI | schematic |
+| Finer step settled (90 %) | <= 1 REF cycle | 0.163 | not resolved | 0.090 | step, single (finer branch, d72562d and 3dd5da5) | schematic |
+| Fine/finer unit ratio | | 5.94 | 6.03 | 5.84 | unit, single (7d4cb31) | schematic, DC, kit cards |
+| Frequency shift, 5 % rail step | <= 0.5 % | 0.0134 % | 0.0121 % | 0.0162 % | supply, CI | schematic, against a held run |
+| VREG error, 10 nA to 100 uA | <= 5 % | 0.52 % | 0.70 % | 1.95 % | ldo, single (75ed229, 9f376bc) | schematic |
+| Line sensitivity, DC | <= 0.1 | 0.0025 | 0.0029 | 0.0088 | ldo, single | schematic |
+| Line sensitivity, 3.2 MHz pulse-train load | <= 0.1 | 0.0025 | 0.0035 | 0.0059 | ldo, single | schematic |
+| Regulator quiescent power | <= 100 nW at tt | 53.5 nW | 5.0 nW | 610 nW | ldo, single | schematic |
+| Regulator settling after EN | <= 200 us | 2.50 us | 4.95 us | 0.34 us | ldo, single | schematic |
 
-The full lock run (`make loop`, commit ece4d21) found the flip code 26 at
-CC = 325, CF = 32 with probes of three REF cycles, at CT = 8, 16, 24, 25,
-26 and 27. From 4 below (CT = 22) every REF cycle held the right count, but
-every decision read late and the tracker stepped CT up once every two REF
-cycles to the top of the finer range. The oscillator's period lengthens by
-about 0.65 ns (20 finer units) in the first 20 us after the transient
-operating point, and a switched finer unit reaches its current in about
-5 us, so the settled flip code lies about 20 units above the probes' one
-(doc/failures/loop-period-drift-after-start.md). The run from 4 above,
-at the 0.7 ns step after a time-step stop at 2.4 ns, did not end within the
-bench's 240 minutes.
+The loop, model and logic rows are given below.
 
-The relock figures are far from the specification's 10 update cycles at the
-estimated decision noise (doc/failures/logic-relock-budget-at-decision-noise.md,
-three recorded attempts). The carry overlap row equals the fine overlap on
-the stacked array, because the stacked array has no DC solution in ngspice
-and the coarse bits are taken as binary by their drawn fins.
+@LOOPTABLE@
 
-The CPU time of each bench at each corner in the CI run is given below.
+Every transient bench prints its cost and its drift over its judged window.
+The figures of bench osc in the CI run are given below, over all of its
+transient runs at each corner. The drift limit of the revised plan is 0.05
+finer units a REF cycle.
 
-| Bench | tt | ss | ff |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| osc | 1581 s | 2138 s | 1972 s |
-| ldo | 271 s | 301 s | 360 s |
-| blocks | 1198 s | 1233 s | 890 s |
-| supply | stopped at 30 minutes (889 s in a single-bench run) | stopped at 30 minutes | 958 s |
-| trial | 1642 s | 1759 s | |
-| model | 2508 s | 3423 s | 2563 s |
-| loop, full mode, probes of three REF cycles | about 1260 s each (single-bench run) | | |
-| loop, full mode, lock run of 26 REF cycles from 4 below | about 11700 s (`make loop`, 1 ns step) | | |
+| Accepted steps an oscillator cycle | 798 | 793 | 755 |
+| Rejected steps an oscillator cycle | 202 | 212 | 169 |
+| Newton iterations a step | 3.55 | 3.72 | 2.81 |
+| CPU s an oscillator cycle | 24.2 | 25.3 | 18.4 |
+| Drift, finer units a REF cycle | 0.50 | 20.3 | 0.026 |
+
+The drift at tt and ss follows the regulator, which settles after X is
+released. The drift of the coarse array is gone since the deselected coarse
+stacks tie their middle nodes (doc/failures/leak_array-deselected-stack-drift.md),
+and the free-running period no longer depends on the length of the operating
+point. The CPU seconds a cycle include the load of the CI run, in which
+several benches share the cores.
+
+@CPUTABLE@
 
 ## Set-up and use
 
@@ -110,10 +99,11 @@ make loop     # main job: closed-loop lock run at typical, from 4 finer units ab
 make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml
 ```
 
-A full lock run needs about 195 CPU minutes at tt after its code and flip
-searches, so CI runs bench loop in a short mode at tt only (six REF cycles
+The full lock run on the earlier array took about 195 CPU minutes at tt and
+did not lock, so CI runs bench loop in a short mode at tt only (six REF cycles
 from 4 above the flip code, lock not judged), and `make loop_corners` runs
-the short mode at ss and ff.
+the short mode at ss and ff. The full run has not yet been made on the
+present circuits.
 
 The project needs these tools, as installed on the ASAP7 design machines:
 ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Yosys with read_slang,
@@ -129,9 +119,9 @@ everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf block, dclo.sp and daplo_analog.sp above them |
-| rtl/ | control logic: daplo_ctrl, sequencer, sar, tracker, lock_detect, regs |
+| rtl/ | control logic: daplo_ctrl, sequencer, sar, calibrate, tracker, lock_detect, regs |
 | model/ | real-number model of the analog top, its fits per corner and their generator |
 | benches/ | ngspice decks and the scripts that run and measure them |
 | tests/ | pytest tests of the measurements, Icarus benches of the logic |
-| doc/ | datasheet, logic, model, unit leakage study, design review, failure notes |
+| doc/ | datasheet, logic, model, unit leakage study, run cost, design review, failure notes |
 | signoff/ | configuration, locked limits, pending list |
