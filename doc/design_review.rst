@@ -325,10 +325,10 @@ test or run that covers it.
        at VREG, and a pmos_lvt pair switches its drain to X or to ground. A
        twin node joins X whenever the unit's drain does not, so X carries
        one such node at every code.
-     - Bench ``step`` (row finer_settle, at most one REF cycle): 0.163
-       REF cycles at tt and 0.090 at ff. At ss one finer unit (about 1 ps)
-       is below the period spread of the bench, so the row fails there
-       (pending). Bench ``unit`` gives the drawn cell's ratio (5.94, 6.03
+     - Bench ``step`` (row finer_settle, at most one REF cycle): 0.145
+       REF cycles at tt and 0.185 at ff (single-bench runs of commit
+       d2cf619). At ss one finer unit (about 1 ps) is below the period
+       spread of the bench, so the row fails there (pending). Bench ``unit`` gives the drawn cell's ratio (5.94, 6.03
        and 5.84 at tt, ss and ff on the kit cards).
    * - LA-2
      - After the transient operating point the period rises by about 20
@@ -353,7 +353,7 @@ test or run that covers it.
      - The band capacitor is 1.4 pF on a 48-fin switch, and band 1 is
        taken when band 0 is already fast at CC 128. The 2.56 MHz code at ff
        is CC 95.
-     - Bench ``osc`` at ff: finer step 0.0507 % (0.141 % before). The
+     - Bench ``osc`` at ff: finer step 0.0505 % (0.141 % before). The
        lock band of each fit is printed by bench ``model``. The mismatch
        run of the finer step at ff (osc_mm) is not built (pending).
    * - LA-4
@@ -378,11 +378,12 @@ test or run that covers it.
        trial bias, the relock probes and search run with injection on, and
        the SARs apply the trial offset that the logic measures at cold
        start.
-     - Bench ``osc`` prints reset_residual_pct: 0.65, 0.55 and 0.74 %
-       of V_trip at tt, ss and ff (30 mV at ff before). Row trial_bias
-       (bench ``model``): pending, because the trial deck finds no
-       operating point at ff. Noiseless model relock with the bias: 9 and
-       31 update cycles.
+     - Bench ``osc`` prints reset_residual_pct: 0.63, 0.54 and 0.72 %
+       of V_trip at tt, ss and ff in the CI run of commit 6ff8576 (30 mV at
+       ff before). Row trial_bias (bench ``model``): 20.8 finer units at tt,
+       and no figure at ff, where the trial deck finds no operating point
+       (pending). Noiseless model relock with the bias: 9 and 31 update
+       cycles.
    * - LA-6
      - Q and R reset to 13 and 7, far from the transistors' ratios, so a
        coarse step at ff moved CF by 13 instead of 3.

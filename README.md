@@ -54,7 +54,7 @@ The oscillator and supply rows are given below.
 | 3.2 MHz code (band, CC, CF, CT) | | 0, 343, 33, 17 | 0, 4671, 33, 18 | 1, 122, 34, 20 | osc, CI | schematic |
 | 2.56 MHz coarse code | | 271 | 3705 | 95 (band 1) | osc, CI | schematic |
 | Reset residual on X | <= 1 % of V_trip | 0.63 % | 0.54 % | 0.72 % | osc, CI | schematic |
-| Finer step settled (90 %) | <= 1 REF cycle | 0.163 | not resolved | 0.090 | step, single (finer branch, d72562d and 3dd5da5) | schematic |
+| Finer step settled (90 %) | <= 1 REF cycle | 0.145 | not resolved | 0.185 | step, single (d2cf619) | schematic |
 | Fine/finer unit ratio | | 5.94 | 6.03 | 5.84 | unit, single (7d4cb31) | schematic, DC, kit cards |
 | Frequency shift, 5 % rail step | <= 0.5 % | 0.0134 % | 0.0121 % | 0.0162 % | supply, CI | schematic, against a held run |
 | VREG error, 10 nA to 100 uA | <= 5 % | 0.52 % | 0.70 % | 1.95 % | ldo, single (75ed229, 9f376bc) | schematic |
@@ -65,7 +65,23 @@ The oscillator and supply rows are given below.
 
 The loop, model and logic rows are given below.
 
-@LOOPTABLE@
+| Figure | Limit | tt | ss | ff | Run | Basis |
+|---|---|---|---|---|---|---|
+| Lock at N = 10 | reached and held | not run on the present circuits | not run | not run | loop | schematic |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | @SS_RF@ | 27 | model, CI | model, fits made by the bench |
+| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | @SS_RFQ@ | 9 | model, CI | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 61 | @SS_RC@ | 38 | model, CI | model |
+| Same, noiseless | | 31 | @SS_RCQ@ | 31 | model, CI | model |
+| Lock band of a long locked run | | 6.5 finer units | @SS_BAND@ | 3 finer units | model, CI | model |
+| Tracking bandwidth | <= 32 kHz | 1.38 kHz | @SS_BW@ | 5.59 kHz | model, CI | model |
+| Trial bias | <= 16 finer units | 20.8 | @SS_TB@ | no operating point | model, CI | schematic, whole analog top |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 55, 3, 0 | | | logic, CI | Icarus around the model |
+
+The relock figures with noise use the estimated decision noise of each fit
+(1.41 ns of period jitter at tt, 0.55 ns of it shot noise), not yet the
+comparator's .noise. One decision then carries about 14 finer units of noise
+at tt and about 330 at ss, so the relock counts are noise-limited there. The
+three listed misses of the logic bench are given in `signoff/pending`.
 
 Every transient bench prints its cost and its drift over its judged window.
 The figures of bench osc in the CI run are given below, over all of its
@@ -87,7 +103,22 @@ and the free-running period no longer depends on the length of the operating
 point. The CPU seconds a cycle include the load of the CI run, in which
 several benches share the cores.
 
-@CPUTABLE@
+The CPU time of each bench at each corner is given below, from the CI run
+of commit 6ff8576 unless marked. That run had signoff start four benches at
+once (JOBS = 4) and it had not ended after 100 minutes, so `make test` now
+runs one bench a core (JOBS = nproc, up to about 15 ngspice processes on the
+8 cores while the two-run benches overlap). Its wall time is not yet
+measured.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 2857 s | 3132 s | 2878 s |
+| supply | 1580 s | 1744 s | 1450 s |
+| model | 3253 s | @SS_CPU@ | 1244 s |
+| step, one run at a time | 1182 s (single) | @STEP_SS_CPU@ | 1059 s (single) |
+| loop, short mode | @LOOP_CPU@ | | |
+| ldo, blocks, unit | not ended when this table was written | | |
+| logic (no corner) | 358 s | | |
 
 ## Set-up and use
 
