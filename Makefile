@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/daplo.toml
-# One bench a core. Benches that start two ngspice runs share the cores with
-# the others, and every bench's time limit allows for that.
-JOBS    ?= $(shell nproc)
+# Seven benches at once on 8 cores: bench osc runs one ngspice at a time in
+# CI, and bench loop, which starts in the first wave and is the longest, two.
+JOBS    ?= 7
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
 .PHONY: all setup build loop loop_corners test pytest logic signoff plots clean

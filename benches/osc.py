@@ -635,6 +635,11 @@ def write_runs(bench, path):
 
 
 def main():
+    global PARALLEL_RUNS
+    if len(sys.argv) == 3 and sys.argv[1] == "--parallel" and sys.argv[2] in ("1", "2"):
+        PARALLEL_RUNS = int(sys.argv[2])
+    elif len(sys.argv) != 1:
+        raise measure.MeasureError("usage: osc.py [--parallel 1|2]")
     env = spice.environment()
     bench = Bench(env)
     everything = reach_all(bench, dict(TARGETS_HZ, **MIDDLE_HZ))

@@ -57,11 +57,11 @@ The oscillator and supply rows are given below.
 | Finer step settled (90 %) | <= 1 REF cycle | 0.145 | not resolved | 0.185 | step, single (d2cf619) | schematic |
 | Fine/finer unit ratio | | 5.94 | 6.03 | 5.84 | unit, single (7d4cb31) | schematic, DC, kit cards |
 | Frequency shift, 5 % rail step | <= 0.5 % | 0.0134 % | 0.0121 % | 0.0162 % | supply, CI | schematic, against a held run |
-| VREG error, 10 nA to 100 uA | <= 5 % | 0.52 % | 0.70 % | 1.95 % | ldo, single (75ed229, 9f376bc) | schematic |
-| Line sensitivity, DC | <= 0.1 | 0.0025 | 0.0029 | 0.0088 | ldo, single | schematic |
-| Line sensitivity, 3.2 MHz pulse-train load | <= 0.1 | 0.0025 | 0.0035 | 0.0059 | ldo, single | schematic |
-| Regulator quiescent power | <= 100 nW at tt | 53.5 nW | 5.0 nW | 610 nW | ldo, single | schematic |
-| Regulator settling after EN | <= 200 us | 2.50 us | 4.95 us | 0.34 us | ldo, single | schematic |
+| VREG error, 10 nA to 100 uA | <= 5 % | 0.52 % | 0.70 % | 1.95 % | ldo, CI | schematic |
+| Line sensitivity, DC | <= 0.1 | 0.0025 | 0.0029 | 0.0088 | ldo, CI | schematic |
+| Line sensitivity, 3.2 MHz pulse-train load | <= 0.1 | 0.0025 | 0.0035 | 0.0059 | ldo, CI | schematic |
+| Regulator quiescent power | <= 100 nW at tt | 53.5 nW | 5.0 nW | 610 nW | ldo, CI | schematic |
+| Regulator settling after EN | <= 200 us | 2.50 us | 4.95 us | 0.34 us | ldo, CI | schematic |
 
 The loop, model and logic rows are given below.
 
@@ -105,20 +105,21 @@ several benches share the cores.
 
 The CPU time of each bench at each corner is given below, from the CI run
 of commit 6ff8576 unless marked. That run had signoff start four benches at
-once (JOBS = 4) and it had not ended after 100 minutes, so `make test` now
-runs one bench a core (JOBS = nproc, up to about 15 ngspice processes on the
-8 cores while the two-run benches overlap). Its wall time is not yet
-measured.
+once (JOBS = 4) and it had not ended after 115 minutes, so `make test` now
+starts seven benches at once, with bench osc one transient at a time and the
+loop's short run cut from six REF cycles to four. The wall time of a whole
+run at that setting is not yet measured.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | osc | 2857 s | 3132 s | 2878 s |
 | supply | 1580 s | 1744 s | 1450 s |
 | model | 3253 s | @SS_CPU@ | 1244 s |
-| step, one run at a time | 1182 s (single) | @STEP_SS_CPU@ | 1059 s (single) |
+| step, one run at a time | 1182 s (single) | failed after about 13 minutes, two runs at a time (single) | 1059 s (single) |
 | loop, short mode | @LOOP_CPU@ | | |
-| ldo, blocks, unit | not ended when this table was written | | |
-| logic (no corner) | 358 s | | |
+| ldo | 358 s | 302 s | 304 s |
+| blocks, unit | not ended when this table was written | | |
+| logic (no corner) | about 7 minutes of wall time | | |
 
 ## Set-up and use
 
@@ -131,7 +132,7 @@ make test     # what CI runs: unit tests, logic benches, then signoff run on sig
 ```
 
 The full lock run on the earlier array took about 195 CPU minutes at tt and
-did not lock, so CI runs bench loop in a short mode at tt only (six REF cycles
+did not lock, so CI runs bench loop in a short mode at tt only (four REF cycles
 from 4 above the flip code, lock not judged), and `make loop_corners` runs
 the short mode at ss and ff. The full run has not yet been made on the
 present circuits.

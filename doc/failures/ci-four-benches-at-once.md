@@ -8,8 +8,12 @@ between 4 and 6 on 8 cores while single-run benches held their slots. After 100
 minutes bench model at ss, bench loop at tt, blocks, step and unit were still
 running or waiting, against CI's 120 minutes.
 
-`make test` now runs one bench a core (JOBS = nproc). Two-run benches then share
-the cores with the others, up to about 15 ngspice processes on 8 cores at the
-start, and every bench's time limit was raised to allow for that (osc 150
-minutes, supply 120, blocks 90, ldo and logic 30, unit 20). The wall time of a
-whole CI run at that setting is not yet measured.
+Bench loop at tt, the longest single bench (about 80 minutes in that run: a code
+search, two rounds of two probes and a six-cycle lock run), started only after
+the first four benches. `make test` now starts seven benches at once (JOBS = 7),
+bench osc runs one transient at a time in CI (2900 to 3100 CPU s a corner, so
+about 50 minutes each), and the loop's short run is four REF cycles. The first
+wave (osc at three corners, supply at three, loop) then holds eight ngspice
+processes. Every bench's time limit was raised to allow for a shared machine
+(osc 150 minutes, supply 120, blocks 90, ldo and logic 30, unit 20). The wall
+time of a whole CI run at that setting is not yet measured.
