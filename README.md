@@ -67,14 +67,14 @@ The loop, model and logic rows are given below.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Lock at N = 10 | reached and held | not run on the present circuits | not run | not run | loop | schematic |
-| Relock within the finer range, with noise | <= 10 update cycles | 26 | @SS_RF@ | 27 | model, CI | model, fits made by the bench |
-| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | @SS_RFQ@ | 9 | model, CI | model |
-| Relock from the coarse step, with noise | <= 32 update cycles | 61 | @SS_RC@ | 38 | model, CI | model |
-| Same, noiseless | | 31 | @SS_RCQ@ | 31 | model, CI | model |
-| Lock band of a long locked run | | 6.5 finer units | @SS_BAND@ | 3 finer units | model, CI | model |
-| Tracking bandwidth | <= 32 kHz | 1.38 kHz | @SS_BW@ | 5.59 kHz | model, CI | model |
-| Trial bias | <= 16 finer units | 20.8 | @SS_TB@ | no operating point | model, CI | schematic, whole analog top |
+| Lock at N = 10 | reached and held | not judged: short mode only, flip code CT 17 at CC 343, CF 33 | not run | not run | loop, CI | schematic |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | not ended | 27 | model, CI | model, fits made by the bench |
+| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | not ended | 9 | model, CI | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 61 | not ended | 38 | model, CI | model |
+| Same, noiseless | | 31 | not ended | 31 | model, CI | model |
+| Lock band of a long locked run | | 6.5 finer units | not ended | 3 finer units | model, CI | model |
+| Tracking bandwidth | <= 32 kHz | 1.38 kHz | not ended | 5.59 kHz | model, CI | model |
+| Trial bias | <= 16 finer units | 20.8 | not ended | no operating point | model, CI | schematic, whole analog top |
 | Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 55, 3, 0 | | | logic, CI | Icarus around the model |
 
 The relock figures with noise use the estimated decision noise of each fit
@@ -114,11 +114,12 @@ run at that setting is not yet measured.
 |---|---|---|---|
 | osc | 2857 s | 3132 s | 2878 s |
 | supply | 1580 s | 1744 s | 1450 s |
-| model | 3253 s | @SS_CPU@ | 1244 s |
+| model | 3253 s | not ended | 1244 s |
 | step, one run at a time | 1182 s (single) | failed after about 13 minutes, two runs at a time (single) | 1059 s (single) |
-| loop, short mode | @LOOP_CPU@ | | |
+| loop, short mode | not ended | | |
 | ldo | 358 s | 302 s | 304 s |
-| blocks, unit | not ended when this table was written | | |
+| blocks | 784 s | not ended | not ended |
+| unit | not started when this table was written | | |
 | logic (no corner) | about 7 minutes of wall time | | |
 
 ## Set-up and use
