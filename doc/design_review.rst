@@ -448,9 +448,10 @@ runs, gave the five cases below.
      - Relock counts to the first entry into the band followed by the lock
        detector's declaration, every case starts outside the band, and the
        detector's window is set per corner.
-     - Bench ``model`` prints the lock band (5.75, 31 and 1.75 finer units
-       at tt, ss and ff) and the count to the first lock after entering it.
-       The per-corner detector window is not built (pending).
+     - Bench ``model`` prints the lock band (6.5 finer units at tt and 3
+       at ff in the CI run of commit 6ff8576) and the count to the first
+       lock after entering it. The per-corner detector window is not built
+       (pending).
    * - RP-2
      - A drift limit of one finer unit a REF cycle lets the deck outrun the
        tracker.
