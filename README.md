@@ -68,20 +68,23 @@ The loop, model and logic rows are given below.
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
 | Lock at N = 10 | reached and held | not judged: short mode only, flip code CT 17 at CC 343, CF 33 | not run | not run | loop, CI | schematic |
-| Relock within the finer range, with noise | <= 10 update cycles | 26 | not ended | 27 | model, CI | model, fits made by the bench |
-| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | not ended | 9 | model, CI | model |
-| Relock from the coarse step, with noise | <= 32 update cycles | 61 | not ended | 38 | model, CI | model |
-| Same, noiseless | | 31 | not ended | 31 | model, CI | model |
-| Lock band of a long locked run | | 6.5 finer units | not ended | 3 finer units | model, CI | model |
-| Tracking bandwidth | <= 32 kHz | 1.38 kHz | not ended | 5.59 kHz | model, CI | model |
-| Trial bias | <= 16 finer units | 20.8 | not ended | no operating point | model, CI | schematic, whole analog top |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | 92 (single) | 27 | model, CI | model, fits made by the bench |
+| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 (single) | 9 | model, CI | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 61 | 92 (single) | 38 | model, CI | model |
+| Same, noiseless | | 31 | 871 (single) | 31 | model, CI | model |
+| Lock band of a long locked run | | 6.5 finer units | 178 finer units (single) | 3 finer units | model, CI | model |
+| Tracking bandwidth | <= 32 kHz | 1.38 kHz | 0.055 kHz (single) | 5.59 kHz | model, CI | model |
+| Trial bias | <= 16 finer units | 20.8 | 614 (single) | no operating point | model, CI | schematic, whole analog top |
 | Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 55, 3, 0 | | | logic, CI | Icarus around the model |
 
 The relock figures with noise use the estimated decision noise of each fit
 (1.41 ns of period jitter at tt, 0.55 ns of it shot noise), not yet the
 comparator's .noise. One decision then carries about 14 finer units of noise
 at tt and about 330 at ss, so the relock counts are noise-limited there. The
-three listed misses of the logic bench are given in `signoff/pending`.
+three listed misses of the logic bench are given in `signoff/pending`. The ss
+column comes from a single-bench run of commit d2cf619 on the same circuits.
+The noiseless coarse relock at ss (871 update cycles) is a finding of that
+run that has not yet been traced.
 
 Every transient bench prints its cost and its drift over its judged window.
 The figures of bench osc in the CI run are given below, over all of its
@@ -114,7 +117,7 @@ run at that setting is not yet measured.
 |---|---|---|---|
 | osc | 2857 s | 3132 s | 2878 s |
 | supply | 1580 s | 1744 s | 1450 s |
-| model | 3253 s | not ended | 1244 s |
+| model | 3253 s | 4147 s (single) | 1244 s |
 | step, one run at a time | 1182 s (single) | failed after about 13 minutes, two runs at a time (single) | 1059 s (single) |
 | loop, short mode | not ended | | |
 | ldo | 358 s | 302 s | 304 s |
