@@ -117,11 +117,11 @@ run at that setting is not yet measured.
 |---|---|---|---|
 | osc | 2857 s | 3132 s | 2878 s |
 | supply | 1580 s | 1744 s | 1450 s |
-| model | 3253 s | 4147 s (single) | 1244 s |
+| model | 3253 s | 3964 s | 1244 s |
 | step, one run at a time | 1182 s (single) | failed after about 13 minutes, two runs at a time (single) | 1059 s (single) |
 | loop, short mode | not ended | | |
 | ldo | 358 s | 302 s | 304 s |
-| blocks | 784 s | not ended | not ended |
+| blocks | 784 s | 836 s | 729 s |
 | unit | not started when this table was written | | |
 | logic (no corner) | about 7 minutes of wall time | | |
 
