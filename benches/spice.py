@@ -128,6 +128,27 @@ def read_table(path, columns):
     return table
 
 
+def joined(first, second, offset, columns):
+    """Waveforms of a start run and of a run that went on from its end.
+
+    The later run's time is moved by offset, and its points at or before its
+    own start are left out, so time keeps increasing.
+    """
+    if "time" not in first or "time" not in second:
+        raise SimulationError("a run to join has no time column")
+    if first["time"].size == 0 or abs(first["time"][-1] - offset) > 1e-12:
+        raise SimulationError("the start run does not end at %.6g s" % offset)
+    later = second["time"] > 0
+    if not np.any(later):
+        raise SimulationError("the later run holds no point after its start")
+    table = {"time": np.concatenate((first["time"], second["time"][later] + offset))}
+    for name in columns:
+        if name not in first or name not in second:
+            raise SimulationError("a run to join has no waveform %s" % name)
+        table[name] = np.concatenate((first[name], second[name][later]))
+    return table
+
+
 def measured(log, name):
     """A value printed by ngspice as 'name = number' (meas or print)."""
     match = re.search(r"^\s*%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), log,

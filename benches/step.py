@@ -44,11 +44,15 @@ RESOLVED       = 4             # final change against the standard error of its 
 # successive periods.
 AVERAGE        = 3
 # The free run still lengthens its period by some ps a cycle after the
-# transient operating point (the deselected coarse stacks settle through
-# fA). The step run is therefore paired with a held run of the same deck,
-# which is identical up to the step, and the response is the difference of
-# the two runs period by period. PAIR_TOL bounds the edges before the step.
+# transient operating point. The step run is therefore paired with a held run
+# of the same deck, and the response is the difference of the two runs period
+# by period. Both go on from one start run, which ends SNAP_LEAD before the
+# step and leaves its node voltages in snapshot.ic, so the cycles before the
+# step are simulated once. The restart from stored nodes moves some nodes by
+# a few mV within fs, the same in both runs, so it cancels in the difference.
+# PAIR_TOL bounds the edges that the two runs share before the step.
 PAIR_TOL       = 1e-12
+SNAP_LEAD      = 20e-9
 PARALLEL_RUNS  = 2
 # A run that stops on "timestep too small" is repeated once at RETRY_STEP,
 # which moves every time point. The rail check still applies.
@@ -161,6 +165,19 @@ def code_include(codes, high, step_at=None):
     return "\n".join(lines) + "\n"
 
 
+def start_include(enable_at, snapshot=None, write=False):
+    """Start from the transient operating point with EN_OSC low until
+    enable_at, or from the stored nodes with EN_OSC high throughout."""
+    lines = ["* start of the run",
+             ".param enable_at = %.6e" % enable_at,
+             ".param en_start  = %s" % ("{vdd}" if snapshot else "0"),
+             ".csparam from_snapshot  = %d" % bool(snapshot),
+             ".csparam write_snapshot = %d" % bool(write)]
+    if snapshot:
+        lines.append(".include %s" % snapshot)
+    return "\n".join(lines) + "\n"
+
+
 def deck_text():
     text = DECK.read_text()
     if spice.TRANSIENT_OPTIONS not in text.splitlines():
@@ -210,29 +227,42 @@ def main():
     codes = {field: codes[field] for field in ("band", "cc", "cf")}
     codes["ct"] = CT_START
 
-    # held and stepped runs side by side
+    # start run up to SNAP_LEAD before the step, then held and stepped runs
+    # side by side from its end
     step_at = ENABLE_AT + (SETTLE_REF + BEFORE_REF) * T_REF
     stop = step_at + (AFTER_REF + END_MARGIN) * T_REF
+    snap_at = step_at - SNAP_LEAD
     common = {"step_corner.inc": osc.corner_include(bench.header, env["netlist"], env["root"]),
               "step_rail.inc": osc.rail_include(True)}
-    jobs = [("held", dict(common, **{"step_codes.inc": code_include(codes, supply)})),
-            ("step", dict(common, **{"step_codes.inc": code_include(codes, supply, step_at)}))]
+    start = transient(env["dir"] / "start",
+                      dict(common, **{"step_codes.inc": code_include(codes, supply),
+                                      "step_start.inc": start_include(ENABLE_AT, write=True)}),
+                      snap_at)
+    snapshot = env["dir"] / "start" / "snapshot.ic"
+    if not snapshot.exists():
+        raise spice.SimulationError("the start run wrote no %s" % snapshot)
+    later = dict(common, **{"step_start.inc": start_include(ENABLE_AT, snapshot=snapshot)})
+    jobs = [("held", dict(later, **{"step_codes.inc": code_include(codes, supply)})),
+            ("step", dict(later, **{"step_codes.inc": code_include(codes, supply, SNAP_LEAD)}))]
     with ThreadPoolExecutor(max_workers=options.parallel) as pool:
         runs = dict(zip([name for name, _ in jobs],
-                        pool.map(lambda job: transient(env["dir"] / job[0], job[1], stop), jobs)))
+                        pool.map(lambda job: transient(env["dir"] / job[0], job[1], stop - snap_at),
+                                 jobs)))
+    tables = {name: spice.joined(start["table"], run["table"], snap_at, ["x", "rst", "vreg", "ctb"])
+              for name, run in runs.items()}
 
     # rails
     rails = {}
-    for name, run in runs.items():
-        for node, extremes in spice.check_rails(run["table"], ["x", "rst"], 0.0, vreg).items():
+    for name, table in tables.items():
+        for node, extremes in spice.check_rails(table, ["x", "rst"], 0.0, vreg).items():
             rails[(name, node)] = extremes
-        for node, extremes in spice.check_rails(run["table"], ["vreg", "ctb"], 0.0, supply).items():
+        for node, extremes in spice.check_rails(table, ["vreg", "ctb"], 0.0, supply).items():
             rails[(name, node)] = extremes
 
     # response
     level = MEASURE_LEVEL * bench.v_trip
-    edges = {name: measure.crossings(run["table"]["time"], run["table"]["x"], level)
-             for name, run in runs.items()}
+    edges = {name: measure.crossings(table["time"], table["x"], level)
+             for name, table in tables.items()}
     ends, change = paired_change(edges["step"], edges["held"], step_at)
     final, arrival, spread = step_response(ends, change, step_at, T_REF)
     if final >= 0:
@@ -242,9 +272,9 @@ def main():
     drift = run_cost.drift_units_per_ref(window, final, T_REF)
     period = float(np.mean(np.diff(window)))
 
-    costs = []
+    costs = [(run_cost.parse_rusage(start["log"]), (snap_at - ENABLE_AT) / period, start["cpu"])]
     for run in runs.values():
-        cycles = (run["table"]["time"][-1] - ENABLE_AT) / period
+        cycles = run["table"]["time"][-1] / period
         costs.append((run_cost.parse_rusage(run["log"]), cycles, run["cpu"]))
 
     print("ref_cycles_to_90pct = %.4f" % arrival)
@@ -260,7 +290,7 @@ def main():
         print("%s = %d" % (field, codes[field]))
     run_cost.print_cost(costs)
     print("cpu_s = %.1f" % cpu_seconds())
-    print("max_step_ns = %g" % (max(run["max_step"] for run in runs.values()) * 1e9))
+    print("max_step_ns = %g" % (max(run["max_step"] for run in list(runs.values()) + [start]) * 1e9))
     for node in ("x", "vreg"):
         print("%s_min_v = %.4f" % (node, min(rails[(name, node)][0] for name in runs)))
         print("%s_max_v = %.4f" % (node, max(rails[(name, node)][1] for name in runs)))

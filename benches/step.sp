@@ -10,6 +10,8 @@
 *   step_codes.inc    BAND, CC, CF and CT sources, CTB16 (the stepped unit) driven
 *                     through a logic output impedance
 *   step_stop.inc     stop time (tstop) and maximum step (tmax)
+*   step_start.inc    start from the transient operating point, or from the
+*                     node voltages that an earlier run left in snapshot.ic
 
 .include step_corner.inc
 
@@ -18,8 +20,7 @@
 * ----------------------------------------------------------------------------
 .option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 trtol=3 xtrtol=3
 
-.param enable_at = 2n
-
+.include step_start.inc
 .include step_rail.inc
 .include step_codes.inc
 .include step_stop.inc
@@ -29,7 +30,7 @@
 * ----------------------------------------------------------------------------
 * No injection: SEL and REFL stay low, so the oscillator runs free.
 
-Ven      en_drive 0 PWL(0 0 {enable_at} 0 {enable_at+100p} {vdd})
+Ven      en_drive 0 PWL(0 {en_start} {enable_at} {en_start} {enable_at+100p} {vdd})
 Ren      en_drive en 10k
 Vpark    park     0 0
 Vhold    hold     0 0
@@ -49,11 +50,19 @@ Xdut vreg 0 ccb0 ccb1 ccb2 ccb3 ccb4 ccb5 ccb6 ccb7 ccb8 ccb9 ccb10 ccb11 ccb12
 
 .control
 * The operating point is a 10 us transient with X held low, as in osc_tran.sp,
-* because Newton alone fails on the deselected coarse and fine stacks.
-optran 0 0 0 10n 10u 0
+* because Newton alone fails on the deselected coarse and fine stacks. A run
+* that goes on from a snapshot skips it and starts from the stored nodes.
 save v(x) v(xdut.xpulse.rst) v(vreg) v(ctb16)
-tran 1n $&tstop 0 $&tmax
+if $&from_snapshot
+  tran 1n $&tstop 0 $&tmax uic
+else
+  optran 0 0 0 10n 10u 0
+  tran 1n $&tstop 0 $&tmax
+end
 wrdata step.txt v(x) v(xdut.xpulse.rst) v(vreg) v(ctb16)
+if $&write_snapshot
+  wrnodev snapshot.ic
+end
 rusage all
 .endc
 

@@ -132,3 +132,18 @@ def test_code_include_drives_only_the_stepped_unit():
     assert "Vctb15   ctb15    0 0" in text and "Vctb17   ctb17    0 0.7" in text
     with pytest.raises(measure.MeasureError):
         step.code_include(dict(codes, ct=12), 0.7, 10e-6)
+
+
+def test_start_include_from_the_operating_point_or_a_snapshot():
+    first = step.start_include(2e-9, write=True)
+    assert ".param en_start  = 0" in first and ".param enable_at = 2.000000e-09" in first
+    assert ".csparam from_snapshot  = 0" in first and ".csparam write_snapshot = 1" in first
+    later = step.start_include(2e-9, snapshot="/run/start/snapshot.ic")
+    assert ".param en_start  = {vdd}" in later and ".include /run/start/snapshot.ic" in later
+    assert ".csparam from_snapshot  = 1" in later and ".csparam write_snapshot = 0" in later
+
+
+def test_deck_starts_later_runs_from_the_snapshot():
+    text = step.deck_text()
+    assert "tran 1n $&tstop 0 $&tmax uic" in text and "wrnodev snapshot.ic" in text
+    assert "PWL(0 {en_start} {enable_at} {en_start}" in text
