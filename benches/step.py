@@ -48,8 +48,8 @@ AVERAGE        = 3
 # of the same deck, and the response is the difference of the two runs period
 # by period. Both go on from one start run, which ends SNAP_LEAD before the
 # step and leaves its node voltages in snapshot.ic, so the cycles before the
-# step are simulated once. The restart from stored nodes moves some nodes by
-# a few mV within fs, the same in both runs, so it cancels in the difference.
+# step are simulated once. On a ring of three kit inverters such a restart
+# put its edges within 4 fs of the unbroken run.
 # PAIR_TOL bounds the edges that the two runs share before the step.
 PAIR_TOL       = 1e-12
 SNAP_LEAD      = 20e-9

@@ -51,14 +51,15 @@ Xdut vreg 0 ccb0 ccb1 ccb2 ccb3 ccb4 ccb5 ccb6 ccb7 ccb8 ccb9 ccb10 ccb11 ccb12
 .control
 * The operating point is a 10 us transient with X held low, as in osc_tran.sp,
 * because Newton alone fails on the deselected coarse and fine stacks. A run
-* that goes on from a snapshot skips it and starts from the stored nodes.
+* that goes on from a snapshot solves a plain operating point with every node
+* held at its stored voltage (.ic), which gives each device its charge there.
+* With uic the device charges started from zero, and X fell from 147 mV to
+* 4 mV within 10 ps.
 save v(x) v(xdut.xpulse.rst) v(vreg) v(ctb16)
-if $&from_snapshot
-  tran 1n $&tstop 0 $&tmax uic
-else
+if $&from_snapshot eq 0
   optran 0 0 0 10n 10u 0
-  tran 1n $&tstop 0 $&tmax
 end
+tran 1n $&tstop 0 $&tmax
 wrdata step.txt v(x) v(xdut.xpulse.rst) v(vreg) v(ctb16)
 if $&write_snapshot
   wrnodev snapshot.ic

@@ -145,5 +145,6 @@ def test_start_include_from_the_operating_point_or_a_snapshot():
 
 def test_deck_starts_later_runs_from_the_snapshot():
     text = step.deck_text()
-    assert "tran 1n $&tstop 0 $&tmax uic" in text and "wrnodev snapshot.ic" in text
+    assert "if $&from_snapshot eq 0\n  optran 0 0 0 10n 10u 0\nend" in text
+    assert "wrnodev snapshot.ic" in text and "$&tmax uic" not in text
     assert "PWL(0 {en_start} {enable_at} {en_start}" in text
