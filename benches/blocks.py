@@ -21,6 +21,10 @@ PULSE = 3e-9           # PGB low time
 R_LOGIC = 5e3          # 0.7 V logic output
 R_VREG = 10e3          # VREG-domain gate output
 REF_FIRED = 2e-9       # REF edge to the start of the reset pulse it fires
+# Every divider input is a PWL source whose corners ngspice takes as
+# breakpoints, so a step of more than 1 ns is only taken between edges, where
+# the divider holds its state.
+DIVIDER_STEP = 10e-9
 
 
 
@@ -192,7 +196,7 @@ def injection_deck(env, n):
     lines += divider_instance(tag, n, times, ref_edges(first, periods),
                               [(enable, True)], [], False, True, env)
     start = first + 2 * T_REF
-    lines += [".tran 10p %.6e 0 %g" % (stop, spice.MAX_STEP),
+    lines += [".tran 10p %.6e 0 %g" % (stop, DIVIDER_STEP),
               ".control",
               "run",
               "wrdata div_%s.txt %s" % (tag, divider_vectors(tag)),
@@ -217,7 +221,7 @@ def trial_deck(env):
     lines = deck_head("divider in trial mode", env)
     lines += divider_instance("t", n, sorted(times), ref_edges(first, 5),
                               [(enable, True)], arm, True, False, env)
-    lines += [".tran 10p %.6e 0 %g" % (stop, spice.MAX_STEP),
+    lines += [".tran 10p %.6e 0 %g" % (stop, DIVIDER_STEP),
               ".control",
               "run",
               "wrdata div_t.txt %s" % divider_vectors("t"),
