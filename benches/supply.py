@@ -39,12 +39,16 @@ C_DRIVE        = 0.5e-15       # drain of the driving gate
 # for some microseconds after the start. The step run is paired with a held
 # run (step_frac = 0) of the same deck, and every period after the step is
 # compared with the same period of the held run, so the settling cancels.
+# Both go on from one start run, which ends SNAP_LEAD before the step and
+# leaves its node voltages in snapshot.ic, so the periods before the step are
+# simulated once.
 SETTLE_PERIODS = 18
 BEFORE_PERIODS = 4             # periods before the step, where both runs must agree
 WINDOW         = 4             # periods averaged after a step
 HOLD_PERIODS   = 10            # from the start of a step to the next event
 DRIFT_PERIODS  = 10            # one REF cycle, for the printed settling figure
 PAIR_TOL_PPM   = 50            # step and held runs before the step
+SNAP_LEAD      = 20e-9
 RUN_STEP       = spice.MAX_STEP
 # A run that stops on "timestep too small" is repeated once at RETRY_STEP,
 # which moves every time point.
@@ -147,10 +151,12 @@ def code_lines(codes, later=None):
 
 
 def setup_text(env, header_path, params, codes, later=None, title="setup", max_step=spice.MAX_STEP,
-               top=True):
+               top=True, snapshot=None, write=False):
     """Corner, options, timing and codes included by a bench deck.
 
     top includes the analog top level, whose cells the netlist must hold.
+    snapshot names stored node voltages to start from, with EN_OSC high
+    throughout, and write asks the run to store its own at its end.
     """
     lines = ["* " + "-" * 76,
              "* %s  corner %s, written by the bench script" % (title, env["corner"]),
@@ -163,9 +169,14 @@ def setup_text(env, header_path, params, codes, later=None, title="setup", max_s
     lines += [spice.TRANSIENT_OPTIONS, ""]
     for name, value in params.items():
         lines.append(".param %-14s = %.9g" % (name, value))
-    lines += [".csparam t_stop = {t_stop}",
+    lines += [".param %-14s = %s" % ("en_start", "{vdd}" if snapshot else "0"),
+              ".csparam t_stop = {t_stop}",
               ".csparam max_step = %g" % max_step,
-              ""]
+              ".csparam from_snapshot = %d" % bool(snapshot),
+              ".csparam write_snapshot = %d" % bool(write)]
+    if snapshot:
+        lines.append(".include %s" % snapshot)
+    lines.append("")
     lines += code_lines(codes, later)
     return "\n".join(lines) + "\n"
 
@@ -215,9 +226,10 @@ def run_deck(deck, setup, folder, name, cpu=None):
     return RETRY_STEP
 
 
-def run_supply(env, header_path, codes, folder, params):
+def run_supply(env, header_path, codes, folder, params, snapshot=None, write=False):
     setup = lambda step: setup_text(env, header_path, params, codes,  # noqa: E731
-                                    title="supply_setup.sp", max_step=step, top=False)
+                                    title="supply_setup.sp", max_step=step, top=False,
+                                    snapshot=snapshot, write=write)
     cpu = []
     max_step = run_deck(DECK, setup, folder, "supply", cpu)
     table = spice.read_table(folder / "supply.txt", COLUMNS)
@@ -501,8 +513,21 @@ def main():
     # Held and step runs
     period = 1.0 / F_TARGET
     params = timing(period, STEP_FRAC, options.hold)
-    held = run_supply(env, header_path, codes, workdir / "held", timing(period, 0.0, options.hold))
-    step = run_supply(env, header_path, codes, workdir / "step", params)
+    snap_at = params["t_up"] - SNAP_LEAD
+    start = run_supply(env, header_path, codes, workdir / "start",
+                       dict(timing(period, 0.0, options.hold), t_stop=snap_at), write=True)
+    snapshot = workdir / "start" / "snapshot.ic"
+    if not snapshot.exists():
+        raise spice.SimulationError("the start run wrote no %s" % snapshot)
+    later = {}
+    for name, step_frac in (("held", 0.0), ("step", STEP_FRAC)):
+        moved = timing(period, step_frac, options.hold)
+        for key in ("t_up", "t_down", "t_stop"):
+            moved[key] -= snap_at
+        later[name] = run_supply(env, header_path, codes, workdir / name, moved, snapshot=snapshot)
+    held, step = (dict(spice.joined(start, later[name], snap_at, COLUMNS),
+                       max_step=max(start["max_step"], later[name]["max_step"]))
+                  for name in ("held", "step"))
     extremes = rails(step, supply, vreg, STEP_FRAC)
     held_extremes = rails(held, supply, vreg, 0.0)
 
@@ -527,8 +552,8 @@ def main():
     drift = run_cost.drift_units_per_ref(judged, unit, T_REF)
 
     # Cost of both runs
-    cycles = [(run["time"][-1] - T_ENABLE) / period for run in (held, step)]
-    costs = [(run["rusage"], count, run["cpu_s"]) for run, count in zip((held, step), cycles)]
+    costs = [(start["rusage"], (snap_at - T_ENABLE) / period, start["cpu_s"])]
+    costs += [(run["rusage"], run["time"][-1] / period, run["cpu_s"]) for run in later.values()]
     figures = {
         "f_shift_pct": abs(shift),
         "f_shift_signed_pct": shift,

@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 * Run from a folder that holds supply_setup.sp (corner, options, timing and
 * codes), as benches/supply.py writes it. The held run of the bench is this
-* deck with step_frac = 0, and the code search runs it short.
+* deck with step_frac = 0. A start run ends shortly before the step and leaves
+* its node voltages in snapshot.ic, and the held and step runs go on from them.
 
 .include supply_setup.sp
 
@@ -28,7 +29,7 @@ Cw_vreg  vreg     0 {cwire*cscale}
 * ----------------------------------------------------------------------------
 * EN_OSC holds X low through the operating point and releases it at
 * t_enable. With SEL low the comparator ends every cycle.
-Ven_osc  en_osc_d 0 PWL(0 0 {t_enable} 0 {t_enable+t_logic_edge} {vdd})
+Ven_osc  en_osc_d 0 PWL(0 {en_start} {t_enable} {en_start} {t_enable+t_logic_edge} {vdd})
 Ren_osc  en_osc_d en_osc {r_logic}
 Cen_osc  en_osc   0 {c_drive*cscale}
 Vpark    park     0 0
@@ -51,12 +52,20 @@ Xosc vreg 0 ccb0 ccb1 ccb2 ccb3 ccb4 ccb5 ccb6 ccb7 ccb8 ccb9 ccb10 ccb11 ccb12
 * ----------------------------------------------------------------------------
 * Newton, gmin and source stepping fail on the middle nodes of deselected
 * stacks, so the operating point comes from a transient of 10 us in 10 ns
-* steps with X held low by EN_OSC. No uic: the run starts from that point.
+* steps with X held low by EN_OSC. A run that goes on from a snapshot solves a
+* plain operating point with every node held at its stored voltage (.ic), so
+* every device starts with its charge at that state (uic would start from
+* zero charge).
 .control
-optran 0 0 0 10n 10u 0
 save v(vdd) v(x) v(vreg) v(pgb)
+if $&from_snapshot eq 0
+  optran 0 0 0 10n 10u 0
+end
 tran 1n $&t_stop 0 $&max_step
 wrdata supply.txt v(vdd) v(x) v(vreg) v(pgb)
+if $&write_snapshot
+  wrnodev snapshot.ic
+end
 rusage all
 .endc
 .end

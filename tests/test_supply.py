@@ -261,3 +261,19 @@ def test_finer_period_step_known_answer():
         supply.finer_period_step(codes, 1 / 14, 0.0, 312.5e-9)
     with pytest.raises(measure.MeasureError):
         supply.finer_period_step(codes, 1 / 14, 1 / 98, -1.0)
+
+
+def test_setup_starts_from_the_operating_point_or_a_snapshot():
+    env = {"corner": "tt", "netlist": "/run/cells.spice"}
+    codes = {"band": 0, "cc": 300, "cf": 32, "ct": 16}
+    params = supply.timing(312.5e-9, 0.0)
+    first = supply.setup_text(env, "/run/header.sp", params, codes, top=False, write=True)
+    assert ".param en_start       = 0" in first
+    assert ".csparam from_snapshot = 0" in first and ".csparam write_snapshot = 1" in first
+    later = supply.setup_text(env, "/run/header.sp", params, codes, top=False,
+                              snapshot="/run/start/snapshot.ic")
+    assert ".param en_start       = {vdd}" in later and ".include /run/start/snapshot.ic" in later
+    assert ".csparam from_snapshot = 1" in later and ".csparam write_snapshot = 0" in later
+    deck = supply.DECK.read_text()
+    assert "if $&from_snapshot eq 0\n  optran 0 0 0 10n 10u 0\nend" in deck
+    assert "wrnodev snapshot.ic" in deck and "$&max_step uic" not in deck
