@@ -83,6 +83,10 @@ PERIODS        = 4
 # period step about 0.84 of the one before at tt). The first ten cycles are
 # left out.
 SETTLE_CYCLES  = 10
+# On the ideal rail nothing slow is left to settle: in the CI run of commit
+# 6ff8576 the frequency of the periods after the sixth edge was within 1.3 ppm
+# of that after the tenth at tt, ss and ff.
+IDEAL_SETTLE   = 6
 SETTLED_PPM    = 500
 MEASURE_LEVEL  = 0.5            # of V_trip, on the rising ramp of X
 PARALLEL_RUNS  = 2
@@ -338,7 +342,8 @@ class Bench:
         name = "tran_b%d_cc%d_cf%d_ct%d" % key + ("" if regulated else "_ideal")
         folder = self.env["dir"] / name
         folder.mkdir(parents=True, exist_ok=True)
-        stop = ENABLE_AT + (PERIODS + SETTLE_CYCLES + 0.6) / guess_hz
+        settle = SETTLE_CYCLES if regulated else IDEAL_SETTLE
+        stop = ENABLE_AT + (PERIODS + settle + 0.6) / guess_hz
         (folder / "osc_corner.inc").write_text(corner_include(self.header, self.env["netlist"],
                                                               self.env["root"]))
         (folder / "osc_rail.inc").write_text(rail_include(regulated))
@@ -361,23 +366,23 @@ class Bench:
         rails = spice.check_rails(table, ["x", "rst"], 0.0, self.vreg)
         rails.update(spice.check_rails(table, ["vreg"], 0.0, self.supply))
         level = MEASURE_LEVEL * self.v_trip
-        cycle = measure.periods(table["time"], table["x"], level, skip=SETTLE_CYCLES)
+        cycle = measure.periods(table["time"], table["x"], level, skip=settle)
         spread = float(np.ptp(cycle) / np.mean(cycle) * 1e6)
         if spread > SETTLED_PPM:
             raise measure.MeasureError("%s: periods spread by %.0f ppm, more than %d"
                                        % (name, spread, SETTLED_PPM))
         widths, residuals = measure.reset_pulses(table["time"], table["rst"], table["x"],
-                                                 self.vreg / 2, skip=SETTLE_CYCLES)
+                                                 self.vreg / 2, skip=settle)
         cycles = float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle))
         return {"codes": dict(codes), "f": 1 / float(np.mean(cycle)), "spread_ppm": spread,
                 "cycles": cycles, "cost": (rusage, cycles, sum(cpu)),
-                "judged_edges": measure.crossings(table["time"], table["x"], level)[SETTLE_CYCLES:],
+                "judged_edges": measure.crossings(table["time"], table["x"], level)[settle:],
                 "reset_width": float(np.min(widths)),
                 "residual": float(residuals[np.argmax(np.abs(residuals))]),
                 "steps": int(table["time"].size), "rails": rails, "regulated": regulated,
                 "max_step": max_step,
                 "vreg_dip": measure.reset_dip(table["time"], table["vreg"], table["rst"],
-                                              self.vreg / 2, skip=SETTLE_CYCLES)}
+                                              self.vreg / 2, skip=settle)}
 
     def transients(self, code_list, regulated=True):
         """Measured frequency of each code, two runs at a time."""
