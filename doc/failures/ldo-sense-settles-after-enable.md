@@ -8,8 +8,8 @@ periods of bench osc still carry the tail of it.
 ## 1. Cause
 
 During the operating point the oscillator draws no pulsed current from VREG.
-Once X is released, every reset pulls a charge from the 20 pF decoupling, and
-the pass device answers with a current spike. The sense device mirrors these
+Once X is released, VREG dips by about 2.5 mV at every reset (vreg_dip_mv of
+bench osc), and the pass device answers with a current spike. The sense device mirrors these
 spikes into the 400 fF filter of the SENSE node, whose cycle mean rises from
 86.1 mV (operating point) to 95.2 mV with each change about 0.64 of the last.
 VREG follows it by 0.17 mV (cycle mean 0.44936 V to 0.44953 V), which moves
