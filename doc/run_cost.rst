@@ -97,8 +97,18 @@ static                 20066     1         15
 
 Each divider deck runs about 13 us of the divider with its loads at the
 shared 1 ns maximum step, although its stimuli are PWL sources whose
-corners ngspice takes as breakpoints. A longer maximum step there is the
-next candidate and has not been tried.
+corners ngspice takes as breakpoints. The divider decks now run at a 10 ns
+maximum step (section 3).
+
+The run of bench osc on the ideal rail costs three times as much as a run
+on the regulator. In the CI run of commit 6ff8576 at tt it took 135755
+Newton iterations for 12804 accepted and 3370 rejected points (8.4 a step)
+and 832 CPU s, against 39639 iterations for 11370 and 2904 points (2.8 a
+step) and 279 s for the same code on the regulator. At ss the two runs took
+846 s and 308 s. The steps are as many, so the cost lies in the iterations.
+A rail of 1 Ohm into 20 pF in place of the ideal source (4.6 cycles at tt)
+still took 8.0 iterations a step, and the cause has not been found
+(doc/failures/osc-ideal-rail-iterations.md).
 
 3. Settings
 -----------
@@ -155,6 +165,30 @@ it shortens every period by 24 to 58 ppm against the shared settings, 47 ppm
 over the last nine, and so fails the 10 ppm check. It is rejected, and the
 shared settings stay as they were.
 
+The divider decks of bench blocks take their stimuli from PWL sources only,
+so their maximum step was raised from 1 ns to 10 ns. The whole bench was run
+at tt on commit 29ec951 (``signoff sim signoff/daplo.toml blocks --corner
+tt``, beside five to seven other ngspice runs on the machine), and its decks
+compare with the CI run of commit 6ff8576 as follows.
+
+=====================  ==============  ==============  ============
+Deck                   Accepted, CI    Accepted, 10    ngspice s,
+                       (1 ns)          ns step         CI / 10 ns
+=====================  ==============  ==============  ============
+divider, N = 8         22071           10437           168 / 143
+divider, N = 10        24027           12473           194 / 168
+divider, N = 12        25933           14404           206 / 179
+divider, trial         19015           7201            125 / 83
+=====================  ==============  ==============  ============
+
+The rejected points stay as they were (13954 against 13889 over the bench),
+because they fall at the edges. The bench took 96341 points at 3.23
+iterations a step against 142937 at 3.52, which is 38 % fewer iterations,
+and 664 CPU s against 784 s. Every divider and phase detector sample was
+right (divider_errors = 0, bbpd_errors = 0), the divider power moved from
+4.532 nW to 4.524 nW, and the level shifter delay stayed at 0.1277 ns. The
+setting is kept. It was not run at ss and ff.
+
 Note that at ff a delay node of the pulse generator (xpulse.d1n1) falls to
 -0.050 V in every run with its waveform written, on the shared settings as
 well, which is at the edge of the 50 mV margin of the rail check. The
@@ -208,6 +242,42 @@ settled period itself is therefore not known from these runs, and the
 free-running decks keep the 10 us operating point until a run long enough
 to settle the coarse stacks gives it.
 
+Since the coarse-stack tie, the settling after EN_OSC follows the
+regulator's SENSE node, whose cycle mean rises from 86.1 mV to 95.2 mV at
+tt with each change about 0.64 of the last, and VREG follows it by 0.17 mV.
+Two holds were tried on osc_tran.sp at tt (code 0, 343, 33, 17, 16.6
+cycles, scratch decks beside the bench). The periods below are given
+against the mean of the last four.
+
+===============================  ========  ========  ========  =========
+Start                            Period 2  Period 5  Period 8  Period 10
+===============================  ========  ========  ========  =========
+Operating point, as the bench    -650 ppm  -169 ppm  -42 ppm   -17 ppm
+SENSE held at 95.22 mV until     -314 ppm  -53 ppm   -17 ppm   -8 ppm
+EN_OSC (switch, 1 kOhm)
+60 nA drawn from VREG until      -334 ppm  -72 ppm   -17 ppm   -9 ppm
+EN_OSC (PWL current)
+===============================  ========  ========  ========  =========
+
+Neither hold reaches 10 ppm more than two cycles earlier, because the state
+of the pulsed load is not that of a DC one (doc/failures/ldo-sense-settles-
+after-enable.md). Bench osc therefore keeps its ten settling cycles on the
+regulator.
+
+The drift that a bench prints is also limited by its own window. A line
+through n periods with a random error sigma each has a slope error of sigma
+times sqrt(12 / (n (n^2 - 1))) a cycle. Bench osc judges four periods, so
+the figure carries about 4.5 sigma a REF cycle. The period spread of its tt
+runs (7 to 13 ppm over four periods, part of it the settling trend) gives
+sigma up to about 1.8 ps, which is about 0.2 finer units a REF cycle at tt
+(39 ps a unit). At ss, where one unit is about 1.9 ps and the spread 16 to
+27 ppm, the window resolves no better than about 6 to 9 units, and at ff
+it resolves better than 0.01. The limit of 0.05 can
+therefore be shown in bench osc at ff only, and at tt and ss it needs a
+longer judged window as well as a settled start. At tt the judged periods
+of the runs above still rise by about 4 ppm a cycle (about 0.3 units a REF
+cycle), so the settling itself is not yet within the limit either.
+
 5. Circuit causes
 -----------------
 
@@ -246,6 +316,54 @@ trial are no longer run. At ss the old free-run step was taken while the
 finer stacks still carried tens of fA, which made the bias about 35 times
 too large.
 
+Bench step and bench supply each pair a judged run with a held run of the
+same deck, and the two were identical up to the step (bench supply printed
+pair_ppm = 0). Both benches now make that part once. A start run goes up to
+20 ns before the step and writes every node voltage with ``wrnodev``. The
+held and stepped runs then each solve a plain operating point with every
+node held at its stored voltage (``.ic``) and go on from there, and the
+bench joins each of them to the start run. The step and held runs still
+differ only in the stepped input, so the pairing is unchanged.
+
+A restart with ``uic`` was tried first and is rejected. It starts the
+device charges from zero, and in the held run at tt X fell from 147 mV to
+4 mV within 10 ps of the restart. On a ring of three kit inverters the
+edges after a ``uic`` restart were 0.6 ps away from those of the unbroken
+run (1 % of its 61 ps period), while the edges after a restart from the
+held operating point were within 4 fs. At tt the X waveform of the held
+run goes on from 146.772 mV at the join, and the periods across the join
+show no step above their 0.5 ps noise.
+
+Bench step was run at tt on commit da1e747 (``signoff sim
+signoff/daplo.toml step --corner tt -D step_parallel=1``, beside five to
+seven other ngspice runs). The comparison with the CI run of commit 6ff8576
+is given below.
+
+==============================  ===================  ===================
+Figure                          CI run (two whole    Start run and two
+                                runs)                later runs
+==============================  ===================  ===================
+Oscillator cycles simulated     84                   63.5
+Accepted points                 68578                52873
+Rejected points                 17316                13383
+Newton iterations               243008               195578
+CPU s of the bench              1309                 1143
+ref_cycles_to_90pct             0.1451               0.2405
+Period change a unit (ps)       -27.94               -28.47
+Spread of one change (ps)       0.430                0.748
+drift_finer_per_ref             0.1713               0.1681
+==============================  ===================  ===================
+
+The points fall by 23 % and the iterations by 20 %. The CPU time fell by
+13 % only, because the machine carried more load than in CI. The code, the
+frequency (3.3552 MHz) and the first period after the edge (242 ps) are as
+before. The arrival moved from the second to the third period after the
+edge. The mean of the second to fourth periods is -25.5 ps against 90 % of
+the final -28.47 ps (-25.6 ps), where the CI run had -26.2 ps against
+-25.1 ps, so the figure turns on 0.1 ps, below the 0.75 ps spread of one
+period's change. The row stays met at tt. Bench step was not run at ss and
+ff on this commit.
+
 7. Parallel runs
 ----------------
 
@@ -259,6 +377,7 @@ Bench    ngspice processes at once
 osc      2 (transient runs of a search round)
 model    2 (fit runs and the two VREG runs), then 1
 loop     2 (probes and early lock runs share the count ``parallel``)
+step     1 (start run), then 2 (held and stepped runs, ``step_parallel``)
 supply   1
 blocks   1
 ldo      1
