@@ -364,6 +364,32 @@ the final -28.47 ps (-25.6 ps), where the CI run had -26.2 ps against
 period's change. The row stays met at tt. Bench step was not run at ss and
 ff on this commit.
 
+Bench supply was run at tt on commit 79690e9 (``signoff sim
+signoff/daplo.toml supply --corner tt``, one run at a time, beside other
+runs). The comparison with the CI run of commit 6ff8576 is given below.
+
+==============================  ===================  ===================
+Figure                          CI run (two whole    Start run and two
+                                runs)                later runs
+==============================  ===================  ===================
+Accepted points                 65326                48022
+Rejected points                 15406                11285
+Newton iterations               225268               165395
+CPU s of the bench              1580                 1007
+f_shift_pct                     0.01335              0.01306
+down_transient_pct              -0.00721             -0.00735
+settling_ppm                    143.6                143.6
+vreg_settled_shift_mv           0.0680               0.0680
+drift_finer_per_ref             0.0019               -0.0162
+==============================  ===================  ===================
+
+The points and iterations fall by 27 %. The figures before the step
+(f_before_mhz 3.04675, settling_ppm, pair_ppm = 0) are those of the CI run,
+because the start run is the same deck up to the step. The frequency shift
+moved by 2.9 ppm of frequency, within the few ppm of numerical noise of a
+four-period window, and the row stays met. The drift is taken over the held
+run's window across the step time, so it now includes the join.
+
 7. Parallel runs
 ----------------
 
