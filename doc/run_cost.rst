@@ -110,6 +110,30 @@ A rail of 1 Ohm into 20 pF in place of the ideal source (4.6 cycles at tt)
 still took 8.0 iterations a step, and the cause has not been found
 (doc/failures/osc-ideal-rail-iterations.md).
 
+The figures below put the decks of the project side by side, from the
+runs named in each row, at tt. They are not yet a breakdown of one deck by
+block, because no deck with the oscillator and only some of the other
+blocks has been run.
+
+===========================================  ========  ========  ==========  ========
+Deck (run)                                   Accepted  Rejected  Iterations  CPU s a
+                                             a cycle   a cycle   a step      cycle
+===========================================  ========  ========  ==========  ========
+dclo on its regulator (osc, CI)              779       199       2.8         19
+dclo on an ideal rail (osc, CI)              890       234       8.4         58
+divider alone, trial deck (blocks)           --        --        --          2.2
+whole analog top, trial deck (model)         859       220       --          26
+lock deck with the logic (earlier circuits)  1200      360       6 to 7      10 to 15
+===========================================  ========  ========  ==========  ========
+
+The trial deck figures are from the earlier run of bench model given above,
+and the lock deck figures from the designer notes (section 2).
+
+The divider figure is divider_cpu_ms_per_cycle of bench blocks at the
+10 ns maximum step (3.2 s at 1 ns in CI). The CI figures of bench osc were
+taken with six other benches on the machine, and its regulated runs cost
+about 10 s a cycle on a quieter machine (section 3).
+
 3. Settings
 -----------
 
@@ -249,15 +273,15 @@ Two holds were tried on osc_tran.sp at tt (code 0, 343, 33, 17, 16.6
 cycles, scratch decks beside the bench). The periods below are given
 against the mean of the last four.
 
-===============================  ========  ========  ========  =========
-Start                            Period 2  Period 5  Period 8  Period 10
-===============================  ========  ========  ========  =========
-Operating point, as the bench    -650 ppm  -169 ppm  -42 ppm   -17 ppm
-SENSE held at 95.22 mV until     -314 ppm  -53 ppm   -17 ppm   -8 ppm
-EN_OSC (switch, 1 kOhm)
-60 nA drawn from VREG until      -334 ppm  -72 ppm   -17 ppm   -9 ppm
-EN_OSC (PWL current)
-===============================  ========  ========  ========  =========
+=========================================  ========  ========  ========  =========
+Start                                      Period 2  Period 5  Period 8  Period 10
+=========================================  ========  ========  ========  =========
+Operating point, as the bench              -650 ppm  -169 ppm  -42 ppm   -17 ppm
+SENSE held at 95.22 mV by a switch         -314 ppm  -53 ppm   -17 ppm   -8 ppm
+60 nA drawn from VREG (PWL current)        -334 ppm  -72 ppm   -17 ppm   -9 ppm
+=========================================  ========  ========  ========  =========
+
+Both holds end when EN_OSC rises.
 
 Neither hold reaches 10 ppm more than two cycles earlier, because the state
 of the pulsed load is not that of a DC one (doc/failures/ldo-sense-settles-
@@ -414,27 +438,38 @@ logic    0 (Icarus)
 8. Measured CPU time
 --------------------
 
-The CPU time of each bench at each corner is given below. The figures of
-the last whole CI run (commit 489ab42) are kept where no bench was run
-again. Bench trial is no longer part of CI.
+The CPU time of the benches of this part at tt is given below, before and
+after the changes of sections 3 and 6. "CI" is the whole CI run of commit
+6ff8576, in which seven benches shared the machine. Every other run was a
+``signoff sim`` of one bench at tt beside five to seven ngspice runs of
+other benches, so CPU seconds compare loosely and the point and iteration
+counts closely.
 
-=======  ====================  ===================  =========
-Bench    tt                    ss                   ff
-=======  ====================  ===================  =========
-osc      1390 s (15 min wall)  2138 s               1972 s
-model    2349 s (36 min wall)  3423 s               2563 s
-ldo      271 s                 301 s                360 s
-blocks   1098 s (18 min wall)  1233 s               890 s
-supply   713 s (12 min wall)   stopped at 30 min    958 s
-trial    removed               removed              removed
-=======  ====================  ===================  =========
+=======  ==================================  ==================================
+Bench    Before                              After
+=======  ==================================  ==================================
+osc      2857 s (CI); 2310 s, 39 min wall    OSC_AFTER
+         (commit 4463f65, one run at a
+         time)
+step     1309 s (CI, two runs at a time)     1143 s, 19 min wall (commit
+                                             da1e747, one run at a time)
+supply   1580 s (CI)                         1007 s, 17 min wall (commit
+                                             79690e9)
+blocks   784 s (CI)                          664 s, 11 min wall (commit
+                                             29ec951)
+=======  ==================================  ==================================
 
-The osc, model, supply and blocks figures at tt were measured with this
-configuration (``signoff sim signoff/daplo.toml model --corner tt``, and
-the same for the others) beside other runs on the machine. The longer
-operating point of the trial deck adds about 13 minutes to bench model at
-tt (790 s of ngspice in the operating point), so its limit (``minutes``) is
-180. The limits of bench supply and bench blocks are 45 and 60, from their
-own tt runs, and bench osc keeps 60. The ss and ff figures of bench model
-are from the earlier configuration, which also ran the free runs of the
-trial measurement.
+Bench supply was also run at ff on commit 79690e9. Against the CI run its
+points fell from 66720 to 49127 and its iterations from 224768 to 166269
+(26 % each), and its CPU time from 1450 s to 987 s (17 min wall). The
+frequency shift was 0.01610 % against 0.01619 % and the return transient
+-0.00754 % against -0.00754 %, so the row stays met. settling_ppm moved
+from 1.38 to 1.50, because its last span holds the period across the join.
+
+Bench model (3253 s, 3964 s and 1244 s at tt, ss and ff in CI) and bench
+ldo (358 s at tt) are not changed here.
+
+The time limits (``minutes``) of the four benches stay at 150 (osc), 75
+(step), 120 (supply) and 90 (blocks), at least three times the wall times
+above, which were taken on a loaded machine. No bench was timed on an idle
+machine.
