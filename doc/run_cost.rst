@@ -448,8 +448,8 @@ counts closely.
 =======  ==================================  ==================================
 Bench    Before                              After
 =======  ==================================  ==================================
-osc      2857 s (CI); 2310 s, 39 min wall    OSC_AFTER
-         (commit 4463f65, one run at a
+osc      2857 s (CI); 2310 s, 39 min wall    2138 s, 36 min wall (commit
+         (commit 4463f65, one run at a       e6ea5a0, one run at a time)
          time)
 step     1309 s (CI, two runs at a time)     1143 s, 19 min wall (commit
                                              da1e747, one run at a time)
@@ -465,6 +465,15 @@ points fell from 66720 to 49127 and its iterations from 224768 to 166269
 frequency shift was 0.01610 % against 0.01619 % and the return transient
 -0.00754 % against -0.00754 %, so the row stays met. settling_ppm moved
 from 1.38 to 1.50, because its last span holds the period across the join.
+
+In bench osc only the ideal-rail run changed. It fell from 12804 accepted
+and 3370 rejected points and 135755 iterations (736 s) to 9219, 2452 and
+97179 (383 s), and every printed figure of the bench other than its cost
+is the same as in the run before, rail_offset_pct (1.4420 %) included. The
+regulated runs have equal counts in both runs, so the rest of the CPU
+difference is the load of the machine. The shorter settling of the
+ideal-rail run was checked at ss and ff on the waveforms of the CI run
+(1.0 and 1.2 ppm), not by a new run.
 
 Bench model (3253 s, 3964 s and 1244 s at tt, ss and ff in CI) and bench
 ldo (358 s at tt) are not changed here.
