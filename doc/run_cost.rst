@@ -385,8 +385,17 @@ before. The arrival moved from the second to the third period after the
 edge. The mean of the second to fourth periods is -25.5 ps against 90 % of
 the final -28.47 ps (-25.6 ps), where the CI run had -26.2 ps against
 -25.1 ps, so the figure turns on 0.1 ps, below the 0.75 ps spread of one
-period's change. The row stays met at tt. Bench step was not run at ss and
-ff on this commit.
+period's change. The row stays met at tt.
+
+At ff (commit da1e747, same command) the bench gave the CI figures again:
+90 % arrived after 0.1852 REF cycles, the change was -127.82 ps a unit
+against -127.92 ps, and the first period after the edge -60.67 ps against
+-60.74 ps. Its points fell from 61559 to 47166 and its iterations from
+204920 to 157181 (23 % each), and its CPU time from 832 s to 615 s (10 min
+wall, one run at a time). Bench step was not run at ss on this commit,
+where the row stays unresolved (doc/failures/step-ss-unit-unresolved.md).
+The start run makes a longer final window at ss cheaper, because only the
+two later runs grow with it.
 
 Bench supply was run at tt on commit 79690e9 (``signoff sim
 signoff/daplo.toml supply --corner tt``, one run at a time, beside other
