@@ -457,7 +457,7 @@ counts closely.
 =======  ==================================  ==================================
 Bench    Before                              After
 =======  ==================================  ==================================
-osc      2857 s (CI); 2310 s, 39 min wall    2138 s, 36 min wall (commit
+osc      2857 s (CI), 2310 s, 39 min wall    2138 s, 36 min wall (commit
          (commit 4463f65, one run at a       e6ea5a0, one run at a time)
          time)
 step     1309 s (CI, two runs at a time)     1143 s, 19 min wall (commit
