@@ -210,8 +210,12 @@ because they fall at the edges. The bench took 96341 points at 3.23
 iterations a step against 142937 at 3.52, which is 38 % fewer iterations,
 and 664 CPU s against 784 s. Every divider and phase detector sample was
 right (divider_errors = 0, bbpd_errors = 0), the divider power moved from
-4.532 nW to 4.524 nW, and the level shifter delay stayed at 0.1277 ns. The
-setting is kept. It was not run at ss and ff.
+4.532 nW to 4.524 nW, and the level shifter delay stayed at 0.1277 ns. At
+ss (same commit and command) the bench took 100512 points at 3.25
+iterations a step against 147316 at 3.50 in CI, and 460 CPU s (8 min
+wall) against 836 s. Every sample was right there as well, the divider
+power moved from 3.740 nW to 3.730 nW, and both delays stayed as they were.
+The setting is kept. It was not run at ff.
 
 Note that at ff a delay node of the pulse generator (xpulse.d1n1) falls to
 -0.050 V in every run with its waveform written, on the shared settings as
@@ -465,7 +469,7 @@ step     1309 s (CI, two runs at a time)     1143 s, 19 min wall (commit
 supply   1580 s (CI)                         1007 s, 17 min wall (commit
                                              79690e9)
 blocks   784 s (CI)                          664 s, 11 min wall (commit
-                                             29ec951)
+                                             29ec951), 460 s at ss
 =======  ==================================  ==================================
 
 Bench supply was also run at ff on commit 79690e9. Against the CI run its
