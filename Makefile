@@ -10,7 +10,7 @@ CONFIG  := signoff/daplo.toml
 JOBS    ?= 7
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
-.PHONY: all setup build loop loop_corners test pytest logic signoff plots clean
+.PHONY: all setup build loop test pytest logic signoff plots clean
 
 all: test
 
@@ -47,16 +47,13 @@ build/model/%.vvp: $(MODEL) model/fits/%/daplo_fit.svh
 	iverilog -g2012 -I model/fits/$* -s daplo_model -o $@ $(MODEL)
 
 # ----------------------------------------------------------------------------
-# Main job: closed loop at typical
+# Main job: full closed-loop lock run at typical, from 4 above and 4 below
 # ----------------------------------------------------------------------------
+# CI judges lock by the two-run form at every corner, because this run takes
+# more than 45 CPU minutes.
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D mode=full -D offsets=4,-4 -D parallel=3
-
-# Ten REF cycles next to lock at ss and ff, left out of CI for time
-loop_corners: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss -D short_cycles=10 -D "loop_args=--probe-rounds 5"
-	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff -D short_cycles=10 -D "loop_args=--probe-rounds 5"
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs

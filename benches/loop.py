@@ -39,7 +39,10 @@ CT_OFFSET    = 4         # start this many finer units from the flip code
 # held far above ground waiting for a late edge.
 PHASE_STEP   = 0.3
 REF_CYCLES   = 26        # full run at tt: REF cycles after the start edge
-SHORT_CYCLES = 10        # short run: REF cycles started next to lock
+SHORT_CYCLES = 10        # schematic run of the two-run form, started in lock
+# injection_step and power of the two-run form come from the last REF cycles
+# of its schematic run, after the phase step has passed
+LATER_CYCLES = 5
 TRACK_D      = 1         # update cycles per finer step
 FIRST_EDGE   = 1.5e-6    # REF edge that starts the oscillator from park
 # The logic leaves reset after the start edge, so its first decision reads a
@@ -56,12 +59,16 @@ PHASE_EDGES  = 1
 
 # Flip code search at a fixed code. The first group starts from park, and
 # the Nth trips of later groups alternated by about 1.2 ns from one REF cycle
-# to the next at tt, so the full run's probes judge the third group. The short
-# run judges the second and stops after two rounds of probes, to keep CI
-# within its time.
-PROBE_CYCLES = {"full": 3, "short": 2}
-PROBE_ROUNDS = {"full": None, "short": 2}
+# to the next at tt, so the full run's probes judge the third group. The
+# two-run form judges the second to keep CI within its time.
+PROBE_CYCLES = {"full": 3, "two-run": 2}
+PROBE_ROUNDS = 6         # rounds of two probes over all CF moves
 FINER_UNITS  = 32
+# Settling run on the model: REF cycles at most, and the start offsets,
+# which are run on the model whatever the schematic run uses
+MODEL_CYCLES  = 96
+MODEL_OFFSETS = (4, -4)
+RATIO_RANGE   = (3, 8)   # clamp of R and Q, as the logic's calibration
 PROBE_TRIES  = 3         # CF moves
 PARALLEL     = 3
 # With the kit's cards (gate tunnelling on) a flip-code run stopped on
@@ -78,13 +85,14 @@ DECK   = ROOT / "benches" / "loop.sp"
 COSIM  = ROOT / "benches" / "loop_cosim.inc"
 LEVELS = [ROOT / "circuits" / "dclo.sp", ROOT / "circuits" / "daplo_analog.sp"]
 RTL    = [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
-          ROOT / "benches" / "loop_logic.sv"]
+          ROOT / "benches" / "loop_fine_step.sv", ROOT / "benches" / "loop_logic.sv"]
+MODEL_TB = ROOT / "benches" / "loop_model_tb.sv"
 
 COLUMNS = ["v(ref)", "v(xdut.refl)", "v(xdut.pgb)", "v(xdut.x)", "v(xdut.sel)", "v(xdut.cmp)",
            "v(xdut.vreg)", "v(early)", "v(lock)", "v(loss)", "v(decision)",
-           "v(decision_early)", "v(tick)", "i(vdd)", "ctn", "v(seld)"]
+           "v(decision_early)", "v(tick)", "i(vdd)", "ctn", "v(seld)", "cfn", "v(stuck)"]
 NAMES   = ["ref", "refl", "pgb", "x", "sel", "cmp", "vreg", "early", "lock", "loss",
-           "decision", "decision_early", "tick", "i_vdd", "ctn", "seld"]
+           "decision", "decision_early", "tick", "i_vdd", "ctn", "seld", "cfn", "stuck"]
 
 
 def cpu_seconds():
@@ -123,19 +131,23 @@ def corner_include(header_text, netlist, folder):
 def code_include(codes):
     def level(on):
         return "{vdd}" if on else "0"
-    lines = ["* N, BAND, CC and CF (code inputs active low)",
+    lines = ["* N and BAND",
              "Vband    band     0 %s" % level(codes["band"])]
     lines += ["Vn%d      n%d       0 %s" % (bit, bit, level(N_DIVIDE >> bit & 1)) for bit in range(4)]
-    lines += ["Vccb%-4d ccb%-5d 0 %s" % (bit, bit, level(not codes["cc"] >> bit & 1)) for bit in range(13)]
-    lines += ["Vcfb%-4d cfb%-5d 0 %s" % (bit, bit, level(not codes["cf"] >> bit & 1)) for bit in range(6)]
     return "\n".join(lines) + "\n"
 
 
-def start_include(ct_start):
-    """CT levels (active low) that the deck holds until EN_OSC rises."""
-    lines = ["* CT start code %d, active low" % ct_start]
-    lines += ["Vctbs%-4d ctb%d_start 0 %s" % (bit, bit, "0" if bit < ct_start else "{vdd}")
+def start_include(codes, ct_start):
+    """CT, CC and CF levels (active low) that the deck holds until EN_OSC rises."""
+    def level(on):
+        return "0" if on else "{vdd}"
+    lines = ["* start codes CT %d, CC %d, CF %d, active low" % (ct_start, codes["cc"], codes["cf"])]
+    lines += ["Vctbs%-4d ctb%d_start 0 %s" % (bit, bit, level(bit < ct_start))
               for bit in range(FINER_UNITS)]
+    lines += ["Vccbs%-4d ccb%d_start 0 %s" % (bit, bit, level(codes["cc"] >> bit & 1))
+              for bit in range(13)]
+    lines += ["Vcfbs%-4d cfb%d_start 0 %s" % (bit, bit, level(codes["cf"] >> bit & 1))
+              for bit in range(6)]
     return "\n".join(lines) + "\n"
 
 
@@ -152,9 +164,15 @@ def stimulus_include(edges, release, stop, high, max_step, ramp=0.0):
                                           stop, max_step, ramp))
 
 
-def compile_logic(folder, ct_start):
-    (folder / "loop_logic_params.svh").write_text(
-        "localparam int CT_START = %d;\nlocalparam int D = %d;\n" % (ct_start, TRACK_D))
+def logic_parameters(codes, ct_start, ratios):
+    return ("localparam int CT_START = %d;\nlocalparam int CC_START = %d;\n"
+            "localparam int CF_START = %d;\nlocalparam int D        = %d;\n"
+            "localparam int R_UNITS  = %d;\nlocalparam int Q_UNITS  = %d;\n"
+            % (ct_start, codes["cc"], codes["cf"], TRACK_D, ratios["r"], ratios["q"]))
+
+
+def compile_logic(folder, codes, ct_start, ratios):
+    (folder / "loop_logic_params.svh").write_text(logic_parameters(codes, ct_start, ratios))
     target = folder / "loop_logic.vvp"
     command = ["iverilog", "-g2012", "-I", str(folder), "-s", "loop_logic", "-o", str(target)]
     result = subprocess.run(command + [str(path) for path in RTL], capture_output=True, text=True)
@@ -219,10 +237,10 @@ class Run:
         (folder / "loop_corner.inc").write_text(
             corner_include(setup["header"], setup["netlist"], folder))
         (folder / "loop_codes.inc").write_text(code_include(self.codes))
-        (folder / "loop_start.inc").write_text(start_include(self.ct_start))
+        (folder / "loop_start.inc").write_text(start_include(self.codes, self.ct_start))
         stop = self.edges[-1] + STOP_AFTER
         shutil.copy(COSIM, folder / COSIM.name)
-        compile_logic(folder, self.ct_start)
+        compile_logic(folder, self.codes, self.ct_start, setup["ratios"])
         self.notes = []
         max_step, ramp = spice.MAX_STEP, 0.0
         while True:
@@ -303,58 +321,48 @@ def probes(setup, codes, cts):
     return [done[key(ct)] for ct in cts]
 
 
-def guided_picks(setup, codes, low, high):
-    """The codes around the straight-line zero of the margins known so far.
+def next_pair(low, high, width):
+    """Two neighbouring codes to probe next, or None when the bracket is closed.
 
-    A probe of three REF cycles costs about twenty CPU minutes at tt, so once
-    two margins are known the next round goes straight to the fitted crossing.
-    Returns the picks, empty when no fit is possible or it points outside the
-    open bracket, and the fitted flip code.
+    low is the highest code judged late and high the lowest judged early,
+    with -1 and FINER_UNITS + 1 standing for none yet. Inside a known bracket
+    the two codes split it in thirds. With one side open the pair steps
+    `width` codes past the known side, so that it straddles the flip if the
+    guess was near.
     """
-    known = [p for key, p in setup.get("probes", {}).items()
-             if key[:3] == (codes["band"], codes["cc"], codes["cf"])]
-    if len({p["ct"] for p in known}) < 2:
-        return [], None
-    try:
-        zero, _ = lm.flip_code([p["ct"] for p in known], [p["margin"] for p in known])
-    except lm.MeasureError:
-        return [], None
-    # The phase detector decides a few ps after REFL, so a code whose margin
-    # is just above zero still reads late (CT = 23 at +0.013 ns and 26 at
-    # +0.006 ns at tt). The guess is therefore the code above the crossing.
-    base = int(np.floor(zero))
-    done = {p["ct"] for p in known}
-    picks = [ct for ct in (base, base + 1, base + 2) if low < ct < high and ct not in done]
-    return picks[:max(2, setup.get("parallel", 2))], base + 1
+    if high - low <= 1:
+        return None
+    if low >= 0 and high <= FINER_UNITS:
+        picks = sorted({int(round(low + (high - low) * k / 3.0)) for k in (1, 2)} - {low, high})
+        return picks
+    if low >= 0:
+        first = min(low + width, FINER_UNITS - 1)
+    else:
+        first = max(high - width - 1, 0)
+    return [code for code in (first, first + 1) if low < code < high]
 
 
-def flip_search(setup, codes, log, on_guess=None):
+def flip_search(setup, codes, guess, log):
     """CT where the injected loop's decision flips, to one finer step.
 
-    The phase detector's answer is monotonic in CT, so the flip is bracketed
-    by rounds of probes spread evenly over the open interval (one ngspice
-    each, run together). A flip below CT = 0 or above 32 moves CF by one LSB
-    and starts again. The margins against REFL give the margin per finer
-    unit, which is printed. Returns the codes with ct set to the highest CT
-    judged late, the fitted zero-margin code and the slope.
+    The first two probes sit at the guess and one above it. Each further
+    round probes two neighbouring codes, stepping twice as far past the
+    known side while the flip stays outside the bracket, and splits the
+    bracket once both sides are known. A flip below CT = 0 or above 32 moves
+    CF by one LSB and starts again one fine step's worth of finer units
+    away. Returns the codes with ct set to the highest CT judged late, the
+    fitted zero-margin code and the margin per code.
     """
-    if codes is None:
-        codes = reach(Bench(setup["env"]), N_DIVIDE * F_REF)
     rounds = 0
     for attempt in range(PROBE_TRIES):
-        low, high = -1, FINER_UNITS + 1      # low judged late, high early
-        while high - low > 1:
-            if setup.get("probe_rounds") is not None and rounds >= setup["probe_rounds"]:
+        low, high = -1, FINER_UNITS + 1      # highest judged late, lowest early
+        first = min(max(guess, 0), FINER_UNITS - 1)
+        picks, width = [first, first + 1], 1
+        while picks:
+            if rounds >= setup["probe_rounds"]:
                 raise lm.MeasureError("no flip code bracketed within %d rounds of probes"
                                       % setup["probe_rounds"])
             rounds += 1
-            picks, guess = guided_picks(setup, codes, low, high)
-            if picks and on_guess is not None and 0 <= guess <= FINER_UNITS - 4:
-                on_guess(codes, guess)
-            if not picks:
-                count = min(setup["parallel"], high - low - 1)
-                picks = sorted({int(round(low + (high - low) * (k + 1) / (count + 1)))
-                                for k in range(count)} - {low, high})
             for p in probes(setup, codes, picks):
                 log.append("probe cc %d cf %d ct %d: margin %.3f ns, %s%s"
                            % (codes["cc"], codes["cf"], p["ct"], p["margin"] * 1e9,
@@ -365,19 +373,22 @@ def flip_search(setup, codes, log, on_guess=None):
                     low = max(low, p["ct"])
             if low >= high:
                 raise lm.MeasureError("the phase detector's answers are not monotonic in CT")
-        if 0 <= low < FINER_UNITS:
+            if low == FINER_UNITS or high == 0:
+                break
+            width *= 2
+            picks = next_pair(low, high, width)
+        setup["probe_rounds_used"] = rounds
+        if 0 <= low < FINER_UNITS and high == low + 1:
             known = [p for key, p in setup["probes"].items()
                      if key[:3] == (codes["band"], codes["cc"], codes["cf"])]
-            if len(known) >= 2:
-                zero, slope = lm.flip_code([p["ct"] for p in known], [p["margin"] for p in known])
-            else:
-                zero, slope = float("nan"), float("nan")
+            zero, slope = lm.flip_code([p["ct"] for p in known], [p["margin"] for p in known])
             return dict(codes, ct=low), zero, slope
-        shift = -1 if low < 0 else 1
+        shift = -1 if high == 0 else 1
         if not 0 <= codes["cf"] + shift < 2 ** 6:
             break
         log.append("no flip inside the finer range, CF moved by %+d" % shift)
         codes = dict(codes, cf=codes["cf"] + shift)
+        guess = guess + setup["r_units"] * (1 if shift < 0 else -1)
     raise lm.MeasureError("no flip code found within %d CF moves" % PROBE_TRIES)
 
 
@@ -472,14 +483,28 @@ def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True, codes=None,
         result["ct_step_spacing_max"] = int(max(spacing))
     spacing_ok = bool(spacing) and all(gap == 2 * TRACK_D for gap in spacing)
 
-    # Corrections with the sign that the flip code asks for
+    # Corrections with the sign that the flip code asks for. A CF step moves
+    # the flip by R finer units, so CT is counted from the start CF.
     judged = taken[PHASE_EDGES:]
-    codes_at = [lm.sample(time, table["ctn"], edge - 10e-9) for edge, _ in judged]
-    right = [early == (code > ct_flip) for (_, early), code in zip(judged, codes_at)]
-    result["corrections_judged"] = len(right)
-    result["corrections_right_sign"] = int(bool(right) and all(right))
+    at = [edge - 10e-9 for edge, _ in judged]
+    finer = [lm.sample(time, table["ctn"], moment) for moment in at]
+    fine = [lm.sample(time, table["cfn"], moment) for moment in at]
+    count, right = lm.right_corrections([early for _, early in judged], finer, fine,
+                                        codes["cf"], setup["ratios"]["r"], ct_flip)
+    result["corrections_judged"] = count
+    result["corrections_right_sign"] = int(right)
+    result["cf_steps"] = len(lm.code_steps(time[after_reset], table["cfn"][after_reset]))
+    result["fine_step_stuck"] = int(np.max(table["stuck"][after_reset]) > logic_half)
 
     if not judge_lock:
+        # Later REF cycles of the run started in lock
+        later = min(LATER_CYCLES, ref_rises.size - 2)
+        later_start, later_stop = ref_rises[-later - 1], ref_rises[-1]
+        step_pct, _ = lm.injection_step_pct(ends, injected, later_start, later_stop)
+        result["inj_step_pct"] = step_pct
+        result["analog_power_nw"] = lm.mean_power(time, table["i_vdd"], supply,
+                                                  later_start, later_stop) * 1e9
+        result["later_ref_cycles"] = later
         return result
 
     # Judged window
@@ -517,11 +542,9 @@ def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True, codes=None,
 
 def arguments():
     parser = argparse.ArgumentParser(description="closed-loop lock run")
-    parser.add_argument("--mode", choices=("full", "short"), default="full",
-                        help="full: the lock run judged at tt; short: ten REF cycles"
-                             " started next to lock, lock not judged (ss and ff always)")
-    parser.add_argument("--short-cycles", type=int, default=SHORT_CYCLES,
-                        help="REF cycles of the short run")
+    parser.add_argument("--mode", choices=("full", "two-run"), default="two-run",
+                        help="two-run: settling run on the model and ten REF cycles on"
+                             " transistors started in lock; full: the lock run on transistors")
     parser.add_argument("--ref-cycles", type=int, default=REF_CYCLES,
                         help="REF cycles after the start edge of the full run")
     parser.add_argument("--offsets", default=str(CT_OFFSET),
@@ -529,19 +552,64 @@ def arguments():
                              " the first gives the unprefixed figures")
     parser.add_argument("--codes", help="band,cc,cf in place of the code search")
     parser.add_argument("--guess", type=int,
-                        help="start the lock runs at once from this flip code; they are"
-                             " kept only if the flip search ends on it")
-    parser.add_argument("--corners", default="tt,ss,ff",
-                        help="corners at which the transistor runs are made; at any other"
-                             " corner the bench stops with a failure that says so")
+                        help="first flip code to probe, in place of the code search's CT")
     parser.add_argument("--parallel", type=int, default=PARALLEL,
                         help="ngspice runs at once")
-    parser.add_argument("--probe-rounds", type=int,
-                        help="rounds of flip probes before the search gives up"
-                             " (short mode: %d, full mode: no bound)" % PROBE_ROUNDS["short"])
+    parser.add_argument("--probe-rounds", type=int, default=PROBE_ROUNDS,
+                        help="rounds of flip probes before the search gives up")
     options = parser.parse_args()
     options.offsets = [int(value) for value in options.offsets.split(",")]
     return options
+
+
+def fit_ratios(fit):
+    """R and Q of the logic from the fitted unit ratios, clamped as the logic does."""
+    low, high = RATIO_RANGE
+    values = {"r": fit.get("finer_per_fine"), "q": fit.get("fine_per_coarse")}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise lm.MeasureError("the fit carries no usable %s ratio: %r" % (name.upper(), value))
+    return {name: int(min(max(round(value), low), high)) for name, value in values.items()}
+
+
+# ----------------------------------------------------------------------------
+# Settling run on the model
+# ----------------------------------------------------------------------------
+
+def model_settling(setup, codes, offset, log):
+    """The loop on the corner's fitted model with the logic, from its flip + offset.
+
+    The band and CC are those of the schematic runs, and CF is moved so that
+    the model's own flip lies nearest mid-range, as in the agreement run.
+    """
+    corner = setup["corner"]
+    fit_dir = agree.FITS / corner
+    fit = agree.fitting.load(fit_dir)
+    try:
+        placed, flip = agree.fitting.centred_codes(fit, codes)
+    except agree.fitting.FitError as error:
+        log.append("model flip placed at the fit's lock codes: %s" % str(error).splitlines()[0])
+        placed, flip = agree.fitting.centred_codes(fit, fit["lock_codes"])
+    start = flip + offset
+    if not 0 <= start <= FINER_UNITS:
+        raise lm.MeasureError("model start code %d is outside the finer range" % start)
+    ratios = fit_ratios(fit)
+    sources = agree.sim.MODEL + [ROOT / "rtl" / "tracker.sv", ROOT / "rtl" / "lock_detect.sv",
+                                 ROOT / "benches" / "loop_fine_step.sv", MODEL_TB]
+    parameters = {"CT_START": start, "BAND": placed["band"], "CC": placed["cc"],
+                  "CF": placed["cf"], "N": N_DIVIDE, "D": TRACK_D, "R_UNITS": ratios["r"],
+                  "Q_UNITS": ratios["q"], "PHASE_STEP": PHASE_STEP, "WINDOW": WINDOW,
+                  "MAX_CYCLES": MODEL_CYCLES}
+    folder = setup["dir"] / ("model_%s%d" % ("m" if offset < 0 else "p", abs(offset)))
+    text = agree.sim.compile_and_run(sources, "loop_model_tb", fit_dir, folder, parameters)
+    records = lm.model_cycles(text)
+    result = lm.settled_lock(records, WINDOW, N_DIVIDE)
+    result.update({"flip_ct": flip, "ct_start": start, "cc": placed["cc"], "cf": placed["cf"],
+                   "band": placed["band"], "r_units": ratios["r"], "q_units": ratios["q"]})
+    log.append("model from %+d (CC %d, CF %d, CT %d, flip %d): CT %s"
+               % (offset, placed["cc"], placed["cf"], start, flip,
+                  " ".join(str(record["ct"]) for record in records)))
+    return result
 
 
 def free_periods(table, edges, vreg, first):
@@ -647,47 +715,59 @@ class LockRuns:
         return runs, len(self.sets) - 1
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+
+
 def main():
     started = cpu_seconds()
     options = arguments()
     env = spice.environment()
-    if env["corner"] not in options.corners.split(","):
-        print("loop bench failed: the transistor runs at %s are left out of this run"
-              " (corners %s); `make loop_corners` runs them" % (env["corner"], options.corners),
-              file=sys.stderr)
-        sys.exit(1)
     folder = env["dir"] / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     if KIT_CARDS:
         header = Path(env["header"]).read_text()
     else:
         header = models.transient_header(env["header"], folder / "models")
+    full = options.mode == "full"
     setup = {"env": env, "dir": folder, "header": header, "netlist": env["netlist"],
              "supply": spice.param("vdd"), "vreg": spice.param("vref"), "corner": env["corner"],
-             "parallel": max(1, options.parallel)}
-    # Probes and early lock runs share one count of ngspice processes, so
-    # that the bench never runs more than --parallel at once.
+             "parallel": max(1, options.parallel), "probe_cycles": PROBE_CYCLES[options.mode],
+             "probe_rounds": options.probe_rounds}
+    setup["ratios"] = fit_ratios(agree.fitting.load(agree.FITS / env["corner"]))
+    setup["r_units"] = setup["ratios"]["r"]
+    # Probes and lock runs share one count of ngspice processes, so that the
+    # bench never runs more than --parallel at once.
     setup["slots"] = threading.BoundedSemaphore(setup["parallel"])
-    log = []
+    log, figures = [], {}
 
-    # Flip code on the whole deck with injection on. The full run judges lock
-    # at tt. At ss and ff, and in the short mode, ten REF cycles next to lock
-    # check the resets and the corrections.
-    full = options.mode == "full" and env["corner"] == "tt"
-    cycles = options.ref_cycles if full else options.short_cycles
-    setup["probe_cycles"] = PROBE_CYCLES["full" if full else "short"]
-    setup["probe_rounds"] = PROBE_ROUNDS["full" if full else "short"]
-    if options.probe_rounds is not None:
-        setup["probe_rounds"] = options.probe_rounds
-    lock_runs = LockRuns(setup, options.offsets, cycles, full)
-    codes = None
+    # Codes on the deck: bench osc's 3.2 MHz search, whose CT is the guess
     if options.codes:
         band, cc, cf = (int(value) for value in options.codes.split(","))
-        codes = {"band": band, "cc": cc, "cf": cf, "ct": 16}
-        if options.guess is not None:
-            lock_runs.start(codes, options.guess)
+        codes = {"band": band, "cc": cc, "cf": cf, "ct": FINER_UNITS // 2}
+    else:
+        codes = reach(Bench(env), N_DIVIDE * F_REF)
+    guess = options.guess if options.guess is not None else int(codes["ct"])
+    codes_cpu = cpu_seconds() - started
+
+    # Settling run on the model (two-run form)
+    model_runs = []
+    if not full:
+        for offset in MODEL_OFFSETS:
+            model_runs.append((offset, model_settling(setup, codes, offset, log)))
+    model_cpu = cpu_seconds() - started - codes_cpu
+
+    # Flip search, with the schematic run started at once from the guess
+    # when a second process is free; it is kept only if the search ends on
+    # the guess.
+    cycles = options.ref_cycles if full else SHORT_CYCLES
+    lock_runs = LockRuns(setup, options.offsets, cycles, full)
+    if setup["parallel"] >= 2 and 0 <= guess + min(options.offsets) \
+            and guess + max(options.offsets) <= FINER_UNITS:
+        lock_runs.start(codes, guess)
     try:
-        codes, crossing, slope = flip_search(setup, codes, log, on_guess=lock_runs.start)
+        codes, crossing, slope = flip_search(setup, codes, guess, log)
     except lm.MeasureError:
         lock_runs.cancel()
         for line in log:
@@ -695,20 +775,20 @@ def main():
         raise
     ct_flip = codes["ct"]
     (folder / "codes.json").write_text(json.dumps(codes, indent=1))
-    search_cpu = cpu_seconds() - started
+    probe_cpu = sum(p["cost"][2] for p in setup["probes"].values())
 
-    # Lock runs, one ngspice each
     runs, stopped = lock_runs.results(codes, ct_flip)
     if stopped:
-        log.append("%d set(s) of lock runs from an earlier guess of the flip code stopped"
-                   % stopped)
+        log.append("%d set(s) of schematic runs from the guess %d stopped, the flip is %d"
+                   % (stopped, guess, ct_flip))
     lock_cpu = sum(result.get("run_cpu_s", 0.0) for result, _, _, _ in runs)
     oscillator_cycles = sum((edges[-1] - edges[0]) / T_OSC for _, _, edges, _ in runs)
 
     for line in log:
         print(line)
-    print("flip code %d: CT %d judged late and CT %d early (zero margin at %.2f, %.1f ps a unit)"
-          % (ct_flip, ct_flip, ct_flip + 1, crossing, slope * 1e12))
+    print("flip code %d: CT %d judged late and CT %d early (zero margin at %.2f, %.1f ps a unit),"
+          " %d probes from the guess %d" % (ct_flip, ct_flip, ct_flip + 1, crossing, slope * 1e12,
+                                            len(setup["probes"]), guess))
     for offset, (result, lines, _, failure) in zip(options.offsets, runs):
         print("start %+d from the flip code: first compared REF edge %.0f %% of an oscillator"
               " period early, so the first decision reads the group after the phase step"
@@ -717,18 +797,19 @@ def main():
             print("[%+d] %s" % (offset, line))
         if failure:
             print("[%+d] run failed, see the bench's error output" % offset)
-            print("lock run from %+d failed: %s" % (offset, failure), file=sys.stderr)
+            print("schematic run from %+d failed: %s" % (offset, failure), file=sys.stderr)
 
-    if not full:
-        print("short run of %d REF cycles: corrections and resets are measured, lock is"
-              " judged only by the full run at tt" % cycles)
-    figures = {"cc": codes["cc"], "cf": codes["cf"], "band": codes["band"],
-               "full_run": int(full),
-               "ct_flip": ct_flip, "ct_flip_fit": crossing, "margin_per_ct_ps": slope * 1e12,
-               "kit_cards": int(KIT_CARDS)}
-    # Cost of the lock runs, and their drift with the tracker's codes taken
-    # out. A finer unit shortens one cycle by the margin per unit over the
-    # N cycles of a group, from the flip search's fit.
+    figures.update({"cc": codes["cc"], "cf": codes["cf"], "band": codes["band"],
+                    "full_run": int(full), "ct_guess": guess, "ct_flip": ct_flip,
+                    "ct_flip_fit": crossing, "margin_per_ct_ps": slope * 1e12,
+                    "probe_count": len(setup["probes"]),
+                    "probe_rounds": setup.get("probe_rounds_used", 0),
+                    "r_units": setup["ratios"]["r"], "q_units": setup["ratios"]["q"],
+                    "kit_cards": int(KIT_CARDS)})
+
+    # Cost of the schematic runs, and their drift with the tracker's codes
+    # taken out. A finer unit shortens one cycle by the margin per unit over
+    # the N cycles of a group, from the flip search's fit.
     costs = [result.pop("cost") for result, _, _, _ in runs if "cost" in result]
     periods = [result.pop("periods") for result, _, _, _ in runs if "periods" in result]
     if costs:
@@ -736,20 +817,48 @@ def main():
         unit = abs(slope) / N_DIVIDE
         figures["drift_finer_per_ref"] = run_cost.worst_drift(
             [run_cost.drift_of_periods(*chosen[:2], unit, T_REF, chosen[2]) for chosen in periods])
-    probe_costs = [p["cost"] for p in setup.get("probes", {}).values()]
-    if probe_costs:
-        figures.update({"probe_" + name: value
-                        for name, value in run_cost.combine(probe_costs).items()})
+    figures.update({"probe_" + name: value for name, value in
+                    run_cost.combine([p["cost"] for p in setup["probes"].values()]).items()})
+    prefix_of = {True: "", False: "schematic_"}
     for index, (offset, (result, _, _, _)) in enumerate(zip(options.offsets, runs)):
-        prefix = "" if index == 0 else "start_%s%d_" % ("m" if offset < 0 else "p", abs(offset))
-        figures.update({prefix + name: value for name, value in result.items()})
-    figures["search_cpu_s"] = search_cpu
+        prefix = prefix_of[full] if index == 0 else \
+            "start_%s%d_" % ("m" if offset < 0 else "p", abs(offset))
+        for name, value in result.items():
+            # Rows read these names unprefixed
+            row = name in ("agree_code_pct", "agree_freq_pct", "inj_step_pct",
+                           "analog_power_nw", "locked")
+            figures[(name if index == 0 and row else prefix + name)] = value
+
+    # Verdict of the two-run form
+    if not full:
+        for offset, result in model_runs:
+            prefix = "model_%s%d_" % ("m" if offset < 0 else "p", abs(offset))
+            figures.update({prefix + name: value for name, value in result.items()})
+        first = runs[0][0]
+        model_locked = all(result["locked"] for _, result in model_runs)
+        schematic_ok = int(bool(first) and not runs[0][3]
+                           and first.get("resets_per_ref_min") == N_DIVIDE
+                           and first.get("resets_per_ref_max") == N_DIVIDE
+                           and first.get("corrections_judged", 0) >= 1
+                           and first.get("corrections_right_sign") == 1)
+        figures["model_locked"] = int(model_locked)
+        figures["schematic_in_lock"] = schematic_ok
+        figures["locked"] = int(model_locked and schematic_ok)
+        print("two-run form: the settling run is on the model fitted at %s (noiseless, logic of"
+              " the deck), the %d REF cycles on transistors alone, started %+d from the flip"
+              " code; inj_step_pct and analog_power_nw come from the last %d REF cycles of that"
+              " schematic run started in lock, not from a full lock run"
+              % (env["corner"], SHORT_CYCLES, options.offsets[0], LATER_CYCLES))
+
+    figures["codes_cpu_s"] = codes_cpu
+    figures["model_cpu_s"] = model_cpu
+    figures["search_cpu_s"] = probe_cpu
     figures["lock_cpu_s"] = lock_cpu
-    figures["lock_cpu_per_cycle_s"] = lock_cpu / oscillator_cycles
+    if oscillator_cycles > 0:
+        figures["lock_cpu_per_cycle_s"] = lock_cpu / oscillator_cycles
     figures["lock_sets_stopped"] = stopped
     figures["cpu_s"] = cpu_seconds() - started
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
+    print_figures(figures)
     if any(failure for _, _, _, failure in runs):
         sys.exit(1)
 

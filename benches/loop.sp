@@ -1,4 +1,4 @@
-* DAPLO closed loop on transistors, tracker and lock detect in d_cosim
+* DAPLO closed loop on transistors, tracker, fine step and lock detect in d_cosim
 * ----------------------------------------------------------------------------
 * loop.sp  whole analog top with the finer tracker in the loop
 * ----------------------------------------------------------------------------
@@ -6,11 +6,12 @@
 * and runs this deck there. To rerun by hand, open that folder and call
 *   ngspice -b loop.sp
 *   loop_corner.inc     corner header, cell netlist, dclo.sp, daplo_analog.sp
-*   loop_codes.inc      N, BAND, CC and CF sources
+*   loop_codes.inc      N and BAND sources
 *   loop_stimulus.inc   REF source, logic reset, stop time and maximum step
-*   loop_start.inc      CT start levels held until EN_OSC rises
+*   loop_start.inc      CT, CC and CF start levels held until EN_OSC rises
 *   loop_cosim.inc      bridges and d_cosim instance (from benches/)
-*   loop_logic.vvp      tracker and lock detect, CT_START and D built in
+*   loop_logic.vvp      tracker, fine step and lock detect, start codes,
+*                       D, R and Q built in
 
 .include loop_corner.inc
 
@@ -64,7 +65,7 @@ Varm     arm      0 {vdd}
 Rrefclk  ref_src  ref {ref_source}
 
 * ----------------------------------------------------------------------------
-* Tracker and lock detect
+* Logic: tracker, fine step and lock detect
 * ----------------------------------------------------------------------------
 
 .include loop_start.inc
@@ -91,6 +92,7 @@ save v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vr
 +    v(ctb9) v(ctb10) v(ctb11) v(ctb12) v(ctb13) v(ctb14) v(ctb15) v(ctb16)
 +    v(ctb17) v(ctb18) v(ctb19) v(ctb20) v(ctb21) v(ctb22) v(ctb23) v(ctb24)
 +    v(ctb25) v(ctb26) v(ctb27) v(ctb28) v(ctb29) v(ctb30) v(ctb31) v(seld)
++    v(cfb0) v(cfb1) v(cfb2) v(cfb3) v(cfb4) v(cfb5) v(stuck)
 * The run starts from a transient operating point: 10 us in 10 ns steps with
 * EN_OSC low, which settles the regulator and the inner nodes of the stacked
 * units with X held low. From 0 V (uic) those nodes charge through leakage
@@ -106,10 +108,12 @@ let ctn = 32 - (v(ctb0)+v(ctb1)+v(ctb2)+v(ctb3)+v(ctb4)+v(ctb5)+v(ctb6)+v(ctb7)
 +              +v(ctb15)+v(ctb16)+v(ctb17)+v(ctb18)+v(ctb19)+v(ctb20)+v(ctb21)
 +              +v(ctb22)+v(ctb23)+v(ctb24)+v(ctb25)+v(ctb26)+v(ctb27)+v(ctb28)
 +              +v(ctb29)+v(ctb30)+v(ctb31))/vdd_logic
+let cfn = 63 - (v(cfb0)+2*v(cfb1)+4*v(cfb2)+8*v(cfb3)+16*v(cfb4)+32*v(cfb5))/vdd_logic
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vreg)
 +    v(early) v(lock) v(loss) v(decision) v(decision_early) v(tick) i(vdd) ctn v(seld)
++    cfn v(stuck)
 rusage all
 .endc
 

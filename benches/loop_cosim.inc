@@ -1,10 +1,11 @@
 * ----------------------------------------------------------------------------
 * loop_cosim.inc  logic bridges and tracker in d_cosim
 * ----------------------------------------------------------------------------
-* Needs loop_logic.vvp in the folder where ngspice runs, and the nodes
-* ctb0_start .. ctb31_start of loop_start.inc. Vectors are most significant
-* bit first: inputs (rst_n, early, seld, clk), outputs (lock, loss_of_lock,
-* ctb[31:0], decision, decision_early, early_held, seld_held, tick).
+* Needs loop_logic.vvp in the folder where ngspice runs, and the start nodes
+* ctb*_start, ccb*_start and cfb*_start of loop_start.inc. Vectors are most
+* significant bit first: inputs (rst_n, early, seld, clk), outputs (lock,
+* loss_of_lock, ctb[31:0], decision, decision_early, early_held, seld_held,
+* tick, ccb[12:0], cfb[5:0], stuck).
 
 * Bridges
 * One threshold at half the logic rail. With in_low below in_high the bridge
@@ -18,8 +19,8 @@
 * Start gates
 * An adc_bridge on a solved node stops the transient operating point, and
 * XSPICE outputs read 0 there. Until EN_OSC rises the logic reads 0 on EARLY,
-* SELD and REF, and CT comes from loop_start.inc at the code that the logic
-* holds in reset. From then on the gates pass the logic's pins unchanged.
+* SELD and REF, and CT, CC and CF come from loop_start.inc at the codes that
+* the logic holds in reset. From then on the gates pass the logic's pins unchanged.
 Bearly      early_in 0 V = v(en_osc) > {vdd/2} ? v(early) : 0
 Bseld       seld_in  0 V = v(en_osc) > {vdd/2} ? v(seld) : 0
 Bref        ref_in   0 V = v(en_osc) > {vdd/2} ? v(ref) : 0
@@ -55,6 +56,25 @@ Bctb28      ctb28     0 V = v(en_osc) > {vdd/2} ? v(ctb28_l) : v(ctb28_start)
 Bctb29      ctb29     0 V = v(en_osc) > {vdd/2} ? v(ctb29_l) : v(ctb29_start)
 Bctb30      ctb30     0 V = v(en_osc) > {vdd/2} ? v(ctb30_l) : v(ctb30_start)
 Bctb31      ctb31     0 V = v(en_osc) > {vdd/2} ? v(ctb31_l) : v(ctb31_start)
+Bccb0       ccb0      0 V = v(en_osc) > {vdd/2} ? v(ccb0_l) : v(ccb0_start)
+Bccb1       ccb1      0 V = v(en_osc) > {vdd/2} ? v(ccb1_l) : v(ccb1_start)
+Bccb2       ccb2      0 V = v(en_osc) > {vdd/2} ? v(ccb2_l) : v(ccb2_start)
+Bccb3       ccb3      0 V = v(en_osc) > {vdd/2} ? v(ccb3_l) : v(ccb3_start)
+Bccb4       ccb4      0 V = v(en_osc) > {vdd/2} ? v(ccb4_l) : v(ccb4_start)
+Bccb5       ccb5      0 V = v(en_osc) > {vdd/2} ? v(ccb5_l) : v(ccb5_start)
+Bccb6       ccb6      0 V = v(en_osc) > {vdd/2} ? v(ccb6_l) : v(ccb6_start)
+Bccb7       ccb7      0 V = v(en_osc) > {vdd/2} ? v(ccb7_l) : v(ccb7_start)
+Bccb8       ccb8      0 V = v(en_osc) > {vdd/2} ? v(ccb8_l) : v(ccb8_start)
+Bccb9       ccb9      0 V = v(en_osc) > {vdd/2} ? v(ccb9_l) : v(ccb9_start)
+Bccb10      ccb10     0 V = v(en_osc) > {vdd/2} ? v(ccb10_l) : v(ccb10_start)
+Bccb11      ccb11     0 V = v(en_osc) > {vdd/2} ? v(ccb11_l) : v(ccb11_start)
+Bccb12      ccb12     0 V = v(en_osc) > {vdd/2} ? v(ccb12_l) : v(ccb12_start)
+Bcfb0       cfb0      0 V = v(en_osc) > {vdd/2} ? v(cfb0_l) : v(cfb0_start)
+Bcfb1       cfb1      0 V = v(en_osc) > {vdd/2} ? v(cfb1_l) : v(cfb1_start)
+Bcfb2       cfb2      0 V = v(en_osc) > {vdd/2} ? v(cfb2_l) : v(cfb2_start)
+Bcfb3       cfb3      0 V = v(en_osc) > {vdd/2} ? v(cfb3_l) : v(cfb3_start)
+Bcfb4       cfb4      0 V = v(en_osc) > {vdd/2} ? v(cfb4_l) : v(cfb4_start)
+Bcfb5       cfb5      0 V = v(en_osc) > {vdd/2} ? v(cfb5_l) : v(cfb5_start)
 
 * Logic
 Alogic_in   [rst_n early_in seld_in ref_in] [rst_n_d early_d seld_d ref_d] to_logic
@@ -63,13 +83,19 @@ Alogic      [rst_n_d early_d seld_d ref_d]
 +           ctb25_d ctb24_d ctb23_d ctb22_d ctb21_d ctb20_d ctb19_d ctb18_d
 +           ctb17_d ctb16_d ctb15_d ctb14_d ctb13_d ctb12_d ctb11_d ctb10_d ctb9_d
 +           ctb8_d ctb7_d ctb6_d ctb5_d ctb4_d ctb3_d ctb2_d ctb1_d ctb0_d
-+           decision_d decision_early_d early_held_d seld_held_d tick_d] loop_vlog
++           decision_d decision_early_d early_held_d seld_held_d tick_d
++           ccb12_d ccb11_d ccb10_d ccb9_d ccb8_d ccb7_d ccb6_d ccb5_d ccb4_d ccb3_d ccb2_d ccb1_d ccb0_d
++           cfb5_d cfb4_d cfb3_d cfb2_d cfb1_d cfb0_d stuck_d] loop_vlog
 Alogic_out  [lock_d loss_d ctb31_d ctb30_d ctb29_d ctb28_d ctb27_d ctb26_d
 +           ctb25_d ctb24_d ctb23_d ctb22_d ctb21_d ctb20_d ctb19_d ctb18_d
 +           ctb17_d ctb16_d ctb15_d ctb14_d ctb13_d ctb12_d ctb11_d ctb10_d ctb9_d
 +           ctb8_d ctb7_d ctb6_d ctb5_d ctb4_d ctb3_d ctb2_d ctb1_d ctb0_d
-+           decision_d decision_early_d early_held_d seld_held_d tick_d]
++           decision_d decision_early_d early_held_d seld_held_d tick_d
++           ccb12_d ccb11_d ccb10_d ccb9_d ccb8_d ccb7_d ccb6_d ccb5_d ccb4_d ccb3_d ccb2_d ccb1_d ccb0_d
++           cfb5_d cfb4_d cfb3_d cfb2_d cfb1_d cfb0_d stuck_d]
 +           [lock loss ctb31_l ctb30_l ctb29_l ctb28_l ctb27_l ctb26_l ctb25_l ctb24_l ctb23_l
 +           ctb22_l ctb21_l ctb20_l ctb19_l ctb18_l ctb17_l ctb16_l ctb15_l ctb14_l ctb13_l ctb12_l
 +           ctb11_l ctb10_l ctb9_l ctb8_l ctb7_l ctb6_l ctb5_l ctb4_l ctb3_l ctb2_l ctb1_l ctb0_l decision
-+           decision_early early_held seld_held tick] from_logic
++           decision_early early_held seld_held tick
++           ccb12_l ccb11_l ccb10_l ccb9_l ccb8_l ccb7_l ccb6_l ccb5_l ccb4_l ccb3_l ccb2_l ccb1_l ccb0_l
++           cfb5_l cfb4_l cfb3_l cfb2_l cfb1_l cfb0_l stuck] from_logic

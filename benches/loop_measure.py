@@ -2,6 +2,8 @@
 # loop_measure.py  figures of the closed-loop lock run
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 
@@ -301,3 +303,102 @@ def flip_code(codes, margins):
         raise MeasureError("the margin does not grow with the code")
     return float(-offset / slope), float(slope)
 
+
+
+# ----------------------------------------------------------------------------
+# Settling run on the model
+# ----------------------------------------------------------------------------
+
+MODEL_CYCLE = re.compile(r"^cycle (\d+) resets (\d+) ct (\d+) cf (\d+) cc (\d+) decision ([01])"
+                         r" early ([01]) lock ([01]) stuck ([01])$")
+MODEL_COUNT = re.compile(r"^cycles = (\d+)$")
+MODEL_FIELDS = ("cycle", "resets", "ct", "cf", "cc", "decision", "early", "lock", "stuck")
+
+
+def model_cycles(text):
+    """One record a REF cycle from the printout of the model's settling run.
+
+    A line that starts like a record but does not parse, cycles out of
+    order, or a closing count that differs from the records fails.
+    """
+    records, count = [], None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("cycle "):
+            match = MODEL_CYCLE.match(line)
+            if not match:
+                raise MeasureError("garbled cycle line: %r" % line)
+            records.append(dict(zip(MODEL_FIELDS, (int(value) for value in match.groups()))))
+        elif line.startswith("cycles ="):
+            match = MODEL_COUNT.match(line)
+            if not match:
+                raise MeasureError("garbled count line: %r" % line)
+            count = int(match.group(1))
+    if count is None:
+        raise MeasureError("the settling run printed no cycle count")
+    if [record["cycle"] for record in records] != list(range(1, len(records) + 1)):
+        raise MeasureError("cycle records are missing or out of order")
+    if count != len(records):
+        raise MeasureError("%d cycle records against a count of %d" % (len(records), count))
+    return records
+
+
+def settled_lock(records, window, n_divide, skip=1):
+    """Lock judged over the last `window` REF cycles of a run.
+
+    Lock must be declared before the window starts and held to the end,
+    every REF cycle from cycle skip + 1 on must hold n_divide resets, CT
+    must stay within one code of its median over the window, the decisions
+    in the window must change sign at least twice, and the fine step must
+    never have been stuck.
+    """
+    if window < 2:
+        raise MeasureError("a judged window needs two REF cycles or more")
+    if len(records) < window + skip + 1:
+        raise MeasureError("%d REF cycles are too few for a window of %d" % (len(records), window))
+    judged = records[-window:]
+    lock = [record["lock"] for record in records]
+    declared = None
+    for index in range(len(lock)):
+        if all(lock[index:]):
+            declared = index
+            break
+    resets = [record["resets"] for record in records[skip:]]
+    codes = [record["ct"] for record in judged]
+    signs = [record["early"] for record in judged if record["decision"]]
+    result = {
+        "cycles": len(records),
+        "lock_cycle": records[declared]["cycle"] if declared is not None else -1,
+        "resets_per_ref_min": min(resets),
+        "resets_per_ref_max": max(resets),
+        "window_ct_spread": code_spread(codes),
+        "window_sign_changes": sign_changes(signs),
+        "ct_final_low": min(codes),
+        "ct_final_high": max(codes),
+        "cf_steps": sum(1 for a, b in zip(records[:-1], records[1:]) if a["cf"] != b["cf"]),
+        "stuck": int(any(record["stuck"] for record in records)),
+    }
+    result["locked"] = int(declared is not None and declared < len(records) - window
+                           and min(resets) == max(resets) == n_divide
+                           and result["window_ct_spread"] <= 1
+                           and result["window_sign_changes"] >= 2 and not result["stuck"])
+    return result
+
+
+def right_corrections(early, finer, fine, fine_start, ratio, flip):
+    """Count of decisions and whether every one has the sign the flip asks for.
+
+    Each decision is taken at the finer code `finer` and fine code `fine`
+    then in force. A fine step moves the flip by `ratio` finer units, so the
+    code is counted as finer + ratio (fine - fine_start). Above the flip the
+    oscillator is fast and the decision must read early, at or below it late.
+    """
+    if not (len(early) == len(finer) == len(fine)):
+        raise MeasureError("decisions and codes differ in number")
+    if not ratio > 0:
+        raise MeasureError("the fine-to-finer ratio must be positive: %r" % ratio)
+    codes = np.asarray(finer, dtype=float) + ratio * (np.asarray(fine, dtype=float) - fine_start)
+    if not np.all(np.isfinite(codes)):
+        raise MeasureError("a code is not a number")
+    right = [bool(sign) == (code > flip + 0.5) for sign, code in zip(early, np.rint(codes))]
+    return len(right), bool(right) and all(right)
