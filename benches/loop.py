@@ -21,6 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import agree  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import models  # noqa: E402
+import osc  # noqa: E402
 import run_cost  # noqa: E402
 import spice  # noqa: E402
 from osc import Bench, reach  # noqa: E402
@@ -328,7 +329,7 @@ def next_pair(low, high, width):
     with -1 and FINER_UNITS + 1 standing for none yet. Inside a known bracket
     the two codes split it in thirds. With one side open the pair steps
     `width` codes past the known side, so that it straddles the flip if the
-    guess was near.
+    guess was near, and skips further codes as `width` grows.
     """
     if high - low <= 1:
         return None
@@ -336,9 +337,9 @@ def next_pair(low, high, width):
         picks = sorted({int(round(low + (high - low) * k / 3.0)) for k in (1, 2)} - {low, high})
         return picks
     if low >= 0:
-        first = min(low + width, FINER_UNITS - 1)
+        first = min(low + width - 1, FINER_UNITS - 1)
     else:
-        first = max(high - width - 1, 0)
+        first = max(high - width, 0)
     return [code for code in (first, first + 1) if low < code < high]
 
 
@@ -742,7 +743,9 @@ def main():
     setup["slots"] = threading.BoundedSemaphore(setup["parallel"])
     log, figures = [], {}
 
-    # Codes on the deck: bench osc's 3.2 MHz search, whose CT is the guess
+    # Codes on the deck: bench osc's 3.2 MHz search, whose CT is the guess.
+    # Its transients share the bench's count of processes.
+    osc.PARALLEL_RUNS = min(osc.PARALLEL_RUNS, setup["parallel"])
     if options.codes:
         band, cc, cf = (int(value) for value in options.codes.split(","))
         codes = {"band": band, "cc": cc, "cf": cf, "ct": FINER_UNITS // 2}

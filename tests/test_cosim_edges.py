@@ -31,12 +31,13 @@ def run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cosim_edges")
     for name in ("cosim_edges.sp", "loop_cosim.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
-    (folder / "loop_start.inc").write_text(loop.start_include(20))
+    codes = {"band": 0, "cc": 343, "cf": 33}
+    (folder / "loop_start.inc").write_text(loop.start_include(codes, 20))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     (folder / "loop_logic_params.svh").write_text(
-        "localparam int CT_START = 20;\nlocalparam int D = 1;\n")
+        loop.logic_parameters(codes, 20, {"r": 6, "q": 5}))
     sources = [str(ROOT / "rtl" / "tracker.sv"), str(ROOT / "rtl" / "lock_detect.sv"),
-               str(ROOT / "benches" / "loop_logic.sv")]
+               str(ROOT / "benches" / "loop_fine_step.sv"), str(ROOT / "benches" / "loop_logic.sv")]
     subprocess.run(["iverilog", "-g2012", "-I.", "-s", "loop_logic", "-o", "loop_logic.vvp"]
                    + sources, cwd=folder, check=True)
     result = subprocess.run(["ngspice", "-b", "cosim_edges.sp"], cwd=folder,

@@ -252,25 +252,191 @@ def fake_probes(monkeypatch, flip, lsb_units=36):
     return loop, calls
 
 
+def search_setup():
+    return {"parallel": 2, "probe_rounds": 6, "r_units": 6}
+
+
 @pytest.mark.parametrize("flip", [0, 5, 17, 31])
 def test_flip_search_finds_the_highest_late_code(monkeypatch, flip):
     loop, calls = fake_probes(monkeypatch, flip)
-    codes, zero, slope = loop.flip_search({"parallel": 3}, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, [])
+    codes, zero, slope = loop.flip_search(search_setup(), {"band": 0, "cc": 1, "cf": 34, "ct": 16},
+                                          17, [])
     assert codes["ct"] == flip and codes["cf"] == 34
     assert zero == pytest.approx(flip + 0.5) and slope == pytest.approx(50e-12)
-    assert len(calls) <= 8
+    assert len(calls) <= 12
+
+
+def test_flip_search_takes_two_probes_when_the_guess_is_right(monkeypatch):
+    loop, calls = fake_probes(monkeypatch, 17)
+    codes, _, _ = loop.flip_search(search_setup(), {"band": 0, "cc": 1, "cf": 34, "ct": 17}, 17, [])
+    assert codes["ct"] == 17 and sorted(calls) == [17, 18]
+
+
+@pytest.mark.parametrize("flip", [15, 19])
+def test_flip_search_widens_on_either_side(monkeypatch, flip):
+    loop, calls = fake_probes(monkeypatch, flip)
+    codes, _, _ = loop.flip_search(search_setup(), {"band": 0, "cc": 1, "cf": 34, "ct": 17}, 17, [])
+    assert codes["ct"] == flip and len(calls) <= 4
 
 
 def test_flip_search_moves_cf_when_the_flip_is_outside(monkeypatch):
     loop, _ = fake_probes(monkeypatch, 40)
-    codes, _, _ = loop.flip_search({"parallel": 2}, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, [])
+    setup = dict(search_setup(), probe_rounds=12)
+    codes, _, _ = loop.flip_search(setup, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, 16, [])
     assert codes["cf"] == 35 and codes["ct"] == 4
 
 
 def test_flip_search_fails_on_a_hole_between_fine_steps(monkeypatch):
     loop, _ = fake_probes(monkeypatch, -3)
     with pytest.raises(lm.MeasureError):
-        loop.flip_search({"parallel": 3}, {"band": 0, "cc": 1, "cf": 34, "ct": 16}, [])
+        loop.flip_search(dict(search_setup(), probe_rounds=40),
+                         {"band": 0, "cc": 1, "cf": 34, "ct": 16}, 16, [])
+
+
+def test_flip_search_stops_after_its_rounds(monkeypatch):
+    loop, calls = fake_probes(monkeypatch, 2)
+    with pytest.raises(lm.MeasureError):
+        loop.flip_search(dict(search_setup(), probe_rounds=1),
+                         {"band": 0, "cc": 1, "cf": 34, "ct": 30}, 30, [])
+    assert len(calls) == 2
+
+
+def test_flip_search_fails_on_answers_out_of_order(monkeypatch):
+    import loop
+
+    def probe(setup, codes, ct):
+        return {"ct": ct, "margin": 0.0, "early": ct == 17, "retried": False, "failure": ""}
+
+    monkeypatch.setattr(loop, "probe", probe)
+    with pytest.raises(lm.MeasureError):
+        loop.flip_search(search_setup(), {"band": 0, "cc": 1, "cf": 34, "ct": 17}, 17, [])
+
+
+def test_next_pair_known_answers():
+    import loop
+    assert loop.next_pair(18, 33, 2) == [19, 20]
+    assert loop.next_pair(18, 33, 8) == [25, 26]
+    assert loop.next_pair(-1, 17, 2) == [15, 16]
+    assert loop.next_pair(-1, 17, 8) == [9, 10]
+    assert loop.next_pair(10, 20, 2) == [13, 17]
+    assert loop.next_pair(30, 33, 4) == [31, 32]
+    assert loop.next_pair(-1, 1, 4) == [0]
+    assert loop.next_pair(16, 17, 2) is None
+
+
+# ----------------------------------------------------------------------------
+# Settling run on the model
+# ----------------------------------------------------------------------------
+
+def model_text(codes, lock_from, resets=10, early=None, stuck=0):
+    lines = []
+    for index, code in enumerate(codes):
+        sign = (index // 2 % 2) if early is None else early[index]
+        lines.append("cycle %d resets %d ct %d cf 33 cc 343 decision %d early %d lock %d stuck %d"
+                     % (index + 1, resets if index else 7, code, index % 2, sign,
+                        int(index + 1 >= lock_from), stuck))
+    lines.append("cycles = %d" % len(codes))
+    return "\n".join(lines)
+
+
+SETTLED = [23, 23, 22, 22, 21, 21, 20, 20, 19, 19, 18, 18, 19, 19, 18, 18, 19, 19, 18, 18]
+
+
+def test_settled_lock_known_answer():
+    records = lm.model_cycles(model_text(SETTLED, lock_from=11))
+    result = lm.settled_lock(records, 8, 10)
+    assert result["locked"] == 1 and result["lock_cycle"] == 11
+    assert result["window_ct_spread"] == 0.5 and result["window_sign_changes"] == 3
+    assert (result["ct_final_low"], result["ct_final_high"]) == (18, 19)
+    assert result["resets_per_ref_min"] == 10 and result["cycles"] == 20
+
+
+def test_settled_lock_needs_lock_before_the_window():
+    records = lm.model_cycles(model_text(SETTLED, lock_from=14))
+    result = lm.settled_lock(records, 8, 10)
+    assert result["lock_cycle"] == 14 and result["locked"] == 0
+
+
+def test_settled_lock_fails_a_wide_window():
+    codes = SETTLED[:12] + [17, 19, 18, 20, 18, 19, 18, 19]
+    assert lm.settled_lock(lm.model_cycles(model_text(codes, lock_from=5)), 8, 10)["locked"] == 0
+
+
+def test_settled_lock_fails_a_missing_reset_and_a_stuck_step():
+    text = model_text(SETTLED, lock_from=5, resets=9)
+    assert lm.settled_lock(lm.model_cycles(text), 8, 10)["locked"] == 0
+    text = model_text(SETTLED, lock_from=5, stuck=1)
+    assert lm.settled_lock(lm.model_cycles(text), 8, 10)["locked"] == 0
+
+
+def test_settled_lock_needs_two_sign_changes():
+    early = [1] * 16 + [0] * 4
+    text = model_text(SETTLED, lock_from=5, early=early)
+    assert lm.settled_lock(lm.model_cycles(text), 8, 10)["window_sign_changes"] == 1
+    assert lm.settled_lock(lm.model_cycles(text), 8, 10)["locked"] == 0
+
+
+def test_settled_lock_fails_a_dropped_lock():
+    lines = model_text(SETTLED, lock_from=5).splitlines()
+    lines[17] = lines[17].replace("lock 1", "lock 0")
+    result = lm.settled_lock(lm.model_cycles("\n".join(lines)), 8, 10)
+    assert result["lock_cycle"] == 19 and result["locked"] == 0
+
+
+def test_model_cycles_fail_on_garbled_or_missing_lines():
+    text = model_text(SETTLED, lock_from=5)
+    with pytest.raises(lm.MeasureError):
+        lm.model_cycles(text.replace("cycle 3 resets", "cycle 3 reset"))
+    with pytest.raises(lm.MeasureError):
+        lm.model_cycles("\n".join(text.splitlines()[:-1]))
+    with pytest.raises(lm.MeasureError):
+        lm.model_cycles("\n".join(text.splitlines()[:4] + text.splitlines()[5:]))
+    with pytest.raises(lm.MeasureError):
+        lm.model_cycles(text.replace("cycles = 20", "cycles = 21"))
+    with pytest.raises(lm.MeasureError):
+        lm.settled_lock(lm.model_cycles(model_text(SETTLED[:8], lock_from=2)), 8, 10)
+
+
+# ----------------------------------------------------------------------------
+# Corrections of the schematic run
+# ----------------------------------------------------------------------------
+
+def test_right_corrections_known_answer():
+    count, right = lm.right_corrections([1, 1, 0, 1], [21, 20, 17, 18], [33] * 4, 33, 6, 17)
+    assert (count, right) == (4, True)
+    count, right = lm.right_corrections([0, 1], [21, 20], [33, 33], 33, 6, 17)
+    assert (count, right) == (2, False)
+    # swapped sign: early at or below the flip is wrong
+    assert lm.right_corrections([1], [17], [33], 33, 6, 17) == (1, False)
+
+
+def test_right_corrections_count_a_fine_step_as_r_units():
+    # CT at 0 after CF fell by one is code 0 - 6 = -6, below the flip: late
+    assert lm.right_corrections([0], [0], [32], 33, 6, 2) == (1, True)
+    assert lm.right_corrections([1], [0], [32], 33, 6, 2) == (1, False)
+    # a ratio of half as much puts the code above the flip
+    assert lm.right_corrections([1], [8], [32], 33, 3, 2) == (1, True)
+
+
+def test_right_corrections_fail_on_garbled_input():
+    assert lm.right_corrections([], [], [], 33, 6, 17) == (0, False)
+    with pytest.raises(lm.MeasureError):
+        lm.right_corrections([1], [17, 18], [33], 33, 6, 17)
+    with pytest.raises(lm.MeasureError):
+        lm.right_corrections([1], [np.nan], [33], 33, 6, 17)
+    with pytest.raises(lm.MeasureError):
+        lm.right_corrections([1], [17], [33], 33, 0, 17)
+
+
+def test_fit_ratios_round_and_clamp():
+    import loop
+    assert loop.fit_ratios({"finer_per_fine": 5.93, "fine_per_coarse": 4.69}) == {"r": 6, "q": 5}
+    assert loop.fit_ratios({"finer_per_fine": 5.84, "fine_per_coarse": 2.1}) == {"r": 6, "q": 3}
+    assert loop.fit_ratios({"finer_per_fine": 11.0, "fine_per_coarse": 7.08}) == {"r": 8, "q": 7}
+    with pytest.raises(lm.MeasureError):
+        loop.fit_ratios({"finer_per_fine": 5.9})
+    with pytest.raises(lm.MeasureError):
+        loop.fit_ratios({"finer_per_fine": float("nan"), "fine_per_coarse": 4.0})
 
 
 # ----------------------------------------------------------------------------
