@@ -197,8 +197,8 @@ def retry_settings(log, max_step, ramp):
     """Settings of the rerun after a time-step stop, or None when none is left.
 
     A failed transient operating point is rerun with the rails ramped, and a
-    stop in the transient itself at the shorter maximum step. Each is tried
-    once.
+    stop in the transient itself at the shorter maximum step, and if it stops
+    there again, with the rails ramped as well. Each is tried once.
     """
     lines = [line for line in log.splitlines() if "timestep too small" in line.lower()]
     if not lines:
@@ -208,11 +208,14 @@ def retry_settings(log, max_step, ramp):
             return None
         return max_step, RETRY_RAMP, ("the transient operating point failed, rerun with the"
                                       " rails ramped over %.3g us" % (RETRY_RAMP * 1e6))
-    if max_step <= RETRY_STEP:
-        return None
     # signoff voids a bench whose output carries ngspice's own words
     at = re.search(r"time\s*=\s*([-+0-9.eE]+)", lines[0])
     where = "at %.4g us" % (float(at.group(1)) * 1e6) if at else "in the transient"
+    if max_step <= RETRY_STEP:
+        if ramp > 0:
+            return None
+        return max_step, RETRY_RAMP, ("the time step collapsed %s again, rerun with the rails"
+                                      " ramped over %.3g us" % (where, RETRY_RAMP * 1e6))
     return RETRY_STEP, ramp, ("the time step collapsed %s, rerun at a %.2g ns maximum step"
                               % (where, RETRY_STEP * 1e9))
 

@@ -494,6 +494,9 @@ def test_each_rerun_is_tried_once():
     import loop
     assert loop.retry_settings(OPTRAN_STOP, 1e-9, 2e-6) is None
     assert loop.retry_settings(TRAN_STOP, 0.7e-9, 2e-6) is None
+    max_step, ramp, note = loop.retry_settings(TRAN_STOP, 0.7e-9, 0.0)
+    assert max_step == pytest.approx(0.7e-9) and ramp == pytest.approx(2e-6)
+    assert "again" in note and "0.002378 us" in note
     _, ramp, _ = loop.retry_settings(TRAN_STOP, 1e-9, 2e-6)
     assert ramp == pytest.approx(2e-6)
 
