@@ -80,6 +80,10 @@ KIT_CARDS    = False
 # step, which moves every time point.
 RETRY_STEP   = 0.7e-9
 RETRY_RAMP   = 2e-6      # rails ramped in the transient operating point
+OP_STEP      = 10e-9     # step of the transient operating point
+# A run whose operating point fails with the rails ramped too (ff, CT 21)
+# is repeated once more with 1 ns steps in it and the rails at full value.
+RETRY_OP_STEP = 1e-9
 
 ROOT   = Path(__file__).resolve().parents[1]
 DECK   = ROOT / "benches" / "loop.sp"
@@ -152,7 +156,7 @@ def start_include(codes, ct_start):
     return "\n".join(lines) + "\n"
 
 
-def stimulus_include(edges, release, stop, high, max_step, ramp=0.0):
+def stimulus_include(edges, release, stop, high, max_step, ramp=0.0, op_step=OP_STEP):
     if max_step > spice.MAX_STEP:
         raise spice.SimulationError("maximum step %g s is above the shared %g s"
                                     % (max_step, spice.MAX_STEP))
@@ -161,8 +165,9 @@ def stimulus_include(edges, release, stop, high, max_step, ramp=0.0):
             "Vrst     rst_n    0 PWL(0 0 %.9e 0 %.9e {vdd})\n"
             ".csparam tstop = %.9e\n"
             ".csparam tmax  = %.3e\n"
-            ".csparam ramp  = %.3e\n" % (ref_pwl(edges, high), release, release + 50e-12,
-                                          stop, max_step, ramp))
+            ".csparam ramp  = %.3e\n"
+            ".csparam opstep = %.3e\n" % (ref_pwl(edges, high), release, release + 50e-12,
+                                           stop, max_step, ramp, op_step))
 
 
 def logic_parameters(codes, ct_start, ratios):
@@ -188,36 +193,45 @@ def deck_text():
         raise spice.SimulationError("loop.sp does not use the shared transient options")
     if "tran 1n $&tstop 0 $&tmax" not in text.splitlines():
         raise spice.SimulationError("loop.sp does not take its maximum step from tmax")
-    if "optran 0 0 0 10n 10u $&ramp" not in text.splitlines():
-        raise spice.SimulationError("loop.sp does not take its supply ramp from ramp")
+    if "optran 0 0 0 $&opstep 10u $&ramp" not in text.splitlines():
+        raise spice.SimulationError("loop.sp does not take its operating point step and"
+                                    " supply ramp from opstep and ramp")
     return text
 
 
-def retry_settings(log, max_step, ramp):
+def retry_settings(log, max_step, ramp, op_step=OP_STEP):
     """Settings of the rerun after a time-step stop, or None when none is left.
 
-    A failed transient operating point is rerun with the rails ramped, and a
-    stop in the transient itself at the shorter maximum step, and if it stops
-    there again, with the rails ramped as well. Each is tried once.
+    Returns (max_step, ramp, op_step, note). A failed transient operating
+    point is rerun with the rails ramped, and if it fails again, with 1 ns
+    steps and the rails at full value. A stop in the transient itself is
+    rerun at the shorter maximum step, and if it stops there again, with the
+    rails ramped as well. Each is tried once.
     """
     lines = [line for line in log.splitlines() if "timestep too small" in line.lower()]
     if not lines:
         return None
     if "transient op failed" in log.lower():
-        if ramp > 0:
-            return None
-        return max_step, RETRY_RAMP, ("the transient operating point failed, rerun with the"
-                                      " rails ramped over %.3g us" % (RETRY_RAMP * 1e6))
+        if ramp == 0 and op_step > RETRY_OP_STEP:
+            return max_step, RETRY_RAMP, op_step, (
+                "the transient operating point failed, rerun with the rails ramped over"
+                " %.3g us" % (RETRY_RAMP * 1e6))
+        if op_step > RETRY_OP_STEP:
+            return max_step, 0.0, RETRY_OP_STEP, (
+                "the transient operating point failed again, rerun with %.3g ns steps in it"
+                % (RETRY_OP_STEP * 1e9))
+        return None
     # signoff voids a bench whose output carries ngspice's own words
     at = re.search(r"time\s*=\s*([-+0-9.eE]+)", lines[0])
     where = "at %.4g us" % (float(at.group(1)) * 1e6) if at else "in the transient"
     if max_step <= RETRY_STEP:
         if ramp > 0:
             return None
-        return max_step, RETRY_RAMP, ("the time step collapsed %s again, rerun with the rails"
-                                      " ramped over %.3g us" % (where, RETRY_RAMP * 1e6))
-    return RETRY_STEP, ramp, ("the time step collapsed %s, rerun at a %.2g ns maximum step"
-                              % (where, RETRY_STEP * 1e9))
+        return max_step, RETRY_RAMP, op_step, ("the time step collapsed %s again, rerun with"
+                                               " the rails ramped over %.3g us"
+                                               % (where, RETRY_RAMP * 1e6))
+    return RETRY_STEP, ramp, op_step, ("the time step collapsed %s, rerun at a %.2g ns maximum"
+                                       " step" % (where, RETRY_STEP * 1e9))
 
 
 class Run:
@@ -246,10 +260,11 @@ class Run:
         shutil.copy(COSIM, folder / COSIM.name)
         compile_logic(folder, self.codes, self.ct_start, setup["ratios"])
         self.notes = []
-        max_step, ramp = spice.MAX_STEP, 0.0
+        max_step, ramp, op_step = spice.MAX_STEP, 0.0, OP_STEP
         while True:
             (folder / "loop_stimulus.inc").write_text(
-                stimulus_include(self.edges, self.release, stop, setup["supply"], max_step, ramp))
+                stimulus_include(self.edges, self.release, stop, setup["supply"], max_step, ramp,
+                                 op_step))
             try:
                 with setup["slots"]:
                     text = spice.run(deck_text(), folder, "loop", processes=self.processes,
@@ -257,10 +272,10 @@ class Run:
                 break
             except spice.SimulationError:
                 log = (folder / "loop.log").read_text(errors="replace")
-                settings = retry_settings(log, max_step, ramp)
+                settings = retry_settings(log, max_step, ramp, op_step)
                 if settings is None:
                     raise
-                max_step, ramp, note = settings
+                max_step, ramp, op_step, note = settings
                 (folder / "loop.log").rename(folder / ("loop_try%d.log" % (len(self.notes) + 1)))
                 self.notes.append(note)
         self.rusage = run_cost.parse_rusage(text)

@@ -478,27 +478,42 @@ TRAN_STOP = 'doAnalyses: TRAN:  Timestep too small; time = 2.378e-09, timestep =
 
 def test_failed_operating_point_is_rerun_with_ramped_rails():
     import loop
-    max_step, ramp, note = loop.retry_settings(OPTRAN_STOP, 1e-9, 0.0)
-    assert max_step == 1e-9 and ramp == pytest.approx(2e-6)
+    max_step, ramp, op_step, note = loop.retry_settings(OPTRAN_STOP, 1e-9, 0.0)
+    assert max_step == 1e-9 and ramp == pytest.approx(2e-6) and op_step == pytest.approx(10e-9)
     assert "operating point" in note and "Timestep" not in note
+
+
+def test_operating_point_failed_twice_is_rerun_at_a_finer_step():
+    import loop
+    max_step, ramp, op_step, note = loop.retry_settings(OPTRAN_STOP, 1e-9, 2e-6, 10e-9)
+    assert max_step == 1e-9 and ramp == 0.0 and op_step == pytest.approx(1e-9)
+    assert "again" in note and "1 ns" in note
+    assert loop.retry_settings(OPTRAN_STOP, 1e-9, 0.0, 1e-9) is None
+    assert loop.retry_settings(OPTRAN_STOP, 1e-9, 2e-6, 1e-9) is None
 
 
 def test_stop_in_the_transient_is_rerun_at_the_short_step():
     import loop
-    max_step, ramp, note = loop.retry_settings(TRAN_STOP, 1e-9, 0.0)
-    assert max_step == pytest.approx(0.7e-9) and ramp == 0.0
+    max_step, ramp, op_step, note = loop.retry_settings(TRAN_STOP, 1e-9, 0.0)
+    assert max_step == pytest.approx(0.7e-9) and ramp == 0.0 and op_step == pytest.approx(10e-9)
     assert "0.002378 us" in note
 
 
 def test_each_rerun_is_tried_once():
     import loop
-    assert loop.retry_settings(OPTRAN_STOP, 1e-9, 2e-6) is None
     assert loop.retry_settings(TRAN_STOP, 0.7e-9, 2e-6) is None
-    max_step, ramp, note = loop.retry_settings(TRAN_STOP, 0.7e-9, 0.0)
+    max_step, ramp, op_step, note = loop.retry_settings(TRAN_STOP, 0.7e-9, 0.0, 1e-9)
     assert max_step == pytest.approx(0.7e-9) and ramp == pytest.approx(2e-6)
+    assert op_step == pytest.approx(1e-9)
     assert "again" in note and "0.002378 us" in note
-    _, ramp, _ = loop.retry_settings(TRAN_STOP, 1e-9, 2e-6)
+    _, ramp, _, _ = loop.retry_settings(TRAN_STOP, 1e-9, 2e-6)
     assert ramp == pytest.approx(2e-6)
+
+
+def test_stimulus_carries_the_operating_point_step():
+    import loop
+    text = loop.stimulus_include(loop.ref_edges(2), 1.0, 8e-6, 0.7, 1e-9, 2e-6, 1e-9)
+    assert ".csparam opstep = 1.000e-09" in text and ".csparam ramp  = 2.000e-06" in text
 
 
 def test_other_failures_are_not_rerun():
