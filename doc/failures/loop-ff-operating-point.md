@@ -30,3 +30,12 @@ repeated once at 0.7 ns, and a run can take both reruns. Runs whose
 operating point passes are unchanged, so the tt runs keep their start. At
 ss the regulator settles 6.4 us after its rails are up (bench ldo), which
 leaves 1.6 us of margin within the 10 us when the ramp is used.
+
+The two-run form at ff (band 1, CC 122, CF 34, logic driving CT, CF and CC)
+met the same stop at the probe of CT = 21, and this time the rerun with the
+rails ramped failed in its operating point as well. A copy of that probe
+folder with 1 ns steps in the operating point and the rails at full value
+finished its operating point and started its transient. A run whose
+operating point fails twice is therefore repeated once more in that way
+(`.csparam opstep`). The rerun has not yet been through a whole bench run at
+ff.
