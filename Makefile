@@ -10,7 +10,7 @@ CONFIG  := signoff/daplo.toml
 JOBS    ?= 7
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
-.PHONY: all setup build loop test pytest logic signoff plots clean
+.PHONY: all setup build loop loop_corners test pytest logic signoff plots clean
 
 all: test
 
@@ -49,11 +49,16 @@ build/model/%.vvp: $(MODEL) model/fits/%/daplo_fit.svh
 # ----------------------------------------------------------------------------
 # Main job: full closed-loop lock run at typical, from 4 above and 4 below
 # ----------------------------------------------------------------------------
-# CI judges lock by the two-run form at every corner, because this run takes
+# CI judges lock at tt by the two-run form, because this run takes
 # more than 45 CPU minutes.
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D mode=full -D offsets=4,-4 -D parallel=3
+
+# Two-run form at ss and ff, left out of CI for time
+loop_corners: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss --out build/loop_ss
+	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff --out build/loop_ff
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs

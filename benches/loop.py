@@ -576,6 +576,9 @@ def arguments():
                         help="ngspice runs at once")
     parser.add_argument("--probe-rounds", type=int, default=PROBE_ROUNDS,
                         help="rounds of flip probes before the search gives up")
+    parser.add_argument("--corners", default="tt,ss,ff",
+                        help="corners at which the runs are made; at any other corner the"
+                             " bench stops with a failure that says so")
     options = parser.parse_args()
     options.offsets = [int(value) for value in options.offsets.split(",")]
     return options
@@ -743,6 +746,11 @@ def main():
     started = cpu_seconds()
     options = arguments()
     env = spice.environment()
+    if env["corner"] not in options.corners.split(","):
+        print("loop bench failed: the runs at %s are left out of this run (corners %s);"
+              " `make loop_corners` runs them" % (env["corner"], options.corners),
+              file=sys.stderr)
+        sys.exit(1)
     folder = env["dir"] / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     if KIT_CARDS:
