@@ -2,9 +2,12 @@
 # model.py  block fits at one corner, then the model with the logic
 # ----------------------------------------------------------------------------
 
+import argparse
 import datetime
 import json
+import re
 import resource
+import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -42,6 +45,17 @@ VREG_SKIP      = 4
 # A run that stops on "timestep too small" (at VREFIN, as in bench osc) is
 # repeated once at this maximum step, which moves the time points.
 VREG_RETRY_STEP = 0.5e-9
+# Comparator noise: a DC sweep about the trip found by bench osc's transfer
+# run, then .noise at the refined trip. The output is the second stage,
+# because the whole chain has a gain of some 10^4 and would leave its linear
+# range at any bias error of a few uV.
+NOISE_SPAN     = 6e-3
+NOISE_STEP     = 10e-6
+NOISE_F_LOW    = 1e3
+NOISE_F_HIGH   = 10e9
+NOISE_NODE     = "xcmp.x2"
+NOISE_LINEAR   = (0.2, 0.8)    # second-stage bias as a share of VREG
+PARALLEL_RUNS  = 2
 HOLD_DECISIONS = 1000
 HOLD_D         = 1
 LOOP_TOP       = "model_loop_tb"
@@ -156,7 +170,7 @@ def vreg_sensitivity(env, bench, codes):
         return 1 / float(np.mean(np.diff(edges))), rail, rails
 
     runs = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         (low, low_rail, low_rails), (high, high_rail, high_rails) = list(pool.map(run, levels))
     if not high_rail > low_rail:
         raise osc_measure.MeasureError("VREG did not rise with VREFIN (%g, %g V)" % (low_rail, high_rail))
@@ -174,6 +188,82 @@ def code_include(codes, high):
         port = name[:2] + "b" + name[2:]
         lines.append("V%-7s %-8s 0 %s" % (port, port, "0" if name in chosen else high))
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Comparator noise
+# ----------------------------------------------------------------------------
+
+NOISE_VALUE = re.compile(r"^\s*(gain_low|op_node|onoise_total)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def noise_decks(header_text, netlist, v_trip, node=NOISE_NODE):
+    """Fine DC transfer and .noise decks of the comparator with its mux load."""
+    common = [header_text.rstrip(), ".include %s" % netlist,
+              "vreg vreg 0 {vref}", "vx x 0 dc %.7f ac 1" % v_trip,
+              "Xcmp vreg 0 x cmp comparator", "Xmux vreg 0 cmp 0 0 p inject_mux"]
+    sweep = ["* comparator transfer about its trip"] + common + [
+        ".control",
+        "dc vx %.7f %.7f %.3g" % (v_trip - NOISE_SPAN, v_trip + NOISE_SPAN, NOISE_STEP),
+        "wrdata trip_fine.txt v(cmp)",
+        ".endc", ".end"]
+    noise = ["* comparator noise at its trip bias"] + common + [
+        ".control",
+        "op",
+        "let op_node = v(%s)" % node,
+        "print op_node",
+        "ac dec 20 %g %g" % (NOISE_F_LOW, NOISE_F_HIGH),
+        "let gain_low = mag(v(%s))[0]" % node,
+        "print gain_low",
+        "noise v(%s) vx dec 20 %g %g" % (node, NOISE_F_LOW, NOISE_F_HIGH),
+        "setplot noise2",
+        "print onoise_total",
+        ".endc", ".end"]
+    return "\n".join(sweep) + "\n", "\n".join(noise) + "\n"
+
+
+def read_noise(log, vreg):
+    """Input-referred rms noise from a .noise log: output noise over the DC gain.
+
+    The stage bias must sit inside NOISE_LINEAR of VREG, or the gain is not
+    the small-signal gain of the trip.
+    """
+    values = {}
+    for name, value in NOISE_VALUE.findall(log):
+        if name in values:
+            raise osc_measure.MeasureError("noise log prints %s twice" % name)
+        values[name] = float(value)
+    for name in ("op_node", "gain_low", "onoise_total"):
+        if name not in values or not np.isfinite(values[name]):
+            raise osc_measure.MeasureError("noise log gives no %s" % name)
+    low, high = NOISE_LINEAR
+    if not low * vreg <= values["op_node"] <= high * vreg:
+        raise osc_measure.MeasureError("comparator stage biased at %.4g V, outside its linear range"
+                                       % values["op_node"])
+    if not values["gain_low"] > 1 or not values["onoise_total"] > 0:
+        raise osc_measure.MeasureError("comparator gain %g and noise %g are not usable"
+                                       % (values["gain_low"], values["onoise_total"]))
+    return {"noise_v": values["onoise_total"] / values["gain_low"], "gain": values["gain_low"],
+            "op_v": values["op_node"], "output_noise_v": values["onoise_total"]}
+
+
+def comparator_noise(env, bench):
+    """Input noise of the comparator at its trip, integrated from 1 kHz to 10 GHz.
+
+    Runs on the default solver, because KLU breaks .noise.
+    """
+    folder = env["dir"] / "noise"
+    vreg = spice.param("vref")
+    sweep, _ = noise_decks(bench.header, env["netlist"], bench.v_trip)
+    spice.run(sweep, folder, "trip_fine")
+    table = spice.read_table(folder / "trip_fine.txt", ["cmp"])
+    trip = osc_measure.trip_voltage(table["time"], table["cmp"], vreg / 2)
+    _, deck = noise_decks(bench.header, env["netlist"], trip)
+    if "klu" in deck.lower():
+        raise spice.SimulationError("the noise deck must run on the default solver")
+    result = read_noise(spice.run(deck, folder, "noise"), vreg)
+    result["trip_v"] = trip
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -258,6 +348,7 @@ def measure_corner(env):
     reset_width = min(run["reset_width"] for run in runs)
     sensitivity, vreg_rails, vreg_runs = vreg_sensitivity(env, bench, dict(tune["codes"]))
     rail = regulator(env)
+    noise = comparator_noise(env, bench)
     bias = trial_bias(env, bench, tune["codes"])
 
     # Cost and drift of every transient of the oscillator
@@ -274,7 +365,7 @@ def measure_corner(env):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     measured = {
         "corner": env["corner"],
-        "run": "bench model at corner %s (signoff sim), %s" % (env["corner"], stamp),
+        "run": "bench model at corner %s, commit %s, %s" % (env["corner"], commit(), stamp),
         "vdd_v": spice.param("vdd"),
         "vreg_v": spice.param("vref"),
         "q_band_c": tune["q_band_c"],
@@ -288,6 +379,7 @@ def measure_corner(env):
         "vreg_sens_per_v": sensitivity,
         "line_sensitivity": rail["line_sensitivity"],
         "settle_s": rail["settle_s"],
+        "comparator_noise_v": noise["noise_v"],
         "trial_bias": bias["trial_bias"],
         "lock_codes": tune["codes"],
     }
@@ -298,7 +390,20 @@ def measure_corner(env):
             extremes[node] = (min(old[0], low), max(old[1], high))
     extremes["vreg_enable"] = rail["rails"]["vreg"]
     extremes.update(vreg_rails)
+    bias["noise"] = noise
     return measured, bias, extremes, bench
+
+
+def commit():
+    """Short commit of the worktree, with a mark when it holds changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+changes" if dirty else "")
 
 
 def print_fit(fit, bias, extremes):
@@ -318,8 +423,12 @@ def print_fit(fit, bias, extremes):
         ("vreg_sens_per_v", fit["vreg_sens_per_v"]),
         ("line_sensitivity", fit["line_sensitivity"]),
         ("settle_us", fit["settle_s"] * 1e6),
+        ("comparator_noise_uv", fit["comparator_noise_v"] * 1e6),
+        ("comparator_gain", bias["noise"]["gain"]),
+        ("comparator_noise_trip_v", bias["noise"]["trip_v"]),
         ("jitter_ns", fit["jitter_s"] * 1e9),
         ("shot_jitter_ns", fit["shot_jitter_s"] * 1e9),
+        ("comparator_jitter_ns", fit["comparator_jitter_s"] * 1e9),
         ("finer_step_ppm", fit["finer_step"] * 1e6),
         ("lock_band", codes["band"]),
         ("lock_cc", codes["cc"]),
@@ -346,6 +455,12 @@ def print_fit(fit, bias, extremes):
 
 
 def main():
+    global PARALLEL_RUNS
+    parser = argparse.ArgumentParser(description="block fits at one corner, then the model")
+    parser.add_argument("--parallel", type=int, choices=(1, 2), default=PARALLEL_RUNS,
+                        help="ngspice runs at once in the code search and the VREG runs")
+    options = parser.parse_args()
+    PARALLEL_RUNS = osc.PARALLEL_RUNS = options.parallel
     env = spice.environment()
     measured, bias, extremes, _ = measure_corner(env)
     fit_dir = env["dir"] / "fit"

@@ -17,17 +17,12 @@ FINER_UNITS     = 32
 F_REF_HZ        = 320e3
 N_LOCK          = 10
 
-# Period jitter budget of the comparator and of the pulse generator with the
-# reset (architecture, section 7), added to the leakage shot noise
-COMPARATOR_JITTER_S = 1.2e-9
-PULSE_JITTER_S      = 0.5e-9
-
 REQUIRED = {
     "corner": str, "run": str, "vdd_v": float, "vreg_v": float,
     "q_band_c": list, "t_d_s": float, "reset_width_s": float, "v_trip_v": float,
     "coarse_bit_a": list, "fine_lsb_a": float, "finer_unit_a": float, "off_a": list,
     "vreg_sens_per_v": float, "line_sensitivity": float, "settle_s": float,
-    "lock_codes": dict,
+    "comparator_noise_v": float, "lock_codes": dict,
 }
 
 
@@ -65,7 +60,7 @@ def check(measured):
             raise FitError("%s must be a %s" % (key, kind.__name__))
     record = dict(measured)
     for key in ("vdd_v", "vreg_v", "t_d_s", "reset_width_s", "v_trip_v", "fine_lsb_a",
-                "finer_unit_a", "settle_s"):
+                "finer_unit_a", "settle_s", "comparator_noise_v"):
         record[key] = _positive(measured[key], key)
     if len(measured["q_band_c"]) != 2 or len(measured["off_a"]) != 2:
         raise FitError("q_band_c and off_a need one value for each band")
@@ -127,11 +122,20 @@ def period(fit, codes, vreg=None, drift=0.0):
 
 
 def jitter_estimate(fit, codes):
-    """Period jitter (rms, an estimate): shot noise of the ramp with the budgets."""
+    """Period jitter of a ramp (rms): total, shot part and comparator part.
+
+    The shot part is the Poisson spread of the charge to trip, ramp times
+    sqrt(q / Q_band). The comparator part is its input noise over the slope
+    of X at the trip, V_trip / ramp. The ramp is taken as linear, which holds
+    for a subthreshold charging current far from its drain saturation.
+    """
     ramp = period(fit, codes) - fit["t_d_s"]
+    if not ramp > 0:
+        raise FitError("no ramp left at codes %r" % (codes,))
     charge = fit["q_band_c"][codes["band"]]
     shot = ramp * math.sqrt(ELECTRON_C / charge)
-    return math.sqrt(shot ** 2 + COMPARATOR_JITTER_S ** 2 + PULSE_JITTER_S ** 2), shot
+    comparator = fit["comparator_noise_v"] * ramp / fit["v_trip_v"]
+    return math.sqrt(shot ** 2 + comparator ** 2), shot, comparator
 
 
 def flip_code(fit, codes, n=N_LOCK, f_ref=F_REF_HZ, bias=0.0):
@@ -159,7 +163,7 @@ def parameters(measured):
     """Model parameters of one corner."""
     fit = check(measured)
     codes = fit["lock_codes"]
-    jitter, shot = jitter_estimate(fit, codes)
+    jitter, shot, comparator = jitter_estimate(fit, codes)
     lock = period(fit, codes)
     finer_step = (period(fit, dict(codes, ct=max(codes["ct"] - 1, 0)))
                   / period(fit, dict(codes, ct=max(codes["ct"] - 1, 0) + 1)) - 1)
@@ -171,6 +175,7 @@ def parameters(measured):
     fit.update({
         "jitter_s": jitter,
         "shot_jitter_s": shot,
+        "comparator_jitter_s": comparator,
         "lock_hz": 1 / lock,
         "finer_step": finer_step,
         "trial_bias_used": bias,
@@ -196,56 +201,6 @@ def search_codes(fit, target_hz, band=0):
     return codes
 
 
-def from_figures(figures):
-    """Measurement record from the published figures of the code search.
-
-    The finer and fine unit currents follow from the finer and fine overlaps
-    (log2 of each lower span over the upper step) and the coarse LSB from
-    the charge, delay and frequency at the found code. Coarse bits are taken
-    as exactly binary and the all-off current as zero.
-    """
-    need = ("corner", "run", "q_c", "t_d_s", "v_trip_v", "f_hz", "codes", "fine_overlap_bits",
-            "finer_overlap_bits", "band_cap_f", "reset_width_s", "vdd_v", "vreg_v",
-            "line_sensitivity", "settle_s", "current_scale", "charge_scale")
-    for key in need:
-        if key not in figures:
-            raise FitError("figures lack %s" % key)
-    codes = figures["codes"]
-    fine_per_coarse = 2 ** _number(figures["fine_overlap_bits"], "fine_overlap_bits") / 63
-    finer_per_fine = 2 ** _number(figures["finer_overlap_bits"], "finer_overlap_bits") / 32
-    units = (codes["cc"] + codes["cf"] * fine_per_coarse
-             + codes["ct"] * fine_per_coarse * finer_per_fine)
-    charge = _positive(figures["q_c"], "q_c")
-    ramp = 1 / _positive(figures["f_hz"], "f_hz") - _positive(figures["t_d_s"], "t_d_s")
-    if ramp <= 0 or units <= 0:
-        raise FitError("no ramp left at the found code")
-    lsb = charge / ramp / units * _positive(figures["current_scale"], "current_scale")
-    charge *= _positive(figures["charge_scale"], "charge_scale")
-    record = {
-        "corner": figures["corner"],
-        "run": figures["run"],
-        "vdd_v": figures["vdd_v"],
-        "vreg_v": figures["vreg_v"],
-        "q_band_c": [charge, charge + figures["band_cap_f"] * figures["charge_scale"]
-                     * figures["v_trip_v"]],
-        "t_d_s": figures["t_d_s"],
-        "reset_width_s": figures["reset_width_s"],
-        "v_trip_v": figures["v_trip_v"],
-        "coarse_bit_a": [lsb * 2 ** k for k in range(COARSE_BITS)],
-        "fine_lsb_a": lsb * fine_per_coarse,
-        "finer_unit_a": lsb * fine_per_coarse * finer_per_fine,
-        "off_a": [0.0, 0.0],
-        # V_trip taken proportional to VREG with the unit currents flat
-        "vreg_sens_per_v": -1 / figures["vreg_v"],
-        "line_sensitivity": figures["line_sensitivity"],
-        "settle_s": figures["settle_s"],
-        "trial_bias": None,
-        "lock_codes": {"band": 0, "cc": 0, "cf": 0, "ct": 0},
-    }
-    record["lock_codes"] = search_codes(record, 1 / (1 / figures["f_hz"]))
-    return record
-
-
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
@@ -259,8 +214,9 @@ def svh_text(fit, script="model/fit.py"):
              RULE,
              *textwrap.wrap("Generated by %s from %s." % (script, fit["run"]), 77,
                             initial_indent="// ", subsequent_indent="// "),
-             "// JITTER_S is an estimate: leakage shot noise with the comparator and",
-             "// pulse generator budgets.",
+             "// JITTER_S adds the shot noise of the charging current to the",
+             "// comparator's .noise at its trip bias. The devices are silent in",
+             "// transient, so the figure is an estimate from small-signal noise.",
              ""]
     if fit["trial_bias"] is None and fit["trial_bias_finer"] is None:
         lines += ["// The trial bias was not measured in this run and is set to zero.", ""]
@@ -287,6 +243,8 @@ def svh_text(fit, script="model/fit.py"):
                ("Q_RATIO", "%.4f" % fit["fine_per_coarse"]),
                ("R_RATIO", "%.4f" % fit["finer_per_fine"]),
                ("JITTER_S", "%.6e" % fit["jitter_s"]),
+               ("SHOT_JITTER_S", "%.6e" % fit["shot_jitter_s"]),
+               ("COMPARATOR_JITTER_S", "%.6e" % fit["comparator_jitter_s"]),
                ("LOCK_BAND", "%d" % fit["lock_codes"]["band"]),
                ("LOCK_CC", "%d" % fit["lock_codes"]["cc"]),
                ("LOCK_CF", "%d" % fit["lock_codes"]["cf"]),
@@ -323,23 +281,17 @@ def load(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("measured", help="measurement record (JSON)")
-    parser.add_argument("--figures", action="store_true",
-                        help="the input holds published code-search figures, not a record")
     parser.add_argument("folder", help="folder for daplo_fit.svh and fit.json")
     args = parser.parse_args()
     try:
         measured = json.loads(Path(args.measured).read_text())
-        if args.figures:
-            measured = from_figures(measured)
-            Path(args.folder).mkdir(parents=True, exist_ok=True)
-            (Path(args.folder) / "measured.json").write_text(
-                json.dumps(measured, indent=1, sort_keys=True) + "\n")
         fit = write(measured, args.folder)
     except (OSError, json.JSONDecodeError, KeyError, TypeError, FitError) as error:
         print("fit: %s" % error, file=sys.stderr)
         return 1
-    print("corner %s: lock %.4f MHz, jitter %.3f ns (estimate), flip CT %s"
-          % (fit["corner"], fit["lock_hz"] / 1e6, fit["jitter_s"] * 1e9, fit["flip_ct"]))
+    print("corner %s: lock %.4f MHz, jitter %.3f ns (shot %.3f, comparator %.3f), flip CT %s"
+          % (fit["corner"], fit["lock_hz"] / 1e6, fit["jitter_s"] * 1e9, fit["shot_jitter_s"] * 1e9,
+             fit["comparator_jitter_s"] * 1e9, fit["flip_ct"]))
     return 0
 
 

@@ -2,8 +2,6 @@
 # test_model_fit.py  checks of the model fit and its equations
 # ----------------------------------------------------------------------------
 
-import copy
-import json
 import math
 import sys
 from pathlib import Path
@@ -24,6 +22,7 @@ def record():
         "v_trip_v": 0.16, "coarse_bit_a": [1e-9 * 2 ** k for k in range(13)],
         "fine_lsb_a": 1e-9 / 16, "finer_unit_a": 1e-9 / 128, "off_a": [0.0, -1e-10],
         "vreg_sens_per_v": -2.0, "line_sensitivity": 0.004, "settle_s": 30e-9,
+        "comparator_noise_v": 200e-6,
         "trial_bias": None, "lock_codes": {"band": 0, "cc": 100, "cf": 0, "ct": 0},
     }
 
@@ -78,13 +77,18 @@ def test_search_codes_reaches_target():
     assert abs(1 / fit.period(rec, codes) / 3.2e6 - 1) < 1e-4
 
 
-def test_jitter_estimate_shot_term():
+def test_jitter_estimate_parts():
     rec = record()
     codes = rec["lock_codes"]
-    total, shot = fit.jitter_estimate(rec, codes)
-    ramp = fit.period(rec, codes) - 5e-9
+    total, shot, comparator = fit.jitter_estimate(rec, codes)
+    # 50 fC / 100 nA: a 500 ns ramp
+    ramp = 500e-9
     assert shot == pytest.approx(ramp * math.sqrt(1.602176634e-19 / 50e-15), rel=1e-9)
-    assert total == pytest.approx(math.sqrt(shot ** 2 + 1.2e-9 ** 2 + 0.5e-9 ** 2), rel=1e-9)
+    # 200 uV over a slope of 0.16 V / 500 ns
+    assert comparator == pytest.approx(0.625e-9, rel=1e-9)
+    assert total == pytest.approx(math.sqrt(shot ** 2 + comparator ** 2), rel=1e-9)
+    rec["comparator_noise_v"] = 400e-6
+    assert fit.jitter_estimate(rec, codes)[2] == pytest.approx(1.25e-9, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -100,6 +104,8 @@ def test_jitter_estimate_shot_term():
     lambda r: r.update(fine_lsb_a=2e-9),
     lambda r: r.update(reset_width_s=6e-9),
     lambda r: r.update(line_sensitivity=float("nan")),
+    lambda r: r.pop("comparator_noise_v"),
+    lambda r: r.update(comparator_noise_v=-1e-4),
     lambda r: r.update(lock_codes={"band": 0, "cc": 9000, "cf": 0, "ct": 0}),
     lambda r: r.update(lock_codes={"band": 0, "cc": 100, "cf": 0, "ct": 33}),
 ])
@@ -128,17 +134,3 @@ def test_load_garbled(tmp_path):
     (tmp_path / "fit.json").write_text("{not json")
     with pytest.raises(fit.FitError):
         fit.load(tmp_path)
-
-
-def test_from_figures_reproduces_found_code():
-    figures = json.loads((ROOT / "model" / "fits" / "tt" / "figures.json").read_text())
-    rec = fit.from_figures(figures)
-    codes = figures["codes"]
-    assert 1 / fit.period(rec, codes) == pytest.approx(3.2e6, rel=1e-9)
-    # overlaps of 2.28 and 2.19 bits give units of about 1/13 and 1/91 of a coarse LSB
-    assert rec["coarse_bit_a"][0] / rec["fine_lsb_a"] == pytest.approx(63 / 2 ** 2.28, rel=1e-9)
-    assert rec["fine_lsb_a"] / rec["finer_unit_a"] == pytest.approx(32 / 2 ** 2.19, rel=1e-9)
-    broken = copy.deepcopy(figures)
-    broken.pop("q_c")
-    with pytest.raises(fit.FitError):
-        fit.from_figures(broken)
