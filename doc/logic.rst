@@ -73,7 +73,8 @@ Address  Name    Bits    Reset  Access  Function
 0x3      R       3:0     6      RW      Finer units per fine LSB, the CT move of a CF step
 0x4      Q       4:0     5      RW      Fine LSBs per coarse LSB, the CF move of a CC step
 0x5      LOSS    4:0     31     RW      Decisions of one sign that end lock
-0x6      OFFSET  6:0     0      RW      Trial offset in fine LSBs, two's complement
+0x6      OFFSET  9:0     0      RW      Trial offset in fine LSBs, two's complement
+0x7      WINDOW  6:0     0      RW      Lock window in decisions (4 to 64), 0 to 3 for two sign changes in four
 0x8      STATUS  9:0     0      R       Calibrating (9), OFFSET valid (8), inj_en, band, cal_fail, lock, state
 0x9      CC      12:0    4096   R       Coarse code
 0xA      CODES   13:0    --     R       CT count (13:8), CF (5:0)
@@ -188,8 +189,8 @@ R steps that separate the mean of B from 16, so that the flip of C is
 expected near the middle of the range, and Q is k plus the difference of the
 means of B and C over R. Both are rounded and clamped to 3 to 8. The trial
 offset is the mean of A less the trial result of the CT search, over R, plus
-the CF and CC steps that the tracker made in between, clamped to -64 to
-63 fine LSBs. A positive trial bias makes the offset negative. The
+the CF and CC steps that the tracker made in between (at most 31 CC
+steps), clamped to -512 to 511 fine LSBs. A positive trial bias makes the offset negative. The
 tracker's own CF and CC steps are held during the three means and the last
 two waits, so a flip outside the finer range clamps the mean at the end of
 the range. Each code step moves CT by the shift of the flip that it expects,

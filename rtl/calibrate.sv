@@ -28,7 +28,7 @@ module calibrate (
     output logic               done,
     output logic [3:0]         r_found,
     output logic [4:0]         q_found,
-    output logic signed [6:0]  offset_found
+    output logic signed [9:0]  offset_found
 );
 
     // ------------------------------------------------------------------------
@@ -163,14 +163,14 @@ module calibrate (
     // ------------------------------------------------------------------------
 
     logic signed [13:0] cc_step;
-    logic signed [4:0]  cc_moved;
-    logic signed [9:0]  code_offset;
+    logic signed [5:0]  cc_moved;
+    logic signed [11:0] code_offset;
 
     assign cc_step  = $signed({1'b0, cc_a}) - $signed({1'b0, start_cc});
-    assign cc_moved = (cc_step > 14'sd15) ? 5'sd15 : (cc_step < -14'sd15) ? -5'sd15 : 5'(cc_step);
+    assign cc_moved = (cc_step > 14'sd31) ? 6'sd31 : (cc_step < -14'sd31) ? -6'sd31 : 6'(cc_step);
 
-    assign code_offset = 10'(result) + 10'($signed({1'b0, cf_a}) - $signed({1'b0, start_cf}))
-                       + 10'(cc_moved) * $signed({5'd0, q_found});
+    assign code_offset = 12'(result) + 12'($signed({1'b0, cf_a}) - $signed({1'b0, start_cf}))
+                       + 12'(cc_moved) * $signed({7'd0, q_found});
 
     // ------------------------------------------------------------------------
     // Phases
@@ -331,8 +331,9 @@ module calibrate (
                                     job     <= JOB_OFFSET;
                                 end
                                 default: begin
-                                    offset_found <= (code_offset > 10'sd63) ? 7'sd63
-                                                  : (code_offset < -10'sd64) ? -7'sd64 : 7'(code_offset);
+                                    offset_found <= (code_offset > 12'sd511) ? 10'sd511
+                                                  : (code_offset < -12'sd512) ? -10'sd512
+                                                  : 10'(code_offset);
                                     r_found      <= ratio_r;
                                     done         <= 1'b1;
                                     phase        <= IDLE;

@@ -36,7 +36,8 @@ module daplo_ctrl (
     logic [3:0] r_units;
     logic [4:0] q_units;
     logic [4:0] loss_run;
-    logic signed [6:0] trial_offset;
+    logic [6:0] lock_window;
+    logic signed [9:0] trial_offset;
     logic       offset_valid;
     logic       n_written;
     logic [3:0] state_code;
@@ -65,7 +66,7 @@ module daplo_ctrl (
     logic       cal_done;
     logic [3:0] r_found;
     logic [4:0] q_found;
-    logic signed [6:0] offset_found;
+    logic signed [9:0] offset_found;
 
     // ------------------------------------------------------------------------
     // Input sampling
@@ -133,6 +134,7 @@ module daplo_ctrl (
         .r_units     (r_units),
         .q_units     (q_units),
         .loss_run    (loss_run),
+        .lock_window (lock_window),
         .trial_offset (trial_offset),
         .offset_valid (offset_valid),
         .n_written   (n_written)
@@ -215,6 +217,7 @@ module daplo_ctrl (
         .clk            (ref_clk),
         .rst_n          (rst_n),
         .enable         (lock_enable),
+        .window         (lock_window),
         .decision       (decision),
         .decision_early (decision_early),
         .lock           (lock_found),

@@ -25,7 +25,7 @@ module regs (
     input  logic        cal_done,
     input  logic [3:0]  r_found,
     input  logic [4:0]  q_found,
-    input  logic signed [6:0] offset_found,
+    input  logic signed [9:0] offset_found,
 
     output logic [3:0]  n,
     output logic [7:0]  wait_cycles,
@@ -33,7 +33,8 @@ module regs (
     output logic [3:0]  r_units,
     output logic [4:0]  q_units,
     output logic [4:0]  loss_run,
-    output logic signed [6:0] trial_offset,
+    output logic [6:0]  lock_window,
+    output logic signed [9:0] trial_offset,
     output logic        offset_valid,
     output logic        n_written
 );
@@ -49,6 +50,7 @@ module regs (
     localparam logic [3:0] ADDR_Q      = 4'h4;
     localparam logic [3:0] ADDR_LOSS   = 4'h5;
     localparam logic [3:0] ADDR_OFFSET = 4'h6;
+    localparam logic [3:0] ADDR_WINDOW = 4'h7;
     localparam logic [3:0] ADDR_STATUS = 4'h8;
     localparam logic [3:0] ADDR_CC     = 4'h9;
     localparam logic [3:0] ADDR_FINE   = 4'hA;
@@ -59,6 +61,7 @@ module regs (
     localparam logic [3:0] RESET_R     = 4'd6;
     localparam logic [4:0] RESET_Q     = 5'd5;
     localparam logic [4:0] RESET_LOSS  = 5'd31;
+    localparam logic [6:0] RESET_WINDOW = 7'd0;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -78,6 +81,7 @@ module regs (
             r_units     <= RESET_R;
             q_units     <= RESET_Q;
             loss_run    <= RESET_LOSS;
+            lock_window <= RESET_WINDOW;
             trial_offset <= '0;
             offset_valid <= 1'b0;
             n_written   <= 1'b0;
@@ -105,8 +109,9 @@ module regs (
                     ADDR_R:    r_units     <= wdata[3:0];
                     ADDR_Q:    q_units     <= wdata[4:0];
                     ADDR_LOSS: loss_run    <= wdata[4:0];
+                    ADDR_WINDOW: lock_window <= wdata[6:0];
                     ADDR_OFFSET: begin
-                        trial_offset <= wdata[6:0];
+                        trial_offset <= wdata[9:0];
                         offset_valid <= 1'b1;
                     end
                     default: ;
@@ -129,7 +134,8 @@ module regs (
             ADDR_R:      selected = {12'd0, r_units};
             ADDR_Q:      selected = {11'd0, q_units};
             ADDR_LOSS:   selected = {11'd0, loss_run};
-            ADDR_OFFSET: selected = {9'd0, trial_offset};
+            ADDR_WINDOW: selected = {9'd0, lock_window};
+            ADDR_OFFSET: selected = {6'd0, trial_offset};
             ADDR_STATUS: selected = {6'd0, cal_busy, offset_valid, inj_en, band, cal_fail, lock, state};
             ADDR_CC:     selected = {3'd0, cc};
             ADDR_FINE:   selected = {2'd0, ct_count, 2'd0, cf};

@@ -17,7 +17,7 @@ module sequencer (
     input  logic [3:0]  r_units,
     input  logic [4:0]  q_units,
     input  logic [4:0]  loss_run,
-    input  logic signed [6:0] trial_offset,
+    input  logic signed [9:0] trial_offset,
     input  logic        offset_valid,
 
     input  logic        cal_hold,
@@ -152,8 +152,8 @@ module sequencer (
     logic [3:0]  search_next, search_mask;
     logic        search_last;
     logic [3:0]  search_start;
-    logic signed [8:0] cf_shifted;
-    logic signed [8:0] cf_moved;
+    logic signed [10:0] cf_shifted;
+    logic signed [10:0] cf_moved;
     logic [5:0]  cf_offset;
     logic [12:0] cc_offset;
 
@@ -163,35 +163,35 @@ module sequencer (
     // An offset that takes CF past a limit moves CC by as many LSBs as bring
     // CF back into range, Q fine LSBs each.
 
-    assign cf_shifted = $signed({3'b000, fine_next}) + 9'(trial_offset);
+    assign cf_shifted = $signed({5'b00000, fine_next}) + 11'(trial_offset);
 
-    logic [6:0]  below;
-    logic [6:0]  above;
-    logic [6:0]  spill;
+    logic [9:0]  below;
+    logic [9:0]  above;
+    logic [9:0]  spill;
 
-    assign below = (cf_shifted < 0) ? 7'(-cf_shifted) : 7'd0;
-    assign above = (cf_shifted > 9'sd63) ? 7'(cf_shifted - 9'sd63) : 7'd0;
+    assign below = (cf_shifted < 0) ? 10'(-cf_shifted) : 10'd0;
+    assign above = (cf_shifted > 11'sd63) ? 10'(cf_shifted - 11'sd63) : 10'd0;
 
     always_comb begin
         spill     = '0;
         cf_moved  = cf_shifted;
         cc_offset = cc;
-        if (q_units != 5'd0 && below != 7'd0) begin
-            spill = (below + 7'(q_units) - 7'd1) / 7'(q_units);
+        if (q_units != 5'd0 && below != 10'd0) begin
+            spill = (below + 10'(q_units) - 10'd1) / 10'(q_units);
             if (cc < 13'(spill))
-                spill = 7'(cc);
-            cf_moved  = cf_shifted + 9'(spill) * 9'(q_units);
+                spill = 10'(cc);
+            cf_moved  = cf_shifted + 11'(spill) * 11'(q_units);
             cc_offset = cc - 13'(spill);
-        end else if (q_units != 5'd0 && above != 7'd0) begin
-            spill = (above + 7'(q_units) - 7'd1) / 7'(q_units);
+        end else if (q_units != 5'd0 && above != 10'd0) begin
+            spill = (above + 10'(q_units) - 10'd1) / 10'(q_units);
             if (CC_MAX - cc < 13'(spill))
-                spill = 7'(CC_MAX - cc);
-            cf_moved  = cf_shifted - 9'(spill) * 9'(q_units);
+                spill = 10'(CC_MAX - cc);
+            cf_moved  = cf_shifted - 11'(spill) * 11'(q_units);
             cc_offset = cc + 13'(spill);
         end
     end
 
-    assign cf_offset = (cf_moved < 0) ? 6'd0 : (cf_moved > 9'sd63) ? CF_MAX : cf_moved[5:0];
+    assign cf_offset = (cf_moved < 0) ? 6'd0 : (cf_moved > 11'sd63) ? CF_MAX : cf_moved[5:0];
 
     // The cold start searches CT from 16 to 23, because the fine SAR leaves
     // the flip within R of 16. Relock searches a whole half of the range.

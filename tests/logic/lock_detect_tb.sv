@@ -11,6 +11,7 @@ module lock_detect_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic enable;
+    logic [6:0] window = 7'd0;
     logic decision;
     logic decision_early;
     logic lock;
@@ -20,6 +21,7 @@ module lock_detect_tb;
         .clk            (clk),
         .rst_n          (rst_n),
         .enable         (enable),
+        .window         (window),
         .decision       (decision),
         .decision_early (decision_early),
         .lock           (lock),
@@ -154,6 +156,41 @@ module lock_detect_tb;
         if (loss_pulses != 1)
             error($sformatf("%0d loss_of_lock pulses, expected 1", loss_pulses));
         end_case();
+
+        // Window of eight: lock needs eight decisions, two to six of them fast
+        window = 7'd8;
+
+        start_case("window_needs_full_window");
+        apply("ELELELEL", "00000001");
+        end_case();
+
+        start_case("window_majority_is_not_lock");
+        apply("EEEEEEELEEEEEEELEE", "000000000000000000");
+        end_case();
+
+        start_case("window_two_fast_of_eight_lock");
+        apply("LLLLLLEE", "00000001");
+        end_case();
+
+        start_case("window_drops_oldest");
+        apply("EEEEEEEELLLLLL", "00000000011111");
+        end_case();
+
+        // A code that walks in from outside the band: one sign until the
+        // flip at decision 20, then a coin toss. Lock waits until three
+        // quarters of the window are fast at most.
+        window = 7'd16;
+
+        start_case("window_walk_in_locks_after_entry");
+        apply("EEEEEEEEEEEEEEEEEEELELLEELELLEEL", "00000000000000000000000001111111");
+        end_case();
+
+        start_case("window_at_maximum_64");
+        window = 7'd100;
+        apply({32{"EL"}}, {{63{"0"}}, "1"});
+        end_case();
+
+        window = 7'd0;
 
         $display("DONE lock_detect_tb %0d passed, %0d failed", passed, failed);
         $finish;
