@@ -62,7 +62,8 @@ LOOP_TOP       = "model_loop_tb"
 LOOP_FIGURES   = ("relock_finer_cycles", "relock_coarse_cycles", "tracking_bw_khz",
                   "relock_finer_noiseless_cycles", "relock_coarse_noiseless_cycles",
                   "lock_band_finer_units", "relock_finer_band_cycles", "relock_finer_band_cases",
-                  "relock_coarse_band_cycles")
+                  "relock_coarse_band_cycles", "relock_declared_outside_cases",
+                  "tracking_bw_shot_khz")
 
 
 def cpu_seconds():

@@ -13,7 +13,10 @@
 //   lock_band_finer_units = 95 % point of the code error in lock
 //   relock_finer_band_cycles, relock_coarse_band_cycles = update cycles to the first
 //       declaration of lock after the code entered the lock band
+//   relock_declared_outside_cases = relocks started outside the band with lock
+//       declared before the code entered it
 //   tracking_bw_khz      = linearised bandwidth of the finer tracking loop
+//   tracking_bw_shot_khz = the same with the shot noise of the charging current alone
 // and ends with $finish. A run that cannot make a figure stops with $fatal.
 // -P model_loop_tb.JITTER_S=0 gives the noiseless oscillator, SEED the seed of
 // the model's noise and of the drifts.
@@ -56,6 +59,9 @@ module model_loop_tb #(
     logic [31:0] ct;
     logic        lock, loss_of_lock, cal_fail;
     logic [15:0] rdata;
+    logic [3:0]  addr  = 4'h0;
+    logic [15:0] wdata = 16'h0;
+    logic        write = 1'b0;
 
     // The model sees EN_REG low until the logic has been reset once
     assign en_reg_model = reset_seen ? en_reg : 1'b0;
@@ -69,9 +75,9 @@ module model_loop_tb #(
         .early        (early),
         .nth          (nth),
         .seld         (seld),
-        .addr         (4'h0),
-        .wdata        (16'h0),
-        .write        (1'b0),
+        .addr         (addr),
+        .wdata        (wdata),
+        .write        (write),
         .read         (1'b0),
         .rdata        (rdata),
         .en_reg       (en_reg),
@@ -209,6 +215,7 @@ module model_loop_tb #(
     // after the code first entered the band, -1 when that never came and -2
     // when the code started inside the band.
     real band_units = -1.0;
+    int  declared_outside = 0;
 
     task automatic relock(input real target, input real offset, input int limit,
                           output int updates, output int band_updates);
@@ -247,6 +254,8 @@ module model_loop_tb #(
             error_units = $countones(ct) - target_ct();
             if (!entered && $abs(error_units) <= band_units)
                 entered = 1'b1;
+            if (lock === 1'b1 && outside && !entered && updates < 0)
+                declared_outside++;
             if (lock === 1'b1 && updates < 0)
                 updates = update_cycles(ref_edges - start_edge, trials - start_trials);
             if (lock === 1'b1 && outside && entered) begin
@@ -330,6 +339,18 @@ module model_loop_tb #(
     // Run
     // ------------------------------------------------------------------------
 
+    // The lock window of the corner is written once after reset, as the
+    // part's start-up code would
+    task automatic write_window();
+        @(negedge ref_clk);
+        addr  = 4'h7;
+        wdata = 16'(`DAPLO_FIT_LOCK_WINDOW);
+        write = 1'b1;
+        @(negedge ref_clk);
+        write = 1'b0;
+        addr  = 4'h0;
+    endtask
+
     // Reset, lock and the calibration that follows it
     task automatic cold_start(input string label);
         int taken;
@@ -339,11 +360,12 @@ module model_loop_tb #(
         reset_seen = 1'b1;
         repeat (2) @(posedge ref_clk);
         rst_n = 1'b1;
+        write_window();
         wait_lock(2000, taken);
         if (taken < 0)
             $fatal(1, "model_loop_tb: no lock within 2000 REF cycles of reset");
-        $display("INFO %s cold start, corner %s, seed %0d: lock %0d REF cycles after reset at band %0d CC %0d CF %0d CT %0d",
-                 label, `DAPLO_FIT_CORNER, SEED, taken, band, cc, cf, $countones(ct));
+        $display("INFO %s cold start, corner %s, seed %0d, lock window %0d: lock %0d REF cycles after reset at band %0d CC %0d CF %0d CT %0d",
+                 label, `DAPLO_FIT_CORNER, SEED, dut.lock_window, taken, band, cc, cf, $countones(ct));
         for (int i = 0; i < 2000 && dut.cal_busy === 1'b1; i++)
             @(posedge ref_clk);
         if (dut.cal_busy === 1'b1)
@@ -372,6 +394,28 @@ module model_loop_tb #(
         end
     endtask
 
+    // Tracking gain over DECISIONS decisions in lock, in kHz
+    task automatic measure_tracking(input string label, output real bandwidth_khz);
+        real gain;
+        sum_xs          = 0.0;
+        sum_xx          = 0.0;
+        taken_decisions = 0;
+        for (int k = 1; k <= 32; k++) reached[k] = 0;
+        for (int k = 0; k < 4096; k++) band_bins[k] = 0;
+        gathering = 1'b1;
+        for (int i = 0; i < 4 * DECISIONS && taken_decisions < DECISIONS; i++)
+            @(posedge ref_clk);
+        gathering = 1'b0;
+        if (taken_decisions < DECISIONS)
+            $fatal(1, "model_loop_tb: %0d of %0d decisions in lock", taken_decisions, DECISIONS);
+        if (!(sum_xx > 0.0))
+            $fatal(1, "model_loop_tb: no spread of the code in lock");
+        gain          = sum_xs / sum_xx;
+        bandwidth_khz = gain * (1.0e9 / T_REF) / (2.0 * dut.d) / (2.0 * 3.14159265358979) / 1.0e3;
+        $display("INFO tracking %s over %0d decisions: gain %g per update, code spread %g finer units rms, D = %0d",
+                 label, taken_decisions, gain, $sqrt(sum_xx / taken_decisions), dut.d);
+    endtask
+
     initial begin
         int    updates;
         int    band_updates;
@@ -384,39 +428,54 @@ module model_loop_tb #(
         int    quiet_coarse;
         int    unused;
         int    seed;
-        real   gain;
         real   bandwidth_khz;
+        real   bandwidth_shot_khz;
         real   band_noisy;
+        real   reach;
+        real   flip;
+        real   sigma_units;
 
         seed = SEED;
 
         // With the fit's noise: the tracking gain and the lock band first
         cold_start("noisy");
-        gathering = 1'b1;
-        for (int i = 0; i < 4 * DECISIONS && taken_decisions < DECISIONS; i++)
-            @(posedge ref_clk);
-        gathering = 1'b0;
-        if (taken_decisions < DECISIONS)
-            $fatal(1, "model_loop_tb: %0d of %0d decisions in lock", taken_decisions, DECISIONS);
-        if (!(sum_xx > 0.0))
-            $fatal(1, "model_loop_tb: no spread of the code in lock");
-        gain          = sum_xs / sum_xx;
-        bandwidth_khz = gain * (1.0e9 / T_REF) / (2.0 * dut.d) / (2.0 * 3.14159265358979) / 1.0e3;
-        band_units    = band_point();
-        $display("INFO tracking over %0d decisions: gain %g per update, code spread %g finer units rms, D = %0d",
-                 taken_decisions, gain, $sqrt(sum_xx / taken_decisions), dut.d);
+
+        // Tracking at the shot floor first, then at the fit's noise, whose
+        // run gives the lock band
+        model.dclo.noise_scale = `DAPLO_FIT_SHOT_JITTER_S / `DAPLO_FIT_JITTER_S;
+        measure_tracking("at the shot floor", bandwidth_shot_khz);
+        model.dclo.noise_scale = 1.0;
+        measure_tracking("at the fit's noise", bandwidth_khz);
+        band_units = band_point();
         $display("INFO runs of one sign reaching 8, 10 .. 24 decisions: %0d %0d %0d %0d %0d %0d %0d %0d %0d, LOSS = %0d",
                  reached[8], reached[10], reached[12], reached[14], reached[16], reached[18],
                  reached[20], reached[22], reached[24], dut.loss_run);
         $display("INFO lock band %.2f finer units, %.1f ppm", band_units, 1e6 * band_units * finer_unit());
 
-        // Relocks with flips drawn over the whole finer range, then from
-        // the coarse step
+        // Relocks start outside the band. The relock judges first at CT 16,
+        // so the flip is drawn at least a band away from it. Where the band
+        // reaches the ends of the finer range no such flip exists, and the
+        // finer-range relock is noise-limited.
+        sigma_units = $sqrt(`DAPLO_FIT_JITTER_S * `DAPLO_FIT_JITTER_S * n) * 1e9
+                    / (T_REF * finer_unit());
+        reach = 15.5 - band_units;
+        $display("INFO decision noise %.1f finer units against a lock band of %.2f, flips drawn %.2f units either side of CT 16 beyond the band",
+                 sigma_units, band_units, (reach > 0.0) ? reach : 0.0);
+        if (reach <= 0.0)
+            $display("INFO finer-range relock noise-limited: the band of %.2f finer units covers CT 0.5 to 31.5 about CT 16, while one decision carries %.1f finer units of noise (sqrt(N) %.3g ns of period jitter over a finer step of %.3g ns a group)",
+                     band_units, sigma_units, $sqrt(n) * `DAPLO_FIT_JITTER_S * 1e9, T_REF * finer_unit());
+
+        // Relocks with flips drawn over the finer range outside the band,
+        // then from the coarse step
         worst_finer   = 0;
         band_finer    = 0;
         outside_cases = 0;
         for (int i = 0; i < FINER_RUNS; i++) begin
-            relock($dist_uniform(seed, 50, 3150) / 100.0, 0.0, 2000, updates, band_updates);
+            flip = $dist_uniform(seed, 50, 3150) / 100.0;
+            if (reach > 0.0)
+                flip = (flip < 16.0) ? 16.0 - band_units - 0.01 - (flip - 0.5) / 15.5 * reach
+                                     : 16.0 + band_units + 0.01 + (flip - 16.0) / 15.5 * reach;
+            relock(flip, 0.0, 2000, updates, band_updates);
             worst_finer = worse(worst_finer, updates);
             if (band_updates != -2) begin
                 outside_cases++;
@@ -447,7 +506,9 @@ module model_loop_tb #(
         $display("relock_finer_band_cycles = %0d", band_finer);
         $display("relock_finer_band_cases = %0d", outside_cases);
         $display("relock_coarse_band_cycles = %0d", band_coarse);
+        $display("relock_declared_outside_cases = %0d", declared_outside);
         $display("tracking_bw_khz = %g", bandwidth_khz);
+        $display("tracking_bw_shot_khz = %g", bandwidth_shot_khz);
         $finish;
     end
 

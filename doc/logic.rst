@@ -74,7 +74,7 @@ Address  Name    Bits    Reset  Access  Function
 0x4      Q       4:0     5      RW      Fine LSBs per coarse LSB, the CF move of a CC step
 0x5      LOSS    4:0     31     RW      Decisions of one sign that end lock
 0x6      OFFSET  9:0     0      RW      Trial offset in fine LSBs, two's complement
-0x7      WINDOW  6:0     0      RW      Lock window in decisions (4 to 64), 0 to 3 for two sign changes in four
+0x7      WINDOW  6:0     0      RW      Lock window in decisions, 0 for the rule of four
 0x8      STATUS  9:0     0      R       Calibrating (9), OFFSET valid (8), inj_en, band, cal_fail, lock, state
 0x9      CC      12:0    4096   R       Coarse code
 0xA      CODES   13:0    --     R       CT count (13:8), CF (5:0)

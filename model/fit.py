@@ -16,6 +16,8 @@ FINE_BITS       = 6
 FINER_UNITS     = 32
 F_REF_HZ        = 320e3
 N_LOCK          = 10
+WINDOW_MIN      = 8
+WINDOW_MAX      = 64
 
 REQUIRED = {
     "corner": str, "run": str, "vdd_v": float, "vreg_v": float,
@@ -159,6 +161,32 @@ def centred_codes(fit, codes, n=N_LOCK, centre=FINER_UNITS // 2):
     return dict(codes, cf=best[0], ct=best[1]), best[1]
 
 
+def lock_window(fit):
+    """Decision noise in finer units, the expected lock band and the lock window.
+
+    One decision sees sqrt(N) times the period jitter against N T times the
+    finer step. Near the flip a bang-bang loop with that noise has a gain of
+    2 phi(0) / sigma per update, and its code wanders with an rms of
+    sqrt(sigma / (4 phi(0))), so the band is about twice that. The window W
+    is the shortest in which a code at twice the band, whose decisions read
+    fast with probability p, leaves the balanced count (at most three
+    quarters fast) by two standard deviations: W >= 4 p (1 - p) / (p - 3/4)^2.
+    Where p stays below 0.8 no window of the register can tell, and W is the
+    largest (the band then covers the finer range or nearly so). Where the
+    noise is small against a finer step and four decisions would do, W is 0,
+    which keeps the rule of two sign changes in four.
+    """
+    sigma = math.sqrt(N_LOCK) * fit["jitter_s"] * F_REF_HZ / fit["finer_step"]
+    band = max(1.0, 2.0 * math.sqrt(sigma / (4 * 0.3989422804014327)))
+    fast = 0.5 * (1 + math.erf(2 * band / sigma / math.sqrt(2))) if sigma > 0 else 1.0
+    if fast < 0.8:
+        window = WINDOW_MAX
+    else:
+        window = 4 * fast * (1 - fast) / (fast - 0.75) ** 2
+        window = 0 if window <= 4 else min(WINDOW_MAX, max(WINDOW_MIN, 4 * math.ceil(window / 4)))
+    return sigma, band, window
+
+
 def parameters(measured):
     """Model parameters of one corner."""
     fit = check(measured)
@@ -184,6 +212,8 @@ def parameters(measured):
         "finer_per_fine": fit["fine_lsb_a"] / fit["finer_unit_a"],
         "flip_ct": flip_code(fit, codes),
     })
+    sigma, band, window = lock_window(fit)
+    fit.update({"decision_sigma_finer": sigma, "band_estimate_finer": band, "lock_window": window})
     return fit
 
 
@@ -245,6 +275,8 @@ def svh_text(fit, script="model/fit.py"):
                ("JITTER_S", "%.6e" % fit["jitter_s"]),
                ("SHOT_JITTER_S", "%.6e" % fit["shot_jitter_s"]),
                ("COMPARATOR_JITTER_S", "%.6e" % fit["comparator_jitter_s"]),
+               ("DECISION_SIGMA_FINER", "%.3f" % fit["decision_sigma_finer"]),
+               ("LOCK_WINDOW", "%d" % fit["lock_window"]),
                ("LOCK_BAND", "%d" % fit["lock_codes"]["band"]),
                ("LOCK_CC", "%d" % fit["lock_codes"]["cc"]),
                ("LOCK_CF", "%d" % fit["lock_codes"]["cf"]),
