@@ -10,7 +10,7 @@ CONFIG  := signoff/daplo.toml
 JOBS    ?= 7
 TOOLS   := ngspice iverilog vvp yosys $(SIGNOFF)
 
-.PHONY: all setup build loop loop_corners test pytest logic signoff plots clean
+.PHONY: all setup build loop loop_corners model_fits test pytest logic signoff plots clean
 
 all: test
 
@@ -57,6 +57,22 @@ loop: build
 loop_corners: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss -D short_cycles=10 -D "loop_args=--probe-rounds 5"
 	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff -D short_cycles=10 -D "loop_args=--probe-rounds 5"
+
+# ----------------------------------------------------------------------------
+# Model fits: bench model at each corner, one ngspice run at a time, and the
+# record of each run written into model/fits
+# ----------------------------------------------------------------------------
+# signoff sim exits non-zero when a row of the bench fails, which still
+# leaves a record, so only a run without one stops the loop.
+
+FIT_CORNERS ?= tt ff ss
+
+model_fits: build
+	@for corner in $(FIT_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model_$$corner \
+	        -D model_parallel=1; \
+	    $(PYTHON) model/fit.py --from-run build/model_$$corner model/fits/$$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests: what CI runs

@@ -339,12 +339,13 @@ module model_loop_tb #(
     // Run
     // ------------------------------------------------------------------------
 
-    // The lock window of the corner is written once after reset, as the
-    // part's start-up code would
-    task automatic write_window();
+    // The lock window is written once after reset, as the part's start-up
+    // code would: the corner's value from its decision noise, or 0 (two sign
+    // changes in four) for the noiseless cases, which check the search
+    task automatic write_window(input int window);
         @(negedge ref_clk);
         addr  = 4'h7;
-        wdata = 16'(`DAPLO_FIT_LOCK_WINDOW);
+        wdata = 16'(window);
         write = 1'b1;
         @(negedge ref_clk);
         write = 1'b0;
@@ -360,7 +361,7 @@ module model_loop_tb #(
         reset_seen = 1'b1;
         repeat (2) @(posedge ref_clk);
         rst_n = 1'b1;
-        write_window();
+        write_window((model.dclo.noise_scale > 0.0) ? `DAPLO_FIT_LOCK_WINDOW : 0);
         wait_lock(2000, taken);
         if (taken < 0)
             $fatal(1, "model_loop_tb: no lock within 2000 REF cycles of reset");

@@ -206,11 +206,24 @@ registers keep their values.
 -----------
 
 With injection on, the tracker reads one decision every two REF cycles and
-steps CT by one unit every D decisions. Lock is declared by lock_detect after
-two sign changes in four decisions, and lost after LOSS decisions of one
-sign, which starts the relock probes without a regulator wait. lock_detect
-drops its own lock after eight decisions of one sign, so the sequencer holds
-the declared lock until the LOSS run is reached.
+steps CT by one unit every D decisions. Lock is declared by lock_detect and
+lost after LOSS decisions of one sign, which starts the relock probes
+without a regulator wait. lock_detect drops its own lock after eight
+decisions of one sign, so the sequencer holds the declared lock until the
+LOSS run is reached.
+
+lock_detect has two rules, chosen by WINDOW. With WINDOW at 0 to 3 it
+declares lock after two sign changes in four decisions, which serves where
+the decision noise is small against a finer step. With WINDOW = W from 4 to
+64 (larger values act as 64) it declares lock once W decisions have been
+taken since it was enabled and at least a quarter and at most three
+quarters of the last W read fast. Near the flip a noisy decision is a coin
+toss, while a code outside the lock band gives a majority of one sign, so
+the balance tells the two apart when W is long enough for the noise. W is
+written per corner from the fit's decision noise (model document, section
+8), and must be written while lock detection is off, before the first
+cold start, because the count of fast decisions is kept as the window
+slides.
 
 Lock is also lost at the first REF edge that finds SEL low (SELD = 0), read
 one edge after the phase detector like EARLY. Such an edge came before the
@@ -286,9 +299,11 @@ Coarse step with SEL low             1 + 1 + 13 + 6 + 1 + 4 + 3                 
 
 The terms are the first sign, the finer probe, the fine probe, the park wait
 before the first trial, the coarse SAR, the fine SAR, the skipped group from
-park, the CT search and the decisions that lock_detect needs. Lock is
-declared at the third tracker decision when the search ends next to the
-flip, because two sign changes are then already in the history.
+park, the CT search and the decisions that lock_detect needs. With WINDOW
+at 0, lock is declared at the third tracker decision when the search ends
+next to the flip, because two sign changes are then already in the history.
+A window of W decisions replaces the last term by W, so each path takes W
+- 3 update cycles more.
 
 8. Tracking bandwidth
 ---------------------
@@ -513,11 +528,11 @@ trying every quotient at once made the whole logic 13732 cells.
 10. Open points
 ---------------
 
-The lock detector keeps its rule of two sign changes in four decisions at
-every corner. A window set per corner from the measured noise (review RP-1)
-is not built. Section 9.2 shows why it is needed: at tt, lock is declared
-before the code has entered the lock band in some relocks, and at ss the
-lock band is wider than the finer range.
+The lock window that tells a code inside the lock band from one outside it
+costs W - 3 update cycles on every relock (20 decisions at tt), so the
+relock rows cannot be met with noise at tt and ss. At ss no window of the
+register tells the two apart, because a decision at twice the band still
+reads fast with a probability of only about 0.6.
 
 OFFSET is held in fine LSBs at the code where it was measured, while the
 trial bias is a fraction of the period. A relock that ends far from that

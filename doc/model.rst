@@ -147,11 +147,24 @@ The first ramp after EN_OSC also starts from a held X and carries the bias.
 With injection on, that ramp ends on the next REF edge and the groups after
 it are injected groups, so it moves no judged decision.
 
-Each ramp is stretched by a normal draw of sigma JITTER_S, and the model adds
-up every drawn stretch in ns (dclo.drawn_ns) for its decision check. The value is an
-estimate: the leakage shot noise of one ramp, ramp times sqrt(q / Q_band),
-added in quadrature to the comparator budget of 1.2 ns and the pulse
-generator and reset budget of 0.5 ns. The noise bench will replace it.
+Each ramp is stretched by a seeded normal draw of sigma JITTER_S, and the
+model adds up every drawn stretch in ns (dclo.drawn_ns) for its decision
+check. JITTER_S has two measured parts, added in quadrature:
+
+- the shot noise of the charging current, ramp times sqrt(q / Q_band) at the
+  lock code, which is the Poisson spread of the charge to trip;
+- the comparator's input noise over the slope of X at the trip, v_n times
+  ramp / V_trip.
+
+Bench model takes v_n from .noise of the comparator with its mux load at
+its trip bias, on the default solver (KLU breaks .noise). A DC sweep in
+10 uV steps first finds the trip, and the output is the second stage, whose
+gain of about 10^3 keeps the bias in its linear range. The output noise from
+1 kHz to 10 GHz over the low-frequency gain gives v_n. Flicker noise adds
+less than 2 % of it, so one independent draw a ramp is kept. The pulse
+generator and reset are not in the figure. ngspice's devices are silent in
+transient, so JITTER_S is an estimate from small-signal noise, and the fits
+print both parts (DAPLO_FIT_SHOT_JITTER_S, DAPLO_FIT_COMPARATOR_JITTER_S).
 
 4. Assertions
 =============
@@ -263,28 +276,50 @@ these figures for several D and seeds.
 -----------------------
 
 benches/model_loop_tb.sv closes the whole logic around the model and prints
-the relock and tracking figures of bench model. After a cold start with the
-fit's noise and the calibration that follows it, the tracking gain and the
-lock band are taken over 12000 decisions in lock. The part is then put in
-standby and woken five times with the flip moved to a seeded point between
-CT = 0.5 and 31.5 at the stored codes, and twice with a drift of twice the
-fine span either way. A second cold start follows with the noise turned off (dclo.noise_scale =
-0), and the relocks are repeated without noise for a flip at every half unit
-from 0.5 to 31.5 and for the two drifts. Update cycles are counted from the
-REF edge that ends the regulator wait to the edge at which lock is seen, a
-trial as one and every other two REF cycles as one, as in the logic
-testbench. The bench prints relock_finer_cycles, relock_coarse_cycles,
-relock_finer_noiseless_cycles, relock_coarse_noiseless_cycles and
-tracking_bw_khz. A relock that does not end within 2000 REF cycles counts
-as 999.
+the relock and tracking figures of bench model. After reset it writes the
+lock window (WINDOW register) with the fit's DAPLO_FIT_LOCK_WINDOW, as the
+part's start-up code would. After a cold start with the fit's noise and the
+calibration that follows it, two runs of 12000 decisions in lock give the
+tracking gain, the first with the draws scaled to the shot floor
+(DAPLO_FIT_SHOT_JITTER_S) and the second at the fit's whole noise, which
+also gives the lock band.
 
-The lock band is the 95 % point of the code error over the decisions in
-lock, in finer units (lock_band_finer_units). A noisy relock that starts
-outside the band is also counted to the first declaration of lock after the
-code has entered the band (relock_finer_band_cycles and
-relock_coarse_band_cycles, with relock_finer_band_cases the number of
-finer-range relocks that started outside). Bench model itself prints only
-the first three relock figures and the bandwidth.
+The lock band is the frequency error, in finer units at the present codes,
+that the second run stays within 95 % of the time (lock_band_finer_units,
+also printed in ppm). Every noisy relock then starts outside it. The part is
+put in standby and woken five times with the flip moved to a seeded point
+more than one band from CT = 16, where the relock takes its first decision,
+and twice with a drift of twice the fine span either way. Where the band
+reaches both ends of the finer range no finer-range relock can start
+outside it, and the bench prints that arithmetic (the decision noise in
+finer units against the band) in place of drawn outside starts.
+
+A second cold start follows with the noise turned off (dclo.noise_scale =
+0) and the window written as 0, the rule of a noiseless part, and the
+relocks are repeated for a flip at every half unit from 0.5 to 31.5 and for
+the two drifts. These cases check the search itself. Update cycles are
+counted from the REF edge that ends the regulator wait to the edge at which
+lock is seen, a trial as one and every other two REF cycles as one, as in
+the logic testbench. A relock that does not end within 2000 REF cycles
+counts as 999.
+
+The figures of the bench are given below.
+
+==============================  ==================================================
+Figure                          Meaning
+==============================  ==================================================
+relock_finer_cycles             worst noisy relock within the finer range, to the first lock
+relock_coarse_cycles            worst noisy relock from the coarse step, to the first lock
+relock_finer_band_cycles        the same as relock_finer_cycles, counted to the first lock after the code entered the band
+relock_coarse_band_cycles       the same for the coarse step
+relock_finer_band_cases         finer-range relocks that started outside the band
+relock_declared_outside_cases   relocks started outside the band and declared locked before they entered it
+relock_finer_noiseless_cycles   worst noiseless relock, flips over CT 0.5 to 31.5
+relock_coarse_noiseless_cycles  worst noiseless relock from the coarse step
+lock_band_finer_units           95 % point of the frequency error in lock
+tracking_bw_khz                 tracking bandwidth at the fit's noise
+tracking_bw_shot_khz            tracking bandwidth at the shot floor
+==============================  ==================================================
 
 7. Decision noise and loss of lock
 ==================================

@@ -310,13 +310,30 @@ def load(folder):
     return parameters(fit)
 
 
+def run_record(run_dir):
+    """Measurement record that one bench model run wrote under its --out folder."""
+    found = sorted(Path(run_dir).glob("spec/model/*/fit/measured.json"))
+    if len(found) != 1:
+        raise FitError("%s holds %d model records, expected one" % (run_dir, len(found)))
+    return json.loads(found[0].read_text())
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("measured", help="measurement record (JSON)")
+    parser = argparse.ArgumentParser(description="model parameters of one corner")
+    parser.add_argument("measured", help="measurement record (JSON), or with --from-run the "
+                                         "--out folder of a bench model run")
     parser.add_argument("folder", help="folder for daplo_fit.svh and fit.json")
+    parser.add_argument("--from-run", action="store_true",
+                        help="take the record of a bench model run and copy it into folder")
     args = parser.parse_args()
     try:
-        measured = json.loads(Path(args.measured).read_text())
+        if args.from_run:
+            measured = run_record(args.measured)
+            Path(args.folder).mkdir(parents=True, exist_ok=True)
+            (Path(args.folder) / "measured.json").write_text(
+                json.dumps(measured, indent=1, sort_keys=True) + "\n")
+        else:
+            measured = json.loads(Path(args.measured).read_text())
         fit = write(measured, args.folder)
     except (OSError, json.JSONDecodeError, KeyError, TypeError, FitError) as error:
         print("fit: %s" % error, file=sys.stderr)
