@@ -91,3 +91,47 @@ def test_finer_period_step_of_the_model():
     top = dict(codes, ct=32)
     assert osc.finer_period_step(bench.model, top) == pytest.approx(
         CHARGE_LSB_S / (300 + 32 / 16 + 32 / 128) ** 2 / 128, rel=1e-2)
+
+
+# ----------------------------------------------------------------------------
+# Comparator noise
+# ----------------------------------------------------------------------------
+
+NOISE_LOG = """Circuit: * comparator noise at its trip bias
+op_node = 2.231555e-01
+gain_low = 1.626163e+03
+No. of Data Rows : 141
+onoise_total = 2.827292e-01
+"""
+
+
+def test_read_noise_known_answer():
+    found = model.read_noise(NOISE_LOG, 0.45)
+    # 0.2827 V at the second stage over a gain of 1626
+    assert found["noise_v"] == pytest.approx(173.86e-6, rel=1e-4)
+    assert found["gain"] == pytest.approx(1626.163)
+    # twice the output noise gives twice the input noise
+    doubled = NOISE_LOG.replace("2.827292e-01", "5.654584e-01")
+    assert model.read_noise(doubled, 0.45)["noise_v"] == pytest.approx(2 * found["noise_v"], rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    ("onoise_total = 2.827292e-01\n", ""),
+    ("gain_low = 1.626163e+03\n", ""),
+    ("op_node = 2.231555e-01", "op_node = 4.49e-01"),
+    ("op_node = 2.231555e-01", "op_node = 1.0e-03"),
+    ("gain_low = 1.626163e+03", "gain_low = 5.0e-01"),
+    ("onoise_total = 2.827292e-01", "onoise_total = 2.827292e-01\nonoise_total = 1.0e-01"),
+    ("onoise_total = 2.827292e-01", "onoise_total = nan"),
+])
+def test_read_noise_garbled_fails(change):
+    with pytest.raises(osc_measure.MeasureError):
+        model.read_noise(NOISE_LOG.replace(*change), 0.45)
+
+
+def test_noise_decks_bias_and_solver():
+    sweep, noise = model.noise_decks("* header", "cells.spice", 0.16249)
+    assert "vx x 0 dc 0.1624900 ac 1" in noise
+    assert "noise v(xcmp.x2) vx dec 20 1000 1e+10" in noise
+    assert "klu" not in noise.lower()
+    assert "dc vx 0.1564900 0.1684900 1e-05" in sweep

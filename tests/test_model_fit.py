@@ -134,3 +134,43 @@ def test_load_garbled(tmp_path):
     (tmp_path / "fit.json").write_text("{not json")
     with pytest.raises(fit.FitError):
         fit.load(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------------
+
+def noise_record(sigma_finer):
+    """The test record with the jitter set for a decision noise in finer units."""
+    rec = fit.parameters(record())
+    rec["jitter_s"] = sigma_finer * rec["finer_step"] / 320e3 / math.sqrt(10)
+    return rec
+
+
+def test_lock_window_known_answers():
+    # sigma 6.5: band 2 sqrt(6.5 / 1.596) = 4.04, p(8.07) = 0.8926, W = 4 p (1 - p) / 0.1426^2
+    sigma, band, window = fit.lock_window(noise_record(6.5))
+    assert sigma == pytest.approx(6.5, rel=1e-9)
+    assert band == pytest.approx(4.036, rel=1e-3)
+    assert window == 20
+    # a noise twenty times larger: no window of the register can tell
+    assert fit.lock_window(noise_record(130.0))[2] == fit.WINDOW_MAX
+    # small noise: the rule of four
+    assert fit.lock_window(noise_record(1.3))[2] == 0
+
+
+def test_lock_window_grows_with_noise():
+    windows = [fit.lock_window(noise_record(sigma))[2] for sigma in (2.0, 4.0, 6.5, 9.0, 60.0)]
+    assert windows == sorted(windows)
+    assert windows[0] < windows[-1]
+
+
+def test_run_record_needs_one_record(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.run_record(tmp_path)
+    for corner in ("tt", "ss"):
+        folder = tmp_path / "spec" / "model" / corner / "fit"
+        folder.mkdir(parents=True)
+        (folder / "measured.json").write_text('{"corner": "%s"}' % corner)
+    with pytest.raises(fit.FitError):
+        fit.run_record(tmp_path)

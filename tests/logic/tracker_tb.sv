@@ -51,6 +51,7 @@ module tracker_tb;
         .clk            (clk),
         .rst_n          (rst_n),
         .enable         (enable),
+        .window         (7'd0),
         .decision       (decision),
         .decision_early (decision_early),
         .lock           (lock),
