@@ -456,65 +456,56 @@ lock ran the probes as trials", "Cooled part relocks in the band it had" and
 "Coarse relock at ff ends in cal_fail with noise".
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
-(benches/logic.py). ``bash tests/logic/run.sh`` gave 55 cases, 52 passed and
-3 failed (the three listed misses), with no unknown output after reset.
-``signoff sim`` was not run for this revision.
+(benches/logic.py). ``bash tests/logic/run.sh`` gave 61 cases, 55 passed and
+6 failed (the six listed misses), with no unknown output after reset.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 benches/model_loop_tb.sv gives the figures of the model bench (DAPLO
-real-number model, section 6.3). With the fit's noise it locks from reset,
-waits for the calibration, takes the tracking gain and the lock band over
-12000 decisions, then relocks five times after standby with the flip moved
-to a seeded point between CT = 0.5 and 31.5 at the stored codes, and twice
-with a drift of twice the fine span either way. Without noise it locks and
-calibrates again and relocks with the flip at every half unit from 0.5 to
-31.5 and from the two drifts. The registers are at their defaults (D = 1,
-LOSS = 31). The figures below are from one run at each committed fit, seed
-1, model.
+real-number model, sections 6.3 and 8). It writes WINDOW from the fit after
+reset, locks with the fit's noise, waits for the calibration, and takes the
+tracking gain at the shot floor and at the fit's noise over 12000 decisions
+each. The second run gives the lock band. It then relocks five times after
+standby with the flip drawn outside the band, and twice from a drift of
+twice the fine span either way. Without noise, and with WINDOW at 0, it
+locks and calibrates again and relocks with the flip at every half unit
+from 0.5 to 31.5 and from the two drifts. D is 1 and LOSS is 31. The
+figures below are from one run at each committed fit, seed 1, model.
 
 =========================================  =======  =======  =======
 Figure                                     tt       ss       ff
 =========================================  =======  =======  =======
+WINDOW (decisions)                         20       64       0
 relock_finer_noiseless_cycles              9        9        9
 relock_coarse_noiseless_cycles             31       31       31
-relock_finer_cycles (noise)                33       24       12
-relock_coarse_cycles (noise)               37       41       32
-Lock band (finer units)                    5.75     31.0     1.75
-Lock band (ppm)                            594      135      1978
-Relocks started outside the band           5 of 5   0 of 5   5 of 5
-To lock after entering the band, finer     33       none     12
-To lock after entering the band, coarse    37       615      999
-Calibration with noise (Q, R, OFFSET)      5 6 -3   8 3 -13  3 6 -1
-Calibration without noise (Q, R, OFFSET)   5 6 -3   7 6 -45  3 6 0
-Code spread in lock (finer units rms)      2.85     25.4     0.98
-Gain per update                            0.062    0.0031   0.52
-tracking_bw_khz                            1.57     0.079    13.2
+relock_finer_cycles (noise)                26       574      13
+relock_coarse_cycles (noise)               48       593      31
+Lock band (finer units)                    3.75     16.25    2.25
+Lock band (ppm)                            381      81       917
+Relocks started outside the band           7 of 7   2 of 7   7 of 7
+Declared locked before entering the band   0        2        0
+Calibration with noise (Q, R, OFFSET)      5 7 -3   3 7 -54  3 6 0
+Calibration without noise (Q, R, OFFSET)   5 6 -3   7 7 -100 3 6 0
+tracking_bw_khz                            3.05     0.168    12.2
+tracking_bw_shot_khz                       3.55     0.198    20.4
 =========================================  =======  =======  =======
 
 Without noise every flip over the whole finer range relocks in 9 update
 cycles and every coarse step in 31, with the measured trial bias in the
-fits and the offset that the noiseless calibration measured. The tt case
-relock_coarse_step of the logic testbench finds SEL low at its first probe
-and takes 29. An
-inverted CT search (tests/faults/relock_search_inverted.patch, applied to a
-copy by tests/test_relock_fault.py) makes the noiseless finer relock take 23
-update cycles at tt.
+fits and the offset that the noiseless calibration measured. An inverted CT
+search (tests/faults/relock_search_inverted.patch, applied to a copy by
+tests/test_relock_fault.py) makes the noiseless finer relock take more than
+10 update cycles at tt.
 
 With the fit's noise the relocks miss the specification's 10 and 32 at tt
-and ss, and at ff they meet them at seed 1. At ff with seed 3 a coarse
-relock took 41 update cycles (failure note "Coarse relock at ff ends in
-cal_fail with noise"), and at tt seeds 2 and 3 gave 25 and 20 for the
-finer range and 33 and 32 from the coarse step, in runs of the revision
-before the SEL rule of section 7. One decision carries about 14 finer units of
-noise at tt (4.4 ns of group jitter against 317 ps for a finer step), about
-330 at ss and about 1.3 at ff. The lock band is the 95 % point of the code
-error over the 12000 decisions in lock. At ss it covers the whole finer
-range, so no finer-range relock can start outside it, and those relocks are
-noise-limited. The count to the first declaration of lock after the code has
-entered the band is the relock figure that review RP-1 asks for. A count of
-999 means that no such declaration came within 2000 REF cycles.
+and ss. At tt the window of 20 decisions sets the count (6 update cycles of
+search and 20 of window). At ss one decision carries about 120 finer units
+of noise, the band covers the finer range about CT 16, so no finer-range
+relock can start outside it, and the relocks are noise-limited. The noisy
+calibration at ss measures an offset of -54 fine LSBs against the fit's -99,
+so its relocks also walk off the remaining trial bias. A count of 999 would
+mean that no lock came within 2000 REF cycles.
 
 9.3 Synthesis
 ~~~~~~~~~~~~~

@@ -194,53 +194,50 @@ reset
 5. Fitted parameters
 ====================
 
-Each corner's parameters are committed in model/fits/CORNER, with the
-measurement record (measured.json) that model/fit.py fitted them from. The
-table below gives the main ones. The ff fit comes from bench model at ff
-(``signoff sim signoff/daplo.toml model --corner ff`` at commit 2fbd112, run
-of 2026-12-20 14:46 UTC, schematic). The ss fit is provisional: bench model
-stops at ss, because the oscillator's fit runs on the regulator stop there
-(model-ss-fit-runs-stop.md), so it is the tt figures of bench osc scaled by
-the unit bench's forward current ratio at ss (0.0760) and cscale 1.2, with
-bench ldo's ss figures.
+Each corner's parameters are committed in model/fits/CORNER with the
+measurement record (measured.json) of bench model that model/fit.py fitted
+them from. The files are generated, and ``make model_fits`` writes them
+again: it runs bench model at each corner (``signoff sim signoff/daplo.toml
+model --corner CORNER --out build/model_CORNER -D model_parallel=1``) and
+then ``python3 model/fit.py --from-run build/model_CORNER
+model/fits/CORNER``. The run field of each record names the run, and the
+header of daplo_fit.svh repeats it.
 
-The tt fit is still the first one, made by model/fit.py from the tt figures
-of bench osc and bench ldo in README.md on the earlier array, because bench
-model at tt ran past its time limit in the trial run.
+FITS_SOURCES
 
-In all three fits the fine LSB and the finer unit were then set from the
-unit ratios that bench osc measured on the present array (Q and R below),
-with the coarse LSB kept, and the 3.2 MHz code was searched again with
-fit.search_codes. Each fit also carries the trial bias of bench trial in
-finer units: 17.8 at tt and 3.05 at ff. At ss bench trial gave 9157 finer
-units from a start at which the finer unit still carried tens of fA, about
-35 times too high, and the fit carries 270 instead, marked as an estimate.
-The three records say so in their run field.
+The table below gives the main parameters of the committed fits.
 
 =========================  ==========  ==========  ==========
 Parameter                  tt          ss          ff
 =========================  ==========  ==========  ==========
-Q band 0, band 1 (fC)      50.1, 131   60.1, 157   45.2, 82.4
-t_d (ns)                   5.60        5.60        4.36
-Reset width (ns)           4.20        4.20        2.05
-V_trip (V)                 0.162       0.162       0.162
-Coarse LSB (nA)            0.469       0.0357      5.49
-Fine LSB (pA)              100.0       5.04        1749
-Finer unit (pA)            16.9        0.851       300
-Q, fine LSBs per coarse    4.69        7.08        3.14
-R, finer units per fine    5.93        5.92        5.84
-I_OFF (pA)                 0           0           -2951
-S_vreg (1/V)               -2.22       -2.22       -1.71
-Line sensitivity           0.0036      0.0045      0.0102
-Regulator settling (ns)    28          190         9.2
-Trial bias (finer units)   17.8        270, est.   3.05
-Trial bias (ppm)           1806        1151        3372
-Finer step (ppm)           101         4.3         1106
-Period jitter (ns rms)     1.41        1.39        1.37
-3.2 MHz code (band CC CF)  0 340 35    0 5489 34   1 38 32
+Q band 0, band 1 (fC)      49.9, 277   49.7, 325   46.8, 223
+t_d (ns)                   6.58        12.25       7.14
+Reset width (ns)           4.20        8.47        2.07
+V_trip (V)                 0.1623      0.1638      0.1622
+Coarse LSB (nA)            0.4655      0.03539     5.492
+Fine LSB (pA)              101.4       5.102       1781
+Finer unit (pA)            16.56       0.8243      296.5
+Q, fine LSBs per coarse    4.59        6.94        3.08
+R, finer units per fine    6.12        6.19        6.01
+I_OFF (pA)                 -75.05      -3.846      -6122
+S_vreg (1/V)               -2.045      -1.665      -2.046
+Line sensitivity           0.0025      0.0029      0.0088
+Regulator settling (us)    2.5         4.95        0.338
+Trial bias (finer units)   20.8        613.6       not run
+Trial bias (ppm)           2069        2937        0
+Finer step (ppm)           99.3        4.79        397
+Comparator noise (uV rms)  174         139         241
+Jitter, shot (ns rms)      0.548       0.539       0.259
+Jitter, comparator         0.328       0.256       0.453
+Jitter, total              0.639       0.597       0.521
+Decision noise (finer)     6.5         126.2       1.3
+Lock window (decisions)    20          64          0
+3.2 MHz code (band CC CF)  0 343 33    0 4671 33   1 122 34
 =========================  ==========  ==========  ==========
 
-The period jitter is an estimate, as described in section 3.4.
+The decision noise is sqrt(N) times the period jitter over the shift of the
+Nth edge for one finer step, in finer units. The jitter is an estimate, as
+described in section 3.4.
 
 6. Runs of the model
 ====================
@@ -366,6 +363,93 @@ tracker decides 160000 times a second, so a rule of L decisions loses lock
 by chance about 160000 / 2^L times a second at tt and ss. That is several
 times a second for a rule of 16 and once in about 3.7 hours for 31. LOSS therefore resets to 31, the largest
 value of its register, at every corner, and D stays at 1. A real loss is
-reported after at least 62 REF cycles. These rates are estimates, because
-the decision noise comes from the estimated period jitter, and the tt and ss
-fits have not yet been made by bench model on the present array.
+reported after at least 62 REF cycles. These rates were taken with the
+earlier period jitter budget of about 1.4 ns and have not been repeated at
+the measured noise (0.52 to 0.64 ns), at which a run of one sign is rarer.
+
+8. Lock band and lock window
+============================
+
+With noise, lock cannot mean one exact code. The lock band of a corner is
+the frequency error that a long locked run of the same fit stays within
+95 % of the time (section 6.3), and the lock detector must declare lock
+inside it and not outside. lock_detect declares lock once at most three
+quarters and at least a quarter of the last W decisions read fast (control
+logic document, section 6), and model/fit.py sets W per corner from the
+decision noise sigma in finer units:
+
+- the expected band is twice the rms code wander of a bang-bang loop with a
+  gain of 2 phi(0) / sigma per update, 2 sqrt(sigma / (4 phi(0)));
+- a code at twice that band reads fast with probability p = Phi(2 band /
+  sigma);
+- W is the shortest multiple of four from 8 to 64 for which p lies two
+  standard deviations above three quarters, W >= 4 p (1 - p) / (p - 3/4)^2.
+
+A W of 4 or less is written as 0, which keeps the rule of two sign changes
+in four, and a p below 0.8 gives the largest W, 64. The fit carries W as
+DAPLO_FIT_LOCK_WINDOW, and the part's start-up code writes it into the
+WINDOW register.
+
+The table below gives the arithmetic and the result of benches/model_loop_tb.sv
+at each committed fit (Icarus, seed 1, model).
+
+======================================  ==========  ==========  ==========
+Figure                                  tt          ss          ff
+======================================  ==========  ==========  ==========
+Decision noise (finer units)            6.5         126         1.3
+Expected band (finer units)             4.0         17.8        1.8
+Lock window W (decisions)               20          64          0
+Lock band (finer units)                 3.75        16.25       2.25
+Lock band (ppm)                         381         81          917
+Noisy relocks started outside the band  7 of 7      2 of 7      7 of 7
+Declared locked before entering it      0           2           0
+relock_finer_cycles                     26          574         13
+relock_coarse_cycles                    48          593         31
+relock_finer_noiseless_cycles           9           9           9
+relock_coarse_noiseless_cycles          31          31          31
+tracking_bw_khz                         3.05        0.168       12.2
+tracking_bw_shot_khz                    3.55        0.198       20.4
+======================================  ==========  ==========  ==========
+
+Where W is not 0, every path of a relock ends with the W decisions of the
+window, so the relock counts are W - 3 update cycles above the counts of
+section 7 of the control logic document. At tt that makes 26 and 48 against the
+specification's 10 and 32. The tracking bandwidth stays under 32 kHz at
+every corner, at the fit's noise and at the shot floor.
+
+At ss one decision carries about 120 finer units of noise against a lock
+band of about 16 finer units, so the band covers the finer range about CT
+16, no finer-range relock can start outside it, and the finer-range relock
+is noise-limited. At twice the band a decision still reads fast with a
+probability of about 0.6, and a window that told that code from the flip
+with two standard deviations of margin would need about 400 decisions.
+
+9. Cost of the bench
+====================
+
+The ngspice time of bench model in the CI run of commit 6ff8576 is given
+below by part, as the elapsed analysis time that each run's log prints
+(seconds). The bench's own CPU figure (cpu_s) is lower, because CI shared
+the cores.
+
+=================================  ======  ======  ======
+Part                               tt      ss      ff
+=================================  ======  ======  ======
+Code search transients (osc)       539     729     988
+VREG sensitivity runs, two         449     412     292
+Regulator start-up and DC          293     187     183
+Trial run, whole analog top        2277    2855    20
+Sum of the runs                    3558    4183    1483
+cpu_s of the bench                 3253    3964    1244
+=================================  ======  ======  ======
+
+The trial run takes two thirds or more of the bench at tt and ss. It is one
+transient of the whole analog top over 19.3 us: three injected groups, two
+REF periods parked, and the trial group. At ss it took 56673 accepted and
+14817 rejected time points, 1 ns at most, and 90 % of its time in device
+load. The parked periods hold X and change nothing but cost at least one
+time point a ns. No run of the bench repeats another: the code search, the
+VREG runs and the trial run are at different codes or rails, and the
+comparator's noise decks take seconds. The cost was therefore not cut, and
+the ss figure stands at 3964 CPU s.
+
