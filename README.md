@@ -68,23 +68,39 @@ The loop, model and logic rows are given below.
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
 | Lock at N = 10 | reached and held | not judged: short mode only, flip code CT 17 at CC 343, CF 33 | not run | not run | loop, CI | schematic |
-| Relock within the finer range, with noise | <= 10 update cycles | 26 | 92 (single) | 27 | model, CI | model, fits made by the bench |
-| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 (single) | 9 | model, CI | model |
-| Relock from the coarse step, with noise | <= 32 update cycles | 61 | 92 (single) | 38 | model, CI | model |
-| Same, noiseless | | 31 | 871 (single) | 31 | model, CI | model |
-| Lock band of a long locked run | | 6.5 finer units | 178 finer units (single) | 3 finer units | model, CI | model |
-| Tracking bandwidth | <= 32 kHz | 1.38 kHz | 0.055 kHz (single) | 5.59 kHz | model, CI | model |
-| Trial bias | <= 16 finer units | 20.8 | 614 (single) | no operating point | model, CI | schematic, whole analog top |
-| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 55, 3, 0 | | | logic, CI | Icarus around the model |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | 574, noise-limited | 13 | model tb, single (2983a30) | model, fits from bench model |
+| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 | 9 | model tb, single (2983a30) | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 593 | 31 | model tb, single (2983a30) | model |
+| Same, noiseless | | 31 | 31 | 31 | model tb, single (2983a30) | model |
+| Lock band of a long locked run | | 3.75 finer units, 381 ppm | 16.25 finer units, 81 ppm | 2.25 finer units, 917 ppm | model tb, single (2983a30) | model |
+| Lock window (WINDOW) | | 20 decisions | 64 decisions | 0 (two changes in four) | fit | model |
+| Relocks declared locked before entering the band | 0 | 0 of 7 | 2 of 2 outside | 0 of 7 | model tb, single (2983a30) | model |
+| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.168 kHz | 12.2 kHz | model tb, single (2983a30) | model |
+| Tracking bandwidth at the shot floor | <= 32 kHz | 3.55 kHz | 0.198 kHz | 20.4 kHz | model tb, single (2983a30) | model |
+| Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, single (59ca376) at tt | estimate from .noise and shot noise |
+| Trial bias | <= 16 finer units | 20.8 | 614 | FF_TRIAL | model, single (59ca376) at tt, CI at ss | schematic, whole analog top |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 61, 6, 0 | | | logic, single (627601c) | Icarus around the model |
 
-The relock figures with noise use the estimated decision noise of each fit
-(1.41 ns of period jitter at tt, 0.55 ns of it shot noise), not yet the
-comparator's .noise. One decision then carries about 14 finer units of noise
-at tt and about 330 at ss, so the relock counts are noise-limited there. The
-three listed misses of the logic bench are given in `signoff/pending`. The ss
-column comes from a single-bench run of commit d2cf619 on the same circuits.
-The noiseless coarse relock at ss (871 update cycles) is a finding of that
-run that has not yet been traced.
+The model rows come from benches/model_loop_tb.sv, the last step of bench
+model, run in Icarus at the committed fits of commit 2983a30. The tt fit is
+bench model's own run at tt (commit 59ca376), which gave 28 and 39 update
+cycles with noise, 9 and 31 without, a lock band of 3.75 finer units and
+3.08 kHz, with the logic of that commit (the seven-bit trial offset and the
+rule of four). The ss and ff fits are the records of bench model in the CI
+run of commit 6ff8576 with the measured comparator noise added (model
+document, section 5). The decision noise is now measured, about 0.6 ns of
+period jitter at every corner against the earlier budget of 1.41 ns. One
+decision then carries about 6.5 finer units of noise at tt, 126 at ss and
+1.3 at ff. The lock window of 20 decisions at tt tells a code inside the
+lock band from one outside it, and it adds 17 update cycles to every
+relock. At ss the band covers the finer range, so the finer-range relock is
+noise-limited, and no window of the register can tell the two apart. The
+noiseless coarse relock at ss took 871 update cycles because the trial
+offset register clamped the ss offset of -99 fine LSBs at -64
+(doc/failures/logic-ss-coarse-relock-offset-clamp.md). The six listed misses
+of the logic bench are given in `signoff/pending`. Five of them are the ss
+cases, which cannot lock within 600 REF cycles of reset at the trial bias
+that bench model measured at ss.
 
 Every transient bench prints its cost and its drift over its judged window.
 The figures of bench osc in the CI run are given below, over all of its
@@ -117,7 +133,7 @@ run at that setting is not yet measured.
 |---|---|---|---|
 | osc | 2857 s | 3132 s | 2878 s |
 | supply | 1580 s | 1744 s | 1450 s |
-| model | 3253 s | 3964 s | 1244 s |
+| model | 3253 s (3207 s single, 59ca376) | 3964 s | 1244 s |
 | step, one run at a time | 1182 s (single) | failed after about 13 minutes, two runs at a time (single) | 1059 s (single) |
 | loop, short mode | not ended | | |
 | ldo | 358 s | 302 s | 304 s |

@@ -20,5 +20,15 @@ failure at ff for one CT code and passed with its rails ramped over 2 us in 10 n
 (loop-ff-operating-point.md), but the trial deck does not. The 1 ns steps and the gmin and
 source stepping that also passed there were not tried here.
 
-Not fixed. Until it is, bench model stops at ff at its trial run, and the trial_bias row has no
-figure there.
+The deck of the CI run of commit 6ff8576 at ff (band 1, CC 122, CF 34, CT 20) was then run by
+hand with `optran 0 1 1 10n 10u 0`, which turns gmin and source stepping on ahead of the
+transient operating point, and a stop 100 ns after the first REF edge. Dynamic gmin, true gmin
+and source stepping each failed (a singular matrix at two finer steering nodes, t18e and t10e),
+but the transient operating point that followed from their last point finished, and the
+transient ran to its end. The run took 337 s, most of it in the failed steppings.
+
+Fix: a trial run whose operating point fails is repeated once with that optran line
+(benches/trial.py, OP_FALLBACK), and bench model prints trial_op_fallback = 1 for it. Runs whose
+operating point passes are unchanged. Which node stops the plain form is still not printed, and
+the fallback rests on one code at ff, so a failure of both forms still stops the trial run.
+
