@@ -210,7 +210,8 @@ of bench model in the CI run of commit 6ff8576 (ss at 14:51 UTC, ff at
 noise decks of bench model run alone on that run's netlists at commit
 59ca376. Bench model was not run again at ss, where its trial run alone
 takes about 48 minutes. The ff fit carries no trial bias, because the trial
-deck's operating point failed at ff in that CI run (section 9).
+deck's operating point failed at ff in that CI run
+(doc/failures/trial-ff-operating-point.md).
 
 The table below gives the main parameters of the committed fits.
 
