@@ -324,9 +324,10 @@ while g is well below 1. A noiseless model gives a g above 1, which only
 says that the loop limit-cycles around the flip.
 
 As a check, the formula with sigma from the fit's period jitter (sqrt(N)
-times JITTER_S over the Nth-edge shift of one finer step) gives g = 0.057 at
-tt, 0.0024 at ss and 0.64 at ff, with the ratios of bench osc in the fits.
-The measured slopes are in section 9.2.
+times JITTER_S over the Nth-edge shift of one finer step, 6.5, 126 and 1.3
+finer units) gives g = 0.123 at tt, 0.0063 at ss and 0.60 at ff. The model
+measured 0.120, 0.0066 and 0.48 at the fit's noise. The bandwidths are in
+section 9.2.
 
 9. Verification
 ---------------

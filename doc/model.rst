@@ -268,7 +268,7 @@ bench compares it with the transistors for the agreement rows.
 ----------------
 
 ``sim.hold_case(fit_dir, workdir, decisions=1000, d=1, seed=1)`` runs the
-tracker and lock detector on the model with its estimated period noise from
+tracker and lock detector on the model with the fit's period noise from
 CT*, at the same codes as the step response, for a number of tracker
 decisions. It returns the losses of lock that lock_detect declares, the
 longest run of one sign, the CT range, the number of times the ends of the
@@ -330,10 +330,12 @@ tracking_bw_shot_khz            tracking bandwidth at the shot floor
 ==================================
 
 One decision sees the jitter of a whole group of N cycles, sqrt(N) times the
-period jitter (about 4.4 ns rms at N = 10), while one finer step moves the
-Nth edge by N T times the finer step. The table below gives the hold case of
-section 6.2 (model, seed 1, D = 1, 1000 decisions, lock_detect with its loss
-rule of eight decisions) at each corner's committed fit.
+period jitter (about 2 ns rms at N = 10 at the measured noise), while one
+finer step moves the Nth edge by N T times the finer step. The table below
+gives the hold case of section 6.2 (model, seed 1, D = 1, 1000 decisions,
+lock_detect with its loss rule of eight decisions) at the earlier fits,
+whose period jitter was the budget of about 1.4 ns. It has not been run
+again at the present fits.
 
 ======  ===========  ======  ===========  ========  ===========  =========
 Corner  Edge step    Losses  Longest run  CT range  Range ends   Runs >= 16
