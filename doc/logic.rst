@@ -512,10 +512,12 @@ mean that no lock came within 2000 REF cycles.
 ~~~~~~~~~~~~~
 
 ``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl; stat"`` maps
-daplo_ctrl to 4717 generic cells, of which 360 are flip-flops (three on the
-falling edge of REF). The calibration block takes 1791 of them. Its
-quotients come from one divider that subtracts once a REF cycle, because
-trying every quotient at once made the whole logic 13732 cells.
+daplo_ctrl to 5690 generic cells, of which 448 are flip-flops (three on the
+falling edge of REF), against 4717 cells and 360 flip-flops before the lock
+window (a history of 64 decisions and its counters) was added and the trial
+offset was widened to ten bits. The calibration's quotients come from one
+divider that subtracts once a REF cycle, because trying every quotient at
+once made the whole logic 13732 cells.
 
 10. Open points
 ---------------

@@ -58,8 +58,8 @@ module lock_detect (
 
     assign use_window = (window >= 7'd4);
     assign span       = (window > 7'(WINDOW_MAX)) ? 7'(WINDOW_MAX) : window;
-    assign leaving    = (seen >= span) && recent[span - 7'd1];
-    assign fast_next  = fast + 7'(decision_early) - 7'(leaving);
+    assign leaving    = use_window && (seen >= span) && recent[span - 7'd1];
+    assign fast_next  = use_window ? fast + 7'(decision_early) - 7'(leaving) : 7'd0;
     assign balanced   = (seen + 7'd1 >= span)
                      && (fast_next >= span >> 2) && (fast_next <= span - (span >> 2));
 
