@@ -160,8 +160,10 @@ Bench model takes v_n from .noise of the comparator with its mux load at
 its trip bias, on the default solver (KLU breaks .noise). A DC sweep in
 10 uV steps first finds the trip, and the output is the second stage, whose
 gain of about 10^3 keeps the bias in its linear range. The output noise from
-1 kHz to 10 GHz over the low-frequency gain gives v_n. Flicker noise adds
-less than 2 % of it, so one independent draw a ramp is kept. The pulse
+1 kHz to 10 GHz over the low-frequency gain gives v_n. At tt the band below
+1 MHz holds less than 2 % of the output noise power and the band below
+100 MHz about 75 %, so the noise is nearly white over a ramp and one
+independent draw a ramp is kept. The pulse
 generator and reset are not in the figure. ngspice's devices are silent in
 transient, so JITTER_S is an estimate from small-signal noise, and the fits
 print both parts (DAPLO_FIT_SHOT_JITTER_S, DAPLO_FIT_COMPARATOR_JITTER_S).
