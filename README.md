@@ -79,7 +79,7 @@ The loop, model and logic rows are given below.
 | Tracking bandwidth at the shot floor | <= 32 kHz | 3.55 kHz | 0.198 kHz | 20.4 kHz | model tb, single (2983a30) | model |
 | Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, single (59ca376) at tt | estimate from .noise and shot noise |
 | Trial bias | <= 16 finer units | 20.8 | 614 | no figure yet | model, single (59ca376) at tt, CI at ss | schematic, whole analog top |
-| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 61, 6, 0 | | | logic, single (627601c) | Icarus around the model |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 61, 6, 0 | | | logic, single (464bbdd) | Icarus around the model |
 
 The model rows come from benches/model_loop_tb.sv, the last step of bench
 model, run in Icarus at the committed fits of commit 2983a30. The tt fit is
