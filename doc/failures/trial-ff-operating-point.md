@@ -29,6 +29,7 @@ transient ran to its end. The run took 337 s, most of it in the failed steppings
 
 Fix: a trial run whose operating point fails is repeated once with that optran line
 (benches/trial.py, OP_FALLBACK), and bench model prints trial_op_fallback = 1 for it. Runs whose
-operating point passes are unchanged. Which node stops the plain form is still not printed, and
+operating point passes are unchanged. In bench model at ff (commit 23a5a1f, single-bench run) the
+plain form failed twice and the fallback's operating point finished. Which node stops the plain form is still not printed, and
 the fallback rests on one code at ff, so a failure of both forms still stops the trial run.
 
