@@ -73,7 +73,8 @@ Address  Name    Bits    Reset  Access  Function
 0x3      R       3:0     6      RW      Finer units per fine LSB, the CT move of a CF step
 0x4      Q       4:0     5      RW      Fine LSBs per coarse LSB, the CF move of a CC step
 0x5      LOSS    4:0     31     RW      Decisions of one sign that end lock
-0x6      OFFSET  6:0     0      RW      Trial offset in fine LSBs, two's complement
+0x6      OFFSET  9:0     0      RW      Trial offset in fine LSBs, two's complement
+0x7      WINDOW  6:0     0      RW      Lock window in decisions, 0 for the rule of four
 0x8      STATUS  9:0     0      R       Calibrating (9), OFFSET valid (8), inj_en, band, cal_fail, lock, state
 0x9      CC      12:0    4096   R       Coarse code
 0xA      CODES   13:0    --     R       CT count (13:8), CF (5:0)
@@ -188,8 +189,8 @@ R steps that separate the mean of B from 16, so that the flip of C is
 expected near the middle of the range, and Q is k plus the difference of the
 means of B and C over R. Both are rounded and clamped to 3 to 8. The trial
 offset is the mean of A less the trial result of the CT search, over R, plus
-the CF and CC steps that the tracker made in between, clamped to -64 to
-63 fine LSBs. A positive trial bias makes the offset negative. The
+the CF and CC steps that the tracker made in between (at most 31 CC
+steps), clamped to -512 to 511 fine LSBs. A positive trial bias makes the offset negative. The
 tracker's own CF and CC steps are held during the three means and the last
 two waits, so a flip outside the finer range clamps the mean at the end of
 the range. Each code step moves CT by the shift of the flip that it expects,
@@ -205,11 +206,24 @@ registers keep their values.
 -----------
 
 With injection on, the tracker reads one decision every two REF cycles and
-steps CT by one unit every D decisions. Lock is declared by lock_detect after
-two sign changes in four decisions, and lost after LOSS decisions of one
-sign, which starts the relock probes without a regulator wait. lock_detect
-drops its own lock after eight decisions of one sign, so the sequencer holds
-the declared lock until the LOSS run is reached.
+steps CT by one unit every D decisions. Lock is declared by lock_detect and
+lost after LOSS decisions of one sign, which starts the relock probes
+without a regulator wait. lock_detect drops its own lock after eight
+decisions of one sign, so the sequencer holds the declared lock until the
+LOSS run is reached.
+
+lock_detect has two rules, chosen by WINDOW. With WINDOW at 0 to 3 it
+declares lock after two sign changes in four decisions, which serves where
+the decision noise is small against a finer step. With WINDOW = W from 4 to
+64 (larger values act as 64) it declares lock once W decisions have been
+taken since it was enabled and at least a quarter and at most three
+quarters of the last W read fast. Near the flip a noisy decision is a coin
+toss, while a code outside the lock band gives a majority of one sign, so
+the balance tells the two apart when W is long enough for the noise. W is
+written per corner from the fit's decision noise (model document, section
+8), and must be written while lock detection is off, before the first
+cold start, because the count of fast decisions is kept as the window
+slides.
 
 Lock is also lost at the first REF edge that finds SEL low (SELD = 0), read
 one edge after the phase detector like EARLY. Such an edge came before the
@@ -285,9 +299,11 @@ Coarse step with SEL low             1 + 1 + 13 + 6 + 1 + 4 + 3                 
 
 The terms are the first sign, the finer probe, the fine probe, the park wait
 before the first trial, the coarse SAR, the fine SAR, the skipped group from
-park, the CT search and the decisions that lock_detect needs. Lock is
-declared at the third tracker decision when the search ends next to the
-flip, because two sign changes are then already in the history.
+park, the CT search and the decisions that lock_detect needs. With WINDOW
+at 0, lock is declared at the third tracker decision when the search ends
+next to the flip, because two sign changes are then already in the history.
+A window of W decisions replaces the last term by W, so each path takes W
+- 3 update cycles more.
 
 8. Tracking bandwidth
 ---------------------
@@ -308,9 +324,10 @@ while g is well below 1. A noiseless model gives a g above 1, which only
 says that the loop limit-cycles around the flip.
 
 As a check, the formula with sigma from the fit's period jitter (sqrt(N)
-times JITTER_S over the Nth-edge shift of one finer step) gives g = 0.057 at
-tt, 0.0024 at ss and 0.64 at ff, with the ratios of bench osc in the fits.
-The measured slopes are in section 9.2.
+times JITTER_S over the Nth-edge shift of one finer step, 6.5, 126 and 1.3
+finer units) gives g = 0.123 at tt, 0.0063 at ss and 0.60 at ff. The model
+measured 0.120, 0.0066 and 0.48 at the fit's noise. The bandwidths are in
+section 9.2.
 
 9. Verification
 ---------------
@@ -440,83 +457,76 @@ lock ran the probes as trials", "Cooled part relocks in the band it had" and
 "Coarse relock at ff ends in cal_fail with noise".
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
-(benches/logic.py). ``bash tests/logic/run.sh`` gave 55 cases, 52 passed and
-3 failed (the three listed misses), with no unknown output after reset.
-``signoff sim`` was not run for this revision.
+(benches/logic.py). ``bash tests/logic/run.sh`` gave 61 cases, 55 passed and
+6 failed (the six listed misses), with no unknown output after reset.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 benches/model_loop_tb.sv gives the figures of the model bench (DAPLO
-real-number model, section 6.3). With the fit's noise it locks from reset,
-waits for the calibration, takes the tracking gain and the lock band over
-12000 decisions, then relocks five times after standby with the flip moved
-to a seeded point between CT = 0.5 and 31.5 at the stored codes, and twice
-with a drift of twice the fine span either way. Without noise it locks and
-calibrates again and relocks with the flip at every half unit from 0.5 to
-31.5 and from the two drifts. The registers are at their defaults (D = 1,
-LOSS = 31). The figures below are from one run at each committed fit, seed
-1, model.
+real-number model, sections 6.3 and 8). It writes WINDOW from the fit after
+reset, locks with the fit's noise, waits for the calibration, and takes the
+tracking gain at the shot floor and at the fit's noise over 12000 decisions
+each. The second run gives the lock band. It then relocks five times after
+standby with the flip drawn outside the band, and twice from a drift of
+twice the fine span either way. Without noise, and with WINDOW at 0, it
+locks and calibrates again and relocks with the flip at every half unit
+from 0.5 to 31.5 and from the two drifts. D is 1 and LOSS is 31. The
+figures below are from one run at each committed fit, seed 1, model.
 
 =========================================  =======  =======  =======
 Figure                                     tt       ss       ff
 =========================================  =======  =======  =======
+WINDOW (decisions)                         20       64       0
 relock_finer_noiseless_cycles              9        9        9
 relock_coarse_noiseless_cycles             31       31       31
-relock_finer_cycles (noise)                33       24       12
-relock_coarse_cycles (noise)               37       41       32
-Lock band (finer units)                    5.75     31.0     1.75
-Lock band (ppm)                            594      135      1978
-Relocks started outside the band           5 of 5   0 of 5   5 of 5
-To lock after entering the band, finer     33       none     12
-To lock after entering the band, coarse    37       615      999
-Calibration with noise (Q, R, OFFSET)      5 6 -3   8 3 -13  3 6 -1
-Calibration without noise (Q, R, OFFSET)   5 6 -3   7 6 -45  3 6 0
-Code spread in lock (finer units rms)      2.85     25.4     0.98
-Gain per update                            0.062    0.0031   0.52
-tracking_bw_khz                            1.57     0.079    13.2
+relock_finer_cycles (noise)                26       574      13
+relock_coarse_cycles (noise)               48       593      31
+Lock band (finer units)                    3.75     16.25    2.25
+Lock band (ppm)                            381      81       917
+Relocks started outside the band           7 of 7   2 of 7   7 of 7
+Declared locked before entering the band   0        2        0
+Calibration with noise (Q, R, OFFSET)      5 7 -3   3 7 -54  3 6 0
+Calibration without noise (Q, R, OFFSET)   5 6 -3   7 7 -100 3 6 0
+tracking_bw_khz                            3.05     0.168    12.2
+tracking_bw_shot_khz                       3.55     0.198    20.4
 =========================================  =======  =======  =======
 
 Without noise every flip over the whole finer range relocks in 9 update
 cycles and every coarse step in 31, with the measured trial bias in the
-fits and the offset that the noiseless calibration measured. The tt case
-relock_coarse_step of the logic testbench finds SEL low at its first probe
-and takes 29. An
-inverted CT search (tests/faults/relock_search_inverted.patch, applied to a
-copy by tests/test_relock_fault.py) makes the noiseless finer relock take 23
-update cycles at tt.
+fits and the offset that the noiseless calibration measured. An inverted CT
+search (tests/faults/relock_search_inverted.patch, applied to a copy by
+tests/test_relock_fault.py) makes the noiseless finer relock take more than
+10 update cycles at tt.
 
 With the fit's noise the relocks miss the specification's 10 and 32 at tt
-and ss, and at ff they meet them at seed 1. At ff with seed 3 a coarse
-relock took 41 update cycles (failure note "Coarse relock at ff ends in
-cal_fail with noise"), and at tt seeds 2 and 3 gave 25 and 20 for the
-finer range and 33 and 32 from the coarse step, in runs of the revision
-before the SEL rule of section 7. One decision carries about 14 finer units of
-noise at tt (4.4 ns of group jitter against 317 ps for a finer step), about
-330 at ss and about 1.3 at ff. The lock band is the 95 % point of the code
-error over the 12000 decisions in lock. At ss it covers the whole finer
-range, so no finer-range relock can start outside it, and those relocks are
-noise-limited. The count to the first declaration of lock after the code has
-entered the band is the relock figure that review RP-1 asks for. A count of
-999 means that no such declaration came within 2000 REF cycles.
+and ss. At tt the window of 20 decisions sets the count (6 update cycles of
+search and 20 of window). At ss one decision carries about 120 finer units
+of noise, the band covers the finer range about CT 16, so no finer-range
+relock can start outside it, and the relocks are noise-limited. The noisy
+calibration at ss measures an offset of -54 fine LSBs against the fit's -99,
+so its relocks also walk off the remaining trial bias. A count of 999 would
+mean that no lock came within 2000 REF cycles.
 
 9.3 Synthesis
 ~~~~~~~~~~~~~
 
 ``yosys -p "read_slang rtl/*.sv; synth -top daplo_ctrl; stat"`` maps
-daplo_ctrl to 4717 generic cells, of which 360 are flip-flops (three on the
-falling edge of REF). The calibration block takes 1791 of them. Its
-quotients come from one divider that subtracts once a REF cycle, because
-trying every quotient at once made the whole logic 13732 cells.
+daplo_ctrl to 5690 generic cells, of which 448 are flip-flops (three on the
+falling edge of REF), against 4717 cells and 360 flip-flops before the lock
+window (a history of 64 decisions and its counters) was added and the trial
+offset was widened to ten bits. The calibration's quotients come from one
+divider that subtracts once a REF cycle, because trying every quotient at
+once made the whole logic 13732 cells.
 
 10. Open points
 ---------------
 
-The lock detector keeps its rule of two sign changes in four decisions at
-every corner. A window set per corner from the measured noise (review RP-1)
-is not built. Section 9.2 shows why it is needed: at tt, lock is declared
-before the code has entered the lock band in some relocks, and at ss the
-lock band is wider than the finer range.
+The lock window that tells a code inside the lock band from one outside it
+costs W - 3 update cycles on every relock (20 decisions at tt), so the
+relock rows cannot be met with noise at tt and ss. At ss no window of the
+register tells the two apart, because a decision at twice the band still
+reads fast with a probability of only about 0.6.
 
 OFFSET is held in fine LSBs at the code where it was measured, while the
 trial bias is a fraction of the period. A relock that ends far from that
