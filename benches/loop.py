@@ -174,7 +174,9 @@ def logic_parameters(codes, ct_start, ratios):
     return ("localparam int CT_START = %d;\nlocalparam int CC_START = %d;\n"
             "localparam int CF_START = %d;\nlocalparam int D        = %d;\n"
             "localparam int R_UNITS  = %d;\nlocalparam int Q_UNITS  = %d;\n"
-            % (ct_start, codes["cc"], codes["cf"], TRACK_D, ratios["r"], ratios["q"]))
+            "localparam int LOCK_WINDOW = %d;\n"
+            % (ct_start, codes["cc"], codes["cf"], TRACK_D, ratios["r"], ratios["q"],
+               ratios["window"]))
 
 
 def compile_logic(folder, codes, ct_start, ratios):
@@ -585,13 +587,20 @@ def arguments():
 
 
 def fit_ratios(fit):
-    """R and Q of the logic from the fitted unit ratios, clamped as the logic does."""
+    """R, Q and the lock window of the logic from the fit, clamped as the logic does."""
     low, high = RATIO_RANGE
     values = {"r": fit.get("finer_per_fine"), "q": fit.get("fine_per_coarse")}
     for name, value in values.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
             raise lm.MeasureError("the fit carries no usable %s ratio: %r" % (name.upper(), value))
-    return {name: int(min(max(round(value), low), high)) for name, value in values.items()}
+    ratios = {name: int(min(max(round(value), low), high)) for name, value in values.items()}
+
+    # Lock detector window of the corner, decisions (0 keeps the rule of four)
+    window = fit.get("lock_window")
+    if isinstance(window, bool) or not isinstance(window, int) or not 0 <= window <= 64:
+        raise lm.MeasureError("the fit carries no usable lock window: %r" % (window,))
+    ratios["window"] = window
+    return ratios
 
 
 # ----------------------------------------------------------------------------
@@ -621,7 +630,8 @@ def model_settling(setup, codes, offset, log):
     parameters = {"CT_START": start, "BAND": placed["band"], "CC": placed["cc"],
                   "CF": placed["cf"], "N": N_DIVIDE, "D": TRACK_D, "R_UNITS": ratios["r"],
                   "Q_UNITS": ratios["q"], "PHASE_STEP": PHASE_STEP, "WINDOW": WINDOW,
-                  "MAX_CYCLES": MODEL_CYCLES}
+                  "LOCK_WINDOW": ratios["window"],
+                  "MAX_CYCLES": MODEL_CYCLES + 2 * ratios["window"]}
     folder = setup["dir"] / ("model_%s%d" % ("m" if offset < 0 else "p", abs(offset)))
     text = agree.sim.compile_and_run(sources, "loop_model_tb", fit_dir, folder, parameters)
     records = lm.model_cycles(text)

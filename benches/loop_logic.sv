@@ -157,6 +157,7 @@ module loop_logic (
         .clk            (clk),
         .rst_n          (rst_n),
         .enable         (1'b1),
+        .window         (7'(LOCK_WINDOW)),
         .decision       (decision),
         .decision_early (decision_early),
         .lock           (lock),

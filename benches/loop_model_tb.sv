@@ -19,6 +19,7 @@ module loop_model_tb #(
     parameter int  Q_UNITS    = 5,
     parameter real PHASE_STEP = 0.3,
     parameter int  WINDOW     = 8,
+    parameter int  LOCK_WINDOW = `DAPLO_FIT_LOCK_WINDOW,
     parameter int  MAX_CYCLES = 96
 );
 
@@ -151,6 +152,7 @@ module loop_model_tb #(
         .clk            (ref_clk),
         .rst_n          (rst_n),
         .enable         (1'b1),
+        .window         (7'(LOCK_WINDOW)),
         .decision       (decision),
         .decision_early (decision_early),
         .lock           (lock),

@@ -35,7 +35,7 @@ def run(tmp_path_factory):
     (folder / "loop_start.inc").write_text(loop.start_include(codes, 20))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     (folder / "loop_logic_params.svh").write_text(
-        loop.logic_parameters(codes, 20, {"r": 6, "q": 5}))
+        loop.logic_parameters(codes, 20, {"r": 6, "q": 5, "window": 0}))
     sources = [str(ROOT / "rtl" / "tracker.sv"), str(ROOT / "rtl" / "lock_detect.sv"),
                str(ROOT / "benches" / "loop_fine_step.sv"), str(ROOT / "benches" / "loop_logic.sv")]
     subprocess.run(["iverilog", "-g2012", "-I.", "-s", "loop_logic", "-o", "loop_logic.vvp"]

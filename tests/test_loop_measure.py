@@ -430,13 +430,24 @@ def test_right_corrections_fail_on_garbled_input():
 
 def test_fit_ratios_round_and_clamp():
     import loop
-    assert loop.fit_ratios({"finer_per_fine": 5.93, "fine_per_coarse": 4.69}) == {"r": 6, "q": 5}
-    assert loop.fit_ratios({"finer_per_fine": 5.84, "fine_per_coarse": 2.1}) == {"r": 6, "q": 3}
-    assert loop.fit_ratios({"finer_per_fine": 11.0, "fine_per_coarse": 7.08}) == {"r": 8, "q": 7}
+    fit = {"finer_per_fine": 5.93, "fine_per_coarse": 4.69, "lock_window": 20}
+    assert loop.fit_ratios(fit) == {"r": 6, "q": 5, "window": 20}
+    assert loop.fit_ratios(dict(fit, finer_per_fine=5.84, fine_per_coarse=2.1,
+                                lock_window=0)) == {"r": 6, "q": 3, "window": 0}
+    assert loop.fit_ratios(dict(fit, finer_per_fine=11.0, fine_per_coarse=7.08,
+                                lock_window=64)) == {"r": 8, "q": 7, "window": 64}
     with pytest.raises(lm.MeasureError):
-        loop.fit_ratios({"finer_per_fine": 5.9})
+        loop.fit_ratios({"finer_per_fine": 5.9, "lock_window": 20})
     with pytest.raises(lm.MeasureError):
-        loop.fit_ratios({"finer_per_fine": float("nan"), "fine_per_coarse": 4.0})
+        loop.fit_ratios(dict(fit, finer_per_fine=float("nan")))
+
+
+def test_fit_window_missing_or_out_of_range():
+    import loop
+    fit = {"finer_per_fine": 5.93, "fine_per_coarse": 4.69}
+    for window in (None, 65, -1, 20.0, True, "20"):
+        with pytest.raises(lm.MeasureError):
+            loop.fit_ratios(fit if window is None else dict(fit, lock_window=window))
 
 
 # ----------------------------------------------------------------------------

@@ -46,18 +46,21 @@ def test_model_settles_from_either_side(tmp_path, offset):
     result, log = settle(tmp_path, offset)
     assert result["locked"] == 1 and result["cf_steps"] == 0
     assert result["ct_final_low"] <= result["flip_ct"] <= result["ct_final_high"] + 1
-    assert result["lock_cycle"] <= 20 and "model from" in log[-1]
+    # Four steps of two REF cycles, then a full window of decisions, two
+    # REF cycles each, before the detector can declare
+    window = loop.agree.fitting.load(loop.agree.FITS / "tt")["lock_window"]
+    assert result["lock_cycle"] <= 14 + 2 * window and "model from" in log[-1]
 
 
 def test_fine_step_acts_at_the_end_of_the_finer_range(tmp_path):
-    # Four fine LSBs above the centred code put the flip below CT = 0 at the
-    # tt fit (three put it at 1), so the tracker runs into CT = 0 and CF must
+    # Three fine LSBs above the centred code put the flip below CT = 0 at the
+    # tt fit (two put it at 5), so the tracker runs into CT = 0 and CF must
     # step down once, with CT moved back up by R.
     fit = loop.agree.fitting.load(loop.agree.FITS / "tt")
     placed, _ = loop.agree.fitting.centred_codes(fit, CODES)
-    assert loop.agree.fitting.flip_code(fit, dict(placed, cf=placed["cf"] + 3)) == 1
-    result, records = settle(tmp_path, 0, CF=placed["cf"] + 4, CT_START=2)
-    assert result["cf_steps"] == 1 and records[-1]["cf"] == placed["cf"] + 3
+    assert loop.agree.fitting.flip_code(fit, dict(placed, cf=placed["cf"] + 2)) == 5
+    result, records = settle(tmp_path, 0, CF=placed["cf"] + 3, CT_START=2)
+    assert result["cf_steps"] == 1 and records[-1]["cf"] == placed["cf"] + 2
     assert max(record["ct"] for record in records[3:]) == 6
     assert result["locked"] == 1 and result["stuck"] == 0
 
