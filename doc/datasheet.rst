@@ -87,9 +87,13 @@ and the next edge ends a group of two REF periods.
 
 The logic reads EARLY one REF edge after the phase detector and moves the
 finer code once every two REF cycles. Each decision therefore judges a code
-that was in force for a whole cycle group. Lock is declared after two sign
-changes in the last four decisions. It is lost after a run of decisions of
-one sign (register LOSS), or at the first REF edge with SELD = 0.
+that was in force for a whole cycle group. Lock is declared once between a
+quarter and three quarters of the last W decisions read fast, where W
+(register WINDOW, 4 to 64) is written per corner from the measured decision
+noise (20 at tt, 64 at ss). With W below 4 the detector keeps the rule of
+two sign changes in the last four decisions (ff). Lock is lost after a run of
+decisions of one sign (register LOSS), or at the first REF edge with
+SELD = 0.
 
 4.2 Trials
 ----------
@@ -206,32 +210,74 @@ stacks. The settings below depart from the defaults.
 5.1 Run time
 ------------
 
-One oscillator cycle of the loop deck costs about 37 CPU seconds at tt with
-the truncation bound of 3 (a flip-code probe of 31 cycles took about 1260 CPU
-s, bench loop at tt, schematic). A cycle has about 925 time points, some 420
-of them within 1 ns of the edges of the reset pulse, and 89 % of the time is
-device evaluation of about 650 BSIM-CMG instances. The full lock run at tt
-(26 REF cycles, 260 oscillator cycles) took about 195 CPU minutes from 4
-below at the 1 ns step, after its code and flip searches, and it does not
-fit CI beside the other benches. The run from 4 above, repeated at the
-0.7 ns step after a time-step stop at 2.4 ns, did not end within the
-bench's 240 minutes. CI runs bench loop in its short mode at tt only (six REF cycles
-started 4 finer units above the flip code, lock not judged). `make loop`
-runs the full run at tt and `make loop_corners` the short mode at ss and
-ff.
+One oscillator cycle of the loop deck costs about 52 CPU seconds at tt
+(1264 accepted and 311 rejected steps, 3.82 Newton iterations a step), and
+one cycle of the oscillator deck alone about 24 (bench ``osc``). Most of the
+time is device evaluation of about 650 BSIM-CMG instances, and most of the
+steps lie within a few ns of the trip and reset edges (doc/run_cost.rst). A
+full lock run at tt (26 REF cycles, 260 oscillator cycles) therefore costs
+about 225 CPU minutes, and CI judges lock by the two runs that the
+specification allows in its place (section 5.2). `make loop` makes the full
+runs at tt from 4 above and 4 below the flip code.
 
-The settling of the period after the start is still open, and it keeps the
-loop from locking at tt. The period lengthens by about 0.65 ns (20 finer
-units) in the first 20 us after the transient operating point, because the
-inner nodes of the stacked units settle to the oscillating X through
-leakage alone. The flip-code probes judge their third REF cycle, about
-10 us after the start, so their flip code lies about 20 finer units below
-the settled one. The finer units of that run were still source-switched and
-reached their current only after about 20 us at tt (section 4.4). In the full run from 4
-below (`make loop`, schematic, tt) CT climbed to the top of the finer range
-with every decision late (doc/failures/loop-period-drift-after-start.md).
-The probes also see the groups of successive REF cycles alternate by about
-1.2 ns at the Nth trip.
+5.2 Closed loop
+---------------
+
+Bench ``loop`` judges lock at a corner by two runs. The settling run closes
+the loop on the model fitted at that corner, with the tracker, the lock
+detector at the corner's window and the sequencer's fine step, from 4 finer
+units above and 4 below the model's own flip code with a phase step of 0.3
+of an oscillator period. It must declare lock and hold it through a judged
+window of 8 REF cycles, with N resets in every REF cycle, CT within one code
+of its median and at least two sign changes. The schematic run is ten REF
+cycles of the whole analog top with the same logic in d_cosim, started 4
+finer units above the flip code found on the same deck with injection on.
+It must show N resets in every REF cycle and corrections of the right sign.
+The lock deck drives CT, CF and CC from the logic, so the fine step at the
+end of the finer range acts (benches/loop_fine_step.sv follows the
+sequencer's tracking step).
+
+The flip search starts from the CT of bench ``osc``'s 3.2 MHz code search,
+which the bench repeats on its own deck, and probes that code and the next
+one for two REF cycles each. The schematic run starts from the guess at once
+and is kept only when the probes confirm it.
+
+The figures of the single-bench run of commit cb18881 at tt are given below
+(schematic unless marked model).
+
+=============================================  ===========================
+Figure                                         tt
+=============================================  ===========================
+Codes (band, CC, CF)                           0, 343, 33
+Flip code (late, early)                        CT 17, 18
+Margin a finer unit at the Nth trip            295.6 ps
+Model settling from +4 and -4, lock declared   REF cycle 16 and 14 (model)
+Resets in every REF cycle                      10
+Judged corrections, right sign                 3 of 3
+Injection cycle against mean period            0.467 %
+Analog power                                   307.5 nW
+Drift of the schematic run                     -4.1e-5 finer units a REF cycle
+CPU, code search, flip search, schematic run   593, 2128, 5196 s
+=============================================  ===========================
+
+The injection step and the power come from the last five REF cycles of the
+schematic run, which starts 4 finer units from the flip code, and not from a
+full lock run. The model settling runs of that commit used the rule of four.
+Since then the lock window of the corner's fit acts (20 decisions at tt), so
+lock is declared about 40 REF cycles after the loop settles. The model's
+response to the 4-code step does not yet agree with the transistors (rows
+agree_code and agree_freq, 50 % and 283 %). The transistors' first decision
+after the phase step moves CT up, and the model's step run, which has no
+phase step, moves CT down at once (doc/failures/loop-agree-first-decision.md). The lock plot below is drawn from that run by
+``doc/plots.py``.
+
+.. image:: img/lock_tt.png
+
+CI runs bench ``loop`` at tt alone for time, and `make loop_corners` runs ss
+and ff. At ss the flip lay about 480 finer units away from bench ``osc``'s
+3.2 MHz code (probes at CT 18 and 19 both late by 0.97 ns, 2 ps a unit),
+beyond the search's three CF moves, and at ff a probe's operating point
+failed twice (doc/failures/loop-ff-operating-point.md). Neither has a result.
 
 6. Control logic and model
 ==========================

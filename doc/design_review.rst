@@ -337,14 +337,18 @@ test or run that covers it.
      - high
      - The deselected coarse stacks tie their middle nodes to their
        grounded sources, which removes the array's part of the drift.
-       Every transient bench prints its drift. The lock deck does not yet
-       drive CF from the logic.
+       Every transient bench prints its drift. The lock deck drives CT, CF
+       and CC from the logic, with the sequencer's fine step at the end of
+       the finer range (benches/loop_fine_step.sv).
      - The free-running dclo deck drifts 0.43 finer units a REF cycle at
        tt, 12.5 at ss and 0.010 at ff with the tie (5.24, 51.1 and -0.13
        before), and its judged period no longer depends on the operating
        point. The rest follows the regulator after X is released, above
-       the 0.05 of RP-2 (pending). The lock runs from 4 above and 4 below
-       are not yet made on the present circuits (pending).
+       the 0.05 of RP-2 (pending). The ten schematic REF cycles of bench
+       ``loop`` at tt drifted -4.1e-5 finer units a REF cycle (single-bench
+       run of commit cb18881). tests/test_loop_model.py runs the fine step
+       on the model. The full lock runs from 4 above and 4 below with the CF
+       drive are not yet made (pending).
    * - LA-3
      - The 3.2 MHz code is set by the unit against its own drains, so the
        finer step runs from 0.0006 % (ss) to 0.141 % (ff), and one finer
@@ -400,8 +404,14 @@ test or run that covers it.
      - high
      - Decision noise from the comparator's .noise and the charging shot
        noise, and the bandwidth judged at both noise levels.
-     - Not built. The noise bench belongs to the jitter budget, and the
-       committed fits still carry the estimated noise (pending).
+     - Bench ``model`` runs the comparator's .noise at its trip bias and
+       adds the shot noise of the charging current: 0.639, 0.597 and 0.521
+       ns of period jitter at tt, ss and ff (estimate). The bandwidth is
+       judged at that noise and at the shot floor (row tracking_bw_shot):
+       3.05 and 3.55 kHz at tt, 12.2 and 20.4 kHz at ff (model testbench at
+       the committed fits, commit 2983a30). The tt fit is bench model's own
+       run, and the ss and ff fits its records of an earlier CI run with
+       the measured noise added (pending model_fits).
    * - LA-8
      - The 5 % rail step moves the frequency 0.548 % at ff, because VREG
        moves 2.82 mV under the oscillator's pulsed load.
@@ -448,10 +458,13 @@ runs, gave the five cases below.
      - Relock counts to the first entry into the band followed by the lock
        detector's declaration, every case starts outside the band, and the
        detector's window is set per corner.
-     - Bench ``model`` prints the lock band (6.5 finer units at tt and 3
-       at ff in the CI run of commit 6ff8576) and the count to the first
-       lock after entering it. The per-corner detector window is not built
-       (pending).
+     - The lock detector's window W (register WINDOW) is set per corner
+       from the fit's decision noise: 20 decisions at tt, 64 at ss, and the
+       rule of four at ff. Model testbench at the committed fits (commit
+       2983a30): lock band 3.75, 16.25 and 2.25 finer units, no relock
+       declared before entering the band at tt and ff, two of two at ss,
+       where no window of the register can tell (row
+       lock_declared_outside, pending). tests/test_lock_window.py.
    * - RP-2
      - A drift limit of one finer unit a REF cycle lets the deck outrun the
        tracker.
@@ -480,6 +493,9 @@ runs, gave the five cases below.
        bias is measured once (bench ``model``), and CI runs at most eight
        ngspice processes. No numerical setting passed the accuracy checks
        (doc/run_cost.rst).
-     - CI wall time and each bench's CPU time in the README. The
-       whole analog top costs about 26 CPU s an oscillator cycle against
-       15 (pending).
+     - CI wall time and each bench's CPU time in the README. CI judges
+       lock at tt by the specification's two-run form (model settling run
+       and ten schematic REF cycles started in lock), which cost 7918 CPU s
+       at tt (single-bench run of commit cb18881). The whole analog top
+       costs about 52 CPU s an oscillator cycle in the loop deck and 24 in
+       the oscillator deck, against 15 (pending).

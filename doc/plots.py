@@ -8,6 +8,7 @@
 
 import argparse
 import csv
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -44,26 +45,40 @@ def tuning(source, target):
 
 
 def lock(folder, target):
-    folder = Path(folder)
-    data = np.loadtxt(folder / "loop.txt")
-    counts = np.loadtxt(folder / "loop_ct.txt")
-    time = data[:, 0] * 1e6
-    pgb = data[:, 3]
-    lock_level = data[:, 11]
-    resets = time[1:][(pgb[1:] > 0.225) & (pgb[:-1] <= 0.225)]
+    """The two runs of bench loop: model settling run and schematic REF cycles."""
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import loop
+    import loop_measure
 
-    figure, axes = plt.subplots(3, 1, figsize=(5.0, 4.6), dpi=110, sharex=True)
-    axes[0].plot(counts[:, 0] * 1e6, np.rint(counts[:, 1]), drawstyle="steps-post")
+    folder = Path(folder)
+    model_logs = sorted(folder.glob("model_p*/loop_model_tb.log"))
+    runs = sorted(folder.glob("lock_p*/loop.txt"))
+    if not model_logs or not runs:
+        raise SystemExit("%s holds no model settling run or no schematic run" % folder)
+    records = loop_measure.model_cycles(model_logs[0].read_text())
+    table = loop_measure.read_named_table(runs[0], loop.COLUMNS)
+    time = table["time"] * 1e6
+    resets = loop_measure.low_pulses(table["time"], table["v(xdut.pgb)"],
+                                     0.225, name="pgb")[:, 1] * 1e6
+
+    figure, axes = plt.subplots(3, 1, figsize=(5.0, 5.0), dpi=110)
+    axes[0].plot([record["cycle"] for record in records],
+                 [record["ct"] for record in records], drawstyle="steps-post")
+    locked = [record["cycle"] for record in records if record["lock"]]
+    if locked:
+        axes[0].axvline(locked[0], color="0.6", linewidth=0.8)
     axes[0].set_ylabel("CT units")
+    axes[0].set_xlabel("REF cycle")
+    axes[0].set_title("Settling run from 4 above the flip, tt (model, lock at the line)",
+                      fontsize=8)
+    axes[1].plot(time, np.rint(table["ctn"]), drawstyle="steps-post")
+    axes[1].set_ylabel("CT units")
+    axes[1].set_title("Ten REF cycles from 4 above the flip, tt (schematic)", fontsize=8)
     periods = np.diff(resets) * 1e3
-    shown = periods < 2 * np.median(periods)
-    axes[1].plot(resets[1:][shown], periods[shown], ".", markersize=2)
-    axes[1].set_ylabel("period (ns)")
-    axes[2].plot(time, lock_level)
-    axes[2].set_ylabel("lock (V)")
+    shown = periods < 1.5 * np.median(periods)
+    axes[2].plot(resets[1:][shown], periods[shown], ".", markersize=2)
+    axes[2].set_ylabel("period (ns)")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title("Lock run, N = 10, tt, schematic (bench loop, 0 to %.1f us)"
-                      % time[-1], fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -151,11 +151,12 @@ make loop     # main job: closed-loop lock run at typical, from 4 finer units ab
 make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml
 ```
 
-The full lock run on the earlier array took about 195 CPU minutes at tt and
-did not lock, so CI runs bench loop in a short mode at tt only (four REF cycles
-from 4 above the flip code, lock not judged), and `make loop_corners` runs
-the short mode at ss and ff. The full run has not yet been made on the
-present circuits.
+A full lock run costs about 225 CPU minutes at tt, so CI judges lock at tt
+by the specification's two-run form: a settling run on the model fitted at
+tt with the real logic, and ten REF cycles of the whole analog top started 4
+finer units above the flip code (datasheet, section 5.2). `make loop` runs
+the full lock runs at tt from 4 above and 4 below, and `make loop_corners`
+runs the two-run form at ss and ff, which CI leaves out for time.
 
 The project needs these tools, as installed on the ASAP7 design machines:
 ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Yosys with read_slang,
