@@ -11,8 +11,8 @@
 // most 32 bits a port (a 34-bit port hangs ngspice). Icarus keeps the
 // declared port order, so the ports form one output vector in SPICE.
 //
-// CT_START, CC_START, CF_START, D, R_UNITS and Q_UNITS come from
-// loop_logic_params.svh, which the run writes into its own folder before it
+// CT_START, CC_START, CF_START, D, R_UNITS, Q_UNITS and LOCK_WINDOW come
+// from loop_logic_params.svh, which the run writes into its own folder before it
 // compiles there:
 //   iverilog -g2012 -I. -s loop_logic -o loop_logic.vvp rtl/tracker.sv \
 //       rtl/lock_detect.sv benches/loop_fine_step.sv benches/loop_logic.sv
@@ -69,6 +69,9 @@ module loop_logic (
     end
     if (CC_START < 0 || CC_START > 8191 || CF_START < 0 || CF_START > 63) begin : bad_code
         $error("loop_logic: CC_START or CF_START is out of range");
+    end
+    if (LOCK_WINDOW < 0 || LOCK_WINDOW > 64) begin : bad_window
+        $error("loop_logic: LOCK_WINDOW is outside 0..64");
     end
 
     // ------------------------------------------------------------------------

@@ -98,10 +98,17 @@ run_bench daplo_ctrl_tb_tt_noiseless "$work/daplo_ctrl_tb_tt_noiseless.log" dapl
 wrapper="$work/wrapper"
 mkdir -p "$wrapper"
 
-printf 'localparam int CT_START = 20;\nlocalparam int D        = 1;\n' \
-    > "$wrapper/loop_logic_params.svh"
+# Parameter files written by the loop bench's own code
+loop_parameters() {
+    (cd "$root/benches" && python3 -c "import loop; print(loop.logic_parameters(
+        {'cc': 343, 'cf': 33}, $1, {'r': 6, 'q': 5, 'window': $2}), end='')")
+}
+wrapper_sources=("$root/rtl/tracker.sv" "$root/rtl/lock_detect.sv"
+                 "$root/benches/loop_fine_step.sv" "$root/benches/loop_logic.sv")
+
+loop_parameters 20 20 > "$wrapper/loop_logic_params.svh"
 if (cd "$wrapper" && iverilog -g2012 -I. -s loop_logic -o loop_logic.vvp \
-        "${rtl[@]}" "$root/benches/loop_logic.sv") > "$wrapper/build.log" 2>&1; then
+        "${wrapper_sources[@]}") > "$wrapper/build.log" 2>&1; then
     echo "PASS loop_logic_builds"
     passed=$((passed + 1))
 else
@@ -109,19 +116,21 @@ else
     failed=$((failed + 1))
 fi
 
-printf 'localparam int CT_START = 33;\nlocalparam int D        = 1;\n' \
-    > "$wrapper/loop_logic_params.svh"
-if (cd "$wrapper" && iverilog -g2012 -I. -s loop_logic -o rejected.vvp \
-        "${rtl[@]}" "$root/benches/loop_logic.sv") > "$wrapper/reject.log" 2>&1; then
-    echo "FAIL loop_logic_rejects_range (CT_START = 33 was accepted)"
-    failed=$((failed + 1))
-elif grep -q "CT_START is outside" "$wrapper/reject.log"; then
-    echo "PASS loop_logic_rejects_range"
-    passed=$((passed + 1))
-else
-    echo "FAIL loop_logic_rejects_range (see $wrapper/reject.log)"
-    failed=$((failed + 1))
-fi
+for bad in "33 20 CT_START" "20 65 LOCK_WINDOW"; do
+    set -- $bad
+    loop_parameters "$1" "$2" > "$wrapper/loop_logic_params.svh"
+    if (cd "$wrapper" && iverilog -g2012 -I. -s loop_logic -o rejected.vvp \
+            "${wrapper_sources[@]}") > "$wrapper/reject.log" 2>&1; then
+        echo "FAIL loop_logic_rejects_range ($3 out of range was accepted)"
+        failed=$((failed + 1))
+    elif grep -q "$3 is outside" "$wrapper/reject.log"; then
+        echo "PASS loop_logic_rejects_range ($3)"
+        passed=$((passed + 1))
+    else
+        echo "FAIL loop_logic_rejects_range (see $wrapper/reject.log)"
+        failed=$((failed + 1))
+    fi
+done
 
 # ----------------------------------------------------------------------------
 # Synthesis
