@@ -263,23 +263,25 @@ class Run:
         compile_logic(folder, self.codes, self.ct_start, setup["ratios"])
         self.notes = []
         max_step, ramp, op_step = spice.MAX_STEP, 0.0, OP_STEP
-        while True:
-            (folder / "loop_stimulus.inc").write_text(
-                stimulus_include(self.edges, self.release, stop, setup["supply"], max_step, ramp,
-                                 op_step))
-            try:
-                with setup["slots"]:
+        # A rerun keeps its process slot, so that it never waits behind a probe
+        with setup["slots"]:
+            while True:
+                (folder / "loop_stimulus.inc").write_text(
+                    stimulus_include(self.edges, self.release, stop, setup["supply"], max_step,
+                                     ramp, op_step))
+                try:
                     text = spice.run(deck_text(), folder, "loop", processes=self.processes,
                                      cpu=self.cpu)
-                break
-            except spice.SimulationError:
-                log = (folder / "loop.log").read_text(errors="replace")
-                settings = retry_settings(log, max_step, ramp, op_step)
-                if settings is None:
-                    raise
-                max_step, ramp, op_step, note = settings
-                (folder / "loop.log").rename(folder / ("loop_try%d.log" % (len(self.notes) + 1)))
-                self.notes.append(note)
+                    break
+                except spice.SimulationError:
+                    log = (folder / "loop.log").read_text(errors="replace")
+                    settings = retry_settings(log, max_step, ramp, op_step)
+                    if settings is None:
+                        raise
+                    max_step, ramp, op_step, note = settings
+                    (folder / "loop.log").rename(folder / ("loop_try%d.log"
+                                                           % (len(self.notes) + 1)))
+                    self.notes.append(note)
         self.rusage = run_cost.parse_rusage(text)
         table = lm.read_named_table(folder / "loop.txt", COLUMNS)
         self.table = {name: table[column] for name, column in zip(NAMES, COLUMNS)}
