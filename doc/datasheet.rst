@@ -210,13 +210,14 @@ stacks. The settings below depart from the defaults.
 5.1 Run time
 ------------
 
-One oscillator cycle of the loop deck costs about 52 CPU seconds at tt
+One oscillator cycle of the loop deck costs about 46 CPU seconds at tt
 (1264 accepted and 311 rejected steps, 3.82 Newton iterations a step), and
-one cycle of the oscillator deck alone about 24 (bench ``osc``). Most of the
+one cycle of the oscillator deck alone about 17 (bench ``osc``), both in the
+CI run of commit 4bb60e1. Most of the
 time is device evaluation of about 650 BSIM-CMG instances, and most of the
 steps lie within a few ns of the trip and reset edges (doc/run_cost.rst). A
 full lock run at tt (26 REF cycles, 260 oscillator cycles) therefore costs
-about 225 CPU minutes, and CI judges lock by the two runs that the
+about 200 CPU minutes, and CI judges lock by the two runs that the
 specification allows in its place (section 5.2). `make loop` makes the full
 runs at tt from 4 above and 4 below the flip code.
 
@@ -242,8 +243,8 @@ which the bench repeats on its own deck, and probes that code and the next
 one for two REF cycles each. The schematic run starts from the guess at once
 and is kept only when the probes confirm it.
 
-The figures of the single-bench run of commit cb18881 at tt are given below
-(schematic unless marked model).
+The figures of bench ``loop`` at tt in the CI run of commit 4bb60e1 are
+given below (schematic unless marked model).
 
 =============================================  ===========================
 Figure                                         tt
@@ -251,25 +252,27 @@ Figure                                         tt
 Codes (band, CC, CF)                           0, 343, 33
 Flip code (late, early)                        CT 17, 18
 Margin a finer unit at the Nth trip            295.6 ps
-Model settling from +4 and -4, lock declared   REF cycle 16 and 14 (model)
+Model settling from +4 and -4, lock declared   REF cycle 42 and 42 (model)
 Resets in every REF cycle                      10
 Judged corrections, right sign                 3 of 3
 Injection cycle against mean period            0.467 %
-Analog power                                   307.5 nW
+Analog power                                   307 nW
 Drift of the schematic run                     -4.1e-5 finer units a REF cycle
-CPU, code search, flip search, schematic run   593, 2128, 5196 s
+Cost of the schematic run                      46.2 CPU s an oscillator cycle
+CPU, code search, flip search, schematic run   581, 1899, 4607 s
 =============================================  ===========================
 
 The injection step and the power come from the last five REF cycles of the
 schematic run, which starts 4 finer units from the flip code, and not from a
-full lock run. The model settling runs of that commit used the rule of four.
-Since then the lock window of the corner's fit acts (20 decisions at tt), so
-lock is declared about 40 REF cycles after the loop settles. The model's
+full lock run. The lock window of the tt fit is 20 decisions, so the model
+declares lock about 40 REF cycles after the loop settles. The model's
 response to the 4-code step does not yet agree with the transistors (rows
-agree_code and agree_freq, 50 % and 283 %). The transistors' first decision
+agree_code and agree_freq, 50 % and 288 %). The transistors' first decision
 after the phase step moves CT up, and the model's step run, which has no
-phase step, moves CT down at once (doc/failures/loop-agree-first-decision.md). The lock plot below is drawn from that run by
-``doc/plots.py``.
+phase step, moves CT down at once (doc/failures/loop-agree-first-decision.md).
+The lock plot below is drawn by ``doc/plots.py`` from the single-bench run of
+commit cb18881, whose schematic run is the same and whose model settling run
+still used the rule of four.
 
 .. image:: img/lock_tt.png
 

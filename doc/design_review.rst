@@ -495,7 +495,7 @@ runs, gave the five cases below.
        (doc/run_cost.rst).
      - CI wall time and each bench's CPU time in the README. CI judges
        lock at tt by the specification's two-run form (model settling run
-       and ten schematic REF cycles started in lock), which cost 7918 CPU s
-       at tt (single-bench run of commit cb18881). The whole analog top
-       costs about 52 CPU s an oscillator cycle in the loop deck and 24 in
-       the oscillator deck, against 15 (pending).
+       and ten schematic REF cycles started in lock), which cost 7088 CPU s
+       at tt in the CI run of commit 4bb60e1. The whole analog top costs
+       about 46 CPU s an oscillator cycle in the loop deck and 17 in the
+       oscillator deck, against 15 (pending).

@@ -34,11 +34,12 @@ arrives within one REF cycle.
 
 Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
 and corner that made it, and whether it comes from the schematic
-(transistors) or from the model. "CI" is the whole CI run of commit 6ff8576
-(`.ci/run` in a clean clone, empty HOME), "single" a `signoff sim` run of one
-bench at one corner on the commit given. The closed loop has not yet been
-locked on the present circuits. Everything not met or not built is listed in
-`signoff/pending`, which CI prints.
+(transistors) or from the model. "CI" is the whole CI run of commit 4bb60e1
+(`.ci/run` in a clean clone, empty HOME, started 19:10), "single" a
+`signoff sim` run of one bench at one corner on the commit given. Lock is
+judged at tt by the specification's two-run form (datasheet, section 5.2).
+Everything not met or not built is listed in `signoff/pending`, which CI
+prints.
 
 The oscillator and supply rows are given below.
 
@@ -50,96 +51,104 @@ The oscillator and supply rows are given below.
 | Finer overlap | >= 2 bits | 2.39 | 2.37 | 2.41 | osc, CI | measured unit ratios |
 | Carry overlap | >= 2 bits | 3.78 | 3.18 | 4.35 | osc, CI | coarse bits as drawn |
 | Largest finer step | <= 0.15 % | 0.0126 % | 0.00061 % | 0.0505 % | osc, CI | period model on measured currents |
-| Frequency with every unit on | stretch | 50.9 MHz | 5.45 MHz | 51.2 MHz | osc, CI | period model |
 | 3.2 MHz code (band, CC, CF, CT) | | 0, 343, 33, 17 | 0, 4671, 33, 18 | 1, 122, 34, 20 | osc, CI | schematic |
 | 2.56 MHz coarse code | | 271 | 3705 | 95 (band 1) | osc, CI | schematic |
 | Reset residual on X | <= 1 % of V_trip | 0.63 % | 0.54 % | 0.72 % | osc, CI | schematic |
-| Finer step settled (90 %) | <= 1 REF cycle | 0.145 | not resolved | 0.185 | step, single (d2cf619) | schematic |
+| Finer step settled (90 %) | <= 1 REF cycle | 0.24 | not resolved | 0.19 | step, CI | schematic |
 | Fine/finer unit ratio | | 5.94 | 6.03 | 5.84 | unit, single (7d4cb31) | schematic, DC, kit cards |
-| Frequency shift, 5 % rail step | <= 0.5 % | 0.0134 % | 0.0121 % | 0.0162 % | supply, CI | schematic, against a held run |
+| Frequency shift, 5 % rail step | <= 0.5 % | 0.0131 % | 0.0122 % | 0.0161 % | supply, CI | schematic, against a held run |
 | VREG error, 10 nA to 100 uA | <= 5 % | 0.52 % | 0.70 % | 1.95 % | ldo, CI | schematic |
 | Line sensitivity, DC | <= 0.1 | 0.0025 | 0.0029 | 0.0088 | ldo, CI | schematic |
 | Line sensitivity, 3.2 MHz pulse-train load | <= 0.1 | 0.0025 | 0.0035 | 0.0059 | ldo, CI | schematic |
 | Regulator quiescent power | <= 100 nW at tt | 53.5 nW | 5.0 nW | 610 nW | ldo, CI | schematic |
 | Regulator settling after EN | <= 200 us | 2.50 us | 4.95 us | 0.34 us | ldo, CI | schematic |
+| Divider and phase-detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks, CI | schematic |
+
+At ss the step bench ended with "the step had not arrived by the end of the
+run", because one finer unit moves the period by about 1 ps, below the
+spread between periods (doc/failures/step-ss-unit-unresolved.md).
 
 The loop, model and logic rows are given below.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Lock at N = 10 | reached and held | not judged: short mode only, flip code CT 17 at CC 343, CF 33 | not run | not run | loop, CI | schematic |
-| Relock within the finer range, with noise | <= 10 update cycles | 26 | 574, noise-limited | 13 | model tb, single (2983a30) | model, fits from bench model |
-| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 | 9 | model tb, single (2983a30) | model |
-| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 593 | 31 | model tb, single (2983a30) | model |
-| Same, noiseless | | 31 | 31 | 31 | model tb, single (2983a30) | model |
-| Lock band of a long locked run | | 3.75 finer units, 381 ppm | 16.25 finer units, 81 ppm | 2.25 finer units, 917 ppm | model tb, single (2983a30) | model |
+| Lock at N = 10, two-run form | reached and held | locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | not run in CI | not run in CI | loop, CI | model settling run and schematic run |
+| Flip code (late, early) | | CT 17, 18 at band 0, CC 343, CF 33 | | | loop, CI | schematic |
+| Injection cycle against mean period | <= 2 % | 0.467 % | | | loop, CI | schematic, run started in lock |
+| Analog power | <= 600 nW | 307 nW | | | loop, CI | schematic, run started in lock |
+| Model against transistors, code and frequency | <= 20 % | 50 %, 288 % | | | loop, CI | model and schematic |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | 574, noise-limited | 13 | model, CI | model, fits from bench model |
+| Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 | 9 | model, CI | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 593 | 31 | model, CI | model |
+| Same, noiseless | | 31 | 31 | 31 | model, CI | model |
+| Lock band of a long locked run | | 3.75 finer units | 16.25 finer units | 2.25 finer units | model, CI | model |
 | Lock window (WINDOW) | | 20 decisions | 64 decisions | 0 (two changes in four) | fit | model |
-| Relocks declared locked before entering the band | 0 | 0 of 7 | 2 of 2 outside | 0 of 7 | model tb, single (2983a30) | model |
-| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.168 kHz | 12.2 kHz | model tb, single (2983a30) | model |
-| Tracking bandwidth at the shot floor | <= 32 kHz | 3.55 kHz | 0.198 kHz | 20.4 kHz | model tb, single (2983a30) | model |
-| Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, single (59ca376) at tt | estimate from .noise and shot noise |
-| Trial bias | <= 16 finer units | 20.8 | 614 | no figure yet | model, single (59ca376) at tt, CI at ss | schematic, whole analog top |
-| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 61, 6, 0 | | | logic, single (464bbdd) | Icarus around the model |
+| Relocks declared locked before entering the band | 0 | 0 | 2 | 0 | model, CI | model |
+| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.168 kHz | 12.2 kHz | model, CI | model |
+| Tracking bandwidth at the shot floor | <= 32 kHz | 3.55 kHz | 0.198 kHz | 20.4 kHz | model, CI | model |
+| Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, CI at tt, fit at ss and ff | estimate from .noise and shot noise |
+| Trial bias | <= 16 finer units | 20.8 | 614 | no figure: operating point fails | model, CI | schematic, whole analog top |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 62, 6, 0 | | | logic, CI | Icarus around the model |
 
-The model rows come from benches/model_loop_tb.sv, the last step of bench
-model, run in Icarus at the committed fits of commit 2983a30. The tt fit is
-bench model's own run at tt (commit 59ca376), which gave 28 and 39 update
-cycles with noise, 9 and 31 without, a lock band of 3.75 finer units and
-3.08 kHz, with the logic of that commit (the seven-bit trial offset and the
-rule of four). The ss and ff fits are the records of bench model in the CI
-run of commit 6ff8576 with the measured comparator noise added (model
-document, section 5). The decision noise is now measured, about 0.6 ns of
-period jitter at every corner against the earlier budget of 1.41 ns. One
-decision then carries about 6.5 finer units of noise at tt, 126 at ss and
-1.3 at ff. The lock window of 20 decisions at tt tells a code inside the
-lock band from one outside it, and it adds 17 update cycles to every
-relock. At ss the band covers the finer range, so the finer-range relock is
+Bench model makes its own fit at each corner and closes the loop on it in
+Icarus (benches/model_loop_tb.sv). The decision noise is measured, the
+comparator's .noise at its trip bias plus the shot noise of the charging
+current, about 0.6 ns of period jitter at every corner (an estimate, not a
+transient figure). One decision then carries about 6.5 finer units of noise
+at tt, 126 at ss and 1.3 at ff. The lock window of 20 decisions at tt tells a
+code inside the lock band from one outside it, and it adds 17 update cycles
+to every relock. At ss the band covers the finer range, so the relock is
 noise-limited, and no window of the register can tell the two apart. The
-noiseless coarse relock at ss took 871 update cycles because the trial
-offset register clamped the ss offset of -99 fine LSBs at -64
-(doc/failures/logic-ss-coarse-relock-offset-clamp.md). The six listed misses
-of the logic bench are given in `signoff/pending`. Five of them are the ss
-cases, which cannot lock within 600 REF cycles of reset at the trial bias
-that bench model measured at ss.
+noiseless coarse relock at ss took 871 update cycles before the trial offset
+register was widened (doc/failures/logic-ss-coarse-relock-offset-clamp.md).
+The six listed misses of the logic bench are given in `signoff/pending`.
+Five of them are ss cases, which cannot lock within 600 REF cycles of reset
+at the trial bias that bench model measured at ss.
 
 Every transient bench prints its cost and its drift over its judged window.
-The figures of bench osc in the CI run are given below, over all of its
-transient runs at each corner. The drift limit of the revised plan is 0.05
-finer units a REF cycle.
+The figures of the CI run are given below. The drift limit of the revised
+plan is 0.05 finer units a REF cycle.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Accepted steps an oscillator cycle | 798 | 793 | 755 |
-| Rejected steps an oscillator cycle | 202 | 212 | 169 |
-| Newton iterations a step | 3.55 | 3.72 | 2.81 |
-| CPU s an oscillator cycle | 24.2 | 25.3 | 18.4 |
-| Drift, finer units a REF cycle | 0.50 | 20.3 | 0.026 |
+| Figure | Bench | tt | ss | ff |
+|---|---|---|---|---|
+| Accepted steps an oscillator cycle | osc | 794 | 790 | 755 |
+| Rejected steps an oscillator cycle | osc | 201 | 211 | 169 |
+| Newton iterations a step | osc | 3.35 | 3.55 | 2.79 |
+| CPU s an oscillator cycle | osc | 16.8 | 17.9 | 13.2 |
+| CPU s an oscillator cycle | loop, schematic run | 46.2 | | |
+| Drift, finer units a REF cycle | osc | 0.50 | 20.3 | 0.042 |
+| Drift, finer units a REF cycle | supply | -0.016 | 29.9 | 0.0005 |
+| Drift, finer units a REF cycle | step | 0.17 | | 0.0032 |
+| Drift, finer units a REF cycle | loop, schematic run | -4.1e-5 | | |
 
 The drift at tt and ss follows the regulator, which settles after X is
-released. The drift of the coarse array is gone since the deselected coarse
-stacks tie their middle nodes (doc/failures/leak_array-deselected-stack-drift.md),
-and the free-running period no longer depends on the length of the operating
-point. The CPU seconds a cycle include the load of the CI run, in which
-several benches share the cores.
+released (doc/failures/ldo-sense-settles-after-enable.md). The CPU seconds
+a cycle include the load of the CI run, in which several benches share the
+cores.
 
-The CPU time of each bench at each corner is given below, from the CI run
-of commit 6ff8576 unless marked. That run had signoff start four benches at
-once (JOBS = 4) and it had not ended after 115 minutes, so `make test` now
-starts seven benches at once, with bench osc one transient at a time and the
-loop's short run cut from six REF cycles to four. The wall time of a whole
-run at that setting is not yet measured.
+The CPU time of each bench at each corner in the CI run is given below.
+The whole run took 97 minutes of wall time and 559 CPU minutes. At ff the
+trial run of bench model, repeated with a stepped operating point after its
+own failed, had not ended after about 50 minutes and was stopped, so the
+bench went on without a trial figure. That repetition has since been taken
+out (doc/failures/trial-ff-operating-point.md), and a failed trial operating
+point ends the trial run at once, as it did before. signoff started seven
+benches at once, bench loop ran two or three ngspice processes and bench
+model two, so up to eleven simulations shared the 8 cores. The committed
+schedule runs bench loop with two processes, whose rerun keeps its slot,
+and bench model with one, so that at most eight run at once. It changes no
+judged figure and has not yet been timed in a whole run.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 2857 s | 3132 s | 2878 s |
-| supply | 1580 s | 1744 s | 1450 s |
-| model | 3253 s (3207 s single, 59ca376) | 3964 s | 1244 s |
-| step, one run at a time | 1182 s (single) | failed after about 13 minutes, two runs at a time (single) | 1059 s (single) |
-| loop, short mode | not ended | | |
-| ldo | 358 s | 302 s | 304 s |
-| blocks | 784 s | 836 s | 729 s |
-| unit | not started when this table was written | | |
-| logic (no corner) | about 7 minutes of wall time | | |
+| osc | 1912 s | 2149 s | 2012 s |
+| supply | 841 s | 1348 s | 859 s |
+| model | 2855 s | 3850 s | 4369 s, with about 50 minutes of a trial run that was stopped |
+| step | 899 s | failed, step not resolved | 713 s |
+| loop, two-run form | 7088 s (code search 581, flip search 1899, schematic run 4607) | stops at once (not run in CI) | stops at once (not run in CI) |
+| ldo | 291 s | 300 s | 313 s |
+| blocks | 538 s | 587 s | 452 s |
+| logic (no corner) | about 6 minutes of wall time | | |
 
 ## Set-up and use
 
@@ -151,7 +160,7 @@ make loop     # main job: closed-loop lock run at typical, from 4 finer units ab
 make test     # what CI runs: unit tests, logic benches, then signoff run on signoff/daplo.toml
 ```
 
-A full lock run costs about 225 CPU minutes at tt, so CI judges lock at tt
+A full lock run costs about 200 CPU minutes at tt, so CI judges lock at tt
 by the specification's two-run form: a settling run on the model fitted at
 tt with the real logic, and ten REF cycles of the whole analog top started 4
 finer units above the flip code (datasheet, section 5.2). `make loop` runs

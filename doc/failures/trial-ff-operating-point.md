@@ -1,7 +1,7 @@
 # trial: the transient operating point of the trial deck fails at ff
 
 The trial deck (benches/trial.sp, the whole analog top with three injected groups and a trial)
-was run by hand at ff at band 1, CC 37, CF 34, CT 22, the 3.2 MHz code of bench osc. Its
+was run alone at ff at band 1, CC 37, CF 34, CT 22, the 3.2 MHz code of bench osc. Its
 transient operating point stopped on "timestep too small" within 9 s, and the transient then
 stopped at its first point on node VREFIN. The rerun at the 0.8 ns maximum step failed in the
 same way, because the maximum step does not reach the operating point.
@@ -27,9 +27,12 @@ and source stepping each failed (a singular matrix at two finer steering nodes, 
 but the transient operating point that followed from their last point finished, and the
 transient ran to its end. The run took 337 s, most of it in the failed steppings.
 
-Fix: a trial run whose operating point fails is repeated once with that optran line
-(benches/trial.py, OP_FALLBACK), and bench model prints trial_op_fallback = 1 for it. Runs whose
-operating point passes are unchanged. In bench model at ff (commit 23a5a1f, single-bench run) the
-plain form failed twice and the fallback's operating point finished. Which node stops the plain form is still not printed, and
-the fallback rests on one code at ff, so a failure of both forms still stops the trial run.
-
+A fallback that repeated a failed run once with that optran line was tried
+(commit 23a5a1f). Its operating point finished inside bench model at ff, but
+its transient had not ended after 40 minutes in that single-bench run, nor
+after 50 minutes in the CI run of commit 4bb60e1, against about 10 minutes
+for the whole trial run at tt. The fallback was taken out again, so that
+bench model at ff ends inside CI's time: a trial run whose operating point
+fails leaves the trial_bias row without a figure at ff, as before. Which
+node stops the plain form, and why the transient after the stepped operating
+point runs so slowly, are not yet traced.
