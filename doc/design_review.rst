@@ -410,8 +410,8 @@ test or run that covers it.
        judged at that noise and at the shot floor (row tracking_bw_shot):
        3.05 and 3.55 kHz at tt, 12.2 and 20.4 kHz at ff (model testbench at
        the committed fits, commit 2983a30). The tt fit is bench model's own
-       run, and the ss and ff fits its records of an earlier CI run with
-       the measured noise added (pending model_fits).
+       run, and the ss and ff fits its records in the CI run of commit
+       4bb60e1.
    * - LA-8
      - The 5 % rail step moves the frequency 0.548 % at ff, because VREG
        moves 2.82 mV under the oscillator's pulsed load.

@@ -207,13 +207,10 @@ header of daplo_fit.svh repeats it.
 
 The tt fit comes from bench model's own run at tt (commit 59ca376, run of
 2026-12-21 17:35 UTC, schematic). The ss and ff fits come from the records
-of bench model in the CI run of commit 6ff8576 (ss at 14:51 UTC, ff at
-14:05 UTC), on the same circuits, with the comparator noise added from the
-noise decks of bench model run alone on that run's netlists at commit
-59ca376. Bench model was not run again at ss, where its trial run alone
-takes about 48 minutes. The ff fit carries no trial bias, because the trial
-deck's operating point failed at ff in that CI run
-(doc/failures/trial-ff-operating-point.md).
+of bench model in the CI run of commit 4bb60e1 (ss at 20:30 UTC, ff at
+20:46 UTC, schematic), which also ran the comparator's noise decks. The ff
+fit carries no trial bias, because the trial deck's operating point failed
+at ff in that run.
 
 The table below gives the main parameters of the committed fits.
 
