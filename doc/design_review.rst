@@ -154,10 +154,11 @@ covers it.
        the finer range at ss.
      - The phase detector samples CMP AND SEL in both modes, and cycle N of a
        trial is ended by the REF edge exactly as in injection.
-     - Fixed in the design (divider and bbpd). Bench ``trial`` measures the
-       difference as row trial_bias. It gave 34.9 finer units at tt on the
-       single-device array (FC-4) and has not yet run on the stacked array.
-       Pending.
+     - Fixed in the design (divider and bbpd). Bench ``model`` measures
+       the difference as row trial_bias. On the stacked array it gave 20.8
+       finer units at tt and 614 at ss in the CI run of commit 4bb60e1
+       (34.9 at tt on the single-device array, FC-4), and at ff the trial
+       deck found no operating point. Pending.
    * - R2-4
      - At high coarse codes one trial's jitter spans more than the fine
        range, so the last coarse decisions are random and calibration
@@ -281,8 +282,9 @@ or run that covers it.
      - The kit's own cards stopped on a time step in bench ``osc`` and the
        loop deck, so the transient decks keep the copy with gate tunnelling
        off, and bench ``osc`` prints the code offset between the cards.
-     - Bench ``osc`` prints kit_cards and card_offset_finer (23.8 finer
-       units at tt, 2.4 at ff; ss pending).
+     - Bench ``osc`` prints kit_cards and card_offset_finer: 12.7, 168 and
+       1.24 finer units at tt, ss and ff (0.129, 0.084 and 0.050 % of the
+       frequency) in the CI run of commit 4bb60e1.
    * - FC-7
      - Near lock at ss a decision is close to a coin toss, so a run of
        eight of one sign, a false loss of lock, comes about every 256
@@ -294,8 +296,9 @@ or run that covers it.
        times with the rule of 8. Runs of one sign over 100000 decisions in
        lock (model, seed 1, estimated noise) fall as 1/2^L at tt and ss, so
        the reset default of LOSS is 31, about one false loss in 3.7 hours
-       (estimate). The tt and ss fits are not yet made on the stacked
-       array. Row tracking_bandwidth. Pending.
+       (estimate). The fits are now made on the stacked array (tt from
+       bench model's own run, ss and ff from the CI run of commit 4bb60e1).
+       Row tracking_bandwidth.
 
 4.4 Review of the lock attempt
 ==============================
