@@ -39,3 +39,35 @@ finished its operating point and started its transient. A run whose
 operating point fails twice is therefore repeated once more in that way
 (`.csparam opstep`). The rerun has not yet been through a whole bench run at
 ff.
+
+## Cause and 1 ns rerun first
+
+The trial deck meets the same stop at ff on the same top level (trial:
+the transient operating point of the trial deck fails at ff). There it was
+traced to about 1 us into the 10 ns form, and it comes and goes with small
+changes of the netlist or the solver, so no single node or device was found
+to cause it. The ramp failed there as it did at CT = 21, while 1 ns steps
+reached the operating point in every failing case tried.
+
+A probe deck at ff was therefore built by hand from a probe folder of the
+CI run of commit 4bb60e1 (band 1, CC 122, CF 34, CT = 21, logic held in
+reset, igcmod = 0 cards, schematic, loop.sp of commit 4bb60e1), with the
+run cut to 3.1 us. The table gives both forms of its operating point.
+
+| Operating point | Result | CPU |
+|---|---|---|
+| 10 ns steps, rails at full value | failed, then stopped at its first point on VREFIN | 12 s |
+| 1 ns steps, rails at full value | finished, and the transient ran to 3.1 us | 220 s for the operating point, 357 s for the transient |
+
+The same deck at CT = 26 passed its 10 ns operating point at this CC. The
+1 ns run at CT = 21 starts at VREG = 0.45079 V and X = 0.1 mV, the same point as
+the trial deck's, and its five periods after the first REF edge read 315.3,
+312.5, 312.5, 312.5 and 312.5 ns. X stayed within -0.6 mV and 163 mV and
+VREG within 0.4463 and 0.4512 V. The transient took 8082 accepted and
+2106 rejected steps, about 70 CPU s an oscillator cycle.
+
+Fix: a run whose operating point fails is now repeated first with 1 ns steps
+in it and the rails at full value, and only if that fails too with the rails
+ramped over 2 us as well. A run whose operating point passes is unchanged,
+so the tt and ss runs keep their start. The reordered reruns have not been
+through a whole bench run at ff.
