@@ -87,7 +87,11 @@ that was tried, as the table shows (ff, 10 us, rails at full value).
 | CT 20, no SELD level shifter | finished in about 190 CPU s | 0.450794 V |
 
 Gmin and source stepping gave VREG = 0.450793 V and X = 0.1 mV on the same
-deck, and the 1 ns form gives the same point. Its first 2 us of transient
+deck, and the 1 ns form gives the same point. On a lock probe at ff where
+both forms pass (CT = 26), the two operating points differ by at most
+2.8 mV at the twin nodes of the selected finer units and by at most 0.33 mV
+at the middle nodes of the level shifters' off pull-up stacks, the nodes
+with no DC path but leakage, and by less everywhere else. Its first 2 us of transient
 took 176 CPU s at 5698 accepted and 1594 rejected steps, about 1100 steps
 and 37 CPU s an oscillator cycle. That is about 88 CPU s a microsecond,
 against 91 s at tt and 136 s at ss for the whole trial run of the CI run of
