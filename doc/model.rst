@@ -207,10 +207,12 @@ header of daplo_fit.svh repeats it.
 
 The tt fit comes from bench model's own run at tt (commit 59ca376, run of
 2026-12-21 17:35 UTC, schematic). The ss and ff fits come from the records
-of bench model in the CI run of commit 4bb60e1 (ss at 20:30 UTC, ff at
-20:46 UTC, schematic), which also ran the comparator's noise decks. The ff
-fit carries no trial bias, because the trial deck's operating point failed
-at ff in that run.
+of bench model in the CI run of commit 4bb60e1 (ss at 20:30 UTC,
+schematic), which also ran the comparator's noise decks. The ff fit comes
+from bench model's own run at ff (commit 799d77e, run of 23:41 UTC,
+schematic), the first in which the trial deck found its operating point
+there, through the repetition in 1 ns steps. Its trial bias is 2.10 finer
+units.
 
 The table below gives the main parameters of the committed fits.
 
