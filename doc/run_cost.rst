@@ -255,9 +255,11 @@ Operating point   Injected margin    Trial bias        CPU of the
 300 us in 100 ns  +0.25              7.58              about 2000
 ================  =================  ================  ============
 
-The trial deck therefore starts from the 300 us operating point. It was
-not run at ss. At ff its operating point fails in the 10 us form as well as
-in the 300 us form (doc/failures/trial-ff-operating-point.md).
+The trial deck then started from the 300 us operating point. Since the
+deselected coarse stacks tie their middle nodes (section 5), the 10 us form
+settles the array as well, and the deck is back on it. At ff its operating
+point fails in 10 ns steps in both forms, and the bench repeats it once in
+1 ns steps, which pass (doc/failures/trial-ff-operating-point.md).
 
 The run with 1 ms in 1 us steps was stopped after 510 CPU seconds, still in
 its operating point. The slow nodes are the middle nodes of the deselected
