@@ -27,3 +27,29 @@ or the agreement compares the model settling run, with the same phase step
 and logic, and the first decision after the step is traced on both sides
 until they agree. Until then agree_code and agree_freq stay in the pending
 list with these figures.
+
+## Traced cause
+
+The schematic record of the CI run of commit 4bb60e1 (lock_p4_cf33_ct21)
+was traced reset by reset. A free reset, fired by the comparator at the
+trip, pulls VREG down by about 2.7 mV. The reset at the phase step fires
+from X = 0.114 V and pulls VREG down by 1.9 mV, and the ramp after it is
+2.65 ns slower than a free ramp while the regulator recovers. The group
+that the first decision reads is therefore about nine finer units slow, so
+it reads late. The model runs every ramp at its code's fitted period.
+
+A model term for it was fitted on scratch decks of the analog top with
+single early and late REF edges at tt (schematic, codes 0, 343, 33, 17): the
+first ramp after a reset that cuts the cycle is lengthened by
+T_dump (1 - X_r / V_trip) with T_dump about 7.3 ns, and a reset that REF
+fires after the comparator has waited tripped shortens it by up to 0.49 ns.
+With that term, the same phase step, the schematic run's start from X at
+ground and the cycles aligned, the agreement with this record came to
+0 % (code) and 7.2 % (frequency), recomputed offline on the model alone.
+
+The term is not in the model yet. With it the noiseless finer relock of
+bench model at the tt fit took 18 update cycles against 9, which is not
+traced, and its three cut decks cost about 80 CPU minutes a corner, which
+CI cannot hold beside bench model. The trial bias that the fits already
+carry comes from the same first ramp after park, so the two must be
+separated before the term goes in.
