@@ -495,3 +495,172 @@ The time limits (``minutes``) of the four benches stay at 150 (osc), 75
 (step), 120 (supply) and 90 (blocks), at least three times the wall times
 above, which were taken on a loaded machine. No bench was timed on an idle
 machine.
+
+9. The lock deck by block
+-------------------------
+
+The lock deck (loop.sp, the whole analog top with the logic in d_cosim) was
+taken apart at tt into six decks that add one block at a time. Each deck
+keeps the lock deck's options, its 10 us transient operating point and its
+REF source, and runs one REF cycle after the start edge at 1.5 us (9.9
+oscillator cycles, stop at 4.58 us) at the 0.7 ns maximum step of CI. The
+codes are those of the CI schematic run (band 0, CC 343, CF 33, CT 21, N =
+10). Where a block is left out, its inputs to the rest are held by sources
+(SEL, PARK and NTH at 0, REFL at 0, the codes at their start levels), and
+the decks without the REF input release X with EN_OSC at 1.5 us. The decks
+and their scripts were scratch files beside the runs. The CI cell netlist
+of commit 4bb60e1 was used, whose circuits are those of this branch.
+
+The cost of each deck is given below. The run figures are per oscillator
+cycle of the whole run, park and start included. The steady figure counts
+the accepted points of the seven cycles after the first two, which hold
+neither the start nor the injected edge. CPU seconds were taken beside
+seven other ngspice runs on the 8 cores.
+
+=============================  ========  ========  ==========  =======  ========
+Deck                           Accepted  Rejected  Iterations  CPU s a  Steady
+                               a cycle   a cycle   a step      cycle    accepted
+=============================  ========  ========  ==========  =======  ========
+Oscillator on its regulator    1109      194       2.55        14.9     918
+and the REF input              1182      226       3.68        24.3     962
+and the divider                1462      335       3.94        49.3     1085
+and the phase detector         1466      340       3.80        52.6     1093
+and level shifters, buffer     1610      395       3.69        61.0     1207
+and the logic with bridges     1610      395       3.68        63.3     1212
+=============================  ========  ========  ==========  =======  ========
+
+The last row is the lock deck itself. Its free-running periods in this
+window are within 6 ppm of those of the deck without the logic, and the
+periods of all six decks agree within 200 ppm (312.29 to 312.35 ns).
+
+The steady points of a cycle fall as follows, counted from the time at
+which CMP crosses VREG/2.
+
+=============================  ====  =======  ======  ======  ======  ======  ======
+Deck                           Ramp  30 to 3  3 to 0  0 to    0.5 to  3 to 5  5 to
+                                     ns       ns      0.5 ns  3 ns    ns      30 ns
+                                     before   before  after   after   after   after
+=============================  ====  =======  ======  ======  ======  ======  ======
+Oscillator on its regulator    361   38       46      207     42      141     83
+and the REF input              360   39       63      207     48      153     91
+and the divider                360   56       52      244     46      228     98
+and the phase detector         360   61       51      244     45      233     99
+and level shifters, buffer     360   61       47      311     52      275     101
+and the logic with bridges     361   62       50      310     51      278     99
+=============================  ====  =======  ======  ======  ======  ======  ======
+
+The first 0.5 ns after CMP rises hold the pulse generator's firing, the
+fall of PGB and the discharge of X by the reset device. The pulse ends 4.2
+ns after CMP at tt, when PGB rises and clocks the divider's state flops.
+The comparator's input stage, which crosses its high-gain region in the 30
+ns before the trip, takes only 40 to 60 points a cycle.
+
+The lock deck's 1264 accepted points a cycle in CI, against 734 for the osc
+deck, therefore arise as follows.
+
+* The 0.7 ns maximum step of the rerun adds about 107 points a cycle to the
+  ramp (361 against 254 at 1 ns).
+* The divider adds 123 points, 86 of them when PGB rises at the end of the
+  pulse and 37 when it falls.
+* The level shifters and the output buffer add 114 points, 63 when PGB
+  falls and 43 when it rises. Only the clock level shifter (PGB to CKL)
+  and the buffer switch in every cycle.
+* The REF input adds 44, the phase detector 8 and the logic 5.
+* The park before the start edge (0.4 to 1.5 us, about 2100 points at
+  0.7 ns) and the start from park add about 40 points a cycle over the 100
+  cycles of the CI run.
+
+About 90 points are left. Most of them (77) are the difference between
+the osc deck's 734, taken at another code (CC 325) at 1 ns over 14.6
+cycles, and the 811 steady points that the oscillator deck above gives
+without the 107 of the shorter step.
+
+The iterations rise from 2.55 to 3.68 a step with the REF input alone. The
+REF source drives the REF pin through 1 kOhm, and the pin carries only the
+gates of the input inverter, so its time constant is below 1 ps against
+steps of 0.7 ns. With the resistor shorted (1 mOhm) that deck took 2.59
+iterations a step and 930 steady points, and its free-running periods
+moved by 0.5 ppm. The divider alone raises the iterations to 3.94 a step,
+so in the whole deck the REF source no longer sets them (candidate C2
+below). Why the divider needs about 1.4 more iterations a step, in the ramp
+as well, has not been found.
+
+Each candidate was run on the lock deck of this section (one REF cycle,
+every node written) and compared with a tight reference of the same deck
+(reltol = 1e-5, chgtol = 1e-19, 0.5 ns maximum step) and with the deck as
+CI runs it (shared options, 0.7 ns). The period figure is the sum of the
+nine free-running periods of the REF cycle, each between rising crossings
+of X at VREG/4. The trip figure is the time from the last free trip to the
+injected REF edge, which is what the phase detector judges. A candidate
+passes when its REF-cycle period is within 10 ppm of the reference, every
+node stays within its rails, and no run stops on a time step. The figures
+at tt are given below.
+
+======================  ========  ========  ==========  =====  =======  ==========  =========
+Run at tt               Accepted  Rejected  Iterations  CPU s  Steady   REF-cycle   Trip to
+                                                               points   period      REF edge
+                                                               a cycle  (ppm)       (ps)
+======================  ========  ========  ==========  =====  =======  ==========  =========
+Reference               36012     6654      161238      1707   2815     0           0
+Shared options, 0.7 ns  15882     3897      72699       625    1212     -43.7       +119
+C1                      13373     3647      63145       677    1078     -58.6       +266
+C1 with C2              13415     3651      65553       682    1083     -57.5       +263
+======================  ========  ========  ==========  =====  =======  ==========  =========
+
+The deck as CI runs it is itself 43.7 ppm short of the reference at tt, in
+every one of its nine periods (39 to 52 ppm), and its last trip comes 119 ps
+later, about 0.4 of the 295.6 ps margin of one CT code. Like the osc deck's
+24 ppm (section 3), most of it is the shared reltol. No candidate can pass
+against the reference while the shared settings do not, so each candidate
+was also compared with the deck as CI runs it, where a pass needs 10 ppm.
+
+The candidates are these.
+
+C1. REF high from t = 0, so that the operating point already holds the
+divider's input latches closed, and the first attempt at the shared 1 ns
+maximum step. The stop of the first attempt is in the first REF rise
+(doc/failures/loop-start-timestep-stop.md). With C1 the run went through
+at 1 ns at tt and ss. It cut the accepted points by 16 % and the iterations
+by 13 % at tt, and by 21 % and 42 % at ss, where the deck as CI runs it
+takes 8.4 iterations a step. It moves the REF-cycle period by -14.9 ppm at
+tt and -50.4 ppm at ss against the deck at 0.7 ns, the first free period
+after the start by -171 ppm at tt, and the last trip by +147 ps at tt and
++251 ps at ss. It fails the check at both corners.
+
+The two parts of C1 were separated by a run with REF high from t = 0 at
+the 0.7 ns step (15362 accepted and 3644 rejected points, 71845
+iterations). Against the deck as CI runs it, its first free period is 197
+ppm shorter and the next ones 21, 27, 21, 16, 7, 3, 2 and 3 ppm shorter,
+so the changed start leaves a settling of about 2 us in the periods, and
+its last trip is 189 ps later. The 1 ns step alone lengthens every period
+by 12 to 26 ppm (18 ppm over the REF cycle) and moves the last trip by -42
+ps. The start state fails the check by itself and saves nothing, and the
+1 ns step moves the period by more than 10 ppm against 0.7 ns, although it
+moves it towards the reference. Note that bench loop already runs its
+probes at 1 ns and its schematic run at 0.7 ns, so the two differ by about
+18 ppm at tt, about 0.2 of a CT code over a REF cycle.
+
+C1b. REF low in the operating point with its first rise moved from 0 to
+200 ns, at 1 ns. The run stopped on a time step at 202.37 ns at tt, in
+that rise, so the stop follows the first REF rise from the operating point
+and not the first steps of the transient.
+
+C2. The REF source straight on the REF pin, without its 1 kOhm. With C1 it
+changed the REF-cycle period by 1.0 ppm and the last trip by 2.5 ps, and
+it raised the iterations by 4 % (3.84 against 3.71 a step), so it saves
+nothing in the whole deck. It is rejected.
+
+The figures at ss are given below (band 0, CC 4463, CF 38, CT 20). The
+reference was not run at ss, because a run at ss took about three times as
+long as at tt.
+
+======================  ========  ========  ==========  =====  =======  ==========  =========
+Run at ss               Accepted  Rejected  Iterations  CPU s  Steady   REF-cycle   Trip to
+                                                               points   period      REF edge
+                                                               a cycle  against     against
+                                                                        0.7 ns      0.7 ns
+                                                                        (ppm)       (ps)
+======================  ========  ========  ==========  =====  =======  ==========  =========
+Shared options, 0.7 ns  18629     5162      199723      1920   1435     0           0
+C1                      14670     4284      115892      1096   1186     -50.4       +251
+======================  ========  ========  ==========  =====  =======  ==========  =========

@@ -39,3 +39,13 @@ finished its operating point and started its transient. A run whose
 operating point fails twice is therefore repeated once more in that way
 (`.csparam opstep`). The rerun has not yet been through a whole bench run at
 ff.
+
+A one-REF-cycle copy of the lock deck at ff (band 1, CC 37, CF 34, CT 22,
+logic in reset) failed its transient operating point with 10 ns steps and
+the rails at full value in every form tried: REF low or high at t = 0, and
+the shared options as well as the tight ones (reltol = 1e-5, chgtol =
+1e-19). With the rails ramped over 2 us the operating point of the shared
+options passed, and that of the tight options failed again. The CT 22 probe
+of the earlier run had passed, so the failure turns on small differences of
+the deck, and at ff every run of the lock deck should be expected to take
+the ramped rerun.

@@ -15,3 +15,25 @@ went through at that step. Should it stop again, the bench now reruns it a
 third time with the rails ramped over 2 us of the transient operating point,
 which is the rerun that a failed operating point already gets. Every rerun is
 printed with the run's figures.
+
+## Where the stop lies
+
+The stop was reproduced outside the bench on copies of the lock deck at tt
+(CC 343, CF 33, CT 21, 1 ns maximum step). Run to 200 ns it stopped at
+exactly 2.46361 ns, as in CI. The same deck without the logic and its
+bridges, run to 30 ns, stopped at 2.380 ns, and again at 2.368 ns with the
+1 kOhm REF source resistor shorted. Every node was within a few mV of its
+operating point at the last accepted point. Each stop comes as REF passes
+about 0.17 V on its first rise, when the REF input starts to switch and the
+divider's input latches close from an operating point in which their
+clocked keepers were off and several keeper and stack nodes sat near
+0.25 V, held by leakage alone. Later REF rises in the same runs never stop.
+
+A REF rise moved to 200 ns, with REF low in the operating point, stopped in
+the same way at 202.37 ns. With REF high from t = 0, so that the latches are
+closed and their keepers on in the operating point, the whole one-REF-cycle
+run went through at 1 ns at tt and at ss. The 1 ns step then moved the
+REF-cycle period by -15 ppm at tt and -50 ppm at ss against the 0.7 ns run,
+so the change was not taken ("Run cost of the transient benches", section
+9). The bench keeps
+its first attempt at 1 ns and its rerun at 0.7 ns.
