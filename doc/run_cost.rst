@@ -507,8 +507,8 @@ oscillator cycles, stop at 4.58 us) at the 0.7 ns maximum step of CI. The
 codes are those of the CI schematic run (band 0, CC 343, CF 33, CT 21, N =
 10). Where a block is left out, its inputs to the rest are held by sources
 (SEL, PARK and NTH at 0, REFL at 0, the codes at their start levels), and
-the decks without the REF input release X with EN_OSC at 1.5 us. The decks
-and their scripts were scratch files beside the runs. The CI cell netlist
+the decks without the REF input release X with EN_OSC at 1.5 us. The decks were
+written by a scratch script and are not committed. The CI cell netlist
 of commit 4bb60e1 was used, whose circuits are those of this branch.
 
 The cost of each deck is given below. The run figures are per oscillator
@@ -552,18 +552,21 @@ and the logic with bridges     361   62       50      310     51      278     99
 The first 0.5 ns after CMP rises hold the pulse generator's firing, the
 fall of PGB and the discharge of X by the reset device. The pulse ends 4.2
 ns after CMP at tt, when PGB rises and clocks the divider's state flops.
-The comparator's input stage, which crosses its high-gain region in the 30
-ns before the trip, takes only 40 to 60 points a cycle.
+The 30 ns before CMP rises, in which the comparator's first stage passes
+through its high-gain region, take only 84 to 112 points a cycle. Most of
+the 240 points that section 5 puts within 1 ns of the trip therefore
+belong to the start of the reset, not to the comparator.
 
 The lock deck's 1264 accepted points a cycle in CI, against 734 for the osc
 deck, therefore arise as follows.
 
 * The 0.7 ns maximum step of the rerun adds about 107 points a cycle to the
   ramp (361 against 254 at 1 ns).
-* The divider adds 123 points, 86 of them when PGB rises at the end of the
-  pulse and 37 when it falls.
-* The level shifters and the output buffer add 114 points, 63 when PGB
-  falls and 43 when it rises. Only the clock level shifter (PGB to CKL)
+* The divider adds 123 points: 75 in the 2 ns around the end of the pulse,
+  when PGB rises, 37 in the 0.5 ns after CMP, when PGB falls, and 17 in the
+  30 ns before the trip.
+* The level shifters and the output buffer add 114 points, 67 when PGB
+  falls and 42 when it rises. Only the clock level shifter (PGB to CKL)
   and the buffer switch in every cycle.
 * The REF input adds 44, the phase detector 8 and the logic 5.
 * The park before the start edge (0.4 to 1.5 us, about 2100 points at
@@ -646,7 +649,7 @@ that rise, so the stop follows the first REF rise from the operating point
 and not the first steps of the transient.
 
 C2. The REF source straight on the REF pin, without its 1 kOhm. With C1 it
-changed the REF-cycle period by 1.0 ppm and the last trip by 2.5 ps, and
+changed the REF-cycle period by 1.1 ppm and the last trip by 2.5 ps, and
 it raised the iterations by 4 % (3.84 against 3.71 a step), so it saves
 nothing in the whole deck. It is rejected.
 
@@ -664,3 +667,42 @@ Run at ss               Accepted  Rejected  Iterations  CPU s  Steady   REF-cycl
 Shared options, 0.7 ns  18629     5162      199723      1920   1435     0           0
 C1                      14670     4284      115892      1096   1186     -50.4       +251
 ======================  ========  ========  ==========  =====  =======  ==========  =========
+
+At ff the deck's operating point failed with 10 ns steps and the rails at
+full value in every form, REF low or high, shared or tight options
+(doc/failures/loop-ff-operating-point.md). Each form was therefore run with
+the rerun that bench loop would reach: C1 with the rails ramped over 2 us,
+and the deck as CI runs it with 1 ns steps in the operating point, because
+its ramped operating point failed as well. The reference failed its
+operating point with the ramp and was stopped in its 1 ns-step form for
+time. The code was band 1, CC 37, CF 34, CT 22, which runs at 1.19 MHz in
+this deck, so the REF cycle holds only two free periods.
+
+======================  ========  ========  ==========  =====  ==========  =========
+Run at ff (CC 37)       Accepted  Rejected  Iterations  CPU s  REF-cycle   Trip to
+                                                               period      REF edge
+                                                               against     against
+                                                               0.7 ns      0.7 ns
+                                                               (ppm)       (ps)
+======================  ========  ========  ==========  =====  ==========  =========
+Shared options, 0.7 ns  10492     1713      35432       554    0           0
+C1                      8052      1491      29948       377    -7.8        +122
+======================  ========  ========  ==========  =====  ==========  =========
+
+The result is that no candidate passed at all three corners, so nothing was
+merged. The run cost of bench loop (7088 CPU s in CI, 4607 s of it the
+schematic run) and of every other bench is unchanged by this section, and
+the CI total stays near 559 CPU minutes.
+
+The lock deck took about 6000 Newton iterations an oscillator cycle in CI
+(599539 over 100 cycles), so the 15 s a cycle of the target needs about
+1900 at the 8 ms an iteration of CI, a third of the present count. The
+shares found above do not reach that without changes that move figures.
+The ramp at 0.7 ns takes 361 points a cycle, and the edges of the reset
+pulse take about 590 (0 to 0.5 ns and 3 to 5 ns after CMP), most of them in
+the oscillator itself and a third in the divider and the clock level
+shifter. Hysteresis in the comparator would act on the 84 to 112 points
+before the trip only, and it was not measured. Why the divider
+raises the iterations of every step has not been found, and at ss the deck
+as CI runs it takes 8.4 iterations a step against 6.1 at 1 ns, which was
+not followed further either.

@@ -32,8 +32,10 @@ clocked keepers were off and several keeper and stack nodes sat near
 A REF rise moved to 200 ns, with REF low in the operating point, stopped in
 the same way at 202.37 ns. With REF high from t = 0, so that the latches are
 closed and their keepers on in the operating point, the whole one-REF-cycle
-run went through at 1 ns at tt and at ss. The 1 ns step then moved the
-REF-cycle period by -15 ppm at tt and -50 ppm at ss against the 0.7 ns run,
-so the change was not taken ("Run cost of the transient benches", section
-9). The bench keeps
-its first attempt at 1 ns and its rerun at 0.7 ns.
+run went through at 1 ns at tt and at ss. It moved the REF-cycle period by
+-15 ppm at tt and -50 ppm at ss against the 0.7 ns run. At tt the changed
+start alone shortened the first free period by 197 ppm and left a settling
+of about 2 us, and the 1 ns step alone lengthened every period by about
+18 ppm. The change was therefore not taken ("Run cost of the transient
+benches", section 9). The bench keeps its first attempt at 1 ns and its
+rerun at 0.7 ns.
