@@ -628,7 +628,8 @@ by 13 % at tt, and by 21 % and 42 % at ss, where the deck as CI runs it
 takes 8.4 iterations a step. It moves the REF-cycle period by -14.9 ppm at
 tt and -50.4 ppm at ss against the deck at 0.7 ns, the first free period
 after the start by -171 ppm at tt, and the last trip by +147 ps at tt and
-+251 ps at ss. It fails the check at both corners.
++251 ps at ss. It fails the check at tt and ss. The figures at ff are
+given further below.
 
 The two parts of C1 were separated by a run with REF high from t = 0 at
 the 0.7 ns step (15362 accepted and 3644 rejected points, 71845
@@ -675,19 +676,25 @@ the rerun that bench loop would reach: C1 with the rails ramped over 2 us,
 and the deck as CI runs it with 1 ns steps in the operating point, because
 its ramped operating point failed as well. The reference failed its
 operating point with the ramp and was stopped in its 1 ns-step form for
-time. The code was band 1, CC 37, CF 34, CT 22, which runs at 1.19 MHz in
-this deck, so the REF cycle holds only two free periods.
+time. Two codes were run in band 1 at CF 34 and CT 22: CC 122, which runs
+at 3.2 MHz like the other corners, and CC 37 (1.19 MHz in this deck, two
+free periods in the REF cycle).
 
-======================  ========  ========  ==========  =====  ==========  =========
-Run at ff (CC 37)       Accepted  Rejected  Iterations  CPU s  REF-cycle   Trip to
-                                                               period      REF edge
-                                                               against     against
-                                                               0.7 ns      0.7 ns
-                                                               (ppm)       (ps)
-======================  ========  ========  ==========  =====  ==========  =========
-Shared options, 0.7 ns  10492     1713      35432       554    0           0
-C1                      8052      1491      29948       377    -7.8        +122
-======================  ========  ========  ==========  =====  ==========  =========
+======================  ========  ========  ==========  =====  =======  ==========  =========
+Run at ff               Accepted  Rejected  Iterations  CPU s  Steady   REF-cycle   Trip to
+                                                               points   period      REF edge
+                                                               a cycle  against     against
+                                                                        0.7 ns      0.7 ns
+                                                                        (ppm)       (ps)
+======================  ========  ========  ==========  =====  =======  ==========  =========
+CC 122, 0.7 ns          14853     3376      58481       810    1110     0           0
+CC 122, C1              12429     3117      52893       593    984      -7.4        +49
+CC 37, 0.7 ns           10492     1713      35432       554    --       0           0
+CC 37, C1               8052      1491      29948       377    --       -7.8        +122
+======================  ========  ========  ==========  =====  =======  ==========  =========
+
+At ff C1 stays within 10 ppm of the deck at 0.7 ns, with single periods up
+to 15 ppm apart, but the two started from different operating points.
 
 The result is that no candidate passed at all three corners, so nothing was
 merged. The run cost of bench loop (7088 CPU s in CI, 4607 s of it the
