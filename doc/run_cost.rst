@@ -511,7 +511,7 @@ codes are those of the CI schematic run (band 0, CC 343, CF 33, CT 21, N =
 (SEL, PARK and NTH at 0, REFL at 0, the codes at their start levels), and
 the decks without the REF input release X with EN_OSC at 1.5 us. The decks were
 written by a scratch script and are not committed. The CI cell netlist
-of commit 4bb60e1 was used, whose circuits are those of this branch.
+of commit 4bb60e1 was used, whose circuits are the present ones.
 
 The cost of each deck is given below. The run figures are per oscillator
 cycle of the whole run, park and start included. The steady figure counts
