@@ -71,6 +71,9 @@ MODEL_CYCLES  = 96
 MODEL_OFFSETS = (4, -4)
 RATIO_RANGE   = (3, 8)   # clamp of R and Q, as the logic's calibration
 PROBE_TRIES  = 3         # CF moves
+# Probes this many finer units apart or more give the margin's slope in code
+# space; closer ones take it from the fit's finer step.
+CODE_SPAN    = 4
 PARALLEL     = 3
 # With the kit's cards (gate tunnelling on) a flip-code run stopped on
 # "timestep too small" at a comparator trip, so the runs use the copy with
@@ -365,7 +368,16 @@ def next_pair(low, high, width):
     return [code for code in (first, first + 1) if low < code < high]
 
 
-def flip_search(setup, codes, guess, log):
+def known_units(setup, codes):
+    """Finer-unit codes and margins of every probe in the band of `codes`."""
+    space = setup["code_space"]
+    known = [(key, p) for key, p in setup.get("probes", {}).items() if key[0] == codes["band"]]
+    units = [lm.code_units({"cc": key[1], "cf": key[2], "ct": key[3]}, space)
+             for key, _ in known]
+    return units, [p["margin"] for _, p in known]
+
+
+def flip_search(setup, codes, guess, log, on_move=None):
     """CT where the injected loop's decision flips, to one finer step.
 
     The first two probes sit at the guess and one above it. Each further
@@ -375,12 +387,19 @@ def flip_search(setup, codes, guess, log):
     CF by one LSB and starts again one fine step's worth of finer units
     away. Returns the codes with ct set to the highest CT judged late, the
     fitted zero-margin code and the margin per code.
+
+    With setup["code_space"] (R, Q and the expected margin per finer unit)
+    the margins also place the flip in code space. Where that estimate lies
+    outside the finer range of the present CF, CF (and CC if need be) moves
+    straight to it, and each later round probes the pair at the estimate.
+    on_move(codes, ct) is told of each such pair.
     """
-    rounds = 0
+    space = setup.get("code_space")
+    rounds, led = 0, False
     for attempt in range(PROBE_TRIES):
         low, high = -1, FINER_UNITS + 1      # highest judged late, lowest early
         first = min(max(guess, 0), FINER_UNITS - 1)
-        picks, width = [first, first + 1], 1
+        picks, width, target = [first, first + 1], 1, None
         while picks:
             if rounds >= setup["probe_rounds"]:
                 raise lm.MeasureError("no flip code bracketed within %d rounds of probes"
@@ -398,14 +417,48 @@ def flip_search(setup, codes, guess, log):
                 raise lm.MeasureError("the phase detector's answers are not monotonic in CT")
             if low == FINER_UNITS or high == 0:
                 break
+            if high - low <= 1:
+                break
             width *= 2
             picks = next_pair(low, high, width)
+            if space is None:
+                continue
+
+            # Flip placed in code space from the margins
+            units, margins = known_units(setup, codes)
+            estimate, slope, measured = lm.flip_estimate(units, margins, space["slope"],
+                                                         space["span"])
+            at = estimate - lm.code_units(dict(codes, ct=0), space)
+            if not -1.0 <= at <= FINER_UNITS + 1.0:
+                target = estimate
+                log.append("flip estimated at CT %.1f of CC %d, CF %d (%.1f ps a finer unit, %s)"
+                           % (at, codes["cc"], codes["cf"], slope * 1e12,
+                              "measured" if measured else "from the fit"))
+                break
+            if led:
+                pair = [code for code in (int(np.floor(at)), int(np.floor(at)) + 1)
+                        if low < code < high and 0 <= code <= FINER_UNITS]
+                if pair and any((codes["band"], codes["cc"], codes["cf"], code)
+                                not in setup["probes"] for code in pair):
+                    picks = pair
+                    if on_move is not None and len(pair) == 2:
+                        on_move(dict(codes), pair[0])
         setup["probe_rounds_used"] = rounds
         if 0 <= low < FINER_UNITS and high == low + 1:
             known = [p for key, p in setup["probes"].items()
                      if key[:3] == (codes["band"], codes["cc"], codes["cf"])]
             zero, slope = lm.flip_code([p["ct"] for p in known], [p["margin"] for p in known])
             return dict(codes, ct=low), zero, slope
+        if target is not None:
+            placed, at = lm.codes_at(target, codes, space)
+            guess, led = int(np.floor(at)), True
+            setup["code_moves"] = setup.get("code_moves", 0) + 1
+            log.append("codes moved to CC %d, CF %d, probes from CT %d"
+                       % (placed["cc"], placed["cf"], guess))
+            codes = placed
+            if on_move is not None:
+                on_move(dict(codes), guess)
+            continue
         shift = -1 if high == 0 else 1
         if not 0 <= codes["cf"] + shift < 2 ** 6:
             break
@@ -586,6 +639,22 @@ def arguments():
     options = parser.parse_args()
     options.offsets = [int(value) for value in options.offsets.split(",")]
     return options
+
+
+def code_space(fit):
+    """R and Q of the fit, unrounded, and its margin a finer unit over a group.
+
+    The flip search moves through code space with these, so that a flip far
+    outside the finer range is reached in one CF or CC move.
+    """
+    values = {"r": fit.get("finer_per_fine"), "q": fit.get("fine_per_coarse"),
+              "step": fit.get("finer_step")}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not np.isfinite(value) or value <= 0:
+            raise lm.MeasureError("the fit carries no usable %s: %r" % (name, value))
+    return {"r": float(values["r"]), "q": float(values["q"]),
+            "slope": values["step"] * T_REF, "span": CODE_SPAN}
 
 
 def fit_ratios(fit):
@@ -774,8 +843,10 @@ def main():
              "supply": spice.param("vdd"), "vreg": spice.param("vref"), "corner": env["corner"],
              "parallel": max(1, options.parallel), "probe_cycles": PROBE_CYCLES[options.mode],
              "probe_rounds": options.probe_rounds}
-    setup["ratios"] = fit_ratios(agree.fitting.load(agree.FITS / env["corner"]))
+    fit = agree.fitting.load(agree.FITS / env["corner"])
+    setup["ratios"] = fit_ratios(fit)
     setup["r_units"] = setup["ratios"]["r"]
+    setup["code_space"] = code_space(fit)
     # Probes and lock runs share one count of ngspice processes, so that the
     # bench never runs more than --parallel at once.
     setup["slots"] = threading.BoundedSemaphore(setup["parallel"])
@@ -804,11 +875,15 @@ def main():
     # the guess.
     cycles = options.ref_cycles if full else SHORT_CYCLES
     lock_runs = LockRuns(setup, options.offsets, cycles, full)
-    if setup["parallel"] >= 2 and 0 <= guess + min(options.offsets) \
-            and guess + max(options.offsets) <= FINER_UNITS:
-        lock_runs.start(codes, guess)
+
+    def start_from(start_codes, ct):
+        if setup["parallel"] >= 2 and 0 <= ct + min(options.offsets) \
+                and ct + max(options.offsets) <= FINER_UNITS:
+            lock_runs.start(start_codes, ct)
+
+    start_from(codes, guess)
     try:
-        codes, crossing, slope = flip_search(setup, codes, guess, log)
+        codes, crossing, slope = flip_search(setup, codes, guess, log, on_move=start_from)
     except lm.MeasureError:
         lock_runs.cancel()
         for line in log:
@@ -845,6 +920,7 @@ def main():
                     "ct_flip_fit": crossing, "margin_per_ct_ps": slope * 1e12,
                     "probe_count": len(setup["probes"]),
                     "probe_rounds": setup.get("probe_rounds_used", 0),
+                    "probe_code_moves": setup.get("code_moves", 0),
                     "r_units": setup["ratios"]["r"], "q_units": setup["ratios"]["q"],
                     "kit_cards": int(KIT_CARDS)})
 

@@ -304,6 +304,81 @@ def flip_code(codes, margins):
     return float(-offset / slope), float(slope)
 
 
+# ----------------------------------------------------------------------------
+# Flip estimate across code space
+# ----------------------------------------------------------------------------
+
+def _ratios(ratios):
+    values = []
+    for name in ("r", "q"):
+        value = ratios.get(name) if isinstance(ratios, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not np.isfinite(value) or value <= 0:
+            raise MeasureError("code ratio %s must be a positive number: %r" % (name, value))
+        values.append(float(value))
+    return values
+
+
+def code_units(codes, ratios):
+    """A code in finer units: CT, R units a fine LSB and R Q a coarse LSB."""
+    r, q = _ratios(ratios)
+    for name in ("cc", "cf", "ct"):
+        value = codes.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise MeasureError("code %s must be a whole number: %r" % (name, value))
+    return float(codes["ct"] + r * (codes["cf"] + q * codes["cc"]))
+
+
+def codes_at(units, codes, ratios, centre=16, fine_top=63, coarse_top=8191):
+    """CC and CF that place a code in finer units nearest CT = centre.
+
+    The band and, where CF can reach it, CC are kept. Otherwise CC moves so
+    that CF lands mid-range. Returns the codes and the CT of `units` there,
+    which is not rounded.
+    """
+    r, q = _ratios(ratios)
+    if not np.isfinite(units):
+        raise MeasureError("code estimate is not a number")
+    cc = codes["cc"]
+    fine = (units - centre) / r - q * cc
+    if not 0 <= round(fine) <= fine_top:
+        cc = cc + int(round((fine - (fine_top + 1) / 2.0) / q))
+        if not 0 <= cc <= coarse_top:
+            raise MeasureError("code estimate %.1f finer units lies outside the coarse range"
+                               % units)
+        fine = (units - centre) / r - q * cc
+    cf = int(min(max(round(fine), 0), fine_top))
+    placed = dict(codes, cc=int(cc), cf=cf)
+    return placed, float(units - r * (cf + q * cc))
+
+
+def flip_estimate(units, margins, expected_slope, min_span):
+    """Code in finer units where the margin crosses zero, and its slope.
+
+    A line through the probe with the smallest margin and the nearest-margin
+    probe at least min_span units from it gives both. Where no probe lies
+    that far, the smallest margin is moved at the expected slope. Returns
+    (estimate, slope, measured).
+    """
+    units = np.asarray(units, dtype=float)
+    margins = np.asarray(margins, dtype=float)
+    if units.ndim != 1 or units.size < 1 or units.shape != margins.shape:
+        raise MeasureError("a flip estimate needs one margin at each code")
+    if not (np.all(np.isfinite(units)) and np.all(np.isfinite(margins))):
+        raise MeasureError("a code or margin is not a number")
+    if not (np.isfinite(expected_slope) and expected_slope > 0 and min_span > 0):
+        raise MeasureError("expected slope and span must be positive")
+    order = np.argsort(np.abs(margins), kind="stable")
+    nearest = order[0]
+    for other in order[1:]:
+        if abs(units[other] - units[nearest]) >= min_span:
+            slope = (margins[other] - margins[nearest]) / (units[other] - units[nearest])
+            if not slope > 0:
+                raise MeasureError("the margin does not grow with the code")
+            return float(units[nearest] - margins[nearest] / slope), float(slope), True
+    return float(units[nearest] - margins[nearest] / expected_slope), float(expected_slope), False
+
+
 
 # ----------------------------------------------------------------------------
 # Settling run on the model

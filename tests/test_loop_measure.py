@@ -324,6 +324,122 @@ def test_next_pair_known_answers():
     assert loop.next_pair(16, 17, 2) is None
 
 
+# Flip search across code space
+
+SPACE = {"r": 6.19, "q": 6.94, "slope": 15e-12, "span": 4}
+
+
+def test_code_units_known_answer():
+    assert lm.code_units({"cc": 2, "cf": 3, "ct": 5}, {"r": 6, "q": 7}) == pytest.approx(107.0)
+    assert lm.code_units({"cc": 2, "cf": 3, "ct": 5}, {"r": 7, "q": 6}) == pytest.approx(110.0)
+
+
+@pytest.mark.parametrize("codes, ratios", [
+    ({"cc": 2, "cf": 3}, {"r": 6, "q": 7}),
+    ({"cc": 2, "cf": -3, "ct": 5}, {"r": 6, "q": 7}),
+    ({"cc": 2, "cf": 3, "ct": True}, {"r": 6, "q": 7}),
+    ({"cc": 2, "cf": 3, "ct": 5}, {"r": 0, "q": 7}),
+    ({"cc": 2, "cf": 3, "ct": 5}, {"r": 6, "q": float("nan")}),
+    ({"cc": 2, "cf": 3, "ct": 5}, {"r": 6}),
+])
+def test_code_units_fail_on_garbled_input(codes, ratios):
+    with pytest.raises(lm.MeasureError):
+        lm.code_units(codes, ratios)
+
+
+def test_codes_at_keeps_cc_where_cf_reaches():
+    ratios = {"r": 6, "q": 7}
+    units = lm.code_units({"cc": 2, "cf": 40, "ct": 19}, ratios)
+    placed, ct = lm.codes_at(units, {"band": 1, "cc": 2, "cf": 33}, ratios)
+    assert placed == {"band": 1, "cc": 2, "cf": 40} and ct == pytest.approx(19.0)
+
+
+def test_codes_at_moves_cc_up_and_down():
+    ratios = {"r": 6, "q": 7}
+    up = lm.code_units({"cc": 2, "cf": 70, "ct": 16}, ratios)
+    placed, ct = lm.codes_at(up, {"band": 0, "cc": 2, "cf": 33}, ratios)
+    assert placed["cc"] == 7 and placed["cf"] == 35 and ct == pytest.approx(16.0)
+    down = lm.code_units({"cc": 9, "cf": 0, "ct": 4}, ratios) - 60
+    placed, ct = lm.codes_at(down, {"band": 0, "cc": 9, "cf": 33}, ratios)
+    assert placed["cc"] == 3 and placed["cf"] == 30 and ct == pytest.approx(16.0)
+    assert lm.code_units(dict(placed, ct=0), ratios) + ct == pytest.approx(down)
+
+
+def test_codes_at_fails_outside_the_coarse_range():
+    with pytest.raises(lm.MeasureError):
+        lm.codes_at(-500.0, {"band": 0, "cc": 2, "cf": 33}, {"r": 6, "q": 7})
+    with pytest.raises(lm.MeasureError):
+        lm.codes_at(float("nan"), {"band": 0, "cc": 2, "cf": 33}, {"r": 6, "q": 7})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_flip_estimate_from_two_probes_apart(order):
+    units, margins = np.array([0.0, 20.0]), np.array([-1.0e-9, 3.0e-9])
+    estimate, slope, measured = lm.flip_estimate(units[list(order)], margins[list(order)],
+                                                 15e-12, 4)
+    assert estimate == pytest.approx(5.0) and slope == pytest.approx(0.2e-9) and measured
+
+
+def test_flip_estimate_from_the_fit_when_probes_are_close():
+    estimate, slope, measured = lm.flip_estimate([18, 19], [-0.970e-9, -0.968e-9], 15e-12, 4)
+    assert estimate == pytest.approx(19 + 0.968e-9 / 15e-12) and not measured
+    estimate, _, _ = lm.flip_estimate([18, 19], [0.5e-9, 0.6e-9], 15e-12, 4)
+    assert estimate == pytest.approx(18 - 0.5e-9 / 15e-12)
+
+
+def test_flip_estimate_uses_the_probes_nearest_the_flip():
+    estimate, _, measured = lm.flip_estimate([0, 60, 62, 500], [-0.9e-9, -0.05e-9, -0.02e-9,
+                                                                5e-9], 15e-12, 4)
+    assert measured and estimate == pytest.approx(62 + 0.02e-9 / (0.88e-9 / 62))
+
+
+@pytest.mark.parametrize("units, margins, slope", [
+    ([], [], 15e-12),
+    ([1, 2], [0.0], 15e-12),
+    ([1, 2], [np.nan, 0.0], 15e-12),
+    ([1, 2], [0.0, 1e-9], -15e-12),
+    ([0, 20], [1e-9, -1e-9], 15e-12),
+])
+def test_flip_estimate_fails_on_garbled_input(units, margins, slope):
+    with pytest.raises(lm.MeasureError):
+        lm.flip_estimate(units, margins, slope, 4)
+
+
+def code_space_probes(monkeypatch, flip_units, slope=15e-12):
+    import loop
+    calls = []
+
+    def probe(setup, codes, ct):
+        calls.append((codes["cc"], codes["cf"], ct))
+        margin = (lm.code_units(dict(codes, ct=ct), SPACE) - flip_units - 0.5) * slope
+        return {"ct": ct, "margin": margin, "early": margin > 0, "retried": False, "failure": ""}
+
+    monkeypatch.setattr(loop, "probe", probe)
+    return loop, calls
+
+
+@pytest.mark.parametrize("away, slope", [(65, 15e-12), (-70, 15e-12), (480, 2e-12),
+                                         (90, 19e-12)])
+def test_flip_search_reaches_a_far_flip_through_code_space(monkeypatch, away, slope):
+    start = {"band": 0, "cc": 4671, "cf": 33, "ct": 18}
+    flip = lm.code_units(start, SPACE) + away
+    loop, calls = code_space_probes(monkeypatch, flip, slope)
+    moves = []
+    setup = dict(search_setup(), code_space=SPACE)
+    codes, _, _ = loop.flip_search(setup, start, 18, [], on_move=lambda c, ct: moves.append(ct))
+    found = lm.code_units(codes, SPACE)
+    assert found <= flip + 0.5 < found + 1
+    assert len(calls) <= 12 and moves
+
+
+def test_flip_search_in_code_space_keeps_a_right_guess(monkeypatch):
+    start = {"band": 0, "cc": 343, "cf": 33, "ct": 17}
+    loop, calls = code_space_probes(monkeypatch, lm.code_units(start, SPACE), 300e-12)
+    codes, _, _ = loop.flip_search(dict(search_setup(), code_space=SPACE), start, 17, [])
+    assert codes["ct"] == 17 and codes["cf"] == 33
+    assert sorted(calls) == [(343, 33, 17), (343, 33, 18)]
+
+
 # ----------------------------------------------------------------------------
 # Settling run on the model
 # ----------------------------------------------------------------------------
