@@ -369,12 +369,19 @@ def next_pair(low, high, width):
 
 
 def known_units(setup, codes):
-    """Finer-unit codes and margins of every probe in the band of `codes`."""
+    """Finer-unit codes, margins and answers of every probe in the band of `codes`."""
     space = setup["code_space"]
     known = [(key, p) for key, p in setup.get("probes", {}).items() if key[0] == codes["band"]]
     units = [lm.code_units({"cc": key[1], "cf": key[2], "ct": key[3]}, space)
              for key, _ in known]
-    return units, [p["margin"] for _, p in known]
+    return units, [p["margin"] for _, p in known], [p["early"] for _, p in known]
+
+
+def answer_gap(margins, answers):
+    """Smallest early margin less the largest late one, inf with one side alone."""
+    late = [m for m, early in zip(margins, answers) if not early]
+    fast = [m for m, early in zip(margins, answers) if early]
+    return min(fast) - max(late) if late and fast else np.inf
 
 
 def flip_search(setup, codes, guess, log, on_move=None):
@@ -389,10 +396,13 @@ def flip_search(setup, codes, guess, log, on_move=None):
     fitted zero-margin code and the margin per code.
 
     With setup["code_space"] (R, Q and the expected margin per finer unit)
-    the margins also place the flip in code space. Where that estimate lies
-    outside the finer range of the present CF, CF (and CC if need be) moves
-    straight to it, and each later round probes the pair at the estimate.
-    on_move(codes, ct) is told of each such pair.
+    the margins place the flip in code space, at the margin where the phase
+    detector's answer changes. Where that estimate lies outside the finer
+    range of the present CF, CF (and CC if need be) moves straight to it.
+    Once the answers place the decision within CODE_SPAN finer units of
+    margin, each later round probes the pair at the estimate, and before
+    that the CT search widens as above. on_move(codes, ct) is told of each
+    such pair.
     """
     space = setup.get("code_space")
     rounds, led = 0, False
@@ -425,17 +435,19 @@ def flip_search(setup, codes, guess, log, on_move=None):
                 continue
 
             # Flip placed in code space from the margins
-            units, margins = known_units(setup, codes)
+            units, margins, answers = known_units(setup, codes)
+            decision = lm.decision_margin(margins, answers, space["slope"])
             estimate, slope, measured = lm.flip_estimate(units, margins, space["slope"],
-                                                         space["span"])
+                                                         space["span"], decision)
             at = estimate - lm.code_units(dict(codes, ct=0), space)
             if not -1.0 <= at <= FINER_UNITS + 1.0:
                 target = estimate
-                log.append("flip estimated at CT %.1f of CC %d, CF %d (%.1f ps a finer unit, %s)"
+                log.append("flip estimated at CT %.1f of CC %d, CF %d (%.1f ps a finer unit, %s,"
+                           " decision at %.3f ns)"
                            % (at, codes["cc"], codes["cf"], slope * 1e12,
-                              "measured" if measured else "from the fit"))
+                              "measured" if measured else "from the fit", decision * 1e9))
                 break
-            if led:
+            if led and answer_gap(margins, answers) <= space["span"] * space["slope"]:
                 pair = [code for code in (int(np.floor(at)), int(np.floor(at)) + 1)
                         if low < code < high and 0 <= code <= FINER_UNITS]
                 if pair and any((codes["band"], codes["cc"], codes["cf"], code)

@@ -352,32 +352,64 @@ def codes_at(units, codes, ratios, centre=16, fine_top=63, coarse_top=8191):
     return placed, float(units - r * (cf + q * cc))
 
 
-def flip_estimate(units, margins, expected_slope, min_span):
-    """Code in finer units where the margin crosses zero, and its slope.
+def decision_margin(margins, early, slope):
+    """Margin at which the phase detector's answer is taken to change.
 
-    A line through the probe with the smallest margin and the nearest-margin
-    probe at least min_span units from it gives both. Where no probe lies
-    that far, the smallest margin is moved at the expected slope. Returns
-    (estimate, slope, measured).
+    The flop needs the trip some time ahead of REFL, so the flip is not at
+    zero margin. It is taken one finer unit's margin past the answers on
+    the side of zero, or at zero where zero lies past them. With answers on
+    both sides it stays between the largest margin judged late and the
+    smallest judged early, at their midpoint where that rule would leave it.
+    """
+    margins = np.asarray(margins, dtype=float)
+    early = np.asarray(early)
+    if margins.ndim != 1 or margins.size < 1 or margins.shape != early.shape:
+        raise MeasureError("a decision margin needs one answer at each margin")
+    if not np.all(np.isfinite(margins)) or not (np.isfinite(slope) and slope > 0):
+        raise MeasureError("a margin or the slope is not a usable number")
+    early = early.astype(bool)
+    late, fast = margins[~early], margins[early]
+    if late.size and late.max() >= 0:
+        guess = late.max() + slope
+    elif fast.size and fast.min() <= 0:
+        guess = fast.min() - slope
+    else:
+        guess = 0.0
+    if late.size and fast.size:
+        if late.max() >= fast.min():
+            raise MeasureError("the phase detector's answers are not monotonic in margin")
+        if not late.max() < guess < fast.min():
+            guess = 0.5 * (late.max() + fast.min())
+    return float(guess)
+
+
+def flip_estimate(units, margins, expected_slope, min_span, target=0.0):
+    """Code in finer units where the margin reaches target, and its slope.
+
+    A line through the probe whose margin is nearest the target and the
+    next nearest at least min_span units from it gives both. Where no probe
+    lies that far, the nearest margin is moved at the expected slope.
+    Returns (estimate, slope, measured).
     """
     units = np.asarray(units, dtype=float)
     margins = np.asarray(margins, dtype=float)
     if units.ndim != 1 or units.size < 1 or units.shape != margins.shape:
         raise MeasureError("a flip estimate needs one margin at each code")
-    if not (np.all(np.isfinite(units)) and np.all(np.isfinite(margins))):
+    if not (np.all(np.isfinite(units)) and np.all(np.isfinite(margins)) and np.isfinite(target)):
         raise MeasureError("a code or margin is not a number")
     if not (np.isfinite(expected_slope) and expected_slope > 0 and min_span > 0):
         raise MeasureError("expected slope and span must be positive")
-    order = np.argsort(np.abs(margins), kind="stable")
+    order = np.argsort(np.abs(margins - target), kind="stable")
     nearest = order[0]
     for other in order[1:]:
         if abs(units[other] - units[nearest]) >= min_span:
             slope = (margins[other] - margins[nearest]) / (units[other] - units[nearest])
             if not slope > 0:
                 raise MeasureError("the margin does not grow with the code")
-            return float(units[nearest] - margins[nearest] / slope), float(slope), True
-    return float(units[nearest] - margins[nearest] / expected_slope), float(expected_slope), False
-
+            return (float(units[nearest] + (target - margins[nearest]) / slope), float(slope),
+                    True)
+    return (float(units[nearest] + (target - margins[nearest]) / expected_slope),
+            float(expected_slope), False)
 
 
 # ----------------------------------------------------------------------------

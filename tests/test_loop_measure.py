@@ -405,14 +405,53 @@ def test_flip_estimate_fails_on_garbled_input(units, margins, slope):
         lm.flip_estimate(units, margins, slope, 4)
 
 
-def code_space_probes(monkeypatch, flip_units, slope=15e-12):
+def test_flip_estimate_at_a_target_margin():
+    estimate, _, measured = lm.flip_estimate([16, 36], [0.005e-9, 0.325e-9], 15e-12, 4, 0.145e-9)
+    assert measured and estimate == pytest.approx(16 + 0.14e-9 / 16e-12)
+    estimate, _, _ = lm.flip_estimate([16], [0.005e-9], 15e-12, 4, 0.145e-9)
+    assert estimate == pytest.approx(16 + 0.14e-9 / 15e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_decision_margin_between_the_answers(order):
+    margins = np.array([0.005e-9, 0.100e-9, 0.180e-9])[list(order)]
+    early = np.array([False, False, True])[list(order)]
+    assert lm.decision_margin(margins, early, 15e-12) == pytest.approx(0.115e-9)
+    margins = np.array([0.005e-9, 0.100e-9, 0.110e-9])[list(order)]
+    assert lm.decision_margin(margins, early, 15e-12) == pytest.approx(0.105e-9)
+    margins = np.array([-1.7e-9, -1.6e-9, 0.439e-9])[list(order)]
+    assert lm.decision_margin(margins, early, 15e-12) == 0.0
+
+
+def test_decision_margin_with_one_side_known():
+    assert lm.decision_margin([-0.97e-9, -0.968e-9], [False, False], 15e-12) == 0.0
+    assert lm.decision_margin([0.088e-9, 0.104e-9], [False, False], 15e-12) \
+        == pytest.approx(0.119e-9)
+    assert lm.decision_margin([1.9e-9, 6.2e-9], [True, True], 15e-12) == 0.0
+    assert lm.decision_margin([-0.3e-9], [True], 15e-12) == pytest.approx(-0.315e-9)
+
+
+@pytest.mark.parametrize("margins, early, slope", [
+    ([0.2e-9, 0.1e-9], [False, True], 15e-12),
+    ([], [], 15e-12),
+    ([0.1e-9], [True, False], 15e-12),
+    ([np.nan], [True], 15e-12),
+    ([0.1e-9], [True], 0.0),
+])
+def test_decision_margin_fails_on_garbled_input(margins, early, slope):
+    with pytest.raises(lm.MeasureError):
+        lm.decision_margin(margins, early, slope)
+
+
+def code_space_probes(monkeypatch, flip_units, slope=15e-12, offset=0.0):
     import loop
     calls = []
 
     def probe(setup, codes, ct):
         calls.append((codes["cc"], codes["cf"], ct))
-        margin = (lm.code_units(dict(codes, ct=ct), SPACE) - flip_units - 0.5) * slope
-        return {"ct": ct, "margin": margin, "early": margin > 0, "retried": False, "failure": ""}
+        margin = (lm.code_units(dict(codes, ct=ct), SPACE) - flip_units - 0.5) * slope + offset
+        return {"ct": ct, "margin": margin, "early": margin > offset, "retried": False,
+                "failure": ""}
 
     monkeypatch.setattr(loop, "probe", probe)
     return loop, calls
@@ -430,6 +469,25 @@ def test_flip_search_reaches_a_far_flip_through_code_space(monkeypatch, away, sl
     found = lm.code_units(codes, SPACE)
     assert found <= flip + 0.5 < found + 1
     assert len(calls) <= 12 and moves
+
+
+@pytest.mark.parametrize("offset, rounds", [(0.14e-9, 6), (-0.1e-9, 8)])
+def test_flip_search_in_code_space_past_the_detector_offset(monkeypatch, offset, rounds):
+    start = {"band": 0, "cc": 4671, "cf": 33, "ct": 18}
+    flip = lm.code_units(start, SPACE) + 65
+    loop, calls = code_space_probes(monkeypatch, flip, 16e-12, offset)
+    setup = dict(search_setup(), code_space=SPACE, probe_rounds=rounds)
+    codes, _, _ = loop.flip_search(setup, start, 18, [])
+    found = lm.code_units(codes, SPACE)
+    assert found <= flip + 0.5 < found + 1
+    assert len(calls) <= 2 * rounds
+
+
+def test_answer_gap_known_answers():
+    import loop
+    assert loop.answer_gap([0.1, 0.3, 0.2], [False, True, False]) == pytest.approx(0.1)
+    assert loop.answer_gap([0.3, 0.1], [True, False]) == pytest.approx(0.2)
+    assert loop.answer_gap([0.1, 0.2], [False, False]) == np.inf
 
 
 def test_flip_search_in_code_space_keeps_a_right_guess(monkeypatch):
