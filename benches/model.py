@@ -444,7 +444,8 @@ def print_fit(fit, bias, extremes):
                    ("trial_settling_finer", bias["settling_finer"]),
                    ("trial_finer_step_ps", bias["finer_step_ps"]),
                    ("trial_margin_inject_ns", bias["margin_inject%d_ns" % (bias["groups"] - 1)]),
-                   ("trial_margin_trial_ns", bias["margin_trial_ns"])]
+                   ("trial_margin_trial_ns", bias["margin_trial_ns"]),
+                   ("trial_op_fallback", bias["op_fallback"])]
     values += sorted(bias["run_cost"].items())
     values.append(("drift_finer_per_ref", bias["drift_finer_per_ref"]))
     for node, (low, high) in sorted(extremes.items()):

@@ -52,6 +52,12 @@ RESOLUTION_PPM = 200
 
 COLUMNS    = ["ref", "refl", "x", "cmp", "pgb", "vreg", "park", "early"]
 
+# Transient operating point, and the form a run repeats when it fails. At ff
+# the 10 ns steps let Newton settle on false roots of the OSDI devices, and
+# 1 ns steps reach the same settled point (doc/failures/trial-ff-operating-point.md).
+OP_PLAIN    = "optran 0 0 0 10n 10u 0"
+OP_FALLBACK = "optran 0 0 0 1n 10u 0"
+
 
 def stepped_code(ct):
     """CT of the second free run: CT_STEP above, or below near the top."""
@@ -199,6 +205,31 @@ def bias_finer(margin_inject, margin_trial, per_unit):
 # Trial run
 # ----------------------------------------------------------------------------
 
+def fallback_deck(text):
+    """Deck text with the fallback operating point, checked by count."""
+    if text.count(OP_PLAIN) != 1:
+        raise spice.SimulationError("trial.sp holds %d '%s' lines, expected one"
+                                    % (text.count(OP_PLAIN), OP_PLAIN))
+    return text.replace(OP_PLAIN, OP_FALLBACK)
+
+
+def run_trial_deck(setup, workdir, cpu):
+    """Run trial.sp, repeated with the fallback operating point when its own fails.
+
+    Returns the maximum step of the run that finished and its optran line.
+    """
+    try:
+        return supply.run_deck(DECK, setup, workdir, "trial", cpu), OP_PLAIN
+    except spice.SimulationError:
+        log = workdir / "trial.log"
+        if not log.exists() or "transient op failed" not in log.read_text(errors="replace").lower():
+            raise
+        log.rename(workdir / "trial_op_failed.log")
+    deck = workdir / "trial_op_fallback.sp"
+    deck.write_text(fallback_deck(DECK.read_text()))
+    return supply.run_deck(deck, setup, workdir, "trial", cpu), OP_FALLBACK
+
+
 def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None, per_unit=None):
     """Trial bias in finer units at the given codes, on transistors.
 
@@ -230,7 +261,7 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None, per_unit=N
     setup = lambda step: supply.setup_text(  # noqa: E731
         env, header, run_params, codes, title="trial_setup.sp", max_step=step)
     cpu = []
-    max_step = supply.run_deck(DECK, setup, workdir, "trial", cpu)
+    max_step, op_form = run_trial_deck(setup, workdir, cpu)
     rusage = run_cost.parse_rusage((workdir / "trial.log").read_text(errors="replace"))
     table = spice.read_table(workdir / "trial.txt", COLUMNS)
     if table["time"][-1] < run_params["t_stop"] * 0.999:
@@ -280,6 +311,7 @@ def trial_bias(env, header, codes, workdir, groups=GROUPS, ends=None, per_unit=N
         "ct_stepped": unit["later_ct"],
         "groups": groups,
         "max_step_ns": max_step * 1e9,
+        "op_fallback": int(op_form == OP_FALLBACK),
         "cost": (rusage, cycles, sum(cpu)),
     }
     if unit["step_ppm"] is not None:

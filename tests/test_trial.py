@@ -232,3 +232,17 @@ def test_ref_edges_come_from_refl():
     assert np.diff(edges) == pytest.approx(np.full(6, trial.T_REF), abs=2e-9)
     with pytest.raises(measure.MeasureError):
         trial.ref_edges(table, 0.45, 6)
+
+
+def test_fallback_deck_changes_only_the_operating_point():
+    text = trial.DECK.read_text()
+    changed = trial.fallback_deck(text)
+    assert trial.OP_FALLBACK in changed and trial.OP_PLAIN not in changed
+    assert len(changed.splitlines()) == len(text.splitlines())
+
+
+@pytest.mark.parametrize("text", ["* no operating point\n",
+                                  "%s\n%s\n" % (trial.OP_PLAIN, trial.OP_PLAIN)])
+def test_fallback_deck_refuses_other_decks(text):
+    with pytest.raises(trial.spice.SimulationError):
+        trial.fallback_deck(text)
