@@ -84,8 +84,10 @@ KIT_CARDS    = False
 RETRY_STEP   = 0.7e-9
 RETRY_RAMP   = 2e-6      # rails ramped in the transient operating point
 OP_STEP      = 10e-9     # step of the transient operating point
-# A run whose operating point fails with the rails ramped too (ff, CT 21)
-# is repeated once more with 1 ns steps in it and the rails at full value.
+# A run whose operating point fails (ff) is repeated with 1 ns steps in it
+# and the rails at full value, which reached the operating point at every
+# failing code tried, where the ramp failed at CT 21. Should that fail too,
+# the rails are ramped as well.
 RETRY_OP_STEP = 1e-9
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -208,23 +210,23 @@ def retry_settings(log, max_step, ramp, op_step=OP_STEP):
     """Settings of the rerun after a time-step stop, or None when none is left.
 
     Returns (max_step, ramp, op_step, note). A failed transient operating
-    point is rerun with the rails ramped, and if it fails again, with 1 ns
-    steps and the rails at full value. A stop in the transient itself is
-    rerun at the shorter maximum step, and if it stops there again, with the
-    rails ramped as well. Each is tried once.
+    point is rerun with 1 ns steps and the rails at full value, and if it
+    fails again, with the rails ramped as well. A stop in the transient
+    itself is rerun at the shorter maximum step, and if it stops there
+    again, with the rails ramped as well. Each is tried once.
     """
     lines = [line for line in log.splitlines() if "timestep too small" in line.lower()]
     if not lines:
         return None
     if "transient op failed" in log.lower():
-        if ramp == 0 and op_step > RETRY_OP_STEP:
-            return max_step, RETRY_RAMP, op_step, (
-                "the transient operating point failed, rerun with the rails ramped over"
-                " %.3g us" % (RETRY_RAMP * 1e6))
         if op_step > RETRY_OP_STEP:
-            return max_step, 0.0, RETRY_OP_STEP, (
-                "the transient operating point failed again, rerun with %.3g ns steps in it"
+            return max_step, ramp, RETRY_OP_STEP, (
+                "the transient operating point failed, rerun with %.3g ns steps in it"
                 % (RETRY_OP_STEP * 1e9))
+        if ramp == 0:
+            return max_step, RETRY_RAMP, op_step, (
+                "the transient operating point failed again, rerun with the rails ramped"
+                " over %.3g us" % (RETRY_RAMP * 1e6))
         return None
     # signoff voids a bench whose output carries ngspice's own words
     at = re.search(r"time\s*=\s*([-+0-9.eE]+)", lines[0])

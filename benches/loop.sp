@@ -99,9 +99,9 @@ save v(ref) v(xdut.refl) v(xdut.pgb) v(xdut.x) v(xdut.sel) v(xdut.cmp) v(xdut.vr
 * alone and the period drifts for tens of microseconds. The maximum step
 * (tmax) is 1 ns, because at 5 ns Newton settled on a false root at trips. A
 * run that stops on "timestep too small" is repeated once at 0.7 ns. Where
-* the operating point itself fails (ff, some CT codes), the rerun ramps the
-* rails over 2 us of it (ramp), and a second rerun takes it in 1 ns steps
-* (opstep) with the rails at full value.
+* the operating point itself fails (ff, some CT codes), the rerun takes it in
+* 1 ns steps (opstep) with the rails at full value, and a second rerun ramps
+* the rails over 2 us of it (ramp) as well.
 optran 0 0 0 $&opstep 10u $&ramp
 tran 1n $&tstop 0 $&tmax
 let ctn = 32 - (v(ctb0)+v(ctb1)+v(ctb2)+v(ctb3)+v(ctb4)+v(ctb5)+v(ctb6)+v(ctb7)

@@ -53,8 +53,9 @@ RESOLUTION_PPM = 200
 COLUMNS    = ["ref", "refl", "x", "cmp", "pgb", "vreg", "park", "early"]
 
 # Transient operating point, and the form a run repeats when it fails. At ff
-# the 10 ns steps let Newton settle on false roots of the OSDI devices, and
-# 1 ns steps reach the same settled point (doc/failures/trial-ff-operating-point.md).
+# Newton stops about 1 us into the 10 ns form at some codes. The 1 ns form
+# reaches the point that gmin and source stepping give, in about 3 CPU
+# minutes.
 OP_PLAIN    = "optran 0 0 0 10n 10u 0"
 OP_FALLBACK = "optran 0 0 0 1n 10u 0"
 

@@ -80,7 +80,8 @@ Cload    ckout    0 {10.5f*cscale}
 * stacks, so the operating point comes from a transient of 10 us in 10 ns
 * steps with X held low by EN_OSC. No uic: the run starts from that point.
 * The deselected coarse stacks have their middle nodes tied, so 10 us
-* settles the array as well as 300 us did before the tie.
+* settles the array as well as 300 us did before the tie. The bench repeats
+* a run whose operating point fails once with 1 ns steps in it (ff).
 .control
 optran 0 0 0 10n 10u 0
 save v(ref) v(xdut.refl) v(xdut.x) v(xdut.cmp) v(xdut.pgb) v(xdut.vreg) v(xdut.park) v(early)

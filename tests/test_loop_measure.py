@@ -661,20 +661,26 @@ OPTRAN_STOP = ("Note: Transient op started\nError: Transient op failed, timestep
 TRAN_STOP = 'doAnalyses: TRAN:  Timestep too small; time = 2.378e-09, timestep = 1.25e-21: trouble with node "vrefin"\n'
 
 
-def test_failed_operating_point_is_rerun_with_ramped_rails():
+def test_failed_operating_point_is_rerun_at_a_finer_step():
     import loop
     max_step, ramp, op_step, note = loop.retry_settings(OPTRAN_STOP, 1e-9, 0.0)
-    assert max_step == 1e-9 and ramp == pytest.approx(2e-6) and op_step == pytest.approx(10e-9)
-    assert "operating point" in note and "Timestep" not in note
-
-
-def test_operating_point_failed_twice_is_rerun_at_a_finer_step():
-    import loop
-    max_step, ramp, op_step, note = loop.retry_settings(OPTRAN_STOP, 1e-9, 2e-6, 10e-9)
     assert max_step == 1e-9 and ramp == 0.0 and op_step == pytest.approx(1e-9)
-    assert "again" in note and "1 ns" in note
-    assert loop.retry_settings(OPTRAN_STOP, 1e-9, 0.0, 1e-9) is None
+    assert "operating point" in note and "1 ns" in note and "Timestep" not in note
+
+
+def test_operating_point_failed_twice_is_rerun_with_ramped_rails():
+    import loop
+    max_step, ramp, op_step, note = loop.retry_settings(OPTRAN_STOP, 1e-9, 0.0, 1e-9)
+    assert max_step == 1e-9 and ramp == pytest.approx(2e-6) and op_step == pytest.approx(1e-9)
+    assert "again" in note and "ramped" in note
     assert loop.retry_settings(OPTRAN_STOP, 1e-9, 2e-6, 1e-9) is None
+
+
+def test_ramped_run_whose_operating_point_fails_keeps_its_ramp():
+    import loop
+    max_step, ramp, op_step, _ = loop.retry_settings(OPTRAN_STOP, 0.7e-9, 2e-6, 10e-9)
+    assert max_step == pytest.approx(0.7e-9) and ramp == pytest.approx(2e-6)
+    assert op_step == pytest.approx(1e-9)
 
 
 def test_stop_in_the_transient_is_rerun_at_the_short_step():
