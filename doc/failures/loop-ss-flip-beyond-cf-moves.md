@@ -33,6 +33,7 @@ The probes below are of bench loop's deck at ss (circuits of commit
 | 4682 | 33 | 18 | +6.239 | early | probe function of bench loop, commit 63640a5 |
 | 4671 | 43 | 24 | -0.022 | late | bench loop, commit 84087d0 |
 | 4671 | 43 | 25 | -0.026 | late | bench loop, commit 84087d0 |
+| 4671 | 43 | 0 | +0.009 | late | probe function of bench loop, commit 4c61a10 |
 
 Across CF and CC the margin moves as the fit says: 16.3 ps a finer unit's
 worth from CF 33 to 43, 16.0 from CF 43 to 63 and 15.3 over the 11 coarse
@@ -53,9 +54,10 @@ near CF 44.
 
 ## 3. The finer array in the probes
 
-CT barely moves the margin in these runs. From CT 16 to 24 at CF 43 the
-margin fell by 27 ps where the fit expects a rise of 120 to 130 ps, CT 25
-read 4 ps below CT 24, and CT 18 and 19 at CF 33 differed by 2 ps. The
+CT does not move the margin in these runs. At CF 43 the margin was
++0.009 ns at CT 0, +0.005 ns at CT 16 and -0.022 ns at CT 24, where the fit
+expects a rise of 15 ps a code (360 ps from CT 0 to 24). CT 25 read 4 ps
+below CT 24, and CT 18 and 19 at CF 33 differed by 2 ps. The
 fine and coarse steps, at 99 ps a fine LSB, are seen in full. With the
 finer array moving the group by about nothing within the six microseconds
 of a probe, no CT of CF 43 reaches the decision margin, and CF 44 (about
@@ -63,11 +65,14 @@ of a probe, no CT of CF 43 reaches the decision margin, and CF 44 (about
 CT. The flip is then a hole between fine steps for the probes, and the
 schematic run, whose tracker steps CT, would meet the same.
 
-The cause is not found. A finer unit is 4.8 ppm of the period at ss,
-against a relative tolerance of 1e-4 in the deck, and the finer units'
-5-stacks settle through their own pA. The probes at CT 24 and 25 also took
-9.0 to 9.9 Newton iterations a step (162 to 186 CPU s an oscillator cycle),
-against 5.0 to 5.4 (69 to 72 CPU s) at CT 16 and 18.
+The cause is not found. The fine and coarse steps are resolved to a few
+percent, so the deck's relative tolerance (1e-4, against 4.8 ppm of the
+period a finer unit) does not explain a step that is missing over 24
+codes. The CT path from the logic wrapper to the finer array at ss, and
+the finer units' 5-stacks, which settle through their own pA, are the next
+places to look, with the finer drains written in a probe. The probes at
+CT 24 and 25 also took 9.0 to 9.9 Newton iterations a step (162 to 186 CPU s
+an oscillator cycle), against 5.0 to 5.4 (69 to 72 CPU s) at CT 16 and 18.
 
 ## 4. Search
 
