@@ -57,7 +57,8 @@ near CF 44.
 CT does not move the margin in these runs. At CF 43 the margin was
 +0.009 ns at CT 0, +0.005 ns at CT 16 and -0.022 ns at CT 24, where the fit
 expects a rise of 15 ps a code (360 ps from CT 0 to 24). CT 25 read 4 ps
-below CT 24, and CT 18 and 19 at CF 33 differed by 2 ps. The
+below CT 24, and CT 18 and 19 at CF 33 differed by 2 ps. The CT read back
+from the array's CTB inputs held 0, 16 and 24 through those runs. The
 fine and coarse steps, at 99 ps a fine LSB, are seen in full. With the
 finer array moving the group by about nothing within the six microseconds
 of a probe, no CT of CF 43 reaches the decision margin, and CF 44 (about
