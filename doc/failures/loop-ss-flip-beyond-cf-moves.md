@@ -69,11 +69,19 @@ schematic run, whose tracker steps CT, would meet the same.
 The cause is not found. The fine and coarse steps are resolved to a few
 percent, so the deck's relative tolerance (1e-4, against 4.8 ppm of the
 period a finer unit) does not explain a step that is missing over 24
-codes. The CT path from the logic wrapper to the finer array at ss, and
-the finer units' 5-stacks, which settle through their own pA, are the next
-places to look, with the finer drains written in a probe. The probes at
-CT 24 and 25 also took 9.0 to 9.9 Newton iterations a step (162 to 186 CPU s
-an oscillator cycle), against 5.0 to 5.4 (69 to 72 CPU s) at CT 16 and 18.
+codes. The cost of a probe rises with the number of selected finer units,
+as the table below gives, which points at a node of each selected finer
+path that Newton finds hard to hold. The steering switches of the finer
+array at ss and -20 C, and the drain node between them, are the next
+places to look, with those nodes written in a probe.
+
+| CF | CT | Newton iterations a step | CPU s an oscillator cycle |
+|---|---|---|---|
+| 43 | 0 | 2.8 | 43 |
+| 43 | 16 | 5.4 | 72 |
+| 63 | 16 | 5.1 | 70 |
+| 43 | 24 | 9.0 | 162 |
+| 43 | 25 | 9.9 | 186 |
 
 ## 4. Search
 
