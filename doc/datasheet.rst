@@ -269,18 +269,44 @@ declares lock about 40 REF cycles after the loop settles. The model's
 response to the 4-code step does not yet agree with the transistors (rows
 agree_code and agree_freq, 50 % and 288 %). The transistors' first decision
 after the phase step moves CT up, and the model's step run, which has no
-phase step, moves CT down at once (doc/failures/loop-agree-first-decision.md).
+phase step, moves CT down at once. The group after the cut reset runs about
+nine finer units slow while the regulator recovers from a smaller reset
+dump, which the model does not carry (doc/failures/loop-agree-first-decision.md).
 The lock plot below is drawn by ``doc/plots.py`` from the single-bench run of
 commit cb18881, whose schematic run is the same and whose model settling run
 still used the rule of four.
 
 .. image:: img/lock_tt.png
 
-CI runs bench ``loop`` at tt alone for time, and `make loop_corners` runs ss
-and ff. At ss the flip lay about 480 finer units away from bench ``osc``'s
-3.2 MHz code (probes at CT 18 and 19 both late by 0.97 ns, 2 ps a unit),
-beyond the search's three CF moves, and at ff a probe's operating point
-failed twice (doc/failures/loop-ff-operating-point.md). Neither has a result.
+CI runs bench ``loop`` at tt alone for time, and ``make loop_corners`` runs ss
+and ff. Neither corner has a schematic run yet. The probes of the flip search
+at ss and ff gave the figures below (schematic). The first row comes from a
+single-bench run of commit 9ab505a, the CT 24 and 25 rows from bench
+``loop`` at commit 84087d0, and the others from probes run alone with the
+bench's probe deck on the same circuits.
+
+======  =============================  ==========  ===============  ==========
+Corner  Codes (band, CC, CF)           CT          Margin (ns)      Answer
+======  =============================  ==========  ===============  ==========
+ss      0, 4671, 33                    18          -0.97            late
+ss      0, 4671, 43                    0           +0.009           late
+ss      0, 4671, 43                    16          +0.005           late
+ss      0, 4671, 43                    24          -0.022           late
+ss      0, 4671, 43                    25          -0.026           late
+ss      0, 4671, 63                    16          +1.985           early
+ff      1, 122, 34                     21          -0.424           late
+ff      1, 122, 34                     22          +0.777           early
+======  =============================  ==========  ===============  ==========
+
+At ss a fine LSB moves the margin by about 99 ps, so the flip search now
+moves CF to the flip placed in code space by the probes' margins, which puts
+it near CF 43 to 44, ten fine LSBs above bench ``osc``'s code. There CT does
+not move the margin, although the fit expects about 15 ps a code, so no CT
+flips the answer and no schematic run can start 4 codes from the flip
+(doc/failures/loop-ss-flip-beyond-cf-moves.md). The probes at ss cost 43 to
+186 CPU s an oscillator cycle, rising with the number of selected finer
+units. At ff the flip is CT 21 once a failed operating point is repeated in
+1 ns steps (doc/failures/loop-ff-operating-point.md).
 
 6. Control logic and model
 ==========================
