@@ -34,8 +34,8 @@ arrives within one REF cycle.
 
 Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
 and corner that made it, and whether it comes from the schematic
-(transistors) or from the model. "CI" is the whole CI run of commit 4bb60e1
-(`.ci/run` in a clean clone, empty HOME, started 19:10), "single" a
+(transistors) or from the model. "CI" is the whole CI run of commit 275fea5
+(`.ci/run` in a clean clone, empty HOME, started 00:32), "single" a
 `signoff sim` run of one bench at one corner on the commit given. Lock is
 judged at tt by the specification's two-run form (datasheet, section 5.2).
 Everything not met or not built is listed in `signoff/pending`, which CI
@@ -77,17 +77,17 @@ The loop, model and logic rows are given below.
 | Injection cycle against mean period | <= 2 % | 0.467 % | | | loop, CI | schematic, run started in lock |
 | Analog power | <= 600 nW | 307 nW | | | loop, CI | schematic, run started in lock |
 | Model against transistors, code and frequency | <= 20 % | 50 %, 288 % | | | loop, CI | model and schematic |
-| Relock within the finer range, with noise | <= 10 update cycles | 26 | 574, noise-limited | 13 | model, CI | model, fits from bench model |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | 574, noise-limited | 11 | model, CI | model, fits from bench model |
 | Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 | 9 | model, CI | model |
-| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 593 | 31 | model, CI | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 593 | 33 | model, CI | model |
 | Same, noiseless | | 31 | 31 | 31 | model, CI | model |
-| Lock band of a long locked run | | 3.75 finer units | 16.25 finer units | 2.25 finer units | model, CI | model |
+| Lock band of a long locked run | | 3.75 finer units | 16.25 finer units | 2 finer units | model, CI | model |
 | Lock window (WINDOW) | | 20 decisions | 64 decisions | 0 (two changes in four) | fit | model |
 | Relocks declared locked before entering the band | 0 | 0 | 2 | 0 | model, CI | model |
-| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.168 kHz | 12.2 kHz | model, CI | model |
-| Tracking bandwidth at the shot floor | <= 32 kHz | 3.55 kHz | 0.198 kHz | 20.4 kHz | model, CI | model |
+| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.168 kHz | 12.45 kHz | model, CI | model |
+| Tracking bandwidth at the shot floor | <= 32 kHz | 3.55 kHz | 0.198 kHz | 20.3 kHz | model, CI | model |
 | Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, CI at tt, fit at ss and ff | estimate from .noise and shot noise |
-| Trial bias | <= 16 finer units | 20.8 | 614 | no figure: operating point fails | model, CI | schematic, whole analog top |
+| Trial bias | <= 16 finer units | 20.8 | 614 | 2.10, operating point repeated in 1 ns steps | model, CI | schematic, whole analog top |
 | Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 62, 6, 0 | | | logic, CI | Icarus around the model |
 
 Bench model makes its own fit at each corner and closes the loop on it in
@@ -103,7 +103,9 @@ noiseless coarse relock at ss took 871 update cycles before the trial offset
 register was widened (doc/failures/logic-ss-coarse-relock-offset-clamp.md).
 The six listed misses of the logic bench are given in `signoff/pending`.
 Five of them are ss cases, which cannot lock within 600 REF cycles of reset
-at the trial bias that bench model measured at ss.
+at the trial bias that bench model measured at ss. At ff the trial bias is
+now measured (2.10 finer units), and with it the coarse relock with noise
+takes 33 update cycles, one over its limit (31 noiseless).
 
 Every transient bench prints its cost and its drift over its judged window.
 The figures of the CI run are given below. The drift limit of the revised
@@ -114,8 +116,8 @@ plan is 0.05 finer units a REF cycle.
 | Accepted steps an oscillator cycle | osc | 794 | 790 | 755 |
 | Rejected steps an oscillator cycle | osc | 201 | 211 | 169 |
 | Newton iterations a step | osc | 3.35 | 3.55 | 2.79 |
-| CPU s an oscillator cycle | osc | 16.8 | 17.9 | 13.2 |
-| CPU s an oscillator cycle | loop, schematic run | 46.2 | | |
+| CPU s an oscillator cycle | osc | 20.1 | 21.3 | 16.0 |
+| CPU s an oscillator cycle | loop, schematic run | 56.6 | | |
 | Drift, finer units a REF cycle | osc | 0.50 | 20.3 | 0.042 |
 | Drift, finer units a REF cycle | supply | -0.016 | 29.9 | 0.0005 |
 | Drift, finer units a REF cycle | step | 0.17 | | 0.0032 |
@@ -127,27 +129,25 @@ a cycle include the load of the CI run, in which several benches share the
 cores.
 
 The CPU time of each bench at each corner in the CI run is given below.
-The whole run took 97 minutes of wall time and 559 CPU minutes. At ff the
-trial run of bench model, repeated with a stepped operating point after its
-own failed, had not ended after about 50 minutes and was stopped, so the
-bench went on without a trial figure. That repetition has since been taken
-out (doc/failures/trial-ff-operating-point.md), and a failed trial operating
-point ends the trial run at once, as it did before. signoff started seven
-benches at once, bench loop ran two or three ngspice processes and bench
-model two, so up to eleven simulations shared the 8 cores. The committed
-schedule runs bench loop with two processes, whose rerun keeps its slot,
-and bench model with one, so that at most eight run at once. It changes no
-judged figure and has not yet been timed in a whole run.
+The whole run took 118 minutes of wall time and 660 CPU minutes, against
+the 120 minutes at which CI stops, so the run is close to its limit on this
+machine. signoff ran seven benches at once, with up to eight ngspice
+processes on the 8 cores for most of the run. Bench loop at tt set the
+wall time: its schematic run took the same 126062 accepted steps as in the
+run of commit 4bb60e1, but 56.6 CPU s an oscillator cycle against 46.2
+there, because of the load. At ff bench model now repeats the trial deck's
+failed operating point in 1 ns steps, which adds about 30 minutes to that
+bench. The CI run of commit 60e2182 on the landing machine took 77 minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 1912 s | 2149 s | 2012 s |
-| supply | 841 s | 1348 s | 859 s |
-| model | 2855 s | 3850 s | 4369 s, with about 50 minutes of a trial run that was stopped |
-| step | 899 s | failed, step not resolved | 713 s |
-| loop, two-run form | 7088 s (code search 581, flip search 1899, schematic run 4607) | stops at once (not run in CI) | stops at once (not run in CI) |
-| ldo | 291 s | 300 s | 313 s |
-| blocks | 538 s | 587 s | 452 s |
+| osc | 2294 s | 2557 s | 2433 s |
+| supply | 1030 s | 1665 s | 1043 s |
+| model | 3408 s | 4771 s | 3626 s |
+| step | 1157 s | failed, step not resolved | 964 s |
+| loop, two-run form | 8656 s (code search 821, flip search 2190, schematic run 5644) | stops at once (not run in CI) | stops at once (not run in CI) |
+| ldo | 388 s | 381 s | 387 s |
+| blocks | 608 s | 648 s | 474 s |
 | logic (no corner) | about 6 minutes of wall time | | |
 
 ## Set-up and use
