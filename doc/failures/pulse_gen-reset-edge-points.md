@@ -96,3 +96,21 @@ excursion of any saved node in the pulse generator is the inner node dn2 at
 after PGB rises at tt, ss and ff (3.5, 7.5 and 1.6 ns before). The kept
 pulse generator was run only together with the kept comparator, and those
 figures are in the failure note on the comparator's stacked first stage.
+
+## 5. Function
+
+The old and the kept pulse generator were also run side by side on their own
+(ideal 0.45 V rail, P and EN_OSC through 10 kOhm, 330 fF and 0.17 nA on X,
+schematic). P carried a 1 ns pulse, a 1.5 us pulse as from REFL, a 1 ns
+pulse while HOLD was high, a 1 ns pulse while EN_OSC was low and a 0.3 ns
+pulse. Both versions gave one PGB pulse for every rising edge of P, and rst
+followed HOLD and EN_OSC at the same times. The PGB low times are given
+below.
+
+| Corner | Old (ns) | Kept (ns) |
+|---|---|---|
+| tt | 3.93 to 4.01 | 4.25 to 4.26 |
+| ss | 7.93 to 7.95 | 9.71 to 9.77 |
+| ff | 1.95 to 1.96 | 1.92 to 1.93 |
+
+The divider and the phase detector were not run with the longer pulse at ss.
