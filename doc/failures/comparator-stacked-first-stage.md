@@ -74,12 +74,12 @@ base at tt, ss and ff. V_trip from the DC transfer of the trip deck moved
 from 0.1623 to 0.1628 V at tt and from 0.1622 to 0.1623 V at ff, and it
 stayed at 0.1638 V at ss. The slower x1 lets X run 1.4 to 3.0 mV further
 past the DC trip before CMP rises, which accounts for the period change of
-the 3-stack alone at the same code. On its own the 3-stack added 1.1 to 1.6
-% of accepted points and 10 % more iterations a point at tt, so the drop in
+the 3-stack alone at the same code. On its own the 3-stack added 1.1 to
+1.6 % of accepted points and 10 % more iterations a point at tt, so the drop in
 points of the kept combination comes from the width delay alone. Iterations
 at ss scatter widely. The kept circuit took 4.77 a point, and the same
 circuit with a 3-stack pull-up in the width delay took 3.78 on nearly the
-same points, so neither figure measures the stage. The 2-stack saves 60 % of
+same points, so neither figure measures the stage. The 2-stack saves 55 % of
 the first stage's current where the 3-stack saves 70 %, with about half the
 period change.
 
@@ -91,10 +91,10 @@ stage stayed within 5 mV.
 
 ## 3. Noise
 
-Bench model's comparator noise decks (the second-stage output noise from
-1 kHz to 10 GHz over its low-frequency gain, at the trip from a 10 uV DC
-sweep, with the mux load) were run on the same cards. The table below gives
-the input noise v_n.
+Bench model's comparator noise decks (the second-stage output noise from 1
+kHz to 10 GHz over its low-frequency gain, at the trip from a 10 uV DC
+sweep, with the mux load) were run on the igcmod = 0 cards. The table below
+gives the input noise v_n.
 
 | First stage | tt (mV rms) | ss (mV rms) | ff (mV rms) |
 |---|---|---|---|
@@ -104,7 +104,8 @@ the input noise v_n.
 
 The stacks raise the stage's gain and narrow its bandwidth, so the white
 noise integrated over the band falls, and the longer stacked gate lowers the
-flicker noise (input density at 1 kHz down about 37 % at tt). The
+flicker noise (the first stage's input density at 1 kHz is down about 37 %
+at tt). The
 comparator's part of the period jitter (v_n times ramp over V_trip) should
 fall in the same ratio, by 26 %, 32 % and 21 % at tt, ss and ff. That is an
 estimate from small-signal noise, and bench model was not rerun.
@@ -113,6 +114,6 @@ estimate from small-signal noise, and bench model was not rerun.
 
 At the same code the kept circuit runs 1.4 %, 2.8 % and 0.8 % slow at tt, ss
 and ff, because the dead time of each period grows. From the ss periods
-(ramp plus a fixed dead time), the coarse code at 3.84 MHz at ss moves from
-about 5650 to about 5850, inside 8191. That is arithmetic on two runs, and
-bench osc's code search was not run.
+(ramp plus a fixed dead time, about 11 ns in the base), the coarse code at
+3.84 MHz at ss moves from about 5650 to about 5850, inside 8191. That is
+arithmetic on two runs, and bench osc's code search was not run.

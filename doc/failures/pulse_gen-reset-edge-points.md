@@ -5,8 +5,8 @@ a cycle's time points, through the 0.07 ns gate edge of the 128-fin reset
 device and the 39 ps discharge of X. Slowing the gate edge and shrinking the
 device were tried one at a time and together. Neither cut the points by more
 than 1.5 %, and both took margin from the reset residual at ff. The points
-come from the logic edges of the pulse generator, and a shorter width delay
-was kept instead.
+come from the logic edges of the pulse generator, and a width delay of one
+stage in place of two was kept instead.
 
 ## 1. Runs
 
@@ -59,7 +59,7 @@ left 3.5 times the residual on X and twice that on the band capacitor. The
 of C_X that its drain carries, but it left 0.89 % of V_trip on the band
 capacitor at ff. The pair saved no points, and at ff it left 0.95 % of
 V_trip on X and 1.3 % on the band capacitor, so the pulse no longer cleared
-the band capacitor to the 1 % that the residual row needs. All three were
+the band capacitor to 1 % of V_trip. All three were
 rejected. The mean VREG current and V_trip did not move with any of them.
 
 ## 3. Cause
@@ -92,8 +92,8 @@ lifted them 62 mV above VREG at ff (52 mV at tt), beyond the 50 mV margin of
 the benches' rail check. The two old delay stacks did the same, by 51.6 mV
 above VREG and 51 mV below ground at ff. With the single fin the worst
 excursion of any saved node in the pulse generator is the inner node dn2 at
-29 mV below ground at ff. late is back above VREG/2 0.26, 0.51 and 0.14 ns
-after PGB rises at tt, ss and ff (3.5, 7.5 and 1.6 ns before). The kept
+29 mV below ground at ff. The node late is back above VREG/2 0.26, 0.51 and
+0.14 ns after PGB rises at tt, ss and ff (3.5, 7.5 and 1.6 ns before). The kept
 pulse generator was run only together with the kept comparator, and those
 figures are in the failure note on the comparator's stacked first stage.
 
