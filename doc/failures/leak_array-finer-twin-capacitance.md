@@ -70,7 +70,9 @@ the private 5-stack averages five.
 
 On the ideal rail at ss the driven twin took 3.88 iterations a point at CT 0 and 7.49
 at CT 32, and the floating twin 7.84 at CT 32, so the cost still rises with CT there in
-both cells. CPU seconds a cycle were 7 to 12 at ss on the
+both cells. With every stack of the driven twin replaced by an ideal 0.8248 pA source
+into d, the same run took 9.22, so the rise comes from the steered nodes behind their
+1-fin switches rather than from the stack nodes. CPU seconds a cycle were 7 to 12 at ss on the
 regulator, taken on a machine shared with other ngspice runs, where repeats of one run
 differ by 1.5 times.
 
@@ -105,5 +107,6 @@ The driven twin is kept for its driven nodes and its lower iterations on the
 regulator, not for a capacitance gain, which the floating twin already had. The finer
 figures of bench osc at ss stay set by the unsettled stack nodes of its operating point
 until its decks start them near their DC values. The kick of the first period after a
-CT change and the excess step at ss on the regulator are open. Bench osc, bench step
+CT change, the excess step at ss on the regulator and the rise of the iterations with
+CT on the ideal rail are open. Bench osc, bench step
 and the loop deck were not run on the new cell.
