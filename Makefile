@@ -77,6 +77,16 @@ model_fits: build
 	done
 
 # ----------------------------------------------------------------------------
+# Run cost: the analog top at held codes at tt, ss (CT 0, 16, 31) and ff,
+# one ngspice run at a time, recorded in build/run_cost/results.json
+# ----------------------------------------------------------------------------
+# COST_ARGS passes options of benches/top_cost.py (--runs tt,ff, --ss 0,4671,33,x).
+
+.PHONY: run_cost
+run_cost: setup
+	$(PYTHON) benches/top_cost.py --out build/run_cost $(COST_ARGS)
+
+# ----------------------------------------------------------------------------
 # Tests: what CI runs
 # ----------------------------------------------------------------------------
 

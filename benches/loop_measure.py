@@ -136,20 +136,25 @@ def lock_state(time, lock, threshold, stop):
     return float(last), bool(held)
 
 
+def mean_value(time, value, start, stop, name="waveform"):
+    """Time average of a waveform over [start, stop], trapezoidal."""
+    time, value = _checked(time, value, name)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("%s: averaging window outside the run" % name)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, value)
+    area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))
+    return float(area / (stop - start))
+
+
 def mean_power(time, current, supply, start, stop):
     """Average power drawn from a supply over [start, stop].
 
     current is the ngspice branch current of the supply source, which is
     negative when the source delivers power.
     """
-    time, current = _checked(time, current, "supply current")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError("power window outside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    drawn = -np.interp(grid, time, current) * supply
-    energy = np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(grid))
-    return float(energy / (stop - start))
+    return -mean_value(time, current, start, stop, "supply current") * supply
 
 
 # ----------------------------------------------------------------------------
@@ -509,3 +514,201 @@ def right_corrections(early, finer, fine, fine_start, ratio, flip):
         raise MeasureError("a code is not a number")
     right = [bool(sign) == (code > flip + 0.5) for sign, code in zip(early, np.rint(codes))]
     return len(right), bool(right) and all(right)
+
+
+# ----------------------------------------------------------------------------
+# Power by parts
+# ----------------------------------------------------------------------------
+
+# Part of the analog power that each leaf cell's draw belongs to
+PART_OF_CELL = {
+    "ldo":        "regulator",
+    "leak_array": "charging",
+    "band_cap":   "charging",
+    "comparator": "comparator",
+    "ref_in":     "digital",
+    "inject_mux": "digital",
+    "pulse_gen":  "digital",
+    "divider":    "digital",
+    "bbpd":       "digital",
+    "level_up":   "digital",
+    "out_buffer": "digital",
+}
+POWER_PARTS = ("regulator", "charging", "comparator", "digital")
+# The parts leave out the displacement currents of the rail terminals, which
+# cancel over whole REF cycles but not exactly, and the shunt of rshunt.
+PARTS_TOLERANCE_PCT = 2.0
+
+
+def netlist_cards(text):
+    """Netlist lines with continuations joined and comments dropped, lower case."""
+    cards = []
+    for line in text.splitlines():
+        line = re.split(r"\s\$|^\$", line)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise MeasureError("netlist starts with a continuation line")
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return cards
+
+
+def subcircuits(text):
+    """Ports, OSDI devices and instances of every .subckt in a netlist."""
+    cells, current = {}, None
+    for card in netlist_cards(text):
+        words = card.split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise MeasureError("a .subckt line has no name")
+            current = {"ports": [word for word in words[2:] if "=" not in word],
+                       "devices": [], "instances": []}
+            cells[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is None:
+            continue
+        elif words[0].startswith("n"):
+            if len(words) < 6:
+                raise MeasureError("device %s has fewer than four nodes and a model" % words[0])
+            current["devices"].append((words[0], words[1:5]))
+        elif words[0].startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if not nodes:
+                raise MeasureError("instance %s names no subcircuit" % words[0])
+            current["instances"].append((words[0], nodes[:-1], nodes[-1]))
+    return cells
+
+
+def device_terms(vector, on_rail):
+    """Signed current vectors that sum to the current a device draws from the rails.
+
+    vector is the device's vector name with %s for the quantity, and on_rail
+    tells for drain, gate, source and bulk whether the terminal is on a
+    rail. ideff and iseff are the DC currents into drain and source. The
+    gate carries no DC current (igcmod = igbmod = 0 in the transient cards),
+    so the bulk takes minus the sum of drain and source.
+    """
+    drain, _, source, bulk = on_rail
+    if bulk:
+        return [(-1, vector % name) for name, on in (("ideff", drain), ("iseff", source))
+                if not on]
+    return [(1, vector % name) for name, on in (("ideff", drain), ("iseff", source)) if on]
+
+
+def rail_blocks(text, top="daplo_analog", instance="xdut", rails=("vdd", "vreg")):
+    """Leaf blocks of the top cell with their cell, device count and rail terms.
+
+    Returns {block path: {"cell", "devices", "terms"}}, where the path
+    starts below the top instance (xosc.xarray) and terms are the signed
+    device current vectors whose sum is the block's draw from the rails,
+    named as ngspice names them inside instance.
+    """
+    cells = subcircuits(text)
+    if top not in cells:
+        raise MeasureError("no subcircuit %s in the netlist" % top)
+    blocks = {}
+
+    def walk(cell, path, nets, depth):
+        if depth > 8:
+            raise MeasureError("subcircuits nest deeper than 8 levels at %s" % path)
+        body = cells[cell]
+        if body["devices"]:
+            if body["instances"]:
+                raise MeasureError("%s holds devices and instances, so no block" % cell)
+            terms = []
+            for name, nodes in body["devices"]:
+                vector = "@n.%s.%s.%s[%%s]" % (instance, path, name)
+                terms += device_terms(vector, [node in nets for node in nodes])
+            blocks[path] = {"cell": cell, "devices": len(body["devices"]), "terms": terms}
+        for name, nodes, child in body["instances"]:
+            if child not in cells:
+                raise MeasureError("%s instantiates unknown subcircuit %s" % (cell, child))
+            ports = cells[child]["ports"]
+            if len(ports) != len(nodes):
+                raise MeasureError("%s.%s has %d nodes for %d ports of %s"
+                                   % (path, name, len(nodes), len(ports), child))
+            inner = {port for port, node in zip(ports, nodes) if node in nets}
+            walk(child, "%s.%s" % (path, name) if path else name, inner, depth + 1)
+
+    walk(top, "", set(rails), 0)
+    if not blocks:
+        raise MeasureError("no device below %s" % top)
+    return blocks
+
+
+def block_column(block):
+    """Name of a block's rail current vector in the deck and its result file."""
+    return "i_" + block.replace(".", "_")
+
+
+def power_parts(time, currents, blocks, supply, start, stop):
+    """Mean power of each part over [start, stop], in W.
+
+    currents holds each block's draw from the rails (positive when drawn),
+    keyed by block path. Every block's current is counted at the chip's
+    supply, because the regulator passes the VREG loads' current from VDD.
+    """
+    if set(currents) != set(blocks):
+        raise MeasureError("currents of blocks %s, expected %s"
+                           % (sorted(currents), sorted(blocks)))
+    parts = dict.fromkeys(POWER_PARTS, 0.0)
+    for block, current in currents.items():
+        part = PART_OF_CELL.get(blocks[block]["cell"])
+        if part is None:
+            raise MeasureError("cell %s of block %s belongs to no power part"
+                               % (blocks[block]["cell"], block))
+        parts[part] += mean_value(time, current, start, stop, block) * supply
+    return parts
+
+
+def parts_error_pct(parts, total):
+    """Sum of the parts less the total, in % of the total."""
+    if not (np.isfinite(total) and total > 0):
+        raise MeasureError("total power must be positive: %r" % (total,))
+    values = [parts[name] for name in POWER_PARTS]
+    if not all(np.isfinite(values)):
+        raise MeasureError("a power part is not a number: %r" % (parts,))
+    return float((sum(values) - total) / total * 100.0)
+
+
+def power_probe_lines(blocks, result_file):
+    """Control lines that save the rail terms and write each block's sum.
+
+    Returns (saves, sums). The saves go before the transient, the sums
+    after it. The sums are built one term a line, so no line grows with
+    the size of a block.
+    """
+    if not blocks:
+        raise MeasureError("no block to probe")
+    saves, sums, columns = [], [], []
+    for block, body in blocks.items():
+        column = block_column(block)
+        saves += ["save %s" % vector for _, vector in body["terms"]]
+        sums.append("let %s = 0" % column)
+        sums += ["let %s = %s %s %s" % (column, column, "+" if sign > 0 else "-", vector)
+                 for sign, vector in body["terms"]]
+        columns.append(column)
+    sums.append("wrdata %s %s" % (result_file, " ".join(columns)))
+    return saves, sums
+
+
+def with_power_probes(deck, saves, sums, saves_before, sums_before):
+    """Deck text with the power probe lines put in before two anchor lines.
+
+    saves_before and sums_before are whole lines of the deck's control
+    block, each of which must occur exactly once.
+    """
+    lines = deck.splitlines()
+    for anchor in (saves_before, sums_before):
+        if lines.count(anchor) != 1:
+            raise MeasureError("anchor line %r occurs %d times in the deck"
+                               % (anchor, lines.count(anchor)))
+    at = lines.index(saves_before)
+    lines[at:at] = saves
+    at = lines.index(sums_before)
+    lines[at:at] = sums
+    return "\n".join(lines) + "\n"

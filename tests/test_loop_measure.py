@@ -711,3 +711,121 @@ def test_other_failures_are_not_rerun():
     import loop
     assert loop.retry_settings("", 1e-9, 0.0) is None
     assert loop.retry_settings("Error: no such vector v(ref)\n", 1e-9, 0.0) is None
+
+
+# Power by parts
+
+NETLIST = """
+* two cells and a level above them
+.subckt inv VREG VSS A Y
+Np   Y A VREG VREG pmos_lvt l=21n nfin=1 $ pull-up
+Nn   Y A VSS  VSS  nmos_lvt l=21n nfin=1
+.ends inv
+.subckt ldo VDD VSS EN VREG
+Npass VREG EN VDD VDD
++ pmos_lvt l=21n nfin=4
+Nbleed VSS VREG VREG VREG pmos_slvt l=21n nfin=1
+.ends
+.subckt top VDD VSS EN A Y
+Xldo VDD VSS EN VREG ldo
+Xinv VREG VSS A Y inv
+.ends top
+"""
+
+
+def test_rail_terms_of_each_device():
+    blocks = lm.rail_blocks(NETLIST, top="top")
+    assert set(blocks) == {"xldo", "xinv"}
+    assert blocks["xldo"]["cell"] == "ldo" and blocks["xldo"]["devices"] == 2
+    # Bulk on a rail: minus the currents of the terminals off the rails
+    assert blocks["xinv"]["terms"] == [(-1, "@n.xdut.xinv.np[ideff]")]
+    assert blocks["xldo"]["terms"] == [(-1, "@n.xdut.xldo.nbleed[ideff]")]
+
+
+def test_rail_terms_without_bulk_on_a_rail():
+    vector = "@n.xdut.x.n1[%s]"
+    assert lm.device_terms(vector, [True, False, False, False]) == [(1, "@n.xdut.x.n1[ideff]")]
+    assert lm.device_terms(vector, [False, False, True, False]) == [(1, "@n.xdut.x.n1[iseff]")]
+    assert lm.device_terms(vector, [False, True, False, True]) == [
+        (-1, "@n.xdut.x.n1[ideff]"), (-1, "@n.xdut.x.n1[iseff]")]
+    assert lm.device_terms(vector, [False, False, False, False]) == []
+
+
+def test_broken_netlists_fail():
+    with pytest.raises(lm.MeasureError):
+        lm.rail_blocks(NETLIST, top="daplo_analog")
+    with pytest.raises(lm.MeasureError):
+        lm.rail_blocks(NETLIST.replace("Xinv VREG VSS A Y inv", "Xinv VREG VSS A Y nand"),
+                       top="top")
+    with pytest.raises(lm.MeasureError):
+        lm.rail_blocks(NETLIST.replace("Xinv VREG VSS A Y inv", "Xinv VREG VSS Y inv"), top="top")
+    with pytest.raises(lm.MeasureError):
+        lm.netlist_cards("+ N1 a b c d nmos_lvt\n")
+
+
+def two_blocks():
+    blocks = {"xldo": {"cell": "ldo", "devices": 2, "terms": []},
+              "xosc.xcmp": {"cell": "comparator", "devices": 8, "terms": []}}
+    time = np.linspace(0.0, 1e-6, 101)
+    currents = {"xldo": np.full_like(time, 200e-9), "xosc.xcmp": np.full_like(time, 50e-9)}
+    return blocks, time, currents
+
+
+def test_power_parts_known_answer():
+    blocks, time, currents = two_blocks()
+    parts = lm.power_parts(time, currents, blocks, 0.7, 0.0, 1e-6)
+    assert parts["regulator"] == pytest.approx(140e-9)
+    assert parts["comparator"] == pytest.approx(35e-9)
+    assert parts["charging"] == 0.0 and parts["digital"] == 0.0
+    # A block that returns current to the rails counts negative
+    currents["xosc.xcmp"] = -currents["xosc.xcmp"]
+    assert lm.power_parts(time, currents, blocks, 0.7, 0.0, 1e-6)["comparator"] \
+        == pytest.approx(-35e-9)
+
+
+def test_power_parts_error_in_both_directions():
+    parts = {"regulator": 100e-9, "charging": 50e-9, "comparator": 10e-9, "digital": 40e-9}
+    assert lm.parts_error_pct(parts, 200e-9) == pytest.approx(0.0)
+    assert lm.parts_error_pct(parts, 250e-9) == pytest.approx(-20.0)
+    assert lm.parts_error_pct(parts, 160e-9) == pytest.approx(25.0)
+
+
+def test_power_parts_with_missing_or_unknown_blocks_fail():
+    blocks, time, currents = two_blocks()
+    with pytest.raises(lm.MeasureError):
+        lm.power_parts(time, {"xldo": currents["xldo"]}, blocks, 0.7, 0.0, 1e-6)
+    blocks["xosc.xcmp"]["cell"] = "sense_amp"
+    with pytest.raises(lm.MeasureError):
+        lm.power_parts(time, currents, blocks, 0.7, 0.0, 1e-6)
+    currents["xldo"][5] = np.nan
+    with pytest.raises(lm.MeasureError):
+        lm.power_parts(time, currents, two_blocks()[0], 0.7, 0.0, 1e-6)
+    with pytest.raises(lm.MeasureError):
+        lm.parts_error_pct({"regulator": 1.0, "charging": 0.0, "comparator": 0.0,
+                            "digital": 0.0}, 0.0)
+
+
+def test_mean_value_of_a_ramp():
+    time = np.linspace(0.0, 2.0, 201)
+    assert lm.mean_value(time, time, 0.5, 1.5) == pytest.approx(1.0)
+    assert lm.mean_value(time, -time, 0.0, 1.0) == pytest.approx(-0.5)
+    with pytest.raises(lm.MeasureError):
+        lm.mean_value(time, time, 1.5, 0.5)
+
+
+def test_power_probe_lines_in_the_deck():
+    blocks = lm.rail_blocks(NETLIST, top="top")
+    saves, sums = lm.power_probe_lines(blocks, "power.txt")
+    assert saves == ["save @n.xdut.xldo.nbleed[ideff]", "save @n.xdut.xinv.np[ideff]"]
+    assert sums == ["let i_xldo = 0", "let i_xldo = i_xldo - @n.xdut.xldo.nbleed[ideff]",
+                    "let i_xinv = 0", "let i_xinv = i_xinv - @n.xdut.xinv.np[ideff]",
+                    "wrdata power.txt i_xldo i_xinv"]
+    deck = "t\n.control\nsave v(a)\ntran 1n 1u\nrusage all\n.endc\n"
+    lines = lm.with_power_probes(deck, saves, sums, "tran 1n 1u", "rusage all").splitlines()
+    assert lines.index("save @n.xdut.xinv.np[ideff]") < lines.index("tran 1n 1u")
+    assert lines.index("tran 1n 1u") < lines.index("let i_xldo = 0")
+    assert lines.index("wrdata power.txt i_xldo i_xinv") < lines.index("rusage all")
+    with pytest.raises(lm.MeasureError):
+        lm.with_power_probes(deck, saves, sums, "optran 0 0 0 10n 10u 0", "rusage all")
+    with pytest.raises(lm.MeasureError):
+        lm.with_power_probes(deck + "rusage all\n", saves, sums, "tran 1n 1u", "rusage all")
