@@ -715,3 +715,201 @@ before the trip only, and it was not measured. Why the divider
 raises the iterations of every step has not been found, and at ss the deck
 as CI runs it takes 8.4 iterations a step against 6.1 at 1 ns, which was
 not followed further either.
+
+10. Cuts at the trip, the reset and the finer cell
+--------------------------------------------------
+
+10.1 Whole analog top at held codes
+...................................
+
+``make run_cost`` runs benches/top_cost.py, which runs the whole analog top
+(benches/top_cost.sp, daplo_analog with N = 10, injection on, the codes held
+by sources and REF through the lock deck's 1 kOhm source) from the lock
+deck's transient operating point for one settling and two judged REF cycles,
+one run at a time. It prints the cost of the judged window and the analog
+power with its parts, read from the device currents of each block. The
+parts add up to the supply's total within 0.2 %. The figures below are
+schematic, at the 3.2 MHz codes of bench ``osc`` (tt 0, 343, 33, 17 and ff
+1, 122, 34, 20), and were taken beside four to eight other ngspice runs.
+
+========================  =========  ========  ========  ==========  =======
+Run                       Instances  Accepted  Rejected  Iterations  CPU s a
+                                     a cycle   a cycle   a point     cycle
+========================  =========  ========  ========  ==========  =======
+tt, commit bc7074a        809        1058      288       3.57        22.9
+ff, commit bc7074a        809        978       252       3.22        18.7
+========================  =========  ========  ========  ==========  =======
+
+The same runs give the analog power by parts below (nW, schematic, judged
+window of two REF cycles). The binding row of the specification is at tt.
+At ff the regulator and the charging of X with the band capacitor each take
+more than the whole part at tt.
+
+======  =======  ==========  ========  ==========  =======
+Corner  Total    Regulator   Charging  Comparator  Digital
+======  =======  ==========  ========  ==========  =======
+tt      306.2    81.5        118.3     59.0        47.9
+ff      1619.5   726.3       559.3     239.3       94.7
+======  =======  ==========  ========  ==========  =======
+
+10.2 Reset edge, width delay and comparator
+...........................................
+
+Each candidate was run on the osc deck at the 3.2 MHz code of each corner
+(15 cycles, last six periods judged, commit bc7074a with one change each).
+The accepted points are counted in the judged periods, the rejected points
+and iterations over the whole run. CPU seconds were taken on a loaded
+machine (a repeat of the unchanged tt run took 9.97 s a cycle against
+7.74 s), so the candidates are compared by their points.
+
+==========================  ======  ========  ========  ==========  ========  ==========  ====
+Candidate                   Corner  Accepted  Rejected  Iterations  Period    Residual    Kept
+                                    a cycle   a cycle   a point     change    (% V_trip)
+==========================  ======  ========  ========  ==========  ========  ==========  ====
+Present circuits            tt      789       195       3.18        0         0.63
+                            ss      806       203       4.15        0         0.53
+                            ff      740       160       2.87        0         0.05
+Reset gate edge, 1-fin rvt  tt      801       199       3.23        -0.03 %   0.63        no
+                            ff      750       175       2.88        -0.23 %   0.16
+Reset device of 96 fins     tt      778       194       3.20        -0.64 %   0.48        no
+                            ff      731       180       2.89        -0.75 %   0.56
+Both of the above           ff      740       186       2.89        -1.16 %   0.95        no
+Width delay, one stage      tt      736       172       3.25        +0.21 %   0.60        yes
+                            ss      777       187       3.88        +0.84 %   0.50
+                            ff      698       152       2.87        +0.03 %   0.06
+First stage as 2-stacks     tt      797       189       3.33        +0.63 %   0.63        no
+First stage as 3-stacks     tt      798       193       3.50        +1.16 %   0.63        yes
+                            ss      818       207       4.42        +1.95 %   0.53
+                            ff      752       167       2.79        +0.81 %   0.04
+Kept pair                   tt      750       178       3.48        +1.36 %   0.61        yes
+                            ss      792       189       4.77        +2.79 %   0.50
+                            ff      712       162       2.78        +0.84 %   0.05
+==========================  ======  ========  ========  ==========  ========  ==========  ====
+
+A slower reset edge or a smaller reset device did not cut the points,
+because every edge costs 25 to 40 points whatever its speed, and together
+they raised the residual on the band capacitor at ff to 1.3 %
+(doc/failures/pulse_gen-reset-edge-points.md). At tt, 297 of the 789 points
+a cycle are 1 ns steps on the ramp, about 320 go to the edges of the pulse
+generator's logic, 145 to the comparator and mux and 10 to X itself. The
+width delay of one sram stage into 13 fF removes a delay node with its two
+edges. The 3-stack first stage keeps V_trip (0.1628 V at tt) and cuts the
+mean VREG current at tt from 276 to 221 nA, of which the first stage's
+share falls from 74 to 22 nA (doc/failures/comparator-stacked-first-stage.md).
+Its input noise falls from 0.174 to 0.128 mV at tt (bench model's noise
+decks run on the comparator alone, an estimate). The reset pulse grows from
+4.2 to 4.6 ns at tt and from 8.5 to 10.6 ns at ss, and stays at 2.1 ns at ff.
+Hysteresis was not run as a transient, because its DC sweep did not
+converge.
+
+10.3 Finer cell
+...............
+
+The finer cell's twin node e now carries the devices of the drain node d in
+the opposite phase, and a pull-down holds it while the unit is selected, so
+no node of the cell floats in any code state. The cell has 12 devices
+against 11, so the analog top has 841 instances. The figures below are the
+period change of one unit against the step of the period model on the DC
+unit current, from runs at CT 0 and CT 32 on the osc deck at the 3.2 MHz
+code (15 cycles, last six periods, schematic).
+
+=================================  ======  =======================  ======  ===============
+Cell                               tt      ss                       ff      Iterations at
+                                                                            ss, CT 0/16/31
+=================================  ======  =======================  ======  ===============
+Floating twin (present)            103 %   8.5 % from the deck's    102 %   2.87/2.93/3.33
+                                           start, 132 % held
+Driven twin (kept)                 103 %   16.8 % from the deck's   102 %   2.86/2.91/3.06
+                                           start, 130 % held
+Shared 32-fin 4-stack (8 devices)  DC steps 0.86 to 1.16 of their mean at every corner
+=================================  ===============================================================
+
+"Held" means that every finer stack node is held at its DC value through
+the transient operating point and released 1 ns into the run, in scratch
+copies of the deck. The shortfall at ss therefore comes from the decks'
+start, not from an exchange of capacitance: after the 10 us operating point
+the stack nodes m1 to m3 sit near 0.13 V against 0.41 to 0.445 V in DC, so a
+selected unit delivers almost nothing. On an ideal sawtooth of X the old and
+the new twin put the same charge on X to four digits. With the stacks held,
+the kept cell gives -99.3, -6.07 and -394.3 ppm a unit at tt, ss and ff, a
+fine over finer step of 6.42, 4.98 and 6.36, and a finer overlap of 2.32,
+2.68 and 2.33 bits. The excess of 30 % at ss on the regulator is not traced
+(104 % on the ideal rail). The shared stack would break the finer step row
+at ff and give each unit one device's mismatch, so it was not kept
+(doc/failures/leak_array-finer-twin-capacitance.md).
+
+10.4 Settings under the difference rule
+.......................................
+
+A setting is judged against a tight reference (reltol = 1e-5, chgtol =
+1e-19, 0.5 ns maximum step) on the differences that the rows use: the
+period change of one tracker step, of a 5 % rail step and of a code step
+(CF + 1), each of which must move by less than a tenth, with every node in
+its rails and no run stopped. The osc deck was run at the 3.2 MHz code of
+each corner (commit bc7074a), with one settled start a setting and corner
+and the held and stepped runs going on from its stored state, six periods
+judged after two. The tracker step is CT + 1 at tt and ff. At ss CT 18 to
+0 stands in for the tracker's step of about 20 units, and CT 18 to 32 was
+run as well. The figures are in ppm of the period, with the change against
+the reference in brackets, and the offset is that of the held period.
+
+======  =============  ==============  ==============  ================  ======  ========  ==========
+Corner  Setting        Tracker step    Rail step       Code step         Offset  Accepted  Iterations
+                                                                                 a cycle   a point
+======  =============  ==============  ==============  ================  ======  ========  ==========
+tt      Reference      -97.9           101.8           -636.9            0       1892      2.84
+tt      Shared         -99.3 (-1.4)    100.0 (-1.8)    -638.4 (-1.4)     -28.3   806       2.82
+tt      chgtol 1e-17   -99.5 (-1.6)    101.3 (-0.5)    -639.0 (-2.1)     -30.1   628       2.92
+tt      2 ns           -98.3 (-0.3)    99.5 (-2.3)     -637.4 (-0.5)     -54.4   658       2.93
+tt      Both           -98.3 (-0.4)    100.5 (-1.3)    -639.0 (-2.1)     -57.1   480       3.12
+ss      Reference      17.6            103.0           -29.9             0       2090      5.51
+ss      Shared         11.5 (34 %)     101.6 (-1.4)    -35.1 (17 %)      -43.6   848       4.21
+ss      chgtol 1e-17   12.0 (32 %)     102.5 (-0.5)    -31.9 (-2.0)      -49.5   674       4.79
+ss      2 ns           20.3 (15 %)     103.1 (+0.2)    -32.2 (-2.3)      -26.6   699       4.10
+ss      Both           19.2 (9.3 %)    105.2 (+2.3)    -32.0 (6.8 %)     -32.2   521       4.54
+ff      Reference      -396.0          142.3           -2489.4           0       1802      2.88
+ff      Shared         -395.7 (+0.3)   143.4 (+1.0)    -2488.9 (+0.5)    +10.2   755       2.76
+ff      chgtol 1e-17   -396.0 (0.0)    142.5 (+0.2)    -2488.1 (+1.4)    +25.5   593       2.84
+ff      2 ns           -396.8 (-0.8)   143.1 (+0.8)    -2488.9 (+0.5)    +22.5   607       3.04
+ff      Both           -393.0 (+3.0)   144.1 (+1.8)    -2486.3 (+3.1)    +34.8   445       3.22
+======  =============  ==============  ==============  ================  ======  ========  ==========
+
+A 3 ns maximum step stopped at 1.88 us and 5 ns at the first trip, both at
+tt, and neither was run at ss or ff (doc/failures/settings-larger-steps-
+stop.md). The pair of chgtol = 1e-17 and a 2 ns step passes the rule at
+every corner and takes 40 % fewer accepted points, but at ss it passes by
+9.3 % and 9.8 % against the tenth, and the ss steps themselves are set by
+the decks' unsettled finer stacks (section 10.3): the tracker step rings
+over the first periods and the code step is still arriving, so the shared
+settings fail the rule at ss too (doc/failures/settings-ss-steps-
+unresolved.md). The settings are therefore not changed. They are judged
+again once the decks start with their stacks settled, and on the lock deck
+as well, whose settings (spice.TRANSIENT_OPTIONS) they share.
+
+10.5 Overlap rows from the oscillator's periods
+...............................................
+
+A form of bench ``osc`` that takes the overlap and finer-step rows from code
+steps on the running oscillator (CT 0 to 16 to 32, CF + 1, CF 0 to 63, a
+coarse step) was built and run at tt on commit bc7074a. There it gave a
+fine overlap of 3.85 bits (3.78 from DC currents), a finer overlap of 2.34
+(2.39) and a finer step of 0.0122 % (0.0126 %), schematic, in 1603 CPU s
+beside other runs, with the ideal-rail run left out. At ss it stopped,
+correctly, on a finer span of 443 Hz with a standard error of 432 Hz,
+because the deck's finer stacks are unsettled (section 10.3). It is not
+merged, so the osc rows still come from the period model on DC unit
+currents, and the item stays open in the pending list.
+
+10.6 Where the target stands
+............................
+
+The whole analog top costs about 23 CPU s a cycle at tt and 19 at ff in the
+runs of section 10.1 (29 s at tt on an idle machine in the loop bench's
+schematic run of commit bc7074a), against the target of 15. CPU time goes
+as instances times iterations times points. The kept cuts remove about 5 %
+of the points at the trip and the reset, the finer cell adds 32 instances,
+and the settings that would remove another 40 % of the points are not yet
+shown to be accurate at ss. The lock deck split of section 9 puts about
+40 % of a cycle in the divider, whose 186 devices switch at every reset
+edge, and its cost is the next lever, together with the finer array's
+384 devices.

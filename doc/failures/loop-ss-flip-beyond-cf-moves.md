@@ -107,3 +107,13 @@ gives no CT at which the answer flips. The ten-cycle
 schematic run at ss was started from CT 28 at CF 43 beside the probes and
 stopped after 44 minutes, because at the probes' cost of 70 to 180 CPU s an
 oscillator cycle its 100 cycles need two to five hours.
+
+## Cause found later
+
+Runs of the osc deck at ss with every node of the finer stacks written show
+m1 to m3 near 0.13 V after the 10 us transient operating point, against
+0.41 to 0.445 V in DC, so a selected finer unit delivers almost nothing and
+CT cannot move the margin. Held at their DC values through the operating
+point, the stacks give a step of 130 % of the DC figure at the 3.2 MHz code
+(doc/failures/leak_array-finer-twin-capacitance.md). The loop deck starts
+from the same operating point, so its ss probes need the same start.
