@@ -129,10 +129,6 @@ def cell_nodes(tag):
     return ["x%s.t0m%d" % (tag, index) for index in range(1, make_leak_array.FINER_UNIT[1])]
 
 
-def steered_nodes(tag):
-    return ["x%s.t0d" % tag, "x%s.t0e" % tag]
-
-
 def cell_lines(mode):
     """A steered finer cell with X through an ammeter and VREG through another."""
     if mode not in MODES:
@@ -197,7 +193,7 @@ def build_deck(header, netlist, chosen, trips=TRIPS, fins=FINS):
                 lines.append("let supply_%s = i(vsup_%s)" % (tag, tag))
                 lines.append("echo leaksupply %s %s $vtrip $&supply_%s >> %s"
                              % (FINER_CELL, mode, tag, RESULTS))
-                nodes = cell_nodes(tag) + steered_nodes(tag)
+                nodes = cell_nodes(tag)
             else:
                 nodes = ["d_%s_%d" % (tag, index) for index in range(1, unit[1])]
             for node in nodes:

@@ -53,7 +53,7 @@ def bit(tag, code, fins, unit, pulldown, note, tie=False):
 
 
 def finer_unit(tag, code, fins=1):
-    """One steered finer unit: lvt 5-stack from VREG, its drain d and the twin e."""
+    """One steered finer unit: lvt 5-stack from VREG, switch pair and capacitance twin."""
     model, depth = FINER_UNIT
     drain, twin, steer = tag + "d", tag + "e", tag + "g"
     lines = [
@@ -63,8 +63,7 @@ def finer_unit(tag, code, fins=1):
         device("Ns%sx" % tag, "X", code, drain, "VREG", "pmos_lvt", fins),
         device("Ns%sg" % tag, "VSS", steer, drain, "VREG", "pmos_lvt", fins),
         device("Ns%sy" % tag, "X", steer, twin, "VREG", "pmos_lvt", fins),
-        device("Ns%sh" % tag, "VSS", code, twin, "VREG", "pmos_lvt", fins),
-        device("Ns%sc" % tag, twin, "VREG", "VSS", "VREG", model, fins),
+        device("Ns%sc" % tag, twin, "VREG", twin, "VREG", "pmos_lvt", fins),
     ]
     nets = [drain] + ["%sm%d" % (tag, index) for index in range(1, depth)] + ["VREG"]
     for index in range(depth):
@@ -148,30 +147,23 @@ def netlist():
               "* update every 6.25 us. Here every stack runs from VREG all the time and only",
               "* its drain node d moves, to X (CTBk low) or to ground (CTBk high or PARK).",
               "*",
-              "* Node d carries about 0.27 fF with its wire, 0.08 % of C_X, against a finer",
-              "* unit of 0.0006 % (ss) to 0.14 % (ff) of the charging current. The twin node",
-              "* e carries the same three diffusions and wire as d and is steered the other",
-              "* way, so X sees one such node whatever the code. Both d and e are on X or",
-              "* pulled to ground in every state.",
-              "*",
               "* stack   1-fin pmos_lvt 5-stack, 1/5.9 of a fine LSB at every corner, so the",
               "*         finer overlap holds where a flavour step would not",
-              "* driver  1-fin sram inverter on the rail, so PARK forces g low in every unit",
-              "* x, y    1-fin pmos_lvt switches from X to d (gate CTBk) and to e (gate g).",
-              "*         Off at 0.7 V, x sees 0.5 V of reverse gate drive and leaks fA.",
-              "* g, h    1-fin pmos_lvt pull-downs of d (gate g) and e (gate CTBk). Off, g",
-              "*         leaks an lvt share of the unit that follows it over the corners.",
-              "* c       1-fin pmos_lvt copy of the bottom stack device on e, gate at VREG.",
-              "*         Its source is grounded, so it leaks only fA from X.",
+              "* driver  1-fin sram inverter on the rail, which PARK grounds, so g is low in",
+              "*         every unit while parked. It drives two 1-fin gates only.",
+              "* x       1-fin pmos_lvt, X to d, gate on CTBk itself: off at 0.7 V it sees",
+              "*         0.5 V of reverse gate drive, so a deselected unit leaks fA from X",
+              "* g       1-fin pmos_lvt, d to ground, gate on g. On, it holds d a few mV",
+              "*         above ground with the unit current. Off (g at VREG), its leakage",
+              "*         is lvt like the unit and stays the same share of it at every corner.",
+              "* y, c    twin of d on node e, joined to X while the unit is deselected",
               "*",
-              "* With PARK high and CTBk low, x and h join X to ground through d and e.",
-              "* This is harmless because X is held low whenever PARK is high.",
-              "* The 1-fin switches leave d and e 0.07 V (tt) to 0.12 V (ss) above X after",
-              "* a reset. The twin makes this equal in every code, but a newly selected",
-              "* unit sends the charge of e to ground once.",
-              "* The stack nodes (0.39 to 0.445 V) charge only through the unit current,",
-              "* which at ss takes far longer than a 10 us transient operating point, so",
-              "* a transient deck must start them near their DC values.",
+              "* Node d carries about 0.27 fF with its wire, 0.08 % of C_X, while one finer",
+              "* unit is 0.0006 % (ss) to 0.14 % (ff) of the charging current. Without the twin",
+              "* every selected unit would slow the oscillator, the wrong sign at tt and ss.",
+              "* The twin puts the same switch, two lvt 1-fin diffusions and one wire on X in",
+              "* place of d, so X carries one such node whatever the code. Device c has its",
+              "* source tied to its drain, so it adds diffusion without a leakage path.",
               "* Deselected units still draw their current from VREG (32 units: 0.5 nA at",
               "* tt, 10 nA at ff), about 0.4 nW at tt through the regulator.",
               ""]

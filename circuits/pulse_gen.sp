@@ -9,31 +9,37 @@
 * ----------------------------------------------------------------------------
 * The reset itself (rstp) holds the NOR low, so the pulse runs its full
 * width even when the comparator drops P as soon as X falls.
-* lvt, 1 fin: drives one inverter
+* lvt, 1 fin: drives one inverter and the delay line
 Nnor1 arm  P    VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nnor2 arm  rstp VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nnor3 nors P    VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nnor4 arm  rstp nors VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* lvt, 1 fin: one NAND input and the width delay
+* lvt, 1 fin: one NAND input
 Nfire1 fire arm VSS  VSS  nmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 Nfire2 fire arm VREG VREG pmos_lvt l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
 
 * ----------------------------------------------------------------------------
 * Width delay
 * ----------------------------------------------------------------------------
-* One sram inverter from fire into 13 fF sets the width (4.6 ns at tt, 10.6 ns
-* at ss, 2.1 ns at ff), and only its nmos stack times it. A second delay node
-* costs the transient 30 to 50 time points a cycle for its two slow edges.
-* sram devices slow down at ss together with the sram reset device.
-* sram, 1 fin: late is back above VREG/2 within 0.25 ns of the pulse end. A
-* stack here leaves its inner nodes floating, and the rising fire lifted them
-* 62 mV above VREG at ff.
-Ndp   late  fire VREG  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-* sram, 1 fin, 3-stack: about 0.7 uA at tt into 13 fF
-Ndn1  late  fire dn1   VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ndn2  dn1   fire dn2   VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Ndn3  dn2   fire VSS   VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
-Cd    late  VSS  {13f*cscale}
+* Two sram inverters, each a 3-stack into 4.8 fF, set the width (about 4 ns
+* at tt, as the four l=168n inverters they replace). sram devices slow down at
+* ss together with the sram reset device.
+* sram, 1 fin, 3-stack: 0.8 uA at tt into 4.8 fF, 2 ns a stage
+Nd1p1 d1p1  arm  VREG  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1p2 d1p2  arm  d1p1  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1p3 d1    arm  d1p2  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1n1 d1    arm  d1n1  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1n2 d1n1  arm  d1n2  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd1n3 d1n2  arm  VSS   VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+* sram, 1 fin, 3-stack: as the first stage
+Nd2p1 d2p1  d1   VREG  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2p2 d2p2  d1   d2p1  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2p3 late  d1   d2p2  VREG pmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2n1 late  d1   d2n1  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2n2 d2n1  d1   d2n2  VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Nd2n3 d2n2  d1   VSS   VSS  nmos_sram l=21n nfin=1 asej={1*8.9e-16} adej={1*8.9e-16} psej={1*5.4e-8} pdej={1*5.4e-8}
+Cd1   d1   VSS  {4.8f*cscale}
+Cd2   late VSS  {4.8f*cscale}
 
 * ----------------------------------------------------------------------------
 * Pulse and its hold
@@ -79,8 +85,15 @@ Cw_holdb holdb VSS {cwire*cscale}
 Cw_rst   rst   VSS {cwire*cscale}
 Cw_rs1   rs1   VSS {cwire*cscale}
 Cw_rs2   rs2   VSS {cwire*cscale}
+Cw_d1    d1    VSS {cwire*cscale}
 Cw_late  late  VSS {cwire*cscale}
-Cw_dn1   dn1   VSS {cwire*cscale}
-Cw_dn2   dn2   VSS {cwire*cscale}
+Cw_d1p1  d1p1  VSS {cwire*cscale}
+Cw_d1p2  d1p2  VSS {cwire*cscale}
+Cw_d1n1  d1n1  VSS {cwire*cscale}
+Cw_d1n2  d1n2  VSS {cwire*cscale}
+Cw_d2p1  d2p1  VSS {cwire*cscale}
+Cw_d2p2  d2p2  VSS {cwire*cscale}
+Cw_d2n1  d2n1  VSS {cwire*cscale}
+Cw_d2n2  d2n2  VSS {cwire*cscale}
 
 .ends pulse_gen

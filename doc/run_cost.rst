@@ -903,6 +903,15 @@ currents, and the item stays open in the pending list.
 10.6 Where the target stands
 ............................
 
+The kept cuts of sections 10.2 and 10.3 were merged and run in a whole CI
+run of commit 5366ffe. There bench ``osc`` stopped at tt (its repeated run
+at 0.5 ns ended with ngspice's exit code 1) and at ff (fewer than two whole
+periods after settling), and bench ``model`` stopped at ff the same way.
+The cause was not traced in the time left, so the circuits were returned
+to those of commit bc7074a, and every figure of the README stays as it was.
+The candidates remain recorded here and in their failure notes.
+
+
 The whole analog top costs about 23 CPU s a cycle at tt and 19 at ff in the
 runs of section 10.1 (29 s at tt on an idle machine in the loop bench's
 schematic run of commit bc7074a), against the target of 15. CPU time goes

@@ -22,10 +22,9 @@ Finer   pmos_lvt    5       1                      32       160
 ======  ==========  ======  =====================  =======  =======
 
 Each bit has its own sram inverter (102 devices), a header and a pull-down
-form the shared driver rail (2 devices), each coarse bit has a 1-fin tie
-(13 devices) and each finer unit has five steering devices (160 devices), so
-the leak_array holds 469 devices. One band capacitor of 500 fF*cscale can be
-switched onto X.
+form the shared driver rail (2 devices), and each finer unit has four
+steering devices (128 devices), so the leak_array holds 424 devices. One band
+capacitor of 500 fF*cscale can be switched onto X.
 
 2. Measurement
 --------------
@@ -150,9 +149,8 @@ A source-switched 5-stack holds four inner nodes of about 0.22 fF that
 charge only through the unit's own current when the unit is switched on,
 about 20 us at tt and 400 us at ss against a tracker update every 6.25 us.
 Each finer stack therefore runs from VREG at all times, and its drain node d
-is steered instead. A twin node e carries the same three diffusions as d and
-is steered the other way, so X sees one such node at the same bias in every
-code. The cell contains the devices below, all 1-fin and l=21n.
+is steered instead. The cell contains the devices below, all 1-fin and
+l=21n.
 
 ==========  ==========  ======================  ===========================
 Device      Model       Connection              Role
@@ -161,10 +159,10 @@ Nut*_0..4   pmos_lvt    VREG to d, gates VREG   the unit current
 Ndt*p/n     sram        inverter on the rail    steering gate g = not CTBk
 Nst*x       pmos_lvt    X to d, gate CTBk       d to X when selected
 Nst*g       pmos_lvt    d to ground, gate g     d to ground when deselected
-Nst*y       pmos_lvt    X to e, gate g          e to X when deselected
-Nst*h       pmos_lvt    e to ground, gate CTBk  e to ground when selected
-Nst*c       pmos_lvt    e to ground, gate VREG  copy of the bottom stack
-                                                device on e
+Nst*y       pmos_lvt    X to e, gate g          twin node e to X when
+                                                deselected
+Nst*c       pmos_lvt    e, source tied to       diffusion of the twin
+                        drain, gate VREG
 ==========  ==========  ======================  ===========================
 
 The inverter runs on the driver rail, which PARK grounds, so PARK forces g
@@ -172,91 +170,38 @@ low and steers every finer drain to ground. The X switch takes its gate from
 CTBk itself, so when it is off its gate is 0.5 V above X and a deselected
 cell leaks only fA through it. The ground switch is lvt like the stack, so
 the share of the unit current that it takes when off follows the unit over
-the corners. Every node of the cell is driven in every state, because d and
-e are each either joined to X or pulled to ground. While PARK is high with
-CTBk low, x and h conduct and join X to ground through d and e, which is
-harmless because X is held low whenever PARK is high. Deselected units draw
-their current from VREG to ground, 0.55 nA for 32 units at tt and 9.7 nA at
-ff, which costs about 0.4 nW at tt through the regulator.
+the corners.
+
+Node d and its wire load add about 0.27 fF to X when the unit is selected,
+which would change the period by 0.08 % against a finer step of 0.013 % at
+tt, with the wrong sign (failure note leak_array-finer-steering-capacitance).
+The twin node e has the same switch, the same two lvt diffusions and the
+same wire load, and is joined to X exactly when d is not. Deselected units
+draw their current from VREG to ground, 0.55 nA for 32 units at tt and
+9.7 nA at ff, which costs about 0.4 nW at tt through the regulator.
 
 The cell was measured at X = 0.18 V on the kit cards by
 ``signoff sim signoff/daplo.toml unit --corner tt`` (then ``ss`` and ``ff``).
 The table below gives the results. The forward current is that of a
 selected cell into X, the reverse ratio is the current that a deselected
 cell draws out of X over the forward current, and the capacitance step is
-the 1 MHz capacitance of X between a selected and a deselected cell.
+that of X between a selected and a deselected cell.
 
 ======  ===========  =========  ==============  =============  ===============
 Corner  Forward      r_finer    r_finer of the  Reverse ratio  Capacitance
         (pA)                    bare stack                     step (aF)
 ======  ===========  =========  ==============  =============  ===============
-tt      16.42        5.955      5.931           +2.9e-3        1.16
-ss      0.800        6.150      5.916           +2.7e-2        0.006
-ff      294.2        5.850      5.836           +1.3e-3        2.50
+tt      16.45        5.943      5.931           +2.9e-3        1.16
+ss      0.816        6.032      5.916           +2.8e-2        0.006
+ff      294.5        5.843      5.836           +4.1e-4        2.52
 ======  ===========  =========  ==============  =============  ===============
 
-The cell's ratio stays within 4 % of the bare stack. The larger ss figures
+The cell's ratio stays within 2 % of the bare stack. The larger ss figures
 come from gate tunnelling of the on switches (the X switch of a selected
 cell and the twin switch of a deselected one, with their gates at 0 V),
-which the transient cards leave out. With e grounded while the cell is
-selected, that tunnelling takes 2 % of the forward current at ss. On the
-transient cards the forward current is the same with and without the twin
-pull-down to four digits. The grounded copy c raises the reverse ratio at
-ff from 4.1e-4 to 1.3e-3, which for 32 deselected cells is 0.04 finer
-units. The finer overlap log2(32 / r_finer) is at least 2.38 bits at every
-corner.
-
-The capacitance step of the .ac run includes the lag of the stack nodes
-behind d at 1 MHz, so it is not the charge that the cell exchanges with X
-in the oscillator. That is measured in section 5.2.
-
-5.2 Finer step in the oscillator
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The finer step was measured on scratch copies of bench osc's transient deck
-at the 3.2 MHz codes (tt 0, 343, 33; ss 0, 4671, 33; ff 1, 122, 34, as BAND,
-CC, CF), on the regulator, 15 cycles, last six periods, schematic. The step
-of one unit is the period change from CT 0 to CT 32 divided by 32. Its DC
-value is the period change of an ideal current of 32 units into X at CT 0,
-with the unit current of the finer probe on the same cards at X = 0.15 V.
-The fine step is CF + 1 at CT 0.
-
-The 10 us transient operating point of the deck leaves the finer stack
-nodes far below their DC values at ss (m1 at 0.13 V against 0.41 V), so a
-selected unit delivers almost nothing there
-(failure note leak_array-finer-twin-capacitance). For the figures below
-every stack node was held at its DC value through the operating point and
-released 1 ns into the run.
-
-======================================  ==========  ==========  ==========
-Figure                                  tt          ss          ff
-======================================  ==========  ==========  ==========
-Finer step (ppm)                        -99.3       -6.07       -394.3
-DC step (ppm)                           -96.2       -4.69       -388.2
-Finer step against DC                   1.03        1.30        1.02
-Fine step (ppm)                         -638        -30.2       -2509
-Fine over finer step                    6.42        4.98        6.36
-Finer overlap (bits)                    2.32        2.68        2.33
-======================================  ==========  ==========  ==========
-
-On the ideal 0.45 V rail the ss step is 1.04 of its DC value, as at tt and
-ff. The excess at ss on the regulator was not traced (failure note). A
-single unit on an ideal sawtooth of X (0 to 0.16 V, 312.5 ns) moves 1.00 to
-1.03 times its DC current times the ramp time at every corner, of which
-1.014 is the higher current at the mean voltage of the ramp. A selected unit
-reaches 0.95 (ss) to 1.00 (ff) of its step in the first full period after
-CTBk falls.
-
-The 1-fin switches leave d and e 0.07 V (tt) to 0.12 V (ss) above X after
-a reset. Because the twin carries the same charge, this does not change the
-step, but a newly selected unit sends the charge of e to ground once. On
-the sawtooth the period in which CTBk falls loses the charge of about 4
-units at tt, 140 units at ss and 0.1 unit at ff. The floating twin of the
-earlier cell gave the same figures.
-
-Every node was written at CT 32 at each corner. The array nodes stayed
-within -2.3 mV and VREG + 1.3 mV. The lowest node of the deck was d1n1 of
-the pulse generator (-51 mV at ff).
+which the transient cards leave out. The finer overlap log2(32 / r_finer) is
+at least 2.41 bits at every corner. The reverse leakage of 32 deselected
+cells is at most 0.9 finer units, far below the coarse reverse leakage.
 
 6. Code range
 -------------

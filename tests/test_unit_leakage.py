@@ -176,7 +176,7 @@ def test_cell_comes_from_the_array_generator():
     cell = bench.cell_subckt(fins=8)
     assert cell[0].split()[1:] == [bench.CELL_SUBCKT, "VREG", "VSS", "rail", "CTB0", "X"]
     devices = [line for line in cell if line.startswith("N")]
-    assert len(devices) == 12
+    assert len(devices) == 11
     assert all("nfin=8" in line for line in devices)
     switch = [line.split() for line in devices if line.startswith("Nst0x")][0]
     assert switch[1:4] == ["X", "CTB0", "t0d"]
@@ -187,40 +187,6 @@ def test_cell_comes_from_the_array_generator():
     assert sum(line.startswith(".nodeset") for line in selected) == 4
     with pytest.raises(ValueError):
         bench.cell_lines("sideways")
-
-
-def test_twin_node_matches_the_drain_node():
-    devices = [line.split() for line in bench.cell_subckt(fins=1) if line.startswith("N")]
-
-    def neighbours(net):
-        found = []
-        for fields in devices:
-            drain, gate, source, model = fields[1], fields[2], fields[3], fields[5]
-            if net in (drain, source):
-                found.append((source if drain == net else drain, gate, model))
-        return sorted(found)
-
-    # d and e each carry a switch from X, a pull-down and a VREG-gated lvt diffusion,
-    # with the switch and pull-down gates in opposite phases
-    assert neighbours("t0d") == [("VSS", "t0g", "pmos_lvt"), ("X", "CTB0", "pmos_lvt"),
-                                 ("t0m1", "VREG", "pmos_lvt")]
-    assert neighbours("t0e") == [("VSS", "CTB0", "pmos_lvt"), ("VSS", "VREG", "pmos_lvt"),
-                                 ("X", "t0g", "pmos_lvt")]
-
-
-def test_cell_deck_checks_drain_and_twin_against_the_rails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
-    deck = bench.build_deck(str(header), str(header), [CELL])
-    for mode in bench.MODES:
-        for node in ("t0d", "t0e", "t0m4"):
-            assert "let x%s_%s_%s_v = v(x%s_%s.%s)" % (CELL, mode, node, CELL, mode, node) in deck
-    assert not any(line.startswith(".nodeset") and ".t0e" in line for line in deck.splitlines())
-
-    # a twin node left floating far above VREG is a false operating point
-    block = cell_block() + ["leaknode finer_cell fwd 0.180 2.31"]
-    with pytest.raises(spice.SimulationError):
-        bench.parse_log(results_text(block), [CELL], TRIPS, fins=FINS)
 
 
 def test_key_figures_need_every_chosen_unit():
