@@ -738,6 +738,7 @@ Run                       Instances  Accepted  Rejected  Iterations  CPU s a
 ========================  =========  ========  ========  ==========  =======
 tt, commit bc7074a        809        1058      288       3.57        22.9
 ff, commit bc7074a        809        978       252       3.22        18.7
+ss CT 16, commit bc7074a  809        1151      330       5.16        39.6
 ========================  =========  ========  ========  ==========  =======
 
 The same runs give the analog power by parts below (nW, schematic, judged
@@ -749,6 +750,7 @@ more than the whole part at tt.
 Corner  Total    Regulator   Charging  Comparator  Digital
 ======  =======  ==========  ========  ==========  =======
 tt      306.2    81.5        118.3     59.0        47.9
+ss      198.3    24.9        113.6     14.4        45.7
 ff      1619.5   726.3       559.3     239.3       94.7
 ======  =======  ==========  ========  ==========  =======
 
