@@ -909,6 +909,11 @@ The kept cuts of sections 10.2 and 10.3 were merged and run in a whole CI
 run of commit 5366ffe. There bench ``osc`` stopped at tt (its repeated run
 at 0.5 ns ended with ngspice's exit code 1) and at ff (fewer than two whole
 periods after settling), and bench ``model`` stopped at ff the same way.
+The same run's bench ``loop`` at tt locked by the two-run form with the new
+circuits (10 resets in every REF cycle, injection step 0.383 %, analog power
+265.6 nW, 22.3 CPU s an oscillator cycle in its schematic run, 2221 CPU s
+for that run), and the whole run took 79 minutes of wall time and 266 CPU
+minutes and ended in SIGNOFF FAIL because of the stopped benches.
 The cause was not traced in the time left, so the circuits were returned
 to those of commit bc7074a, and every figure of the README stays as it was.
 The candidates remain recorded here and in their failure notes.
