@@ -19,6 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import agree  # noqa: E402
+import finer_hold  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import models  # noqa: E402
 import osc  # noqa: E402
@@ -83,6 +84,9 @@ KIT_CARDS    = False
 # step, which moves every time point.
 RETRY_STEP   = 0.7e-9
 RETRY_RAMP   = 2e-6      # rails ramped in the transient operating point
+# Instance path of the leak_array in loop.sp, whose finer stack nodes are held
+# at their DC values through the transient operating point
+HOLD_PREFIX  = "xdut.xosc.xarray"
 OP_STEP      = 10e-9     # step of the transient operating point
 # A run whose operating point fails (ff) is repeated with 1 ns steps in it
 # and the rails at full value, which reached the operating point at every
@@ -262,7 +266,10 @@ class Run:
         (folder / "loop_corner.inc").write_text(
             corner_include(setup["header"], setup["netlist"], folder))
         (folder / "loop_codes.inc").write_text(code_include(self.codes))
-        (folder / "loop_start.inc").write_text(start_include(self.codes, self.ct_start))
+        (folder / "loop_start.inc").write_text(
+            start_include(self.codes, self.ct_start)
+            + finer_hold.hold_include(setup["header"], setup["netlist"], setup["dir"] / "finer_hold",
+                                      spice.param("vref"), HOLD_PREFIX, self.ct_start))
         stop = self.edges[-1] + STOP_AFTER
         shutil.copy(COSIM, folder / COSIM.name)
         compile_logic(folder, self.codes, self.ct_start, setup["ratios"])

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit as fitting          # noqa: E402
+import finer_hold              # noqa: E402
 import ldo                     # noqa: E402
 import ldo_measure             # noqa: E402
 import models                  # noqa: E402
@@ -145,11 +146,14 @@ def vreg_sensitivity(env, bench, codes):
             "* corner header, cells and the dclo level", bench.header.rstrip(),
             ".include %s" % env["netlist"], ".include %s" % (ROOT / "circuits" / "dclo.sp"), ""]))
         (folder / "model_codes.inc").write_text(code_include(codes, supply))
+        # finer stack nodes held at their DC values at this run's rail
+        hold = finer_hold.hold_include(bench.header, env["netlist"], folder / "finer_hold", level,
+                                       osc.HOLD_PREFIX, codes["ct"])
         cpu = []
         for max_step, name in ((spice.MAX_STEP, "model_vreg"), (VREG_RETRY_STEP, "model_vreg_retry")):
             (folder / "model_run.inc").write_text(
                 "* reference level, stop time and maximum step\n.param vref_level = %.6g\n"
-                ".csparam tstop = %.9e\n.csparam tmax = %.3e\n" % (level, stop, max_step))
+                ".csparam tstop = %.9e\n.csparam tmax = %.3e\n" % (level, stop, max_step) + hold)
             try:
                 log = spice.run(deck, folder, name, cpu=cpu)
                 break

@@ -39,6 +39,7 @@ import spice                   # noqa: E402
 import unit_leakage            # noqa: E402
 import osc_measure as measure  # noqa: E402
 import run_cost                # noqa: E402
+import finer_hold              # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -95,6 +96,22 @@ PARALLEL_RUNS  = 2
 # half the maximum step, which moves every time point. The rail check still
 # applies to the repeated run.
 RETRY_STEP     = 0.5e-9
+# Code steps of the running oscillator, for the overlap and finer-step rows:
+# a segment leaves out the period in which its code changes and STEP_SETTLE
+# more, then averages STEP_PERIODS; its length adds STEP_SLACK of a period
+# to the model's guess. A code is asked for with a 100 ps edge and reaches
+# the array at the next reset. At ss, selecting 32 finer drivers at once
+# pulled VREG for two periods (+1 % of the period) and the periods rang by
+# about 200 ppm for one more.
+STEP_SETTLE    = 2
+STEP_PERIODS   = 3
+STEP_SLACK     = 0.6
+STEP_EDGE      = 100e-12
+# The reset pulse of the dclo clocks the bench's code latch
+LATCH_CLOCK    = "xdut.xpulse.rst"
+LATCH_MODEL    = ".model code_latch sw vt={vref/2} vh=0.02 ron=5k roff=1e15"
+# Instance path of the leak_array in osc_tran.sp, for the finer stack hold
+HOLD_PREFIX    = "xdut.xarray"
 
 # Model and search
 GUESS_CX       = 330e-15
@@ -163,6 +180,53 @@ def code_include(codes, high):
     for name in bit_names():
         port = name[:2] + "b" + name[2:]
         lines.append("V%-7s %-8s 0 %s" % (port, port, "0" if name in chosen else high))
+    return "\n".join(lines) + "\n"
+
+
+def segment_code_include(segments, starts, high, edge=STEP_EDGE):
+    """Code sources that take each segment's code at the first reset after its start.
+
+    The first segment's code holds from the start of the run. A bit that
+    keeps its level through the run is a plain source. One that changes is
+    asked for by a PWL with an edge of `edge` at each later start and passed
+    to its code input by a latch that is open while the reset pulse is high
+    (and through the operating point), as a register clocked by the reset
+    would. A unit that is switched while X ramps moves its drain's charge
+    onto X: at ss the period with the change moved by about 2.5 % and the
+    regulator rang for several periods after it, more than the fine step.
+    """
+    if len(segments) != len(starts) or not segments or not starts[0] >= 0:
+        raise measure.MeasureError("one start time a segment is needed, none before 0")
+    if any(later - earlier <= edge for earlier, later in zip(starts, starts[1:])):
+        raise measure.MeasureError("segment starts must be further apart than the edge")
+    levels = [set(chosen_bits(codes)) for codes in segments]
+    bands = [codes["band"] for codes in segments]
+    if len(set(bands)) != 1:
+        raise measure.MeasureError("a code-step run keeps its band")
+    lines = ["* BAND, CC, CF and CT (code inputs active low), a code a segment",
+             "Vband    band     0 %s" % (high if bands[0] else "0")]
+    latched = []
+    for name in bit_names():
+        port = name[:2] + "b" + name[2:]
+        values = ["0" if name in chosen else "%g" % high for chosen in levels]
+        if len(set(values)) == 1:
+            lines.append("V%-7s %-8s 0 %s" % (port, port, values[0]))
+            continue
+        points = ["0 %s" % values[0]]
+        for start, before, after in zip(starts[1:], values, values[1:]):
+            points.append("%.6e %s %.6e %s" % (start, before, start + edge, after))
+        lines.append("V%-7s %-8s 0 PWL(%s)" % ("q" + port, "q" + port, " ".join(points)))
+        latched.append(port)
+    if latched:
+        lines += ["* latch of the changing bits: open while the reset pulse is high, and",
+                  "* until 1 ns so that the operating point takes the first code; 5 kOhm",
+                  "* (a logic output) into 1 fF",
+                  LATCH_MODEL,
+                  "Vlatch_init latch_init 0 PWL(0 %g 1n %g 1.1n 0)" % (high, high),
+                  "Blatch   latch_open 0 V = max(v(%s), v(latch_init))" % LATCH_CLOCK]
+        for port in latched:
+            lines += ["S%-7s q%-7s %-8s latch_open 0 code_latch" % (port, port, port),
+                      "C%-7s %-8s 0 1f" % (port, port)]
     return "\n".join(lines) + "\n"
 
 
@@ -308,6 +372,10 @@ class Bench:
             own_header.parent.mkdir(parents=True, exist_ok=True)
             own_header.write_text(self.header)
             own = self._unit_results(folder / "igc0", own_header)
+        # Finer stack nodes at their DC values, with a selected unit's drain at
+        # the mean of X over a cycle, to hold them through the operating point
+        self.hold_values = finer_hold.stack_values(self.header, self.env["netlist"],
+                                                   folder / "hold", self.vreg, self.v_trip / 2)
         nearest = min(UNIT_TRIPS, key=lambda trip: abs(trip - self.v_trip))
         self.units = array_units(own, nearest)
         self.kit_units = array_units(kit, nearest)
@@ -337,19 +405,35 @@ class Bench:
     # Transient runs
     # -------------------------------------------------------------------
 
-    def _transient(self, codes, guess_hz, regulated=True):
+    def _transient(self, codes, guess_hz, regulated=True, stepped=False):
         key = (codes["band"], codes["cc"], codes["cf"], codes["ct"])
         name = "tran_b%d_cc%d_cf%d_ct%d" % key + ("" if regulated else "_ideal")
         folder = self.env["dir"] / name
         folder.mkdir(parents=True, exist_ok=True)
         settle = SETTLE_CYCLES if regulated else IDEAL_SETTLE
-        stop = ENABLE_AT + (PERIODS + settle + 0.6) / guess_hz
+        reach_end = ENABLE_AT + (PERIODS + settle + 0.6) / guess_hz
+        stop = reach_end
         (folder / "osc_corner.inc").write_text(corner_include(self.header, self.env["netlist"],
                                                               self.env["root"]))
         (folder / "osc_rail.inc").write_text(rail_include(regulated))
-        (folder / "osc_codes.inc").write_text(code_include(codes, self.supply))
+        if stepped:
+            # The code steps follow the reach window in the same run. The
+            # found code's own segment is the end of the reach window.
+            segments = measure.step_segments(codes, COARSE_BITS, FINE_BITS, FINER_UNITS)
+            lengths = [(1 + STEP_SETTLE + STEP_PERIODS + STEP_SLACK) / self.model(segment)
+                       for _, segment in segments]
+            starts = [reach_end - lengths[0], reach_end]
+            for length in lengths[1:-1]:
+                starts.append(starts[-1] + length)
+            stop = starts[-1] + lengths[-1]
+            (folder / "osc_codes.inc").write_text(
+                segment_code_include([segment for _, segment in segments], starts, self.supply))
+        else:
+            (folder / "osc_codes.inc").write_text(code_include(codes, self.supply))
         max_step = spice.MAX_STEP
         (folder / "osc_stop.inc").write_text(stop_include(stop, max_step))
+        (folder / "finer_hold.inc").write_text(finer_hold.include_text(HOLD_PREFIX, self.hold_values,
+                                                                       codes["ct"]))
         cpu = []
         try:
             log = spice.run(deck_text(), folder, "osc_tran", cpu=cpu)
@@ -366,6 +450,16 @@ class Bench:
         rails = spice.check_rails(table, ["x", "rst"], 0.0, self.vreg)
         rails.update(spice.check_rails(table, ["vreg"], 0.0, self.supply))
         level = MEASURE_LEVEL * self.v_trip
+        steps = None
+        if stepped:
+            edges = measure.crossings(table["time"], table["x"], level)
+            found = measure.segment_frequencies(edges, starts, STEP_SETTLE, STEP_PERIODS)
+            steps = measure.step_rows([label for label, _ in segments], found, FINER_UNITS,
+                                      2 ** FINE_BITS - 1, measure.coarse_lsbs(segments))
+            steps["segments"] = list(zip([label for label, _ in segments], found))
+            # the reach figures come from the run up to the first code step
+            inside = table["time"] <= reach_end
+            table = {column: values[inside] for column, values in table.items()}
         cycle = measure.periods(table["time"], table["x"], level, skip=settle)
         spread = float(np.ptp(cycle) / np.mean(cycle) * 1e6)
         if spread > SETTLED_PPM:
@@ -373,34 +467,47 @@ class Bench:
                                        % (name, spread, SETTLED_PPM))
         widths, residuals = measure.reset_pulses(table["time"], table["rst"], table["x"],
                                                  self.vreg / 2, skip=settle)
-        cycles = float((table["time"][-1] - ENABLE_AT) * np.mean(1 / cycle))
+        cycles = float((stop - ENABLE_AT) * np.mean(1 / cycle))
         return {"codes": dict(codes), "f": 1 / float(np.mean(cycle)), "spread_ppm": spread,
-                "cycles": cycles, "cost": (rusage, cycles, sum(cpu)),
+                "cycles": cycles, "cost": (rusage, cycles, sum(cpu)), "steps": steps,
                 "judged_edges": measure.crossings(table["time"], table["x"], level)[settle:],
                 "reset_width": float(np.min(widths)),
                 "residual": float(residuals[np.argmax(np.abs(residuals))]),
-                "steps": int(table["time"].size), "rails": rails, "regulated": regulated,
+                "steps_count": int(table["time"].size), "rails": rails, "regulated": regulated,
                 "max_step": max_step,
                 "vreg_dip": measure.reset_dip(table["time"], table["vreg"], table["rst"],
                                               self.vreg / 2, skip=settle)}
 
-    def transients(self, code_list, regulated=True):
-        """Measured frequency of each code, two runs at a time."""
+    def transients(self, code_list, regulated=True, stepped=None):
+        """Measured frequency of each code, two runs at a time.
+
+        stepped, when given, holds a flag for each code: such a run goes on
+        with the code steps of the overlap and finer-step rows.
+        """
+        stepped = list(stepped) if stepped is not None else [False] * len(code_list)
+        if len(stepped) != len(code_list):
+            raise measure.MeasureError("one step flag a code is needed")
         todo = []
-        for codes in code_list:
+        for codes, steps in zip(code_list, stepped):
             key = (codes["band"], codes["cc"], codes["cf"], codes["ct"], regulated)
-            if key not in self.cache and key not in [item[0] for item in todo]:
+            cached = self.cache.get(key)
+            if cached is not None and (cached["steps"] is not None or not steps):
+                continue
+            if key not in [item[0] for item in todo]:
                 guess = self.model(codes) if codes["band"] in self.fits else self.guess(codes)
                 if guess <= 0:
                     raise measure.MeasureError("code %s does not oscillate by the model" % (key,))
-                todo.append((key, codes, guess))
+                todo.append((key, codes, guess, steps))
         cpu_before = cpu_seconds()
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            results = list(pool.map(lambda item: self._transient(item[1], item[2], regulated), todo))
+            results = list(pool.map(lambda item: self._transient(item[1], item[2], regulated, item[3]),
+                                    todo))
         share = (cpu_seconds() - cpu_before) / max(1, len(results))
-        for (key, _, _), result in zip(todo, results):
+        for (key, _, _, _), result in zip(todo, results):
             result["cpu"] = share
             result["model_hz"] = self.model(result["codes"]) if key[0] in self.fits else float("nan")
+            if key in self.cache:
+                self.runs.remove(self.cache[key])
             self.cache[key] = result
             self.runs.append(result)
         return [self.cache[(c["band"], c["cc"], c["cf"], c["ct"], regulated)]["f"]
@@ -494,8 +601,10 @@ def reach(bench, target_hz):
     return {field: best[field] for field in ("band", "cc", "cf", "ct", "f")}
 
 
-def reach_all(bench, targets):
-    """reach() for several targets, with the transient runs of each round side by side."""
+def reach_all(bench, targets, stepped=()):
+    """reach() for several targets, with the transient runs of each round side by side.
+
+    The runs of the labels in stepped go on with the code steps."""
     goals = dict(targets)
     tried = {label: [] for label in targets}
     open_labels = list(targets)
@@ -503,7 +612,8 @@ def reach_all(bench, targets):
         if not open_labels:
             break
         found = {label: search_codes(bench.model, goals[label]) for label in open_labels}
-        measured = bench.transients([found[label] for label in open_labels])
+        measured = bench.transients([found[label] for label in open_labels],
+                                    stepped=[label in stepped for label in open_labels])
         for label, frequency in zip(list(open_labels), measured):
             codes = found[label]
             tried[label].append(dict(codes, f=frequency, model=codes["f"]))
@@ -633,7 +743,7 @@ def write_runs(bench, path):
                           "%.2f" % run["cycles"], "regulator" if run["regulated"] else "ideal",
                           "%.1f" % run["cpu"],
                           "%.3f" % (run["reset_width"] * 1e9), "%.4f" % (run["residual"] * 1e3),
-                          run["steps"], "%.4f" % run["rails"]["x"][0], "%.4f" % run["rails"]["x"][1],
+                          run["steps_count"], "%.4f" % run["rails"]["x"][0], "%.4f" % run["rails"]["x"][1],
                           "%.4f" % run["rails"]["vreg"][0], "%.4f" % run["rails"]["vreg"][1],
                           "%.3f" % (run["vreg_dip"][0] * 1e3), "%.3f" % (run["vreg_dip"][1] * 1e3),
                           "%g" % (run["max_step"] * 1e9)])
@@ -647,14 +757,26 @@ def main():
         raise measure.MeasureError("usage: osc.py [--parallel 1|2]")
     env = spice.environment()
     bench = Bench(env)
-    everything = reach_all(bench, dict(TARGETS_HZ, **MIDDLE_HZ))
+    everything = reach_all(bench, dict(TARGETS_HZ, **MIDDLE_HZ), stepped=set(TARGETS_HZ))
     found = {label: everything[label] for label in TARGETS_HZ}
     middle = {label: everything[label] for label in MIDDLE_HZ}
 
     errors, fine_bits, finer_bits, finer_steps = {}, {}, {}, {}
+    model_rows = {}
     for label, codes in found.items():
         errors[label] = measure.error_pct(codes["f"], TARGETS_HZ[label])
-        fine_bits[label], finer_bits[label], finer_steps[label] = code_space(bench.model, codes)
+        model_rows[label] = code_space(bench.model, codes)
+    # The rows themselves come from code steps of the running oscillator,
+    # which go on from the reach window of each found code. A found code
+    # whose best run came from a round without steps is run once more.
+    nominal_codes = [{field: found[label][field] for field in ("band", "cc", "cf", "ct")}
+                     for label in found]
+    bench.transients(nominal_codes, stepped=[True] * len(nominal_codes))
+    stepped = [bench.run_of(codes)["steps"] for codes in nominal_codes]
+    for label, rows in zip(found, stepped):
+        fine_bits[label] = rows["fine_overlap_bits"]
+        finer_bits[label] = rows["finer_overlap_bits"]
+        finer_steps[label] = rows["finer_step_pct"]
     middle_errors = {label: measure.error_pct(codes["f"], MIDDLE_HZ[label])
                      for label, codes in middle.items()}
     carry_bits, carry_count = carry_overlap(bench.model, found["2p56"], found["3p84"])
@@ -677,6 +799,15 @@ def main():
     print("fine_overlap_bits = %.4f" % measure.worst(fine_bits, largest=False)[1])
     print("finer_overlap_bits = %.4f" % measure.worst(finer_bits, largest=False)[1])
     print("finer_step_pct = %.5f" % measure.worst(finer_steps, largest=True)[1])
+    # The same figures from the period model on DC unit currents, for comparison
+    print("fine_overlap_bits_dc = %.4f" % min(rows[0] for rows in model_rows.values()))
+    print("finer_overlap_bits_dc = %.4f" % min(rows[1] for rows in model_rows.values()))
+    print("finer_step_pct_dc = %.5f" % max(rows[2] for rows in model_rows.values()))
+    for label, rows in zip(found, stepped):
+        print("finer_ratio_%s = %.3f" % (label, rows["fine_step_hz"] / rows["finer_span_hz"]
+                                         * FINER_UNITS))
+        print("step_drift_ppm_per_us_%s = %.3f" % (label, rows["drift_hz_per_s"] * 1e-6
+                                                     / found[label]["f"] * 1e6))
     print("carry_overlap_bits = %.4f" % carry_bits)
     print("carry_count = %d" % carry_count)
     print("f_top_mhz = %.4f" % (top / 1e6))
@@ -703,6 +834,7 @@ def main():
     print("vreg_min_v = %.4f" % min(run["rails"]["vreg"][0] for run in bench.runs))
     print("vreg_max_v = %.4f" % max(run["rails"]["vreg"][1] for run in bench.runs))
     print("transient_runs = %d" % len(bench.runs))
+    print("stepped_runs = %d" % sum(run["steps"] is not None for run in bench.runs))
     run_cost.print_cost([run["cost"] for run in bench.runs])
     print("drift_finer_per_ref = %.4f" % run_cost.worst_drift(run_drifts(bench)))
     print("cpu_s = %.1f" % cpu_seconds())

@@ -276,3 +276,146 @@ def repair_false_points(values, quantum, factor=2.0, largest=2):
     for index in false:
         values[index] = 0.5 * (values[index - 1] + values[index + 1])
     return values, int(false.size)
+
+
+# ----------------------------------------------------------------------------
+# Code steps of the running oscillator
+# ----------------------------------------------------------------------------
+# The overlap and finer-step rows are measured on the oscillator's own
+# periods. The run at each found code goes on after its reach window with a
+# sequence of codes, a segment each: CT at full range, CT at 0, CF at 0 and
+# at full range, the found code again, and last CC with its lowest set bit
+# cleared. The end of the reach window is the found code's first segment.
+# Each segment leaves out the period in which its code changes and `settle`
+# whole periods after it, then averages `count` periods. The two found-code
+# segments give a straight line of its frequency through the run, and every
+# segment is read against that line at its own mid time, which takes out a
+# linear drift.
+#
+# A coarse bit that is selected charges its middle node from ground through
+# its own current, 2.2 us at ss, so the run never selects one: the coarse
+# step deselects the lowest set bit of CC, comes last, and is divided by that
+# bit's weight in LSBs (the bits are drawn in exact fin ratios).
+#
+# The fine step is the fine span over its 63 LSBs. At ss one fine LSB is
+# about 39 ppm of the period, against a drift of the regulated rail of a few
+# ppm a period after the reach window, while the span is 63 times larger.
+# The fine bits are drawn in exact fin ratios with pull-ups sized for equal
+# drop, so in the schematic the local step equals the mean step to the
+# drivers' drop match; mismatch is the business of bench osc_mm.
+
+SEGMENT_LABELS = ("base", "ct_full", "ct0", "cf0", "cf_full", "base_end", "cc_next")
+
+
+def step_segments(codes, coarse_bits=13, fine_bits=6, finer_units=32):
+    """(label, codes) of each segment of the code-step run at a found code.
+
+    CT goes to full range first, which selects the fewest units at once.
+    The coarse neighbour is CC with its lowest set bit cleared, which only
+    deselects that bit; coarse_lsbs gives its weight.
+    """
+    for field, top in (("cc", 2 ** coarse_bits - 1), ("cf", 2 ** fine_bits - 1), ("ct", finer_units)):
+        value = codes.get(field)
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise MeasureError("%s = %r is not a code from 0 to %d" % (field, value, top))
+    cf_top = 2 ** fine_bits - 1
+    base = {field: int(codes[field]) for field in ("band", "cc", "cf", "ct")}
+    if base["cc"] == 0:
+        raise MeasureError("a coarse step needs a set bit of CC")
+    cc_next = base["cc"] & (base["cc"] - 1)
+    return [("base", dict(base)),
+            ("ct_full", dict(base, ct=finer_units)),
+            ("ct0", dict(base, ct=0)),
+            ("cf0", dict(base, cf=0)),
+            ("cf_full", dict(base, cf=cf_top)),
+            ("base_end", dict(base)),
+            ("cc_next", dict(base, cc=cc_next))]
+
+
+def coarse_lsbs(segments):
+    """Weight in coarse LSBs of the bit that the coarse segment clears."""
+    codes = dict(segments)
+    weight = codes["base"]["cc"] - codes["cc_next"]["cc"]
+    if weight <= 0 or weight & (weight - 1):
+        raise MeasureError("the coarse segment does not clear one bit (%d LSBs)" % weight)
+    return weight
+
+
+def segment_frequencies(edges, starts, settle, count):
+    """(mid time, mean frequency, standard error) of each segment.
+
+    edges are the rising crossings of the run, starts the times at which
+    each segment's code is asked for. A segment skips the period in which
+    its code changed and settle whole periods, then takes count periods, all
+    before the next segment starts.
+    """
+    edges = np.asarray(edges, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and increasing")
+    if starts.ndim != 1 or starts.size < 2 or np.any(np.diff(starts) <= 0):
+        raise MeasureError("segment starts must be at least two increasing times")
+    if settle < 0 or count < 2:
+        raise MeasureError("a segment needs settle >= 0 and at least two periods")
+    ends = np.append(starts[1:], np.inf)
+    result = []
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        later = edges[edges > start]
+        used = later[settle:settle + count + 1]
+        if used.size < count + 1 or used[-1] >= end:
+            raise MeasureError("segment %d holds fewer than %d settled periods" % (index, count))
+        frequencies = 1 / np.diff(used)
+        error = float(np.std(frequencies, ddof=1) / math.sqrt(count))
+        result.append((float(0.5 * (used[0] + used[-1])), float(np.mean(frequencies)), error))
+    return result
+
+
+def step_rows(labels, segments, finer_units=32, fine_lsbs=63, coarse_lsbs=1, resolved=4.0):
+    """Fine and finer overlap (bits) and the mean finer step (%) from one code-step run.
+
+    labels and segments are in run order, as step_segments and
+    segment_frequencies give them. Each segment's change is read against the
+    line through the two found-code segments. The coarse change is divided
+    by coarse_lsbs. A span or step that is not `resolved` times its standard
+    error raises.
+    """
+    labels = list(labels)
+    if sorted(labels) != sorted(SEGMENT_LABELS) or len(segments) != len(labels):
+        raise MeasureError("the run holds segments %r, expected %r" % (labels, SEGMENT_LABELS))
+    for _, frequency, error in segments:
+        if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(error) and error >= 0):
+            raise MeasureError("segment frequency %r (error %r) is not a positive number"
+                               % (frequency, error))
+    by = dict(zip(labels, segments))
+    (t0, f0, e0), (t1, f1, e1) = by["base"], by["base_end"]
+    slope = (f1 - f0) / (t1 - t0)
+
+    def change(label):
+        when, frequency, error = by[label]
+        return frequency - (f0 + slope * (when - t0)), error
+
+    def difference(first, second, name):
+        (a, error_a), (b, error_b) = change(first), change(second)
+        span, error = abs(b - a), math.hypot(error_a, error_b)
+        if span <= resolved * error:
+            raise MeasureError("%s of %.1f Hz is not resolved (standard error %.1f Hz)"
+                               % (name, span, error))
+        return span
+
+    value, error = change("cc_next")
+    error = math.hypot(error, 0.5 * math.hypot(e0, e1))
+    if abs(value) <= resolved * error:
+        raise MeasureError("coarse step of %.1f Hz is not resolved (standard error %.1f Hz)"
+                           % (abs(value), error))
+    if not (isinstance(coarse_lsbs, int) and coarse_lsbs >= 1):
+        raise MeasureError("coarse_lsbs must be a whole number of LSBs, got %r" % (coarse_lsbs,))
+    coarse = abs(value) / coarse_lsbs
+    fine_span = difference("cf0", "cf_full", "fine span")
+    finer_span = difference("ct0", "ct_full", "finer span")
+    fine = fine_span / fine_lsbs
+    centre = 0.5 * (f0 + f1)
+    return {"fine_overlap_bits": overlap_bits(fine_span, [coarse]),
+            "finer_overlap_bits": overlap_bits(finer_span, [fine]),
+            "finer_step_pct": 100 * finer_span / finer_units / centre,
+            "coarse_step_hz": coarse, "fine_step_hz": fine, "fine_span_hz": fine_span,
+            "finer_span_hz": finer_span, "drift_hz_per_s": slope}

@@ -8,8 +8,12 @@
 *   osc_corner.inc   corner header, cell netlist and dclo.sp
 *   osc_rail.inc     regulator from VDD with VREFIN through 50 kOhm, or an
 *                    ideal 0.45 V rail for the comparison run
-*   osc_codes.inc    BAND, CC, CF and CT sources (code inputs active low)
+*   osc_codes.inc    BAND, CC, CF and CT sources (code inputs active low); in
+*                    a run with code steps, the changing bits through a latch
+*                    clocked by the reset pulse
 *   osc_stop.inc     stop time (tstop) and maximum step (tmax)
+*   finer_hold.inc   switches that hold the finer stack nodes at their DC
+*                    values through the operating point (benches/finer_hold.py)
 
 .include osc_corner.inc
 
@@ -18,11 +22,12 @@
 * ----------------------------------------------------------------------------
 .option method=trap reltol=1e-4 chgtol=1e-18 rshunt=1e15 trtol=3 xtrtol=3
 
-.param enable_at = 2n
-
 .include osc_rail.inc
 .include osc_codes.inc
 .include osc_stop.inc
+.include finer_hold.inc
+
+.param enable_at = 2n
 
 * ----------------------------------------------------------------------------
 * Held logic inputs
@@ -52,10 +57,15 @@ Xdut vreg 0 ccb0 ccb1 ccb2 ccb3 ccb4 ccb5 ccb6 ccb7 ccb8 ccb9 ccb10 ccb11 ccb12
 * The run starts from the operating point with X held low by EN_OSC. Newton,
 * gmin and source stepping all fail on the middle nodes of deselected stacks
 * (the kit cards reach nan), so the operating point is found by a transient of
-* 10 us in 10 ns steps, which settles the regulator and the stack nodes.
+* 10 us in 10 ns steps, which settles the regulator and the coarse and fine
+* stack nodes. The finer stack nodes, which their unit current alone charges
+* (about 29 GOhm a node at ss), are held at their DC values through it.
 optran 0 0 0 10n 10u 0
 save v(x) v(xdut.xpulse.rst) v(vreg)
 tran 1n $&tstop 0 $&tmax
+* twelve digits, because the code latch leaves time points closer than the
+* default nine digits tell apart
+set numdgt=12
 wrdata osc.txt v(x) v(xdut.xpulse.rst) v(vreg)
 rusage all
 .endc

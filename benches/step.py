@@ -18,6 +18,7 @@ import osc_measure as measure  # noqa: E402
 import run_cost                # noqa: E402
 import spice                   # noqa: E402
 import models                  # noqa: E402
+import finer_hold              # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "step.sp"
 
@@ -165,9 +166,12 @@ def code_include(codes, high, step_at=None):
     return "\n".join(lines) + "\n"
 
 
-def start_include(enable_at, snapshot=None, write=False):
+def start_include(enable_at, snapshot=None, write=False, hold=None):
     """Start from the transient operating point with EN_OSC low until
-    enable_at, or from the stored nodes with EN_OSC high throughout."""
+    enable_at and the finer stacks held by the include text hold, or from
+    the stored nodes with EN_OSC high throughout."""
+    if bool(snapshot) == bool(hold):
+        raise measure.MeasureError("a run starts from a snapshot or with the finer stacks held")
     lines = ["* start of the run",
              ".param enable_at = %.6e" % enable_at,
              ".param en_start  = %s" % ("{vdd}" if snapshot else "0"),
@@ -175,6 +179,8 @@ def start_include(enable_at, snapshot=None, write=False):
              ".csparam write_snapshot = %d" % bool(write)]
     if snapshot:
         lines.append(".include %s" % snapshot)
+    else:
+        lines.append(hold.rstrip())
     return "\n".join(lines) + "\n"
 
 
@@ -236,7 +242,11 @@ def main():
               "step_rail.inc": osc.rail_include(True)}
     start = transient(env["dir"] / "start",
                       dict(common, **{"step_codes.inc": code_include(codes, supply),
-                                      "step_start.inc": start_include(ENABLE_AT, write=True)}),
+                                      "step_start.inc": start_include(
+                                          ENABLE_AT, write=True,
+                                          hold=finer_hold.include_text(osc.HOLD_PREFIX,
+                                                                       bench.hold_values,
+                                                                       codes["ct"]))}),
                       snap_at)
     snapshot = env["dir"] / "start" / "snapshot.ic"
     if not snapshot.exists():

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import models                    # noqa: E402
 import run_cost                  # noqa: E402
 import spice                     # noqa: E402
+import finer_hold                # noqa: E402
 import trip_measure as measure   # noqa: E402
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -56,6 +57,10 @@ RETRY_STEP     = 0.8e-9
 
 # Code search on the regulator
 X_DC           = 0.09          # X held here for the unit currents
+# Instance path of the leak_array in supply.sp and in the decks with the
+# analog top (trial.sp), for the finer stack hold
+HOLD_PREFIX     = "xosc.xarray"
+HOLD_PREFIX_TOP = "xdut.xosc.xarray"
 CURRENT_STOP   = 100e-9
 CURRENT_SPAN   = 50e-9         # currents averaged over the end of the run
 Q_GUESS        = 47.5e-15      # charge to trip at cscale = 1, first guess only
@@ -176,6 +181,13 @@ def setup_text(env, header_path, params, codes, later=None, title="setup", max_s
               ".csparam write_snapshot = %d" % bool(write)]
     if snapshot:
         lines.append(".include %s" % snapshot)
+    else:
+        # The finer stack nodes are held at their DC values through the
+        # transient operating point (benches/finer_hold.py)
+        prefix = HOLD_PREFIX_TOP if top else HOLD_PREFIX
+        lines.append(finer_hold.hold_include(Path(header_path).read_text(), env["netlist"],
+                                             Path(header_path).parent / "finer_hold",
+                                             spice.param("vref"), prefix, codes["ct"]).rstrip())
     lines.append("")
     lines += code_lines(codes, later)
     return "\n".join(lines) + "\n"

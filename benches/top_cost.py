@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import finer_hold           # noqa: E402
 import loop                 # noqa: E402
 import loop_measure as lm   # noqa: E402
 import models               # noqa: E402
@@ -170,7 +171,14 @@ def prepare(folder, corner, codes, blocks):
     (folder / "cells.spice").write_text(netlist_text())
     (folder / "top_corner.inc").write_text(
         "* corner header, cells and the levels above them\n%s.include cells.spice\n" % header)
-    (folder / "top_codes.inc").write_text(codes_include(codes))
+    # The DC solve of the finer stack hold runs in a folder of its own, which
+    # needs the same ngspice start file
+    (folder / "finer_hold").mkdir(exist_ok=True)
+    (folder / "finer_hold" / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    (folder / "top_codes.inc").write_text(
+        codes_include(codes)
+        + finer_hold.hold_include(header, folder / "cells.spice", folder / "finer_hold",
+                                  corner["params"]["vref"], loop.HOLD_PREFIX, codes["ct"]))
     saves, sums = lm.power_probe_lines(blocks, "top_power.txt")
     return lm.with_power_probes(DECK.read_text(), saves, sums, SAVES_BEFORE, SUMS_BEFORE)
 

@@ -230,8 +230,9 @@ class FakeBench:
     def model(self, codes):
         return self.truth(codes) * self.bias
 
-    def transients(self, code_list):
+    def transients(self, code_list, stepped=None):
         self.runs += len(code_list)
+        self.stepped = list(stepped) if stepped is not None else [False] * len(code_list)
         return [self.truth(codes) for codes in code_list]
 
 
@@ -541,6 +542,9 @@ def test_reach_all_matches_reach_for_each_target():
     import osc
     targets = {"low": 2.56e6, "high": 3.84e6}
     together = osc.reach_all(FakeBench(), targets)
+    bench = FakeBench()
+    assert osc.reach_all(bench, targets, stepped={"high"}) == together
+    assert bench.stepped == [False, True]
     for label, target in targets.items():
         alone = osc.reach(FakeBench(), target)
         assert together[label] == alone
@@ -589,3 +593,165 @@ def test_card_offset_needs_every_unit():
         osc.card_offset({"band": 0, "cc": 1, "cf": 1, "ct": 1}, own, kit, 0.18)
     with pytest.raises(measure.MeasureError):
         osc.card_offset({"band": 0, "cc": 1, "cf": 1, "ct": 1}, own, own, 0.15)
+
+
+# ----------------------------------------------------------------------------
+# Code steps of the running oscillator
+# ----------------------------------------------------------------------------
+
+def test_step_segments_known_codes():
+    segments = measure.step_segments({"band": 0, "cc": 4685, "cf": 38, "ct": 18})
+    assert [label for label, _ in segments] == list(measure.SEGMENT_LABELS)
+    codes = dict(segments)
+    assert codes["ct0"]["ct"] == 0 and codes["ct_full"]["ct"] == 32
+    assert codes["cf0"]["cf"] == 0 and codes["cf_full"]["cf"] == 63
+    # the coarse segment clears the lowest set bit of CC and comes last
+    assert codes["cc_next"]["cc"] == 4684 and measure.coarse_lsbs(segments) == 1
+    even = measure.step_segments({"band": 1, "cc": 4680, "cf": 63, "ct": 20})
+    assert dict(even)["cc_next"]["cc"] == 4672 and measure.coarse_lsbs(even) == 8
+    assert [label for label, _ in segments][-2:] == ["base_end", "cc_next"]
+    with pytest.raises(measure.MeasureError):
+        measure.step_segments({"band": 0, "cc": 0, "cf": 5, "ct": 3})
+    with pytest.raises(measure.MeasureError):
+        measure.coarse_lsbs([("base", {"cc": 6}), ("cc_next", {"cc": 3})])
+    assert codes["base"] == codes["base_end"] == {"band": 0, "cc": 4685, "cf": 38, "ct": 18}
+    # CT goes to full range before 0, which selects the fewest units at once
+    assert [label for label, _ in segments][1:3] == ["ct_full", "ct0"]
+    for wrong in ({"cc": 8192}, {"cf": -1}, {"ct": 33}, {"ct": 1.5}, {"cc": True}):
+        with pytest.raises(measure.MeasureError):
+            measure.step_segments(dict({"band": 0, "cc": 10, "cf": 5, "ct": 3}, **wrong))
+
+
+def segment_edges(frequencies, starts, drift=0.0):
+    """Rising edges of a run whose frequency takes each segment's value from
+    one period after the segment starts, with a linear drift in Hz/s."""
+    edges, time, index = [], 0.0, 0
+    ends = list(starts[1:]) + [starts[-1] + starts[1] - starts[0]]
+    while index < len(frequencies):
+        frequency = frequencies[index] + drift * time
+        time += 1 / frequency
+        if time >= ends[index]:
+            index += 1
+            continue
+        edges.append(time)
+    return np.array(edges)
+
+
+def test_segment_frequencies_known_answer():
+    frequencies = [3.2e6, 3.1e6, 3.3e6]
+    starts = [0.0, 3e-6, 6e-6]
+    found = measure.segment_frequencies(segment_edges(frequencies, starts), starts, settle=1, count=2)
+    assert [value for _, value, _ in found] == pytest.approx(frequencies, rel=1e-3)
+    assert all(error < 1e-3 * value for _, value, error in found)
+    assert found[0][0] < starts[1] < found[1][0] < starts[2] < found[2][0]
+    # a segment too short for its periods fails
+    with pytest.raises(measure.MeasureError):
+        measure.segment_frequencies(segment_edges(frequencies, starts), starts, settle=1, count=12)
+    with pytest.raises(measure.MeasureError):
+        measure.segment_frequencies([1e-7, 2e-7, np.nan], starts, 1, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.segment_frequencies(segment_edges(frequencies, starts), [0.0], 1, 2)
+
+
+def step_run(changes, base=3.2e6, drift=0.0, length=4e-6, jitter=0.0):
+    """A code-step run; jitter moves the edges by +-jitter in turn."""
+    labels = list(measure.SEGMENT_LABELS)
+    frequencies = [base + changes.get(label, 0.0) for label in labels]
+    starts = [index * length for index in range(len(labels))]
+    edges = segment_edges(frequencies, starts, drift=drift)
+    edges = edges + jitter * (-1.0) ** np.arange(edges.size)
+    return labels, measure.segment_frequencies(edges, starts, settle=2, count=3)
+
+
+CHANGES = {"ct0": -300.0, "ct_full": 300.0, "cf0": -3150.0, "cf_full": 3150.0, "cc_next": -420.0}
+
+
+def test_step_rows_known_answer():
+    labels, segments = step_run(CHANGES)
+    rows = measure.step_rows(labels, segments)
+    # finer span 600 Hz over a fine step of 6300 / 63 = 100 Hz, fine span
+    # 6300 Hz over a coarse step of 420 Hz
+    assert rows["finer_overlap_bits"] == pytest.approx(math.log2(6.0), abs=0.01)
+    assert rows["fine_overlap_bits"] == pytest.approx(math.log2(15.0), abs=0.01)
+    assert rows["fine_step_hz"] == pytest.approx(100.0, rel=0.01)
+    assert rows["finer_step_pct"] == pytest.approx(100 * 600 / 32 / 3.2e6, rel=0.01)
+    assert rows["coarse_step_hz"] == pytest.approx(420, rel=0.01)
+    # a coarse change over a bit of four LSBs is a quarter of it a LSB
+    four = measure.step_rows(*step_run(dict(CHANGES, cc_next=-1680.0)), coarse_lsbs=4)
+    assert four["coarse_step_hz"] == pytest.approx(420, rel=0.01)
+    assert four["fine_overlap_bits"] == pytest.approx(math.log2(15.0), abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.step_rows(*step_run(CHANGES), coarse_lsbs=0)
+
+
+def test_step_rows_take_out_a_linear_drift():
+    still = measure.step_rows(*step_run(CHANGES))
+    drifting = measure.step_rows(*step_run(CHANGES, drift=2e7))  # 640 Hz over the run
+    assert drifting["drift_hz_per_s"] == pytest.approx(2e7, rel=0.05)
+    assert drifting["finer_overlap_bits"] == pytest.approx(still["finer_overlap_bits"], abs=0.02)
+    assert drifting["fine_overlap_bits"] == pytest.approx(still["fine_overlap_bits"], abs=0.02)
+
+
+def test_step_rows_follow_the_sign_free_span_and_both_orders():
+    swapped = dict(CHANGES, ct0=300.0, ct_full=-300.0, cf0=3150.0, cf_full=-3150.0, cc_next=420.0)
+    assert measure.step_rows(*step_run(swapped))["finer_overlap_bits"] == pytest.approx(
+        math.log2(6.0), abs=0.01)
+    doubled = dict(CHANGES, cf0=-6300.0, cf_full=6300.0)
+    rows = measure.step_rows(*step_run(doubled))
+    assert rows["finer_overlap_bits"] == pytest.approx(math.log2(3.0), abs=0.01)
+    assert rows["fine_overlap_bits"] == pytest.approx(math.log2(30.0), abs=0.01)
+
+
+def test_step_rows_refuse_unresolved_and_incomplete_runs():
+    # 0.3 ps of edge noise is about 3 Hz a period at 3.2 MHz: a 600 Hz span
+    # stands, a 4 Hz one does not
+    assert measure.step_rows(*step_run(CHANGES, jitter=0.3e-12))["finer_overlap_bits"] == \
+        pytest.approx(math.log2(6.0), abs=0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.step_rows(*step_run(dict(CHANGES, ct0=-2.0, ct_full=2.0), jitter=0.3e-12))
+    with pytest.raises(measure.MeasureError):
+        measure.step_rows(*step_run(dict(CHANGES, cc_next=1.0), jitter=0.3e-12))
+    labels, segments = step_run(CHANGES)
+    with pytest.raises(measure.MeasureError):
+        measure.step_rows(labels[:-1], segments[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.step_rows(labels, segments[:3] + [(segments[3][0], -1.0, 0.0)] + segments[4:])
+
+
+def test_segment_code_include_switches_only_changed_bits():
+    import osc
+    segments = [c for _, c in measure.step_segments({"band": 0, "cc": 5, "cf": 32, "ct": 2})]
+    starts = [index * 1e-6 for index in range(len(segments))]
+    text = osc.segment_code_include(segments, starts, 0.7)
+    sources = {line.split()[1]: " ".join(line.split()[3:]) for line in text.splitlines()
+               if line.startswith("V") and not line.startswith("Vlatch")}
+    assert len(sources) == 1 + 13 + 6 + 32
+    # ccb2 stays selected throughout; ctb31 is asked for only in the CT-full segment
+    assert sources["ccb2"] == "0" and sources["ccb12"] == "0.7"
+    assert "ctb31" not in sources
+    assert sources["qctb31"] == ("PWL(0 0.7 1.000000e-06 0.7 1.000100e-06 0 2.000000e-06 0 "
+                                 "2.000100e-06 0.7 3.000000e-06 0.7 3.000100e-06 0.7 "
+                                 "4.000000e-06 0.7 4.000100e-06 0.7 5.000000e-06 0.7 "
+                                 "5.000100e-06 0.7 6.000000e-06 0.7 6.000100e-06 0.7)")
+    # CC 5 to 4 deselects bit 0 in the coarse segment alone
+    assert sources["qccb0"].startswith("PWL(0 0 ") and \
+        sources["qccb0"].endswith("5.000100e-06 0 6.000000e-06 0 6.000100e-06 0.7)")
+    # every changing bit reaches its input through the latch clocked by the reset
+    lines = text.splitlines()
+    assert "Sctb31   qctb31   ctb31    latch_open 0 code_latch" in lines
+    assert "Sccb0    qccb0    ccb0     latch_open 0 code_latch" in lines
+    assert not any(line.startswith("Sccb2") for line in lines)
+    assert "Blatch   latch_open 0 V = max(v(xdut.xpulse.rst), v(latch_init))" in lines
+    assert osc.LATCH_MODEL in lines
+    with pytest.raises(measure.MeasureError):
+        osc.segment_code_include(segments, starts[:-1], 0.7)
+    with pytest.raises(measure.MeasureError):
+        osc.segment_code_include(segments, [-1e-9] + starts[1:], 0.7)
+    with pytest.raises(measure.MeasureError):
+        osc.segment_code_include(segments, starts[:2] + [starts[1] + 50e-12] + starts[3:], 0.7)
+    # a first segment that starts late holds its code from the start of the run
+    late = osc.segment_code_include(segments, [0.5e-6] + starts[1:], 0.7)
+    assert late == text
+    with pytest.raises(measure.MeasureError):
+        osc.segment_code_include([dict(c, band=1) if i == 3 else c for i, c in enumerate(segments)],
+                                 starts, 0.7)

@@ -135,12 +135,18 @@ def test_code_include_drives_only_the_stepped_unit():
 
 
 def test_start_include_from_the_operating_point_or_a_snapshot():
-    first = step.start_include(2e-9, write=True)
+    first = step.start_include(2e-9, write=True, hold="Sfh_t0m1 a b c 0 finer_hold\n")
     assert ".param en_start  = 0" in first and ".param enable_at = 2.000000e-09" in first
     assert ".csparam from_snapshot  = 0" in first and ".csparam write_snapshot = 1" in first
+    assert "Sfh_t0m1 a b c 0 finer_hold" in first
     later = step.start_include(2e-9, snapshot="/run/start/snapshot.ic")
     assert ".param en_start  = {vdd}" in later and ".include /run/start/snapshot.ic" in later
     assert ".csparam from_snapshot  = 1" in later and ".csparam write_snapshot = 0" in later
+    assert "finer_hold" not in later
+    # a start from the operating point without the hold, or with both, is refused
+    for wrong in ({}, {"snapshot": "/run/start/snapshot.ic", "hold": "S1 a b c 0 m\n"}):
+        with pytest.raises(measure.MeasureError):
+            step.start_include(2e-9, **wrong)
 
 
 def test_deck_starts_later_runs_from_the_snapshot():

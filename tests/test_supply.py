@@ -263,15 +263,25 @@ def test_finer_period_step_known_answer():
         supply.finer_period_step(codes, 1 / 14, 1 / 98, -1.0)
 
 
-def test_setup_starts_from_the_operating_point_or_a_snapshot():
+def test_setup_starts_from_the_operating_point_or_a_snapshot(monkeypatch, tmp_path):
     env = {"corner": "tt", "netlist": "/run/cells.spice"}
+    (tmp_path / "header.sp").write_text("* header\n")
+    asked = []
+    monkeypatch.setattr(supply.finer_hold, "hold_include",
+                        lambda header, netlist, folder, vreg, prefix, ct:
+                        asked.append((prefix, ct)) or "* held %s %d\n" % (prefix, ct))
+    monkeypatch.setenv("SIGNOFF_VREF", "0.45")
+    held = supply.setup_text(env, tmp_path / "header.sp", supply.timing(312.5e-9, 0.0),
+                             {"band": 0, "cc": 300, "cf": 32, "ct": 16})
+    assert "* held xdut.xosc.xarray 16" in held and asked == [("xdut.xosc.xarray", 16)]
     codes = {"band": 0, "cc": 300, "cf": 32, "ct": 16}
     params = supply.timing(312.5e-9, 0.0)
-    first = supply.setup_text(env, "/run/header.sp", params, codes, top=False, write=True)
-    assert ".param en_start       = 0" in first
+    first = supply.setup_text(env, tmp_path / "header.sp", params, codes, top=False, write=True)
+    assert ".param en_start       = 0" in first and "* held xosc.xarray 16" in first
     assert ".csparam from_snapshot = 0" in first and ".csparam write_snapshot = 1" in first
-    later = supply.setup_text(env, "/run/header.sp", params, codes, top=False,
+    later = supply.setup_text(env, tmp_path / "header.sp", params, codes, top=False,
                               snapshot="/run/start/snapshot.ic")
+    assert "held" not in later and len(asked) == 2
     assert ".param en_start       = {vdd}" in later and ".include /run/start/snapshot.ic" in later
     assert ".csparam from_snapshot = 1" in later and ".csparam write_snapshot = 0" in later
     deck = supply.DECK.read_text()
