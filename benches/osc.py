@@ -100,11 +100,13 @@ RETRY_STEP     = 0.5e-9
 # a segment leaves out the period in which its code changes and STEP_SETTLE
 # more, then averages STEP_PERIODS; its length adds STEP_SLACK of a period
 # to the model's guess. A code is asked for with a 100 ps edge and reaches
-# the array at the next reset. At ss, selecting 32 finer drivers at once
-# pulled VREG for two periods (+1 % of the period) and the periods rang by
-# about 200 ppm for one more.
-STEP_SETTLE    = 2
-STEP_PERIODS   = 3
+# the array at the next reset. At ss selecting 12 finer units at once draws
+# the charge of their switch gates from VREG: at the 2.56 MHz code the two
+# periods after the step moved by +1.5 and +1.3 ns and the next by -0.04 ns,
+# and the regulator's answer alternates in sign from period to period, so
+# three periods are left out and an even number averaged.
+STEP_SETTLE    = 3
+STEP_PERIODS   = 4
 STEP_SLACK     = 0.6
 STEP_EDGE      = 100e-12
 # The reset pulse of the dclo clocks the bench's code latch
@@ -115,6 +117,13 @@ HOLD_PREFIX    = "xdut.xarray"
 
 # Model and search
 GUESS_CX       = 330e-15
+# A fit run's length comes from the guess, which takes C_X as GUESS_CX times
+# cscale although the drain capacitance does not scale with it. At ff the
+# band 0 fit runs ran 14 % slower than their guess (304.6 ns at CC 19 against
+# 263 ns), so a run of ten settling and four judged periods ended after 12
+# rising edges and the bench stopped with fewer than two periods. A fit run
+# is therefore made for a frequency of GUESS_SLACK times its guess.
+GUESS_SLACK    = 0.8
 BAND_CAP       = 1.4e-12
 MODEL_TOL_PCT  = 0.05
 CORRECTIONS    = 2
@@ -494,7 +503,10 @@ class Bench:
             if cached is not None and (cached["steps"] is not None or not steps):
                 continue
             if key not in [item[0] for item in todo]:
-                guess = self.model(codes) if codes["band"] in self.fits else self.guess(codes)
+                if codes["band"] in self.fits:
+                    guess = self.model(codes)
+                else:
+                    guess = GUESS_SLACK * self.guess(codes)
                 if guess <= 0:
                     raise measure.MeasureError("code %s does not oscillate by the model" % (key,))
                 todo.append((key, codes, guess, steps))

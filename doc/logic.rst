@@ -474,23 +474,23 @@ locks and calibrates again and relocks with the flip at every half unit
 from 0.5 to 31.5 and from the two drifts. D is 1 and LOSS is 31. The
 figures below are from one run at each committed fit, seed 1, model.
 
-=========================================  =======  =======  =======
-Figure                                     tt       ss       ff
-=========================================  =======  =======  =======
-WINDOW (decisions)                         20       64       0
-relock_finer_noiseless_cycles              9        9        9
-relock_coarse_noiseless_cycles             31       31       31
-relock_finer_cycles (noise)                26       574      13
-relock_coarse_cycles (noise)               48       593      31
-Lock band (finer units)                    3.75     16.25    2.25
-Lock band (ppm)                            381      81       917
-Relocks started outside the band           7 of 7   2 of 7   7 of 7
-Declared locked before entering the band   0        2        0
-Calibration with noise (Q, R, OFFSET)      5 7 -3   3 7 -54  3 6 0
-Calibration without noise (Q, R, OFFSET)   5 6 -3   7 7 -100 3 6 0
-tracking_bw_khz                            3.05     0.168    12.2
-tracking_bw_shot_khz                       3.55     0.198    20.4
-=========================================  =======  =======  =======
+=========================================  ========  ========  ========
+Figure                                     tt        ss        ff
+=========================================  ========  ========  ========
+WINDOW (decisions)                         20        64        0
+relock_finer_noiseless_cycles              9         9         9
+relock_coarse_noiseless_cycles             31        31        31
+relock_finer_cycles (noise)                26        574       13
+relock_coarse_cycles (noise)               48        593       31
+Lock band (finer units)                    3.75      16.25     2.25
+Lock band (ppm)                            381       81        917
+Relocks started outside the band           7 of 7    2 of 7    7 of 7
+Declared locked before entering the band   0         2         0
+Calibration with noise (Q, R, OFFSET)      5 7 -3    3 7 -54   3 6 0
+Calibration without noise (Q, R, OFFSET)   5 6 -3    7 7 -100  3 6 0
+tracking_bw_khz                            3.05      0.168     12.2
+tracking_bw_shot_khz                       3.55      0.198     20.4
+=========================================  ========  ========  ========
 
 Without noise every flip over the whole finer range relocks in 9 update
 cycles and every coarse step in 31, with the measured trial bias in the

@@ -823,8 +823,10 @@ Floating twin (present)            103 %   8.5 % from the deck's    102 %   2.87
                                            start, 132 % held
 Driven twin (kept)                 103 %   16.8 % from the deck's   102 %   2.86/2.91/3.06
                                            start, 130 % held
-Shared 32-fin 4-stack (8 devices)  DC steps 0.86 to 1.16 of their mean at every corner
-=================================  ===============================================================
+Shared 32-fin 4-stack (8 devices)  --      DC steps 0.86 to 1.16    --      --
+                                           of their mean at every
+                                           corner
+=================================  ======  =======================  ======  ===============
 
 "Held" means that every finer stack node is held at its DC value through
 the transient operating point and released 1 ns into the run, in scratch
@@ -929,3 +931,171 @@ shown to be accurate at ss. The lock deck split of section 9 puts about
 40 % of a cycle in the divider, whose 186 devices switch at every reset
 edge, and its cost is the next lever, together with the finer array's
 384 devices.
+
+
+11. Settled finer stacks and the osc rows from the oscillator's periods
+-----------------------------------------------------------------------
+
+11.1 Finer stacks held through the operating point
+...................................................
+
+Every transient deck with the oscillator now starts the four inner nodes of
+each finer stack at their DC values (benches/finer_hold.py). A DC operating
+point of one steered cell at the corner, on the deck's own cards, gives m1
+to m4 for a selected unit (drain at 0.08 V, about the mean of X over a
+ramp) and for a deselected one; at ss they are 0.409, 0.428, 0.438 and
+0.445 V (selected) and 0.407, 0.427, 0.438 and 0.445 V (deselected). A
+switch to an ideal source holds each node through the 10 us transient
+operating point and opens 1 ns into the run. The decks are osc_tran.sp
+(bench osc and the fit runs of benches step and model), the start run of
+step.sp and supply.sp, model_vreg.sp, trial.sp, loop.sp and top_cost.sp. A
+run that goes on from stored nodes keeps them as stored.
+
+On scratch copies of bench osc's ss run folder (the bc7074a code 0, 4685,
+38, regulator, last four of 17 periods), CT 0 to 32 moved the period by
+-5.99 ppm a unit with the stacks held, against -4.69 ppm from the DC unit
+current and -0.34 ppm with the stacks left to the operating point
+(doc/failures/leak_array-finer-twin-capacitance.md).
+
+``make run_cost`` at ss (benches of commit 0a104ec, band 0, CC 4671, CF 33,
+the held stacks, judged window of two REF cycles, schematic, beside five to
+eight other ngspice runs):
+
+==========  =========  ========  ========  ==========  =======
+Run         Instances  Accepted  Rejected  Iterations  CPU s a
+                       a cycle   a cycle   a point     cycle
+==========  =========  ========  ========  ==========  =======
+ss CT 0     809        1079      296       2.84        16.3
+ss CT 16    809        1154      330       5.30        30.2
+ss CT 31    809        --        --        --          > 100
+==========  =========  ========  ========  ==========  =======
+
+The run at CT 31 was stopped after 53 CPU minutes, before its judged
+window. The held stacks take the ss cost at CT 16 from 39.6 to 30.2 CPU s a
+cycle (section 10.1), but the cost still rises with CT. The analog power at ss is
+198.2 nW at CT 0 and 198.3 nW at CT 16.
+
+11.2 Finer switches with gate drive (two attempts, not kept)
+..............................................................
+
+In the finer cell the drain d of a selected unit reaches X through a 1-fin
+pmos whose gate is at 0 V and whose source is X, 0 to 0.16 V, and a
+deselected d reaches ground through a pmos whose gate is at 0 V and whose
+source is d itself. At ss both are far below threshold, so each d is held by
+the unit current alone, and every selected unit adds such a node
+(doc/failures/leak_array-finer-switch-gate-drive.md). Two cells with gate
+drive on every switch were run on copies of the ss CT 16 run above (the
+same codes and held stacks; the first on a scratch copy of the run folder,
+the second drawn in the generator and run by ``make run_cost``):
+
+================================  =======  ========  ========  ==========  =======
+Cell                              Devices  Accepted  Rejected  Iterations  CPU s a
+                                  a unit   a cycle   a cycle   a point     cycle
+================================  =======  ========  ========  ==========  =======
+pmos switches (kept)              11       1154      330       5.30        30.2
+nmos_lvt switches, nmos twin      12       1083      302       2.95        18.0
+nmos_sram switches, driven twin   14       1159      332       5.23        37.6
+================================  =======  ========  ========  ==========  =======
+
+(a) The three switches as 1-fin nmos_lvt (X to d on g, d to ground and X to
+e on CTBk) cut the iterations to those of CT 0. But an off 1-fin nmos_lvt
+with its gate at its source leaks, at 0.08 V of drain, 68 pA at tt, 3.8 pA
+at ss and 956 pA at ff (DC, kit cards), 4.1, 4.6 and 3.2 finer units: every
+cell would hold such off switches on X, and their mismatch (20 mV of
+threshold moves a subthreshold current by about half, estimate) would move
+each finer step by about two units. A pull-down on CTBk also leaves d of a parked unit whose CTBk is
+low held by nothing.
+
+(b) Every switch as a 1-fin nmos_sram with VREG on its gate when on (x, X to
+d, and h, e to ground, on g; p, d to ground, and y, X to e, on the inverse
+b of g from a second sram inverter on VREG; the twin of the stack's bottom
+drain a pmos_lvt drain on e with its gate at VREG and its source grounded).
+An off nmos_sram leaks 0.23, 0.010 and 8.0 pA (1.4, 1.3 and 2.7 % of a
+unit), one switch of each pair is off in either state, PARK still grounds
+every drain, and no node floats. In DC on the kit cards a selected unit gave
+16.04, 0.791 and 278.5 pA at X = 0.15 V (16.56, 0.825 and 296.5 before),
+X carried 0.184 and 0.183 fF (tt) and 0.179 and 0.179 fF (ss) of drain
+selected and deselected, bench unit at ff gave r_finer 6.23 and a
+capacitance step of 3.3 aF, and bench osc at tt met every row (finer overlap
+2.28 bits). The whole top at ss, however, took as many iterations as with
+the pmos switches: an sram switch with 0.29 to 0.45 V on its gate is itself
+below threshold at ss, so its conductance at the pA of the unit current is
+still of the order of a GOhm. With 96 more devices it cost more, so the cell
+was not kept.
+
+The finer array keeps the cell of commit bc7074a. What remains for the ss
+cost is a switch with real overdrive and little leakage, for example an
+nmos_sram whose gate is driven from the 0.7 V logic rather than from VREG;
+it is not drawn yet.
+
+11.3 Overlap and finer-step rows from code steps
+.................................................
+
+Bench ``osc`` now measures the fine overlap, the finer overlap and the
+finer step on the oscillator's own periods, at each of the three found codes
+(2.56, 3.2 and 3.84 MHz). The reach run at a found code goes on after its
+reach window (ten settling and four measured periods) with a code a segment:
+CT at 32, CT at 0, CF at 0, CF at 63, the found code again, and last CC
+with its lowest set bit cleared. The end of the reach window is the found
+code's first segment. Each segment leaves out the period in which its code
+changes and three more, then averages four, and is read against the straight
+line through the two found-code segments, which takes out a linear drift.
+The finer span is CT 0 to 32, the fine span CF 0 to 63 and the fine step
+that span over 63; the coarse step is the change over the cleared bit's
+weight. A span or step under four times its standard error stops the bench.
+
+Three things set this form (doc/failures/osc-code-step-kick.md and
+osc-snapshot-restart-iterations.md):
+
+- A code that changes while X ramps moves the drain charge of the switched
+  units onto X: the period with the step moved by 1.3 to 2.7 % and at ss
+  the regulator rang for several periods. Each changing bit now reaches its
+  input through a latch in the bench that is open only while the reset
+  pulse is high, as a register clocked by the reset would.
+- Selecting many finer units at once draws the charge of their switch gates
+  from VREG. At ss, CT 20 to 32 at the 2.56 MHz code moved the two periods
+  after the step by +1.5 and +1.3 ns and the next by -0.04 ns, and the
+  regulator's answer alternates in sign from period to period (a cell of
+  section 11.2 whose gates rise in both directions rang 0.31, 0.12, 0.04 and
+  0.01 ns after CT 32 to 0). So three periods are left out and an even
+  number, four, averaged, and CT goes to 32 before 0, which selects the
+  fewest units at once.
+- A coarse bit that is selected charges its middle node from ground through
+  its own current, 2.2 us at ss, so the run selects none: the found code
+  again with every coarse bit as before gives the second point of the line,
+  and the coarse step clears a bit, last.
+- A run that restarted from stored nodes took twice the iterations a point
+  (4.1 against 2.6 at ss), so the steps go on in the reach run itself.
+
+Bench osc by ``signoff sim`` at each corner on commit 0a104ec, the
+schematic, beside five to eight other ngspice runs (the figures "from DC" are
+the period model on DC unit currents that the rows used before, printed by
+the same runs):
+
+=================================  ========  ========  ========
+Figure                             tt        ss        ff
+=================================  ========  ========  ========
+Fine overlap (bits)                3.852     3.333     4.419
+Fine overlap from DC (bits)        3.778     3.183     4.353
+Finer overlap (bits)               2.311     2.544     2.342
+Finer overlap from DC (bits)       2.386     2.370     2.413
+Finer step (%)                     0.01245   0.00075   0.0497
+Finer step from DC (%)             0.01255   0.00061   0.0505
+Fine over finer step, 3.2 MHz      6.42      5.35      6.29
+Reach error (%)                    0.0299    0.0199    0.0375
+Runs (of them with code steps)     8 (3)     8 (3)     11 (3)
+Accepted steps a cycle             807       811       762
+Rejected steps a cycle             194       206       168
+Iterations a step                  3.10      3.05      2.77
+CPU s an oscillator cycle          7.6       7.7       6.4
+CPU s of the bench                 1775      1827      1744
+Drift (finer units a REF cycle)    0.56      19.1      -0.023
+=================================  ========  ========  ========
+
+The rows are met at every corner. At ss the finer step is now 127 % of its
+DC figure and the finer overlap 0.17 bits above it, where the stacks left to
+the operating point gave about -1.5 bits. The drift at tt and ss is the
+regulator's, whose sense node settles after X is released
+(doc/failures/ldo-sense-settles-after-enable.md); over a stepped run at ss
+the found code's frequency moved by -2.3 to -3.2 ppm a microsecond, which
+the line through its two segments takes out.

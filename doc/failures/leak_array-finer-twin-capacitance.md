@@ -103,10 +103,24 @@ and 79 at ss.
 
 ## 4. Status
 
-The driven twin is kept for its driven nodes and its lower iterations on the
-regulator, not for a capacitance gain, which the floating twin already had. The finer
-figures of bench osc at ss stay set by the unsettled stack nodes of its operating point
-until its decks start them near their DC values. The kick of the first period after a
-CT change, the excess step at ss on the regulator and the rise of the iterations with
-CT on the ideal rail are open. Bench osc, bench step
-and the loop deck were not run on the new cell.
+The driven twin is not in the array: it was merged with two other cuts and
+taken out again when bench osc stopped at tt and ff in a whole CI run
+(doc/run_cost.rst, section 10.6), so the array keeps the floating twin of
+commit bc7074a.
+
+The stack nodes are now started at their DC values in every transient deck
+(benches/finer_hold.py): a DC solve of one steered cell at the corner gives
+m1 to m4 for a selected unit (drain at 0.08 V) and a deselected one, and a
+switch to an ideal source holds each inner node of every unit through the
+transient operating point and opens 1 ns into the run. With it, CT 0 to 32
+at the bc7074a ss code moved the period by -5.99 ppm a unit (scratch copies
+of the osc deck, regulator, last four of 17 periods), against -4.69 ppm from
+DC currents and -0.34 ppm with the stacks left to the operating point, so
+the excess of about 28 % on the regulator is still there and not traced.
+
+The osc rows now come from code steps of the running oscillator
+(doc/run_cost.rst, section 11.3). The rise of the iterations with CT at ss
+is not mended by the held stacks: the whole top at the ss code took 2.84
+iterations a point at CT 0 and 5.30 at CT 16 (section 11.1). Its cause, the
+steering switches, and two attempts at it are in
+leak_array-finer-switch-gate-drive.md.

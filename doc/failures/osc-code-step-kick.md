@@ -21,3 +21,9 @@ input through a latch that is open only while the reset pulse is high, as a
 register clocked by the reset would; the first code is taken through the
 operating point. With X held at ground by the reset device, the steered
 nodes exchange no charge with the ramp.
+
+A step of many finer units still draws the charge of their switch gates from
+VREG when it is taken at the reset. At ss the regulator answers with a swing
+of alternate sign from period to period that shrinks to about a third each
+period, so each segment leaves out three periods after the one with the
+change and averages four, an even number.
