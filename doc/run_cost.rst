@@ -1099,3 +1099,18 @@ regulator's, whose sense node settles after X is released
 (doc/failures/ldo-sense-settles-after-enable.md); over a stepped run at ss
 the found code's frequency moved by -2.3 to -3.2 ppm a microsecond, which
 the line through its two segments takes out.
+
+11.4 Whole CI run of commit 8b47ab7
+...................................
+
+``.ci/run`` in a clean clone (empty HOME, nothing else running on the 8
+cores) took 56.6 minutes of wall time and 349 CPU minutes (user 20883 s,
+system 60 s), exited 0 and ended in SIGNOFF OPEN, against 56 minutes and 309
+CPU minutes for commit bc7074a. Bench osc took 2125, 2169 and 2088 CPU s at
+tt, ss and ff (three stepped runs a corner), bench model 1523, 2642 and
+1513 s, bench supply 510, 794 and 522 s, bench step 439 s at tt and 362 s
+at ff (at ss it ended with the step not arrived), and bench loop at tt 3806
+s, of which the schematic run took 2329 s at 23.4 CPU s an oscillator cycle.
+Every osc row is met at every corner (README). The time limits of the
+benches were not changed; bench osc's 150 minutes are more than three times
+its 36 minutes of CPU at one ngspice run at a time.

@@ -34,8 +34,9 @@ arrives within one REF cycle.
 
 Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
 and corner that made it, and whether it comes from the schematic
-(transistors) or from the model. "CI" is the whole CI run of commit 275fea5
-(`.ci/run` in a clean clone, empty HOME, started 00:32), "single" a
+(transistors) or from the model. "CI" is the whole CI run of commit 8b47ab7
+(`.ci/run` in a clean clone, empty HOME, started 17:18 on 2026-12-22),
+"single" a
 `signoff sim` run of one bench at one corner on the commit given. Lock is
 judged at tt by the specification's two-run form (datasheet, section 5.2).
 Everything not met or not built is listed in `signoff/pending`, which CI
@@ -45,18 +46,18 @@ The oscillator and supply rows are given below.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Reach error at 2.56, 3.2, 3.84 MHz | <= 0.15 % | 0.0265 % | 0.0154 % | 0.0385 % | osc, CI | schematic, on the regulator |
-| Reach error at 2.88, 3.52 MHz | <= 0.15 % | 0.0139 % | 0.0074 % | 0.0321 % | osc, CI | schematic |
-| Fine overlap | >= 2 bits | 3.78 | 3.18 | 4.35 | osc, CI | measured unit ratios |
-| Finer overlap | >= 2 bits | 2.39 | 2.37 | 2.41 | osc, CI | measured unit ratios |
+| Reach error at 2.56, 3.2, 3.84 MHz | <= 0.15 % | 0.0299 % | 0.0207 % | 0.0375 % | osc, CI | schematic, on the regulator |
+| Reach error at 2.88, 3.52 MHz | <= 0.15 % | 0.0138 % | 0.0075 % | 0.0319 % | osc, CI | schematic |
+| Fine overlap | >= 2 bits | 3.85 | 3.27 | 4.42 | osc, CI | schematic, code steps of the running oscillator |
+| Finer overlap | >= 2 bits | 2.31 | 2.75 | 2.34 | osc, CI | schematic, code steps of the running oscillator |
 | Carry overlap | >= 2 bits | 3.78 | 3.18 | 4.35 | osc, CI | coarse bits as drawn |
-| Largest finer step | <= 0.15 % | 0.0126 % | 0.00061 % | 0.0505 % | osc, CI | period model on measured currents |
-| 3.2 MHz code (band, CC, CF, CT) | | 0, 343, 33, 17 | 0, 4671, 33, 18 | 1, 122, 34, 20 | osc, CI | schematic |
+| Largest finer step | <= 0.15 % | 0.0125 % | 0.00083 % | 0.0497 % | osc, CI | schematic, code steps (finer span over 32) |
+| 3.2 MHz code (band, CC, CF, CT) | | 0, 343, 33, 17 | 0, 4670, 36, 22 | 1, 122, 34, 20 | osc, CI | schematic |
 | 2.56 MHz coarse code | | 271 | 3705 | 95 (band 1) | osc, CI | schematic |
 | Reset residual on X | <= 1 % of V_trip | 0.63 % | 0.54 % | 0.72 % | osc, CI | schematic |
-| Finer step settled (90 %) | <= 1 REF cycle | 0.24 | not resolved | 0.19 | step, CI | schematic |
+| Finer step settled (90 %) | <= 1 REF cycle | 0.145 | not resolved | 0.185 | step, CI | schematic |
 | Fine/finer unit ratio | | 5.94 | 6.03 | 5.84 | unit, single (7d4cb31) | schematic, DC, kit cards |
-| Frequency shift, 5 % rail step | <= 0.5 % | 0.0131 % | 0.0122 % | 0.0161 % | supply, CI | schematic, against a held run |
+| Frequency shift, 5 % rail step | <= 0.5 % | 0.0131 % | 0.0125 % | 0.0161 % | supply, CI | schematic, against a held run |
 | VREG error, 10 nA to 100 uA | <= 5 % | 0.52 % | 0.70 % | 1.95 % | ldo, CI | schematic |
 | Line sensitivity, DC | <= 0.1 | 0.0025 | 0.0029 | 0.0088 | ldo, CI | schematic |
 | Line sensitivity, 3.2 MHz pulse-train load | <= 0.1 | 0.0025 | 0.0035 | 0.0059 | ldo, CI | schematic |
@@ -64,9 +65,16 @@ The oscillator and supply rows are given below.
 | Regulator settling after EN | <= 200 us | 2.50 us | 4.95 us | 0.34 us | ldo, CI | schematic |
 | Divider and phase-detector errors | 0 | 0, 0 | 0, 0 | 0, 0 | blocks, CI | schematic |
 
-At ss the step bench ended with "the step had not arrived by the end of the
-run", because one finer unit moves the period by about 1 ps, below the
-spread between periods (doc/failures/step-ss-unit-unresolved.md).
+The overlap and finer-step rows are measured on the oscillator's own
+periods: the run at each found code goes on with code steps (CT 0 and 32, CF
+0 and 63, a coarse bit cleared) taken at the reset, and the "from DC" figures
+that the period model on DC unit currents gives are printed beside them
+(3.78, 3.18, 4.35 and 2.39, 2.37, 2.41 bits in the same run; doc/run_cost.rst,
+section 11.3). Every transient deck now starts the finer stack nodes at
+their DC values, without which a selected unit delivered almost nothing at
+ss. At ss the step bench still ends with "the step had not arrived by the
+end of the run": one finer unit moves the period by about 1.9 ps against a
+spread of about 1.6 ps between periods (doc/failures/step-ss-unit-unresolved.md).
 
 The loop, model and logic rows are given below.
 
@@ -74,28 +82,29 @@ The loop, model and logic rows are given below.
 |---|---|---|---|---|---|---|
 | Lock at N = 10, two-run form | reached and held | locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | not run in CI | not run in CI | loop, CI | model settling run and schematic run |
 | Flip code (late, early) | | CT 17, 18 at band 0, CC 343, CF 33 | | | loop, CI | schematic |
-| Injection cycle against mean period | <= 2 % | 0.467 % | | | loop, CI | schematic, run started in lock |
+| Injection cycle against mean period | <= 2 % | 0.451 % | | | loop, CI | schematic, run started in lock |
 | Analog power | <= 600 nW | 307 nW | | | loop, CI | schematic, run started in lock |
 | Model against transistors, code and frequency | <= 20 % | 50 %, 288 % | | | loop, CI | model and schematic |
-| Relock within the finer range, with noise | <= 10 update cycles | 26 | 574, noise-limited | 11 | model, CI | model, fits from bench model |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | 763, noise-limited | 11 | model, CI | model, fits from bench model |
 | Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 | 9 | model, CI | model |
-| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 593 | 33 | model, CI | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 110 | 33 | model, CI | model |
 | Same, noiseless | | 31 | 31 | 31 | model, CI | model |
-| Lock band of a long locked run | | 3.75 finer units | 16.25 finer units | 2 finer units | model, CI | model |
+| Lock band of a long locked run | | 3.75 finer units | 16 finer units | 2 finer units | model, CI | model |
 | Lock window (WINDOW) | | 20 decisions | 64 decisions | 0 (two changes in four) | fit | model |
-| Relocks declared locked before entering the band | 0 | 0 | 2 | 0 | model, CI | model |
-| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.168 kHz | 12.45 kHz | model, CI | model |
-| Tracking bandwidth at the shot floor | <= 32 kHz | 3.55 kHz | 0.198 kHz | 20.3 kHz | model, CI | model |
-| Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, CI at tt, fit at ss and ff | estimate from .noise and shot noise |
-| Trial bias | <= 16 finer units | 20.8 | 614 | 2.10, operating point repeated in 1 ns steps | model, CI | schematic, whole analog top |
+| Relocks declared locked before entering the band | 0 | 0 | 1 | 0 | model, CI | model |
+| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.176 kHz | 12.45 kHz | model, CI | model |
+| Tracking bandwidth at the shot floor | <= 32 kHz | 3.59 kHz | 0.171 kHz | 20.3 kHz | model, CI | model |
+| Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, CI | estimate from .noise and shot noise |
+| Trial bias | <= 16 finer units | 20.8 | 603 | 2.10 | model, CI | schematic, whole analog top |
 | Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 62, 6, 0 | | | logic, CI | Icarus around the model |
 
 Bench model makes its own fit at each corner and closes the loop on it in
 Icarus (benches/model_loop_tb.sv). The decision noise is measured, the
 comparator's .noise at its trip bias plus the shot noise of the charging
 current, about 0.6 ns of period jitter at every corner (an estimate, not a
-transient figure). One decision then carries about 6.5 finer units of noise
-at tt, 126 at ss and 1.3 at ff. The lock window of 20 decisions at tt tells a
+transient figure). One decision then carried about 6.5 finer units of noise
+at tt, 126 at ss and 1.3 at ff in the CI run of commit 275fea5, before the
+ss decks held the finer stacks (not printed since). The lock window of 20 decisions at tt tells a
 code inside the lock band from one outside it, and it adds 17 update cycles
 to every relock. At ss the band covers the finer range, so the relock is
 noise-limited, and no window of the register can tell the two apart. The
@@ -113,42 +122,49 @@ plan is 0.05 finer units a REF cycle.
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| Accepted steps an oscillator cycle | osc | 794 | 790 | 755 |
-| Rejected steps an oscillator cycle | osc | 201 | 211 | 169 |
-| Newton iterations a step | osc | 3.35 | 3.55 | 2.79 |
-| CPU s an oscillator cycle | osc | 20.1 | 21.3 | 16.0 |
-| CPU s an oscillator cycle | loop, schematic run | 56.6 | | |
-| Drift, finer units a REF cycle | osc | 0.50 | 20.3 | 0.042 |
-| Drift, finer units a REF cycle | supply | -0.016 | 29.9 | 0.0005 |
-| Drift, finer units a REF cycle | step | 0.17 | | 0.0032 |
-| Drift, finer units a REF cycle | loop, schematic run | -4.1e-5 | | |
+| Accepted steps an oscillator cycle | osc | 806 | 810 | 761 |
+| Rejected steps an oscillator cycle | osc | 193 | 205 | 167 |
+| Newton iterations a step | osc | 3.05 | 3.01 | 2.76 |
+| CPU s an oscillator cycle | osc | 7.7 | 7.6 | 6.5 |
+| CPU s an oscillator cycle | supply | 7.4 | 11.8 | 7.6 |
+| CPU s an oscillator cycle | step | 6.5 | | 5.7 |
+| CPU s an oscillator cycle | model (fit runs) | 11.3 | 19.5 | 9.1 |
+| CPU s an oscillator cycle | loop, schematic run | 23.4 | | |
+| Drift, finer units a REF cycle | osc | 0.56 | 19.5 | 0.013 |
+| Drift, finer units a REF cycle | supply | -0.013 | -14.7 | 0.0012 |
+| Drift, finer units a REF cycle | step | 0.163 | | 0.0027 |
+| Drift, finer units a REF cycle | model (fit runs) | 2.64 | 51.5 | 0.058 |
+| Drift, finer units a REF cycle | loop, schematic run | -0.0020 | | |
 
 The drift at tt and ss follows the regulator, which settles after X is
 released (doc/failures/ldo-sense-settles-after-enable.md). The CPU seconds
 a cycle include the load of the CI run, in which several benches share the
-cores.
+cores. The whole analog top at held codes (`make run_cost`, doc/run_cost.rst
+sections 10.1 and 11) costs 22.9 CPU s a cycle at tt and 18.7 at ff, and at
+ss 16.3 at CT 0 and 30.2 at CT 16, while a run at CT 31 did not reach its
+window in 53 CPU minutes, against a target of 15 at every corner: at ss the
+finer cell's steering switches have only the voltage they pass as gate
+drive, and the two switch cells tried are recorded there, not kept.
 
-The CPU time of each bench at each corner in the CI run is given below.
-The whole run took 118 minutes of wall time and 660 CPU minutes, against
-the 120 minutes at which CI stops, so the run is close to its limit on this
-machine. signoff ran seven benches at once, with up to eight ngspice
-processes on the 8 cores for most of the run. Bench loop at tt set the
-wall time: its schematic run took the same 126062 accepted steps as in the
-run of commit 4bb60e1, but 56.6 CPU s an oscillator cycle against 46.2
-there, because of the load. At ff bench model now repeats the trial deck's
-failed operating point in 1 ns steps, which adds about 30 minutes to that
-bench. The CI run of commit 60e2182 on the landing machine took 77 minutes.
+The CPU time of each bench at each corner in the CI run is given below. The
+whole run took 56.6 minutes of wall time and 349 CPU minutes (user 20883 s,
+system 60 s) on an 8-core machine with nothing else running, against 56
+minutes and 309 CPU minutes for commit bc7074a on the same kind of machine.
+Bench osc now measures its overlap and finer-step rows on code steps of the
+running oscillator, which adds three runs of about 66 periods a corner, so
+the run is no faster than before. signoff ran seven benches at once; bench
+loop at tt set the wall time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 2294 s | 2557 s | 2433 s |
-| supply | 1030 s | 1665 s | 1043 s |
-| model | 3408 s | 4771 s | 3626 s |
-| step | 1157 s | failed, step not resolved | 964 s |
-| loop, two-run form | 8656 s (code search 821, flip search 2190, schematic run 5644) | stops at once (not run in CI) | stops at once (not run in CI) |
-| ldo | 388 s | 381 s | 387 s |
-| blocks | 608 s | 648 s | 474 s |
-| logic (no corner) | about 6 minutes of wall time | | |
+| osc | 2125 s | 2169 s | 2088 s |
+| supply | 510 s | 794 s | 522 s |
+| model | 1523 s | 2642 s | 1513 s |
+| step | 439 s | failed, step not arrived | 362 s |
+| loop, two-run form | 3806 s (schematic run 2329 s) | not run in CI | not run in CI |
+| ldo | 153 s | 159 s | 158 s |
+| blocks | 272 s | 288 s | 214 s |
+| logic (no corner) | not timed in this run | | |
 
 ## Set-up and use
 
