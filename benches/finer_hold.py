@@ -47,14 +47,14 @@ X_MEAN_V    = 0.08
 # Hold switch: 1 kOhm closed against a node capacitance of about 0.2 fF, so a
 # held node follows its source within 0.2 ps; 1e20 Ohm open.
 SWITCH_MODEL = ".model finer_hold sw vt=0.35 vh=0.1 ron=1e3 roff=1e20"
-LOGIC_HIGH  = unit_leakage.LOGIC_HIGH
 RAIL_MARGIN = 1e-3
 
 LINE = re.compile(r"^holdnode\s+(sel|desel)\s+(\d+)\s+(\S+)\s*$")
 
 
-class HoldError(RuntimeError):
-    pass
+class HoldError(spice.SimulationError):
+    """A hold that cannot be solved or written; the benches stop on it as on
+    any failed ngspice run."""
 
 
 # ----------------------------------------------------------------------------

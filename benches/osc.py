@@ -18,8 +18,11 @@ reach_error_pct. Where that run misses the target by more than 0.05 %, the
 target is corrected by the ratio of model to measured frequency and the
 search repeated, at most twice. The N = 9 and N = 11 outputs (2.88 and
 3.52 MHz) are searched and run the same way and give reach_n9_n11_error_pct.
-The overlaps, the finer step and the carry overlap are relative frequency
-steps of the model at the found codes.
+The fine and finer overlaps and the finer step come from the oscillator's
+own periods: the run at each of the 2.56, 3.2 and 3.84 MHz codes goes on
+after its reach window with code steps (osc_measure.step_segments). The
+same three figures from the model are printed beside them with the suffix
+_dc. The carry overlap is a relative frequency step of the model.
 """
 
 import csv
@@ -201,7 +204,7 @@ def segment_code_include(segments, starts, high, edge=STEP_EDGE):
     to its code input by a latch that is open while the reset pulse is high
     (and through the operating point), as a register clocked by the reset
     would. A unit that is switched while X ramps moves its drain's charge
-    onto X: at ss the period with the change moved by about 2.5 % and the
+    onto X: at ss the period with the change moved by about 2.7 % and the
     regulator rang for several periods after it, more than the fine step.
     """
     if len(segments) != len(starts) or not segments or not starts[0] >= 0:
