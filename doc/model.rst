@@ -115,6 +115,10 @@ INJ_EN are latched while REF is low. In the last cycle of a trial with ARM
 low, the trailing edge parks the oscillator: NTH rises, X is held, and the
 unit sources are grounded until ARM is latched high. The next REF edge then
 fires the reset, and its trailing edge restarts the count and releases X.
+EN_OSC low presets the last cycle and the park, as the drawn flops do, so
+NTH is high and X is held until a REF edge fires the first reset with
+injection on or in an armed trial. With TRIAL and INJ_EN low, EN_OSC alone
+leaves the oscillator parked.
 The phase detector takes CMP AND SEL on the rising REF edge, so EARLY is 1
 when the Nth trip came before REF, in injection and in trials alike. It also
 takes SEL alone on the same edge as SELD, which is 0 when the edge came
@@ -143,9 +147,9 @@ and DAPLO_FIT_TRIAL_BIAS_FINER) and the unit ratios DAPLO_FIT_Q_RATIO and
 DAPLO_FIT_R_RATIO, which the testbenches print beside the logic's own Q and
 R.
 
-The first ramp after EN_OSC also starts from a held X and carries the bias.
-With injection on, that ramp ends on the next REF edge and the groups after
-it are injected groups, so it moves no judged decision.
+The first group after EN_OSC also starts from park, at the first REF-fired
+reset, and carries the bias. With injection on, that is the group that the
+first relock probe judges.
 
 Each ramp is stretched by a seeded normal draw of sigma JITTER_S, and the
 model adds up every drawn stretch in ns (dclo.drawn_ns) for its decision

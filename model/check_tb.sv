@@ -76,18 +76,30 @@ module check_tb #(
     logic result;
 
     initial begin
-        // EN_OSC low holds the oscillator
+        // EN_OSC low holds the oscillator parked
         en_reg = 1'b1;
         repeat (3) @(posedge ref_clk);
         expect_bit("CKOUT edges with EN_OSC low", edges != 0, 1'b0);
+        expect_bit("NTH with EN_OSC low", nth, 1'b1);
         if ($abs(vreg - `DAPLO_FIT_VREG_V) > 0.001 * `DAPLO_FIT_VREG_V) begin
             failures = failures + 1;
             $display("check failed: VREG %g V has not settled", vreg);
         end
 
-        // Free run
+        // EN_OSC alone leaves the park preset
         @(negedge ref_clk);
         en_osc = 1'b1;
+        repeat (2) @(posedge ref_clk);
+        expect_bit("CKOUT edges with EN_OSC alone", edges != 0, 1'b0);
+        expect_bit("NTH with EN_OSC alone", nth, 1'b1);
+
+        // Free run from a REF-fired start. INJ_EN is dropped while REF is
+        // high, before the divider's latches open again.
+        @(negedge ref_clk);
+        inj_en = 1'b1;
+        @(posedge ref_clk);
+        #20 inj_en = 1'b0;
+        expect_bit("NTH after the REF-fired start", nth, 1'b0);
         repeat (2) @(posedge ref_clk);
         edges = 0;
         repeat (FREE_REF) @(posedge ref_clk);
@@ -119,6 +131,7 @@ module check_tb #(
         edges  = 0;
         repeat (2) @(posedge ref_clk);
         expect_bit("CKOUT edges after EN_OSC fell", edges != 0, 1'b0);
+        expect_bit("NTH after EN_OSC fell", nth, 1'b1);
 
         $display("decisions_checked = %0d", dut.decisions_checked);
         $display("check_failures = %0d", failures);

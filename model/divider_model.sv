@@ -40,20 +40,21 @@ module divider_model (
     // Counter on the reset's trailing edge
     // ------------------------------------------------------------------------
     // count runs N, N-1 .. 2 and last marks the Nth cycle, so SEL is high for
-    // exactly one cycle in N. EN_OSC low presets last, and the first cycle
-    // after enable ends on a REF edge whenever injection or a trial is on.
+    // exactly one cycle in N. EN_OSC low presets last and parked, as the
+    // drawn flops do, so NTH is high and X is held until a REF edge fires
+    // the first reset with injection or an armed trial.
 
     initial begin
         count  = 4'd10;
         last   = 1'b1;
-        parked = 1'b0;
+        parked = 1'b1;
     end
 
     always @(posedge pgb or negedge en_osc) begin
         if (!en_osc) begin
             count  <= n;
             last   <= 1'b1;
-            parked <= 1'b0;
+            parked <= 1'b1;
         end else if (last) begin
             if (stay_s) begin
                 parked <= 1'b1;

@@ -236,6 +236,8 @@ module daplo_ctrl_tb #(
     int  losses;
     int  band_changes;
     int  cc_steps;
+    int  arms_while_off;
+    int  nth_low_while_off;
     logic last_arm = 1'b0;
     logic last_inj = 1'b0;
     logic last_band = 1'b0;
@@ -250,8 +252,13 @@ module daplo_ctrl_tb #(
 
     always @(posedge ref_clk) begin
         ref_cycles++;
-        if (arm === 1'b1 && last_arm !== 1'b1)
+        if (arm === 1'b1 && last_arm !== 1'b1) begin
             trials++;
+            if (en_osc !== 1'b1)
+                arms_while_off++;
+        end
+        if (rst_n === 1'b1 && en_osc === 1'b0 && nth !== 1'b1)
+            nth_low_while_off++;
         if (inj_en === 1'b1 && last_inj === 1'b1) begin
             injected_cycles++;
             if (ckout_edges == 0)
@@ -305,6 +312,8 @@ module daplo_ctrl_tb #(
         losses          = 0;
         band_changes    = 0;
         cc_steps        = 0;
+        arms_while_off  = 0;
+        nth_low_while_off = 0;
     endtask
 
     // ------------------------------------------------------------------------
@@ -313,6 +322,18 @@ module daplo_ctrl_tb #(
 
     task automatic cycles(input int count);
         repeat (count) @(posedge ref_clk);
+    endtask
+
+    // Waits up to limit REF cycles for the sequencer state, and fails the
+    // case when it is not reached, so that no case waits forever
+    task automatic wait_state(input logic [3:0] code, input int limit);
+        int guard = 0;
+        while (dut.sequencer.state !== code && guard < limit) begin
+            @(posedge ref_clk);
+            guard++;
+        end
+        if (dut.sequencer.state !== code)
+            error($sformatf("sequencer state %0d not reached within %0d REF cycles", code, limit));
     endtask
 
     task automatic write_register(input logic [3:0] where, input logic [15:0] value);
@@ -385,10 +406,12 @@ module daplo_ctrl_tb #(
         int start_trials;
         int start_edge;
         int taken;
+        int guard = 0;
         do begin
             @(posedge ref_clk);
             #1;
-        end while (dut.sequencer.state == 4'd1 || dut.sequencer.state == 4'd0);
+            guard++;
+        end while ((dut.sequencer.state == 4'd1 || dut.sequencer.state == 4'd0) && guard < limit);
         start_trials = trials;
         start_edge   = ref_cycles;
         wait_lock(limit, taken);
@@ -498,6 +521,39 @@ module daplo_ctrl_tb #(
         end_case();
     endtask
 
+    // The divider presets its park while EN_OSC is low, so NTH is high then.
+    // A cold start must raise EN_OSC before its first trial is armed and reach
+    // injection without cal_fail.
+    task automatic case_cold_start_enable();
+        int enabled_at = -1;
+        int injected_at = -1;
+        start_case("cold_start_enables_oscillator");
+        apply_reset(0.0);
+        clear_counters();
+        for (int i = 1; i <= 400 && injected_at < 0 && cal_fail !== 1'b1; i++) begin
+            @(posedge ref_clk);
+            #1;
+            if (en_osc === 1'b1 && enabled_at < 0)
+                enabled_at = i;
+            if (inj_en === 1'b1)
+                injected_at = i;
+        end
+        info($sformatf("EN_OSC at REF cycle %0d, INJ_EN at %0d, %0d trials, %0d armed with EN_OSC low",
+                       enabled_at, injected_at, trials, arms_while_off));
+        if (nth_low_while_off != 0)
+            error($sformatf("NTH low with EN_OSC low in %0d REF cycles, unlike the divider",
+                            nth_low_while_off));
+        if (enabled_at < 0)
+            error("EN_OSC never rose");
+        if (arms_while_off != 0)
+            error($sformatf("%0d trials armed with EN_OSC low", arms_while_off));
+        if (cal_fail === 1'b1)
+            error("cal_fail raised");
+        if (injected_at < 0)
+            error("no injection within 400 REF cycles of reset");
+        end_case();
+    endtask
+
     // DR-1: the first coarse trial at CC = 4096 is 16 times too fast or more
     task automatic case_first_trial_fast();
         int taken;
@@ -507,7 +563,7 @@ module daplo_ctrl_tb #(
         clear_counters();
         fork
             begin
-                while (dut.sequencer.state != 4'd3) @(posedge ref_clk);
+                wait_state(4'd3, 600);
                 @(posedge ref_clk);
                 #1;
                 if (cc == 13'd4096)
@@ -699,11 +755,13 @@ module daplo_ctrl_tb #(
         int start_ct;
         start_case("lock_from_ct_plus_4");
         apply_reset(0.0);
-        while (inj_en !== 1'b1)
+        for (int guard = 0; guard < 600 && inj_en !== 1'b1; guard++)
             @(posedge ref_clk);
+        if (inj_en !== 1'b1)
+            error("no injection within 600 REF cycles of reset");
         start_ct = ct_count();
         drift = drift_for(start_ct - 3.5);
-        while (dut.tracker.enabled !== 1'b1)
+        for (int guard = 0; guard < 64 && dut.tracker.enabled !== 1'b1; guard++)
             @(posedge ref_clk);
         wait_lock(40, taken);
         // wait_lock counts from the edge after the load
@@ -758,7 +816,7 @@ module daplo_ctrl_tb #(
             apply_reset(0.0);
             cold_start(600, taken);
             cycles(40);
-            while (dut.tracker.read_phase !== 1'(phase))
+            for (guard = 0; guard < 4 && dut.tracker.read_phase !== 1'(phase); guard++)
                 @(posedge ref_clk);
             clear_counters();
             drift = (1.0 + drift_for(ct_count() + 0.5)) / 2.0 - 1.0;
@@ -898,8 +956,7 @@ module daplo_ctrl_tb #(
         int taken;
         start_case("standby_during_coarse_sar");
         apply_reset(0.0);
-        while (dut.sequencer.state != 4'd3)
-            @(posedge ref_clk);
+        wait_state(4'd3, 600);
         cycles(10);
         standby = 1'b1;
         cycles(6);
@@ -973,8 +1030,10 @@ module daplo_ctrl_tb #(
         clear_counters();
         counted = 0;
         repeats = 0;
-        while (counted < decisions) begin
+        guard = 0;
+        while (counted < decisions && guard < 8 * decisions) begin
             @(posedge ref_clk);
+            guard++;
             if (dut.decision === 1'b1 && dut.lock_enable === 1'b1) begin
                 if (counted > 0 && dut.decision_early === previous)
                     repeats++;
@@ -982,6 +1041,8 @@ module daplo_ctrl_tb #(
                 counted++;
             end
         end
+        if (counted < decisions)
+            error($sformatf("%0d of %0d decisions in %0d REF cycles", counted, decisions, guard));
         repeat_rate = (repeats + 0.5) / decisions;
         hours = 1.0 / ((1.0 - repeat_rate) * $pow(repeat_rate, dut.loss_run - 1))
               / 160000.0 / 3600.0;
@@ -1043,8 +1104,7 @@ module daplo_ctrl_tb #(
         cycles(40);
         step_rel = `DAPLO_FIT_I_CT_A / net_current(band, cc, cf, 16.0);
         standby_cycle(100, drift - 1000.0 * step_rel);
-        while (dut.sequencer.state != 4'd3)
-            @(posedge ref_clk);
+        wait_state(4'd3, 600);
         cycles(10);
         standby = 1'b1;
         cycles(6);
@@ -1077,7 +1137,9 @@ module daplo_ctrl_tb #(
 
         // +case=NAME runs one case of the corner's list alone
         if ($value$plusargs("case=%s", only)) begin
-            if (only == "cold_start")
+            if (only == "cold_start_enables_oscillator")
+                case_cold_start_enable();
+            else if (only == "cold_start")
                 case_cold_start("cold_start");
             else if (only == "ratios_at_cold_start")
                 case_ratios();
@@ -1106,18 +1168,21 @@ module daplo_ctrl_tb #(
             case_standby_in_relock_sar();
             case_standby_in_fail();
             case_register_map();
+            case_cold_start_enable();
         end else if (CORNER == "ff") begin
             case_first_trial_fast();
             case_ratios();
             case_cooled_band(-0.977);
             case_drift_ramp();
             case_warming(2.0, 5.0);
+            case_cold_start_enable();
         end else begin
             case_cold_start("cold_start");
             case_ratios();
             case_no_false_loss(1000);
             case_drift_ramp();
             case_warming(2.0, 5.0);
+            case_cold_start_enable();
         end
 
         $display("INFO %s: %0d cases, %0d passed, %0d failed, %0d unknown outputs after reset",
