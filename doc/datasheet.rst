@@ -53,7 +53,9 @@ VDD, VSS        supply     0.7 V chip rail and ground
 VREFIN          input      0.45 V chip reference, fed through 50 kOhm
 EN_REG          input      regulator enable
 REF             input      320 kHz reference clock, 0.7 V
-EN_OSC          input      oscillator enable; low holds X at ground
+EN_OSC          input      oscillator enable; low parks the oscillator, which
+                           then starts at a REF edge with INJ_EN high, or in a
+                           trial with ARM high
 TRIAL           input      trial mode (one armed REF period, then park)
 INJ_EN          input      injection of every Nth cycle by REF
 ARM             input      restart of a parked oscillator at the next REF edge
@@ -64,7 +66,8 @@ CFB0..CFB5      input      fine code, binary, active low
 CTB0..CTB31     input      finer code, thermometer, active low
 CKOUT           output     output clock, 0.7 V, rising at the end of each reset
 EARLY           output     phase detector result, 1 when the oscillator is fast
-NTH             output     a trial has ended and the oscillator is parked
+NTH             output     oscillator parked: after a trial, and from EN_OSC
+                           low to the first REF-fired reset
 SELD            output     SEL at the last REF edge, 1 when that edge ended cycle N
 ==============  =========  ===================================================
 

@@ -502,3 +502,24 @@ runs, gave the five cases below.
        at tt in the CI run of commit 4bb60e1. The whole analog top costs
        about 46 CPU s an oscillator cycle in the loop deck and 17 in the
        oscillator deck, against 15 (pending).
+
+4.6 Cold start against the drawn divider
+========================================
+
+A reading of the logic against the divider netlist gave the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CS-1
+     - NTH is high while EN_OSC is low, so trials were armed with EN_OSC
+       low and every cold start ended in cal_fail.
+     - high
+     - NTH counts as a park only with EN_OSC high.
+     - cold_start_enables_oscillator; tests/test_divider_park.py.

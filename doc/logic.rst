@@ -128,9 +128,15 @@ A trial is launched only when NTH shows the oscillator parked. A slow trial
 that is still counting would otherwise end on a later REF edge and be read
 as the result of the next one. When NTH is low at a launch, the sequencer
 waits up to four REF cycles for the trial to end and park by itself. When it
-does not, EN_OSC is dropped for one REF cycle and raised again, the first REF
-edge after that parks the oscillator, and ARM follows at that edge. The
-first trial after the regulator wait starts the oscillator in the same way.
+does not, EN_OSC is dropped for one REF cycle, which presets the divider's
+park (NTH high, X held at ground, unit sources grounded), and raised again,
+and ARM follows one REF cycle after EN_OSC rises.
+
+The divider holds NTH high whenever EN_OSC is low, with no trial behind it,
+so NTH is read as a park only while EN_OSC is high. A launch with EN_OSC low
+(the first trial after the regulator wait, and the first after FAIL or a
+standby in trials) raises EN_OSC at the next REF edge and ARM one REF edge
+later, and the armed REF edge fires the first reset.
 
 A trial whose oscillator is already parked at the judging edge is taken as
 fast. Such an oscillator runs N - 1 cycles within the high half of REF. SEL
@@ -255,7 +261,8 @@ When standby is released, the sequencer waits WAIT REF cycles and runs the
 relock probes with injection on. INJ_EN rises two REF cycles before the wait
 ends and EN_OSC one cycle before, so that the divider has latched injection
 when the oscillator starts and the first judged group begins at the REF edge
-that ends the wait. A decision is then taken every two REF cycles on a
+that ends the wait. The oscillator stays parked from EN_OSC to that edge,
+so the first judged group starts from park and carries the trial bias. A decision is then taken every two REF cycles on a
 group that ran wholly on the codes of the decision before.
 
 The stored codes with CT = 16 give the first sign. The second decision
@@ -342,8 +349,11 @@ case on any unknown output, TRIAL with INJ_EN, EN_OSC without EN_REG, ARM
 outside a trial or lock without injection, besides the checks of each case.
 Every case starts from a reset, and the reset test counts the output bits
 that are unknown while reset is held and at the first REF edge after it.
-Every model assertion counts as a failed case. The cases and their results
-are listed below (all from one run of tests/logic/run.sh).
+Every model assertion counts as a failed case. A wait for a state or an
+event is bounded, and fails its case when the bound is reached. The cases
+and their results are listed below. All figures of this section come from
+one run of tests/logic/run.sh, the same as the logic bench of the CI run
+given in the README, because every case runs with a fixed seed (7).
 
 ================================  ===  =================================================================  =========
 Case                              Fit  Check                                                              Result
@@ -366,21 +376,26 @@ standby_during_coarse_sar         tt   Oscillator off in standby, full calibrati
 standby_during_relock_coarse_sar  tt   Standby in a relock's coarse SAR clears calibrated                 pass
 standby_in_fail                   tt   Standby in FAIL drops EN_REG and keeps cal_fail                    pass
 register_map                      tt   Reset values, read back, N = 13 refused, STATUS, CC and CF         pass
+cold_start_enables_oscillator     tt   NTH high while EN_OSC is low, EN_OSC before the first ARM, no      pass
+                                       cal_fail, injection within 400 REF cycles of reset
 cold_start (jitter)               tt   Lock, no loss of lock, frequency within 0.2 %                      pass
 ratios_at_cold_start (jitter)     tt   As without jitter                                                  miss
 no_false_loss_1000_decisions      tt   No loss in 1000 decisions, a false loss rarer than hourly (FC-7)   pass
 drift_ramp_fine_range (jitter)    tt   As without jitter                                                  pass
 warming_2k                        tt   2 K at 5 K/s, CKOUT gap at most two periods, no trial (DR-3)       pass
-cold_start (jitter)               ss   As at tt                                                           pass
+cold_start_enables_oscillator     tt   As without jitter                                                  pass
+cold_start (jitter)               ss   As at tt                                                           miss
 ratios_at_cold_start (jitter)     ss   As at tt                                                           miss
-no_false_loss_1000_decisions      ss   As at tt                                                           pass
-drift_ramp_fine_range (jitter)    ss   As at tt                                                           pass
-warming_2k                        ss   As at tt                                                           pass
+no_false_loss_1000_decisions      ss   As at tt                                                           miss
+drift_ramp_fine_range (jitter)    ss   As at tt                                                           miss
+warming_2k                        ss   As at tt                                                           miss
+cold_start_enables_oscillator     ss   As at tt                                                           pass
 cold_start_from_cc_4096           ff   First coarse trial at CC = 4096 reads fast, lock (DR-1)            pass
 ratios_at_cold_start (jitter)     ff   As at tt                                                           pass
 cooled_part_other_band            ff   Locked hot in the large band, cooled, relocks in the small band    miss
 drift_ramp_fine_range (jitter)    ff   As at tt                                                           pass
 warming_2k                        ff   As at tt                                                           pass
+cold_start_enables_oscillator     ff   As at tt                                                           pass
 ================================  ===  =================================================================  =========
 
 The DR-8 case counts REF cycles from the edge at which the tracker loads CT,
@@ -388,77 +403,71 @@ with the flip placed between CT* = start - 4 and start - 3. The model's drift
 input scales the whole period, delay included, so the cooled part of the R2-1
 case uses a drift of -0.977, inside the narrow window at ff in which only
 the small band would be chosen at a cold start. The same run also contains
-the 19 tracker and lock_detect cases, the two d_cosim wrapper checks and a
-Yosys synthesis of daplo_ctrl, 55 cases in all. Every case that checks the
+the 25 tracker and lock_detect cases, the three d_cosim wrapper checks and a
+Yosys synthesis of daplo_ctrl, 66 cases in all. Every case that checks the
 frequency waits for the end of the ratio calibration first.
 
-The calibration figures of the ratios case at each fit (seed 7) are listed
-below beside the fit's own ratios and the offset that its trial bias gives.
+The cold-start enable case sees EN_OSC rise at REF cycle 69 after reset at
+every fit, five cycles after the WAIT of 64, and injection at REF cycle 141
+to 145, after 23 or 24 trials. On the sequencer before the mend of
+section 4 it failed at every fit with 28 trials armed while EN_OSC was low.
+
+The calibration figures of the ratios case at each fit are listed below
+beside the fit's own ratios and the offset that its trial bias gives.
 
 =============  =======  =========  =======  =========  ======  ========
 Fit            Q        Q of fit   R        R of fit   OFFSET  Expected
 =============  =======  =========  =======  =========  ======  ========
-tt, noiseless  5        4.69       6        5.93       -3      -3.0
-tt             5        4.69       8        5.93       0       -3.0
-ss             3        7.08       3        5.92       -13     -45.6
-ff             3        3.14       6        5.84       0       -0.5
+tt, noiseless  5        4.59       7        6.12       -3      -3.4
+tt             5        4.59       7        6.12       -5      -3.4
+ss             5        6.94       6        6.19       0       -64.0
+ff             3        3.08       6        6.01       0       -0.3
 =============  =======  =========  =======  =========  ======  ========
 
 With the fit's noise the calibration holds at ff, where a finer step is
-large against the noise, and misses at tt, where one decision carries about
-14 finer units of noise. At tt the earlier runs of the same logic gave R = 4,
-6 and 8 for different noise sequences. At ss one
-decision carries about 330 finer units of noise, and Q, R and the offset
-are noise. Without noise the ss fit gives Q = 7, R = 6 and an offset of -45
-in the model bench (section 9.2).
+large against the noise. At tt the offset is formed from noisy trial
+decisions, and the case run alone at seeds 1 to 16 gave -2 to -5, with 3 of
+16 seeds failing on R or the offset. At ss the case finds no lock within 600
+REF cycles at the trial bias of the ss fit, no offset is formed, and Q, R
+and the offset are noise.
 
 The false-loss case also steps the frequency by 3 % at its end and needs
-loss_of_lock within 2 LOSS + 8 REF cycles. It now estimates how often the
-LOSS rule would end lock by chance, from the rate at which a decision
-repeats the sign of the one before. At tt that rate was 0.478, a false loss
-about every 13 hours, and at ss 0.481, about every 11 hours. In a run of the
-previous revision the ss rate was 0.526, about every 0.84 hours, and the case
-failed there. A LOSS of 6 makes the same case fail at ss
+loss_of_lock within 2 LOSS + 8 REF cycles. It estimates how often the LOSS
+rule would end lock by chance, from the rate at which a decision repeats
+the sign of the one before. At tt that rate was 0.464, a false loss about
+every 34 hours. At ss the case finds no lock within 600 REF cycles and is a
+listed miss, and the rate of 0.521 there gives a false loss about every 1.1
+hours. A LOSS of 6 makes the same case fail at ss
 (tests/test_logic_loss_rule.py).
 
 The warming case (DR-3) starts from lock and raises every unit current by
 3 % a kelvin, the leakage figure of the design review, through the model's
 leakage_drift input. The ramp is 2 K at 5 K/s (128000 REF cycles). Its
-figures at each fit, with that fit's period jitter and seed 7, are listed
-below.
+figures at each fit, with that fit's period jitter, are listed below.
 
 ======  ============  ========  ======  =================  =====================
 Fit     CC            CF        Trials  Longest CKOUT gap  Worst frequency error
 ======  ============  ========  ======  =================  =====================
-tt      342 to 326    8 to 29   0       331 ns             0.119 %
-ss      5491 to 5178  8 to 57   0       333 ns             0.092 %
-ff      38 to 39      22 to 33  0       336 ns             1.48 %
+tt      344 to 328    8 to 31   0       321 ns             0.0951 %
+ss      4683 to 4406  0 to 48   110     3125 ns            30.1 %
+ff      123 to 123    8 to 33   0       321 ns             0.432 %
 ======  ============  ========  ======  =================  =====================
 
-Both warming cases that were listed misses now pass. At ss a relock after a
-loss of lock no longer stops CKOUT, because its probes run with injection
-on, and no loss of lock came in this run. At ff the case ended within its
-0.2 % at seed 7.
+At ss the case starts without lock at the trial bias of the ss fit, and the
+ramp then runs with 5 drops of injection and 6 losses of lock. The drift
+ramp at ff runs with no trial and no drop of injection, because the
+calibration sets Q to 3 there.
 
-The drift ramp at ff no longer needs a trial. With Q = 13, the reset value
-of the register before the calibration, each CC step moved CF by 13 instead
-of about 3, and the ramp fell into 84 trials. The calibration now sets Q to
-3 at ff, and the ramp ran with no trial and no drop of injection. The case
-is kept as it was. It passed in this run. In a run of the previous revision
-it failed on its final frequency check (-0.248 % against 0.2 %), because one
-finer step is 0.11 % at the ff fit and the code can sit two steps from the
-flip at the instant of the check.
-
-Three cases are listed misses in tests/logic/misses: tt.ratios_at_cold_start,
-ss.ratios_at_cold_start and ff.cooled_part_other_band. Failure notes: "Coarse
-relock over its budget once the fits carry the trial bias", "Ratio
-calibration on a mean taken away from the flip", "Relock after a loss of
-lock ran the probes as trials", "Cooled part relocks in the band it had" and
-"Coarse relock at ff ends in cal_fail with noise".
+Seven cases are listed misses in tests/logic/misses, each with its reason:
+tt.ratios_at_cold_start, the five ss cases above and
+ff.cooled_part_other_band. Failure notes: "Cold start at ss walks for 1400
+REF cycles", "Cooled part relocks in the band it had", "Ratio calibration on a
+mean taken away from the flip" and "Cold start never enabled the oscillator
+on the divider as drawn".
 
 The logic bench is the command bench ``logic`` in signoff/daplo.toml
-(benches/logic.py). ``bash tests/logic/run.sh`` gave 61 cases, 55 passed and
-6 failed (the six listed misses), with no unknown output after reset.
+(benches/logic.py). ``bash tests/logic/run.sh`` gave 66 cases, 59 passed and
+7 failed (the seven listed misses), with no unknown output after reset.
 
 9.2 Relock and tracking figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

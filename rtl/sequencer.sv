@@ -299,9 +299,12 @@ module sequencer (
     // would end on a later REF edge and be read as the next trial's result.
     // When NTH shows no park, the launch waits up to PARK_CYCLES for the
     // trial to end by itself. After that EN_OSC is dropped for one REF
-    // cycle, and the first REF edge after it parks the oscillator before
-    // ARM is raised. EN_OSC is dropped only for a very slow oscillator,
-    // because a drop that meets a reset pulse cuts it short.
+    // cycle, which presets the divider's park, and ARM is raised one REF
+    // cycle after EN_OSC rises again. EN_OSC is dropped only for a very slow
+    // oscillator, because a drop that meets a reset pulse cuts it short.
+    //
+    // NTH is also high while EN_OSC is low, with no trial behind it, so a
+    // launch with EN_OSC low raises EN_OSC first and never reads NTH.
 
     always_ff @(posedge clk or negedge rst_n) begin : sequence_flow
         logic launch;
@@ -788,7 +791,7 @@ module sequencer (
 
             if (launch) begin
                 arm <= 1'b0;
-                if (parked) begin
+                if (parked && en_osc) begin
                     arm   <= 1'b1;
                     phase <= ARMED;
                 end else if (en_osc) begin

@@ -80,7 +80,7 @@ The loop, model and logic rows are given below.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Lock at N = 10, two-run form | reached and held | a cold start on the drawn divider fails: EN_OSC never rises and cal_fail is raised (logic, single); the two-run form from preset codes in injection locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign (loop, CI) | cold start fails as at tt (logic, single); two-run form not run in CI | cold start fails as at tt (logic, single); two-run form not run in CI | logic, single; loop, CI | model with the real logic; model settling run and schematic run |
+| Lock at N = 10, two-run form | reached and held | locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | not run in CI | not run in CI | loop, CI | model settling run and schematic run |
 | Flip code (late, early) | | CT 17, 18 at band 0, CC 343, CF 33 | | | loop, CI | schematic |
 | Injection cycle against mean period | <= 2 % | 0.451 % | | | loop, CI | schematic, run started in lock |
 | Analog power | <= 600 nW | 307 nW | | | loop, CI | schematic, run started in lock |
@@ -96,7 +96,8 @@ The loop, model and logic rows are given below.
 | Tracking bandwidth at the shot floor | <= 32 kHz | 3.59 kHz | 0.171 kHz | 20.3 kHz | model, CI | model |
 | Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, CI | estimate from .noise and shot noise |
 | Trial bias | <= 16 finer units | 20.8 | 603 | 2.10 | model, CI | schematic, whole analog top |
-| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 66, 36, 0 | | | logic, single | Icarus around the model |
+| Cold start from reset on the divider as drawn | | EN_OSC at REF cycle 69, injection at 144, no cal_fail | EN_OSC at 69, injection at 141 | EN_OSC at 69, injection at 145 | logic, single | Icarus around the model |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 66, 7, 0 | | | logic, single | Icarus around the model |
 
 Bench model makes its own fit at each corner and closes the loop on it in
 Icarus (benches/model_loop_tb.sv). The decision noise is measured, the
@@ -110,12 +111,14 @@ to every relock. At ss the band covers the finer range, so the relock is
 noise-limited, and no window of the register can tell the two apart. The
 noiseless coarse relock at ss took 871 update cycles before the trial offset
 register was widened (doc/failures/logic-ss-coarse-relock-offset-clamp.md).
-The divider model now presets its park while EN_OSC is low, as the drawn
-divider does, and with it the logic bench (tests/logic/run.sh, single run of
-the worktree) fails 36 of its 66 cases. In every run the case
-cold_start_enables_oscillator sees 28 trials armed with EN_OSC low, EN_OSC
-never high and cal_fail raised (doc/failures/logic-cold-start-park-preset.md).
-The 36 listed misses are given in `tests/logic/misses`. At ff the trial bias is
+The divider model presets its park while EN_OSC is low, as the drawn
+divider does (tests/test_divider_park.py compares the two at tt, ss and ff),
+and the sequencer raises EN_OSC before it arms the first trial
+(doc/failures/logic-cold-start-park-preset.md). The seven listed misses of
+the logic bench are given in `signoff/pending`. Five of them are ss cases,
+which cannot lock within 600 REF cycles of reset at the trial bias that
+bench model measured at ss, and one is the noisy trial offset of the tt
+ratios case. At ff the trial bias is
 now measured (2.10 finer units), and with it the coarse relock with noise
 takes 33 update cycles, one over its limit (31 noiseless).
 

@@ -23,3 +23,21 @@ cases, among them cold_start_enables_oscillator in every run: 28 trials
 armed with EN_OSC low, EN_OSC never high, cal_fail raised. The model's own
 loop testbench, benches/model_loop_tb.sv, stopped at its cold start with no
 lock within 2000 REF cycles of reset.
+
+The sequencer now reads NTH as a park only while EN_OSC is high. A launch
+with EN_OSC low raises EN_OSC at the next REF edge and ARM one edge later,
+and the armed REF edge fires the first reset from the preset park, as a
+trial from park does. The case then passes at tt, ss, ff and tt_noiseless
+(EN_OSC at REF cycle 69 after reset, injection at 141 to 145), and the logic
+bench has 59 of 66 cases passing. tt.ratios_at_cold_start is a new listed
+miss: its trial offset came out at -5 against -3.4, one of the noisy
+outcomes that the case alone also gave before the mend (seeds 1 to 16).
+
+With the model true to the netlist, the first group after EN_OSC starts
+from park and carries the trial bias, which is the group that the first
+relock probe judges. benches/model_loop_tb.sv at the committed fits, run
+before and after both changes, gave the same noiseless relocks (9 and 31
+update cycles at tt, ss and ff), the same relocks with noise at tt (26, 48)
+and ff (11, 33), and at ss 783 and 190 against 574 and 593, which are
+noise-limited there. The settling and step runs of the model at the
+committed fits did not change.
