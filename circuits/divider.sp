@@ -84,7 +84,8 @@ Nstay_kn1     stay_kn    stay_s     VSS        VSS   nmos_sram  l=21n   nfin=1 a
 * own capacitance for the 3 ns pulse, so only the slave's inverter output
 * (and static gates) may drive data into a master.
 * The counter d runs N, N-1 .. 2 while last is low and each flop c<k> holds
-* NOT d<k>. last marks cnt = N-1, the state that EN_OSC presets.
+* NOT d<k>. last marks cnt = N-1. EN_OSC low presets last and the park flop,
+* so NTH is high until a REF edge fires the first reset.
 
 * c0
 Nc0_tn        c0_d       ckb        c0_m       VSS   nmos_lvt   l=21n   nfin=1 asej=8.9e-16 adej=8.9e-16 psej=5.4e-08 pdej=5.4e-08  $ 1 fin: opens for the 3 ns pulse

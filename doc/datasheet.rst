@@ -115,8 +115,13 @@ injected cycle therefore share one start delay and one decision point.
 4.3 Free run
 ------------
 
-With TRIAL and INJ_EN low, SEL stays low and the oscillator runs from its
-comparator alone. The code-space and supply benches use this mode.
+The top level enters free run from a REF-fired start. EN_OSC is raised
+with INJ_EN high, so that the first REF edge fires the reset that releases
+X, and INJ_EN is lowered while REF is still high after that edge. SEL then
+stays low and the comparator ends every cycle. With TRIAL and INJ_EN low,
+EN_OSC alone leaves the oscillator parked (NTH high, X held at ground), and
+no clock appears on CKOUT. The oscillator and supply benches run dclo alone
+with HOLD, PARK and SEL held low, not the top level in this mode.
 
 4.4 Code inputs
 ---------------

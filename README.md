@@ -34,10 +34,11 @@ arrives within one REF cycle.
 
 Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
 and corner that made it, and whether it comes from the schematic
-(transistors) or from the model. "CI" is the whole CI run of commit 8b47ab7
-(`.ci/run` in a clean clone, empty HOME, started 17:18 on 2026-12-22),
-"single" a
-`signoff sim` run of one bench at one corner on the commit given. Lock is
+(transistors) or from the model. "CI" is the whole CI run of commit 3367b9e
+(`.ci/run` in a clean clone, empty HOME, started 05:16 on 2026-12-23),
+whose schematic figures are the same as those of the CI run of commit
+8b47ab7, and "single" a `signoff sim` run of one bench at one corner on the
+commit given. Lock is
 judged at tt by the specification's two-run form (datasheet, section 5.2).
 Everything not met or not built is listed in `signoff/pending`, which CI
 prints.
@@ -85,19 +86,19 @@ The loop, model and logic rows are given below.
 | Injection cycle against mean period | <= 2 % | 0.451 % | | | loop, CI | schematic, run started in lock |
 | Analog power | <= 600 nW | 307 nW | | | loop, CI | schematic, run started in lock |
 | Model against transistors, code and frequency | <= 20 % | 50 %, 288 % | | | loop, CI | model and schematic |
-| Relock within the finer range, with noise | <= 10 update cycles | 26 | 763, noise-limited | 11 | model, CI | model, fits from bench model |
+| Relock within the finer range, with noise | <= 10 update cycles | 26 | 416, noise-limited | 11 | model, CI | model, fits from bench model |
 | Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 | 9 | model, CI | model |
-| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 110 | 33 | model, CI | model |
+| Relock from the coarse step, with noise | <= 32 update cycles | 48 | 426 | 33 | model, CI | model |
 | Same, noiseless | | 31 | 31 | 31 | model, CI | model |
-| Lock band of a long locked run | | 3.75 finer units | 16 finer units | 2 finer units | model, CI | model |
+| Lock band of a long locked run | | 3.75 finer units | 19.5 finer units | 2.25 finer units | model, CI | model |
 | Lock window (WINDOW) | | 20 decisions | 64 decisions | 0 (two changes in four) | fit | model |
 | Relocks declared locked before entering the band | 0 | 0 | 1 | 0 | model, CI | model |
-| Tracking bandwidth at the measured noise | <= 32 kHz | 3.05 kHz | 0.176 kHz | 12.45 kHz | model, CI | model |
-| Tracking bandwidth at the shot floor | <= 32 kHz | 3.59 kHz | 0.171 kHz | 20.3 kHz | model, CI | model |
+| Tracking bandwidth at the measured noise | <= 32 kHz | 3.16 kHz | 0.171 kHz | 12.07 kHz | model, CI | model |
+| Tracking bandwidth at the shot floor | <= 32 kHz | 3.42 kHz | 0.168 kHz | 20.1 kHz | model, CI | model |
 | Period jitter, shot and comparator parts | | 0.548, 0.328 ns | 0.539, 0.256 ns | 0.259, 0.453 ns | model, CI | estimate from .noise and shot noise |
 | Trial bias | <= 16 finer units | 20.8 | 603 | 2.10 | model, CI | schematic, whole analog top |
-| Cold start from reset on the divider as drawn | | EN_OSC at REF cycle 69, injection at 144, no cal_fail | EN_OSC at 69, injection at 141 | EN_OSC at 69, injection at 145 | logic, single | Icarus around the model |
-| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 66, 7, 0 | | | logic, single | Icarus around the model |
+| Cold start from reset on the divider as drawn | | EN_OSC at REF cycle 69, injection at 144, no cal_fail | EN_OSC at 69, injection at 141 | EN_OSC at 69, injection at 145 | logic, CI | Icarus around the model |
+| Logic bench cases, failures, unknown outputs | >= 6, 0, 0 | 66, 7, 0 | | | logic, CI | Icarus around the model |
 
 Bench model makes its own fit at each corner and closes the loop on it in
 Icarus (benches/model_loop_tb.sv). The decision noise is measured, the
@@ -131,11 +132,11 @@ plan is 0.05 finer units a REF cycle.
 | Accepted steps an oscillator cycle | osc | 806 | 810 | 761 |
 | Rejected steps an oscillator cycle | osc | 193 | 205 | 167 |
 | Newton iterations a step | osc | 3.05 | 3.01 | 2.76 |
-| CPU s an oscillator cycle | osc | 7.7 | 7.6 | 6.5 |
-| CPU s an oscillator cycle | supply | 7.4 | 11.8 | 7.6 |
-| CPU s an oscillator cycle | step | 6.5 | | 5.7 |
-| CPU s an oscillator cycle | model (fit runs) | 11.3 | 19.5 | 9.1 |
-| CPU s an oscillator cycle | loop, schematic run | 23.4 | | |
+| CPU s an oscillator cycle | osc | 7.7 | 7.9 | 6.7 |
+| CPU s an oscillator cycle | supply | 6.4 | 10.3 | 6.3 |
+| CPU s an oscillator cycle | step | 8.1 | | 7.4 |
+| CPU s an oscillator cycle | model (fit runs) | 12.1 | 21.7 | 10.5 |
+| CPU s an oscillator cycle | loop, schematic run | 26.3 | | |
 | Drift, finer units a REF cycle | osc | 0.56 | 19.5 | 0.013 |
 | Drift, finer units a REF cycle | supply | -0.013 | -14.7 | 0.0012 |
 | Drift, finer units a REF cycle | step | 0.163 | | 0.0027 |
@@ -153,23 +154,22 @@ finer cell's steering switches have only the voltage they pass as gate
 drive, and the two switch cells tried are recorded there, not kept.
 
 The CPU time of each bench at each corner in the CI run is given below. The
-whole run took 56.6 minutes of wall time and 349 CPU minutes (user 20883 s,
-system 60 s) on an 8-core machine with nothing else running, against 56
-minutes and 309 CPU minutes for commit bc7074a on the same kind of machine.
-Bench osc now measures its overlap and finer-step rows on code steps of the
-running oscillator, which adds three runs of about 66 periods a corner, so
-the run is no faster than before. signoff ran seven benches at once; bench
-loop at tt set the wall time.
+whole run took 60.6 minutes of wall time and 372 CPU minutes (user 22262 s,
+system 71 s) on an 8-core machine with nothing else running, against 56.6
+minutes and 349 CPU minutes for commit 8b47ab7 on the same kind of machine,
+with the same schematic runs. The unit tests now run the divider netlist at
+three corners (about 70 CPU s). signoff ran seven benches at once, and
+bench model at ss, the last to end, set the wall time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 2125 s | 2169 s | 2088 s |
-| supply | 510 s | 794 s | 522 s |
-| model | 1523 s | 2642 s | 1513 s |
-| step | 439 s | failed, step not arrived | 362 s |
-| loop, two-run form | 3806 s (schematic run 2329 s) | not run in CI | not run in CI |
-| ldo | 153 s | 159 s | 158 s |
-| blocks | 272 s | 288 s | 214 s |
+| osc | 2140 s | 2256 s | 2155 s |
+| supply | 438 s | 686 s | 429 s |
+| model | 1636 s | 2959 s | 1760 s |
+| step | 543 s | failed, step not arrived | 468 s |
+| loop, two-run form | 3997 s (schematic run 2623 s) | not run in CI | not run in CI |
+| ldo | 191 s | 188 s | 197 s |
+| blocks | 326 s | 329 s | 253 s |
 | logic (no corner) | not timed in this run | | |
 
 ## Set-up and use
