@@ -56,9 +56,15 @@ loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt -D mode=full -D offsets=4,-4 -D parallel=3
 
 # Two-run form at ss and ff, left out of CI for time
+# The codes are bench osc's 3.2 MHz code at ff and, at ss, the fine code
+# where the flip search of bench loop placed the injected flip (eleven fine
+# LSBs above bench osc's CF 36); each guess is the flip that earlier probes
+# found, so the schematic run starts beside the first two probes.
 loop_corners: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss --out build/loop_ss
-	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff --out build/loop_ff
+	$(SIGNOFF) sim $(CONFIG) loop --corner ss -D loop_corners=ss -D parallel=3 \
+	    -D "loop_args=--codes 0,4670,47 --guess 25" --out build/loop_ss
+	$(SIGNOFF) sim $(CONFIG) loop --corner ff -D loop_corners=ff -D parallel=3 \
+	    -D "loop_args=--codes 1,122,34 --guess 21" --out build/loop_ff
 
 # ----------------------------------------------------------------------------
 # Model fits: bench model at each corner, one ngspice run at a time, and the

@@ -507,7 +507,9 @@ def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True, codes=None,
     ref_rises = ref_rises[ref_rises > REF_FALL]
     if ref_rises.size != edges.size:
         raise lm.MeasureError("%d REF edges in the run, %d applied" % (ref_rises.size, edges.size))
-    injected = lm.ref_fired(starts, ref_rises, 50e-9)
+    # At ff the reset starts about 17 ps before REF reaches half swing, so a
+    # reset counts as fired from the start of REF's edge (REF_RISE before).
+    injected = lm.ref_fired(starts, ref_rises, 50e-9, lead=REF_RISE)
 
     # Every REF cycle after the phase step must hold N resets
     counts = lm.resets_per_ref(ends, ref_rises[1:])

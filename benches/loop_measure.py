@@ -54,12 +54,19 @@ def sample(time, value, at):
     return np.interp(at, time, value)
 
 
-def ref_fired(reset_starts, ref_edges, window):
-    """Mask of resets that start within window after a REF rising edge."""
+def ref_fired(reset_starts, ref_edges, window, lead=0.0):
+    """Mask of resets that start from lead before a REF rising edge to window after it.
+
+    The edges are REF's crossings of half its swing, and a reset can start
+    while REF is still on its way there, so lead is the time that REF takes
+    from the start of its edge to half swing, or more.
+    """
+    if lead < 0 or window < 0:
+        raise MeasureError("negative window (%g) or lead (%g) of a REF edge" % (window, lead))
     reset_starts = np.asarray(reset_starts, dtype=float)
     mask = np.zeros(reset_starts.shape, dtype=bool)
     for edge in ref_edges:
-        mask |= (reset_starts >= edge) & (reset_starts <= edge + window)
+        mask |= (reset_starts >= edge - lead) & (reset_starts <= edge + window)
     return mask
 
 

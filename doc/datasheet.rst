@@ -287,34 +287,66 @@ still used the rule of four.
 .. image:: img/lock_tt.png
 
 CI runs bench ``loop`` at tt alone for time, and ``make loop_corners`` runs ss
-and ff. Neither corner has a schematic run yet. The probes of the flip search
-at ss and ff gave the figures below (schematic). The first row comes from a
-single-bench run of commit 9ab505a, the CT 24 and 25 rows from bench
-``loop`` at commit 84087d0, and the others from probes run alone with the
-bench's probe deck on the same circuits.
+and ff. At ff the two-run form locks. Its figures below come from a
+single-bench run of bench ``loop`` at ff with ``--codes 1,122,34 --guess 21``
+(bench ``osc``'s 3.2 MHz code in the CI run of commit 3367b9e, and the flip
+that earlier probes found), on the circuits of commit 2595c51 with the
+measurement of REF-fired resets of the commit that follows it (schematic
+unless marked model). The run took 29 minutes of wall time with three
+processes, beside two runs at ss.
+
+=============================================  ===========================
+Figure                                         ff
+=============================================  ===========================
+Codes (band, CC, CF)                           1, 122, 34
+Flip code (late, early)                        CT 21 (-0.415 ns), 22 (+0.811 ns)
+Margin a finer unit at the Nth trip            1226 ps
+Model settling from +4 and -4, lock declared   REF cycle 16 and 14 (model)
+Resets in every REF cycle                      10
+Judged corrections, right sign                 3 of 3 (CT 25 down to 21)
+Injection cycle against mean period            0.631 %
+Analog power (bound at tt only)                1625 nW
+Model against transistors, code and frequency  25 %, 25.4 % (limit 20 %)
+Drift of the schematic run                     0.0018 finer units a REF cycle
+Cost of the schematic run                      17.3 CPU s an oscillator cycle
+CPU, flip search, schematic run                721, 1728 s
+=============================================  ===========================
+
+At ff the injected reset starts about 17 ps before REF reaches half swing,
+so the bench counts a reset as fired by REF from the start of REF's edge
+(doc/failures/loop-ff-reset-before-ref-half-swing.md).
+
+At ss the flip lies at band 0, CC 4670, CF 47: CT 25 reads late
+(+0.153 ns) and CT 26 early (+0.178 ns), eleven fine LSBs above bench
+``osc``'s 3.2 MHz code, as the probes without held finer stacks also found
+(doc/failures/loop-ss-flip-beyond-cf-moves.md). The figures below come from
+single-bench runs of bench ``loop`` at ss on the same circuits: one from
+bench ``osc``'s code (``--codes 0,4670,36 --guess 22``), whose search moved
+CF to 47, and three from CF 47 with the guesses 21, 24 and 25. The first
+three were stopped once a nearer guess was known; their margins were read
+from the probe records with the bench's own measurement, and the same code
+gave the same margin in every run that probed it. With the finer stacks held
+through the operating point, CT now moves the margin by about 12 ps a code,
+and the phase detector answers early from a lead of about 0.16 to 0.18 ns.
 
 ======  =============================  ==========  ===============  ==========
 Corner  Codes (band, CC, CF)           CT          Margin (ns)      Answer
 ======  =============================  ==========  ===============  ==========
-ss      0, 4671, 33                    18          -0.97            late
-ss      0, 4671, 43                    0           +0.009           late
-ss      0, 4671, 43                    16          +0.005           late
-ss      0, 4671, 43                    24          -0.022           late
-ss      0, 4671, 43                    25          -0.026           late
-ss      0, 4671, 63                    16          +1.985           early
-ff      1, 122, 34                     21          -0.424           late
-ff      1, 122, 34                     22          +0.777           early
+ss      0, 4670, 36                    22          -0.943           late
+ss      0, 4670, 36                    23          -0.926           late
+ss      0, 4670, 47                    16          +0.039           late
+ss      0, 4670, 47                    17          +0.059           late
+ss      0, 4670, 47                    21          +0.119           late
+ss      0, 4670, 47                    22          +0.120           late
+ss      0, 4670, 47                    23          +0.138           late
+ss      0, 4670, 47                    24          +0.150           late
+ss      0, 4670, 47                    25          +0.153           late
+ss      0, 4670, 47                    26          +0.178           early
 ======  =============================  ==========  ===============  ==========
 
-At ss a fine LSB moves the margin by about 99 ps, so the flip search now
-moves CF to the flip placed in code space by the probes' margins, which puts
-it near CF 43 to 44, ten fine LSBs above bench ``osc``'s code. There CT does
-not move the margin, although the fit expects about 15 ps a code, so no CT
-flips the answer and no schematic run can start 4 codes from the flip
-(doc/failures/loop-ss-flip-beyond-cf-moves.md). The probes at ss cost 43 to
-186 CPU s an oscillator cycle, rising with the number of selected finer
-units. At ff the flip is CT 21 once a failed operating point is repeated in
-1 ns steps (doc/failures/loop-ff-operating-point.md).
+A probe of two REF cycles at CT 25 and 26 cost 1693 and 2000 CPU s, about
+85 and 100 CPU s an oscillator cycle with six ngspice runs at once. The
+schematic run from CT 29 has no result yet.
 
 6. Control logic and model
 ==========================

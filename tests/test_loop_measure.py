@@ -82,6 +82,20 @@ def test_ref_fired_marks_only_resets_after_a_ref_edge():
     assert mask.tolist() == [False, False, True, False, True]
 
 
+def test_ref_fired_counts_a_reset_on_the_edge_before_half_swing():
+    # REF takes 1.0 from the start of its edge to half swing
+    starts = np.array([98.5, 99.2, 99.98, 100.5, 103.0, 199.9])
+    mask = lm.ref_fired(starts, [100.0, 200.0], 2.0, lead=1.0)
+    assert mask.tolist() == [False, True, True, True, False, True]
+    assert lm.ref_fired(starts, [100.0, 200.0], 2.0).tolist() == \
+        [False, False, False, True, False, False]
+
+
+def test_ref_fired_refuses_a_negative_lead():
+    with pytest.raises(lm.MeasureError):
+        lm.ref_fired([1.0], [1.0], 2.0, lead=-1.0)
+
+
 def test_resets_per_ref_counts_half_rate():
     ends = np.arange(1.0, 400.0, 10.0)
     assert lm.resets_per_ref(ends, [0.0, 100.0, 200.0]).tolist() == [10, 10]

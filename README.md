@@ -38,8 +38,11 @@ and corner that made it, and whether it comes from the schematic
 (`.ci/run` in a clean clone, empty HOME, started 05:16 on 2026-12-23),
 whose schematic figures are the same as those of the CI run of commit
 8b47ab7, and "single" a `signoff sim` run of one bench at one corner on the
-commit given. Lock is
-judged at tt by the specification's two-run form (datasheet, section 5.2).
+commit given. Lock is judged by the specification's two-run form (datasheet,
+section 5.2): in CI at tt, and at ss and ff by `make loop_corners`, whose
+single-bench runs were made on the circuits of commit 2595c51 with the
+bench's measurement of REF-fired resets mended
+(doc/failures/loop-ff-reset-before-ref-half-swing.md).
 Everything not met or not built is listed in `signoff/pending`, which CI
 prints.
 
@@ -81,11 +84,11 @@ The loop, model and logic rows are given below.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Lock at N = 10, two-run form | reached and held | locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | not run in CI | not run in CI | loop, CI | model settling run and schematic run |
-| Flip code (late, early) | | CT 17, 18 at band 0, CC 343, CF 33 | | | loop, CI | schematic |
-| Injection cycle against mean period | <= 2 % | 0.451 % | | | loop, CI | schematic, run started in lock |
-| Analog power | <= 600 nW | 307 nW | | | loop, CI | schematic, run started in lock |
-| Model against transistors, code and frequency | <= 20 % | 50 %, 288 % | | | loop, CI | model and schematic |
+| Lock at N = 10, two-run form | reached and held | locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | flip found; schematic run from CT 29 not ended | locked: model lock declared at REF cycle 16 and 14, schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | loop, CI (tt); loop, single (ss, ff) | model settling run and schematic run |
+| Flip code (late, early) | | CT 17, 18 at band 0, CC 343, CF 33 | CT 25, 26 at band 0, CC 4670, CF 47 | CT 21, 22 at band 1, CC 122, CF 34 | loop, CI (tt); loop, single (ss, ff) | schematic |
+| Injection cycle against mean period | <= 2 % | 0.451 % | | 0.631 % | loop, CI (tt); loop, single (ss, ff) | schematic, run started in lock |
+| Analog power | <= 600 nW at tt | 307 nW | | 1625 nW | loop, CI (tt); loop, single (ss, ff) | schematic, run started in lock |
+| Model against transistors, code and frequency | <= 20 % | 50 %, 288 % | | 25 %, 25.4 % | loop, CI (tt); loop, single (ss, ff) | model and schematic |
 | Relock within the finer range, with noise | <= 10 update cycles | 26 | 416, noise-limited | 11 | model, CI | model, fits from bench model |
 | Same, noiseless, flips over CT 0.5 to 31.5 | | 9 | 9 | 9 | model, CI | model |
 | Relock from the coarse step, with noise | <= 32 update cycles | 48 | 426 | 33 | model, CI | model |
@@ -187,7 +190,9 @@ by the specification's two-run form: a settling run on the model fitted at
 tt with the real logic, and ten REF cycles of the whole analog top started 4
 finer units above the flip code (datasheet, section 5.2). `make loop` runs
 the full lock runs at tt from 4 above and 4 below, and `make loop_corners`
-runs the two-run form at ss and ff, which CI leaves out for time.
+runs the two-run form at ss and ff, which CI leaves out for time (29 minutes
+of wall time at ff with three processes; at ss the probes alone cost about
+half an hour a round and the schematic run several hours).
 
 The project needs these tools, as installed on the ASAP7 design machines:
 ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, Yosys with read_slang,

@@ -80,3 +80,8 @@ in it and the rails at full value, and only if that fails too with the rails
 ramped over 2 us as well. A run whose operating point passes is unchanged,
 so the tt and ss runs keep their start. The reordered reruns have not been
 through a whole bench run at ff.
+
+In the two single-bench runs of bench loop at ff on the circuits of commit
+2595c51 (band 1, CC 122, CF 34, probes at CT 21 and 22, schematic run from
+CT 25) every operating point passed with 10 ns steps, so the reruns were not
+needed there.

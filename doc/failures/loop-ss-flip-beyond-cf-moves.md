@@ -117,3 +117,13 @@ CT cannot move the margin. Held at their DC values through the operating
 point, the stacks give a step of 130 % of the DC figure at the 3.2 MHz code
 (doc/failures/leak_array-finer-twin-capacitance.md). The loop deck starts
 from the same operating point, so its ss probes need the same start.
+
+## Probes with the held stacks
+
+Single-bench runs of bench loop at ss on the circuits of commit 2595c51,
+with the stacks held, moved from bench osc's code (CF 36, margin -0.94 ns)
+to CF 47 in one move, and there CT moves the margin by about 12 ps a code:
++0.039 ns at CT 16, +0.119 at CT 21, +0.150 at CT 24, +0.153 at CT 25
+(late) and +0.178 at CT 26 (early). The flip is CT 25 at CF 47, eleven fine
+LSBs above bench osc's code, and the phase detector answers early from a
+lead between 0.153 and 0.178 ns, as the bbpd alone gave above.
