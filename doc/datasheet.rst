@@ -346,7 +346,8 @@ ss      0, 4670, 47                    26          +0.178           early
 
 A probe of two REF cycles at CT 25 and 26 cost 1693 and 2000 CPU s, about
 85 and 100 CPU s an oscillator cycle with six ngspice runs at once. The
-schematic run from CT 29 has no result yet.
+schematic run from CT 29 gave no result within 175 CPU minutes, so lock at
+ss is not judged.
 
 6. Control logic and model
 ==========================

@@ -34,10 +34,10 @@ arrives within one REF cycle.
 
 Every figure below names the bench (a `[[bench]]` of `signoff/daplo.toml`)
 and corner that made it, and whether it comes from the schematic
-(transistors) or from the model. "CI" is the whole CI run of commit 3367b9e
-(`.ci/run` in a clean clone, empty HOME, started 05:16 on 2026-12-23),
-whose schematic figures are the same as those of the CI run of commit
-8b47ab7, and "single" a `signoff sim` run of one bench at one corner on the
+(transistors) or from the model. "CI" is the whole CI run of commit 4441b42
+(`.ci/run` in a clean clone, empty HOME, started 09:32 on 2026-12-23),
+whose schematic and model figures are the same as those of the CI runs of
+commits 3367b9e and 8b47ab7, and "single" a `signoff sim` run of one bench at one corner on the
 commit given. Lock is judged by the specification's two-run form (datasheet,
 section 5.2): in CI at tt, and at ss and ff by `make loop_corners`, whose
 single-bench runs were made on the circuits of commit 2595c51 with the
@@ -84,7 +84,7 @@ The loop, model and logic rows are given below.
 
 | Figure | Limit | tt | ss | ff | Run | Basis |
 |---|---|---|---|---|---|---|
-| Lock at N = 10, two-run form | reached and held | locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | flip found; schematic run from CT 29 not ended | locked: model lock declared at REF cycle 16 and 14, schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | loop, CI (tt); loop, single (ss, ff) | model settling run and schematic run |
+| Lock at N = 10, two-run form | reached and held | locked: model settling run locked from +4 and -4 (lock declared at REF cycle 42), schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | not judged: flip found, schematic run from CT 29 gave no result within 175 CPU minutes | locked: model lock declared at REF cycle 16 and 14, schematic run 10 resets in every REF cycle and 3 of 3 corrections of the right sign | loop, CI (tt); loop, single (ss, ff) | model settling run and schematic run |
 | Flip code (late, early) | | CT 17, 18 at band 0, CC 343, CF 33 | CT 25, 26 at band 0, CC 4670, CF 47 | CT 21, 22 at band 1, CC 122, CF 34 | loop, CI (tt); loop, single (ss, ff) | schematic |
 | Injection cycle against mean period | <= 2 % | 0.451 % | | 0.631 % | loop, CI (tt); loop, single (ss, ff) | schematic, run started in lock |
 | Analog power | <= 600 nW at tt | 307 nW | | 1625 nW | loop, CI (tt); loop, single (ss, ff) | schematic, run started in lock |
@@ -135,16 +135,16 @@ plan is 0.05 finer units a REF cycle.
 | Accepted steps an oscillator cycle | osc | 806 | 810 | 761 |
 | Rejected steps an oscillator cycle | osc | 193 | 205 | 167 |
 | Newton iterations a step | osc | 3.05 | 3.01 | 2.76 |
-| CPU s an oscillator cycle | osc | 7.7 | 7.9 | 6.7 |
-| CPU s an oscillator cycle | supply | 6.4 | 10.3 | 6.3 |
-| CPU s an oscillator cycle | step | 8.1 | | 7.4 |
-| CPU s an oscillator cycle | model (fit runs) | 12.1 | 21.7 | 10.5 |
-| CPU s an oscillator cycle | loop, schematic run | 26.3 | | |
+| CPU s an oscillator cycle | osc | 7.1 | 7.1 | 6.1 |
+| CPU s an oscillator cycle | supply | 6.2 | 10.5 | 6.2 |
+| CPU s an oscillator cycle | step | 6.0 | | 5.1 |
+| CPU s an oscillator cycle | model (fit runs) | 10.7 | 17.9 | 8.9 |
+| CPU s an oscillator cycle | loop, schematic run | 22.6 | | 17.3 (single) |
 | Drift, finer units a REF cycle | osc | 0.56 | 19.5 | 0.013 |
 | Drift, finer units a REF cycle | supply | -0.013 | -14.7 | 0.0012 |
 | Drift, finer units a REF cycle | step | 0.163 | | 0.0027 |
 | Drift, finer units a REF cycle | model (fit runs) | 2.64 | 51.5 | 0.058 |
-| Drift, finer units a REF cycle | loop, schematic run | -0.0020 | | |
+| Drift, finer units a REF cycle | loop, schematic run | -0.0020 | | 0.0018 (single) |
 
 The drift at tt and ss follows the regulator, which settles after X is
 released (doc/failures/ldo-sense-settles-after-enable.md). The CPU seconds
@@ -157,22 +157,23 @@ finer cell's steering switches have only the voltage they pass as gate
 drive, and the two switch cells tried are recorded there, not kept.
 
 The CPU time of each bench at each corner in the CI run is given below. The
-whole run took 60.6 minutes of wall time and 372 CPU minutes (user 22262 s,
-system 71 s) on an 8-core machine with nothing else running, against 56.6
-minutes and 349 CPU minutes for commit 8b47ab7 on the same kind of machine,
-with the same schematic runs. The unit tests now run the divider netlist at
-three corners (about 70 CPU s). signoff ran seven benches at once, and
-bench model at ss, the last to end, set the wall time.
+whole run took 53.8 minutes of wall time and 325 CPU minutes (user 19418 s,
+system 57 s) on an 8-core machine that also ran the schematic run of bench
+loop at ss as a ninth process, against 60.6 minutes and 372 CPU minutes for
+commit 3367b9e with nothing else running, with the same schematic runs. The
+CPU time of a bench moves by 5 to 20 % from one run to the next on the same
+inputs. signoff ran seven benches at once, and bench loop at tt, the last
+to end, set the wall time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 2140 s | 2256 s | 2155 s |
-| supply | 438 s | 686 s | 429 s |
-| model | 1636 s | 2959 s | 1760 s |
-| step | 543 s | failed, step not arrived | 468 s |
-| loop, two-run form | 3997 s (schematic run 2623 s) | not run in CI | not run in CI |
-| ldo | 191 s | 188 s | 197 s |
-| blocks | 326 s | 329 s | 253 s |
+| osc | 1972 s | 2023 s | 1965 s |
+| supply | 419 s | 691 s | 424 s |
+| model | 1438 s | 2443 s | 1486 s |
+| step | 406 s | failed, step not arrived | 321 s |
+| loop, two-run form | 3566 s (schematic run 2258 s) | not run in CI | not run in CI |
+| ldo | 161 s | 161 s | 156 s |
+| blocks | 254 s | 267 s | 198 s |
 | logic (no corner) | not timed in this run | | |
 
 ## Set-up and use
