@@ -24,7 +24,7 @@ A reset now counts as fired by REF from the start of REF's edge, REF_RISE
 (`loop_measure.ref_fired`, argument `lead`). Free-running resets lie a whole
 oscillator period (about 310 ns) from a REF edge, so none is taken in. The
 known-answer tests of `ref_fired` include a reset 0.02 before the crossing,
-one 0.8 before it, and one more than the lead before it.
+one 0.8 before it, and one 1.5 before it, beyond the allowed lead of 1.0.
 
 Measured again offline on the same run with the mended function, the
 schematic run held 10 resets in every REF cycle, and its three judged
