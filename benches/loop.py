@@ -508,7 +508,8 @@ def lock_figures(table, edges, setup, ct_flip, log, judge_lock=True, codes=None,
     if ref_rises.size != edges.size:
         raise lm.MeasureError("%d REF edges in the run, %d applied" % (ref_rises.size, edges.size))
     # At ff the reset starts about 17 ps before REF reaches half swing, so a
-    # reset counts as fired from the start of REF's edge (REF_RISE before).
+    # reset counts as fired from REF_RISE before the crossing, which takes in
+    # the start of REF's edge half an edge before it.
     injected = lm.ref_fired(starts, ref_rises, 50e-9, lead=REF_RISE)
 
     # Every REF cycle after the phase step must hold N resets

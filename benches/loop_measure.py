@@ -58,8 +58,8 @@ def ref_fired(reset_starts, ref_edges, window, lead=0.0):
     """Mask of resets that start from lead before a REF rising edge to window after it.
 
     The edges are REF's crossings of half its swing, and a reset can start
-    while REF is still on its way there, so lead is the time that REF takes
-    from the start of its edge to half swing, or more.
+    while REF is still on its way there, so lead must be at least the time
+    that REF takes from the start of its edge to half swing.
     """
     if lead < 0 or window < 0:
         raise MeasureError("negative window (%g) or lead (%g) of a REF edge" % (window, lead))

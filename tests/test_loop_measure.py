@@ -83,7 +83,7 @@ def test_ref_fired_marks_only_resets_after_a_ref_edge():
 
 
 def test_ref_fired_counts_a_reset_on_the_edge_before_half_swing():
-    # REF takes 1.0 from the start of its edge to half swing
+    # A lead of 1.0 before each half-swing crossing
     starts = np.array([98.5, 99.2, 99.98, 100.5, 103.0, 199.9])
     mask = lm.ref_fired(starts, [100.0, 200.0], 2.0, lead=1.0)
     assert mask.tolist() == [False, True, True, True, False, True]

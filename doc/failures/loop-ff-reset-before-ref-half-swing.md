@@ -19,8 +19,9 @@ resets, each 1.97 to 2.05 ns wide.
 
 ## Fix
 
-A reset now counts as fired by REF from the start of REF's edge, REF_RISE
-(1 ns) before its half-swing crossing, to 50 ns after it
+A reset now counts as fired by REF from REF_RISE (1 ns, the whole edge)
+before its half-swing crossing, which takes in the start of the edge 0.5 ns
+before the crossing, to 50 ns after it
 (`loop_measure.ref_fired`, argument `lead`). Free-running resets lie a whole
 oscillator period (about 310 ns) from a REF edge, so none is taken in. The
 known-answer tests of `ref_fired` include a reset 0.02 before the crossing,
